@@ -1,0 +1,91 @@
+`timescale 1ps/1ps
+// logic_cosim: the module that ngspice's d_cosim runs (Icarus, simulation="ivlng").
+// It holds the RTL's adpll_logic and a monitor that writes one line per CKR rising edge.
+// Vector ports only, in a fixed order (known.md: Verilator reorders ports). d_cosim lists the
+// ports' bits in port order, each vector MSB first; benches/common/logic.spice maps them so:
+//   din  = {ckr, rst_n, fcw[3:0], rv[5:0], bin[2:0], binl[2:0]}
+//   dthl = therm[31:0],  dthh = therm[47:32] (bits NT and up tied low)
+//   dout = {band[4:0], fine[7:0], dither, sel[2:0], tdc_en, lock}
+// The inputs take three vectors because ngspice 45's Icarus shim corrupts a vector wider than
+// 32 bits (its upper word lands on bits 31..0, the rest reads x/z): every vector is <= 32 bits.
+// NT <= 48.
+// Bench-only parameters (set with iverilog -P logic_cosim.NAME=VALUE; never switches in rtl/):
+//   OPEN_LOOP = 1: from the first LOCK, BAND and FINE hold and DITHER is 0 (review R2 slide).
+//   RV_OFS: added to R_V before the logic (mod 64): shifts the phase the loop enters ACQUIRE
+//           with, in UI (review R3 sweep).
+// Monitor log: logic.log in the folder ngspice runs in (the run folder), one line a CKR edge:
+//   time_ps state band fine dither sel bin binl code phi_e lock rv
+// sampled just before each CKR rising edge takes effect: sel is the SEL that was applied for
+// this FREF edge; bin, binl, code (leading ones of THERM from bit 0) and rv are the inputs the
+// logic reads at this edge (rv is the count the counter captured at the previous CKR edge);
+// phi_e (sixths of a DCO period, 8 fraction bits) is the port as it stands before this edge
+// (with the current rtl, the phase error of the FREF edge three lines up).
+module logic_cosim #(
+  parameter int NT        = 36,
+  parameter int OPEN_LOOP = 0,
+  parameter int RV_OFS    = 0
+) (
+  input  wire [17:0]      din,
+  input  wire [31:0]      dthl,
+  input  wire [15:0]      dthh,
+  output wire [18:0]      dout
+);
+  wire          ckr   = din[17];
+  wire          rst_n = din[16];
+  wire [3:0]    fcw   = din[15:12];
+  wire [5:0]    rv    = din[11:6];
+  wire [2:0]    bin   = din[5:3];
+  wire [2:0]    binl  = din[2:0];
+  wire [47:0]   therm_all = {dthh, dthl};
+  wire [NT-1:0] therm = therm_all[NT-1:0];
+
+  wire [4:0] band;
+  wire [7:0] fine;
+  wire       dither, tdc_en, lock;
+  wire [2:0] sel, state;
+  wire signed [15:0] phi_e;
+  wire [5:0] rv_l = rv + 6'(RV_OFS);
+
+  adpll_logic #(.NT(NT)) u_logic (
+    .ckr(ckr), .rst_n(rst_n), .fcw(fcw), .rv(rv_l), .bin(bin), .binl(binl), .therm(therm),
+    .band(band), .fine(fine), .dither(dither), .sel(sel), .tdc_en(tdc_en), .lock(lock),
+    .state(state), .phi_e(phi_e));
+
+  // open-loop hold for the slide test: codes frozen at the first LOCK
+  reg       held = 1'b0;
+  reg [4:0] band_h = 5'd0;
+  reg [7:0] fine_h = 8'd0;
+  always @(posedge ckr)
+    if (OPEN_LOOP != 0 && !held && lock) begin
+      held   <= 1'b1;
+      band_h <= band;
+      fine_h <= fine;
+    end
+  wire [4:0] band_o   = held ? band_h : band;
+  wire [7:0] fine_o   = held ? fine_h : fine;
+  wire       dither_o = held ? 1'b0   : dither;
+
+  assign dout = {band_o, fine_o, dither_o, sel, tdc_en, lock};
+
+  // monitor: one line per CKR rising edge
+  integer fd;
+  initial begin
+    fd = $fopen("logic.log", "w");
+    $fdisplay(fd, "# time_ps state band fine dither sel bin binl code phi_e lock rv");
+  end
+
+  function automatic integer lead_ones(input [NT-1:0] t);
+    integer i;
+    begin
+      lead_ones = NT;
+      for (i = NT - 1; i >= 0; i = i - 1)
+        if (!t[i]) lead_ones = i;
+    end
+  endfunction
+
+  always @(posedge ckr) begin
+    $fdisplay(fd, "%0t %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d", $time, state, band_o, fine_o,
+              dither_o, sel, bin, binl, lead_ones(therm), phi_e, lock, rv);
+    $fflush(fd);
+  end
+endmodule

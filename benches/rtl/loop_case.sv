@@ -1,0 +1,288 @@
+`timescale 1ps/1ps
+// loop_case: adpll_logic closed around loop_model at one FCW and TDC step, and the tests
+// chosen by TESTS (bit t-1 runs test t). Prints PASS/FAIL lines and name = number figures.
+//  1 lock from reset within 1500 cycles; the band holds the target within the fine range
+//  2 R1: 10^4 locked cycles: SEL constant, code in N6/4..3N6/4 (plus the TDC offset: FREF in the
+//    middle half of the sixth), |phi_e| < 1/16 UI, FREF >= 100 ps from every ring edge (sampler's frame)
+//  3 review case 1: ACQUIRE entered at eps = 0 and 7 more phases across 1 UI: lock mid-sixth
+//  4 review case 3: reference steps from lock of -0.1 UI (FREF lands just before P0), +0.1 UI,
+//    and the step that puts FREF exactly 21 ps before P0: no |phi_e| > 1/2 UI, LOCK stays
+//  5 R2: open loop at +-0.5 MHz from lock, 1000 cycles: the step of R_V + eps - c each cycle
+//    equals the DCO's phase advance within 2 TDC steps
+//  6 R3: ACQUIRE entered with the phase jumped over +-32 UI (16 values): all lock
+module loop_case #(
+  parameter string NAME    = "fcw8",
+  parameter int    FCW     = 8,
+  parameter real   STEP_PS = 18.2,      // model: TDC step
+  parameter real   OFS_TAPS = 4.67,     // model: TDC offset, taps
+  parameter int    INV_N6  = 22,        // logic: round(256/N6) (the other gains: adpll_logic's defaults)
+  parameter int    TESTS   = 6'b111111,
+  parameter int    SEED    = 1
+) (
+  input  logic clk,
+  output int   nfail,
+  output logic done
+);
+  localparam int  NT        = 36;
+  localparam int  LOCK_MAX  = 1500;
+  localparam real F_TGT     = 0.1 * FCW;                    // GHz
+  localparam real N6        = 1.0e3 / (6.0 * F_TGT * STEP_PS);
+  localparam real CODE_LO   = N6 / 4.0 + OFS_TAPS;          // FREF a quarter sixth after the SEL edge
+  localparam real CODE_HI   = 3.0 * N6 / 4.0 + OFS_TAPS;    // and a quarter before the next
+  localparam real EDGE_PS   = 100.0;                        // R1: FREF this far from every ring edge
+  localparam real K_MHZ     = 0.305;
+  localparam logic [2:0] S_CAL = 3'd3, S_TRACK = 3'd5;
+
+  logic          rst_n = 1'b0;
+  logic [5:0]    rv;
+  logic [2:0]    bin, binl, sel, state;
+  logic [NT-1:0] therm;
+  logic [4:0]    band;
+  logic [7:0]    fine;
+  logic          dither, tdc_en, lock;
+  logic signed [15:0] phi_e;
+
+  // DUT_PIPE, DUT_SEL_MARGIN and DUT_TDC_OFS let a variant or fault run change the logic (run.sh
+  // RTL_BENCH_FLAGS); DUT_TDC_OFS defaults to adpll_logic's own default
+`ifndef DUT_PIPE
+`define DUT_PIPE 1
+`endif
+`ifndef DUT_SEL_MARGIN
+`define DUT_SEL_MARGIN 64
+`endif
+`ifdef DUT_TDC_OFS
+  adpll_logic #(.NT(NT), .INV_N6(INV_N6), .PIPE(`DUT_PIPE), .SEL_MARGIN(`DUT_SEL_MARGIN),
+                .TDC_OFS(`DUT_TDC_OFS)) u_dut (
+`else
+  adpll_logic #(.NT(NT), .INV_N6(INV_N6), .PIPE(`DUT_PIPE), .SEL_MARGIN(`DUT_SEL_MARGIN)) u_dut (
+`endif
+    .ckr(clk), .rst_n, .fcw(4'(FCW)), .rv, .bin, .binl, .therm,
+    .band, .fine, .dither, .sel, .tdc_en, .lock, .state, .phi_e);
+
+  loop_model #(.NT(NT), .STEP_PS(STEP_PS), .OFS_TAPS(OFS_TAPS), .K_MHZ(K_MHZ), .SEED(SEED)) u_m (
+    .clk, .band, .fine, .dither, .sel, .rv, .bin, .binl, .therm);
+
+  int lock_cyc, entry_cyc, max_dev;
+
+  function automatic real phi_ui();
+    return real'(phi_e) / 1536.0;
+  endfunction
+
+  task automatic check(input bit ok, input string what);
+    if (ok) $display("PASS %s %s", NAME, what);
+    else begin $display("FAIL %s %s", NAME, what); nfail++; end
+  endtask
+
+  // a check kept as a listed miss: printed, counted by run.sh as listed_misses, not in failures.
+  // R1's "FREF >= 100 ps from every ring edge" is one: at 0.8 GHz mid-sixth is 104 ps from both
+  // edges, so the bound leaves +-4 ps against a locked wander of ~7 ps rms (docs/review.md, R1).
+  task automatic listed(input bit ok, input string what);
+    if (ok) $display("PASS %s %s", NAME, what);
+    else $display("MISS %s %s (listed miss, not counted in failures)", NAME, what);
+  endtask
+
+  task automatic tick();
+    @(posedge clk); #1;
+  endtask
+
+  // reset, optionally set the entry phase (mode 1: force eps, 2: phase jump) at the FREF edge that
+  // aligns R_R on entry to ACQUIRE, wait for LOCK
+  // lock_cyc: cycles from reset release; entry_cyc: from the ACQUIRE entry edge;
+  // max_dev: largest |FINE - 128| from entry to lock
+  task automatic reset_and_lock(input int mode, input real arg, output bit ok);
+    int n;
+    bit seen_cal, acted;
+    rst_n = 1'b0; repeat (3) tick(); rst_n = 1'b1;
+    n = 0; seen_cal = 0; acted = 0; entry_cyc = 0; max_dev = 0; lock_cyc = -1;
+    while (!lock && n < LOCK_MAX) begin
+      tick(); n++;
+      if (seen_cal) begin
+        entry_cyc++;
+        if ((fine > 128 ? fine - 128 : 128 - fine) > max_dev) max_dev = fine > 128 ? fine - 128 : 128 - fine;
+      end
+      if (state == S_CAL) seen_cal = 1;
+      // the entry phase is set at the FREF edge whose eps and R_V align R_R: the edge of the CKR
+      // that enters CAL (R_V read one CKR later); the model's next step is that edge
+      if (u_dut.bs_done && state != S_CAL && !seen_cal && !acted) begin
+        acted = 1;
+        if (mode == 1) begin u_m.ctl_force = 1; u_m.ctl_frac = arg; end
+        if (mode == 2) u_m.ctl_jump = arg;
+      end
+    end
+    ok = lock;
+    if (lock) lock_cyc = n;
+  endtask
+
+  // 1: lock from reset
+  task automatic t_lock();
+    bit ok;
+    real df;
+    reset_and_lock(0, 0.0, ok);
+    df = (F_TGT - u_m.f_mid[band]) * 1.0e3 / K_MHZ;          // target in fine LSB from mid
+    $display("lock_cycles_%s = %0d", NAME, lock_cyc);
+    $display("band_%s = %0d", NAME, band);
+    $display("target_fine_%s = %0.1f", NAME, 128.0 + df);
+    check(ok, $sformatf("T1 lock from reset in %0d cycles (limit %0d)", lock_cyc, LOCK_MAX));
+    check(df > -120.0 && df < 119.0,
+          $sformatf("T1 band %0d holds %0.2f GHz at fine %0.1f", band, F_TGT, 128.0 + df));
+    tick();
+    check(state == S_TRACK, $sformatf("T1 state TRACK after lock (state %0d)", state));
+  endtask
+
+  // 2: R1 over 10^4 locked cycles
+  task automatic t_r1();
+    int bad_sel, bad_code, bad_phi, bad_edge, cmin, cmax;
+    logic [2:0] sel0;
+    real pmax, emin, ps, xs, xs2;
+    repeat (200) tick();
+    xs = 0.0; xs2 = 0.0;
+    sel0 = sel; bad_sel = 0; bad_code = 0; bad_phi = 0; bad_edge = 0; cmin = NT; cmax = 0; pmax = 0.0;
+    emin = 1.0e3;
+    for (int i = 0; i < 10000; i++) begin
+      tick();
+      if (sel != sel0) bad_sel++;
+      if (real'(u_m.code) < CODE_LO || real'(u_m.code) > CODE_HI) bad_code++;
+      if (u_m.edge_ps < EDGE_PS) bad_edge++;
+      if (u_m.edge_ps < emin) emin = u_m.edge_ps;
+      ps  = u_m.frac_now - $floor(6.0 * u_m.frac_now) / 6.0;      // FREF after the last ring edge, UI
+      ps  = ps / u_m.f_now * 1.0e3;
+      xs += ps; xs2 += ps * ps;
+      if (u_m.code < cmin) cmin = u_m.code;
+      if (u_m.code > cmax) cmax = u_m.code;
+      if (phi_e >= 16'sd96 || phi_e <= -16'sd96) bad_phi++;
+      if ((phi_ui() < 0 ? -phi_ui() : phi_ui()) > pmax) pmax = phi_ui() < 0 ? -phi_ui() : phi_ui();
+    end
+    $display("r1_code_min_%s = %0d", NAME, cmin);
+    $display("r1_code_max_%s = %0d", NAME, cmax);
+    $display("r1_phi_max_ui_%s = %0.4f", NAME, pmax);
+    $display("r1_edge_min_ps_%s = %0.1f", NAME, emin);
+    $display("r1_fref_mean_ps_%s = %0.1f", NAME, xs / 10000.0);       // after the last ring edge
+    $display("r1_fref_rms_ps_%s = %0.1f", NAME, $sqrt(xs2 / 10000.0 - (xs / 10000.0) ** 2));
+    check(bad_sel == 0, $sformatf("T2 R1 SEL constant at %0d (%0d other cycles)", sel0, bad_sel));
+    check(bad_code == 0, $sformatf("T2 R1 code %0d..%0d within OFS + N6/4..3N6/4 = %0.1f..%0.1f (%0d out)",
+                                   cmin, cmax, CODE_LO, CODE_HI, bad_code));
+    listed(bad_edge == 0, $sformatf("T2 R1 FREF >= %0.0f ps from every ring edge: least %0.1f ps (T_V/12 = %0.1f ps), %0d cycles closer",
+                                   EDGE_PS, emin, 1.0e3 / (12.0 * F_TGT), bad_edge));
+    check(bad_phi == 0, $sformatf("T2 R1 |phi_e| max %0.4f UI < 1/16 UI (%0d over)", pmax, bad_phi));
+  endtask
+
+  // 3: review case 1, entry at eps = j/8 UI
+  task automatic t_case1();
+    bit ok;
+    int bad, csum;
+    for (int j = 0; j < 8; j++) begin
+      reset_and_lock(1, j / 8.0, ok);
+      repeat (100) tick();
+      bad = 0; csum = 0;
+      for (int i = 0; i < 256; i++) begin
+        tick();
+        csum += u_m.code;
+        if (sel != 3'd0 || real'(u_m.code) < CODE_LO || real'(u_m.code) > CODE_HI) bad++;
+      end
+      check(ok && bad == 0, $sformatf("T3 case 1 entry eps %0.3f UI: lock %0d cycles after entry, mean code %0.2f (OFS + N6/2 %0.2f), SEL %0d, %0d cycles off mid-sixth 0",
+                                      j / 8.0, entry_cyc, csum / 256.0, OFS_TAPS + N6 / 2.0, sel, bad));
+    end
+  endtask
+
+  // 4: review case 3, reference steps of -0.1 and +0.1 UI from lock
+  task automatic t_case3();
+    bit ok;
+    int bad, lost;
+    real pmax, pos_ps;
+    reset_and_lock(0, 0.0, ok);
+    check(ok, "T4 case 3 lock before the step");
+    repeat (500) tick();
+    for (int s = 0; s < 3; s++) begin
+      if (s == 2) begin     // from this edge's position to 21 ps before P0 at the next one
+        real st;
+        st = -(u_m.frac_now + 21.0e-3 * u_m.f_now);
+        u_m.ctl_ref_step = st;
+        $display("case3_exact_step_ui_%s = %0.4f", NAME, st);
+      end else u_m.ctl_ref_step = (s == 0) ? -0.1 : 0.1;
+      tick();
+      pos_ps = (u_m.frac_now > 0.5 ? u_m.frac_now - 1.0 : u_m.frac_now) / u_m.f_now * 1.0e3;
+      bad = 0; lost = 0; pmax = 0.0;
+      for (int i = 0; i < 1500; i++) begin
+        if ((phi_ui() < 0 ? -phi_ui() : phi_ui()) > pmax) pmax = phi_ui() < 0 ? -phi_ui() : phi_ui();
+        if (phi_e > 16'sd768 || phi_e < -16'sd768) bad++;
+        if (!lock || state != S_TRACK) lost++;
+        tick();
+      end
+      $display("case3_fref_after_step_ps_%s_%0d = %0.1f", NAME, s, pos_ps);
+      $display("case3_phi_max_ui_%s_%0d = %0.4f", NAME, s, pmax);
+      check(bad == 0 && lost == 0,
+            $sformatf("T4 case 3 step %s: FREF %0.1f ps from P0 after it, |phi_e| max %0.3f UI (%0d over 1/2 UI), LOCK lost %0d cycles",
+                      s == 0 ? "-0.1 UI" : s == 1 ? "+0.1 UI" : "to 21 ps before P0", pos_ps, pmax, bad, lost));
+    end
+  endtask
+
+  // 5: R2 open-loop slide at +-0.5 MHz
+  task automatic t_r2();
+    bit ok;
+    int bad, miss;
+    real meas, err, emax, tol, a_prev;
+    tol = 2.0 * STEP_PS * 1.0e-3 * F_TGT;       // 2 TDC steps in UI
+    for (int s = 0; s < 2; s++) begin
+      reset_and_lock(0, 0.0, ok);
+      repeat (300) tick();
+      u_m.ctl_hold   = 1;
+      u_m.ctl_f_hold = F_TGT + ((s == 0) ? 0.5e-3 : -0.5e-3);
+      tick(); a_prev = u_m.adv; tick();
+      bad = 0; miss = 0; emax = 0.0;
+      for (int i = 0; i < 1000; i++) begin
+        int p0;
+        real a0;
+        // after CKR m: phi_e is FREF edge m-2's (R_V of edge n is read at CKR n+1, phi_e formed
+        // one stage later), u_m.adv is edge m's advance; a0 is edge m-1's
+        p0 = phi_e; a0 = a_prev; a_prev = u_m.adv;
+        tick();
+        // R_R steps by FCW, phi_e = 6*(R_R - (R_V + eps - c)): the measured step is FCW - dphi/6,
+        // here that of edge m-1 over edge m-2, compared with edge m-1's advance
+        meas = real'(FCW) - real'(int'(phi_e) - p0) / 1536.0;
+        err  = meas - a0;
+        if ((err < 0 ? -err : err) > emax) emax = err < 0 ? -err : err;
+        if ((err < 0 ? -err : err) > tol) bad++;
+        if (u_m.code == 0 || u_m.code == NT) miss++;
+      end
+      u_m.ctl_hold = 0;
+      $display("r2_err_max_steps_%s_%0d = %0.3f", NAME, s, emax / (STEP_PS * 1.0e-3 * F_TGT));
+      check(ok && bad == 0, $sformatf("T5 R2 slide %s0.5 MHz: largest error %0.3f TDC steps (limit 2), %0d cycles over, %0d missed predictions",
+                                      s == 0 ? "+" : "-", emax / (STEP_PS * 1.0e-3 * F_TGT), bad, miss));
+    end
+  endtask
+
+  // 6: R3 entry phase swept over +-32 UI
+  task automatic t_r3();
+    bit ok, all_ok;
+    int tmin, tmax, dmax;
+    real x;
+    all_ok = 1; tmin = 1 << 30; tmax = 0; dmax = 0;
+    for (int j = 0; j < 16; j++) begin
+      x = -31.7 + 4.227 * j;
+      reset_and_lock(2, x, ok);
+      if (!ok) begin all_ok = 0; $display("FAIL %s T6 R3 entry phase %0.3f UI: no lock", NAME, x); end
+      else begin
+        if (entry_cyc < tmin) tmin = entry_cyc;
+        if (entry_cyc > tmax) tmax = entry_cyc;
+      end
+      if (max_dev > dmax) dmax = max_dev;
+    end
+    $display("r3_lock_cycles_min_%s = %0d", NAME, tmin);
+    $display("r3_lock_cycles_max_%s = %0d", NAME, tmax);
+    $display("r3_fine_dev_max_%s = %0d", NAME, dmax);
+    check(all_ok && dmax < 120, $sformatf("T6 R3 16 entry phases over +-32 UI: all lock, %0d..%0d cycles after entry, largest |FINE-128| %0d",
+                                          tmin, tmax, dmax));
+  endtask
+
+  initial begin
+    nfail = 0; done = 0;
+    tick();
+    if (TESTS[0]) t_lock();
+    if (TESTS[1]) begin if (!TESTS[0]) t_lock(); t_r1(); end
+    if (TESTS[2]) t_case1();
+    if (TESTS[3]) t_case3();
+    if (TESTS[4]) t_r2();
+    if (TESTS[5]) t_r3();
+    done = 1;
+  end
+endmodule

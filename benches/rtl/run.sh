@@ -1,0 +1,28 @@
+#!/bin/sh
+# The logic's bench: builds adpll_logic with the loop model in Verilator (assertions on),
+# runs every case and prints failures = N (bench failures + assertion failures) last.
+# Exit status 0 unless the bench could not be built or run. Usage: benches/rtl/run.sh [build dir]
+# RTL_BENCH_FLAGS adds Verilator options, e.g. +define+DUT_SEL_MARGIN=0 for a fault run.
+set -u
+ROOT=$(cd "$(dirname "$0")/../.." && pwd)
+OUT=${1:-${SIGNOFF_DIR:-$ROOT/build/rtl}}
+mkdir -p "$OUT"
+verilator --binary --timing --assert -Wno-fatal -Wno-lint -Wno-style ${RTL_BENCH_FLAGS:-} \
+  --top-module tb_adpll --Mdir "$OUT/obj_dir" -o tb_adpll --build-jobs 2 \
+  "$ROOT"/rtl/*.sv "$ROOT"/benches/rtl/loop_model.sv "$ROOT"/benches/rtl/loop_case.sv \
+  "$ROOT"/benches/rtl/tb_adpll.sv > "$OUT/build.log" 2>&1 || {
+  cat "$OUT/build.log"; echo "rtl bench: build failed" >&2; exit 2; }
+"$OUT/obj_dir/tb_adpll" +verilator+error+limit+1000000 > "$OUT/run.log" 2>&1
+rc=$?
+grep -v '^failures' "$OUT/run.log"
+tb=$(sed -n 's/^failures_tb = \([0-9]*\)$/\1/p' "$OUT/run.log")
+asrt=$(grep -c 'Assertion failed\|%Error' "$OUT/run.log")
+if [ -z "$tb" ]; then
+  echo "FAIL bench did not report (simulator exit $rc)"
+  echo "failures = $((asrt + 1))"
+  exit 0
+fi
+echo "listed_misses = $(grep -c '^MISS' "$OUT/run.log")"
+echo "assertion_failures = $asrt"
+echo "failures = $((tb + asrt))"
+exit 0

@@ -1,0 +1,43 @@
+`timescale 1ps/1ps
+// tb_adpll: the logic's bench (row logic_bench, figure failures). Cases run side by side, each
+// with its own adpll_logic, loop model and seed. INV_N6 = round(256/N6) with N6 the model's TDC
+// taps a sixth at the case's frequency (the value the gain calibration will measure).
+module tb_adpll;
+  localparam int NC = 4;
+  logic clk = 1'b0;
+  always #5000 clk = ~clk;                      // CKR, 10 ns
+
+  int   nf [NC];
+  logic dn [NC];
+
+  // Model: the blocks as measured at tt (tdc bench: step 18.2 ps, offset 85 ps = 4.67 taps;
+  // dco bench: K 0.305 MHz/LSB). INV_N6 per case: N6 = 1e3/(6*f*18.2) = 15.26 at 0.6 GHz -> 17,
+  // 13.08 at 0.7 -> 20, 11.45 at 0.8 -> 22. fcw8ss: the TDC at ss_hot (step 23.1 ps, N6 9.02,
+  // offset 115 ps = 4.98 taps, blocks/tdc.spice) under the logic's tt parameters (INV_N6 22,
+  // offset 4.67 taps), a robustness case until the gain calibration measures N6.
+  loop_case #(.NAME("fcw6"),   .FCW(6), .STEP_PS(18.2), .OFS_TAPS(4.67), .INV_N6(17), .TESTS(6'b110111), .SEED(6))
+    c6 (.clk, .nfail(nf[0]), .done(dn[0]));
+  loop_case #(.NAME("fcw7"),   .FCW(7), .STEP_PS(18.2), .OFS_TAPS(4.67), .INV_N6(20), .TESTS(6'b000011), .SEED(7))
+    c7 (.clk, .nfail(nf[1]), .done(dn[1]));
+  loop_case #(.NAME("fcw8"),   .FCW(8), .STEP_PS(18.2), .OFS_TAPS(4.67), .INV_N6(22), .TESTS(6'b110111), .SEED(8))
+    c8 (.clk, .nfail(nf[2]), .done(dn[2]));
+  loop_case #(.NAME("fcw8ss"), .FCW(8), .STEP_PS(23.1), .OFS_TAPS(4.98), .INV_N6(22), .TESTS(6'b001011), .SEED(9))
+    c8s (.clk, .nfail(nf[3]), .done(dn[3]));
+
+  initial begin : run
+    int total, ncyc;
+    ncyc = 0;
+    while (ncyc < 200000) begin
+      @(posedge clk); ncyc++;
+      if (dn[0] && dn[1] && dn[2] && dn[3]) break;
+    end
+    total = 0;
+    for (int i = 0; i < NC; i++) begin
+      if (!dn[i]) begin $display("FAIL case %0d did not finish in %0d cycles", i, ncyc); total++; end
+      total += nf[i];
+    end
+    $display("bench_cycles = %0d", ncyc);
+    $display("failures_tb = %0d", total);
+    $finish;
+  end
+endmodule

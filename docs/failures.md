@@ -1,0 +1,126 @@
+# Design failures
+
+One note a failure met while designing: what failed, its cause, and the fix. Newest last within
+each block.
+
+## Logic (rtl/)
+
+**Predictions missed at sixth boundaries (predictor margin).** With SEL = floor(ε) the prediction
+missed whenever FREF sat within noise of a sixth boundary: in the rtl bench's open-loop slide (R2)
+67 to 130 missed predictions a run, errors up to 13 TDC steps, 4 failures, in both directions.
+Cause: the selected edge could fall after FREF by a noise-sized amount. Fix: SEL = floor(ε − 1/4
+sixth), so FREF always lies at least a quarter sixth after the SEL edge; at lock SEL stays 0.
+
+**Lock half a tap late.** With the TDC code quantised by floor, the loop locked half a tap after
+mid-sixth: 92 ps from the next edge at 25 ps steps, short of R1's 100 ps. Fix: the fraction is
+taken at the middle of the tap, ε = SEL + (code + ½)/N̂6.
+
+**Logic too slow for its period.** The first, unpipelined phase detector took 10 ns at tt on
+sky130hd (a 16-deep priority chain in the TDC decode), against the 5.5 ns that R5 sets. Fix so
+far: two phase-detector stages and a filter register (PIPE = 1); 6.1 ns at tt and 12.7 ns in the
+slow library remain (see signoff/pending, `flow`).
+
+## Sampler and predictor (blocks/predictor.spice)
+
+**Sampler saw FREF ~90 ps later than the TDC.** The first replica on P0..P5 matched only the SEL
+mux, while CKVP also passes the TDC's input inverter and first line stage before the flops
+compare. Fix: each replica carries the mux path and the TDC's input shape.
+
+## TDC (blocks/tdc.spice)
+
+**Polarity reversed.** Three inversions from CKVP to the first tap reversed the thermometer's
+sense. Fix: two (input driver and first line stage).
+
+**Rise/fall imbalance.** 2/4 µm line stages gave DNL 0.58 LSB (rising edges 1.8 times slower).
+Fix: P/N = 3.
+
+**Half-step flops too slow.** Flops comparing a tap with VREF = VDD/2, for half-stage steps, took
+~0.6 ns to resolve with the tap at 0 V (only the VREF side draws current), so the CKVP edge
+reached the tap first and the flop read 1 early; the flop sweep failed. Cause: one input of the
+sense stage near ground. Fix: see the TDC's later notes.
+
+## Benches
+
+**Lost figures in multi-run decks.** Each `tran` in a control section opens a new plot, and
+vectors of the earlier plot are gone. Fix: print after each run and carry values in variables.
+
+## Frame of the sampler, retimer and counter (blocks/predictor.spice, retimer.spice, counter.spice)
+
+**Retimer and sampler ~350 ps apart.** The sampler saw the phases through the SEL-mux replica and
+the TDC's input (~378 ps) against FREFD (~300 ps); the retimer sampled FREFD with CKV behind a
+single TG (~25 ps). The two frames differed by ~0.28 UI at 0.8 GHz, more than the retimer's T_V/6
+margin, so its safe-edge choice could sample the edge FREF sits on, and c_int(BINL) broke when
+bins changed. A first fix (the predictor's path on the retimer's and counter's clocks) was judged
+with an ideal sampler and showed errors at the bin 3→4 change that came from the bench. Fix: the
+predictor outputs its own replica-delayed P0/P3 as CKVD/CKVBD, which clock the retimer and the
+counter, and the retimer delays FREFD by copies of the sampler's clock buffer. Frame bench
+(benches/frame/frame.sp), tt: frame_errors 0 at 0.6, 0.8 and 1.2 GHz; c_int {1,1,1,1,2,2};
+retimer margin 299 / 203 / 133 ps.
+
+**dffr comes out of reset with Q = 1 when reset is released while CK is high.** The master's reset
+sets the state opposite to the one the slave needs for Q = 0. The counter only uses differences,
+so the loop is unaffected, but the leaf does not do what it claims. Not fixed yet (signoff/pending,
+dffr_reset): reset the master to the slave-consistent state.
+
+## Digital leaves and DCO-rate blocks (xschem/*.sch, counter, div2, outbuf)
+
+**Counter slower than planned.** 1.6 GHz at tt and 1.2 at ss_hot: clk→Q0 ~280 ps under a fan-out
+of 5, from a weak slave NOR in dffr. Fix: NOR nfet 0.65→1.0 µm, pfet 2.0→3.0 µm, QB inverter
+0.65/1.3→1.0/2.0 µm: 1.8 / 1.4 / 2.4 GHz.
+
+**Divider read slow.** The symmetric divider started at its metastable DC point (I = IB). Fix: an
+`.ic` in every deck that holds it.
+
+**Output buffer margin.** An x10 last stage rose in 146 ps at ss_hot against 150; x12 gives 127 ps.
+
+## DCO (blocks/dco.spice)
+
+**Corner spread too wide with light starving.** With 14 µm² tails and more current the ring was
+held back by the tails' voltage drop, not their current, and r came out 1.8–1.9. Fix: the tails set
+the current (28/56 µm², 20× the bias), and the bias gives more current when hot: r = 1.36. Cost:
+tail flicker now reaches the frequency directly; phase noise is not measured yet.
+
+**Small-swing mode.** At L = 0.15 µm the starved ring fell into a small-swing mode in which the
+phase buffers stopped switching. Fix: L = 0.2 µm in the ring inverters.
+
+**Complement phases early.** A transmission-gate splitter put the complement phases ~100 ps early.
+Fix: a true path of two inverters and a complement path of three, sized to equal delay.
+
+**Open:** CKV duty 0.44–0.48 (a duty-correcting CKV stage is needed, R7); fine DNL ~1.2 LSB at
+ss_hot and ff_cold (bits built from unlike units); fine range ÷ band step 1.45 at ss_hot (target 1.5).
+
+## The whole loop (benches/loop, blocks/adpll.spice)
+
+**Joined netlist lost a subcircuit.** Each cell netlist carries its leaves, so the joined netlist
+repeats inv, dffr, senseff and others; ngspice 45 warned "redefinition of .subckt, ignored" and then
+lost tdc_cc, a later, different subcircuit ("unknown subckt"). Fix: the loop bench writes the
+joined netlist with each subcircuit once (benches/loop/loop.py, dedupe_netlist), and stops on a
+repeated name with a different body.
+
+**The transistor loop is too slow to lock in a run (R8).** 200 ns slices of the whole deck at tt:
+~110–170 points a DCO cycle at ~65–75 ms a point with 2200 transistors, ~8 s a cycle: reset to
+LOCK (~3 µs) needs ~6–7 h on one thread. Attempts: (1) the deck as built, sparse solver: 20 ns in
+170 s of analysis; (2) KLU: 1.3× faster; (3) KLU with reltol 3e-3, trtol 10, chgtol 1e-14: 1.5×
+fewer points, 128 s for 20 ns. Not enough by ~6×. Cause: 938 transistors in the half-step TDC,
+414 in the counter with static flops, 368 in the predictor's replicas, all evaluated at every
+point, and edges in the TDC line at every cycle. Next: TDC_EN gating of the line (R8), fewer
+taps, TSPC flops in the counter and capture registers, fewer counter bits, and a faster lock.
+
+## Behavioural loop and d_cosim (benches/behavioural, benches/common)
+
+**The logic read R_V one CKR cycle late.** The counter captures at CKR's rising edge, the same edge
+at which the logic samples rv, so rv at edge k was the count of edge k−1, while BINL and ε were of
+edge k: a 1 UI error at each BINL 3↔4 crossing (R2 slide: 10 bad cycles each way; the raw block
+outputs, paired right, had none). Fix: the logic pairs rv with the BINL, ε and miss of the edge
+it belongs to (rtl/phase_detector.sv, band_search.sv).
+
+**d_cosim vectors over 32 bits are corrupted** by ngspice 45's Icarus shim (the upper word lands on
+bits 31..0). Fix: the wrapper takes THERM as two vectors of at most 32 bits.
+
+**XSPICE delays.** Digital models add rise/fall delays (1 ns by default, also in d_dff) to their
+other delays, and a delay under 1 ps silently becomes 1 ns. Fix: every model sets all its delays,
+at least 1 ps.
+
+**d_osc edges ±3 ps off.** Fix: the DCO stand-in is the analog `square` at 6f into a Johnson counter.
+
+**Case-insensitive names.** A digital node `in` was the port `IN`. Fix: digital nodes take a `d` prefix.
