@@ -1,6 +1,7 @@
 # tramway-clock: build and check.
 #   make            leaf netlists and cell netlists (what the benches and signoff read)
 #   make loop       the main job: the transistor loop at tt, FCW 8, lock time and lock-transient PNG
+#   make lock-behavioural  the behavioural loop (stand-ins, real RTL) at tt, FCW 8, and its lock PNG
 #   make rtl        the logic's Verilator bench
 #   make signoff    signoff run signoff/adpll.toml (the project's sign-off)
 #   make test       what CI runs: netlists, the logic's bench, then the sign-off
@@ -15,7 +16,7 @@ LEAVES      := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCH))
 BLOCKS      := $(filter-out blocks/adpll.spice,$(wildcard blocks/*.spice))
 CELLS       := $(patsubst blocks/%.spice,build/cells/%.spice,$(BLOCKS))
 
-.PHONY: all leaves cells loop rtl signoff test clean
+.PHONY: all leaves cells loop lock-behavioural rtl signoff test clean
 all: cells
 
 leaves: $(LEAVES)
@@ -31,6 +32,11 @@ build/cells/%.spice: blocks/%.spice $(LEAVES) tools/assemble.py
 
 loop: cells
 	$(PYTHON) benches/loop/main.py --corner tt --fcw 8
+
+lock-behavioural:
+	RUN=build/beh_lock TSTOP=4u FCW=8 NT=36 bash benches/behavioural/run_loop.sh
+	$(PYTHON) benches/loop/plot_lock.py build/beh_lock/logic.log docs/plots/lock_transient_behavioural_tt_fcw8.png \
+	  "behavioural loop (stand-ins, real RTL by d_cosim), tt, FCW 8"
 
 rtl:
 	bash benches/rtl/run.sh

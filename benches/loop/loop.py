@@ -151,10 +151,10 @@ def points_of(log):
     return int(rows[-1])
 
 
-def read_monitor(run_dir):
-    path = pathlib.Path(run_dir) / LOG_NAME
+def read_monitor(run_dir, name=LOG_NAME):
+    path = pathlib.Path(run_dir) / name
     if not path.exists():
-        raise SystemExit(f"loop: the logic monitor wrote no {LOG_NAME}")
+        raise SystemExit(f"loop: the logic monitor wrote no {name}")
     rows = []
     for line in path.read_text().splitlines():
         if not line.strip() or line.startswith("#"):

@@ -16,6 +16,7 @@ HERE = pathlib.Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 sys.path.insert(0, str(HERE))
 import loop  # noqa: E402
+from plot_lock import plot  # noqa: E402
 
 CORNERS = {  # name: (process, vdd, temp, rescap)
     "tt": ("tt", 1.8, 27, "res_typical__cap_typical"),
@@ -56,32 +57,6 @@ def netlist(run_dir):
     return path
 
 
-def plot(rows, lock_t, out_png, corner, fcw):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-    t = [r["t"] * 1e6 for r in rows]
-    fig, ax = plt.subplots(3, 1, figsize=(7, 6), sharex=True)
-    ax[0].step(t, [r["band"] for r in rows], where="post")
-    ax[0].set_ylabel("BAND")
-    ax[1].step(t, [r["fine"] for r in rows], where="post")
-    ax[1].set_ylabel("FINE")
-    ax[2].plot(t, [max(-2, min(2, r["phi"])) for r in rows], ".", ms=2)
-    ax[2].set_ylabel("phase error (UI)")
-    ax[2].set_xlabel("time (us)")
-    for a in ax:
-        a.grid(alpha=0.3)
-        if lock_t is not None:
-            a.axvline(lock_t * 1e6, color="r", lw=0.8)
-    title = f"transistor loop, {corner}, FCW {fcw}: reset to LOCK"
-    if lock_t is not None:
-        title += f" in {(lock_t - loop.T_RST) * 1e6:.2f} us"
-    ax[0].set_title(title)
-    fig.tight_layout()
-    out_png.parent.mkdir(parents=True, exist_ok=True)
-    fig.savefig(out_png, dpi=80)
-
-
 def main():
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("--corner", default="tt", choices=CORNERS)
@@ -96,7 +71,7 @@ def main():
     figs, rows, lock_t = loop.run_loop(run_dir, hdr, net, a.fcw, vdd, a.tstop, loop.n6_of_logic(),
                                        do_slice=not a.no_slice)
     png = ROOT / f"docs/plots/lock_transient_{a.corner}_fcw{a.fcw}.png"
-    plot(rows, lock_t, png, a.corner, a.fcw)
+    plot(rows, lock_t, png, f"whole transistor loop, {a.corner}, FCW {a.fcw}")
     print(f"lock transient: {png.relative_to(ROOT)}")
     if lock_t is None:
         print(f"no lock within {a.tstop * 1e6:g} us")

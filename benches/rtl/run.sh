@@ -22,6 +22,11 @@ if [ -z "$tb" ]; then
   echo "failures = $((asrt + 1))"
   exit 0
 fi
+# per-case counts for the project's rows on the second review's cases 1 and 3 (T3, T4): checks run, checks failed
+for t in T3:case1 T4:case3; do
+  echo "${t#*:}_checks = $(grep -c "^\(PASS\|FAIL\) [^ ]* ${t%%:*} " "$OUT/run.log")"
+  echo "${t#*:}_failures = $(grep -c "^FAIL [^ ]* ${t%%:*} " "$OUT/run.log")"
+done
 echo "listed_misses = $(grep -c '^MISS' "$OUT/run.log")"
 echo "assertion_failures = $asrt"
 echo "failures = $((tb + asrt))"

@@ -32,7 +32,40 @@ configuration, its locked limits and the pending list · `docs/` failure notes, 
 
 ## Results
 
-RESULTS_TABLE
+Every row of the specification, with the project's own rows after it. "Run" names the bench,
+the corner(s) and the commit of the run that made the figure. Status "met on the schematic": the
+DCO is not laid out yet, so no extracted netlist is simulated. Rows not met are listed, with their
+reasons, in `signoff/pending`, which CI prints; the review findings are in `docs/review.md`, the
+design failures in `docs/failures.md`.
+
+| # | row (signoff) | limit | figure | status | run |
+|---|---|---|---|---|---|
+| 1 | dco_fmin | ≤ 0.6 GHz | 0.565 / 0.569 / 0.562 GHz | met on the schematic | dco bench, tt / ss_hot / ff_cold, commit 6af0e54 |
+| 1 | dco_fmax | ≥ 0.8 GHz | 0.856 / 0.875 / 0.876 GHz | met on the schematic | dco bench, tt / ss_hot / ff_cold, commit 6af0e54 |
+| 1 | dco_overlap | ≥ 1 MHz | 29.2 / 27.5 / 33.9 MHz | met on the schematic | dco bench, tt / ss_hot / ff_cold, commit 6af0e54 |
+| 2 | loop_bandwidth | 1.2–1.9 MHz | — | not built: the model bench | — |
+| 2 | loop_peaking | ≤ 2 dB | — | not built: the model bench | — |
+| 3 | jitter | ≤ 15 ps rms | — | not built: the model bench | — |
+| 4 | lock_time | ≤ 15 µs | — | not built: the model bench (the behavioural loop, not the model, locks in 3.14 µs at tt, FCW 8) | behavioural loop (`make lock-behavioural`), tt, commit 6af0e54 |
+| 5 | quadrature | ±10 ps at 3σ | — | not built: the quad bench (CKV duty 0.44–0.48 from the dco bench says it would miss) | — |
+| 6 | ref_spur | ≤ −35 dBc | — | not measured: the whole transistor deck is too slow to reach lock (R8) | — |
+| 7 | power | ≤ 9 mW | — | not measured: the whole transistor deck is too slow to reach lock (R8) | — |
+| S | jitter_stretch | ≤ 11 ps rms | — | not built: the model bench | — |
+| — | loop_lock | ≤ 15 µs | — | not measured (R8): the 200 ns slice costs 13.0 / 10.7 / 15.8 s a DCO cycle (2200 transistors), so reset → LOCK would need ~8.7 / 7.1 / 10.5 h on one thread | loop bench, tt / ss_hot / ff_cold, commit 6af0e54 |
+| — | loop_lock_tt (project) | ≤ 15 µs | — | not met: as loop_lock | loop bench, tt, commit 6af0e54 |
+| — | model_agreement | ≤ 20 % | — | not built: the model | — |
+| — | logic_bench | 0 failures | 0 failures (3 listed misses: R1's 100 ps bound, docs/review.md) | met | rtl bench, commit 6af0e54 |
+| — | review_case1, review_case3 (project) | 0 failures | 0 of 16, 0 of 4 | met | rtl bench, commit 6af0e54 |
+| — | logic_setup, logic_hold, logic_drc, logic_lvs | ≥ 0 ns, 0 | — | not built: the logic's OpenROAD flow | — |
+
+Figures of the blocks, from their own benches (benches/<block>/) in development runs on the blocks
+as committed in 6af0e54, not in CI (docs/review.md; each bench's header says what it prints): TDC step 18.2 / 23.1 / 14.6 ps at tt /
+ss_hot / ff_cold (tdc bench); K_DCO 0.305 MHz per fine LSB at 0.8 GHz, tt, r = 1.36 (dco bench);
+counter counts right to 1.8 / 1.4 / 2.4 GHz (counter bench); output buffer 10–90 % 127 ps at
+ss_hot (outbuf bench). The lock transient of the behavioural loop (stand-ins for every block, the
+real RTL by d_cosim) is docs/plots/lock_transient_behavioural_tt_fcw8.png; the transistor loop's
+lock transient (`make loop`) is not drawn yet, since that deck does not reach lock in a run.
+
 
 ## Commands
 

@@ -124,3 +124,8 @@ at least 1 ps.
 **d_osc edges ±3 ps off.** Fix: the DCO stand-in is the analog `square` at 6f into a Johnson counter.
 
 **Case-insensitive names.** A digital node `in` was the port `IN`. Fix: digital nodes take a `d` prefix.
+
+**TDC stand-in without the block's offset.** The logic subtracts the TDC block's 85 ps offset
+(4.67 taps), but the behavioural TDC had none, so the behavioural loop locked FREF ~8 ps before
+P1 and BIN flipped 0/1 every cycle. Fix: the stand-in has the block's tt step (18.2 ps) and offset,
+and the R1 code window includes the offset.
