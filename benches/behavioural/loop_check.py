@@ -18,6 +18,7 @@ the SEL edge; TSTEP_PS, TOFS_PS and FREF_HZ may be set in the environment (18.2 
 blocks/tdc.spice at tt, as the TDC stand-in).
 """
 import os
+import re
 import sys
 
 UI = 1536                      # phi_e units in one UI
@@ -28,13 +29,19 @@ CINT = {0: 1, 1: 1, 2: 1, 3: 1, 4: 2, 5: 2}   # CKV rising edges between FREF an
 
 
 def read(path):
-    rows = []
+    """Monitor rows; a row holding x or z (CKR rising from its DC point before reset, with the
+    logic's registers still unknown) is left out and counted (x_rows); any other unparsed row stops."""
+    rows, xrows = [], 0
     with open(path) as f:
         for line in f:
             if line.startswith("#") or not line.strip():
                 continue
+            if re.search(r"[xXzZ]", line):
+                xrows += 1
+                continue
             v = [int(x) for x in line.split()]
             rows.append(dict(zip("t state band fine dither sel bin binl code phi lock rv".split(), v)))
+    print(f"x_rows = {xrows}")
     return rows
 
 

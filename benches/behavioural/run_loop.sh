@@ -5,7 +5,7 @@
 #   TRANSISTOR blocks taken from blocks/ instead of their stand-ins, e.g. "counter" or
 #              "counter tdc" [empty]: the swap is this one word. Transistor blocks bring the
 #              leaves (build/xschem/*.spice, `make leaves`) and the kit's models at CORNER.
-#   CORNER     tt | ss | ff (models for transistor blocks) [tt]; TEMP [27]; VDD [1.8]
+#   CORNER     tt | ss | ff (models for transistor blocks) [tt]; TEMP_C [27]; VDD [1.8]
 #   FCW [8]  TSTOP [20u]  TRST [50n]  TFREF [2n]: deck parameters (simulated time limits the run)
 #   RTL_DIR    folder of the logic's SystemVerilog [rtl]
 #   OPEN_LOOP, RV_OFS: logic_cosim parameters [0, 0]
@@ -17,12 +17,12 @@ set -euo pipefail
 ROOT=$(cd "$(dirname "$0")/../.." && pwd)
 RUN=${RUN:-build/run_beh/loop}
 TRANSISTOR=${TRANSISTOR:-}
-CORNER=${CORNER:-tt}; TEMP=${TEMP:-27}; VDD=${VDD:-1.8}
+CORNER=${CORNER:-tt}; TEMP_C=${TEMP_C:-27}; VDD=${VDD:-1.8}
 FCW=${FCW:-8}; TSTOP=${TSTOP:-20u}; TRST=${TRST:-50n}; TFREF=${TFREF:-2n}
 RTL_DIR=${RTL_DIR:-rtl}
 OPEN_LOOP=${OPEN_LOOP:-0}; RV_OFS=${RV_OFS:-0}
 DCO_FSET=${DCO_FSET:-0}; DCO_TSET=${DCO_TSET:-1}; DCO_FOFS=${DCO_FOFS:-0}
-NT=${NT:-32}
+NT=${NT:-36}
 BLOCKS="bias dco predictor tdc retimer counter div2 outbuf"
 
 cd "$ROOT"
@@ -46,7 +46,7 @@ inc="$RUN/loop_blocks.inc"
 {
   echo "* written by run_loop.sh; transistor blocks: ${TRANSISTOR:-none}"
   echo ".param vdd=$VDD"
-  echo ".option temp=$TEMP"
+  echo ".option temp=$TEMP_C"
   if [ -n "$TRANSISTOR" ]; then
     echo ".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice $CORNER"
     for f in build/xschem/*.spice; do [ -e "$f" ] && echo ".include $ROOT/$f"; done
@@ -65,6 +65,10 @@ inc="$RUN/loop_blocks.inc"
     fi
   done
   echo ".include $LOGIC"
+  # transistor ring and divider: the start kick that benches/dco and benches/loop give them
+  # (a ring or a symmetric divider at its DC point may not start)
+  if [[ " $TRANSISTOR " == *" dco "* ]]; then echo ".ic v(xdco.A)=0 v(xdco.B)={vdd}"; fi
+  if [[ " $TRANSISTOR " == *" div2 "* ]]; then echo ".ic v(I0)=0 v(IB0)={vdd} v(Q0)=0 v(QB0)={vdd}"; fi
 } > "$inc"
 
 sed -e "s/^\.param fcw=8 trst=50n tfref=2n tstop=20u/.param fcw=$FCW trst=$TRST tfref=$TFREF tstop=$TSTOP/" \

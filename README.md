@@ -65,6 +65,12 @@ counter counts right to 1.8 / 1.4 / 2.4 GHz (counter bench); output buffer 10–
 ss_hot (outbuf bench). The lock transient of the behavioural loop (stand-ins for every block, the
 real RTL by d_cosim) is docs/plots/lock_transient_behavioural_tt_fcw8.png; the transistor loop's
 lock transient (`make loop`) is not drawn yet, since that deck does not reach lock in a run.
+Each block swapped into the behavioural loop as transistors, one at a time, at tt: docs/swaps.md
+(bias, bias + DCO, divider + output buffers and the retimer lock; the counter and TDC runs were too
+short to reach lock; the predictor was not run). The design review's loop tests on the behavioural
+loop at tt, FCW 8 (benches/behavioural/review.sh): R1 10⁴ locked cycles with SEL constant, codes in
+window and |φ_E| ≤ 0.014 UI (commit 1cf3abd); R2 open-loop slides ±0.5 MHz with 0 bad cycles of
+1001 each way; R3 16 of 16 starts over ±32 UI lock (commit 6af0e54; docs/review.md).
 
 
 ## Commands

@@ -129,3 +129,15 @@ at least 1 ps.
 (4.67 taps), but the behavioural TDC had none, so the behavioural loop locked FREF ~8 ps before
 P1 and BIN flipped 0/1 every cycle. Fix: the stand-in has the block's tt step (18.2 ps) and offset,
 and the R1 code window includes the offset.
+
+**DCO swapped in alone did not oscillate.** The bias stand-in held VBN at 0.55 V and VBP at
+VDD − 0.65 V, which nearly turns the DCO's tails off; node A stayed within 6 mV of 0 V. Fix: the
+stand-in now holds the bias block's tt levels (VBN 0.92 V, VBP VDD − 1.41 V); the swap was run with
+the bias block itself (docs/swaps.md: bias + dco locks in 2.98 µs).
+
+**Retimer swapped in without CKVD.** The behavioural deck still clocks the retimer from the
+stand-in's undelayed CKV, while the block now expects the predictor's CKVD/CKVBD and delays FREFD
+to match; before lock 52 of 143 cycles paired R_V with the wrong c_int (±1 UI, undone the next
+cycle). It locked (3.05 µs) because FREF sits mid bin 0 at lock. A fault of the test set-up, not
+of the block. Not fixed yet: the predictor stand-in needs CKVD/CKVBD and the deck the top's wiring
+(signoff/pending, transistor_swaps).

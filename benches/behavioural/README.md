@@ -7,7 +7,7 @@ in `blocks/`.
 
 | file | stand-in | figures it assumes until its bench gives them |
 |---|---|---|
-| bias.spice | VBN 0.55 V, VBP VDD-0.65 V while EN | none used (the DCO stand-in only loads them) |
+| bias.spice | VBN 0.92 V, VBP VDD-1.41 V while EN (the bias block's levels at tt) | the stand-in DCO only loads them; the transistor DCO runs from them |
 | dco.spice | `square` oscillator at 6f, 3-flop Johnson counter: P0..P5 exactly T/6 apart, CKV = P0, CKVB = P3 | f = 0.45 GHz x 1.07^BAND + 0.35 MHz x (FINE + DITHER) |
 | predictor.spice | dummy mux 30 ps to FREFD, six sampler flops, BIN, SEL mux gated by TDC_EN (30 ps) | no metastability |
 | tdc.spice | 32 buffers of `tstep` from CKVP, flops at FREFD delayed by `tofs` | step 18.2 ps, offset 85 ps (blocks/tdc.spice at tt) |
@@ -27,7 +27,7 @@ is in), the leaves, one file a block and the logic:
 
     benches/behavioural/run_loop.sh                           # all stand-ins, FCW 8, 20 us
     TRANSISTOR=counter benches/behavioural/run_loop.sh        # the counter as transistors
-    TRANSISTOR="counter tdc" CORNER=ss TEMP=125 VDD=1.71 RUN=build/run_x benches/behavioural/run_loop.sh
+    TRANSISTOR="counter tdc" CORNER=ss TEMP_C=125 VDD=1.71 RUN=build/run_x benches/behavioural/run_loop.sh
 
 Other settings: `RUN FCW TSTOP TRST TFREF RTL_DIR OPEN_LOOP RV_OFS DCO_FSET DCO_TSET DCO_FOFS`
 (see the script's head). It prints `lock_us` and `run_s`.
