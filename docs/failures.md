@@ -97,14 +97,17 @@ lost tdc_cc, a later, different subcircuit ("unknown subckt"). Fix: the loop ben
 joined netlist with each subcircuit once (benches/loop/loop.py, dedupe_netlist), and stops on a
 repeated name with a different body.
 
-**The transistor loop is too slow to lock in a run (R8).** 200 ns slices of the whole deck at tt:
-~110–170 points a DCO cycle at ~65–75 ms a point with 2200 transistors, ~8 s a cycle: reset to
-LOCK (~3 µs) needs ~6–7 h on one thread. Attempts: (1) the deck as built, sparse solver: 20 ns in
-170 s of analysis; (2) KLU: 1.3× faster; (3) KLU with reltol 3e-3, trtol 10, chgtol 1e-14: 1.5×
-fewer points, 128 s for 20 ns. Not enough by ~6×. Cause: 938 transistors in the half-step TDC,
-414 in the counter with static flops, 368 in the predictor's replicas, all evaluated at every
-point, and edges in the TDC line at every cycle. Next: TDC_EN gating of the line (R8), fewer
-taps, TSPC flops in the counter and capture registers, fewer counter bits, and a faster lock.
+**The transistor loop is too slow to lock in a run (R8).** The whole deck has 2200 transistors.
+Attempts, each a 20 ns probe of the deck from reset at tt on a loaded machine: (1) as built, sparse
+solver: 2688 points (168 a DCO cycle) in 170 s of analysis; (2) KLU: 1.3× faster; (3) KLU with
+reltol 3e-3, trtol 10, chgtol 1e-14: 1766 points in 128 s (1.5× fewer points), ~8 s a cycle. The
+loop bench's 200 ns slice (KLU, default tolerances; commit 6af0e54, signoff sim, three corners
+side by side with other runs) then gave 13.0 / 10.7 / 15.8 s a cycle at tt / ss_hot / ff_cold:
+reset to LOCK (~3 µs) needs ~7–10 h on one thread, ~10× more than the hour the issue allows.
+Cause: 938 transistors in the half-step TDC, 414 in the counter with static flops, 368 in the
+predictor's replicas, all evaluated at every point, and edges in the TDC line every cycle. Next:
+TDC_EN gating of the line (R8), fewer taps, TSPC flops in the counter and capture registers,
+fewer counter bits, and a shorter SETTLE and band search.
 
 ## Behavioural loop and d_cosim (benches/behavioural, benches/common)
 
