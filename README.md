@@ -82,6 +82,11 @@ the EDA tools and the sky130A kit under `$PDK_ROOT` come with the machine):
                                     # prints the lock time, writes docs/plots/lock_transient_tt_fcw8.png
     tools/setup.sh && make test     # the tests: the logic's bench and `signoff run signoff/adpll.toml`
 
+`make loop` runs the whole transistor deck for 9 µs of simulated time: at the measured 13 s a DCO
+cycle (R8, docs/review.md) that is over a day on one thread, and no run of it has reached lock
+yet, so its lock-time, power and spur analysis (benches/loop/loop.py) has not run on a locked
+deck. `make lock-behavioural` draws the behavioural loop's lock in about two minutes.
+
 The project needs `signoff`, the sign-off command of this machine, which judges every row of the
 specification from the project's benches. Its last line is the verdict: only `SIGNOFF PASS` is
 signed off; `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
