@@ -30,13 +30,16 @@ CINT = {0: 1, 1: 1, 2: 1, 3: 1, 4: 2, 5: 2}   # CKV rising edges between FREF an
 
 def read(path):
     """Monitor rows; a row holding x or z (CKR rising from its DC point before reset, with the
-    logic's registers still unknown) is left out and counted (x_rows); any other unparsed row stops."""
+    logic's registers still unknown) is left out and counted (x_rows) while no row has been read;
+    an x or z row after that, or any other unparsed row, stops the check."""
     rows, xrows = [], 0
     with open(path) as f:
         for line in f:
             if line.startswith("#") or not line.strip():
                 continue
             if re.search(r"[xXzZ]", line):
+                if rows:
+                    sys.exit(f"loop_check: x or z in the monitor log after it had started: {line.strip()!r}")
                 xrows += 1
                 continue
             v = [int(x) for x in line.split()]
