@@ -1,6 +1,7 @@
 # tramway-clock: build and check.
 #   make            leaf netlists and cell netlists (what the benches and signoff read)
-#   make loop       the main job: the transistor loop at tt, FCW 8, lock time and lock-transient PNG
+#   make loop       the main job: the whole transistor lock run at tt, FCW 8, and its PNG
+#   make loop-corners  the same run at ss_hot and ff_cold (results recorded in doc/)
 #   make lock-behavioural  the behavioural loop (stand-ins, real RTL) at tt, FCW 8, and its lock PNG
 #   make rtl        the logic's Verilator bench
 #   make signoff    signoff run signoff/adpll.toml (the project's sign-off)
@@ -16,7 +17,7 @@ LEAVES      := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCH))
 BLOCKS      := $(filter-out blocks/adpll.spice,$(wildcard blocks/*.spice))
 CELLS       := $(patsubst blocks/%.spice,build/cells/%.spice,$(BLOCKS))
 
-.PHONY: all leaves cells loop lock-behavioural rtl signoff test clean
+.PHONY: all leaves cells loop loop-corners lock-behavioural rtl signoff test clean
 all: cells
 
 leaves: $(LEAVES)
@@ -33,9 +34,16 @@ build/cells/%.spice: blocks/%.spice $(LEAVES) tools/assemble.py
 loop: cells
 	$(PYTHON) benches/loop/main.py --corner tt --fcw 8
 
+loop-corners: cells
+	@mkdir -p build
+	$(PYTHON) benches/loop/main.py --corner ss_hot --fcw 8 >build/loop_ss_hot.out 2>&1 & a=$$!; \
+	$(PYTHON) benches/loop/main.py --corner ff_cold --fcw 8 >build/loop_ff_cold.out 2>&1 & b=$$!; \
+	wait $$a; ra=$$?; wait $$b; rb=$$?; cat build/loop_ss_hot.out build/loop_ff_cold.out; \
+	test $$ra -eq 0 && test $$rb -eq 0
+
 lock-behavioural:
-	RUN=build/beh_lock TSTOP=4u FCW=8 NT=36 bash benches/behavioural/run_loop.sh
-	$(PYTHON) benches/loop/plot_lock.py build/beh_lock/logic.log docs/plots/lock_transient_behavioural_tt_fcw8.png \
+	RUN=build/beh_lock TSTOP=4u FCW=8 NT=32 bash benches/behavioural/run_loop.sh
+	$(PYTHON) benches/loop/plot_lock.py build/beh_lock/logic.log doc/plots/lock_transient_behavioural_tt_fcw8.png \
 	  "behavioural loop (stand-ins, real RTL by d_cosim), tt, FCW 8"
 
 rtl:

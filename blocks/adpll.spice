@@ -15,7 +15,10 @@ xdco VDD VSS VBN VBP BAND0 BAND1 BAND2 BAND3 BAND4 FINE0 FINE1 FINE2 FINE3 FINE4
 * sampler, the retimer and the TDC measure FREF in one frame
 xpred VDD VSS P0 P1 P2 P3 P4 P5 FREF SEL0 SEL1 SEL2 TDC_EN BIN0 BIN1 BIN2 CKVP FREFD CKVD CKVBD predictor
 * TDC: inverter line from CKVP sampled at FREFD
-xtdc VDD VSS CKVP FREFD THERM0 THERM1 THERM2 THERM3 THERM4 THERM5 THERM6 THERM7 THERM8 THERM9 THERM10 THERM11 THERM12 THERM13 THERM14 THERM15 THERM16 THERM17 THERM18 THERM19 THERM20 THERM21 THERM22 THERM23 THERM24 THERM25 THERM26 THERM27 THERM28 THERM29 THERM30 THERM31 THERM32 THERM33 THERM34 THERM35 tdc
+xtdc VDD VSS CKVP FREFD THERM0 THERM1 THERM2 THERM3 THERM4 THERM5 THERM6 THERM7 THERM8 THERM9 THERM10 THERM11 THERM12 THERM13 THERM14 THERM15 THERM16 THERM17 THERM18 THERM19 THERM20 THERM21 THERM22 THERM23 THERM24 THERM25 THERM26 THERM27 THERM28 THERM29 THERM30 THERM31 tdc
+* TDC window: opens TDC_EN WIN CKVD edges after CKR, 1-2 T_V before the next FREF edge; FORCE
+* from the logic holds it open outside TRACK
+xwin VDD VSS CKVD CKR WIN0 WIN1 WIN2 FORCE TDC_EN tdcwin
 * retimer: CKR from the CKV edge farther from FREF, BINL the bin it used
 xret VDD VSS FREFD CKVD CKVBD BIN0 BIN1 BIN2 CKR BINL0 BINL1 BINL2 retimer
 * variable-phase counter of CKVD rising edges, reset with the logic
@@ -28,15 +31,16 @@ xobq VDDO VSS Q0 Q outbuf
 xobib VDDO VSS IB0 IB outbuf
 xobqb VDDO VSS QB0 QB outbuf
 * the loop's logic, clocked by CKR
-xlogic CKR RST_N FCW0 FCW1 FCW2 FCW3 RV0 RV1 RV2 RV3 RV4 RV5 BIN0 BIN1 BIN2 BINL0 BINL1 BINL2 THERM0 THERM1 THERM2 THERM3 THERM4 THERM5 THERM6 THERM7 THERM8 THERM9 THERM10 THERM11 THERM12 THERM13 THERM14 THERM15 THERM16 THERM17 THERM18 THERM19 THERM20 THERM21 THERM22 THERM23 THERM24 THERM25 THERM26 THERM27 THERM28 THERM29 THERM30 THERM31 THERM32 THERM33 THERM34 THERM35
-+ BAND0 BAND1 BAND2 BAND3 BAND4 FINE0 FINE1 FINE2 FINE3 FINE4 FINE5 FINE6 FINE7 DITHER SEL0 SEL1 SEL2 TDC_EN LOCK VDD VSS logic
+xlogic CKR RST_N FCW0 FCW1 FCW2 FCW3 RV0 RV1 RV2 RV3 RV4 RV5 BIN0 BIN1 BIN2 BINL0 BINL1 BINL2 THERM0 THERM1 THERM2 THERM3 THERM4 THERM5 THERM6 THERM7 THERM8 THERM9 THERM10 THERM11 THERM12 THERM13 THERM14 THERM15 THERM16 THERM17 THERM18 THERM19 THERM20 THERM21 THERM22 THERM23 THERM24 THERM25 THERM26 THERM27 THERM28 THERM29 THERM30 THERM31
++ BAND0 BAND1 BAND2 BAND3 BAND4 FINE0 FINE1 FINE2 FINE3 FINE4 FINE5 FINE6 FINE7 DITHER SEL0 SEL1 SEL2 FORCE WIN0 WIN1 WIN2 LOCK VDD VSS logic
 * wire capacitors of the top-level nets (2 fF + 0.5 fF a fan-out; CKV 5 fF)
 cw_ckv CKV VSS 5f
 cw_ckvb CKVB VSS 5f
 cw_frefd FREFD VSS 2.5f
 cw_ckr CKR VSS 3f
 cw_ckvp CKVP VSS 2.5f
-cw_ckvd CKVD VSS 3f
+cw_ckvd CKVD VSS 3.5f
+cw_ten TDC_EN VSS 2.5f
 cw_ckvbd CKVBD VSS 2.5f
 * on-chip decoupling, MIM ~2 fF/um^2: 20 x 900 um^2 (~36 pF) on VDD holds the ring's and the logic's
 * per-cycle charge against the package's 0.5 ohm + 1 nH; 10 x 900 um^2 (~18 pF) on VDDO for the buffers

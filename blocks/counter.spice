@@ -1,93 +1,75 @@
-* counter: 6-bit synchronous binary counter of CKV rising edges (mod 64), async reset RST (high),
-* captured on CKR rising into RV0..RV5 (LSB first).
-* Bit k toggles when Q0 and P_k = Q1...Q(k-1). P_k only changes on the edge where Q0 falls, so it
-* has two CKV periods to settle; the one-cycle path is clk->Q0, NAND2 (Q0, P_k), XOR2, flop setup.
-* D_k = QB_k xor TB_k, with TB_k = not(Q0 P_k): TB_k = 1 keeps Q_k, TB_k = 0 toggles it.
-* (A TG mux steered by TB_k in place of the XOR was slower: its gates load q0/qb0 more than the
-* XOR's inverter costs.)
-* At the top, CKV is the predictor's CKVD (the sampler's replica-delayed P0, buffered), the clock the
-* retimer also samples on, so CKR (launched on CKVD's falling edge) stays half a period from every
-* change of the count at every band.
-* Leaves: inv, nand2, nor2, xor2, dffr (xschem/). Wire caps: 2 fF + 0.5 fF per fan-out; clock 5 fF.
+* ============================================================================
+* counter.spice
+* Mod-64 ripple counter of CKV rises, captured at CKR
+* ============================================================================
+* Measured with benches/counter/counter.sp (CKV with 8% edges, CKR 210 ps after a CKV fall at tt):
+*   corner    counts right to   full ripple, 63 to 0   bit 5 tap margin   RV0 / RV5 after CKR
+*   tt        2.4 GHz           848 ps                 349 ps             149 / 791 ps
+*   ss_hot    1.8 GHz           1086 ps                360 ps             199 / 1009 ps
+*   ff_cold   2.6 GHz (all)     680 ps                 330 ps             109 / 604 ps
+* (ripple and margin at 1.4 GHz). Supply current at 0.8 GHz, tt, CKR at a third of CKV: 96 uA.
+* The count is a ripple of TSPC toggle stages, so it settles late (the full ripple above) and the
+* six bits are captured in three pairs, each pair by a later tap of CKR. RST high sets the count
+* to 0, and the first CKV rise after it makes 1. Released while CKV is high, it counts the
+* release as a rise.
 .subckt counter VDD VSS CKV CKR RST RV0 RV1 RV2 RV3 RV4 RV5
 
-* CKV clock buffer: one unit load on CKVD; x3 drives the six counter flops' clock inverters
-XCV1 CKV ckv_n VDD VSS inv
-XCV2 ckv_n ckc VDD VSS inv m=3
+* Stage node s(k) is bit k inverted, and stage k toggles on the rise of s(k-1), the fall of bit k-1.
+
+* CKV buffer
+XCV1 CKV ckv_n VDD VSS cnt_inv          ; unit: the one load on CKVD
+XCV2 ckv_n ck0 VDD VSS cnt_inv m=2      ; bit 0 clock, about 2.6 um of gate
 C_ckv_n ckv_n VSS 2.5f
-C_ckc ckc VSS 5f
+C_ck0 ck0 VSS 2.5f
 
-* counter flops (bit 0 toggles every edge)
-XF0 qb0 ckc RST q0 qb0 VDD VSS dffr
-XF1 d1 ckc RST q1 qb1 VDD VSS dffr
-XF2 d2 ckc RST q2 qb2 VDD VSS dffr
-XF3 d3 ckc RST q3 qb3 VDD VSS dffr
-XF4 d4 ckc RST q4 qb4 VDD VSS dffr
-XF5 d5 ckc RST q5 qb5 VDD VSS dffr
+* reset
+XRB RST rstb VDD VSS cnt_inv            ; unit: bit 0 only
 
-* look-ahead products, two cycles to settle: P2 = q1, P3 = q1 q2, P4 = q1 q2 q3, P5 = q1 q2 q3 q4
-XN12 q1 q2 n12 VDD VSS nand2
-XN34 q3 q4 n34 VDD VSS nand2
-XP3 n12 p3 VDD VSS inv
-XP4 n12 qb3 p4 VDD VSS nor2
-XP5 n12 n34 p5 VDD VSS nor2
+* ripple stages
+XS0 ck0 rstb s0 VDD VSS cnt_tff0        ; static reset: ck0 runs through RST
+XS1 s0 RST s1 VDD VSS cnt_tff           ; stage sizes in the leaf
+XS2 s1 RST s2 VDD VSS cnt_tff
+XS3 s2 RST s3 VDD VSS cnt_tff
+XS4 s3 RST s4 VDD VSS cnt_tff
+XS5 s4 RST s5 VDD VSS cnt_tff
 
-* toggle enables, active low: the one-cycle path starts at q0
-XT2 q0 q1 tb2 VDD VSS nand2
-XT3 q0 p3 tb3 VDD VSS nand2
-XT4 q0 p4 tb4 VDD VSS nand2
-XT5 q0 p5 tb5 VDD VSS nand2
+* CKR buffer and capture taps
+* Bits 2, 3 are captured two slow inverters after bits 0, 1, and bits 4, 5 two more after, so
+* each pair is sampled about as late as the ripple reaches it. Each tap's CKB is its CK through
+* one fast inverter: a C2MOS flop closes on CKB falling for one data polarity and on CK rising
+* for the other, and a slow CKB ahead of CK would sample a rising bit early.
+XCR1 CKR ckr_n VDD VSS cnt_inv          ; unit: one load on the retimer's CKR
+XCR2 ckr_n ckr_p VDD VSS cnt_inv m=2    ; two capture clock pairs and the tap chain
+XD1 ckr_p ckr_d1 VDD VSS cnt_dly        ; about 130 ps at tt, one ripple stage
+XD2 ckr_d1 ckr_p1 VDD VSS cnt_dly
+XN1 ckr_p1 ckr_n1 VDD VSS cnt_inv       ; unit: two CKB inputs
+XD3 ckr_p1 ckr_d3 VDD VSS cnt_dly
+XD4 ckr_d3 ckr_p2 VDD VSS cnt_dly
+XN2 ckr_p2 ckr_n2 VDD VSS cnt_inv       ; unit: two CKB inputs
 
-* next state: D1 = Q1 xor Q0 = QB1 xor QB0; D_k = QB_k xor TB_k
-XX1 qb1 qb0 d1 VDD VSS xor2
-XX2 qb2 tb2 d2 VDD VSS xor2
-XX3 qb3 tb3 d3 VDD VSS xor2
-XX4 qb4 tb4 d4 VDD VSS xor2
-XX5 qb5 tb5 d5 VDD VSS xor2
+* capture
+XC0 s0 ckr_p ckr_n RV0 VDD VSS cnt_cap  ; min flop: 100 MHz, Q = not s0 = bit 0
+XC1 s1 ckr_p ckr_n RV1 VDD VSS cnt_cap
+XC2 s2 ckr_p1 ckr_n1 RV2 VDD VSS cnt_cap
+XC3 s3 ckr_p1 ckr_n1 RV3 VDD VSS cnt_cap
+XC4 s4 ckr_p2 ckr_n2 RV4 VDD VSS cnt_cap
+XC5 s5 ckr_p2 ckr_n2 RV5 VDD VSS cnt_cap
 
-* CKR buffer: one unit load on the retimer's CKR; x2 drives six capture clock inputs
-XCR1 CKR ckr_n VDD VSS inv
-XCR2 ckr_n ckrc VDD VSS inv m=2
-C_ckr_n ckr_n VSS 2.5f
-C_ckrc ckrc VSS 5f
-
-* capture flops: the count is stable from ~0.3 ns after a CKV rise; CKR rises after a CKV fall
-XR0 q0 ckrc RST RV0 rvb0 VDD VSS dffr
-XR1 q1 ckrc RST RV1 rvb1 VDD VSS dffr
-XR2 q2 ckrc RST RV2 rvb2 VDD VSS dffr
-XR3 q3 ckrc RST RV3 rvb3 VDD VSS dffr
-XR4 q4 ckrc RST RV4 rvb4 VDD VSS dffr
-XR5 q5 ckrc RST RV5 rvb5 VDD VSS dffr
-
-* wire caps, 2 fF + 0.5 fF per fan-out (fan-out in the comment)
-C_q0 q0 VSS 4.5f
-* q0: XT2..XT5, XR0
-C_qb0 qb0 VSS 3f
-* qb0: XF0 D, XX1
-C_q1 q1 VSS 3.5f
-* q1: XN12, XT2, XR1
-C_qb1 qb1 VSS 2.5f
-C_q2 q2 VSS 3f
-C_qb2 qb2 VSS 2.5f
-C_q3 q3 VSS 3f
-C_qb3 qb3 VSS 3f
-* qb3: XP4, XX3
-C_q4 q4 VSS 3f
-C_qb4 qb4 VSS 2.5f
-C_q5 q5 VSS 2.5f
-C_qb5 qb5 VSS 2.5f
-C_n12 n12 VSS 3.5f
-C_n34 n34 VSS 2.5f
-C_p3 p3 VSS 2.5f
-C_p4 p4 VSS 2.5f
-C_p5 p5 VSS 2.5f
-C_tb2 tb2 VSS 2.5f
-C_tb3 tb3 VSS 2.5f
-C_tb4 tb4 VSS 2.5f
-C_tb5 tb5 VSS 2.5f
-C_d1 d1 VSS 2.5f
-C_d2 d2 VSS 2.5f
-C_d3 d3 VSS 2.5f
-C_d4 d4 VSS 2.5f
-C_d5 d5 VSS 2.5f
+* wire caps
+* 2 fF + 0.5 fF per fan-out (a stage node feeds its own stage, the next stage and a capture flop)
+C_s0 s0 VSS 3.5f
+C_s1 s1 VSS 3.5f
+C_s2 s2 VSS 3.5f
+C_s3 s3 VSS 3.5f
+C_s4 s4 VSS 3.5f
+C_s5 s5 VSS 3f
+C_rstb rstb VSS 2.5f
+C_ckr_n ckr_n VSS 3.5f
+C_ckr_p ckr_p VSS 4f
+C_ckr_d1 ckr_d1 VSS 2.5f
+C_ckr_p1 ckr_p1 VSS 4f
+C_ckr_n1 ckr_n1 VSS 3f
+C_ckr_d3 ckr_d3 VSS 2.5f
+C_ckr_p2 ckr_p2 VSS 3.5f
+C_ckr_n2 ckr_n2 VSS 3f
 .ends counter

@@ -1,81 +1,91 @@
-* retimer: makes CKR from FREFD on a CKV falling edge, choosing by the sampler's bin which CKV edge
-* first samples FREFD, so that the sampling flop in use is always >= T_V/6 from FREFD.
-*   path R: q1 = FREFD at CKV rise, CKR_R = q1 at the next CKV fall  (used for BINL = 2, 3)
-*   path F: p1 = FREFD at CKV fall, CKR_F = p1 at the next CKV fall  (used for BINL = 0, 1, 4, 5)
-* Both end on the CKV falling edge, so CKR never races the counter (which moves on CKV rises).
-* BIN (valid from ~0.3 ns after the FREFD rise to the next one) passes latches transparent while
-* FREFD is high: BINL and the select settle within ~0.5 ns of the FREFD rise, when both paths are
-* still low (the earliest path output rises ~0.8 T_V after FREFD), and hold through the paths'
-* falling edges. The CKR mux is static NAND-NAND: with both inputs low, a moving select cannot glitch.
-* CKR lags FREFD by 1.3..2.7 T_V at tt (0.6..1.2 GHz: CKVD is ~0.5 ns behind P0, FREFD ~0.3 ns behind
-* FREF); CKVD rising edges counted between FREF (where the sampler sees it) and the counter's capture
-* at CKR: 1 for BINL 0..3, 2 for BINL 4, 5 (c_int; benches/frame).
-* Frame: CKV and CKVB are the predictor's CKVD and CKVBD, the sampler's own replica-delayed P0 and P3
-* (pd0, pd3) through its buffer XV0/XV0D. The sampler decides FREFD + d_K (its clock buffer XK0/XK1)
-* against pd0; a flop here decides its D against CKV + d_buf (XV0/XV0D) + d_ck (the flop's own clock
-* inverters). So FREFD reaches the two first-stage flops through copies of those three delays
-* (XDK*, XDB*, XDC*): the retimer then sees FREF where the sampler does, and the bin's edge choice
-* keeps its full T_V/6. The bin latches take FREFD undelayed (they only need BIN before a path output).
-* Leaves: inv, nand2, nor2, latch, dffr. Wire caps: 2 fF + 0.5 fF per fan-out.
+* ------------------------------------------------------------------------------------------------
+* retimer.spice
+* FREF retimed to the DCO: CKR and the latched bin
+* ------------------------------------------------------------------------------------------------
+* Two paths sample the delayed FREFD, one on each CKV edge, and both end on a CKV falling edge:
+*   path R: q1 = FREFD at CKV rise, CKR_R = q1 at the next CKV fall (taken for BINL 2, 3)
+*   path F: p1 = FREFD at CKV fall, CKR_F = p1 at the next CKV fall (taken for BINL 0, 1, 4, 5)
+* The bin picks the path whose first flop is at least T_V/6 from FREF, so the chosen first stage never
+* sees FREFD move in its aperture. CKR then changes only on CKV falls, half a period from every count
+* change (the counter moves on CKV rises).
+* The flops are C2MOS (xschem/ret_dff.sch) with dynamic nodes held at most half a DCO period, which
+* the lowest band (0.45 GHz) keeps to 1.1 ns. They do not regenerate: the unselected path can come
+* out metastable, and the NAND mux holds it off.
+* The bin latches are transparent while FREFD is high and hold while it is low, when the sampler
+* clears BIN to 1. Each cycle therefore starts on path F, and the select moves to path R only when
+* BIN settles, well before path F's earliest output a period after FREF. With both mux inputs low
+* a moving select cannot glitch CKR.
+* Frame: CKV and CKVB are the predictor's CKVD and CKVBD, its replica-delayed P0 and P3 buffered
+* (XV0/XV0D). The sampler decides FREFD + d_K (its clock buffer XK0/XK1) against pd0, and a first
+* flop here decides its D against CKV + d_buf (XV0/XV0D). FREFD reaches both first flops through
+* copies of those two buffers (XDK*, XDB*), so the retimer sees FREF where the sampler does.
+* Measured on benches/retimer (FREF slid, then jumped by about half a period, over 24 positions of
+* one DCO period; no skipped or doubled CKR, BINL right, c_int 1 for BINL 0..3 and 2 for 4, 5):
+*   corner    f (GHz)  errors  CKR - FREFD (T_V)  CKR rise to nearest CKV rise (T_V)
+*   tt        0.45     0       1.12 .. 2.08       0.37
+*             0.8      0       1.30 .. 2.27       0.29
+*             1.38     0       1.62 .. 2.60       0.14
+*   ss_hot    0.45     0       1.18 .. 2.14       0.34
+*             0.8      0       1.42 .. 2.39       0.23
+*             1.25     0       1.73 .. 2.71       0.09
+*   ff_cold   0.45     0       1.07 .. 2.03       0.39
+*             0.8      0       1.22 .. 2.19       0.32
+*             1.51     0       1.54 .. 2.52       0.18
+* Supply current at 0.8 GHz, tt: 69 uA, and 34 uA into the two clock inputs.
+* On benches/frame at 0.8 GHz, tt: no errors, the chosen first flop 160 ps or more from FREFD,
+* and the retimer's FREF 12 ps behind the sampler's.
+* Wire caps: 2 fF + 0.5 fF per fan-out.
 .subckt retimer VDD VSS FREFD CKV CKVB BIN0 BIN1 BIN2 CKR BINL0 BINL1 BINL2
 
-* clock loads: CKV carries the path-R flop, a dummy and (at the top) the counter's clock input, three
-* unit inputs as CKVB (path-F flop, both path-end flops), so the predictor's two drivers are loaded alike
-XCKL CKV nc_ckl VDD VSS inv         $ dummy unit input
+* clock load balance
+* CKVB carries three flops, CKV one flop and the counter's unit clock input; the dummy evens them so
+* that the predictor's two m=4 drivers see one load and keep CKVD and CKVBD in step.
+XCKL CKV nc_ckl VDD VSS inv m=3     ; dummy: two flop clocks (3.9 um each) less the counter's unit
 
-* FREFD -> fdd: copies of the sampler's clock buffer, of the CKVD buffer and of a flop's clock inverters
-XDK1 FREFD dk1 VDD VSS inv          $ as the predictor's XK0 (unit)
-XDK2 dk1 dk2 VDD VSS inv m=2        $ as XK1 (m=2)
-XDKL dk2 nc_dkl VDD VSS inv m=10    $ load: the six sampler flop clocks (~22 um of gate) less XDB1's input
+* FREFD into the sampler's frame
+XDK1 FREFD dk1 VDD VSS inv          ; as the predictor's XK0 (unit)
+XDK2 dk1 dk2 VDD VSS inv m=2        ; as XK1 (m=2)
+XDKL dk2 nc_dkl VDD VSS inv m=10    ; load: the six sampler flop clocks less XDB1's input
 C_dk1 dk1 VSS 2.5f
-C_dk2 dk2 VSS 5f                    $ as the predictor's cks wire
-XDB1 dk2 db1 VDD VSS inv            $ as the predictor's XV0 (unit)
-XDB2 db1 db2 VDD VSS inv m=4        $ as XV0D (m=4)
-XDBL db2 nc_dbl VDD VSS inv m=2     $ load: CKVD's three unit clock inputs less XDC1's input
+C_dk2 dk2 VSS 5f                    ; as the predictor's cks wire
+XDB1 dk2 db1 VDD VSS inv            ; as the predictor's XV0 (unit)
+XDB2 db1 fdd VDD VSS inv m=4        ; as XV0D (m=4)
+XDBL fdd nc_dbl VDD VSS inv m=4     ; load: CKVD's six unit inputs less the two first-flop D inputs
 C_db1 db1 VSS 2.5f
-C_db2 db2 VSS 5f                    $ as the top-level CKV wire
-XDC1 db2 dc1 VDD VSS inv            $ as a dffr's first clock inverter
-XDC2 dc1 fdd VDD VSS inv            $ as its second
-C_dc1 dc1 VSS 2.5f
-C_fdd fdd VSS 3f                    $ wire: 2 fF + 0.5 fF x 2 (two flop D inputs)
+C_fdd fdd VSS 5f                    ; as the top-level CKV wire
 
-* first stage: the two samplers of the delayed FREFD, alike
-XFQ1 fdd CKV VSS q1 q1b VDD VSS dffr
-XFP1 fdd CKVB VSS p1 p1b VDD VSS dffr
-* second stage on the CKV falling edge: a full period (path R: half) to resolve metastability
-XFR q1 CKVB VSS ckr_r ckr_rb VDD VSS dffr
-XFF p1 CKVB VSS ckr_f ckr_fb VDD VSS dffr
+* first stage, both alike
+XFQ1 fdd CKV q1 VDD VSS ret_dff    ; C2MOS, one local clock inverter: 10 MOS
+XFP1 fdd CKVB p1 VDD VSS ret_dff   ; as XFQ1, on CKVB
 C_q1 q1 VSS 2.5f
 C_p1 p1 VSS 2.5f
+
+* second stage on the CKV fall: half a period (path R) or a full one (path F) to settle
+XFR q1 CKVB ckr_r VDD VSS ret_dff  ; as XFQ1
+XFF p1 CKVB ckr_f VDD VSS ret_dff  ; as XFQ1
 C_ckr_r ckr_r VSS 2.5f
 C_ckr_f ckr_f VSS 2.5f
 
-* bin latches, transparent while FREFD is high (EN = FREFD buffered, ENB its complement)
-XLE1 FREFD fe_b VDD VSS inv
-XLE2 fe_b fe VDD VSS inv m=2
-XBI0 BIN0 bin_b0 VDD VSS inv
-XBI1 BIN1 bin_b1 VDD VSS inv
-XBI2 BIN2 bin_b2 VDD VSS inv
-XL0 BIN0 bin_b0 fe fe_b BINL0 binlb0 VDD VSS latch
-XL1 BIN1 bin_b1 fe fe_b BINL1 binlb1 VDD VSS latch
-XL2 BIN2 bin_b2 fe fe_b BINL2 binlb2 VDD VSS latch
+* bin latches, enabled by FREFD high
+XLE1 FREFD fe_b VDD VSS inv         ; unit: FREFD's load as before (one unit input)
+XLE2 fe_b fe VDD VSS inv m=2        ; m=2: three latch enables
+XL0 BIN0 fe fe_b BINL0 binlb0 VDD VSS ret_latch  ; one unit input on BIN, unit BINL drive
+XL1 BIN1 fe fe_b BINL1 binlb1 VDD VSS ret_latch  ; as XL0
+XL2 BIN2 fe fe_b BINL2 binlb2 VDD VSS ret_latch  ; as XL0
 C_fe_b fe_b VSS 3.5f
 C_fe fe VSS 3.5f
-C_bin_b0 bin_b0 VSS 2.5f
-C_bin_b1 bin_b1 VSS 2.5f
-C_bin_b2 bin_b2 VSS 2.5f
 C_binlb1 binlb1 VSS 2.5f
 
-* select path R for BINL = 2 (010) or 3 (011): sel = not BINL2 and BINL1
-XSEL BINL2 binlb1 sel VDD VSS nor2
-XSELB sel selb VDD VSS inv
+* select path R for BINL 2 (010) or 3 (011)
+XSEL BINL2 binlb1 sel VDD VSS nor2  ; sel = not BINL2 and BINL1
+XSELB sel selb VDD VSS inv          ; unit: one NAND input
 C_sel sel VSS 3f
 C_selb selb VSS 2.5f
 
-* CKR = sel ? CKR_R : CKR_F, static NAND-NAND (glitch-free while both inputs are low)
-XMR sel ckr_r mr VDD VSS nand2
-XMF selb ckr_f mf VDD VSS nand2
-XMO mr mf CKR VDD VSS nand2
+* CKR mux, static NAND-NAND
+XMR sel ckr_r mr VDD VSS nand2      ; unit
+XMF selb ckr_f mf VDD VSS nand2     ; unit
+XMO mr mf CKR VDD VSS nand2         ; unit NAND: CKR's load as before
 C_mr mr VSS 2.5f
 C_mf mf VSS 2.5f
 .ends retimer

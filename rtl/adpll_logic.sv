@@ -1,7 +1,8 @@
 `timescale 1ps/1ps
 // adpll_logic: the loop's logic of tramway-clock, clocked by CKR (retimed FREF, ~100 MHz).
 // Phase detector (TDC decode, predictor, phase error), PI filter with sigma-delta dither,
-// band search, sequencer and lock detector. All outputs come from registers.
+// band search, sequencer, lock detector and the TDC window's controls. All outputs come from
+// registers.
 // Latency (timing at ~5.5 ns, R5): RV at CKR n is the count captured at CKR n-1 (the counter and
 // the logic share CKR's rising edge), so the phase detector pairs it with edge n-1's TDC, BIN and
 // BINL, held one cycle, and forms the phase error one stage later: the phase error of FREF edge n
@@ -10,11 +11,11 @@
 // SEL for edge n+1 is set at CKR n. On entry to ACQUIRE the first two edges align R_R.
 module adpll_logic #(
   // defaults: the blocks as measured at tt (dco bench: K_DCO = 0.305 MHz/LSB at 800 MHz, band 19;
-  // tdc bench: step 18.2 ps, N6 = 11.44 taps a sixth at 0.8 GHz, offset 85 ps); f_R = 100 MHz;
+  // tdc bench: step 18.0 ps, N6 = 11.6 taps a sixth at 0.8 GHz, offset 95 ps); f_R = 100 MHz;
   // loop BW 1.5 MHz, zeta ~1: alpha_n = 2*pi*1.5/100 = 0.0942, rho_n = alpha_n^2/4 = 0.00222
-  parameter int          NT         = 36,      // TDC taps (tdc bench, blocks/tdc.spice)
-  parameter int          INV_N6     = 22,      // round(256/N6_HAT) = round(256/11.44) (tdc bench, tt, 0.8 GHz)
-  parameter int          TDC_OFS    = 1196,    // TDC offset, taps, 8 fraction bits: 85 ps/18.2 ps = 4.67 (tdc bench, tt)
+  parameter int          NT         = 32,      // TDC taps (tdc bench, blocks/tdc.spice)
+  parameter int          INV_N6     = 22,      // round(256/N6_HAT) = round(256/11.6) (tdc bench, tt, 0.8 GHz)
+  parameter int          TDC_OFS    = 1351,    // TDC offset, taps, 8 fraction bits: 95 ps/18.0 ps = 5.28 (tdc bench, tt)
   parameter logic [11:0] CINT       = 12'b10_10_01_01_01_01, // c_int(BINL) = {2,2,1,1,1,1} for BINL 5..0
   parameter int          ALPHA      = 1318,    // LSB per sixth, 8 fraction bits: 0.0942*f_R/(6*K_DCO) = 5.150 (dco bench, tt, 800 MHz)
   parameter int          RHO        = 497,     // LSB per sixth per cycle, 12 fraction bits: 0.00222*f_R/(6*K_DCO) = 0.1214 (dco bench, tt, 800 MHz)
@@ -37,7 +38,8 @@ module adpll_logic #(
   output logic [7:0]    fine,
   output logic          dither,
   output logic [2:0]    sel,
-  output logic          tdc_en,
+  output logic          tdc_force,   // tdc_window held open (outside TRACK)
+  output logic [2:0]    tdc_win,     // tdc_window's count, FCW - 3
   output logic          lock,
   output logic [2:0]    state,
   output logic signed [15:0] phi_e
@@ -83,6 +85,16 @@ module adpll_logic #(
   lock_detect #(.LOCK_CYC(LOCK_CYC), .LOCK_THR(LOCK_THR)) u_ld (
     .ckr, .rst_n, .phi(phi_q), .phi_valid(phi_valid_q), .locked);
 
-  assign lock   = locked;
-  assign tdc_en = 1'b1;      // the TDC window (R8) comes with TRACK gating in the next issue
+  assign lock = locked;
+
+  // TDC window: the DCO-rate block opens TDC_EN tdc_win CKVD edges after CKR; forced open
+  // outside TRACK, because the band search and the alignment read the TDC every cycle
+  always_ff @(posedge ckr or negedge rst_n)
+    if (!rst_n) begin
+      tdc_force <= 1'b1;
+      tdc_win   <= 3'd5;
+    end else begin
+      tdc_force <= (state != 3'd5);
+      tdc_win   <= 3'(fcw - 4'd3);
+    end
 endmodule

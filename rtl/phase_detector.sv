@@ -6,7 +6,7 @@
 //   eps   = SEL*256 + t, t = (code + 1/2 - OFS)*INV_N6   (SEL applied for this edge; the half tap
 //           centres the quantiser; OFS = TDC_OFS/256 taps is the TDC's offset: FREF' reaches the
 //           TDC's flops later than the SEL phase reaches the line, so a FREF on the SEL edge reads
-//           OFS taps, 4.67 at tt). eps is thus in the sampler's frame (the true one; its flops see
+//           OFS taps, 5.28 at tt). eps is thus in the sampler's frame (the true one; its flops see
 //           the phases without that offset), t may be negative (FREF just before the SEL edge).
 //           On a miss eps = BIN*256 + 128 (mid-bin of the sampler)
 //   x     = eps - (BINL*256 + 128), u = round(x/1536): one integer both reduces eps mod 1 UI and
@@ -27,7 +27,7 @@
 module phase_detector #(
   parameter int          NT         = 36,     // TDC taps
   parameter int          INV_N6     = 22,     // round(256/N6_HAT), 1..63
-  parameter int          TDC_OFS    = 1196,   // TDC offset, taps with 8 fraction bits (4.67 at tt)
+  parameter int          TDC_OFS    = 1351,   // TDC offset, taps with 8 fraction bits (5.28 at tt)
   parameter logic [11:0] CINT       = 12'b10_10_01_01_01_01, // c_int(BINL), 2 bits an entry, BINL 0 in [1:0]
   parameter int          SEL_MARGIN = 64      // predictor keeps FREF >= 1/4 sixth after the SEL edge
 ) (

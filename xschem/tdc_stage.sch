@@ -18,7 +18,7 @@ C {iopin.sym} -200 -80 0 0 {name=p_VSS lab=VSS}
 N -200 -80 -170 -80 {lab=VSS}
 C {lab_pin.sym} -170 -80 0 1 {name=l4 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 100 100 0 0 {name=MN
-W=3
+W=2
 L=0.15
 nf=1
 mult=1
@@ -38,9 +38,9 @@ N 80 100 60 100 {lab=A}
 C {lab_pin.sym} 60 100 0 0 {name=l7 sig_type=std_logic lab=A}
 N 120 100 140 100 {lab=VSS}
 C {lab_pin.sym} 140 100 0 1 {name=l8 sig_type=std_logic lab=VSS}
-T {NMOS 3 um: 43 ps a stage at ss_hot with its node load (keeper, two flop inputs, 4 fF), so the half step is 23 ps (R10: 25 ps); at 2 um the keeper's fight makes it 54 ps} 160 70 0 0 0.2 0.2 {}
+T {NMOS 2 um: 47 ps a stage at ss_hot with its node load (two sense inputs, 4 fF), so the half step is 23 ps (R10: 25 ps) and 14.4 ps at ff_cold; 3 um made ff_cold 13 ps, short of the span with 32 taps} 160 70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 620 100 0 0 {name=MP
-W=7.5
+W=5
 L=0.15
 nf=1
 mult=1
@@ -60,4 +60,4 @@ N 600 100 580 100 {lab=A}
 C {lab_pin.sym} 580 100 0 0 {name=l11 sig_type=std_logic lab=A}
 N 640 100 660 100 {lab=VDD}
 C {lab_pin.sym} 660 100 0 1 {name=l12 sig_type=std_logic lab=VDD}
-T {PMOS 7.5 um (2.5 x NMOS): rise within ~10% of fall; the residue shows as a 10% odd/even half-step pattern} 680 70 0 0 0.2 0.2 {}
+T {PMOS 5 um (2.5 x NMOS): rise close to fall, so the lines stay in step with no keeper pairs (DNL 0.1 LSB)} 680 70 0 0 0.2 0.2 {}

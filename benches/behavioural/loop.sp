@@ -42,7 +42,10 @@ xlogic CKR RST_N FCW0 FCW1 FCW2 FCW3 RV0 RV1 RV2 RV3 RV4 RV5 BIN0 BIN1 BIN2 BINL
 + THERM0 THERM1 THERM2 THERM3 THERM4 THERM5 THERM6 THERM7 THERM8 THERM9 THERM10 THERM11 THERM12
 + THERM13 THERM14 THERM15 THERM16 THERM17 THERM18 THERM19 THERM20 THERM21 THERM22 THERM23
 + THERM24 THERM25 THERM26 THERM27 THERM28 THERM29 THERM30 THERM31 BAND0 BAND1 BAND2 BAND3 BAND4
-+ FINE0 FINE1 FINE2 FINE3 FINE4 FINE5 FINE6 FINE7 DITHER SEL0 SEL1 SEL2 TDC_EN LOCK VDD 0 logic
++ FINE0 FINE1 FINE2 FINE3 FINE4 FINE5 FINE6 FINE7 DITHER SEL0 SEL1 SEL2 FORCE WIN0 WIN1 WIN2 LOCK VDD 0
++ logic
+* no window block among the stand-ins: the TDC stand-in reads every cycle
+vten TDC_EN 0 {vdd}
 * wire capacitors of the top-level nets, as blocks/adpll.spice
 cw_ckv CKV 0 5f
 cw_ckvb CKVB 0 5f

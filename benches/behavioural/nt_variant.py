@@ -33,11 +33,12 @@ def logic(nt):
     th = lambda i: f"d_therm{i}" if i < nt else "d_low"
     cos_in = dins[:18] + [th(i) for i in range(31, -1, -1)] + [th(i) for i in range(47, 31, -1)]
     outs = ([f"BAND{i}" for i in range(4, -1, -1)] + [f"FINE{i}" for i in range(7, -1, -1)] + ["DITHER"]
-            + [f"SEL{i}" for i in range(2, -1, -1)] + ["TDC_EN", "LOCK"])
+            + [f"SEL{i}" for i in range(2, -1, -1)] + ["FORCE"] + [f"WIN{i}" for i in range(2, -1, -1)]
+            + ["LOCK"])
     ports = (["CKR", "RST_N"] + [f"FCW{i}" for i in range(4)] + [f"RV{i}" for i in range(6)]
              + [f"BIN{i}" for i in range(3)] + [f"BINL{i}" for i in range(3)] + [f"THERM{i}" for i in range(nt)]
              + [f"BAND{i}" for i in range(5)] + [f"FINE{i}" for i in range(8)]
-             + ["DITHER", "SEL0", "SEL1", "SEL2", "TDC_EN", "LOCK", "VDD", "VSS"])
+             + ["DITHER", "SEL0", "SEL1", "SEL2", "FORCE", "WIN0", "WIN1", "WIN2", "LOCK", "VDD", "VSS"])
     low = ("* bits of dthh above THERM<NT-1> are tied low\nalow d_low logic_low\n"
            ".model logic_low d_pulldown load=1e-15\n") if nt < 48 else ""
     return f"""* logic: the loop's logic (rtl/adpll_logic.sv) run by ngspice's d_cosim through Icarus Verilog.
@@ -49,7 +50,7 @@ def logic(nt):
 * NT = {nt} TDC taps. SPICE ports cannot follow a parameter: for another NT (<= 48),
 * benches/behavioural/nt_variant.py NT logic OUT writes this file (run_loop.sh does, given NT).
 * d_cosim takes the Verilog ports in order, each vector MSB first (benches/common/logic_cosim.v):
-* din (18 bits), dthl = THERM31..0, dthh = THERM47..32; outputs dout (19 bits).
+* din (18 bits), dthl = THERM31..0, dthh = THERM47..32; outputs dout (22 bits).
 {wrap(ports, ".subckt logic")}
 * input bridges: threshold VDD/2, 1 ps delay (the XSPICE default of 1 ns would shift CKR)
 {wrap(["["] + ins + ["]", "["] + dins + ["]", "logic_adc"], "ain")}

@@ -22,7 +22,7 @@ FCW=${FCW:-8}; TSTOP=${TSTOP:-20u}; TRST=${TRST:-50n}; TFREF=${TFREF:-2n}
 RTL_DIR=${RTL_DIR:-rtl}
 OPEN_LOOP=${OPEN_LOOP:-0}; RV_OFS=${RV_OFS:-0}
 DCO_FSET=${DCO_FSET:-0}; DCO_TSET=${DCO_TSET:-1}; DCO_FOFS=${DCO_FOFS:-0}
-NT=${NT:-36}
+NT=${NT:-32}
 BLOCKS="bias dco predictor tdc retimer counter div2 outbuf"
 
 cd "$ROOT"

@@ -5,7 +5,7 @@
 // ports' bits in port order, each vector MSB first; benches/common/logic.spice maps them so:
 //   din  = {ckr, rst_n, fcw[3:0], rv[5:0], bin[2:0], binl[2:0]}
 //   dthl = therm[31:0],  dthh = therm[47:32] (bits NT and up tied low)
-//   dout = {band[4:0], fine[7:0], dither, sel[2:0], tdc_en, lock}
+//   dout = {band[4:0], fine[7:0], dither, sel[2:0], tdc_force, tdc_win[2:0], lock}
 // The inputs take three vectors because ngspice 45's Icarus shim corrupts a vector wider than
 // 32 bits (its upper word lands on bits 31..0, the rest reads x/z): every vector is <= 32 bits.
 // NT <= 48.
@@ -13,6 +13,13 @@
 //   OPEN_LOOP = 1: from the first LOCK, BAND and FINE hold and DITHER is 0 (review R2 slide).
 //   RV_OFS: added to R_V before the logic (mod 64): shifts the phase the loop enters ACQUIRE
 //           with, in UI (review R3 sweep).
+//   PRESET = 1: the loop bench's start in TRACK (R11, R18). Until CKR edge PRESET_EDGE after
+//           reset the pins carry BAND = PRESET_BAND, FINE = 128 + floor(PRESET_YI / 2^16),
+//           DITHER = 0; just after that edge the logic's registers are deposited: state TRACK,
+//           band PRESET_BAND, integrator PRESET_YI (fine LSBs, Q16), and R_R aligned at the next
+//           edge from this edge's R_V, eps and c, as the ACQUIRE preset does. From then on the pins
+//           are the logic's own. The stage registers of the phase detector have been filled by
+//           then, because they run from reset whatever the state.
 // Monitor log: logic.log in the folder ngspice runs in (the run folder), one line a CKR edge:
 //   time_ps state band fine dither sel bin binl code phi_e lock rv
 // sampled just before each CKR rising edge takes effect: sel is the SEL that was applied for
@@ -21,14 +28,18 @@
 // phi_e (sixths of a DCO period, 8 fraction bits) is the port as it stands before this edge
 // (with the current rtl, the phase error of the FREF edge three lines up).
 module logic_cosim #(
-  parameter int NT        = 36,
+  parameter int NT        = 32,
   parameter int OPEN_LOOP = 0,
-  parameter int RV_OFS    = 0
+  parameter int RV_OFS    = 0,
+  parameter int PRESET      = 0,
+  parameter int PRESET_BAND = 16,
+  parameter int PRESET_YI   = 0,
+  parameter int PRESET_EDGE = 3
 ) (
   input  wire [17:0]      din,
   input  wire [31:0]      dthl,
   input  wire [15:0]      dthh,
-  output wire [18:0]      dout
+  output wire [21:0]      dout
 );
   wire          ckr   = din[17];
   wire          rst_n = din[16];
@@ -41,14 +52,16 @@ module logic_cosim #(
 
   wire [4:0] band;
   wire [7:0] fine;
-  wire       dither, tdc_en, lock;
+  wire       dither, tdc_force, lock;
+  wire [2:0] tdc_win;
   wire [2:0] sel, state;
   wire signed [15:0] phi_e;
   wire [5:0] rv_l = rv + 6'(RV_OFS);
 
   adpll_logic #(.NT(NT)) u_logic (
     .ckr(ckr), .rst_n(rst_n), .fcw(fcw), .rv(rv_l), .bin(bin), .binl(binl), .therm(therm),
-    .band(band), .fine(fine), .dither(dither), .sel(sel), .tdc_en(tdc_en), .lock(lock),
+    .band(band), .fine(fine), .dither(dither), .sel(sel), .tdc_force(tdc_force),
+    .tdc_win(tdc_win), .lock(lock),
     .state(state), .phi_e(phi_e));
 
   // open-loop hold for the slide test: codes frozen at the first LOCK
@@ -61,11 +74,30 @@ module logic_cosim #(
       band_h <= band;
       fine_h <= fine;
     end
-  wire [4:0] band_o   = held ? band_h : band;
-  wire [7:0] fine_o   = held ? fine_h : fine;
-  wire       dither_o = held ? 1'b0   : dither;
+  // start in TRACK from preset codes
+  localparam int PRESET_FINE = 128 + (PRESET_YI >>> 16);
+  integer edges = 0;
+  reg     preset_done = (PRESET == 0);
+  always @(posedge ckr) if (rst_n && PRESET != 0 && !preset_done) begin
+    edges = edges + 1;
+    if (edges == PRESET_EDGE) begin
+      #1;
+      u_logic.u_seq.state   = 3'd5;
+      u_logic.u_bs.band     = 5'(PRESET_BAND);
+      u_logic.u_pi.yi_q     = 26'(PRESET_YI);
+      u_logic.u_pi.intg_q   = '0;
+      u_logic.u_pi.acc_q    = '0;
+      u_logic.u_pi.fine     = 8'(PRESET_FINE);
+      u_logic.u_pd.align_q  = 1'b1;
+      preset_done = 1'b1;
+    end
+  end
 
-  assign dout = {band_o, fine_o, dither_o, sel, tdc_en, lock};
+  wire [4:0] band_o   = held ? band_h : !preset_done ? 5'(PRESET_BAND) : band;
+  wire [7:0] fine_o   = held ? fine_h : !preset_done ? 8'(PRESET_FINE) : fine;
+  wire       dither_o = held ? 1'b0   : !preset_done ? 1'b0 : dither;
+
+  assign dout = {band_o, fine_o, dither_o, sel, tdc_force, tdc_win, lock};
 
   // monitor: one line per CKR rising edge
   integer fd;

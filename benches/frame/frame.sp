@@ -9,7 +9,7 @@ frame bench: predictor, retimer and counter in one timing frame, FREF slid acros
 * of P0 rising edges from t0 on that have reached it.
 * Each cycle k (cycle 0 not judged: the retimer has no reset) is judged on:
 *   exactly one CKR rise between FREFD k and FREFD k+1;
-*   BINL at that CKR rise equal to BIN (read 0.2 ns before the next FREF edge);
+*   BINL at that CKR rise equal to BIN (read 4.5 ns after FREFD rises, before the sampler clears it);
 *   the counter's step between captures, mod 64: RV_k - RV_(k-1) = n_k + c(BINL_k) - c(BINL_(k-1)),
 *   c = 1 for BINL 0..3, 2 for 4, 5; n_k = M_k - M_(k-1), M_k the last P0 edge before FREF in the
 *   sampler's frame: FREF is taken where the sampler's clock cks sees it, less the replica delay
@@ -17,8 +17,9 @@ frame bench: predictor, retimer and counter in one timing frame, FREF slid acros
 * c_int found, per bin: RV_k - (M_k + 1) mod 64, the CKVD rising edges counted between FREF (in the
 * sampler's frame) and the capture at CKR (-1: not the same in every cycle of that bin).
 * retimer margin: for the first-stage flop the bin selects, the time from its delayed FREFD (fdd, the
-* flop's D) to the nearest rising edge of its internal clock (cki), before or after.
-* frame offset: (fdd - the last CKVD-flop cki rise) - (cks - the last pd0 rise), wrapped to +-T_V/2.
+* flop's D) to the nearest falling edge of its local clock (ckb, where a rising D is taken), before
+* or after.
+* frame offset: (fdd - the last CKVD-flop ckb fall) - (cks - the last pd0 rise), wrapped to +-T_V/2.
 * Prints, per frequency <MHz>: frame_errors_<MHz>, cint_b0_<MHz>..cint_b5_<MHz>, ckr_lag_min_tv_<MHz>,
 * ckr_lag_max_tv_<MHz> (CKR - FREFD), retimer_margin_ps_<MHz>, frame_offset_ps_<MHz> (mean), and
 * frame_errors (all frequencies).
@@ -107,8 +108,8 @@ foreach f 0.8e9 0.6e9 1.2e9
     meas tran tfdn when v(FREFD)=$&vh rise=1 from=$&tfn
     let tcks = 0
     meas tran tcks when v(xp.cks)=$&vh rise=1 from=$&tfd
-    * BIN before the next FREF edge
-    let tb = tfn - 0.2e-9
+    * BIN before FREFD falls: the sampler clears it while FREFD is low
+    let tb = tfd + 4.5e-9
     meas tran b0 find v(BIN0) at=$&tb
     meas tran b1 find v(BIN1) at=$&tb
     meas tran b2 find v(BIN2) at=$&tb
@@ -180,12 +181,12 @@ foreach f 0.8e9 0.6e9 1.2e9
       let tq = 0
       if cint = 1
         if binl gt 1.5
-          meas tran ta when v(xr.xfq1.cki)=$&vh rise=1 from=$&tw
+          meas tran ta when v(xr.xfq1.ckb)=$&vh fall=1 from=$&tw
         else
-          meas tran ta when v(xr.xfp1.cki)=$&vh rise=1 from=$&tw
+          meas tran ta when v(xr.xfp1.ckb)=$&vh fall=1 from=$&tw
         end
       else
-        meas tran ta when v(xr.xfp1.cki)=$&vh rise=1 from=$&tw
+        meas tran ta when v(xr.xfp1.ckb)=$&vh fall=1 from=$&tw
       end
       if ta < td
         let tb2 = td - ta
@@ -201,7 +202,7 @@ foreach f 0.8e9 0.6e9 1.2e9
       if mg < margin
         let margin = mg
       end
-      meas tran tq when v(xr.xfq1.cki)=$&vh rise=1 from=$&tw
+      meas tran tq when v(xr.xfq1.ckb)=$&vh fall=1 from=$&tw
       let pr = td - tq
       if pr < 0
         let pr = pr + tv

@@ -1,21 +1,15 @@
-"""The loop bench: the corner's whole transistor ADPLL from reset, its logic run by ngspice's d_cosim.
+# ------------------------------------------------------------------------------------------------
+# loop.py  transistor loop runs started in TRACK from preset codes
+# ------------------------------------------------------------------------------------------------
+"""Decks, runs and measurements of the loop bench.
 
-One deck: blocks/adpll.spice (every block in transistors, the logic as the RTL through
-benches/common/logic.spice), supplies through the package (VDD and VDDO each 0.5 ohm + 1 nH, one
-package ground), FREF 100 MHz, RST_N released at T_RST, FCW from the corner's `at`.
-
-Figures (printed `name = number`):
-  slice_points_per_cycle, slice_ms_per_point   R8: a 200 ns slice of the same deck, timed first
-  lock_us          reset release to the LOCK pin (the logic's LOCKED), from the monitor log
-  power_mw         VDD and VDDO power from the package supply over the locked window; the logic
-                   is a load drawing its 1 mW budget at CKR (its OpenSTA figure comes with the
-                   flow; see signoff/pending)
-  spur_dbc         reference spur of the I output: phase modulation at f_R read from the
-                   interpolated rising crossings of I over the locked window (R8)
-  r1_cycles, r1_sel_changes, r1_code_out, r1_phie_out
-                   R1 over every locked cycle: SEL constant, code within N6/4..3*N6/4,
-                   |phi_e| < 1/16 UI
-The run length is a count (simulated time), never a wall-clock limit.
+A run starts the corner's whole ADPLL (blocks/adpll.spice, the logic as the RTL by d_cosim) in
+TRACK from the corner's lock state. The preset comes from the same corner in the same bench run:
+the tuning deck measures the loaded DCO at a few codes, the band whose 800 MHz code lies nearest
+mid-range is kept, and the fine code is taken to a fraction of an LSB (the fraction through the
+integrator and the sigma-delta DITHER). A short phase run of the same deck gives the phase error
+that R_R's alignment leaves, and FREF is then delayed so that the run starts at the phase error
+it asks for.
 """
 import math
 import os
@@ -27,48 +21,53 @@ import time
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 F_REF = 100e6
-T_RST = 50e-9          # RST_N release
-FRAC = 256             # phi_e fraction (sixths x 256)
-LOG_NAME = "logic.log"      # written by benches/common/logic_cosim.v
+T_FREF0 = 10e-9         # first FREF rising edge
+T_RST = 2e-9            # RST_N release
+FRAC = 256              # phi_e fraction (sixths x 256)
+LOG_NAME = "logic.log"  # written by benches/common/logic_cosim.v
+PRESET_EDGE = 3         # CKR edge after which the logic's registers are deposited
+VALID_AFTER_TRACK = 3   # monitor rows from the first in TRACK to the first valid phase error
+STEP_EDGE = 10          # FREF edge from which the step run's 0.5 UI step applies
+LATENCY_ROWS = 1        # monitor rows from a phase error to the FINE it sets
+SIGN_THRESHOLD = 1 / 8  # UI: phase errors checked for the sign of FINE's move
 
 
-def n6_of_logic():
-    """N-hat-6, the TDC taps a sixth that the logic uses: 256 / INV_N6 of rtl/adpll_logic.sv."""
-    text = (ROOT / "rtl/adpll_logic.sv").read_text()
-    m = re.search(r"parameter\s+int\s+INV_N6\s*=\s*(\d+)", text)
-    if not m:
-        raise SystemExit("loop: INV_N6 not found in rtl/adpll_logic.sv")
-    return 256.0 / int(m.group(1))
+# ---------------------------------------------------------------- deck parts
 
-
-def logic_build(run_dir):
+def logic_build(run_dir, preset=None):
     """Compile the RTL and the d_cosim wrapper for Icarus into the run folder."""
     rtl = sorted(str(p) for p in (ROOT / "rtl").glob("*.sv"))
     wrap = str(ROOT / "benches/common/logic_cosim.v")
+    params = []
+    if preset:
+        params = ["-P", "logic_cosim.PRESET=1", "-P", f"logic_cosim.PRESET_BAND={preset['band']}",
+                  "-P", f"logic_cosim.PRESET_YI={preset['yi']}",
+                  "-P", f"logic_cosim.PRESET_EDGE={PRESET_EDGE}"]
     out = pathlib.Path(run_dir) / "logic.vvp"
-    cmd = ["iverilog", "-g2012", "-o", str(out)] + rtl + [wrap]
-    r = subprocess.run(cmd, capture_output=True, text=True)
+    r = subprocess.run(["iverilog", "-g2012"] + params + ["-o", str(out)] + rtl + [wrap],
+                       capture_output=True, text=True)
     if r.returncode != 0:
         sys.stderr.write(r.stdout + r.stderr)
         raise SystemExit("loop: the logic did not compile")
     return out
 
 
-def dedupe_netlist(src, dst):
-    """Write the blocks' netlist with each subcircuit once.
+def dedupe_netlist(src, dst, replace=None):
+    """Write the blocks' netlist with each subcircuit once, some replaced by stand-ins.
 
-    Every cell netlist carries the xschem leaves it uses, so the joined netlist repeats some
-    (inv, dffr, ...). ngspice 45 warns "redefinition of .subckt, ignored" and then loses a later,
-    different subcircuit (seen: tdc_cc after a repeated inv and senseff), so the deck gets each
-    once. A repeated name whose body differs is an error.
+    Every cell netlist carries the xschem leaves it uses, so the joined netlist repeats some.
+    ngspice 45 warns "redefinition of .subckt, ignored" and can then lose a later, different one,
+    so the deck gets each once. A repeated name whose body differs is an error.
     """
-    text = pathlib.Path(src).read_text()
+    replace = replace or {}
+    lines = pathlib.Path(src).read_text().splitlines(keepends=True)
     out, seen, i = [], {}, 0
-    lines = text.splitlines(keepends=True)
     while i < len(lines):
         m = re.match(r"\s*\.subckt\s+(\S+)", lines[i], re.I)
         if not m:
-            out.append(lines[i]); i += 1; continue
+            out.append(lines[i])
+            i += 1
+            continue
         j = i
         while j < len(lines) and not re.match(r"\s*\.ends", lines[j], re.I):
             j += 1
@@ -80,49 +79,116 @@ def dedupe_netlist(src, dst):
                 raise SystemExit(f"loop: subcircuit {name} is defined twice, differently")
         else:
             seen[name] = norm
-            out.append(body)
+            out.append(replace.get(name, body) + ("\n" if name in replace else ""))
         i = j + 1
+    missing = set(replace) - set(seen)
+    if missing:
+        raise SystemExit(f"loop: no subcircuit {sorted(missing)} to replace")
     pathlib.Path(dst).write_text("".join(out))
     return dst
 
 
-def deck_text(header, netlist, fcw, vdd, tstop, tstep, saves, nt_param=None):
-    bits = [(fcw >> i) & 1 for i in range(4)]
-    fcw_src = "\n".join(f"vfcw{i} FCW{i} VSS {{{b}*vdd}}" for i, b in enumerate(bits))
-    return f"""tramway-clock loop bench (generated by benches/loop/loop.py)
-.include {header}
-.include {netlist}
-.include {ROOT}/blocks/adpll.spice
-.include {ROOT}/benches/common/logic.spice
-* supplies through the package: 0.5 ohm + 1 nH each, one package ground
-vsup vsup 0 {{vdd}}
+def mos_instances(netlist):
+    """MOS instances of the top over the deck's subcircuits; an instance with m= counts once."""
+    text = pathlib.Path(netlist).read_text() + (ROOT / "blocks/adpll.spice").read_text()
+    text = re.sub(r"\n\+", " ", text)
+    subs, cur = {}, None
+    for line in text.splitlines():
+        body = re.split(r"\s[$;]", " " + line)[0].strip()
+        m = re.match(r"\.subckt\s+(\S+)", body, re.I)
+        if m:
+            cur = m.group(1).lower()
+            subs[cur] = []
+            continue
+        if re.match(r"\.ends", body, re.I):
+            cur = None
+            continue
+        if cur and body[:1] in ("x", "X"):
+            words = []
+            for w in body.split()[1:]:
+                if "=" in w:
+                    break
+                words.append(w)
+            if words:
+                subs[cur].append(words[-1].lower())
+    memo = {}
+
+    def count(name):
+        if name.startswith("sky130_fd_pr__") and "fet" in name:
+            return 1
+        if name not in subs:
+            return 0
+        if name not in memo:
+            memo[name] = sum(count(c) for c in subs[name])
+        return memo[name]
+    if "adpll" not in subs:
+        raise SystemExit("loop: no adpll subcircuit to count")
+    return count("adpll")
+
+
+def supply_text():
+    return """* supplies through the package: 0.5 ohm + 1 nH each, one package ground
+vsup vsup 0 {vdd}
 rpv vsup vdd_p 0.5
 lpv vdd_p VDD 1n
 rpo vsup vddo_p 0.5
 lpo vddo_p VDDO 1n
 rpg VSS vss_p 0.5
 lpg vss_p 0 1n
-* reference 100 MHz, 50 ps edges; reset released at {T_RST*1e9:g} ns
-vfref FREF VSS pulse(0 {{vdd}} 20n 50p 50p 4.95n 10n)
+"""
+
+
+def fref_text(edges, vdd, t_end):
+    """FREF: 50 ps edges at the given rising times, 5 ns high, through 100 ohm (the pad buffer)."""
+    pts, level = [(0.0, 0.0)], 0.0
+    for t in edges:
+        for t0, v0, v1 in ((t - 25e-12, 0.0, vdd), (t + 5e-9 - 25e-12, vdd, 0.0)):
+            if t0 + 50e-12 < t_end:
+                pts += [(t0, v0), (t0 + 50e-12, v1)]
+                level = v1
+    pts.append((t_end, level))
+    words = [f"{a:.6e} {b:g}" for a, b in pts]
+    body = "\n".join("+ " + " ".join(words[k:k + 4]) for k in range(0, len(words), 4))
+    return f"vfref fref_s VSS pwl(\n{body})\nrfref fref_s FREF 100\n"
+
+
+def fref_edges(n, delay, t_v, step_edge=None, step_ui=0.0):
+    edges = []
+    for k in range(n):
+        t = T_FREF0 + delay + k / F_REF
+        if step_edge is not None and k >= step_edge:
+            t += step_ui * t_v
+        edges.append(t)
+    return edges
+
+
+def top_deck(header, netlist, fcw, vdd, tstop, edges, saves, ring_ic=True):
+    t_v = 1 / (fcw * F_REF)
+    bits = [(fcw >> i) & 1 for i in range(4)]
+    fcw_src = "\n".join(f"vfcw{i} FCW{i} VSS {{{b}*vdd}}" for i, b in enumerate(bits))
+    return f"""tramway-clock loop bench run (written by benches/loop/loop.py)
+.include {header}
+.include {netlist}
+.include {ROOT}/blocks/adpll.spice
+.include {ROOT}/benches/common/logic.spice
+{supply_text()}
+{fref_text(edges, vdd, tstop)}
 vrst RST_N VSS pwl(0 0 {T_RST} 0 {T_RST + 50e-12} {{vdd}})
 {fcw_src}
 xtop VDD VDDO VSS FREF RST_N FCW0 FCW1 FCW2 FCW3 I Q IB QB LOCK adpll
-* the logic's supply charge: its 1 mW budget (P/f_R a cycle) drawn while CKR is high, about half of
-* each cycle (architecture.md, Spur); OpenSTA's figure on the synthesised netlist replaces it with the flow
+* the logic's supply charge: its 1 mW budget (P/f_R a cycle) drawn while CKR is high
 blogic VDD VSS i={{2*1e-3/vdd}}*max(0,min(1,v(xtop.CKR,VSS)/{{vdd}}))
 * 100 fF output loads
 cli I VSS 100f
 clq Q VSS 100f
 clib IB VSS 100f
 clqb QB VSS 100f
-.ic v(xtop.xdco.A)=0 v(xtop.xdco.B)={{vdd}}
-* the divider's DC point is metastable (I = IB): start it in a state of its cycle
-.ic v(xtop.I0)=0 v(xtop.IB0)={{vdd}} v(xtop.Q0)=0 v(xtop.QB0)={{vdd}}
-.options method=trap klu
+{ic_text() if ring_ic else "* oscillator and divider are stand-ins: no initial state to set"}
+.options method=trap klu bypass=1
 .control
 set num_threads=1
 save {' '.join(saves)}
-tran {tstep} {tstop} 0 {tstep}
+tran {t_v / 50:.4g} {tstop:.6e} 0 {t_v / 50:.4g}
 rusage time
 wrdata out.txt {' '.join(saves)}
 .endc
@@ -130,104 +196,84 @@ wrdata out.txt {' '.join(saves)}
 """
 
 
-def run_ngspice(run_dir, deck, name):
+def ic_text():
+    return """* ring started in a state of its cycle; the divider's DC point is metastable (I = IB)
+.ic v(xtop.xdco.A)=0 v(xtop.xdco.B)={vdd}
+.ic v(xtop.I0)=0 v(xtop.IB0)={vdd} v(xtop.Q0)=0 v(xtop.QB0)={vdd}"""
+
+
+def tune_deck(header, netlist, vdd, codes, t_meas):
+    """The DCO with its real loads (bias, predictor, divider, output buffers, package), one
+    transient a code."""
+    def bits(value, n, name):
+        return "\n".join(f"v{name.lower()}{k} {name}{k} VSS {{vdd*((floor({name.lower()}/{2 ** k}))"
+                         f"-2*floor({name.lower()}/{2 ** (k + 1)}))}}" for k in range(n))
+    runs = []
+    for i, (band, fine, dither) in enumerate(codes):
+        runs.append(f"alterparam band={band}\nalterparam fine={fine}\nalterparam dither={dither}\n"
+                    f"reset\ntran 20p {t_meas:.4g} 0 20p\nwrdata tune_{i}.txt v(CKV)\ndestroy all")
+    control = "\n".join(runs)
+    return f"""tramway-clock loop bench: DCO tuning with its loads (written by benches/loop/loop.py)
+.include {header}
+.include {netlist}
+.param band=16 fine=128 dither=0
+{supply_text()}
+vfref fref_s VSS pulse(0 {{vdd}} 5n 50p 50p 4.95n 10n)
+rfref fref_s FREF 100
+xbias VDD VSS VDD VBN VBP bias
+xdco VDD VSS VBN VBP BAND0 BAND1 BAND2 BAND3 BAND4 FINE0 FINE1 FINE2 FINE3 FINE4 FINE5 FINE6
++ FINE7 DITHER P0 P1 P2 P3 P4 P5 CKV CKVB dco
+{bits(0, 5, "BAND")}
+{bits(0, 8, "FINE")}
+vdither DITHER VSS {{vdd*dither}}
+* predictor as in the top, SEL 0, window closed
+xpred VDD VSS P0 P1 P2 P3 P4 P5 FREF VSS VSS VSS VSS BIN0 BIN1 BIN2 CKVP FREFD CKVD CKVBD predictor
+xdiv VDD VSS CKV CKVB I0 Q0 IB0 QB0 div2
+xobi VDDO VSS I0 I outbuf
+xobq VDDO VSS Q0 Q outbuf
+xobib VDDO VSS IB0 IB outbuf
+xobqb VDDO VSS QB0 QB outbuf
+cli I VSS 100f
+clq Q VSS 100f
+clib IB VSS 100f
+clqb QB VSS 100f
+cw_ckv CKV VSS 5f
+cw_ckvb CKVB VSS 5f
+xdec1 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=20
+xdec2 VDDO VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=10
+.ic v(xdco.A)=0 v(xdco.B)={{vdd}}
+.ic v(I0)=0 v(IB0)={{vdd}} v(Q0)=0 v(QB0)={{vdd}}
+.options method=trap klu
+.control
+set num_threads=1
+{control}
+.endc
+.end
+"""
+
+
+# ---------------------------------------------------------------- running
+
+def run_ngspice(run_dir, deck, name, wait=True):
     path = pathlib.Path(run_dir) / f"{name}.sp"
     path.write_text(deck)
-    t0 = time.time()
-    r = subprocess.run(["ngspice", "-b", "-o", f"{name}.log", path.name], cwd=run_dir,
-                       capture_output=True, text=True)
-    wall = time.time() - t0
-    log = (pathlib.Path(run_dir) / f"{name}.log").read_text(errors="replace")
-    if r.returncode != 0 or re.search(r"^\s*(Error|error):", log, re.M) or "simulation(s) aborted" in log:
-        sys.stderr.write(log[-4000:])
-        raise SystemExit(f"loop: ngspice failed in {name}")
+    proc = subprocess.Popen(["ngspice", "-b", "-o", f"{name}.log", path.name], cwd=run_dir,
+                            stdout=subprocess.DEVNULL, stderr=subprocess.PIPE, text=True)
+    job = dict(proc=proc, run_dir=pathlib.Path(run_dir), name=name, t0=time.time())
+    return finish(job) if wait else job
+
+
+def finish(job):
+    _, err = job["proc"].communicate()
+    wall = time.time() - job["t0"]
+    log_path = job["run_dir"] / f"{job['name']}.log"
+    log = log_path.read_text(errors="replace") if log_path.exists() else ""
+    bad = (job["proc"].returncode != 0 or re.search(r"^\s*(Error|error)\b", log, re.M)
+           or "simulation(s) aborted" in log or "doAnalyses" in log)
+    if bad:
+        sys.stderr.write(log[-4000:] + (err or "")[-2000:])
+        raise SystemExit(f"loop: ngspice failed in {job['run_dir'].name}/{job['name']}")
     return wall, log
-
-
-def points_of(log):
-    rows = re.findall(r"No\. of Data Rows\s*:\s*(\d+)", log)
-    if not rows:
-        raise SystemExit("loop: ngspice printed no data-row count")
-    return int(rows[-1])
-
-
-def read_monitor(run_dir, name=LOG_NAME):
-    path = pathlib.Path(run_dir) / name
-    if not path.exists():
-        raise SystemExit(f"loop: the logic monitor wrote no {name}")
-    rows = []
-    for line in path.read_text().splitlines():
-        if not line.strip() or line.startswith("#"):
-            continue
-        f = line.split()
-        try:
-            rows.append(dict(t=float(f[0]) * 1e-12, state=int(f[1]), band=int(f[2]), fine=int(f[3]),
-                             dither=int(f[4]), sel=int(f[5]), bin=int(f[6]), binl=int(f[7]),
-                             code=int(f[8]), phi=int(f[9]) / FRAC / 6.0, lock=int(f[10])))
-        except (ValueError, IndexError):
-            raise SystemExit(f"loop: unparsed monitor line: {line!r}")
-    return rows
-
-
-def read_wave(run_dir, ncols):
-    """wrdata writes x y pairs for each vector; return time and the vectors."""
-    import numpy as np
-    a = np.loadtxt(pathlib.Path(run_dir) / "out.txt")
-    t = a[:, 0]
-    vecs = [a[:, 2 * k + 1] for k in range(ncols)]
-    return t, vecs
-
-
-def crossings(t, v, level):
-    import numpy as np
-    s = v - level
-    i = np.nonzero((s[:-1] < 0) & (s[1:] >= 0))[0]
-    return t[i] - s[i] * (t[i + 1] - t[i]) / (s[i + 1] - s[i])
-
-
-def spur_dbc(tc, f_ref=F_REF):
-    """Reference spur from rising-crossing times: phase modulation at f_ref, as a sideband in dBc."""
-    import numpy as np
-    k = np.arange(len(tc))
-    p = np.polyfit(k, tc, 1)
-    T = p[0]
-    dev = tc - np.polyval(p, k)            # timing deviation (s)
-    phase = 2 * math.pi * dev / T          # rad at the output frequency
-    w = np.hanning(len(phase))
-    x = np.sum(phase * w * np.exp(-2j * math.pi * f_ref * tc)) / np.sum(w)
-    beta = 2 * abs(x)                      # peak phase deviation at f_ref (rad)
-    return 20 * math.log10(max(beta / 2, 1e-12)), 1 / T
-
-
-def r1_checks(rows, n6):
-    locked = [r for r in rows if r["lock"]]
-    if not locked:
-        return None
-    sel0 = locked[0]["sel"]
-    sel_changes = sum(1 for a, b in zip(locked, locked[1:]) if a["sel"] != b["sel"])
-    code_out = sum(1 for r in locked if not (n6 / 4 <= r["code"] <= 3 * n6 / 4))
-    phie_out = sum(1 for r in locked if abs(r["phi"]) >= 1 / 16)
-    return dict(r1_cycles=len(locked), r1_sel_changes=sel_changes, r1_code_out=code_out,
-                r1_phie_out=phie_out, r1_sel=sel0)
-
-
-def run_slice(run_dir, header, netlist, fcw, vdd, tslice):
-    """R8: time a slice of the whole deck from reset; points a cycle, ms a point, s a cycle."""
-    run_dir = pathlib.Path(run_dir)
-    logic_build(run_dir)
-    netlist = dedupe_netlist(netlist, run_dir / "cells_once.spice")
-    t_v = 1 / (fcw * F_REF)
-    tstep = f"{t_v / 50:.4g}"
-    wall, log = run_ngspice(run_dir, deck_text(header, netlist, fcw, vdd, f"{tslice:g}", tstep,
-                                               ["v(I)", "v(LOCK)", "i(vsup)"]), "slice")
-    tran_s = analysis_seconds(log)
-    pts = points_of(log)
-    cycles = tslice / t_v
-    figs = {"slice_points_per_cycle": pts / cycles, "slice_ms_per_point": 1e3 * tran_s / pts,
-            "slice_s_per_cycle": tran_s / cycles, "slice_setup_s": wall - tran_s,
-            "slice_transistors": transistor_count(netlist)}
-    print_figs(figs)
-    return figs
 
 
 def analysis_seconds(log):
@@ -237,76 +283,256 @@ def analysis_seconds(log):
     return float(m[-1])
 
 
-def transistor_count(netlist):
-    """MOS devices of the top (blocks/adpll.spice) over the deck's subcircuits, instances expanded."""
-    text = re.sub(r"\n\+", " ", pathlib.Path(netlist).read_text() + (ROOT / "blocks/adpll.spice").read_text())
-    subs, cur = {}, None
-    for line in text.splitlines():
-        l = re.split(r"\s[$;]", " " + line)[0].strip()
-        m = re.match(r"\.subckt\s+(\S+)", l, re.I)
-        if m:
-            cur = m.group(1).lower(); subs[cur] = []; continue
-        if re.match(r"\.ends", l, re.I):
-            cur = None; continue
-        if cur and l[:1] in ("x", "X"):
-            toks = []
-            for t in l.split()[1:]:
-                if "=" in t:
-                    break
-                toks.append(t)
-            mm = re.search(r"\bm\s*=\s*(\d+)", l)
-            subs[cur].append((toks[-1].lower(), int(mm.group(1)) if mm else 1))
-    memo = {}
+# ---------------------------------------------------------------- reading results
 
-    def count(n):
-        if "fet" in n and n.startswith("sky130_fd_pr__"):
-            return 1
-        if n not in subs:
-            return 0
-        if n not in memo:
-            memo[n] = sum(count(c) for c, _ in subs[n])
-        return memo[n]
-    return count("adpll")
+def read_monitor(run_dir, name=LOG_NAME):
+    path = pathlib.Path(run_dir) / name
+    if not path.exists():
+        raise SystemExit(f"loop: the logic monitor wrote no {path}")
+    rows = []
+    for line in path.read_text().splitlines():
+        if not line.strip() or line.startswith("#"):
+            continue
+        f = line.split()
+        # the bridges start unknown: an x or z row is skipped only before the first known one
+        if not rows and any(c in w for w in f for c in "xzXZ"):
+            continue
+        try:
+            rows.append(dict(t=float(f[0]) * 1e-12, state=int(f[1]), band=int(f[2]), fine=int(f[3]),
+                             dither=int(f[4]), sel=int(f[5]), bin=int(f[6]), binl=int(f[7]),
+                             code=int(f[8]), phi=int(f[9]) / FRAC / 6.0, lock=int(f[10]),
+                             rv=int(f[11])))
+        except (ValueError, IndexError):
+            raise SystemExit(f"loop: unparsed monitor line in {path}: {line!r}")
+    if not rows:
+        raise SystemExit(f"loop: the monitor log {path} has no rows")
+    return rows
 
 
-def run_loop(run_dir, header, netlist, fcw, vdd, tstop, n6, do_slice=True):
+def read_wave(run_dir, ncols):
+    """wrdata writes x y pairs for each vector; time and the vectors."""
     import numpy as np
+    path = pathlib.Path(run_dir) / "out.txt"
+    if not path.exists():
+        raise SystemExit(f"loop: no waveform {path}")
+    a = np.loadtxt(path, ndmin=2)
+    if a.shape[1] != 2 * ncols or a.shape[0] < 10:
+        raise SystemExit(f"loop: waveform {path} has {a.shape} values, not {ncols} vectors")
+    return a[:, 0], [a[:, 2 * k + 1] for k in range(ncols)]
+
+
+def crossings(t, v, level):
+    """Rising crossings of level, linearly interpolated."""
+    import numpy as np
+    s = v - level
+    i = np.nonzero((s[:-1] < 0) & (s[1:] >= 0))[0]
+    return t[i] - s[i] * (t[i + 1] - t[i]) / (s[i + 1] - s[i])
+
+
+def frequency(t, v, level, t_from):
+    """Mean frequency from the rising crossings after t_from (a straight-line fit)."""
+    import numpy as np
+    tc = crossings(t, v, level)
+    tc = tc[tc >= t_from]
+    if len(tc) < 4:
+        raise SystemExit(f"loop: {len(tc)} DCO edges after {t_from * 1e9:g} ns: too few for a frequency")
+    k = np.arange(len(tc))
+    return 1 / np.polyfit(k, tc, 1)[0]
+
+
+def rise_time(t, v, vdd, t_from):
+    """Mean 10-90% rise time of the rising edges after t_from."""
+    import numpy as np
+    lo, hi = crossings(t, v, 0.1 * vdd), crossings(t, v, 0.9 * vdd)
+    lo = lo[lo >= t_from]
+    rises = [h - l for l in lo for h in hi[(hi > l)][:1]]
+    if not rises:
+        raise SystemExit("loop: no full CKV rising edge to time")
+    return float(np.mean(rises))
+
+
+# ---------------------------------------------------------------- the corner's preset
+
+def tune(run_dir, header, netlist, fcw, vdd):
+    """Band and fine code (with its fraction) for f = FCW f_R at this corner, loads included."""
     run_dir = pathlib.Path(run_dir)
-    logic_build(run_dir)
-    netlist = dedupe_netlist(netlist, run_dir / "cells_once.spice")
-    figs = {}
-    t_v = 1 / (fcw * F_REF)
-    tstep = f"{t_v / 50:.4g}"
-    saves = ["v(I)", "v(LOCK)", "i(vsup)"]
-    if do_slice:
-        figs.update(run_slice(run_dir, header, netlist, fcw, vdd, 200e-9))
-    wall, log = run_ngspice(run_dir, deck_text(header, netlist, fcw, vdd, f"{tstop:g}", tstep, saves), "loop")
-    figs["run_minutes"] = wall / 60
-    rows = read_monitor(run_dir)
-    lock_t = next((r["t"] for r in rows if r["lock"]), None)
-    if lock_t is None:
-        print(f"note: no lock within {tstop*1e6:g} us", file=sys.stderr)
-        print_figs(figs)
-        return figs, rows, None
-    figs["lock_us"] = (lock_t - T_RST) * 1e6
-    r1 = r1_checks(rows, n6)
-    figs.update({k: v for k, v in r1.items() if k != "r1_sel"})
-    t, (vi, vlock, isup) = read_wave(run_dir, 3)
-    w0 = lock_t + 0.1e-6
-    win = t >= w0
-    if t[-1] - w0 >= 0.5e-6:
-        tw, iw = t[win], isup[win]
-        p_an = -vdd * np.trapezoid(iw, tw) / (tw[-1] - tw[0])
-        figs["power_mw"] = p_an * 1e3
-        tc = crossings(t[win], vi[win], vdd / 2)
-        spur, f_out = spur_dbc(tc)
-        figs["spur_dbc"] = spur
-        figs["f_out_mhz"] = f_out / 1e6
-        figs["locked_window_us"] = (tw[-1] - tw[0]) * 1e6
-    else:
-        print("note: locked window shorter than 0.5 us: no power or spur figure", file=sys.stderr)
-    print_figs(figs)
-    return figs, rows, lock_t
+    run_dir.mkdir(parents=True, exist_ok=True)
+    target = fcw * F_REF
+    t_meas, t_from = 16e-9, 6e-9
+
+    def measure(codes, tag, per_run=1):
+        """One ngspice run for every per_run codes, the runs side by side."""
+        import numpy as np
+        jobs = []
+        for k in range(0, len(codes), per_run):
+            sub = run_dir / f"{tag}_{k}"
+            sub.mkdir(exist_ok=True)
+            jobs.append((sub, codes[k:k + per_run],
+                         run_ngspice(sub, tune_deck(header, netlist, vdd, codes[k:k + per_run], t_meas),
+                                     "tune", wait=False)))
+        out = []
+        for sub, part, job in jobs:
+            finish(job)
+            for i, _ in enumerate(part):
+                path = sub / f"tune_{i}.txt"
+                if not path.exists():
+                    raise SystemExit(f"loop: tuning run wrote no {path}")
+                a = np.loadtxt(path, ndmin=2)
+                out.append(frequency(a[:, 0], a[:, 1], vdd / 2, t_from))
+        return out
+
+    # the end bands at mid fine: the period is about linear in the switched capacitance, so in
+    # the band code; then the band whose target code is nearest mid-range
+    coarse = [0, 31]
+    fc = measure([(b, 128, 0) for b in coarse], "coarse")
+    if not min(fc) <= target <= max(fc):
+        raise SystemExit(f"loop: {target / 1e6:g} MHz is outside the bands at mid fine "
+                         f"({fc[0] / 1e6:.1f} .. {fc[-1] / 1e6:.1f} MHz)")
+    guess = 31 * (1 / target - 1 / fc[0]) / (1 / fc[1] - 1 / fc[0])
+    cands = sorted({min(31, max(0, int(round(guess)) + d)) for d in (-1, 0, 1)})
+    codes = [(b, f, 0) for b in cands for f in (96, 160)]
+    fm = measure(codes, "bands", per_run=2)
+    best = None
+    for k, b in enumerate(cands):
+        f_lo, f_hi = fm[2 * k], fm[2 * k + 1]
+        slope = (f_hi - f_lo) / 64
+        if slope <= 0:
+            raise SystemExit(f"loop: FINE up does not raise the frequency in band {b}")
+        code = 96 + (target - f_lo) / slope
+        if best is None or abs(code - 128) < abs(best[1] - 128):
+            best = (b, code, slope)
+    band, code, slope = best
+    if not 16 <= code <= 240:
+        raise SystemExit(f"loop: the target code {code:.1f} of band {band} is too near a rail")
+
+    # the fine code to a fraction of an LSB: the two codes about it and DITHER's own weight
+    c0 = int(math.floor(code))
+    f0, f1, fd = measure([(band, c0, 0), (band, c0 + 1, 0), (band, c0, 1)], "fine")
+    import numpy as np
+    a = np.loadtxt(run_dir / "fine_0" / "tune_0.txt", ndmin=2)
+    edge = rise_time(a[:, 0], a[:, 1], vdd, t_from)
+    lsb = f1 - f0
+    if lsb <= 0:
+        raise SystemExit(f"loop: FINE {c0} -> {c0 + 1} does not raise the frequency")
+    frac = (target - f0) / lsb
+    return dict(band=band, code=c0 + frac, fine=c0, frac=frac, lsb_hz=lsb, dither_hz=fd - f0, edge_s=edge,
+                f0=f0, yi=int(round((c0 + frac - 128) * 65536)), target=target,
+                slope_hz=slope, coarse=list(zip(coarse, fc)))
+
+
+def first_phase(rows):
+    """The first valid phase error after the preset (UI).
+
+    The first row in TRACK is the edge after the deposit; R_R is aligned at that edge, the next
+    one's capture is not used, and the phase error of the one after reaches the monitor a row
+    later."""
+    first = next((k for k, r in enumerate(rows) if r["state"] == 5), None)
+    if first is None:
+        raise SystemExit("loop: the logic never reached TRACK after the preset")
+    if len(rows) <= first + VALID_AFTER_TRACK:
+        raise SystemExit(f"loop: the run logged {len(rows)} CKR edges, too few for a phase error")
+    return rows[first + VALID_AFTER_TRACK]["phi"]
+
+
+def fref_delay(phase_run_ui, target_ui, t_v):
+    """FREF delay that turns the phase run's first phase error into target_ui.
+
+    A later FREF edge raises eps and lowers phi_e by the same fraction of a UI; the alignment
+    keeps phi_e within half a UI, so the delay is taken in [0, 1) UI."""
+    return ((phase_run_ui - target_ui) % 1.0) * t_v
+
+
+# ---------------------------------------------------------------- checks of a run
+
+def count_check(rows, t, ckvd, ckr, vdd):
+    """Reference cycles whose captured count differs from the CKVD edges on the waveform.
+
+    The monitor's rv at CKR edge n is the count captured at CKR edge n-1, so
+    rv[n+1] - rv[n] (mod 64) is the CKVD rising edges between CKR edges n-1 and n."""
+    import numpy as np
+    t_ckr = crossings(t, ckr, vdd / 2)
+    t_ckv = crossings(t, ckvd, vdd / 2)
+    if len(t_ckr) < 3:
+        raise SystemExit("loop: fewer than three CKR edges on the waveform")
+    checked, errors, worst = 0, 0, []
+    for n in range(1, len(rows) - 1):
+        k = int(np.argmin(abs(t_ckr - rows[n]["t"])))
+        if abs(t_ckr[k] - rows[n]["t"]) > 50e-12 or k == 0:
+            continue
+        if rows[n]["state"] != 5 or rows[n - 1]["state"] != 5:
+            continue
+        counted = int(np.sum((t_ckv > t_ckr[k - 1]) & (t_ckv <= t_ckr[k])))
+        captured = (rows[n + 1]["rv"] - rows[n]["rv"]) % 64
+        checked += 1
+        if counted != captured:
+            errors += 1
+            worst.append((rows[n]["t"], counted, captured))
+    return checked, errors, worst
+
+
+def sign_check(rows, fine_ref, start_row, direction):
+    """Cycles from start_row on whose phase error is over SIGN_THRESHOLD: the detector must read
+    the error with the sign of the step applied (direction -1: FREF came later, so the DCO is
+    ahead), and FINE + DITHER one latency later must lie on that side of the preset code (FINE
+    up is frequency up). Returns cycles checked and cycles wrong."""
+    checked, errors = 0, 0
+    for n in range(start_row, len(rows) - LATENCY_ROWS):
+        phi = rows[n]["phi"]
+        if abs(phi) < SIGN_THRESHOLD:
+            continue
+        later = rows[n + LATENCY_ROWS]
+        move = later["fine"] + later["dither"] - fine_ref
+        checked += 1
+        if phi * direction <= 0 or move * direction <= 0:
+            errors += 1
+    return checked, errors
+
+
+def spur_dbc(tc, f_ref=F_REF):
+    """Reference spur from rising-crossing times: phase modulation at f_ref, as a sideband (dBc),
+    after a cubic fit takes out the slow phase trend."""
+    import numpy as np
+    k = np.arange(len(tc))
+    x = (k - k.mean()) / max(1, k.std())
+    p = np.polyfit(x, tc, 3)
+    period = np.polyfit(k, tc, 1)[0]
+    dev = tc - np.polyval(p, x)
+    phase = 2 * math.pi * dev / period
+    w = np.hanning(len(phase))
+    z = np.sum(phase * w * np.exp(-2j * math.pi * f_ref * tc)) / np.sum(w)
+    beta = 2 * abs(z)
+    return 20 * math.log10(max(beta / 2, 1e-12)), 1 / period
+
+
+def r1_checks(rows, n6):
+    """R1 over the locked cycles: SEL constant, code within N6/4..3 N6/4, |phi_e| < 1/16 UI."""
+    locked = [r for r in rows if r["lock"]]
+    if not locked:
+        return {}
+    sel_changes = sum(1 for a, b in zip(locked, locked[1:]) if a["sel"] != b["sel"])
+    code_out = sum(1 for r in locked if not (n6 / 4 <= r["code"] <= 3 * n6 / 4))
+    phie_out = sum(1 for r in locked if abs(r["phi"]) >= 1 / 16)
+    return dict(r1_cycles=len(locked), r1_sel_changes=sel_changes, r1_code_out=code_out,
+                r1_phie_out=phie_out)
+
+
+def n6_of_logic():
+    """N-hat-6, the TDC taps a sixth that the logic uses: 256 / INV_N6 of rtl/adpll_logic.sv."""
+    text = (ROOT / "rtl/adpll_logic.sv").read_text()
+    m = re.search(r"parameter\s+int\s+INV_N6\s*=\s*(\d+)", text)
+    if not m:
+        raise SystemExit("loop: INV_N6 not found in rtl/adpll_logic.sv")
+    return 256.0 / int(m.group(1))
+
+
+def lock_time(rows):
+    """The LOCK rise that holds to the end of the run, or None."""
+    if not rows or not rows[-1]["lock"]:
+        return None
+    k = len(rows) - 1
+    while k > 0 and rows[k - 1]["lock"]:
+        k -= 1
+    return rows[k]["t"]
 
 
 _PRINTED = set()

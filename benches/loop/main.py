@@ -1,41 +1,44 @@
 #!/usr/bin/env python3
-"""The main job: the whole transistor loop from reset at one corner, outside signoff.
-
-Builds the corner's model header from the kit's combined library, the blocks' netlists from
-build/cells (`make cells`), runs benches/loop/loop.py's deck in build/loop_<corner>_fcw<N>/, prints
-the lock time and the other figures, and draws the lock transient (band, FINE and phase error
-against time, from the logic's monitor log) into docs/plots/lock_transient_<corner>_fcw<N>.png.
+# ------------------------------------------------------------------------------------------------
+# main.py  the whole transistor lock run, outside signoff
+# ------------------------------------------------------------------------------------------------
+"""The README's main job: the corner's whole transistor loop started in TRACK from the corner's
+preset with a 0.1 UI phase error, for exactly 800 DCO cycles. Prints its progress from the logic's
+monitor log as it runs, then the figures, and draws the lock transient into
+doc/plots/lock_transient_<corner>_fcw<N>.png. Header from the kit's combined library, blocks from
+build/cells (`make cells`); run folder build/loop_<corner>_fcw<N>/.
 """
 import argparse
 import os
 import pathlib
-import subprocess
 import sys
+import time
 
 HERE = pathlib.Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 sys.path.insert(0, str(HERE))
 import loop  # noqa: E402
+import runs  # noqa: E402
 from plot_lock import plot  # noqa: E402
 
-CORNERS = {  # name: (process, vdd, temp, rescap)
-    "tt": ("tt", 1.8, 27, "res_typical__cap_typical"),
-    "ss_hot": ("ss", 1.71, 125, "res_high__cap_high"),
-    "ff_cold": ("ff", 1.89, -40, "res_low__cap_low"),
+CORNERS = {  # name: (process, vdd, temp, res, cap)
+    "tt": ("tt", 1.8, 27, "typical", "typical"),
+    "ss_hot": ("ss", 1.71, 125, "high", "high"),
+    "ff_cold": ("ff", 1.89, -40, "low", "low"),
 }
 
 
 def header(run_dir, corner, fcw):
-    proc, vdd, temp, rescap = CORNERS[corner]
+    proc, vdd, temp, res, cap = CORNERS[corner]
     kit = pathlib.Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined"
-    lines = [f"* {corner} fcw={fcw}: the kit's combined models, as the sign-off header builds them",
+    rescap = f"res_{res}__cap_{cap}"
+    lines = [f"* {corner} fcw={fcw}: the kit's combined models",
              ".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
              ".param process_mc_factor=1", ".param mismatch_factor=1"]
-    res, cap = rescap.replace("res_", "").split("__cap_")
-    res = {"typical": "nom"}.get(res, res)
-    cap = {"typical": "nom"}.get(cap, cap)
-    for f in [f"continuous/parameters_fet_{proc}.spice", f"continuous/parameters_res_{res}.spice",
-              f"continuous/parameters_cap_{cap}.spice", "continuous/models_global.spice",
+    res_file = {"typical": "nom"}.get(res, res)
+    cap_file = {"typical": "nom"}.get(cap, cap)
+    for f in [f"continuous/parameters_fet_{proc}.spice", f"continuous/parameters_res_{res_file}.spice",
+              f"continuous/parameters_cap_{cap_file}.spice", "continuous/models_global.spice",
               "continuous/models_fet.spice", "continuous/models_bjt.spice",
               "continuous/models_diodes.spice", "continuous/models_resistors.spice",
               "continuous/models_capacitors.spice", f"corners/{proc}.spice",
@@ -57,26 +60,48 @@ def netlist(run_dir):
     return path
 
 
+def follow(job, total_cycles, t_v):
+    """Print the monitor log's progress while the run goes on."""
+    log = job["run_dir"] / loop.LOG_NAME
+    shown = 0
+    while job["proc"].poll() is None:
+        time.sleep(20)
+        if not log.exists():
+            continue
+        lines = [l for l in log.read_text().splitlines() if l and not l.startswith("#")]
+        for line in lines[shown:]:
+            f = line.split()
+            if len(f) < 11:
+                continue
+            t = float(f[0]) * 1e-12
+            print(f"cycle {t / t_v:6.0f} of {total_cycles}  phase error {int(f[9]) / 1536:+.3f} UI"
+                  f"  FINE {f[3]}  LOCK {f[10]}", flush=True)
+        shown = len(lines)
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("--corner", default="tt", choices=CORNERS)
     ap.add_argument("--fcw", type=int, default=8, choices=[6, 7, 8])
-    ap.add_argument("--tstop", type=float, default=9e-6, help="simulated time (s)")
-    ap.add_argument("--no-slice", action="store_true", help="skip R8's 200 ns timing slice")
     a = ap.parse_args()
     run_dir = ROOT / f"build/loop_{a.corner}_fcw{a.fcw}"
     run_dir.mkdir(parents=True, exist_ok=True)
     hdr, vdd = header(run_dir, a.corner, a.fcw)
-    net = netlist(run_dir)
-    figs, rows, lock_t = loop.run_loop(run_dir, hdr, net, a.fcw, vdd, a.tstop, loop.n6_of_logic(),
-                                       do_slice=not a.no_slice)
-    png = ROOT / f"docs/plots/lock_transient_{a.corner}_fcw{a.fcw}.png"
-    plot(rows, lock_t, png, f"whole transistor loop, {a.corner}, FCW {a.fcw}")
+    c = runs.Corner(run_dir, hdr, netlist(run_dir), a.fcw, vdd)
+    loop.print_figs(c.figures())
+    residual = c.phase_result(c.phase_jobs(["transistor"])["transistor"])
+    loop.print_figs({"phase_run_ui": residual})
+    job = c.start_lock(residual)
+    follow(job, runs.LOCK_DCO_CYCLES, c.t_v)
+    figs, rows, t_lock = c.lock_figures(job, "lock")
+    loop.print_figs(figs)
+    png = ROOT / f"doc/plots/lock_transient_{a.corner}_fcw{a.fcw}.png"
+    plot(rows, t_lock, png, f"whole transistor loop from the {a.corner} preset, FCW {a.fcw}")
     print(f"lock transient: {png.relative_to(ROOT)}")
-    if lock_t is None:
-        print(f"no lock within {a.tstop * 1e6:g} us")
+    if t_lock is None:
+        print("LOCK did not rise and hold to the end of the run")
         sys.exit(1)
-    print(f"lock time: {(lock_t - loop.T_RST) * 1e6:.3f} us from reset release")
+    print(f"lock time: {t_lock * 1e6:.3f} us from the start of the run")
 
 
 if __name__ == "__main__":

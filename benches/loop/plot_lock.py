@@ -23,13 +23,13 @@ def plot(rows, lock_t, out_png, title):
     ax[1].set_ylabel("FINE")
     ax[2].plot(t, [max(-2, min(2, r["phi"])) for r in rows], ".", ms=2)
     ax[2].set_ylabel("phase error (UI)")
-    ax[2].set_xlabel("time from t = 0 (us); RST_N released at 0.05 us")
+    ax[2].set_xlabel("time from the start of the run (us)")
     for a in ax:
         a.grid(alpha=0.3)
         if lock_t is not None:
             a.axvline(lock_t * 1e6, color="r", lw=0.8)
     if lock_t is not None:
-        title += f": LOCK {(lock_t - loop.T_RST) * 1e6:.2f} us after reset"
+        title += f": LOCK at {lock_t * 1e6:.2f} us"
     ax[0].set_title(title, fontsize=10)
     fig.tight_layout()
     pathlib.Path(out_png).parent.mkdir(parents=True, exist_ok=True)

@@ -1,14 +1,11 @@
 #!/usr/bin/env python3
-"""signoff's `loop` bench: run once per corner in $SIGNOFF_DIR with the corner's header and the
-blocks' netlists ($SIGNOFF_HEADER, $SIGNOFF_NETLIST). Exits non-zero when a simulation fails.
-
-What it runs now (see signoff/pending, rows loop_lock, loop_lock_tt, power, ref_spur):
-R8's 200 ns timing slice of the whole transistor deck from reset, which prints points a DCO cycle,
-ms a point, and the cost of the reset-to-lock deck estimated from them (the behavioural loop locks
-in LOCK_US_BEHAVIOURAL from reset at tt). At ~8 s a DCO cycle (2200 transistors, tt) that deck
-needs hours on one thread, beyond CI's time, so it is not run here and lock_us, power_mw and
-spur_dbc are not printed: those rows stay unmet until the deck's cost is cut (R8). The whole deck
-runs with `make loop` (benches/loop/main.py) for whoever has the hours.
+# ------------------------------------------------------------------------------------------------
+# run.py  signoff's loop bench at one corner
+# ------------------------------------------------------------------------------------------------
+"""Runs in $SIGNOFF_DIR with the corner's header and the blocks' netlists ($SIGNOFF_HEADER,
+$SIGNOFF_NETLIST). Tuning, then the phase runs, then side by side the step run and the settling
+run, and at tt the lock run (benches/loop/runs.py). Exits non-zero when a simulation fails; a run
+that does not lock prints no lock figure.
 """
 import os
 import pathlib
@@ -16,21 +13,42 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import loop  # noqa: E402
-
-SLICE = 200e-9            # R8: the timed slice, simulated time (a count)
-LOCK_US_BEHAVIOURAL = 3.0  # reset to LOCK of the behavioural loop at tt, FCW 8 (benches/behavioural)
+import runs  # noqa: E402
 
 
 def main():
     env = os.environ
-    run_dir = pathlib.Path(env["SIGNOFF_DIR"])
+    corner = env["SIGNOFF_CORNER"]
     fcw = int(float(env.get("SIGNOFF_FCW", "8")))
     vdd = float(env["SIGNOFF_VDD"])
-    figs = loop.run_slice(run_dir, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], fcw, vdd, SLICE)
-    est_h = figs["slice_s_per_cycle"] * LOCK_US_BEHAVIOURAL * 1e-6 * fcw * loop.F_REF / 3600
-    loop.print_figs({"lock_deck_hours_est": est_h})
-    print(f"note: reset-to-lock deck not run here: about {est_h:.1f} h on one thread at this corner",
-          file=sys.stderr)
+    c = runs.Corner(env["SIGNOFF_DIR"], env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], fcw, vdd)
+    loop.print_figs(c.figures())
+
+    # phase runs
+    jobs = c.phase_jobs(["transistor", "fitted"])
+    residual = c.phase_result(jobs["transistor"])
+    residual_fitted = c.phase_result(jobs["fitted"])
+    loop.print_figs({"phase_run_ui": residual, "fitted_phase_run_ui": residual_fitted})
+
+    # the runs, side by side
+    step = c.start_step(residual)
+    settle = c.start_lock(residual_fitted, "fitted")
+    lock = c.start_lock(residual) if corner == "tt" else None
+
+    figs, _ = c.step_figures(step)
+    spurs = [figs["step_spur_dbc"]]
+    loop.print_figs(figs)
+    if lock is not None:
+        figs, _, t_lock = c.lock_figures(lock, "lock")
+        if t_lock is not None:
+            figs["lock_us"] = figs["lock_lock_us"]
+            spurs.append(figs["lock_spur_dbc"])
+        loop.print_figs(figs)
+    figs, _, t_fit = c.lock_figures(settle, "settle")
+    if t_fit is not None:
+        figs["fitted_lock_us"] = figs["settle_lock_us"]
+    loop.print_figs(figs)
+    loop.print_figs({"spur_dbc": max(spurs)})
 
 
 if __name__ == "__main__":

@@ -1,85 +1,137 @@
-retimer bench: CKR from FREFD at every FREF position across one DCO period, at 0.8 and 0.6 GHz
-* CKV, CKVB: ideal complementary clocks, edges 8% of T_V, standing for the predictor's CKVD, CKVBD.
-* Frame: the sampler decides FREFD + tfr against the phases of which CKVD is one (tfr = its clock
-* buffer plus the CKVD buffer, 285 ps at tt, from the frame bench), so here FREF's time is FREFD + tfr.
-* FREFD: 100 MHz, 50% duty, period 10 ns + T_V/24, so FREFD + tfr slides through one DCO period in
-* 24 reference cycles, at 1/48 + k/24 of T_V after a CKV rising edge (each >= T_V/48 from a border).
-* BIN: an ideal sampler, the sixth of T_V in which FREFD + tfr rose, valid 0.3 ns after FREFD rose.
-* Each cycle k (the first two skipped: the retimer has no reset) is judged on:
-*   one CKR rise between FREFD k and FREFD k+1 (no skip, no double);
-*   the CKV rising edges between FREFD + tfr and CKR: 1 for BINL 0..3, 2 for BINL 4, 5 (c_int);
-*   BINL at the CKR rise equal to the BIN of that FREFD edge; the lag CKR - FREFD, in T_V;
-*   the counter (same CKV, captured by this CKR): RV_k - RV_k-1 = n_k + c_int(BINL_k) - c_int(BINL_k-1)
-*   mod 64, with n_k the CKV rising edges between FREF k-1 and FREF k (the phase detector's sum).
-* Prints per frequency: retimer_errors_<MHz>, lag_min_tv_<MHz>, lag_max_tv_<MHz>, and
-* cint_bin<b>_<MHz> (the edges counted, the same in every cycle of that bin, else -1).
+retimer bench: CKR and BINL with FREF slid across one DCO period, three frequencies
+* ------------------------------------------------------------------------------------------------
+* retimer.sp
+* Retimer with FREF at every position of one DCO period
+* ------------------------------------------------------------------------------------------------
+* CKV and CKVB are ideal complementary clocks (edges 8% of T_V) standing for the predictor's CKVD
+* and CKVBD. The sampler decides FREFD + tfr against the phases, CKVD among them, where tfr is its
+* clock buffer plus the CKVD buffer. The retimer's copy of those buffers gives tfr at the corner
+* (FREFD to fdd, measured in a short first run), and FREF's time here is FREFD + tfr.
+* FREFD runs near 100 MHz, 50% duty, with period (nper + step/np) T_V, nper the whole periods
+* nearest 10 ns: FREF k sits at (1/2 + k step)/np of T_V after a CKV rise, never nearer than
+* T_V/(2 np) to a border.
+* step 1 slides FREF by one position a cycle. Step 13 jumps it by about half a period, so the bin
+* alternates between the two paths every cycle.
+* BIN is an ideal sampler (the sixth of T_V in which FREFD + tfr rose), valid tbin after FREFD
+* rises (the predictor's slowest decision at the corner, FREF 13 ps from a phase edge). As in the
+* predictor, it is cleared to 1 while FREFD is low, here an early tclr after FREFD falls.
+* Each cycle from the third on (the retimer has no reset) is judged on:
+*   one CKR rise between FREFD k and FREFD k+1;
+*   the CKV rises between FREFD + tfr and CKR: 1 for BINL 0..3, 2 for BINL 4, 5 (c_int);
+*   BINL equal to the cycle's BIN at the CKR rise and still 0.1 ns before FREFD k+1.
+* The CKR rise is also timed against the nearest CKV rise, where the counter moves (ckr_space_tv).
+* The top frequency is the DCO's top code at the corner, told by the supply.
 .include ../../blocks/retimer.spice
-.include ../../blocks/counter.spice
 .param fck=0.8e9
+.param np=24
+.param step=1
 .param tv={1/fck}
 .param trc={0.08*tv}
 .param trf=50p
 .param tdc=1n
-.param per={10n + tv/24}
+.param tbin=0.3n
+.param tclr=150p
+.param nper={floor(10n*fck + 0.5)}
+.param per={(nper + step/np)*tv}
 .param tfr=285p
-.param tdf={tdc + trc/2 - trf/2 + (2 + 1/48)*tv - tfr}
+.param tdf={tdc + trc/2 - trf/2 + (2 + 0.5/np)*tv - tfr}
+.csparam vddc={vdd}
 vdd VDD 0 {vdd}
+vddr VDDR 0 {vdd}
 vss VSS 0 0
 vck CKV 0 pulse(0 {vdd} {tdc} {trc} {trc} {tv/2-trc} {tv})
 vckb CKVB 0 pulse({vdd} 0 {tdc} {trc} {trc} {tv/2-trc} {tv})
+* current the two clock sources deliver into the retimer, as a voltage
+bqck qck 0 v = max(-i(vck), 0) + max(-i(vckb), 0)
 vfr FREFD 0 pulse(0 {vdd} {tdf} {trf} {trf} {per/2-trf} {per})
-* ideal sampler: k = the last FREFD edge at least 0.3 ns ago; bin = floor(6 frac(1/48 + k/24))
-bbin binv 0 v = floor(6*((1/48 + floor((time - tdf - 0.3n)/per)/24)
-+ - floor(1/48 + floor((time - tdf - 0.3n)/per)/24)))
+
+* ideal sampler, cleared to 1 from tclr after FREFD falls to tbin after it rises
+bcyc cyc 0 v = floor((time - tdf)/per)
+bbin binv 0 v = (time - tdf - v(cyc)*per >= tbin) && (time - tdf - v(cyc)*per < per/2 + tclr)
++ ? floor(6*((0.5/np + step*v(cyc)/np) - floor(0.5/np + step*v(cyc)/np))) : 1
 bb0 b0s 0 v = vdd*(v(binv) - 2*floor(v(binv)/2))
 bb1 b1s 0 v = vdd*(floor(v(binv)/2) - 2*floor(v(binv)/4))
 bb2 b2s 0 v = vdd*floor(v(binv)/4)
-* 20 ps edges on the bin lines
 rb0 b0s BIN0 1k
 rb1 b1s BIN1 1k
 rb2 b2s BIN2 1k
 cb0 BIN0 0 20f
 cb1 BIN1 0 20f
 cb2 BIN2 0 20f
-xdut VDD VSS FREFD CKV CKVB BIN0 BIN1 BIN2 CKR BINL0 BINL1 BINL2 retimer
-vrst RST 0 pwl(0 {vdd} 0.5n {vdd} 0.53n 0)
-xcnt VDD VSS CKV CKR RST RV0 RV1 RV2 RV3 RV4 RV5 counter
-bcode code 0 v = (v(RV0) > vdd/2 ? 1 : 0) + (v(RV1) > vdd/2 ? 2 : 0) + (v(RV2) > vdd/2 ? 4 : 0)
-+ + (v(RV3) > vdd/2 ? 8 : 0) + (v(RV4) > vdd/2 ? 16 : 0) + (v(RV5) > vdd/2 ? 32 : 0)
+
+* retimer on its own supply
+xdut VDDR VSS FREFD CKV CKVB BIN0 BIN1 BIN2 CKR BINL0 BINL1 BINL2 retimer
+
+* CKR loads as at the top: counter capture buffer, TDC window clear, bridge and wire
+xckrl CKR ckrl VDD VSS inv m=2
+cckr CKR 0 4f
+.options method=trap
 .control
 set num_threads=1
+
+* tfr at this corner
+let vhalf = 0.5*vddc
+tran 10p 16n
+meas tran tfa when v(FREFD)=$&vhalf rise=1
+meas tran tfb when v(xdut.fdd)=$&vhalf rise=1 from=$&tfa
+let tfr = tfb - tfa
+let tfrps = 1e12*tfr
+echo retimer_tfr_ps = $&tfrps
+alterparam tfr = $&tfr
+set tfrs = "$&tfr"
+setplot const
+
+let ftop = 1.38e9
+let tbin = 0.6e-9
+if vddc < 1.75
+  let ftop = 1.25e9
+  let tbin = 0.83e-9
+end
+if vddc > 1.85
+  let ftop = 1.51e9
+  let tbin = 0.47e-9
+end
+alterparam tbin = $&tbin
+
+let flist = vector(3)
+let flist[0] = 0.45e9
+let flist[1] = 0.8e9
+let flist[2] = ftop
+let np = 24
 set toterr = 0
-foreach f 0.8e9 0.6e9
-  alterparam fck = $f
+foreach st 1 13
+foreach fi 0 1 2
+  let fv = flist[$fi]
+  alterparam fck = $&fv
+  alterparam step = $st
   reset
-  let tstep = 1/(50*$f)
-  let tstop = 27*(10e-9 + 1/(24*$f)) + 4e-9
+  let tv = 1/fv
+  let nper = floor(10e-9*fv + 0.5)
+  let per = (nper + $st/np)*tv
+  let tstep = tv/50
+  let tstop = (np + 3)*per + 4e-9
   tran $&tstep $&tstop
-  let tv = 1/$f
-  let per = 10e-9 + tv/24
   let trc = 0.08*tv
-  let tdc = 1e-9
-  let tc0 = tdc + trc/2
-  let tfr = 285e-12
-  let tf0 = tc0 + (2 + 1/48)*tv - tfr
-  let vh = 0.5*v(VDD)[0]
+  let tc0 = 1e-9 + trc/2
+  let tfr = $tfrs
+  let tf0 = tc0 + (2 + 0.5/np)*tv - tfr
+  let vh = 0.5*vddc
   let nerr = 0
   let lagmin = 99
   let lagmax = 0
-  * per-bin edge counts: -2 = not seen yet, -1 = not the same in every cycle
+  * c_int per bin: -2 not seen, -1 not the same in every cycle
   let c0 = -2
   let c1 = -2
   let c2 = -2
   let c3 = -2
   let c4 = -2
   let c5 = -2
-  let rvp = -1
-  let cp = -1
+  let spmin = 1
   let k = 2
-  while k < 26
+  while k < np + 2
     let tf = tf0 + k*per
     let tfn = tf + per
-    let ph = 1/48 + k/24
+    let ph = (0.5 + k*$st)/np
     let bin = floor(6*(ph - floor(ph)))
     let tr1 = 0
     let tr2 = 0
@@ -91,7 +143,6 @@ foreach f 0.8e9 0.6e9
     if tr1 = 0
       echo cycle $&k: no CKR
       let nerr = nerr + 1
-      let rvp = -1
     else
       if tr2 > tf
         if tr2 < tfn
@@ -110,9 +161,21 @@ foreach f 0.8e9 0.6e9
       let binl = (l0 gt vh) + 2*(l1 gt vh) + 4*(l2 gt vh)
       let want = 1 + (bin gt 3.5)
       if abs(binl - bin) > 0.5
+        echo cycle $&k: BINL $&binl BIN $&bin
+        let nerr = nerr + 1
+      end
+      * BINL held while the sampler is cleared
+      let tend = tfn - 0.1e-9
+      meas tran l0 find v(BINL0) at=$&tend
+      meas tran l1 find v(BINL1) at=$&tend
+      meas tran l2 find v(BINL2) at=$&tend
+      let binle = (l0 gt vh) + 2*(l1 gt vh) + 4*(l2 gt vh)
+      if abs(binle - bin) > 0.5
+        echo cycle $&k: BINL $&binle at the end of the cycle, BIN $&bin
         let nerr = nerr + 1
       end
       if abs(edges - want) > 0.5
+        echo cycle $&k: c_int $&edges expected $&want
         let nerr = nerr + 1
       end
       if lag < lagmin
@@ -121,25 +184,18 @@ foreach f 0.8e9 0.6e9
       if lag > lagmax
         let lagmax = lag
       end
-      * counter capture, read 1 ns after the CKR rise
-      let trd = tr1 + 1e-9
-      let rv = -1
-      meas tran rv find v(code) at=$&trd
-      let cint = 1 + (binl gt 3.5)
-      let nk = ceil((tf + tfr - tc0)/tv) - ceil((tf + tfr - per - tc0)/tv)
-      let drv = rv - rvp
-      if drv < 0
-        let drv = drv + 64
+
+      * space to the nearest CKV rise
+      let pc = (tr1 - tc0)/tv
+      let sp = pc - floor(pc)
+      if 1 - sp < sp
+        let sp = 1 - sp
       end
-      if rvp > -1
-        if abs(drv - (nk + cint - cp)) > 0.5
-          echo cycle $&k: counter step $&drv, expected $&nk + $&cint - $&cp
-          let nerr = nerr + 1
-        end
+      if sp < spmin
+        let spmin = sp
       end
-      let rvp = rv
-      let cp = cint
-      echo cycle $&k: bin $&bin binl $&binl lag_tv $&lag edges $&edges rv $&rv
+
+      echo cycle $&k: bin $&bin binl $&binl lag_tv $&lag edges $&edges space_tv $&sp
       if bin = 0
         if c0 = -2
           let c0 = edges
@@ -191,16 +247,38 @@ foreach f 0.8e9 0.6e9
     end
     let k = k + 1
   end
-  let fm = $f/1e6
-  echo retimer_errors_$&fm = $&nerr
-  echo lag_min_tv_$&fm = $&lagmin
-  echo lag_max_tv_$&fm = $&lagmax
-  echo cint_bin0_$&fm = $&c0
-  echo cint_bin1_$&fm = $&c1
-  echo cint_bin2_$&fm = $&c2
-  echo cint_bin3_$&fm = $&c3
-  echo cint_bin4_$&fm = $&c4
-  echo cint_bin5_$&fm = $&c5
+  let fm = floor(fv/1e6 + 0.5)
+  echo retimer_errors_s{$st}_$&fm = $&nerr
+  echo lag_min_tv_s{$st}_$&fm = $&lagmin
+  echo lag_max_tv_s{$st}_$&fm = $&lagmax
+  echo ckr_space_tv_s{$st}_$&fm = $&spmin
+  if $st = 1
+    echo cint_b0_$&fm = $&c0
+    echo cint_b1_$&fm = $&c1
+    echo cint_b2_$&fm = $&c2
+    echo cint_b3_$&fm = $&c3
+    echo cint_b4_$&fm = $&c4
+    echo cint_b5_$&fm = $&c5
+    if $fi = 1
+      * supply current over the judged cycles
+      let ta = tf0 + 2*per
+      let tb = tf0 + (np + 2)*per
+      meas tran iavg avg i(vddr) from=$&ta to=$&tb
+      let iua = -1e6*iavg
+      echo retimer_idd_ua_800 = $&iua
+      * clock drivers' share: the charge into the two clock inputs in one period, times f
+      let tq1 = tc0 + 20*tv - tv/4
+      let tq2 = tq1 + tv
+      meas tran qckp integ v(qck) from=$&tq1 to=$&tq2
+      let ick = 1e6*qckp*fv
+      echo retimer_clock_ua_800 = $&ick
+    end
+  end
+  set toterr = "$&nerr + $toterr"
+  let te = $toterr
+  set toterr = "$&te"
 end
+end
+echo retimer_errors = $toterr
 .endc
 .end

@@ -23,7 +23,7 @@ module loop_case #(
   output int   nfail,
   output logic done
 );
-  localparam int  NT        = 36;
+  localparam int  NT        = 32;
   localparam int  LOCK_MAX  = 1500;
   localparam real F_TGT     = 0.1 * FCW;                    // GHz
   localparam real N6        = 1.0e3 / (6.0 * F_TGT * STEP_PS);
@@ -39,7 +39,8 @@ module loop_case #(
   logic [NT-1:0] therm;
   logic [4:0]    band;
   logic [7:0]    fine;
-  logic          dither, tdc_en, lock;
+  logic          dither, tdc_force, lock;
+  logic [2:0]    tdc_win;
   logic signed [15:0] phi_e;
 
   // DUT_PIPE, DUT_SEL_MARGIN and DUT_TDC_OFS let a variant or fault run change the logic (run.sh
@@ -57,7 +58,7 @@ module loop_case #(
   adpll_logic #(.NT(NT), .INV_N6(INV_N6), .PIPE(`DUT_PIPE), .SEL_MARGIN(`DUT_SEL_MARGIN)) u_dut (
 `endif
     .ckr(clk), .rst_n, .fcw(4'(FCW)), .rv, .bin, .binl, .therm,
-    .band, .fine, .dither, .sel, .tdc_en, .lock, .state, .phi_e);
+    .band, .fine, .dither, .sel, .tdc_force, .tdc_win, .lock, .state, .phi_e);
 
   loop_model #(.NT(NT), .STEP_PS(STEP_PS), .OFS_TAPS(OFS_TAPS), .K_MHZ(K_MHZ), .SEED(SEED)) u_m (
     .clk, .band, .fine, .dither, .sel, .rv, .bin, .binl, .therm);
@@ -75,7 +76,7 @@ module loop_case #(
 
   // a check kept as a listed miss: printed, counted by run.sh as listed_misses, not in failures.
   // R1's "FREF >= 100 ps from every ring edge" is one: at 0.8 GHz mid-sixth is 104 ps from both
-  // edges, so the bound leaves +-4 ps against a locked wander of ~7 ps rms (docs/review.md, R1).
+  // edges, so the bound leaves +-4 ps against a locked wander of ~7 ps rms (doc/review.md, R1).
   task automatic listed(input bit ok, input string what);
     if (ok) $display("PASS %s %s", NAME, what);
     else $display("MISS %s %s (listed miss, not counted in failures)", NAME, what);
@@ -127,6 +128,9 @@ module loop_case #(
           $sformatf("T1 band %0d holds %0.2f GHz at fine %0.1f", band, F_TGT, 128.0 + df));
     tick();
     check(state == S_TRACK, $sformatf("T1 state TRACK after lock (state %0d)", state));
+    tick();
+    check(!tdc_force && tdc_win == 3'(FCW - 3),
+          $sformatf("T1 TDC window released in TRACK (force %0d), count %0d = FCW - 3", tdc_force, tdc_win));
   endtask
 
   // 2: R1 over 10^4 locked cycles

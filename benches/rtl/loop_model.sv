@@ -17,7 +17,7 @@
 // the true one. SEL is the logic's registered output of the previous CKR, i.e. the phase applied
 // for this FREF edge.
 module loop_model #(
-  parameter int          NT         = 36,      // tdc bench
+  parameter int          NT         = 32,      // tdc bench
   parameter real         STEP_PS    = 18.2,    // TDC tap delay, tdc bench, tt (N6 = 11.44 at 0.8 GHz)
   parameter real         OFS_TAPS   = 4.67,    // TDC offset, taps: 85 ps / 18.2 ps, tdc bench, tt
   parameter real         K_MHZ      = 0.305,   // fine LSB, dco bench, tt, 800 MHz

@@ -1,0 +1,230 @@
+.. ----------------------------------------------------------------------------------------------
+.. design_review.rst  review findings, fixes and the runs that cover them
+.. ----------------------------------------------------------------------------------------------
+
+=============================
+tramway-clock: design review
+=============================
+
+1. Findings and their tests
+===========================
+
+Each finding of the design review (R1 to R20), each case of the second review of the plan, and
+each finding of this project's own runs is one row: the failing case, its severity, the fix or
+the reason for none, and the test or run that covers it with its latest result. A run is named by
+its bench, corner and commit, and says whether it was on the schematic or the model (no block is
+laid out yet, so nothing here comes from an extracted layout). "Not built yet" rows are listed
+in ``signoff/pending``.
+
+Severity: *high* breaks a binding row or the loop; *medium* costs margin on a row or the CI time;
+*low* is a test or documentation gap.
+
+1.1 Design review R1 to R10
+---------------------------
+
+The first review's findings, as the architecture now carries their fixes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 6 22 44
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - test or run, latest result
+   * - R1
+     - The loop locks FREF onto a ring edge, so the sampler's flop is near-metastable every cycle.
+     - high
+     - c gets +1/12 UI (lock mid-sixth); a dummy mux on FREF.
+     - rtl bench T2 (10\ :sup:`4` locked cycles, FCW 6, 7, 8 and the ss_hot TDC step), commit
+       6af0e54: SEL constant, codes in window, \|φ_E\| ≤ 0.029 UI; listed miss "FREF ≥ 100 ps from
+       every edge" at FCW 7, 8 (least 92, 76 ps). Behavioural loop, tt, commit 1cf3abd: 10\ :sup:`4`
+       cycles held. Transistor lock run: LOOP_R1
+   * - R2
+     - ε inconsistent where FREF crosses a sixth and at the P5→P0 wrap (1/6 and 1 UI errors).
+     - high
+     - ε from SEL and the code; the integer correction from BINL.
+     - rtl bench T5 (±0.5 MHz slide, 1000 cycles), commit 6af0e54: worst 0.91 TDC steps (limit 2).
+       Behavioural loop, commit 6af0e54: 0 bad of 1001 each way
+   * - R3
+     - No phase re-alignment on closing the loop: FINE rails and the integrator winds up.
+     - high
+     - R_R ← R_V + ε − c and the integrator preset on entering ACQUIRE; integrator clamped.
+     - rtl bench T6 (16 entry phases over ±32 UI, FCW 6 and 8), commit 6af0e54: all lock.
+       Behavioural loop: 16 of 16 lock. FREF stopped 1 µs while locked: not built yet (ref_watch)
+   * - R4
+     - Gain calibration misses the bandwidth window (N̂6 taken while sliding, K̂ about mid).
+     - high
+     - coarse K̂, N̂6 from a commanded slide, fine K̂ about the lock code.
+     - not built yet: gains are parameters from the tt benches (pending: gain_cal, R4)
+   * - R5
+     - The logic is timed at a period it does not get (CKR shrinks by up to one T_V).
+     - high
+     - time at 10 ns less the slowest band's T_V, pipelined.
+     - Yosys/OpenSTA by hand at 5.5 ns: 6.1 ns at tt, 12.7 ns slow; the flow is not built yet
+   * - R6
+     - REF_LOST cannot be read, and the register port hangs without FREF.
+     - medium
+     - sticky REF_LOST pin from a DCO-rate watchdog; LOCK = LOCKED and not REF_LOST.
+     - not built yet (ref_watch, regs)
+   * - R7
+     - Quadrature judged at tt only while the ring's duty moves with corner.
+     - high
+     - mismatch at all three corners; replica VBP; the dcc (R13).
+     - div2 bench, three corners, no mismatch: 0.8 ps per ps of CK/CKB skew; CKV duty 0.44–0.48
+       (dco bench, commit 6af0e54). The quad bench and the dcc are not built yet
+   * - R8
+     - The whole transistor loop cannot run in its time budget.
+     - high
+     - TDC window, two decks side by side, a timed slice first; then R11, R12, R18.
+     - loop bench, see R12 and R18. The numerical-floor run (ideal supply, open loop) is not built
+       yet (pending: R8-floor)
+   * - R9
+     - The band bank cannot cover the corner spread at about 3:1.
+     - high
+     - bank sized from the measured r; fine range ≥ 1.5 × the largest band step.
+     - dco bench, schematic, three corners: DCO_R9
+   * - R10
+     - Quantisation treated as white noise; undithered fine step.
+     - high
+     - TDC step ≤ 25 ps at ss_hot; first-order ΣΔ DITHER; jitter from the time-domain model.
+     - tdc bench: TDC_R10. ΣΔ DITHER in the logic (rtl bench). The model's jitter: not built yet
+
+1.2 Review of the first transistor loop, R11 to R20
+---------------------------------------------------
+
+The second round, after the first loop was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 6 22 44
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - test or run, latest result
+   * - R11
+     - The plan ran the transistor loop from reset, which the specification gives to the model.
+     - high
+     - The loop bench starts the whole deck in TRACK from the corner's own preset (tuning of the
+       loaded DCO at the corner, band and fine to a fraction of an LSB, integrator through the
+       co-simulation wrapper, R_R aligned as the ACQUIRE preset does) with a phase error set by
+       FREF's delay from a short phase run.
+     - loop bench, every corner: LOOP_R11
+   * - R12
+     - The deck cost 3 to 4 times its budget (2,200 MOS instances, 10.7–16.7 s a DCO cycle).
+     - high
+     - tdc_window, `m=` for parallel units, lighter flops (counter, retimer, predictor, TDC).
+     - loop bench, every corner: LOOP_R12
+   * - R13
+     - The divider turns CKV's duty error into quadrature error (75 ps at 800 MHz).
+     - high
+     - a duty-correcting stage with a continuous servo.
+     - not built yet (dcc, quad bench; pending: ckv_duty, R13)
+   * - R14
+     - Little top-of-range margin against extraction.
+     - high
+     - draw the ring short, measure the extracted/schematic ratio, size the bank from it.
+     - dco bench with real loads: DCO_R14. After extraction: not built yet (dco_layout)
+   * - R15
+     - The dco bench loaded each phase with 10 fF.
+     - medium
+     - the dco bench drives the predictor, the divider and the output buffers as the top does.
+     - dco bench: DCO_R15
+   * - R16
+     - The logic's period was set from a guess.
+     - high
+     - time at 10 ns less the slowest band's T_V; pipeline.
+     - not built yet (flow; a synthesis timing run is pending as R16)
+   * - R17
+     - R14 and R16 used schematic speeds that extraction will lower.
+     - high
+     - schematic top ≥ 1.4 GHz at ss_hot; BAND_MIN floor on the search and override.
+     - top code from the dco bench: DCO_R14; BAND_MIN: not built yet (pending: R17)
+   * - R18
+     - An 800-cycle transistor run at every corner does not fit CI and is too short to judge.
+     - high
+     - the specification's two runs at every corner (a step run on transistors, a settling run
+       with fitted oscillator and dividers) and the whole lock run at tt.
+     - loop bench: LOOP_R18
+   * - R19
+     - The CKR-domain logic cannot open the TDC window.
+     - high
+     - the DCO-rate tdc_window block; the logic gives FCW − 3 and FORCE.
+     - tdcwin bench, three corners: WIN_R19. Power: the lock run's power_mw (LOOP_POWER)
+   * - R20
+     - A reference loss during a new band search resumes with a stale calibration.
+     - high
+     - CAL_VALID cleared on entry to BAND_SEARCH.
+     - not built yet (gain_cal, ref_watch; pending: R20)
+
+1.3 Second review of the plan
+-----------------------------
+
+The five cases of the second review, read against the design as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 6 22 44
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - test or run, latest result
+   * - 1
+     - Presetting R_R makes φ_E zero at whatever phase ACQUIRE is entered with.
+     - high
+     - R_R ← round(R_V + ε − c), so the loop settles mid-sixth.
+     - rtl bench T3 (8 entry phases, FCW 6 and 8), row review_case1: met
+   * - 2
+     - Clearing REF_LOST enters ACQUIRE uncalibrated; a failed ACQUIRE has no exit.
+     - high
+     - ACQUIRE only while CAL_VALID; a 512-cycle limit on ACQUIRE.
+     - not built yet (pending: case4-2)
+   * - 3
+     - ε and c_int(BINL) wrap at different instants near P0 (1 UI errors).
+     - high
+     - ε brought within half a UI of BINL's mid-bin before c_int is used.
+     - rtl bench T4, row review_case3: met; planted fault eps_wrap_unagreed fails it
+   * - 4
+     - The sampler compares undelayed phases with the delayed FREF.
+     - high
+     - replicas of the mux path and TDC input before the sampler; CKVD/CKVBD for retimer and
+       counter.
+     - predictor bench, three corners: PRED_CASE4
+   * - 5
+     - The model-agreement figure can pass with the model's bandwidth off by two.
+     - medium
+     - settled value removed, norm over the settling time, 20% kept.
+     - not built yet: the model (pending: case4-5, model_agreement)
+
+1.4 Findings of this project's runs
+-----------------------------------
+
+Found while building the loop's runs in this issue.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 6 22 44
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - test or run, latest result
+   * - P1
+     - R_R's alignment leaves the phase error anywhere in ±½ UI, so a preset run cannot start at
+       the phase error it asks for.
+     - medium
+     - a phase run of the same deck reads the residual, and FREF is delayed to turn it into the
+       requested error; every run checks its first phase error within 0.06 UI.
+     - loop bench, every run: LOOP_P1
+   * - P2
+     - A sign check on the logic's own φ_E against FINE only tests the filter.
+     - medium
+     - the step run checks the sign against the stimulus: a later FREF must read negative and
+       must lower FINE + DITHER below the preset code.
+     - loop bench step run: LOOP_P2

@@ -144,3 +144,100 @@ to match; before lock 52 of 143 cycles paired R_V with the wrong c_int (±1 UI, 
 cycle). It locked (3.05 µs) because FREF sits mid bin 0 at lock. A fault of the test set-up, not
 of the block. Not fixed yet: the predictor stand-in needs CKVD/CKVBD and the deck the top's wiring
 (signoff/pending, transistor_swaps).
+
+## Cost of the transistor loop (issue 6, part 0: lighter blocks)
+
+**TSPC counter stage lost its state by charge sharing.** With the clock pfet next to VDD and the
+data pfet next to node a, a falling S while CK was high shared n1's charge onto a (about 0.6 V),
+b leaked away and S flipped back: the count jumped from 21 to 38 at tt (counter bench). Fix: the
+data pfet next to the rail and the clock pfet at a (xschem/cnt_tff.sch).
+
+**Ripple counter read at one CKR instant.** The six-stage ripple takes about 850 ps at tt, longer
+than half a DCO period plus the CKR delay at the top band, so the upper bits were read wrong
+(count_fmax 1.2 GHz at tt). Fix: the bits are captured in pairs, from CKR taps two slow inverters
+apart (blocks/counter.spice): 2.4 / 1.8 / ≥ 2.6 GHz at tt / ss_hot / ff_cold.
+
+**Capture tap's CKB ahead of CK.** CKB taken from the first slow inverter closed the C2MOS master
+early for a rising bit (bit 3 read wrong at 1.4 GHz). Fix: CKB is the tap's CK through one fast
+inverter.
+
+**Counter bench read the last capture too early at ss_hot.** The read at a fixed 72.9 periods came
+before the slow taps updated. Fix: read at the capture plus 2.9 periods, run to 76.
+
+**Retimer bench placed FREF wrongly at 0.45 and 1.38 GHz.** A period of 10 ns + T_V/24 assumes 10
+ns is a whole number of DCO periods. Fix: period = (round(10 ns / T_V) + step/24) T_V.
+
+**Retimer bench's ideal sampler used the tt frame delay.** At ss_hot the frame delay is 387 ps, not
+285, and one cycle near the bin 1|2 border got the wrong c_int. Fix: the bench measures FREFD to
+the sampler's clock at the corner first.
+
+**Frame bench read BIN = 1 in every cycle.** The new sampler clears BIN while FREFD is low, and the
+bench read it just before the next FREF. Fix: read while FREFD is high.
+
+**TDC window sampled CKR on the edge that launches it.** Sampling CKR on the CKVD fall, three
+inverters late, raced the retimer's own launch on that fall, so the window never cleared. Fix:
+CKR is sampled on CKVD rises, half a period from its change (blocks/tdcwin.spice).
+
+**TDC window stuck open at ss_hot, 1.2 GHz.** The start-of-count flop caught a late CKR while the
+counter flops missed it, and the counter flops' 0.65 µm pull-downs were too weak under the select
+mux's load. Fix: 1.3 µm pull-downs, an inverter on every counter output, and the start flop's copy
+of CKR delayed past the clear, so a late CKR moves every flop to the next rise together.
+
+**TDC window opened a period late at ss_hot, 1.25 GHz.** The path from the clock through the
+select mux to the output latch was longer than CKVD's low phase. Fix: the select moved ahead of
+the last counter flop, into a whole-period path.
+
+**Sampler's BIN moves on early at the boundaries of sixths 3, 4 and 5 (open).** With three
+replicas (each giving P_k and its complement), those boundaries come from the falling edges of
+P0 to P2, and the mux path's fall crosses about 42 ps sooner than its rise at tt, while the TDC
+measures rising CKVP edges only: BIN moves on up to about 55 ps early there (predictor bench:
+3 errors of 12 boundaries at FREF ±13 ps, every corner, 0.6 and 0.8 GHz). At lock FREF sits
+mid-sixth (≥ 100 ps from every edge), so the loop is not affected there. Fix not done: a
+rise/fall-balanced gate in the mux path and the replicas (listed in signoff/pending).
+
+**The first predictor bench never checked BIN.** `let x = (a > b)` is an output redirect in
+ngspice's control language, so the old bench's `bin_errors = 0` measured nothing. Fix: the bench
+compares with `gt`.
+
+**Sampler decisions slow at ss_hot.** Near a boundary many decisions take over 0.6 ns after FREFD.
+The retimer reads BIN through latches that are transparent while FREFD is high, and the logic
+reads it at CKR, so the later decision is taken in time; the retimer bench now feeds BIN at the
+slowest decision time.
+
+**TDC sense outputs floated.** Without its latch, the new 10-MOS sense stage left its outputs
+floating at 0.2 to 0.8 V when the line's edge passed just after FREFD, because the low side floats
+once the line cuts its input pair off. Fix: a minimum-size keeper pair from Q/QB to the tail
+(xschem/tdc_sense.sch).
+
+**TDC lines skewed once the keeper pairs were gone.** Line Abar lags line A by about 5 ps out of
+tdc_split, so the comparisons on Abar shifted and DNL rose to 0.27 to 0.31 LSB. Fix: 2.5 fF more
+on da: 0.17 to 0.19 LSB (tdc bench, three corners).
+
+**TDC span short at ff_cold.** With 3/7.5 µm stages and no keeper pairs the ff_cold step was 13.0
+ps, a 417 ps span with 32 taps. Fix: 2/5 µm stages: 14.1 ps, 452 ps.
+
+**TDC sense clock slow at ss_hot.** With the clock chain at m=2 and m=12 the outputs across the
+array were only at 1.27 / 0.45 V at FREFD + 0.4 ns. Fix: m=4 and m=24.
+
+**TDC bench compare never evaluated.** `!=` is not an operator of ngspice's control language, so
+the window check never compared. Fix: `<>`.
+
+**Repeated leaves broke multi-cell decks.** signoff joins the cells' netlists, and each carries
+its leaves, so a deck with two cells that share a leaf (predictor and outbuf share `inv`) repeats a
+subcircuit; ngspice 45 ignores the repeat and then breaks the next subcircuit ("Too few
+parameters", "unknown subckt"). Fix for the dco bench: outbuf is written as devices, so the
+dco bench's cells share no leaf. The loop bench writes its deck with each subcircuit once. The
+block benches that join cells sharing `inv`, `nand2` or `nor2` (frame: predictor, retimer,
+counter) still fail under `signoff sim` and were run on a de-duplicated copy (signoff/pending,
+shared_leaves).
+
+**Fine DNL over its budget (open).** The loaded dco bench sweeps every carry of the fine code:
+DNL 0.94 / 2.05 / 1.75 LSB at tt / ss_hot / ff_cold (7→8, 15→16 and 31→32 non-monotonic at
+ss_hot), against 0.5. Cause: bits 3 to 7 are single varactors of other lengths (L 0.15, 0.3,
+0.6), matched to the LSB pairs at tt in band 19 only, which do not track the pairs over corners
+and bands (the earlier bench looked at codes 120 to 136 only). Fix not done: every bit from the
+dco_fine_unit pair with m=, spread over the three ring nodes (signoff/pending, fine_dnl).
+
+**DCO bench frequency moved 3-4% with the start kick.** The ring's start-up pulled the bias, which
+took about 100 ns to recover. Fix: the bench holds VBN and VBP at their operating point while the
+ring starts, then releases them slowly; each code settles to about 0.1% in 8 ns.
