@@ -30,6 +30,7 @@ VALID_AFTER_TRACK = 3   # monitor rows from the first in TRACK to the first vali
 STEP_EDGE = 10          # FREF edge from which the step run's 0.5 UI step applies
 LATENCY_ROWS = 1        # monitor rows from a phase error to the FINE it sets
 SIGN_THRESHOLD = 1 / 8  # UI: phase errors checked for the sign of FINE's move
+T_BIAS_SETTLE = 120e-9  # the tuning's run to the bias's running mean
 
 
 # ---------------------------------------------------------------- deck parts
@@ -162,14 +163,14 @@ def fref_edges(n, delay, t_v, step_edge=None, step_ui=0.0):
     return edges
 
 
-def top_deck(header, netlist, fcw, vdd, tstop, edges, saves, ring_ic=True):
+def top_deck(header, netlist, top, fcw, vdd, tstop, edges, saves, ring_ic=True):
     t_v = 1 / (fcw * F_REF)
     bits = [(fcw >> i) & 1 for i in range(4)]
     fcw_src = "\n".join(f"vfcw{i} FCW{i} VSS {{{b}*vdd}}" for i, b in enumerate(bits))
     return f"""tramway-clock loop bench run (written by benches/loop/loop.py)
 .include {header}
 .include {netlist}
-.include {ROOT}/blocks/adpll.spice
+.include {top}
 .include {ROOT}/benches/common/logic.spice
 {supply_text()}
 {fref_text(edges, vdd, tstop)}
@@ -196,22 +197,49 @@ wrdata out.txt {' '.join(saves)}
 """
 
 
+def bias_hold(bias):
+    """VBN and VBP held at the ring's running mean while the ring starts, then let go.
+
+    From their DC point the ring's start kicks the bias, which then takes ~100 ns to settle and
+    moves the frequency by a few percent; an .ic alone does not stop the kick. The hold is a
+    conductance of 0.1 S that decays from 2 ns with a 0.4 ns time constant (1e-9 S by 10 ns)."""
+    if bias is None:
+        return "* bias from its DC point"
+    return f"""vholdn vbn_hold 0 {bias[0]:.5f}
+vholdp vbp_hold 0 {bias[1]:.5f}
+bholdn VBN vbn_hold i=v(VBN,vbn_hold)*0.1*exp(-max(0,time-2e-9)/0.4e-9)
+bholdp VBP vbp_hold i=v(VBP,vbp_hold)*0.1*exp(-max(0,time-2e-9)/0.4e-9)"""
+
+
+def top_with_hold(run_dir, bias):
+    """The bench's copy of blocks/adpll.spice with the bias hold inside it."""
+    text = (ROOT / "blocks/adpll.spice").read_text()
+    if bias is not None:
+        text, n = re.subn(r"^\.ends adpll", "* bench fixture: bias hold at the start\n"
+                          + bias_hold(bias) + "\n.ends adpll", text, flags=re.M | re.I)
+        if n != 1:
+            raise SystemExit("loop: no .ends adpll in blocks/adpll.spice")
+    path = pathlib.Path(run_dir) / "adpll_bench.spice"
+    path.write_text(text)
+    return path
+
+
 def ic_text():
     return """* ring started in a state of its cycle; the divider's DC point is metastable (I = IB)
 .ic v(xtop.xdco.A)=0 v(xtop.xdco.B)={vdd}
 .ic v(xtop.I0)=0 v(xtop.IB0)={vdd} v(xtop.Q0)=0 v(xtop.QB0)={vdd}"""
 
 
-def tune_deck(header, netlist, vdd, codes, t_meas):
+def tune_deck(header, netlist, vdd, codes, t_meas, bias=None):
     """The DCO with its real loads (bias, predictor, divider, output buffers, package), one
-    transient a code."""
+    transient a code, from the bias voltages given (the ring's running mean)."""
     def bits(value, n, name):
         return "\n".join(f"v{name.lower()}{k} {name}{k} VSS {{vdd*((floor({name.lower()}/{2 ** k}))"
                          f"-2*floor({name.lower()}/{2 ** (k + 1)}))}}" for k in range(n))
     runs = []
     for i, (band, fine, dither) in enumerate(codes):
         runs.append(f"alterparam band={band}\nalterparam fine={fine}\nalterparam dither={dither}\n"
-                    f"reset\ntran 20p {t_meas:.4g} 0 20p\nwrdata tune_{i}.txt v(CKV)\ndestroy all")
+                    f"reset\ntran 20p {t_meas:.4g} 0 20p\nwrdata tune_{i}.txt v(CKV) v(VBN) v(VBP)\ndestroy all")
     control = "\n".join(runs)
     return f"""tramway-clock loop bench: DCO tuning with its loads (written by benches/loop/loop.py)
 .include {header}
@@ -243,6 +271,7 @@ xdec1 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=20
 xdec2 VDDO VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=10
 .ic v(xdco.A)=0 v(xdco.B)={{vdd}}
 .ic v(I0)=0 v(IB0)={{vdd}} v(Q0)=0 v(QB0)={{vdd}}
+{bias_hold(bias)}
 .options method=trap klu
 .control
 set num_threads=1
@@ -360,7 +389,9 @@ def tune(run_dir, header, netlist, fcw, vdd):
     target = fcw * F_REF
     t_meas, t_from = 16e-9, 6e-9
 
-    def measure(codes, tag, per_run=1):
+    bias = None
+
+    def measure(codes, tag, per_run=1, t_run=t_meas):
         """One ngspice run for every per_run codes, the runs side by side."""
         import numpy as np
         jobs = []
@@ -368,8 +399,8 @@ def tune(run_dir, header, netlist, fcw, vdd):
             sub = run_dir / f"{tag}_{k}"
             sub.mkdir(exist_ok=True)
             jobs.append((sub, codes[k:k + per_run],
-                         run_ngspice(sub, tune_deck(header, netlist, vdd, codes[k:k + per_run], t_meas),
-                                     "tune", wait=False)))
+                         run_ngspice(sub, tune_deck(header, netlist, vdd, codes[k:k + per_run], t_run,
+                                                    bias), "tune", wait=False)))
         out = []
         for sub, part, job in jobs:
             finish(job)
@@ -384,11 +415,22 @@ def tune(run_dir, header, netlist, fcw, vdd):
     # the end bands at mid fine: the period is about linear in the switched capacitance, so in
     # the band code; then the band whose target code is nearest mid-range
     coarse = [0, 31]
-    fc = measure([(b, 128, 0) for b in coarse], "coarse")
+    fc = measure([(b, 128, 0) for b in coarse], "coarse", t_run=28e-9)   # band 0 runs at ~0.38 GHz
     if not min(fc) <= target <= max(fc):
         raise SystemExit(f"loop: {target / 1e6:g} MHz is outside the bands at mid fine "
                          f"({fc[0] / 1e6:.1f} .. {fc[-1] / 1e6:.1f} MHz)")
     guess = 31 * (1 / target - 1 / fc[0]) / (1 / fc[1] - 1 / fc[0])
+
+    # the bias's running mean near the target, for every later start
+    import numpy as np
+    b_guess = min(31, max(0, int(round(guess))))
+    sub = run_dir / "bias"
+    sub.mkdir(exist_ok=True)
+    run_ngspice(sub, tune_deck(header, netlist, vdd, [(b_guess, 128, 0)], T_BIAS_SETTLE), "tune")
+    a = np.loadtxt(sub / "tune_0.txt", ndmin=2)
+    late = a[:, 0] >= T_BIAS_SETTLE - 40e-9
+    bias = (float(np.mean(a[late, 3])), float(np.mean(a[late, 5])))
+    f_late = frequency(a[:, 0], a[:, 1], vdd / 2, T_BIAS_SETTLE - 40e-9)
     cands = sorted({min(31, max(0, int(round(guess)) + d)) for d in (-1, 0, 1)})
     codes = [(b, f, 0) for b in cands for f in (96, 160)]
     fm = measure(codes, "bands", per_run=2)
@@ -407,7 +449,12 @@ def tune(run_dir, header, netlist, fcw, vdd):
 
     # the fine code to a fraction of an LSB: the two codes about it and DITHER's own weight
     c0 = int(math.floor(code))
-    f0, f1, fd = measure([(band, c0, 0), (band, c0 + 1, 0), (band, c0, 1)], "fine")
+    f0, f1, fd, f_check = measure([(band, c0, 0), (band, c0 + 1, 0), (band, c0, 1), (b_guess, 128, 0)],
+                                  "fine")
+    # the short runs start from the bias hold and read a little low against the settled ring;
+    # the preset is for the settled ring, so they are scaled by the check code's ratio
+    scale = f_late / f_check
+    f0, f1, fd = f0 * scale, f1 * scale, fd * scale
     import numpy as np
     a = np.loadtxt(run_dir / "fine_0" / "tune_0.txt", ndmin=2)
     edge = rise_time(a[:, 0], a[:, 1], vdd, t_from)
@@ -416,6 +463,7 @@ def tune(run_dir, header, netlist, fcw, vdd):
         raise SystemExit(f"loop: FINE {c0} -> {c0 + 1} does not raise the frequency")
     frac = (target - f0) / lsb
     return dict(band=band, code=c0 + frac, fine=c0, frac=frac, lsb_hz=lsb, dither_hz=fd - f0, edge_s=edge,
+                vbn=bias[0], vbp=bias[1], start_error=f_check / f_late - 1,
                 f0=f0, yi=int(round((c0 + frac - 128) * 65536)), target=target,
                 slope_hz=slope, coarse=list(zip(coarse, fc)))
 

@@ -74,6 +74,7 @@ class Corner:
         t = self.tuning
         return {"tune_band": t["band"], "tune_code": t["code"], "tune_lsb_mhz": t["lsb_hz"] / 1e6,
                 "tune_dither_lsb": t["dither_hz"] / t["lsb_hz"], "tune_edge_ps": t["edge_s"] * 1e12,
+                "tune_vbn": t["vbn"], "tune_vbp": t["vbp"], "tune_start_error_ppm": t["start_error"] * 1e6,
                 "mos_instances": self.mos,
                 "fitted_mos_instances": self.mos_fitted}
 
@@ -81,7 +82,8 @@ class Corner:
         run_dir = self.root / name
         run_dir.mkdir(exist_ok=True)
         loop.logic_build(run_dir, self.preset)
-        deck = loop.top_deck(self.header, netlist, self.fcw, self.vdd, tstop, edges, SAVES,
+        top = loop.top_with_hold(run_dir, (self.tuning["vbn"], self.tuning["vbp"]))
+        deck = loop.top_deck(self.header, netlist, top, self.fcw, self.vdd, tstop, edges, SAVES,
                              ring_ic=netlist == self.netlist)
         return loop.run_ngspice(run_dir, deck, "run", wait=False)
 
