@@ -21,7 +21,8 @@ import time
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 F_REF = 100e6
-T_FREF0 = 10e-9         # first FREF rising edge
+T_FREF0 = 40e-9         # first FREF rising edge: the bias settles for the first 40 ns
+T_FREQ_FROM = 15e-9     # the frequency run reads the DCO from here to T_FREF0
 T_RST = 2e-9            # RST_N release
 FRAC = 256              # phi_e fraction (sixths x 256)
 LOG_NAME = "logic.log"  # written by benches/common/logic_cosim.v
@@ -31,6 +32,9 @@ STEP_EDGE = 10          # FREF edge from which the step run's 0.5 UI step applie
 LATENCY_ROWS = 1        # monitor rows from a phase error to the FINE it sets
 SIGN_THRESHOLD = 1 / 8  # UI: phase errors checked for the sign of FINE's move
 T_BIAS_SETTLE = 120e-9  # the tuning's run to the bias's running mean
+# the bias block's nodes started at their running mean: its outputs, then the nodes of its
+# self-biased loop, which settle over ~60 ns if only the outputs are set
+BIAS_NODES = ["VBN", "VBP", "xbias.pg", "xbias.rs", "xbias.su"]
 
 
 # ---------------------------------------------------------------- deck parts
@@ -163,7 +167,7 @@ def fref_edges(n, delay, t_v, step_edge=None, step_ui=0.0):
     return edges
 
 
-def top_deck(header, netlist, top, fcw, vdd, tstop, edges, saves, ring_ic=True):
+def top_deck(header, netlist, top, fcw, vdd, tstop, edges, saves, ring_ic=True, bias=None):
     t_v = 1 / (fcw * F_REF)
     bits = [(fcw >> i) & 1 for i in range(4)]
     fcw_src = "\n".join(f"vfcw{i} FCW{i} VSS {{{b}*vdd}}" for i, b in enumerate(bits))
@@ -185,6 +189,7 @@ clq Q VSS 100f
 clib IB VSS 100f
 clqb QB VSS 100f
 {ic_text() if ring_ic else "* oscillator and divider are stand-ins: no initial state to set"}
+{bias_ic(bias, "xtop.")}
 .options method=trap klu bypass=1
 .control
 set num_threads=1
@@ -197,18 +202,26 @@ wrdata out.txt {' '.join(saves)}
 """
 
 
-def bias_hold(bias):
-    """VBN and VBP held at the ring's running mean while the ring starts, then let go.
+def bias_hold(bias, prefix=""):
+    """The bias started at the ring's running mean.
 
-    From their DC point the ring's start kicks the bias, which then takes ~100 ns to settle and
-    moves the frequency by a few percent; an .ic alone does not stop the kick. The hold is a
-    conductance of 0.1 S that decays from 2 ns with a 0.4 ns time constant (1e-9 S by 10 ns)."""
+    From their DC point the ring's start kicks VBN and VBP through the tails' gate capacitance,
+    and the self-biased loop then takes ~60-100 ns to settle, moving the frequency by up to a few
+    percent. Every node of the bias starts at its running mean (.ic), and VBN and VBP are held
+    there through the ring's start by a conductance of 0.1 S that decays from 2 ns with a 0.4 ns
+    time constant (2e-10 S by 10 ns)."""
     if bias is None:
         return "* bias from its DC point"
     return f"""vholdn vbn_hold 0 {bias[0]:.5f}
 vholdp vbp_hold 0 {bias[1]:.5f}
-bholdn VBN vbn_hold i=v(VBN,vbn_hold)*0.1*exp(-max(0,time-2e-9)/0.4e-9)
-bholdp VBP vbp_hold i=v(VBP,vbp_hold)*0.1*exp(-max(0,time-2e-9)/0.4e-9)"""
+bholdn {prefix}VBN vbn_hold i=v({prefix}VBN,vbn_hold)*0.1*exp(-max(0,time-2e-9)/0.4e-9)
+bholdp {prefix}VBP vbp_hold i=v({prefix}VBP,vbp_hold)*0.1*exp(-max(0,time-2e-9)/0.4e-9)"""
+
+
+def bias_ic(bias, prefix=""):
+    if bias is None:
+        return "* bias from its DC point"
+    return ".ic " + " ".join(f"v({prefix}{n})={v:.5f}" for n, v in zip(BIAS_NODES, bias))
 
 
 def top_with_hold(run_dir, bias):
@@ -239,7 +252,8 @@ def tune_deck(header, netlist, vdd, codes, t_meas, bias=None):
     runs = []
     for i, (band, fine, dither) in enumerate(codes):
         runs.append(f"alterparam band={band}\nalterparam fine={fine}\nalterparam dither={dither}\n"
-                    f"reset\ntran 20p {t_meas:.4g} 0 20p\nwrdata tune_{i}.txt v(CKV) v(VBN) v(VBP)\ndestroy all")
+                    f"reset\ntran 20p {t_meas:.4g} 0 20p\nwrdata tune_{i}.txt v(CKV) {' '.join(f'v({n})' for n in BIAS_NODES)}\n"
+                    "destroy all")
     control = "\n".join(runs)
     return f"""tramway-clock loop bench: DCO tuning with its loads (written by benches/loop/loop.py)
 .include {header}
@@ -271,6 +285,7 @@ xdec1 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=20
 xdec2 VDDO VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=10
 .ic v(xdco.A)=0 v(xdco.B)={{vdd}}
 .ic v(I0)=0 v(IB0)={{vdd}} v(Q0)=0 v(QB0)={{vdd}}
+{bias_ic(bias)}
 {bias_hold(bias)}
 .options method=trap klu
 .control
@@ -429,7 +444,7 @@ def tune(run_dir, header, netlist, fcw, vdd):
     run_ngspice(sub, tune_deck(header, netlist, vdd, [(b_guess, 128, 0)], T_BIAS_SETTLE), "tune")
     a = np.loadtxt(sub / "tune_0.txt", ndmin=2)
     late = a[:, 0] >= T_BIAS_SETTLE - 40e-9
-    bias = (float(np.mean(a[late, 3])), float(np.mean(a[late, 5])))
+    bias = tuple(float(np.mean(a[late, 2 * k + 3])) for k in range(len(BIAS_NODES)))
     f_late = frequency(a[:, 0], a[:, 1], vdd / 2, T_BIAS_SETTLE - 40e-9)
     cands = sorted({min(31, max(0, int(round(guess)) + d)) for d in (-1, 0, 1)})
     codes = [(b, f, 0) for b in cands for f in (96, 160)]
@@ -463,7 +478,7 @@ def tune(run_dir, header, netlist, fcw, vdd):
         raise SystemExit(f"loop: FINE {c0} -> {c0 + 1} does not raise the frequency")
     frac = (target - f0) / lsb
     return dict(band=band, code=c0 + frac, fine=c0, frac=frac, lsb_hz=lsb, dither_hz=fd - f0, edge_s=edge,
-                vbn=bias[0], vbp=bias[1], start_error=f_check / f_late - 1,
+                bias=bias, vbn=bias[0], vbp=bias[1], start_error=f_check / f_late - 1,
                 f0=f0, yi=int(round((c0 + frac - 128) * 65536)), target=target,
                 slope_hz=slope, coarse=list(zip(coarse, fc)))
 

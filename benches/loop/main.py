@@ -89,6 +89,7 @@ def main():
     hdr, vdd = header(run_dir, a.corner, a.fcw)
     c = runs.Corner(run_dir, hdr, netlist(run_dir), a.fcw, vdd)
     loop.print_figs(c.figures())
+    loop.print_figs(c.correct(c.freq_job()))
     residual = c.phase_result(c.phase_jobs(["transistor"])["transistor"])
     loop.print_figs({"phase_run_ui": residual})
     job = c.start_lock(residual)

@@ -24,10 +24,12 @@ def main():
     c = runs.Corner(env["SIGNOFF_DIR"], env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], fcw, vdd)
     loop.print_figs(c.figures())
 
-    # phase runs
-    jobs = c.phase_jobs(["transistor", "fitted"])
-    residual = c.phase_result(jobs["transistor"])
-    residual_fitted = c.phase_result(jobs["fitted"])
+    # the whole deck's own frequency at the preset, then the phase runs
+    freq = c.freq_job()
+    fitted = c.phase_jobs(["fitted"])["fitted"]
+    loop.print_figs(c.correct(freq))
+    residual = c.phase_result(c.phase_jobs(["transistor"])["transistor"])
+    residual_fitted = c.phase_result(fitted)
     loop.print_figs({"phase_run_ui": residual, "fitted_phase_run_ui": residual_fitted})
 
     # the runs, side by side

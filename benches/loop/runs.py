@@ -61,8 +61,10 @@ class Corner:
         self.t_v = 1 / (fcw * loop.F_REF)
         self.netlist = loop.dedupe_netlist(netlist, self.root / "cells_once.spice")
         self.tuning = loop.tune(self.root / "tune", header, self.netlist, fcw, vdd)
-        self.preset = dict(band=self.tuning["band"], yi=self.tuning["yi"])
+        self.preset_fitted = dict(band=self.tuning["band"], yi=self.tuning["yi"])
+        self.preset = dict(self.preset_fitted)
         self.fine_ref = self.tuning["code"]
+        self.freq_error = None
         self.fitted_net = loop.dedupe_netlist(
             netlist, self.root / "cells_fitted.spice",
             replace={"dco": fitted_dco(self.tuning), "counter": stand_in("counter"),
@@ -81,11 +83,34 @@ class Corner:
     def start(self, name, netlist, edges, tstop):
         run_dir = self.root / name
         run_dir.mkdir(exist_ok=True)
-        loop.logic_build(run_dir, self.preset)
-        top = loop.top_with_hold(run_dir, (self.tuning["vbn"], self.tuning["vbp"]))
+        loop.logic_build(run_dir, self.preset if netlist == self.netlist else self.preset_fitted)
+        top = loop.top_with_hold(run_dir, self.tuning["bias"])
         deck = loop.top_deck(self.header, netlist, top, self.fcw, self.vdd, tstop, edges, SAVES,
-                             ring_ic=netlist == self.netlist)
+                             ring_ic=netlist == self.netlist, bias=self.tuning["bias"])
         return loop.run_ngspice(run_dir, deck, "run", wait=False)
+
+    def freq_job(self):
+        """The whole deck at the preset codes with FREF still low, to T_FREF0."""
+        return self.start("freq", self.netlist, [], loop.T_FREF0)
+
+    def correct(self, job):
+        """Move the transistor deck's preset by the whole deck's own frequency error.
+
+        The tuning deck carries the DCO's loads but not the rest of the IP; in the whole deck the
+        DCO ran up to ~1% away at the same code. Before the deposit the pins carry the preset's
+        integer code with DITHER low, so the error is taken against that code."""
+        import numpy as np
+        loop.finish(job)
+        t, vecs = loop.read_wave(job["run_dir"], len(SAVES))
+        f = loop.frequency(t, vecs[SAVES.index("v(xtop.CKVD)")], self.vdd / 2, loop.T_FREQ_FROM)
+        code_pins = 128 + (self.preset["yi"] >> 16)
+        code = code_pins + (self.tuning["target"] - f) / self.tuning["lsb_hz"]
+        if not 8 <= code <= 247:
+            raise SystemExit(f"runs: the whole deck needs fine code {code:.1f} at the preset band")
+        self.freq_error = f / self.tuning["target"] - 1
+        self.preset["yi"] = int(round((code - 128) * 65536))
+        self.fine_ref = code
+        return {"deck_freq_error_ppm": self.freq_error * 1e6, "deck_code": code}
 
     def phase_jobs(self, kinds):
         """Start the phase runs of the deck kinds asked for ("transistor", "fitted")."""
@@ -110,7 +135,7 @@ class Corner:
         return self.start("step", self.netlist, self.edges(residual, 0.0, STEP_CYCLES + 2, True), tstop)
 
     def start_lock(self, residual, kind="transistor"):
-        tstop = LOCK_DCO_CYCLES * self.t_v
+        tstop = loop.T_FREF0 + LOCK_DCO_CYCLES * self.t_v
         n = int(tstop * loop.F_REF) + 2
         name = "lock" if kind == "transistor" else "settle"
         return self.start(name, self.net_of(kind), self.edges(residual, 0.1, n), tstop)

@@ -76,7 +76,7 @@ module loop_case #(
 
   // a check kept as a listed miss: printed, counted by run.sh as listed_misses, not in failures.
   // R1's "FREF >= 100 ps from every ring edge" is one: at 0.8 GHz mid-sixth is 104 ps from both
-  // edges, so the bound leaves +-4 ps against a locked wander of ~7 ps rms (doc/review.md, R1).
+  // edges, so the bound leaves +-4 ps against a locked wander of ~7 ps rms (doc/design_review.rst, R1).
   task automatic listed(input bit ok, input string what);
     if (ok) $display("PASS %s %s", NAME, what);
     else $display("MISS %s %s (listed miss, not counted in failures)", NAME, what);

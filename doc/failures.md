@@ -241,3 +241,18 @@ dco_fine_unit pair with m=, spread over the three ring nodes (signoff/pending, f
 **DCO bench frequency moved 3-4% with the start kick.** The ring's start-up pulled the bias, which
 took about 100 ns to recover. Fix: the bench holds VBN and VBP at their operating point while the
 ring starts, then releases them slowly; each code settles to about 0.1% in 8 ns.
+
+**dffr's reset state (closed by removal).** dffr came out of reset with Q = 1 when reset was
+released while its clock was high. The counter and the retimer now use their own TSPC and C2MOS
+flops (cnt_*, ret_*), so no block uses dffr, and the leaf was removed with the other unused
+leaves (senseff, tg, xor2).
+
+**Tuning read a few percent off after the ring's start (loop bench).** The first tuning of the
+loop bench measured each code 6 to 16 ns after the ring started from its initial condition. The
+start kicks the bias through the tails' gate capacitance, and VBN and VBP take about 100 ns to
+settle: the frequency fell from 819 MHz at 5 ns to 757 MHz from 80 ns on (ff_cold), and at tt
+the first preset was about 2% fast, so the phase slid a sixth a reference cycle in the phase run.
+An `.ic` on VBN and VBP alone left 3.6% at tt, because the kick still comes. Fix: a 120 ns run
+of the tuning deck gives the bias's running mean; every later start holds VBN and VBP there with
+a 0.1 S conductance that decays from 2 ns (0.4 ns time constant), and the short tuning runs are
+scaled by the ratio of the settled to the held frequency at one code (−0.16% tt, −0.33% ff_cold).
