@@ -84,12 +84,17 @@ The first review's findings, as the architecture now carries their fixes.
      - The band bank cannot cover the corner spread at about 3:1.
      - high
      - bank sized from the measured r; fine range ≥ 1.5 × the largest band step.
-     - dco bench, schematic, three corners: DCO_R9
+     - dco bench (DCO loaded by the predictor, divider and output buffers), schematic, development runs
+       on the blocks of commit e1803e3: ratio 2.91 / 3.26 / 2.60 at tt / ss_hot / ff_cold; fmin
+       0.566 / 0.570 / 0.563 GHz, fmax 0.859 / 0.879 / 0.878 GHz, overlap 28.8 / 26.5 / 33.1 MHz:
+       rows met on the schematic. Fine range ÷ largest band step 1.78 / 1.43 / 2.24 (target 1.5:
+       missed at ss_hot). After extraction: not built yet
    * - R10
      - Quantisation treated as white noise; undithered fine step.
      - high
      - TDC step ≤ 25 ps at ss_hot; first-order ΣΔ DITHER; jitter from the time-domain model.
-     - tdc bench: TDC_R10. ΣΔ DITHER in the logic (rtl bench). The model's jitter: not built yet
+     - tdc bench, schematic, three corners, commit e1803e3: step 18.0 / 23.0 / 14.1 ps (≤ 25 ps at
+       ss_hot: met), span 452 ps at ff_cold (≥ 420: met), DNL ≤ 0.19 LSB. ΣΔ DITHER in the logic (rtl bench). The model's jitter: not built yet
 
 1.2 Review of the first transistor loop, R11 to R20
 ---------------------------------------------------
@@ -127,12 +132,14 @@ The second round, after the first loop was built.
      - Little top-of-range margin against extraction.
      - high
      - draw the ring short, measure the extracted/schematic ratio, size the bank from it.
-     - dco bench with real loads: DCO_R14. After extraction: not built yet (dco_layout)
+     - dco bench with real loads, commit e1803e3: top code 1.34 / 1.24 / 1.44 GHz at tt / ss_hot /
+       ff_cold, short of 1.4 GHz at ss_hot (pending: dco_top). After extraction: not built yet (dco_layout)
    * - R15
      - The dco bench loaded each phase with 10 fF.
      - medium
      - the dco bench drives the predictor, the divider and the output buffers as the top does.
-     - dco bench: DCO_R15
+     - dco bench, commit e1803e3: the DCO drives the predictor, div2 and four output buffers into 100
+       fF, a hand-written deck with a control-language loop over the codes: met
    * - R16
      - The logic's period was set from a guess.
      - high
@@ -142,7 +149,7 @@ The second round, after the first loop was built.
      - R14 and R16 used schematic speeds that extraction will lower.
      - high
      - schematic top ≥ 1.4 GHz at ss_hot; BAND_MIN floor on the search and override.
-     - top code from the dco bench: DCO_R14; BAND_MIN: not built yet (pending: R17)
+     - top code 1.24 GHz at ss_hot (dco bench), short of 1.4 GHz; BAND_MIN: not built yet (pending: R17)
    * - R18
      - An 800-cycle transistor run at every corner does not fit CI and is too short to judge.
      - high
@@ -153,7 +160,10 @@ The second round, after the first loop was built.
      - The CKR-domain logic cannot open the TDC window.
      - high
      - the DCO-rate tdc_window block; the logic gives FCW − 3 and FORCE.
-     - tdcwin bench, three corners: WIN_R19. Power: the lock run's power_mw (LOOP_POWER)
+     - tdcwin bench, three corners, commit e1803e3: opens 0.84–1.86 T_V before FREFD at 0.8 GHz,
+       ss_hot (0.86–1.78 tt, 0.88–1.79 ff_cold): short of 1 T_V at the early end (listed miss,
+       pending tdcwin_lead; ~1.1 T_V before the pad's FREF); closes 0.90–1.08 T_V after CKR; FORCE
+       holds it; counts right to the top code at every corner. Power: the lock run's power_mw (LOOP_POWER)
    * - R20
      - A reference loss during a new band search resumes with a stale calibration.
      - high
@@ -194,7 +204,10 @@ The five cases of the second review, read against the design as built.
      - high
      - replicas of the mux path and TDC input before the sampler; CKVD/CKVBD for retimer and
        counter.
-     - predictor bench, three corners: PRED_CASE4
+     - predictor bench, commit e1803e3: the sampler and a copy of the TDC input flip within 0–6 ps
+       of each other at every corner (the frame holds); listed miss: BIN moves on up to ~55 ps early
+       at the boundaries of sixths 3, 4 and 5 (3 of 12 boundaries at ±13 ps, pending
+       pred_bin_edges); the first bench's "0 BIN errors" had measured nothing (doc/failures.md)
    * - 5
      - The model-agreement figure can pass with the model's bandwidth off by two.
      - medium
@@ -228,3 +241,16 @@ Found while building the loop's runs in this issue.
      - the step run checks the sign against the stimulus: a later FREF must read negative and
        must lower FINE + DITHER below the preset code.
      - loop bench step run: LOOP_P2
+   * - P3
+     - The ring's start kicks the bias, and the frequency then drifts by up to 4% over ~100 ns,
+       so a preset taken from short runs misses by a few percent.
+     - high
+     - the bias starts at its running mean (.ic on its nodes, VBN and VBP held through the ring's
+       start); FREF starts at 40 ns; the short tuning runs are scaled to the settled ring.
+     - tuning deck, 120 ns runs at tt and ff_cold (doc/failures.md); loop bench: LOOP_P3
+   * - P4
+     - The DCO in the whole deck runs up to ~1% away from the tuning deck at the same code.
+     - high
+     - the whole deck runs alone to 40 ns at the preset codes, and the preset moves by its own
+       frequency error there.
+     - loop bench, every corner: LOOP_P4

@@ -11,8 +11,10 @@
                corner's tuning, the other blocks transistors, 0.1 UI, 800 DCO cycles:
                fitted_lock_us
 
-Each kind of deck first runs PHASE_EDGES reference cycles to read the phase error that R_R's
-alignment leaves, and FREF is delayed from that.
+Every run holds FREF low for its first T_FREF0 while the bias settles. The whole deck first runs
+that long alone, at the preset codes, and the preset is moved by the DCO's own frequency error
+there. Each kind of deck then runs PHASE_EDGES reference cycles to read the phase error that
+R_R's alignment leaves, and FREF is delayed from that.
 """
 import pathlib
 import re
