@@ -2,6 +2,7 @@
 #   make            leaf netlists and cell netlists (what the benches and signoff read)
 #   make loop       the main job: the whole transistor lock run at tt, FCW 8, and its PNG
 #   make loop-corners  the same run at ss_hot and ff_cold (results recorded in doc/)
+#   make loop-settle   the settling run (fitted oscillator and dividers) at every corner
 #   make lock-behavioural  the behavioural loop (stand-ins, real RTL) at tt, FCW 8, and its lock PNG
 #   make rtl        the logic's Verilator bench
 #   make signoff    signoff run signoff/adpll.toml (the project's sign-off)
@@ -17,7 +18,7 @@ LEAVES      := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCH))
 BLOCKS      := $(filter-out blocks/adpll.spice,$(wildcard blocks/*.spice))
 CELLS       := $(patsubst blocks/%.spice,build/cells/%.spice,$(BLOCKS))
 
-.PHONY: all leaves cells loop loop-corners lock-behavioural rtl signoff test clean
+.PHONY: all leaves cells loop loop-corners loop-settle lock-behavioural rtl signoff test clean
 all: cells
 
 leaves: $(LEAVES)
@@ -40,6 +41,12 @@ loop-corners: cells
 	$(PYTHON) benches/loop/main.py --corner ff_cold --fcw 8 >build/loop_ff_cold.out 2>&1 & b=$$!; \
 	wait $$a; ra=$$?; wait $$b; rb=$$?; cat build/loop_ss_hot.out build/loop_ff_cold.out; \
 	test $$ra -eq 0 && test $$rb -eq 0
+
+loop-settle: cells
+	@mkdir -p build
+	for c in tt ss_hot ff_cold; do \
+	  $(PYTHON) benches/loop/main.py --corner $$c --fcw 8 --kind fitted >build/settle_$$c.out 2>&1 & \
+	done; wait; cat build/settle_*.out
 
 lock-behavioural:
 	RUN=build/beh_lock TSTOP=4u FCW=8 NT=32 bash benches/behavioural/run_loop.sh

@@ -83,21 +83,27 @@ def main():
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("--corner", default="tt", choices=CORNERS)
     ap.add_argument("--fcw", type=int, default=8, choices=[6, 7, 8])
+    ap.add_argument("--kind", default="transistor", choices=["transistor", "fitted"],
+                    help="fitted: the settling run, oscillator, counter and divider as fitted stand-ins")
     a = ap.parse_args()
     run_dir = ROOT / f"build/loop_{a.corner}_fcw{a.fcw}"
     run_dir.mkdir(parents=True, exist_ok=True)
     hdr, vdd = header(run_dir, a.corner, a.fcw)
     c = runs.Corner(run_dir, hdr, netlist(run_dir), a.fcw, vdd)
     loop.print_figs(c.figures())
-    loop.print_figs(c.correct(c.freq_job()))
-    residual = c.phase_result(c.phase_jobs(["transistor"])["transistor"])
+    if a.kind == "transistor":
+        loop.print_figs(c.correct(c.freq_job()))
+    residual = c.phase_result(c.phase_jobs([a.kind])[a.kind])
     loop.print_figs({"phase_run_ui": residual})
-    job = c.start_lock(residual)
+    job = c.start_lock(residual, a.kind)
     follow(job, runs.LOCK_DCO_CYCLES, c.t_v)
-    figs, rows, t_lock = c.lock_figures(job, "lock")
+    prefix = "lock" if a.kind == "transistor" else "settle"
+    figs, rows, t_lock = c.lock_figures(job, prefix)
     loop.print_figs(figs)
-    png = ROOT / f"doc/plots/lock_transient_{a.corner}_fcw{a.fcw}.png"
-    plot(rows, t_lock, png, f"whole transistor loop from the {a.corner} preset, FCW {a.fcw}")
+    name = "lock_transient" if a.kind == "transistor" else "settling"
+    png = ROOT / f"doc/plots/{name}_{a.corner}_fcw{a.fcw}.png"
+    what = "whole transistor loop" if a.kind == "transistor" else "settling run (fitted oscillator)"
+    plot(rows, t_lock, png, f"{what} from the {a.corner} preset, FCW {a.fcw}")
     print(f"lock transient: {png.relative_to(ROOT)}")
     if t_lock is None:
         print("LOCK did not rise and hold to the end of the run")

@@ -33,6 +33,10 @@ START_TOLERANCE = 0.06  # UI: a run's first phase error against the one it asked
 SAVES = ["v(I)", "v(LOCK)", "i(vsup)", "v(xtop.CKVD)", "v(xtop.CKR)"]
 
 
+class RunMismatch(Exception):
+    """A run that is not the one asked for (its start), so its figures are not printed."""
+
+
 def fitted_dco(tuning):
     """The DCO stand-in fitted to this corner's tuning: f = f0 + K*(FINE + DITHER), K the measured
     LSB about the lock code (BAND is held by the preset), and CKV's measured edge time."""
@@ -154,7 +158,7 @@ class Corner:
         got = loop.first_phase(rows)
         err = (got - target + 0.5) % 1.0 - 0.5
         if abs(err) > START_TOLERANCE:
-            raise SystemExit(f"runs: {prefix} run started at {got:.3f} UI, not {target:g} UI")
+            raise RunMismatch(f"started at {got:.3f} UI, not {target:g} UI")
         return {f"{prefix}_start_ui": got}
 
     def spur(self, t, v_i, rows):

@@ -256,3 +256,20 @@ An `.ic` on VBN and VBP alone left 3.6% at tt, because the kick still comes. Fix
 of the tuning deck gives the bias's running mean; every later start holds VBN and VBP there with
 a 0.1 S conductance that decays from 2 ns (0.4 ns time constant), and the short tuning runs are
 scaled by the ratio of the settled to the held frequency at one code (−0.16% tt, −0.33% ff_cold).
+
+**Whole deck's DCO away from the tuning deck at the same code.** With the bias started at its
+running mean, the whole transistor deck still ran +0.70 / −0.49 / +0.50% away from the tuning
+deck's frequency at the preset code (tt / ss_hot / ff_cold; loop bench development run, commit
+e9b65f6), 16 to 23 fine LSBs. The tuning deck carries the DCO's own loads but not the rest of the
+IP; the cause of the difference was not isolated. Fix: the whole deck runs alone to 40 ns at the
+preset codes (FREF low) and the preset moves by its own frequency error there.
+
+**TDC reads a miss in every cycle at ss_hot in the whole transistor deck (open).** In the ss_hot
+phase run (loop bench development run, commit e9b65f6) the TDC read code 32 (all taps passed, a
+miss) in every cycle from the second CKR on, with BIN = SEL = 1, so the predictor's fallback
+(SEL = BIN on a miss) never left it, and the first valid phase error came from the mid-bin
+fallback (−1/6 UI). All ones need CKVP high for more than the 735 ps span, longer than P1's high
+time, so CKVP did not follow P1 there. The settling deck at ss_hot (stand-in oscillator, the same
+transistor TDC, predictor, retimer and window) read codes 12 to 13 with SEL 4, and the whole deck
+at tt and ff_cold read mid-span. Cause not found in this issue; suspects: the SEL = 1 path of the
+mux at ss_hot with the ring's own 95 ps edges, and the window's FORCE path at start-up.
