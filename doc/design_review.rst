@@ -40,7 +40,7 @@ The first review's findings, as the architecture now carries their fixes.
      - rtl bench T2 (10\ :sup:`4` locked cycles, FCW 6, 7, 8 and the ss_hot TDC step), commit
        6af0e54: SEL constant, codes in window, \|φ_E\| ≤ 0.029 UI; listed miss "FREF ≥ 100 ps from
        every edge" at FCW 7, 8 (least 92, 76 ps). Behavioural loop, tt, commit 1cf3abd: 10\ :sup:`4`
-       cycles held. Transistor lock run: LOOP_R1
+       cycles held. Transistor lock run (tt): it does not lock, so R1 over locked cycles was not judged (row loop_lock_tt)
    * - R2
      - ε inconsistent where FREF crosses a sixth and at the P5→P0 wrap (1/6 and 1 UI errors).
      - high
@@ -117,12 +117,12 @@ The second round, after the first loop was built.
        loaded DCO at the corner, band and fine to a fraction of an LSB, integrator through the
        co-simulation wrapper, R_R aligned as the ACQUIRE preset does) with a phase error set by
        FREF's delay from a short phase run.
-     - loop bench, every corner: LOOP_R11
+     - loop bench, CI run (.ci/run, clean clone) of commit 6cd0a7e, schematic: every run starts in TRACK from its corner's preset; tt: the lock run starts at 0.13 UI (asked 0.1) and the step run at 0.05 UI (asked 0); ff_cold: the step run starts at −0.01 UI; ss_hot: the TDC misses in every cycle (P5), so no run starts in lock
    * - R12
      - The deck cost 3 to 4 times its budget (2,200 MOS instances, 10.7–16.7 s a DCO cycle).
      - high
      - tdc_window, `m=` for parallel units, lighter flops (counter, retimer, predictor, TDC).
-     - loop bench, every corner: LOOP_R12
+     - loop bench, CI run (.ci/run, clean clone) of commit 6cd0a7e, schematic: 1,145 MOS instances (2,200 in the first loop); s a DCO cycle 5.1 / 4.2 / 6.0 at tt / ss_hot / ff_cold in the step runs, corners side by side (budget 4.5 at tt: missed by 14%; 5.5 elsewhere: missed at ff_cold by 9%)
    * - R13
      - The divider turns CKV's duty error into quadrature error (75 ps at 800 MHz).
      - high
@@ -155,7 +155,7 @@ The second round, after the first loop was built.
      - high
      - the specification's two runs at every corner (a step run on transistors, a settling run
        with fitted oscillator and dividers) and the whole lock run at tt.
-     - loop bench: LOOP_R18
+     - loop bench, CI run (.ci/run, clean clone) of commit 6cd0a7e, schematic: step runs at every corner and the tt lock run run in CI; the settling run is built (benches/loop/runs.py, fitted stand-ins) but costs ~16 s a cycle and is not run in CI (make loop-settle; pending loop_lock); the lock run at ss_hot and ff_cold is make loop-corners, not run
    * - R19
      - The CKR-domain logic cannot open the TDC window.
      - high
@@ -163,7 +163,7 @@ The second round, after the first loop was built.
      - tdcwin bench, three corners, commit e1803e3: opens 0.84–1.86 T_V before FREFD at 0.8 GHz,
        ss_hot (0.86–1.78 tt, 0.88–1.79 ff_cold): short of 1 T_V at the early end (listed miss,
        pending tdcwin_lead; ~1.1 T_V before the pad's FREF); closes 0.90–1.08 T_V after CKR; FORCE
-       holds it; counts right to the top code at every corner. Power: the lock run's power_mw (LOOP_POWER)
+       holds it; counts right to the top code at every corner. Power: the lock run's power_mw (no locked end at tt: not measured)
    * - R20
      - A reference loss during a new band search resumes with a stale calibration.
      - high
@@ -234,23 +234,32 @@ Found while building the loop's runs in this issue.
      - medium
      - a phase run of the same deck reads the residual, and FREF is delayed to turn it into the
        requested error; every run checks its first phase error within 0.06 UI.
-     - loop bench, every run: LOOP_P1
+     - loop bench, CI run (.ci/run, clean clone) of commit 6cd0a7e, schematic: tt lock 0.13 UI for 0.1, tt step 0.05 UI for 0; ff_cold step −0.01 UI for 0; ss_hot step 0.47 UI for 0 (no figures, P5)
    * - P2
      - A sign check on the logic's own φ_E against FINE only tests the filter.
      - medium
      - the step run checks the sign against the stimulus: a later FREF must read negative and
        must lower FINE + DITHER below the preset code.
-     - loop bench step run: LOOP_P2
+     - loop bench, CI run (.ci/run, clean clone) of commit 6cd0a7e, schematic: step runs at tt and ff_cold, 28 and 29 cycles checked, 0 wrong; count check 35 and 36 cycles, 0 wrong; ss_hot not judged (P5)
    * - P3
      - The ring's start kicks the bias, and the frequency then drifts by up to 4% over ~100 ns,
        so a preset taken from short runs misses by a few percent.
      - high
      - the bias starts at its running mean (.ic on its nodes, VBN and VBP held through the ring's
        start); FREF starts at 40 ns; the short tuning runs are scaled to the settled ring.
-     - tuning deck, 120 ns runs at tt and ff_cold (doc/failures.md); loop bench: LOOP_P3
+     - tuning deck, 120 ns runs at tt and ff_cold (doc/failures.md): held start −0.16% (tt), −0.33% (ff_cold) against the settled ring, from 4% unheld
    * - P4
      - The DCO in the whole deck runs up to ~1% away from the tuning deck at the same code.
      - high
      - the whole deck runs alone to 40 ns at the preset codes, and the preset moves by its own
        frequency error there.
-     - loop bench, every corner: LOOP_P4
+     - loop bench, CI run (.ci/run, clean clone) of commit 6cd0a7e, schematic: +0.70 / −0.49 / +0.50% at tt / ss_hot / ff_cold, corrected; the tt lock run still drifts away after 40 ns (P5, pending loop_lock_tt)
+   * - P5
+     - At tt the whole deck's phase error runs away after the loop closes, as if the DCO kept
+       speeding up by ~1% over 200 ns; at ss_hot the TDC reads a miss in every cycle with SEL =
+       BIN = 1, and the fallback never leaves it.
+     - high
+     - none yet: causes not found (doc/failures.md); the rows stay pending.
+     - loop bench, CI run (.ci/run, clean clone) of commit 6cd0a7e, schematic: tt lock run, phase
+       error +0.13 → −0.43 UI by 240 ns, FINE 147 → 133, no LOCK; ss_hot step run, code 32 in
+       every cycle, no figures

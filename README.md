@@ -40,7 +40,35 @@ transistor figure is on the schematic, with the wire capacitors of the architect
 are listed, with their reasons, in `signoff/pending`, which CI prints; the review findings and
 their tests are in `doc/design_review.rst`, the design failures in `doc/failures.md`.
 
-RESULTS_TABLE
+| # | row (signoff) | limit | figure (tt / ss_hot / ff_cold) | status | run |
+|---|---|---|---|---|---|
+| 1 | dco_fmin | ≤ 0.6 GHz | 0.566 / 0.570 / 0.562 GHz | met on the schematic | dco bench (DCO with its real loads), CI run (clean clone) of commit 6cd0a7e |
+| 1 | dco_fmax | ≥ 0.8 GHz | 0.859 / 0.879 / 0.878 GHz | met on the schematic | dco bench, CI run (clean clone) of commit 6cd0a7e |
+| 1 | dco_overlap | ≥ 1 MHz | 28.8 / 26.5 / 33.1 MHz | met on the schematic | dco bench, CI run (clean clone) of commit 6cd0a7e |
+| 2 | loop_bandwidth | 1.2–1.9 MHz | — | not built: the model bench | — |
+| 2 | loop_peaking | ≤ 2 dB | — | not built: the model bench | — |
+| 3 | jitter | ≤ 15 ps rms | — | not built: the model bench | — |
+| 4 | lock_time | ≤ 15 µs | — | not built: the model bench | — |
+| 5 | quadrature | ±10 ps at 3σ | — | not built: the quad bench and the dcc | — |
+| 6 | ref_spur | ≤ −35 dBc | −47.6 / — / −40.1 dBc (step runs; the tt lock run does not lock) | not met: no step-run figure at ss_hot (pending) | loop bench, step runs (and the tt lock run), CI run (clean clone) of commit 6cd0a7e |
+| 7 | power | ≤ 9 mW | — | not met: the tt lock run has no locked end (pending) | loop bench, tt lock run, CI run (clean clone) of commit 6cd0a7e |
+| S | jitter_stretch | ≤ 11 ps rms | — | not built: the model bench | — |
+| — | loop_lock_tt | ≤ 15 µs | — (no LOCK in the 800 cycles; the phase error runs from +0.13 UI to −0.34 UI and stays) | not met (pending, three attempts in doc/failures.md) | loop bench, tt lock run, CI run (clean clone) of commit 6cd0a7e |
+| — | loop_lock | ≤ 15 µs | — | not run in CI: the settling deck costs ~16 s a DCO cycle (`make loop-settle`) | — |
+| — | loop_cycles | 0 | 0 / — / 0 | not met: no step-run figures at ss_hot (the TDC misses every cycle) | loop bench, step runs, CI run (clean clone) of commit 6cd0a7e |
+| — | loop_cycles_run | ≥ 10 | 35 / — / 36 | not met at ss_hot, as loop_cycles | loop bench, step runs, CI run (clean clone) of commit 6cd0a7e |
+| — | model_agreement | ≤ 20 % | — | not built: the model | — |
+| — | logic_bench | 0 failures | 0 failures (3 listed misses: R1's 100 ps bound) | met | rtl bench, CI run (clean clone) of commit 6cd0a7e |
+| — | review_case1, review_case3 (project) | 0 failures | 0 of 16, 0 of 4 | met | rtl bench, CI run (clean clone) of commit 6cd0a7e |
+| — | logic_setup, logic_hold, logic_drc, logic_lvs | ≥ 0 ns, 0 | — | not built: the logic's OpenROAD flow | — |
+
+The loop bench's own figures from the same CI run: step runs start at +0.05 / +0.47 (asked 0:
+no figures) / −0.01 UI, cost 5.1 / 4.2 / 6.0 s a DCO cycle with the corners side by side (budget
+4.5 at tt, 5.5 elsewhere), and the whole deck's DCO ran +0.70 / −0.49 / +0.50% away from the
+tuning deck at the preset code before the correction. The tt lock run starts at 0.13 UI (asked
+0.1); its phase error then runs away as if the DCO kept speeding up (doc/failures.md), so no lock
+transient of the transistor loop is committed yet; the behavioural loop's lock from reset is
+doc/plots/lock_transient_behavioural_tt_fcw8.png.
 
 The loop bench (benches/loop) starts every transistor run in TRACK from the corner's own preset:
 a tuning deck (the DCO with its bias, predictor, divider and output buffers, through the package)

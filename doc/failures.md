@@ -273,3 +273,30 @@ time, so CKVP did not follow P1 there. The settling deck at ss_hot (stand-in osc
 transistor TDC, predictor, retimer and window) read codes 12 to 13 with SEL 4, and the whole deck
 at tt and ff_cold read mid-span. Cause not found in this issue; suspects: the SEL = 1 path of the
 mux at ss_hot with the ring's own 95 ps edges, and the window's FORCE path at start-up.
+
+**Settling deck slower than the whole transistor deck.** The settling run's deck (the fitted
+stand-ins for the oscillator, counter and divider; TDC, predictor, retimer and window as
+transistors, 832 MOS instances) ran at about 16 s a DCO cycle in CI's company (loop bench, commit
+e9b65f6), twice the whole deck's 7.7 s in the same run: the stand-in's 6f oscillator and its
+phase outputs put ngspice breakpoints at every sixth of a period. At that cost the 832-cycle
+settling run does not fit CI, so CI leaves it out (make loop-settle; signoff/pending loop_lock).
+Next: a stand-in whose phases come from one analog oscillator with smooth edges.
+
+**The tt lock run does not hold lock (open; three recorded attempts).** Row loop_lock_tt, loop
+bench, tt, FCW 8:
+1. Preset from the tuning deck alone (commit e1803e3, development run): the preset ran ~2% fast
+   in the whole deck, and the phase slid about a sixth a reference cycle in the phase run.
+2. Bias held at its running mean through the ring's start (commit c54b4f6, development run): the
+   whole deck still ran +0.70 / −0.49 / +0.50% away from the tuning deck at tt / ss_hot / ff_cold.
+3. The whole deck's own frequency from 15 to 40 ns moves the preset, FREF from 40 ns (CI run of
+   commit 6cd0a7e): the run starts right (first phase error 0.13 UI for 0.1), FINE first rises
+   (147 → 151), then the phase error turns negative and runs to −0.43 UI by 240 ns while FINE
+   falls to 133; the TDC codes under a constant SEL climb about 2 taps a reference cycle, as if the
+   DCO kept speeding up by about 1% over 200 ns. LOCK never rises.
+Cause not found: the tuning deck's bias settles by 80 ns, so the slow drift comes from something
+the whole deck has and the tuning deck does not. One suspect: the predictor gates two of its
+three replicas with TDC_EN, which is forced high during the frequency run and open only 1-2 T_V a
+reference cycle in TRACK, so the ring's load may change when the loop enters TRACK. In the same CI
+run the step runs at tt and ff_cold still showed the right count and sign in every cycle checked
+(0 of 35 and 36 wrong). Next: a frequency run in TRACK's window, long enough to see the drift
+settle, and the drift's node found from it.

@@ -11,14 +11,18 @@ compiles in any order).
 | band_search.sv | binary band search at FINE = 128, then the better of b and b+1 |
 | pi_filter.sv | type-II filter, integrator clamp and preset, first-order sigma-delta DITHER |
 | const_mul.sv | constant gains as canonic-signed-digit shift-and-add |
-| lock_detect.sv | LOCKED after 64 cycles of \|phi_e\| < 1/16 UI (sticky until reset in this issue) |
+| lock_detect.sv | LOCKED after 64 cycles of \|phi_e\| < 1/16 UI (sticky until reset) |
+
+The TDC window: `tdc_force` holds the DCO-rate tdc_window block open outside TRACK (the band
+search and the alignment read the TDC every cycle), and `tdc_win` = FCW − 3 is its count of CKVD
+edges after CKR; both are registers, one CKR cycle after the state.
 
 Units: phase in sixths of a DCO period with 8 fraction bits (1 UI = 1536); filter in fine LSBs
 with 16 fraction bits. State codes: 0 RESET, 1 SETTLE, 2 BAND_SEARCH, 3 CAL, 4 ACQUIRE, 5 TRACK.
 
 Parameters (defaults: the blocks measured at tt; f_R = 100 MHz; BW 1.5 MHz, zeta ~1):
-`NT` 36 (tdc bench); `INV_N6` 22 = round(256/11.44), N6 at 0.8 GHz (tdc bench, tt);
-`TDC_OFS` 1196 (taps Q8, 4.67 = 85 ps / 18.2 ps; tdc bench, tt); `ALPHA` 1318 (Q8, 5.150
+`NT` 32 (tdc bench); `INV_N6` 22 = round(256/11.6), N6 at 0.8 GHz (tdc bench, tt);
+`TDC_OFS` 1351 (taps Q8, 5.28 = 95 ps / 18.0 ps; tdc bench, tt); `ALPHA` 1318 (Q8, 5.150
 LSB/sixth), `RHO` 497 (Q12, 0.1214), `KCNT` 328 (Q4, 20.49 LSB/count), all for K_DCO = 0.305
 MHz/LSB (dco bench, tt, 800 MHz); `CINT` c_int(BINL) = {2,2,1,1,1,1} for BINL 5..0;
 `SEL_MARGIN` 64 (1/4 sixth); `PIPE` 1.
@@ -27,7 +31,7 @@ TDC offset: FREF' reaches the TDC's flops later than the SEL phase reaches the l
 on the SEL edge reads OFS = TDC_OFS/256 taps. The detector works in the sampler's frame (the
 true one): fraction t = (code + 1/2 - OFS)*INV_N6 (may be negative: FREF just before the SEL
 edge), used by the phase error, the agreement with BINL, the predictor and the ACQUIRE
-alignment. At lock FREF sits mid-sixth 0 and the code reads N6/2 + OFS (~10.4 at tt, 0.8 GHz).
+alignment. At lock FREF sits mid-sixth 0 and the code reads N6/2 + OFS (~11.1 at tt, 0.8 GHz).
 A miss is still code 0 or NT.
 
 Pairing: the counter captures R_V at CKR's rising edge and the logic samples RV on that same edge,
@@ -46,14 +50,14 @@ phi_e is used from the edge after that.
 Build:
 - bench: `benches/rtl/run.sh [build dir]` (Verilator, assertions on; prints `failures = N` last).
   Model: the logic reads at CKR n the count captured at CKR n-1, as the counter block gives it
-  (loop_model RV_LAG = 1); NT 36, step 18.2 ps, offset 4.67 taps, K 0.305 MHz/LSB at FCW 6, 7, 8 (INV_N6 17, 20,
-  22 for each frequency's N6); fcw8ss: step 23.1 ps, offset 4.98 taps (tdc bench, ss_hot) under
+  (loop_model RV_LAG = 1); NT 32, step 18.0 ps, offset 5.28 taps, K 0.305 MHz/LSB at FCW 6, 7, 8 (INV_N6 17, 19,
+  22 for each frequency's N6); fcw8ss: step 23.0 ps, offset 5.43 taps (tdc bench, ss_hot) under
   the logic's tt parameters (robustness until the gain calibration). R1 also checks FREF >= 100
   ps from every ring edge in the sampler's frame; this misses at FCW 7 and 8 (T_V/12 is 119 and
   104 ps, FREF's locked wander is ~6-7 ps rms) and in fcw8ss: listed misses, see the bench output.
   `RTL_BENCH_FLAGS=+define+DUT_TDC_OFS=0` runs the logic without the offset correction (fault).
 - synthesis check: `yosys -p 'read_slang rtl/*.sv --top adpll_logic; synth -top adpll_logic'`
-- Icarus for d_cosim: `iverilog -g2012 -P logic_cosim.NT=36 -o build/logic.vvp rtl/*.sv benches/common/logic_cosim.v`
+- Icarus for d_cosim: `iverilog -g2012 -P logic_cosim.NT=32 -o build/logic.vvp rtl/*.sv benches/common/logic_cosim.v`
 
 Assertions (immediate, `ifndef SYNTHESIS`; read_slang defines SYNTHESIS): sel in 0..5, phi_e in
 (-192, 192] sixths, eps agreed with BINL, TDC decode one-hot, FINE clamp, integrator within
