@@ -261,5 +261,5 @@ Found while building the loop's runs in this issue.
      - high
      - none yet: causes not found (doc/failures.md); the rows stay pending.
      - loop bench, CI run (.ci/run, clean clone) of commit 6cd0a7e, schematic: tt lock run, phase
-       error +0.13 → −0.43 UI by 240 ns, FINE 147 → 133, no LOCK; ss_hot step run, code 32 in
+       error +0.13 → −0.43 UI by 240 ns, back within 0.15 UI from 0.8 µs, FINE 147 → 123, no LOCK; ss_hot step run, code 32 in
        every cycle, no figures

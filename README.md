@@ -53,7 +53,7 @@ their tests are in `doc/design_review.rst`, the design failures in `doc/failures
 | 6 | ref_spur | ≤ −35 dBc | −47.6 / — / −40.1 dBc (step runs; the tt lock run does not lock) | not met: no step-run figure at ss_hot (pending) | loop bench, step runs (and the tt lock run), CI run (clean clone) of commit 6cd0a7e |
 | 7 | power | ≤ 9 mW | — | not met: the tt lock run has no locked end (pending) | loop bench, tt lock run, CI run (clean clone) of commit 6cd0a7e |
 | S | jitter_stretch | ≤ 11 ps rms | — | not built: the model bench | — |
-| — | loop_lock_tt | ≤ 15 µs | — (no LOCK in the 800 cycles; the phase error runs from +0.13 UI to −0.34 UI and stays) | not met (pending, three attempts in doc/failures.md) | loop bench, tt lock run, CI run (clean clone) of commit 6cd0a7e |
+| — | loop_lock_tt | ≤ 15 µs | — (no LOCK in the 800 cycles: the phase error runs from +0.13 UI to −0.43 UI by 0.24 µs and is back within 0.15 UI only from 0.8 µs) | not met (pending, three attempts in doc/failures.md) | loop bench, tt lock run, CI run (clean clone) of commit 6cd0a7e |
 | — | loop_lock | ≤ 15 µs | — | not run in CI: the settling deck costs ~16 s a DCO cycle (`make loop-settle`) | — |
 | — | loop_cycles | 0 | 0 / — / 0 | not met: no step-run figures at ss_hot (the TDC misses every cycle) | loop bench, step runs, CI run (clean clone) of commit 6cd0a7e |
 | — | loop_cycles_run | ≥ 10 | 35 / — / 36 | not met at ss_hot, as loop_cycles | loop bench, step runs, CI run (clean clone) of commit 6cd0a7e |

@@ -292,7 +292,8 @@ bench, tt, FCW 8:
    commit 6cd0a7e): the run starts right (first phase error 0.13 UI for 0.1), FINE first rises
    (147 → 151), then the phase error turns negative and runs to −0.43 UI by 240 ns while FINE
    falls to 133; the TDC codes under a constant SEL climb about 2 taps a reference cycle, as if the
-   DCO kept speeding up by about 1% over 200 ns. LOCK never rises.
+   DCO kept speeding up by about 1% over 200 ns. The phase error stays near −0.34 UI to 0.56 µs
+   (FINE 126 to 123) and is back within 0.15 UI only from 0.8 µs, too late for LOCK's 64 cycles.
 Cause not found: the tuning deck's bias settles by 80 ns, so the slow drift comes from something
 the whole deck has and the tuning deck does not. One suspect: the predictor gates two of its
 three replicas with TDC_EN, which is forced high during the frequency run and open only 1-2 T_V a
