@@ -105,7 +105,6 @@ class Corner:
         The tuning deck carries the DCO's loads but not the rest of the IP; in the whole deck the
         DCO ran up to ~1% away at the same code. Before the deposit the pins carry the preset's
         integer code with DITHER low, so the error is taken against that code."""
-        import numpy as np
         loop.finish(job)
         t, vecs = loop.read_wave(job["run_dir"], len(SAVES))
         f = loop.frequency(t, vecs[SAVES.index("v(xtop.CKVD)")], self.vdd / 2, loop.T_FREQ_FROM)
