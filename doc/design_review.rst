@@ -251,15 +251,21 @@ Found while building the loop's runs in this issue.
    * - P4
      - The DCO in the whole deck runs up to ~1% away from the tuning deck at the same code.
      - high
-     - the whole deck runs alone to 40 ns at the preset codes, and the preset moves by its own
-       frequency error there.
-     - loop bench, CI run (.ci/run, clean clone) of commit 6cd0a7e, schematic: +0.70 / −0.49 / +0.50% at tt / ss_hot / ff_cold, corrected; the tt lock run still drifts away after 40 ns (P5, pending loop_lock_tt)
+     - device bypass off in every deck of the loop bench (P5); the preset moves by the frequency
+       error that the phase errors of a 14-cycle run in TRACK show, with the loop's own code moves
+       taken off (loop.frequency_error).
+     - loop bench, development run at tt (commit of this fix): −0.74% at the tuning's code, preset
+       166.8 → 186.4; the lock run then starts at 0.075 UI (asked 0.1) with the TDC code steady over
+       four cycles. CI figures: README's table
    * - P5
      - At tt the whole deck's phase error runs away after the loop closes, as if the DCO kept
-       speeding up by ~1% over 200 ns; at ss_hot the TDC reads a miss in every cycle with SEL =
-       BIN = 1, and the fallback never leaves it.
+       speeding up by ~1.5%; at ss_hot the TDC reads a miss in every cycle with SEL = BIN = 1.
      - high
-     - none yet: causes not found (doc/failures.md); the rows stay pending.
-     - loop bench, CI run (.ci/run, clean clone) of commit 6cd0a7e, schematic: tt lock run, phase
-       error +0.13 → −0.43 UI by 240 ns, back within 0.15 UI from 0.8 µs, FINE 147 → 123, no LOCK; ss_hot step run, code 32 in
-       every cycle, no figures
+     - tt: the cause was ngspice's device bypass (`.options bypass=1`), which let the bias nodes
+       creep with the time-step pattern (a fixed code ran 799 to 832 MHz for steps of 25 to 2.5 ps
+       and kept rising; 792–793 MHz and flat with bypass off); bypass is off. ss_hot: the
+       complement phase P1 is high 74% of the period and its low pulse does not pass the SEL mux;
+       the phase buffers are to be redrawn for 50% duty (open).
+     - tt: loop bench lock run, README's table. ss_hot: the phase run's deck rerun with the mux nodes
+       saved (development run): P1 high 916–932 ps of 1250, low pulse down to 0.23 V only, m01 and
+       msel stuck high once SEL = 1; the same with bypass off

@@ -22,16 +22,18 @@ import time
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 F_REF = 100e6
 T_FREF0 = 40e-9         # first FREF rising edge: the bias settles for the first 40 ns
-T_FREQ_FROM = 15e-9     # the frequency run reads the DCO from here to T_FREF0
 T_RST = 2e-9            # RST_N release
 FRAC = 256              # phi_e fraction (sixths x 256)
 LOG_NAME = "logic.log"  # written by benches/common/logic_cosim.v
 PRESET_EDGE = 3         # CKR edge after which the logic's registers are deposited
 VALID_AFTER_TRACK = 3   # monitor rows from the first in TRACK to the first valid phase error
+PHI_ROWS_LATE = 3       # monitor rows from a FREF edge to its phase error
 STEP_EDGE = 10          # FREF edge from which the step run's 0.5 UI step applies
 LATENCY_ROWS = 1        # monitor rows from a phase error to the FINE it sets
 SIGN_THRESHOLD = 1 / 8  # UI: phase errors checked for the sign of FINE's move
 T_BIAS_SETTLE = 120e-9  # the tuning's run to the bias's running mean
+CKR_LAG_TV = 1.5        # CKR after FREF, T_V: a new code applies this far into a reference cycle
+FREQ_MIN_ROWS = 6       # valid phase errors that a frequency estimate needs
 # the bias block's nodes started at their running mean: its outputs, then the nodes of its
 # self-biased loop, which settle over ~60 ns if only the outputs are set
 BIAS_NODES = ["VBN", "VBP", "xbias.pg", "xbias.rs", "xbias.su"]
@@ -190,7 +192,9 @@ clib IB VSS 100f
 clqb QB VSS 100f
 {ic_text() if ring_ic else "* oscillator and divider are stand-ins: no initial state to set"}
 {bias_ic(bias, "xtop.")}
-.options method=trap klu bypass=1
+* Device bypass stays off: with it on, the bias nodes crept with the time-step pattern and the ring
+* ran 0.8 to 5% fast, more with finer steps.
+.options method=trap klu bypass=0
 .control
 set num_threads=1
 save {' '.join(saves)}
@@ -495,6 +499,33 @@ def first_phase(rows):
     if len(rows) <= first + VALID_AFTER_TRACK:
         raise SystemExit(f"loop: the run logged {len(rows)} CKR edges, too few for a phase error")
     return rows[first + VALID_AFTER_TRACK]["phi"]
+
+
+def frequency_error(rows, lsb_hz, dither_lsb, code_ref, fcw):
+    """The DCO's frequency error (Hz) at fine code code_ref, from a run's phase errors in TRACK.
+
+    Over a reference cycle the DCO makes f/f_R cycles where FCW are asked, so phi_e falls by
+    (f - FCW f_R)/f_R UI. The codes that the loop itself set in each cycle are taken off with the
+    tuning's LSB, and a line through the phases so corrected gives the error at code_ref. A phase
+    error reaches the monitor PHI_ROWS_LATE rows after its FREF edge, and a monitor row shows the
+    code applied up to its CKR edge, which comes CKR_LAG_TV T_V after the FREF edge."""
+    import numpy as np
+    first = next((k for k, r in enumerate(rows) if r["state"] == 5), None)
+    if first is None:
+        raise SystemExit("loop: the logic never reached TRACK after the preset")
+    first += VALID_AFTER_TRACK
+    if len(rows) - first < FREQ_MIN_ROWS:
+        raise SystemExit(f"loop: {len(rows) - first} valid phase errors, fewer than {FREQ_MIN_ROWS}")
+    w = CKR_LAG_TV / fcw
+    code = [r["fine"] + dither_lsb * r["dither"] for r in rows]
+    psi, shift = [], 0.0
+    for k in range(first, len(rows)):
+        psi.append(rows[k]["phi"] + shift)
+        j = k - PHI_ROWS_LATE
+        applied = w * code[j] + (1 - w) * code[j + 1]
+        shift += lsb_hz * (applied - code_ref) / F_REF
+    slope = np.polyfit(np.arange(len(psi)), np.asarray(psi), 1)[0]
+    return -slope * F_REF, len(psi)
 
 
 def fref_delay(phase_run_ui, target_ui, t_v):

@@ -35,7 +35,7 @@ def main():
     c = runs.Corner(env["SIGNOFF_DIR"], env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], fcw, vdd)
     loop.print_figs(c.figures())
 
-    # the whole deck's own frequency at the preset, then the phase run
+    # the whole deck's own frequency error in TRACK moves the preset, then the phase run
     loop.print_figs(c.correct(c.freq_job()))
     residual = c.phase_result(c.phase_jobs(["transistor"])["transistor"])
     loop.print_figs({"phase_run_ui": residual})

@@ -12,9 +12,10 @@
                fitted_lock_us
 
 Every run holds FREF low for its first T_FREF0 while the bias settles. The whole deck first runs
-that long alone, at the preset codes, and the preset is moved by the DCO's own frequency error
-there. Each kind of deck then runs PHASE_EDGES reference cycles to read the phase error that
-R_R's alignment leaves, and FREF is delayed from that.
+FREQ_EDGES reference cycles in TRACK from the tuning's preset, and the preset is moved by the DCO's
+frequency error that the phase errors of that run show (loop.frequency_error). Each kind of deck
+then runs PHASE_EDGES reference cycles to read the phase error that R_R's alignment leaves, and
+FREF is delayed from that.
 """
 import pathlib
 import re
@@ -28,6 +29,7 @@ ROOT = loop.ROOT
 STEP_CYCLES = 40        # reference cycles of the step run (320 DCO cycles at FCW 8)
 LOCK_DCO_CYCLES = 800   # DCO cycles of the lock and settling runs
 PHASE_EDGES = 8         # reference cycles of a phase run
+FREQ_EDGES = 14         # reference cycles of the frequency run (in TRACK from the tuning's preset)
 SPUR_CYCLES = 20        # reference cycles at a run's end for its spur
 START_TOLERANCE = 0.06  # UI: a run's first phase error against the one it asked for
 SAVES = ["v(I)", "v(LOCK)", "i(vsup)", "v(xtop.CKVD)", "v(xtop.CKR)"]
@@ -96,26 +98,29 @@ class Corner:
         return loop.run_ngspice(run_dir, deck, "run", wait=False)
 
     def freq_job(self):
-        """The whole deck at the preset codes with FREF still low, to T_FREF0."""
-        return self.start("freq", self.netlist, [], loop.T_FREF0)
+        """The whole deck in TRACK from the tuning's preset, FREQ_EDGES reference cycles."""
+        tstop = loop.T_FREF0 + (FREQ_EDGES - 0.5) / loop.F_REF
+        return self.start("freq", self.netlist, loop.fref_edges(FREQ_EDGES + 1, 0.0, self.t_v), tstop)
 
     def correct(self, job):
-        """Move the transistor deck's preset by the whole deck's own frequency error.
+        """Move the transistor deck's preset by its own frequency error in TRACK.
 
-        The tuning deck carries the DCO's loads but not the rest of the IP; in the whole deck the
-        DCO ran up to ~1% away at the same code. Before the deposit the pins carry the preset's
-        integer code with DITHER low, so the error is taken against that code."""
+        The tuning deck carries the DCO's loads but not the rest of the IP, and the whole deck ran
+        up to ~0.6% away from it at the same code. The error is read in the loop's own conditions
+        (window, logic, dither), so that the preset is right to a fraction of an LSB there."""
         loop.finish(job)
-        t, vecs = loop.read_wave(job["run_dir"], len(SAVES))
-        f = loop.frequency(t, vecs[SAVES.index("v(xtop.CKVD)")], self.vdd / 2, loop.T_FREQ_FROM)
-        code_pins = 128 + (self.preset["yi"] >> 16)
-        code = code_pins + (self.tuning["target"] - f) / self.tuning["lsb_hz"]
+        rows = loop.read_monitor(job["run_dir"])
+        t = self.tuning
+        code_ref = 128 + self.preset["yi"] / 65536
+        err, used = loop.frequency_error(rows, t["lsb_hz"], t["dither_hz"] / t["lsb_hz"], code_ref, self.fcw)
+        code = code_ref - err / t["lsb_hz"]
         if not 8 <= code <= 247:
             raise SystemExit(f"runs: the whole deck needs fine code {code:.1f} at the preset band")
-        self.freq_error = f / self.tuning["target"] - 1
+        self.freq_error = err / t["target"]
         self.preset["yi"] = int(round((code - 128) * 65536))
         self.fine_ref = code
-        return {"deck_freq_error_ppm": self.freq_error * 1e6, "deck_code": code}
+        return {"deck_freq_error_ppm": self.freq_error * 1e6, "deck_code": code,
+                "deck_freq_rows": used}
 
     def phase_jobs(self, kinds):
         """Start the phase runs of the deck kinds asked for ("transistor", "fitted")."""

@@ -258,21 +258,38 @@ a 0.1 S conductance that decays from 2 ns (0.4 ns time constant), and the short 
 scaled by the ratio of the settled to the held frequency at one code (−0.16% tt, −0.33% ff_cold).
 
 **Whole deck's DCO away from the tuning deck at the same code.** With the bias started at its
-running mean, the whole transistor deck still ran +0.70 / −0.49 / +0.50% away from the tuning
-deck's frequency at the preset code (tt / ss_hot / ff_cold; loop bench development run, commit
-e9b65f6), 16 to 23 fine LSBs. The tuning deck carries the DCO's own loads but not the rest of the
-IP; the cause of the difference was not isolated. Fix: the whole deck runs alone to 40 ns at the
-preset codes (FREF low) and the preset moves by its own frequency error there.
+running mean, the whole transistor deck ran +0.70 / −0.49 / +0.50% away from the tuning deck's
+frequency at the preset code (tt / ss_hot / ff_cold; loop bench, CI run of commit 6cd0a7e). Most
+of it was device bypass (next note): the whole deck ran with `.options bypass=1`, the tuning deck
+without. With bypass off in every deck, the whole deck at tt still runs ~0.7% below the tuning deck
+at the same code (794.5 against 799.8 MHz at FINE 166 with FREF low; loop bench development run),
+and in TRACK the loop's own phase errors put the preset ~20 LSB up; the part of the IP that slows
+the ring was not isolated. Fix: the preset is moved by the frequency error that the phase errors of
+a 14-cycle run in TRACK show (loop.frequency_error), so it is taken in the loop's own conditions.
+
+**Device bypass made the ring drift with the time step (the tt lock run's drift).** ngspice's
+`.options bypass=1` skips a device's evaluation while its terminal voltages move little. On the
+slow bias nodes that let VBN and VBP creep by a pattern set by the time steps, so the whole deck's
+DCO at a fixed code (FINE 147, band 19, tt, logic outputs held, 120 ns from the bias's running
+mean) ran 799, 812, 815 and 832 MHz at maximum steps of 25, 10, 5 and 2.5 ps, still rising at
+120 ns; with bypass off it ran 792.3 and 793.1 MHz at 25 and 10 ps, flat from 10 ns (development
+decks on the CI run's tt netlist). In the co-simulated lock run the logic's events shorten the
+steps, so the DCO sped up by ~1.5% after the preset was taken, and the loop followed it down from
+FINE 147 to 126 (the measured DCO frequency was 800.0 MHz there while the phase error sat at
+−0.34 UI). Bias bypass capacitors (1.8 pF MIM on VBN and VBP) only slowed the creep. Fix: bypass
+off in the loop bench's decks (the tuning deck never had it). The 11% that bypass saves on the
+whole loop (Known on these machines, ngspice 45) is not worth a wrong bias here.
 
 **TDC reads a miss in every cycle at ss_hot in the whole transistor deck (open).** In the ss_hot
-phase run (loop bench development run, commit e9b65f6) the TDC read code 32 (all taps passed, a
-miss) in every cycle from the second CKR on, with BIN = SEL = 1, so the predictor's fallback
-(SEL = BIN on a miss) never left it, and the first valid phase error came from the mid-bin
-fallback (−1/6 UI). All ones need CKVP high for more than the 735 ps span, longer than P1's high
-time, so CKVP did not follow P1 there. The settling deck at ss_hot (stand-in oscillator, the same
-transistor TDC, predictor, retimer and window) read codes 12 to 13 with SEL 4, and the whole deck
-at tt and ff_cold read mid-span. Cause not found in this issue; suspects: the SEL = 1 path of the
-mux at ss_hot with the ring's own 95 ps edges, and the window's FORCE path at start-up.
+phase run (loop bench, CI run of commit 6cd0a7e) the TDC read code 32 (all taps passed, a miss)
+in every cycle once SEL was 1, with BIN = 1, so the predictor's fallback (SEL = BIN on a miss)
+never left it and no run started in lock. Cause (the same deck rerun with the mux nodes saved,
+development run): the complement phase P1 (node B through three inverters, the middle one at L 0.3
+driving the CKVB stage's dummy) is high ~925 ps of the 1250 ps period at ss_hot (74%) and its low
+pulse stops at ~0.23 V, while P0 is high ~475 ps (38%). Through the SEL mux's three transmission
+gates the low pulse reaches the TDC_EN gate only as a dip to 0.8-1.0 V, so CKVP stays high. At tt
+the same path works. Fix (not yet in the blocks): phase buffers that keep every phase's duty near
+50% at every corner with the mux load on (signoff/pending, loop_cycles).
 
 **Settling deck slower than the whole transistor deck.** The settling run's deck (the fitted
 stand-ins for the oscillator, counter and divider; TDC, predictor, retimer and window as
