@@ -299,22 +299,27 @@ phase outputs put ngspice breakpoints at every sixth of a period. At that cost t
 settling run does not fit CI, so CI leaves it out (make loop-settle; signoff/pending loop_lock).
 Next: a stand-in whose phases come from one analog oscillator with smooth edges.
 
-**The tt lock run does not hold lock (open; three recorded attempts).** Row loop_lock_tt, loop
+**The tt lock run does not hold lock (open; four recorded attempts).** Row loop_lock_tt, loop
 bench, tt, FCW 8:
 1. Preset from the tuning deck alone (commit e1803e3, development run): the preset ran ~2% fast
    in the whole deck, and the phase slid about a sixth a reference cycle in the phase run.
 2. Bias held at its running mean through the ring's start (commit c54b4f6, development run): the
    whole deck still ran +0.70 / −0.49 / +0.50% away from the tuning deck at tt / ss_hot / ff_cold.
 3. The whole deck's own frequency from 15 to 40 ns moves the preset, FREF from 40 ns (CI run of
-   commit 6cd0a7e): the run starts right (first phase error 0.13 UI for 0.1), FINE first rises
-   (147 → 151), then the phase error turns negative and runs to −0.43 UI by 240 ns while FINE
-   falls to 133; the TDC codes under a constant SEL climb about 2 taps a reference cycle, as if the
-   DCO kept speeding up by about 1% over 200 ns. The phase error stays near −0.34 UI to 0.56 µs
-   (FINE 126 to 123) and is back within 0.15 UI only from 0.8 µs, too late for LOCK's 64 cycles.
-Cause not found: the tuning deck's bias settles by 80 ns, so the slow drift comes from something
-the whole deck has and the tuning deck does not. One suspect: the predictor gates two of its
-three replicas with TDC_EN, which is forced high during the frequency run and open only 1-2 T_V a
-reference cycle in TRACK, so the ring's load may change when the loop enters TRACK. In the same CI
-run the step runs at tt and ff_cold still showed the right count and sign in every cycle checked
-(0 of 35 and 36 wrong). Next: a frequency run in TRACK's window, long enough to see the drift
-settle, and the drift's node found from it.
+   commit 6cd0a7e): the run starts at 0.13 UI for 0.1, then the phase error runs to −0.43 UI by
+   240 ns while FINE falls from 147 to 123, and is back within 0.15 UI only from 0.8 µs. Cause:
+   device bypass (note above), which let the DCO speed up by ~1.5% once the logic's events
+   shortened the time steps.
+4. Device bypass off in every deck, and the preset moved by the frequency error that a 14-cycle
+   run in TRACK shows (development run of commit 2d61580, `make loop`): the tuning's code 166.8
+   moved to 186.4 (−0.74%); the run starts at 0.075 UI for 0.1, and the phase error stays within
+   ±0.04 UI from 150 to 230 ns with FINE at 186-189. Then the DCO runs fast and keeps speeding up:
+   under a constant SEL the TDC code climbs ~1.2 taps a reference cycle while FINE falls from 188
+   to 180, and the phase error reaches −0.2 UI by 300 ns, so LOCK's 64 cycles under 1/16 UI no
+   longer fit in the run. The frequency run shows the same creep, about +1 MHz per 100 ns at
+   the codes the loop set.
+Cause not found. Suspects: a slow tail of the bias's settling from the tuning deck's running mean
+(the whole deck draws ~1 mA more through the package), and the load that the SEL mux's selected
+path puts on one phase buffer (at a fixed code the deck ran ~0.4% slower with SEL 5 than with
+SEL 0, with bypass on). Next: a 500 ns run of the whole deck at a fixed code with the bias nodes
+saved, then the same with SEL changing.
