@@ -117,12 +117,12 @@ The second round, after the first loop was built.
        loaded DCO at the corner, band and fine to a fraction of an LSB, integrator through the
        co-simulation wrapper, R_R aligned as the ACQUIRE preset does) with a phase error set by
        FREF's delay from a short phase run.
-     - loop bench, CI run (.ci/run, clean clone) of commit 6cd0a7e, schematic: every run starts in TRACK from its corner's preset; tt: the lock run starts at 0.13 UI (asked 0.1) and the step run at 0.05 UI (asked 0); ff_cold: the step run starts at −0.01 UI; ss_hot: the TDC misses in every cycle (P5), so no run starts in lock
+     - loop bench, CI run (.ci/run, clean clone) of commit 24fe4af, schematic: every run starts in TRACK from its corner's preset, moved by a 14-cycle TRACK run (−0.74% tt, −0.24% ff_cold); tt: the lock run starts at 0.075 UI (asked 0.1) and the step run at −0.006 UI (asked 0); ff_cold: the step run starts at +0.075 UI (asked 0, outside 0.06: no figures); ss_hot: the TDC misses whenever SEL is odd (P5), so no run starts in lock
    * - R12
      - The deck cost 3 to 4 times its budget (2,200 MOS instances, 10.7–16.7 s a DCO cycle).
      - high
      - tdc_window, `m=` for parallel units, lighter flops (counter, retimer, predictor, TDC).
-     - loop bench, CI run (.ci/run, clean clone) of commit 6cd0a7e, schematic: 1,145 MOS instances (2,200 in the first loop); s a DCO cycle 5.1 / 4.2 / 6.0 at tt / ss_hot / ff_cold in the step runs, corners side by side (budget 4.5 at tt: missed by 14%; 5.5 elsewhere: missed at ff_cold by 9%)
+     - loop bench, CI run (.ci/run, clean clone) of commit 24fe4af, schematic: 1,145 MOS instances (2,200 in the first loop); s a DCO cycle 6.0 at tt in the step run (no step-run figures at ss_hot and ff_cold) and 5.5 in the tt lock run (75.9 minutes for its 832 cycles; the whole CI run took ~110 minutes, signoff 6,508 s), corners side by side (budget 4.5 at tt and 5.5 elsewhere: missed). device bypass is off (P5), and the deck with the co-simulated logic costs about 1.6 times the same deck with the logic's outputs held (development decks; the cause is not measured yet)
    * - R13
      - The divider turns CKV's duty error into quadrature error (75 ps at 800 MHz).
      - high
@@ -155,7 +155,7 @@ The second round, after the first loop was built.
      - high
      - the specification's two runs at every corner (a step run on transistors, a settling run
        with fitted oscillator and dividers) and the whole lock run at tt.
-     - loop bench, CI run (.ci/run, clean clone) of commit 6cd0a7e, schematic: step runs at every corner and the tt lock run run in CI; the settling run is built (benches/loop/runs.py, fitted stand-ins) but costs ~16 s a cycle and is not run in CI (make loop-settle; pending loop_lock); the lock run at ss_hot and ff_cold is make loop-corners, not run
+     - loop bench, CI run (.ci/run, clean clone) of commit 24fe4af, schematic: step runs at every corner and the tt lock run run in CI; the settling run is built (benches/loop/runs.py, fitted stand-ins) but costs ~16 s a cycle and is not run in CI (make loop-settle; pending loop_lock); the lock run at ss_hot and ff_cold is make loop-corners, not run
    * - R19
      - The CKR-domain logic cannot open the TDC window.
      - high
@@ -234,13 +234,13 @@ Found while building the loop's runs in this issue.
      - medium
      - a phase run of the same deck reads the residual, and FREF is delayed to turn it into the
        requested error; every run checks its first phase error within 0.06 UI.
-     - loop bench, CI run (.ci/run, clean clone) of commit 6cd0a7e, schematic: tt lock 0.13 UI for 0.1, tt step 0.05 UI for 0; ff_cold step −0.01 UI for 0; ss_hot step 0.47 UI for 0 (no figures, P5)
+     - loop bench, CI run (.ci/run, clean clone) of commit 24fe4af, schematic: tt lock 0.075 UI for 0.1, tt step −0.006 UI for 0; ff_cold step +0.075 UI for 0 and ss_hot step −0.167 UI for 0 (both outside 0.06: no figures). At ff_cold the residual moved with FREF's delay, as the reference-rate pulling (P5) depends on where FREF lands
    * - P2
      - A sign check on the logic's own φ_E against FINE only tests the filter.
      - medium
      - the step run checks the sign against the stimulus: a later FREF must read negative and
        must lower FINE + DITHER below the preset code.
-     - loop bench, CI run (.ci/run, clean clone) of commit 6cd0a7e, schematic: step runs at tt and ff_cold, 28 and 29 cycles checked, 0 wrong; count check 35 and 36 cycles, 0 wrong; ss_hot not judged (P5)
+     - loop bench, CI run (.ci/run, clean clone) of commit 24fe4af, schematic: tt step run, 9 cycles checked for sign, 0 wrong; count check 35 cycles, 0 wrong; ss_hot and ff_cold not judged (no step-run figures)
    * - P3
      - The ring's start kicks the bias, and the frequency then drifts by up to 4% over ~100 ns,
        so a preset taken from short runs misses by a few percent.
@@ -254,18 +254,23 @@ Found while building the loop's runs in this issue.
      - device bypass off in every deck of the loop bench (P5); the preset moves by the frequency
        error that the phase errors of a 14-cycle run in TRACK show, with the loop's own code moves
        taken off (loop.frequency_error).
-     - loop bench, development run at tt (commit of this fix): −0.74% at the tuning's code, preset
-       166.8 → 186.4; the lock run then starts at 0.075 UI (asked 0.1) with the TDC code steady over
-       four cycles. CI figures: README's table
+     - loop bench, CI run (.ci/run, clean clone) of commit 24fe4af, schematic: −0.74% (tt) and
+       −0.24% (ff_cold) at the tuning's code, preset 166.9 → 186.4 at tt; the tt lock run then
+       starts at 0.075 UI (asked 0.1) with the TDC code steady over four cycles
    * - P5
      - At tt the whole deck's phase error runs away after the loop closes, as if the DCO kept
        speeding up by ~1.5%; at ss_hot the TDC reads a miss in every cycle with SEL = BIN = 1.
      - high
      - tt: the cause was ngspice's device bypass (`.options bypass=1`), which let the bias nodes
        creep with the time-step pattern (a fixed code ran 799 to 832 MHz for steps of 25 to 2.5 ps
-       and kept rising; 792–793 MHz and flat with bypass off); bypass is off. ss_hot: the
+       and kept rising; 792–793 MHz and flat with bypass off); bypass is off. The tt run then holds
+       to 0.23 µs and wanders, because the ring is pulled by the reference-rate supply disturbance
+       (±1.2 MHz with the phase where it lands, ~2 MHz between SEL 0 and 5): damped supply
+       resonance, filtered ring supply and equal mux loads are to be built (open). ss_hot: the
        complement phase P1 is high 74% of the period and its low pulse does not pass the SEL mux;
        the phase buffers are to be redrawn for 50% duty (open).
-     - tt: loop bench lock run, README's table. ss_hot: the phase run's deck rerun with the mux nodes
+     - tt: loop bench lock run, CI run of commit 24fe4af: no LOCK in 800 cycles, phase error −0.1 to
+       −0.2 UI from 0.3 µs; development decks with the logic's outputs held: 803.1–805.5 MHz over
+       500 ns at one code, bias flat. ss_hot: the phase run's deck rerun with the mux nodes
        saved (development run): P1 high 916–932 ps of 1250, low pulse down to 0.23 V only, m01 and
        msel stuck high once SEL = 1; the same with bypass off

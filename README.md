@@ -42,43 +42,49 @@ their tests are in `doc/design_review.rst`, the design failures in `doc/failures
 
 | # | row (signoff) | limit | figure (tt / ss_hot / ff_cold) | status | run |
 |---|---|---|---|---|---|
-| 1 | dco_fmin | ≤ 0.6 GHz | 0.566 / 0.570 / 0.562 GHz | met on the schematic | dco bench (DCO with its real loads), CI run (clean clone) of commit 6cd0a7e |
-| 1 | dco_fmax | ≥ 0.8 GHz | 0.859 / 0.879 / 0.878 GHz | met on the schematic | dco bench, CI run (clean clone) of commit 6cd0a7e |
-| 1 | dco_overlap | ≥ 1 MHz | 28.8 / 26.5 / 33.1 MHz | met on the schematic | dco bench, CI run (clean clone) of commit 6cd0a7e |
+| 1 | dco_fmin | ≤ 0.6 GHz | 0.566 / 0.570 / 0.562 GHz | met on the schematic | dco bench (DCO with its real loads), CI run (clean clone) of commit 24fe4af |
+| 1 | dco_fmax | ≥ 0.8 GHz | 0.859 / 0.879 / 0.878 GHz | met on the schematic | dco bench, CI run (clean clone) of commit 24fe4af |
+| 1 | dco_overlap | ≥ 1 MHz | 28.8 / 26.5 / 33.1 MHz | met on the schematic | dco bench, CI run (clean clone) of commit 24fe4af |
 | 2 | loop_bandwidth | 1.2–1.9 MHz | — | not built: the model bench | — |
 | 2 | loop_peaking | ≤ 2 dB | — | not built: the model bench | — |
 | 3 | jitter | ≤ 15 ps rms | — | not built: the model bench | — |
 | 4 | lock_time | ≤ 15 µs | — | not built: the model bench | — |
 | 5 | quadrature | ±10 ps at 3σ | — | not built: the quad bench and the dcc | — |
-| 6 | ref_spur | ≤ −35 dBc | −47.6 / — / −40.1 dBc (step runs; the tt lock run does not lock) | not met: no step-run figure at ss_hot (pending) | loop bench, step runs (and the tt lock run), CI run (clean clone) of commit 6cd0a7e |
-| 7 | power | ≤ 9 mW | — | not met: the tt lock run has no locked end (pending) | loop bench, tt lock run, CI run (clean clone) of commit 6cd0a7e |
+| 6 | ref_spur | ≤ −35 dBc | −54.5 / — / — dBc (step runs) | not met: no step-run figure at ss_hot or ff_cold (pending) | loop bench, step runs, CI run (clean clone) of commit 24fe4af |
+| 7 | power | ≤ 9 mW | — | not met: the tt lock run has no locked end (pending) | loop bench, tt lock run, CI run (clean clone) of commit 24fe4af |
 | S | jitter_stretch | ≤ 11 ps rms | — | not built: the model bench | — |
-| — | loop_lock_tt | ≤ 15 µs | — (no LOCK in the 800 cycles: the phase error runs from +0.13 UI to −0.43 UI by 0.24 µs and is back within 0.15 UI only from 0.8 µs) | not met (pending, three attempts in doc/failures.md) | loop bench, tt lock run, CI run (clean clone) of commit 6cd0a7e |
+| — | loop_lock_tt | ≤ 15 µs | — (no LOCK in the 800 cycles: the run starts at 0.075 UI for 0.1 and holds within 0.04 UI to 0.23 µs, then the phase error wanders to −0.1 to −0.2 UI as the ring is pulled by the reference-rate disturbance) | not met (pending, four attempts in doc/failures.md) | loop bench, tt lock run, CI run (clean clone) of commit 24fe4af; the same run by `make loop`, transient doc/plots/lock_transient_tt_fcw8.png |
 | — | loop_lock | ≤ 15 µs | — | not run in CI: the settling deck costs ~16 s a DCO cycle (`make loop-settle`) | — |
-| — | loop_cycles | 0 | 0 / — / 0 | not met: no step-run figures at ss_hot (the TDC misses every cycle) | loop bench, step runs, CI run (clean clone) of commit 6cd0a7e |
-| — | loop_cycles_run | ≥ 10 | 35 / — / 36 | not met at ss_hot, as loop_cycles | loop bench, step runs, CI run (clean clone) of commit 6cd0a7e |
+| — | loop_cycles | 0 | 0 / — / — | not met: no step-run figures at ss_hot (P1's duty there) or ff_cold (its start missed by 0.075 UI; doc/failures.md) | loop bench, step runs, CI run (clean clone) of commit 24fe4af |
+| — | loop_cycles_run | ≥ 10 | 35 / — / — | not met at ss_hot and ff_cold, as loop_cycles | loop bench, step runs, CI run (clean clone) of commit 24fe4af |
 | — | model_agreement | ≤ 20 % | — | not built: the model | — |
-| — | logic_bench | 0 failures | 0 failures (3 listed misses: R1's 100 ps bound) | met | rtl bench, CI run (clean clone) of commit 6cd0a7e |
-| — | review_case1, review_case3 (project) | 0 failures | 0 of 16, 0 of 4 | met | rtl bench, CI run (clean clone) of commit 6cd0a7e |
+| — | logic_bench | 0 failures | 0 failures (3 listed misses: R1's 100 ps bound) | met | rtl bench, CI run (clean clone) of commit 24fe4af |
+| — | review_case1, review_case3 (project) | 0 failures | 0 of 16, 0 of 4 | met | rtl bench, CI run (clean clone) of commit 24fe4af |
 | — | logic_setup, logic_hold, logic_drc, logic_lvs | ≥ 0 ns, 0 | — | not built: the logic's OpenROAD flow | — |
 
-The loop bench's own figures from the same CI run: step runs start at +0.05 / +0.47 (asked 0:
-no figures) / −0.01 UI, cost 5.1 / 4.2 / 6.0 s a DCO cycle with the corners side by side (budget
-4.5 at tt, 5.5 elsewhere), and the whole deck's DCO ran +0.70 / −0.49 / +0.50% away from the
-tuning deck at the preset code before the correction. The tt lock run starts at 0.13 UI (asked
-0.1); its phase error then runs away as if the DCO kept speeding up (doc/failures.md), so no lock
-transient of the transistor loop is committed yet; the behavioural loop's lock from reset is
-doc/plots/lock_transient_behavioural_tt_fcw8.png.
+That CI run ended SIGNOFF OPEN after about 110 minutes (signoff 6,508 s). The loop bench's own
+figures from it: the whole deck in TRACK ran −0.74% (tt) and
+−0.24% (ff_cold) from the tuning deck at the tuning's code, and the preset moved by it (at ss_hot
+the TDC misses, so the figure there means nothing); step runs start at −0.01 / −0.17 (asked 0: no
+figures) / +0.075 UI (asked 0: no figures, because the reference-rate pulling moves the residual
+with FREF's delay) and cost 6.0 / — / — s a DCO cycle, and the tt lock run 5.5 s (budget 4.5
+at tt, 5.5 elsewhere: missed). The lock transient of the transistor loop at tt,
+doc/plots/lock_transient_tt_fcw8.png, is the same run made by `make loop` (benches/loop/main.py,
+development run on the loop bench of commit 2d61580, which 24fe4af keeps); it does not lock. The
+behavioural loop's lock from reset is doc/plots/lock_transient_behavioural_tt_fcw8.png.
 
 The loop bench (benches/loop) starts every transistor run in TRACK from the corner's own preset:
 a tuning deck (the DCO with its bias, predictor, divider and output buffers, through the package)
-finds the band and the fine code for 800 MHz at the corner, the whole deck's own frequency at that
-code moves the preset, and the integrator carries the fraction through the sigma-delta DITHER. The
-logic's registers are deposited by the co-simulation wrapper (state TRACK, band, integrator, R_R
-aligned as the ACQUIRE preset does). A short phase run of the same deck reads the phase error that
-the alignment leaves, and FREF is delayed so that the step run starts in lock and the lock and
-settling runs start 0.1 UI off. The bias starts at its running mean, because the ring's start
-otherwise kicks it and the frequency drifts by a few percent over ~100 ns (doc/failures.md).
+finds the band and the fine code for 800 MHz at the corner, and the integrator carries the fraction
+through the sigma-delta DITHER. The logic's registers are deposited by the co-simulation wrapper
+(state TRACK, band, integrator, R_R aligned as the ACQUIRE preset does). A 14-cycle run of the
+whole deck in TRACK then reads the DCO's frequency error from its phase errors, with the loop's
+own code moves taken off, and the preset moves by it. A short phase run of the same deck reads the
+phase error that the alignment leaves, and FREF is delayed so that the step run starts in lock and
+the lock and settling runs start 0.1 UI off. The bias starts at its running mean, because the
+ring's start otherwise kicks it and the frequency drifts by a few percent over ~100 ns, and every
+deck runs with ngspice's device bypass off, which otherwise lets the bias creep with the time steps
+(doc/failures.md).
 
 Figures of the blocks, from their own benches (benches/<block>/, plain ngspice decks) in
 development runs on the blocks of commit e1803e3, on the schematic, not in CI:

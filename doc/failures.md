@@ -288,8 +288,13 @@ development run): the complement phase P1 (node B through three inverters, the m
 driving the CKVB stage's dummy) is high ~925 ps of the 1250 ps period at ss_hot (74%) and its low
 pulse stops at ~0.23 V, while P0 is high ~475 ps (38%). Through the SEL mux's three transmission
 gates the low pulse reaches the TDC_EN gate only as a dip to 0.8-1.0 V, so CKVP stays high. At tt
-the same path works. Fix (not yet in the blocks): phase buffers that keep every phase's duty near
-50% at every corner with the mux load on (signoff/pending, loop_cycles).
+the same path works, and bypass off changes nothing. Fix (development, not yet in the blocks):
+phase buffers whose first stages switch at the ring node's midpoint (1.2/0.8 um), a complement
+middle stage at L 0.15, 8/3.3 um output stages and a cross-coupled pair on each P_k, P_k+3 gave
+48.7-51.2% duty on every phase at tt, ss_hot and ff_cold with the predictor's mux on and the TDC
+on CKVP, and msel swinging to within 4% of each rail; fmin, fmax and overlap stayed met at tt and
+ss_hot. It raises the DCO's power from 1.65 to 2.36 mW at tt, over the 2 mW budget, so smaller
+output stages are to be tried first (signoff/pending: phase_duty).
 
 **Settling deck slower than the whole transistor deck.** The settling run's deck (the fitted
 stand-ins for the oscillator, counter and divider; TDC, predictor, retimer and window as
@@ -318,8 +323,15 @@ bench, tt, FCW 8:
    to 180, and the phase error reaches −0.2 UI by 300 ns, so LOCK's 64 cycles under 1/16 UI no
    longer fit in the run. The frequency run shows the same creep, about +1 MHz per 100 ns at
    the codes the loop set.
-Cause not found. Suspects: a slow tail of the bias's settling from the tuning deck's running mean
-(the whole deck draws ~1 mA more through the package), and the load that the SEL mux's selected
-path puts on one phase buffer (at a fixed code the deck ran ~0.4% slower with SEL 5 than with
-SEL 0, with bypass on). Next: a 500 ns run of the whole deck at a fixed code with the bias nodes
-saved, then the same with SEL changing.
+Cause, from development decks of the whole tt deck with the logic's outputs held (FINE 186,
+bypass off, FREF running, window in TRACK's timing): the bias is flat over 500 ns (VBN 0.918-0.919
+V, VBP 0.391-0.392 V), but the DCO's frequency swings between 803.1 and 805.5 MHz with a period of
+~240 ns, the time the free ring takes to slide one UI against FREF at its 4 MHz offset, and it runs
+~2 MHz slower with SEL 5 than with SEL 0. So the ring is pulled by the reference-rate disturbance
+(the TDC window's burst, CKR's flops and the logic's charge through the package, whose 1 nH and
+36 pF ring near 840 MHz) by about ±1.2 MHz with the phase at which it lands, a slope of up to
+~7.5 MHz a UI against the loop's proportional gain of ~9.4 MHz a UI, and the selected mux path moves it again at every
+change of SEL. In lock the phase sits still, so the pulling is a frequency offset that changes as
+the phase wanders, and the loop follows it slowly. Next: damp or move the supply resonance (more
+on-chip decap, or a series resistor in part of it), filter the ring's and the bias's supply from
+the rest, and give every phase the same mux load (signoff/pending: supply_resonance, phase_loads).
