@@ -332,6 +332,9 @@ V, VBP 0.391-0.392 V), but the DCO's frequency swings between 803.1 and 805.5 MH
 36 pF ring near 840 MHz) by about ±1.2 MHz with the phase at which it lands, a slope of up to
 ~7.5 MHz a UI against the loop's proportional gain of ~9.4 MHz a UI, and the selected mux path moves it again at every
 change of SEL. In lock the phase sits still, so the pulling is a frequency offset that changes as
-the phase wanders, and the loop follows it slowly. Next: damp or move the supply resonance (more
+the phase wanders, and the loop follows it slowly. The same held deck with ideal supplies (no
+package) ran 807.6-807.9 MHz over 300 ns, flat within ±0.15 MHz; with a 144 pF MIM branch behind
+2 ohm added on VDD to damp the resonance it ran 804.1-805.4 MHz, half the swing. Next: damp or
+move the supply resonance (more
 on-chip decap, or a series resistor in part of it), filter the ring's and the bias's supply from
 the rest, and give every phase the same mux load (signoff/pending: supply_resonance, phase_loads).
