@@ -493,12 +493,18 @@ def first_phase(rows):
     The first row in TRACK is the edge after the deposit; R_R is aligned at that edge, the next
     one's capture is not used, and the phase error of the one after reaches the monitor a row
     later."""
+    first = first_valid_row(rows)
+    if len(rows) <= first:
+        raise SystemExit(f"loop: the run logged {len(rows)} CKR edges, too few for a phase error")
+    return rows[first]["phi"]
+
+
+def first_valid_row(rows):
+    """Index of the first monitor row whose phase error is valid after the preset."""
     first = next((k for k, r in enumerate(rows) if r["state"] == 5), None)
     if first is None:
         raise SystemExit("loop: the logic never reached TRACK after the preset")
-    if len(rows) <= first + VALID_AFTER_TRACK:
-        raise SystemExit(f"loop: the run logged {len(rows)} CKR edges, too few for a phase error")
-    return rows[first + VALID_AFTER_TRACK]["phi"]
+    return first + VALID_AFTER_TRACK
 
 
 def frequency_error(rows, lsb_hz, dither_lsb, code_ref, fcw):
@@ -510,10 +516,7 @@ def frequency_error(rows, lsb_hz, dither_lsb, code_ref, fcw):
     error reaches the monitor PHI_ROWS_LATE rows after its FREF edge, and a monitor row shows the
     code applied up to its CKR edge, which comes CKR_LAG_TV T_V after the FREF edge."""
     import numpy as np
-    first = next((k for k, r in enumerate(rows) if r["state"] == 5), None)
-    if first is None:
-        raise SystemExit("loop: the logic never reached TRACK after the preset")
-    first += VALID_AFTER_TRACK
+    first = first_valid_row(rows)
     if len(rows) - first < FREQ_MIN_ROWS:
         raise SystemExit(f"loop: {len(rows) - first} valid phase errors, fewer than {FREQ_MIN_ROWS}")
     w = CKR_LAG_TV / fcw

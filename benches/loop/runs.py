@@ -106,7 +106,7 @@ class Corner:
         """Move the transistor deck's preset by its own frequency error in TRACK.
 
         The tuning deck carries the DCO's loads but not the rest of the IP, and the whole deck ran
-        up to ~0.6% away from it at the same code. The error is read in the loop's own conditions
+        0.2 to 0.7% away from it at the same code (tt, ff_cold). The error is read in the loop's own conditions
         (window, logic, dither), so that the preset is right to a fraction of an LSB there."""
         loop.finish(job)
         rows = loop.read_monitor(job["run_dir"])
