@@ -42,8 +42,11 @@ cw_ckvp CKVP VSS 2.5f
 cw_ckvd CKVD VSS 3.5f
 cw_ten TDC_EN VSS 2.5f
 cw_ckvbd CKVBD VSS 2.5f
-* on-chip decoupling, MIM ~2 fF/um^2: 20 x 900 um^2 (~36 pF) on VDD holds the ring's and the logic's
-* per-cycle charge against the package's 0.5 ohm + 1 nH; 10 x 900 um^2 (~18 pF) on VDDO for the buffers
-xdec1 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=20
-xdec2 VDDO VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=10
+* on-chip decoupling, MIM ~2 fF/um^2. The kit's MIM takes its multiplier as m=; its mult= only scales
+* the mismatch term. 111 x 900 um^2 (~200 pF) on VDD puts the package resonance (2 nH through VDD and
+* the shared ground) near 250 MHz, between the reference's second and third harmonics and far below
+* the ring, with Q ~3 from the package's 1 ohm. 56 x 900 um^2 (~100 pF) on VDDO puts its resonance near
+* 350 MHz, far below the 1.2-1.6 GHz at which the four quadrature buffers draw their edges' charge.
+xdec1 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=111
+xdec2 VDDO VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=56
 .ends adpll
