@@ -338,3 +338,25 @@ package) ran 807.6-807.9 MHz over 300 ns, flat within ±0.15 MHz; with a 144 pF 
 move the supply resonance (more
 on-chip decap, or a series resistor in part of it), filter the ring's and the bias's supply from
 the rest, and give every phase the same mux load (signoff/pending: supply_resonance, phase_loads).
+
+**On-chip decap 1/20 of its value: the cause of the reference-rate pulling.** The top's decaps
+were written `sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=20`. The kit's MIM subcircuit uses `mult`
+only in its mismatch term, so each line was one 30 x 30 um plate: 1.8 pF on VDD and 0.9 pF on
+VDDO, not 36 and 18 pF (an AC check of both forms: 1.82 pF with mult=20, 36.4 pF with m=20). With
+almost no decap the package fed every reference-rate current step to the ring. Held-logic
+development decks of the tt deck (FINE 186, FREF running, 300 ns, frequency in 20 ns windows from
+50 ns) show it:
+
+| VDD decap (as simulated)  | SEL | DCO (MHz)     | spread (MHz) |
+|---------------------------|-----|---------------|--------------|
+| 1.8 pF (mult=20)          | 0   | 803.1-805.5   | 2.4          |
+| 1.8 pF (mult=20)          | 5   | 801.6-803.5   | 1.9          |
+| 36 pF (m=20)              | 0   | 805.1-805.7   | 0.6          |
+| 36 pF (m=20)              | 5   | 805.1-805.6   | 0.5          |
+| 250 pF (m=139)            | 0   | 805.2-805.6   | 0.4          |
+| 250 pF (m=139)            | 5   | 805.1-805.6   | 0.5          |
+| ideal supplies            | 5   | 807.7-808.0   | 0.3          |
+
+With the decap present, SEL no longer moves the frequency, and what is left of the spread is the
+slow settle that the ideal-supply deck shows too. Fix (commit ba8e245): the decaps take `m=`,
+~200 pF on VDD (resonance near 250 MHz with the package's 2 nH, Q ~3) and ~100 pF on VDDO.
