@@ -137,67 +137,93 @@ xf8B B ft8 fb8 VSS dco_fine_unit m=1       ; one LSB pair, for the sigma-delta f
 * ---------------------------------------------------------------------------------------------------
 * Phase buffers
 * ---------------------------------------------------------------------------------------------------
-* Each ring node feeds two paths with equal first stages, so both switch at the same threshold on the
-* slow ring edge. The true path has two inversions and a heavy first fan-out, the complement path
-* three lighter ones, and the fan-outs make both take the same time. Node A's paths also drive the
-* CKV and CKVB stages, and nodes B and C carry equal dummies so every ring node sees the same load.
+* Each ring node feeds a true path of two inverters and a complement path of three. The first stages
+* are equal and load the ring as before, and their N is wide enough to put the threshold near the ring
+* node's midpoint (0.80 V at ss_hot, 0.83 V at tt), where the node's duty is nearest 50%. The midpoint
+* sits below VDD/2 because the PMOS tail holds the node's top ~0.2 V under VDD. A cross-coupled pair on
+* each output pair (P_k, P_k+3) pulls the true and complement edges together and shares the selected
+* phase's mux load between both output stages. CKV and CKVB are buffered from P3 and P0.
+* Output stages are sized to their own loads within the DCO's 2 mW. P0, P1 and P2 also drive the
+* sampler's replica switches, and P4 and P5 the mux's longer m45 branch, so their stages are larger
+* than P3's. A selected phase still runs 7-13 ps later than an idle one at tt, and the middle stages
+* and trim capacitors centre every phase between the two, which sets the spacing across SEL.
+* P4 and P5 carry the gates of a CKV stage as a dummy, with drains on the rails so that they draw no
+* switching power. P1 and P2 carry none, because their replica switch is already the heavier load.
+* Each phase carries 3.5-4 fF of wire.
 
 * node A: P0 true, P3 complement
-XMa1Ap a1A A VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.4 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38 nrd=0.2071 nrs=0.2071 ; first stage, true path
-XMa1An a1A A VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.6 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 nrd=0.4833 nrs=0.4833     ; P 2.3x N: threshold near VDD/2
-XMc1Ap c1A A VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.4 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38 nrd=0.2071 nrs=0.2071 ; first stage, complement path: same threshold
-XMc1An c1A A VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.6 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 nrd=0.4833 nrs=0.4833
-XMa2Ap P0 a1A VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2.4 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 nrd=0.1208 nrs=0.1208  ; drives the ~10 fF phase load
-XMa2An P0 a1A VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-XMc2Ap c2A c1A VDD VDD sky130_fd_pr__pfet_01v8 L=0.3 W=1.4 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38 nrd=0.2071 nrs=0.2071  ; L 0.3: complement delay equals the true path's
-XMc2An c2A c1A VSS VSS sky130_fd_pr__nfet_01v8 L=0.3 W=0.6 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 nrd=0.4833 nrs=0.4833
-XMc3Ap P3 c2A VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2.4 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 nrd=0.1208 nrs=0.1208  ; drives the ~10 fF phase load
-XMc3An P3 c2A VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-XMk2Ap CKV a1A VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=7.2 nf=1 ad=2.088 as=2.088 pd=14.98 ps=14.98 nrd=0.04028 nrs=0.04028   ; 3x the phase stage for 3x its load
-XMk2An CKV a1A VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.09667 nrs=0.09667
-XMkb3Ap CKVB c2A VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=7.2 nf=1 ad=2.088 as=2.088 pd=14.98 ps=14.98 nrd=0.04028 nrs=0.04028 ; 3x the phase stage for 3x its load
-XMkb3An CKVB c2A VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.09667 nrs=0.09667
-cwa1A a1A VSS 3f
+XMa1Ap a1A A VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.2 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0.2417 nrs=0.2417 ; first stage, true path: 2.0 um of gate as before, so the ring load is unchanged
+XMa1An a1A A VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 nrd=0.3625 nrs=0.3625 ; N 0.8 of the 2.0 um: threshold at the ring node's midpoint
+XMc1Ap c1A A VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.2 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0.2417 nrs=0.2417 ; first stage, complement path: same threshold
+XMc1An c1A A VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 nrd=0.3625 nrs=0.3625
+XMa2Ap P0 a1A VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=5.6 nf=1 ad=1.624 as=1.624 pd=11.78 ps=11.78 nrd=0.0518 nrs=0.0518 ; output stage: mux and replica switches, CKVB stage and pair
+XMa2An P0 a1A VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2.3 nf=1 ad=0.667 as=0.667 pd=5.18 ps=5.18 nrd=0.1261 nrs=0.1261
+XMc2Ap c2A c1A VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.3 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18 nrd=0.2231 nrs=0.2231 ; middle stage: centres P3's edge between its idle and selected timing
+XMc2An c2A c1A VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.55 nf=1 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 nrd=0.5273 nrs=0.5273
+XMc3Ap P3 c2A VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3.6 nf=1 ad=1.044 as=1.044 pd=7.78 ps=7.78 nrd=0.0806 nrs=0.0806 ; output stage: mux switch, CKV stage and pair; no replica
+XMc3An P3 c2A VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933
+XMxAp P3 P0 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 ; cross-coupled pair, ~1/3 of the output stage: pulls P0 and P3 together
+XMxAn P3 P0 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.85 nf=1 ad=0.2465 as=0.2465 pd=2.28 ps=2.28 nrd=0.3412 nrs=0.3412
+XMyAp P0 P3 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XMyAn P0 P3 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.85 nf=1 ad=0.2465 as=0.2465 pd=2.28 ps=2.28 nrd=0.3412 nrs=0.3412
+XMk2Ap CKV P3 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 ; CKV from P3: two latch clocks and wire
+XMk2An CKV P3 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.85 nf=1 ad=0.2465 as=0.2465 pd=2.28 ps=2.28 nrd=0.3412 nrs=0.3412
+XMkb3Ap CKVB P0 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 ; CKVB from P0
+XMkb3An CKVB P0 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.85 nf=1 ad=0.2465 as=0.2465 pd=2.28 ps=2.28 nrd=0.3412 nrs=0.3412
+cwa1A a1A VSS 2.5f
 cwc1A c1A VSS 2.5f
-cwc2A c2A VSS 3f
+cwc2A c2A VSS 2.5f
+cwP0 P0 VSS 4f
+ctP0 P0 VSS 3.5f        ; trim: centres P0 at tt
+cwP3 P3 VSS 3.5f
 
 * node B: P4 true, P1 complement
-XMa1Bp a1B B VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.4 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38 nrd=0.2071 nrs=0.2071 ; as node A
-XMa1Bn a1B B VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.6 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 nrd=0.4833 nrs=0.4833
-XMc1Bp c1B B VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.4 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38 nrd=0.2071 nrs=0.2071
-XMc1Bn c1B B VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.6 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 nrd=0.4833 nrs=0.4833
-XMa2Bp P4 a1B VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2.4 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 nrd=0.1208 nrs=0.1208
-XMa2Bn P4 a1B VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-XMc2Bp c2B c1B VDD VDD sky130_fd_pr__pfet_01v8 L=0.3 W=1.4 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38 nrd=0.2071 nrs=0.2071
-XMc2Bn c2B c1B VSS VSS sky130_fd_pr__nfet_01v8 L=0.3 W=0.6 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 nrd=0.4833 nrs=0.4833
-XMc3Bp P1 c2B VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2.4 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 nrd=0.1208 nrs=0.1208
-XMc3Bn P1 c2B VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-XMdkBp dkB a1B VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=7.2 nf=1 ad=2.088 as=2.088 pd=14.98 ps=14.98 nrd=0.04028 nrs=0.04028   ; dummy of the CKV stage
-XMdkBn dkB a1B VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.09667 nrs=0.09667
-XMdkbBp dkbB c2B VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=7.2 nf=1 ad=2.088 as=2.088 pd=14.98 ps=14.98 nrd=0.04028 nrs=0.04028 ; dummy of the CKVB stage
-XMdkbBn dkbB c2B VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.09667 nrs=0.09667
-cwa1B a1B VSS 3f
+XMa1Bp a1B B VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.2 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0.2417 nrs=0.2417 ; as node A
+XMa1Bn a1B B VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 nrd=0.3625 nrs=0.3625
+XMc1Bp c1B B VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.2 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0.2417 nrs=0.2417
+XMc1Bn c1B B VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 nrd=0.3625 nrs=0.3625
+XMa2Bp P4 a1B VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=5.6 nf=1 ad=1.624 as=1.624 pd=11.78 ps=11.78 nrd=0.0518 nrs=0.0518 ; output stage: the mux's m45 branch, as heavy as a replica
+XMa2Bn P4 a1B VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2.35 nf=1 ad=0.6815 as=0.6815 pd=5.28 ps=5.28 nrd=0.1234 nrs=0.1234
+XMc2Bp c2B c1B VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2.6 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78 nrd=0.1115 nrs=0.1115 ; middle stage, set as node A's
+XMc2Bn c2B c1B VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.1 nf=1 ad=0.319 as=0.319 pd=2.78 ps=2.78 nrd=0.2636 nrs=0.2636
+XMc3Bp P1 c2B VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=5.6 nf=1 ad=1.624 as=1.624 pd=11.78 ps=11.78 nrd=0.0518 nrs=0.0518 ; output stage: mux and replica switches
+XMc3Bn P1 c2B VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2.3 nf=1 ad=0.667 as=0.667 pd=5.18 ps=5.18 nrd=0.1261 nrs=0.1261
+XMxBp P1 P4 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2.8 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18 nrd=0.1036 nrs=0.1036 ; pair, stronger than node A's: P1 and P4 carry the larger loads
+XMxBn P1 P4 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.15 nf=1 ad=0.3335 as=0.3335 pd=2.88 ps=2.88 nrd=0.2522 nrs=0.2522
+XMyBp P4 P1 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2.8 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18 nrd=0.1036 nrs=0.1036
+XMyBn P4 P1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.15 nf=1 ad=0.3335 as=0.3335 pd=2.88 ps=2.88 nrd=0.2522 nrs=0.2522
+XMdkbBp VDD P4 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 ; gate-only dummy of the CKVB stage: drains on the rails, no switching power
+XMdkbBn VSS P4 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.85 nf=1 ad=0.2465 as=0.2465 pd=2.28 ps=2.28 nrd=0.3412 nrs=0.3412
+cwa1B a1B VSS 2.5f
 cwc1B c1B VSS 2.5f
-cwc2B c2B VSS 3f
+cwc2B c2B VSS 2.5f
+cwP4 P4 VSS 3.5f
+ctP4 P4 VSS 9f          ; trim: stands in for the replica switch P4 lacks
+cwP1 P1 VSS 4f
 
 * node C: P2 true, P5 complement
-XMa1Cp a1C C VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.4 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38 nrd=0.2071 nrs=0.2071 ; as node A
-XMa1Cn a1C C VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.6 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 nrd=0.4833 nrs=0.4833
-XMc1Cp c1C C VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.4 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38 nrd=0.2071 nrs=0.2071
-XMc1Cn c1C C VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.6 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 nrd=0.4833 nrs=0.4833
-XMa2Cp P2 a1C VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2.4 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 nrd=0.1208 nrs=0.1208
-XMa2Cn P2 a1C VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-XMc2Cp c2C c1C VDD VDD sky130_fd_pr__pfet_01v8 L=0.3 W=1.4 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38 nrd=0.2071 nrs=0.2071
-XMc2Cn c2C c1C VSS VSS sky130_fd_pr__nfet_01v8 L=0.3 W=0.6 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 nrd=0.4833 nrs=0.4833
-XMc3Cp P5 c2C VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2.4 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 nrd=0.1208 nrs=0.1208
-XMc3Cn P5 c2C VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-XMdkCp dkC a1C VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=7.2 nf=1 ad=2.088 as=2.088 pd=14.98 ps=14.98 nrd=0.04028 nrs=0.04028   ; dummy of the CKV stage
-XMdkCn dkC a1C VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.09667 nrs=0.09667
-XMdkbCp dkbC c2C VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=7.2 nf=1 ad=2.088 as=2.088 pd=14.98 ps=14.98 nrd=0.04028 nrs=0.04028 ; dummy of the CKVB stage
-XMdkbCn dkbC c2C VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.09667 nrs=0.09667
-cwa1C a1C VSS 3f
+XMa1Cp a1C C VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.2 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0.2417 nrs=0.2417
+XMa1Cn a1C C VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 nrd=0.3625 nrs=0.3625
+XMc1Cp c1C C VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.2 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0.2417 nrs=0.2417
+XMc1Cn c1C C VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 nrd=0.3625 nrs=0.3625
+XMa2Cp P2 a1C VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=5.6 nf=1 ad=1.624 as=1.624 pd=11.78 ps=11.78 nrd=0.0518 nrs=0.0518 ; output stage: mux and replica switches
+XMa2Cn P2 a1C VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2.3 nf=1 ad=0.667 as=0.667 pd=5.18 ps=5.18 nrd=0.1261 nrs=0.1261
+XMc2Cp c2C c1C VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.9 nf=1 ad=0.551 as=0.551 pd=4.38 ps=4.38 nrd=0.1526 nrs=0.1526 ; middle stage, set as node A's
+XMc2Cn c2C c1C VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 nrd=0.3625 nrs=0.3625
+XMc3Cp P5 c2C VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=5.6 nf=1 ad=1.624 as=1.624 pd=11.78 ps=11.78 nrd=0.0518 nrs=0.0518 ; output stage: the mux's m45 branch
+XMc3Cn P5 c2C VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2.35 nf=1 ad=0.6815 as=0.6815 pd=5.28 ps=5.28 nrd=0.1234 nrs=0.1234
+XMxCp P5 P2 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2.8 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18 nrd=0.1036 nrs=0.1036 ; pair, as node B's
+XMxCn P5 P2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.15 nf=1 ad=0.3335 as=0.3335 pd=2.88 ps=2.88 nrd=0.2522 nrs=0.2522
+XMyCp P2 P5 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2.8 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18 nrd=0.1036 nrs=0.1036
+XMyCn P2 P5 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.15 nf=1 ad=0.3335 as=0.3335 pd=2.88 ps=2.88 nrd=0.2522 nrs=0.2522
+XMdkCp VDD P5 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 ; gate-only dummy of the CKV stage
+XMdkCn VSS P5 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.85 nf=1 ad=0.2465 as=0.2465 pd=2.28 ps=2.28 nrd=0.3412 nrs=0.3412
+cwa1C a1C VSS 2.5f
 cwc1C c1C VSS 2.5f
-cwc2C c2C VSS 3f
+cwc2C c2C VSS 2.5f
+cwP2 P2 VSS 4f
+cwP5 P5 VSS 3.5f
+ctP5 P5 VSS 5f          ; trim: stands in for the replica switch P5 lacks
 
 * clock outputs
 cwCKV CKV VSS 5f

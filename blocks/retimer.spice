@@ -11,8 +11,8 @@
 * The flops are C2MOS (xschem/ret_dff.sch) with dynamic nodes held at most half a DCO period, which
 * the lowest band (0.45 GHz) keeps to 1.1 ns. They do not regenerate: the unselected path can come
 * out metastable, and the NAND mux holds it off.
-* The bin latches are transparent while FREFD is high and hold while it is low, when the sampler
-* clears BIN to 1. Each cycle therefore starts on path F, and the select moves to path R only when
+* The bin latches are transparent while FREFD is high and CKR low, and hold from CKR's rise and
+* while FREFD is low, when the sampler clears BIN to 1. Each cycle therefore starts on path F, and the select moves to path R only when
 * BIN settles, well before path F's earliest output a period after FREF. With both mux inputs low
 * a moving select cannot glitch CKR.
 * Frame: CKV and CKVB are the predictor's CKVD and CKVBD, its replica-delayed P0 and P3 buffered
@@ -66,14 +66,20 @@ XFF p1 CKVB ckr_f VDD VSS ret_dff  ; as XFQ1
 C_ckr_r ckr_r VSS 2.5f
 C_ckr_f ckr_f VSS 2.5f
 
-* bin latches, enabled by FREFD high
+* bin latches, enabled by FREFD high until CKR rises
+* A sampler decision that resolves late (FREF within picoseconds of a sixth boundary) moved the
+* select after one path's output had risen and before the other's, and CKR rose twice in the tt step
+* run. The latches therefore close at CKR's rise, so the select and BINL hold the bin of the path
+* that made it. Both paths are safe at the boundaries where the select changes.
 XLE1 FREFD fe_b VDD VSS inv         ; unit: FREFD's load as before (one unit input)
-XLE2 fe_b fe VDD VSS inv m=2        ; m=2: three latch enables
-XL0 BIN0 fe fe_b BINL0 binlb0 VDD VSS ret_latch  ; one unit input on BIN, unit BINL drive
-XL1 BIN1 fe fe_b BINL1 binlb1 VDD VSS ret_latch  ; as XL0
-XL2 BIN2 fe fe_b BINL2 binlb2 VDD VSS ret_latch  ; as XL0
-C_fe_b fe_b VSS 3.5f
+XLE2 fe_b CKR fe VDD VSS nor2 m=2   ; m=2: three latch enables
+XLE3 fe fen VDD VSS inv m=2         ; m=2: the three complement enables
+XL0 BIN0 fe fen BINL0 binlb0 VDD VSS ret_latch  ; one unit input on BIN, unit BINL drive
+XL1 BIN1 fe fen BINL1 binlb1 VDD VSS ret_latch  ; as XL0
+XL2 BIN2 fe fen BINL2 binlb2 VDD VSS ret_latch  ; as XL0
+C_fe_b fe_b VSS 2.5f
 C_fe fe VSS 3.5f
+C_fen fen VSS 3.5f
 C_binlb1 binlb1 VSS 2.5f
 
 * select path R for BINL 2 (010) or 3 (011)

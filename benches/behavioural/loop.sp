@@ -53,7 +53,7 @@ cw_frefd FREFD 0 2.5f
 cw_ckr CKR 0 3f
 cw_ckvp CKVP 0 2.5f
 
-.tran 1n {tstop}
+.tran 1n {tstop} 0 5p
 .control
 set num_threads=1
 esave none

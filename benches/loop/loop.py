@@ -27,13 +27,11 @@ FRAC = 256              # phi_e fraction (sixths x 256)
 LOG_NAME = "logic.log"  # written by benches/common/logic_cosim.v
 PRESET_EDGE = 3         # CKR edge after which the logic's registers are deposited
 VALID_AFTER_TRACK = 3   # monitor rows from the first in TRACK to the first valid phase error
-PHI_ROWS_LATE = 3       # monitor rows from a FREF edge to its phase error
 STEP_EDGE = 10          # FREF edge from which the step run's 0.5 UI step applies
 LATENCY_ROWS = 1        # monitor rows from a phase error to the FINE it sets
 SIGN_THRESHOLD = 1 / 8  # UI: phase errors checked for the sign of FINE's move
 T_BIAS_SETTLE = 120e-9  # the tuning's run to the bias's running mean
-CKR_LAG_TV = 1.5        # CKR after FREF, T_V: a new code applies this far into a reference cycle
-FREQ_MIN_ROWS = 6       # valid phase errors that a frequency estimate needs
+FREQ_MIN_CYCLES = 6     # reference cycles in TRACK that the deck's code needs
 # the bias block's nodes started at their running mean: its outputs, then the nodes of its
 # self-biased loop, which settle over ~60 ns if only the outputs are set
 BIAS_NODES = ["VBN", "VBP", "xbias.pg", "xbias.rs", "xbias.su"]
@@ -507,28 +505,39 @@ def first_valid_row(rows):
     return first + VALID_AFTER_TRACK
 
 
-def frequency_error(rows, lsb_hz, dither_lsb, code_ref, fcw):
-    """The DCO's frequency error (Hz) at fine code code_ref, from a run's phase errors in TRACK.
+def deck_code(rows, t, ckvd, vdd, dither_lsb, lsb_hz, target):
+    """The fine code (with its fraction) at which the whole deck's DCO runs at target.
 
-    Over a reference cycle the DCO makes f/f_R cycles where FCW are asked, so phi_e falls by
-    (f - FCW f_R)/f_R UI. The codes that the loop itself set in each cycle are taken off with the
-    tuning's LSB, and a line through the phases so corrected gives the error at code_ref. A phase
-    error reaches the monitor PHI_ROWS_LATE rows after its FREF edge, and a monitor row shows the
-    code applied up to its CKR edge, which comes CKR_LAG_TV T_V after the FREF edge."""
+    Every DCO edge of a run in TRACK from its second reference cycle on (the first FREF edge and
+    the deposit disturb the first) is counted against the time and the code in force,
+    n(t) = a*t + lsb*integral(code dt), and a comes from a least-squares fit over all the edges.
+    The run's phase errors are not used: they carry the TDC's and the predictor's own errors, and a
+    count over whole runs of edges lets the disturbance within each reference cycle average out.
+    A monitor row shows the code applied up to its CKR edge. The slope is the tuning's LSB,
+    because the loop moves the code over too few LSB in the run to fit it (at ss_hot a free fit
+    over 11 codes gave half the tuning's LSB)."""
     import numpy as np
-    first = first_valid_row(rows)
-    if len(rows) - first < FREQ_MIN_ROWS:
-        raise SystemExit(f"loop: {len(rows) - first} valid phase errors, fewer than {FREQ_MIN_ROWS}")
-    w = CKR_LAG_TV / fcw
-    code = [r["fine"] + dither_lsb * r["dither"] for r in rows]
-    psi, shift = [], 0.0
-    for k in range(first, len(rows)):
-        psi.append(rows[k]["phi"] + shift)
-        j = k - PHI_ROWS_LATE
-        applied = w * code[j] + (1 - w) * code[j + 1]
-        shift += lsb_hz * (applied - code_ref) / F_REF
-    slope = np.polyfit(np.arange(len(psi)), np.asarray(psi), 1)[0]
-    return -slope * F_REF, len(psi)
+    t_row = np.array([r["t"] for r in rows])
+    code = np.array([r["fine"] + dither_lsb * r["dither"] for r in rows])
+    edges = crossings(t, ckvd, vdd / 2)
+    edges = edges[(edges >= max(T_FREF0 + 1 / F_REF, t_row[0])) & (edges <= t_row[-1])]
+    if len(edges) < 2 or edges[-1] - edges[0] < FREQ_MIN_CYCLES / F_REF:
+        raise SystemExit(f"loop: DCO edges over fewer than {FREQ_MIN_CYCLES} reference cycles in TRACK")
+
+    def code_integral(t1):
+        total, t0 = 0.0, edges[0]
+        for k in range(1, len(t_row)):
+            lo, hi = max(t0, t_row[k - 1]), min(t1, t_row[k])
+            if hi > lo:
+                total += code[k] * (hi - lo)
+        return total
+
+    span = edges - edges[0]
+    area = np.array([code_integral(x) for x in edges])
+    count = np.arange(len(edges))
+    (a,), *_ = np.linalg.lstsq(span[:, None], count - lsb_hz * area, rcond=None)
+    rms = float(np.std(count - a * span - lsb_hz * area))
+    return (target - a) / lsb_hz, rms
 
 
 def fref_delay(phase_run_ui, target_ui, t_v):

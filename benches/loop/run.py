@@ -5,7 +5,8 @@
 """Runs in $SIGNOFF_DIR with the corner's header and the blocks' netlists ($SIGNOFF_HEADER,
 $SIGNOFF_NETLIST): tuning, the whole deck's frequency run, the phase run, then the step run and,
 at tt, side by side, the lock run (benches/loop/runs.py). The settling run with the fitted
-oscillator costs ~16 s a DCO cycle and is not run here (`make loop-settle`; signoff/pending).
+oscillator costs ~4.4 s a DCO cycle (~60 minutes) and is not run here, because the tt lock run
+already fills the bench's time (`make loop-settle`; signoff/pending).
 Exits non-zero when a simulation fails; a run that does not start at the phase error it asked for,
 or does not lock, prints no figures of its own, so their rows fail.
 """

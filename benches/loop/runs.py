@@ -12,8 +12,8 @@
                fitted_lock_us
 
 Every run holds FREF low for its first T_FREF0 while the bias settles. The whole deck first runs
-FREQ_EDGES reference cycles in TRACK from the tuning's preset, and the preset is moved by the DCO's
-frequency error that the phase errors of that run show (loop.frequency_error). Each kind of deck
+FREQ_EDGES reference cycles in TRACK from the tuning's preset, and the preset moves to the code at
+which the DCO's edges in that run give FCW f_R (loop.deck_code). Each kind of deck
 then runs PHASE_EDGES reference cycles to read the phase error that R_R's alignment leaves, and
 FREF is delayed from that.
 """
@@ -47,12 +47,8 @@ def fitted_dco(tuning):
     f_zero = tuning["f0"] - lsb * tuning["fine"]
     new = f"+ f0={f_zero:.9e} rband=1 kfine={lsb:.9e} fofs=0 fset=0 tset=1"
     text, n = re.subn(r"^\+ f0=\S+ rband=\S+ kfine=\S+ fofs=\S+ fset=\S+ tset=\S+", new, text, flags=re.M)
-    # phase edges as the ring's buffers make them (10-90% over 0.8 of a linear ramp), and the
-    # internal 6f oscillator's edges eased from 2 ps: only its mid-swing crossing is used
-    ramp = f"{tuning['edge_s'] / 0.8:.3e}"
-    text, m = re.subn(r"t_rise=5p t_fall=5p", f"t_rise={ramp} t_fall={ramp}", text)
-    text, k = re.subn(r"rise_time=2e-12 fall_time=2e-12", "rise_time=20e-12 fall_time=20e-12", text)
-    if (n, m, k) != (1, 1, 1):
+    text, m = re.subn(r"^\+ edge=\S+", f"+ edge={tuning['edge_s']:.4e}", text, flags=re.M)
+    if (n, m) != (1, 1):
         raise SystemExit("runs: the DCO stand-in's parameter lines were not found")
     return text
 
@@ -103,24 +99,27 @@ class Corner:
         return self.start("freq", self.netlist, loop.fref_edges(FREQ_EDGES + 1, 0.0, self.t_v), tstop)
 
     def correct(self, job):
-        """Move the transistor deck's preset by its own frequency error in TRACK.
+        """Move the transistor deck's preset to the code at which its own DCO runs at FCW f_R.
 
         The tuning deck carries the DCO's loads but not the rest of the IP, and the whole deck ran
-        0.2 to 0.7% away from it at the same code (tt, ff_cold). The error is read in the loop's own conditions
-        (window, logic, dither), so that the preset is right to a fraction of an LSB there."""
+        0.2 to 0.7% away from it at the same code (tt, ff_cold). The code is read from the DCO's
+        edges in the loop's own conditions (window, logic, dither), so that the preset is right to
+        a fraction of an LSB there."""
         loop.finish(job)
         rows = loop.read_monitor(job["run_dir"])
+        wave_t, waves = loop.read_wave(job["run_dir"], len(SAVES))
+        ckvd = waves[SAVES.index("v(xtop.CKVD)")]
         t = self.tuning
         code_ref = 128 + self.preset["yi"] / 65536
-        err, used = loop.frequency_error(rows, t["lsb_hz"], t["dither_hz"] / t["lsb_hz"], code_ref, self.fcw)
-        code = code_ref - err / t["lsb_hz"]
+        code, rms = loop.deck_code(rows, wave_t, ckvd, self.vdd, t["dither_hz"] / t["lsb_hz"],
+                                   t["lsb_hz"], t["target"])
         if not 8 <= code <= 247:
             raise SystemExit(f"runs: the whole deck needs fine code {code:.1f} at the preset band")
-        self.freq_error = err / t["target"]
+        self.freq_error = (code_ref - code) * t["lsb_hz"] / t["target"]
         self.preset["yi"] = int(round((code - 128) * 65536))
         self.fine_ref = code
         return {"deck_freq_error_ppm": self.freq_error * 1e6, "deck_code": code,
-                "deck_freq_rows": used}
+                "deck_fit_rms_cycles": rms}
 
     def phase_jobs(self, kinds):
         """Start the phase runs of the deck kinds asked for ("transistor", "fitted")."""

@@ -54,7 +54,7 @@ their tests are in `doc/design_review.rst`, the design failures in `doc/failures
 | 7 | power | ≤ 9 mW | — | not met: the tt lock run has no locked end (pending) | loop bench, tt lock run, CI run (clean clone) of commit 24fe4af |
 | S | jitter_stretch | ≤ 11 ps rms | — | not built: the model bench | — |
 | — | loop_lock_tt | ≤ 15 µs | — (no LOCK in the 800 cycles: the run starts at 0.075 UI for 0.1 and holds within 0.04 UI to 0.23 µs, then the phase error wanders to −0.1 to −0.2 UI as the ring is pulled by the reference-rate disturbance) | not met (pending, four attempts in doc/failures.md) | loop bench, tt lock run, CI run (clean clone) of commit 24fe4af; the same run by `make loop`, transient doc/plots/lock_transient_tt_fcw8.png |
-| — | loop_lock | ≤ 15 µs | — | not run in CI: the settling deck costs ~16 s a DCO cycle (`make loop-settle`) | — |
+| — | loop_lock | ≤ 15 µs | 0.833 µs at tt (settling deck, development run); ss_hot, ff_cold not run | not run in CI: the settling deck costs 4.4 s a DCO cycle, ~60 minutes a corner, beside the tt lock run (`make loop-settle`) | settling deck through a serial copy of the loop bench's path, tt, stand-ins of this commit |
 | — | loop_cycles | 0 | 0 / — / — | not met: no step-run figures at ss_hot (P1's duty there) or ff_cold (its start missed by 0.075 UI; doc/failures.md) | loop bench, step runs, CI run (clean clone) of commit 24fe4af |
 | — | loop_cycles_run | ≥ 10 | 35 / — / — | not met at ss_hot and ff_cold, as loop_cycles | loop bench, step runs, CI run (clean clone) of commit 24fe4af |
 | — | model_agreement | ≤ 20 % | — | not built: the model | — |

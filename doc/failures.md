@@ -280,7 +280,7 @@ FINE 147 to 126 (the measured DCO frequency was 800.0 MHz there while the phase 
 off in the loop bench's decks (the tuning deck never had it). The 11% that bypass saves on the
 whole loop (Known on these machines, ngspice 45) is not worth a wrong bias here.
 
-**TDC reads a miss in every cycle at ss_hot in the whole transistor deck (open).** In the ss_hot
+**TDC reads a miss in every cycle at ss_hot in the whole transistor deck.** In the ss_hot
 phase run (loop bench, CI run of commit 6cd0a7e) the TDC read code 32 (all taps passed, a miss)
 in every cycle once SEL was 1, with BIN = 1, so the predictor's fallback (SEL = BIN on a miss)
 never left it and no run started in lock. Cause (the same deck rerun with the mux nodes saved,
@@ -293,8 +293,14 @@ phase buffers whose first stages switch at the ring node's midpoint (1.2/0.8 um)
 middle stage at L 0.15, 8/3.3 um output stages and a cross-coupled pair on each P_k, P_k+3 gave
 48.7-51.2% duty on every phase at tt, ss_hot and ff_cold with the predictor's mux on and the TDC
 on CKVP, and msel swinging to within 4% of each rail; fmin, fmax and overlap stayed met at tt and
-ss_hot. It raises the DCO's power from 1.65 to 2.36 mW at tt, over the 2 mW budget, so smaller
-output stages are to be tried first (signoff/pending: phase_duty).
+ss_hot. It raised the DCO's power from 1.65 to 2.36 mW at tt, over the 2 mW budget. The redraw in
+the blocks (commit of this note) keeps those first stages and pairs but sizes each output stage to
+its own load (5.6/2.3 um on P0-P2, P4, P5 and 3.6/1.5 um on P3, pairs 2.0-2.8 um, CKV and CKVB
+stages 2.0/0.85 um). Development duty deck, bands 19 / 23 / 14 at FINE 128: duty 49.4-50.2 /
+49.8-51.3 / 48.2-51.1% at tt / ss_hot / ff_cold, msel within 2.4% of ground and 91.2% of VDD or
+better; dco bench: fmin 0.565 / 0.569 / 0.561 GHz, fmax 0.856 / 0.876 / 0.875 GHz, overlap 28.6 /
+26.3 / 33.2 MHz, DCO power 1.88 / 1.74 / 2.05 mW. The duty deck did not start (time step too
+small at t = 0) for SEL 5 at tt and ss_hot and SEL 0 at ff_cold (signoff/pending: phase_duty).
 
 **Settling deck slower than the whole transistor deck.** The settling run's deck (the fitted
 stand-ins for the oscillator, counter and divider; TDC, predictor, retimer and window as
@@ -302,7 +308,13 @@ transistors, 832 MOS instances) ran at about 16 s a DCO cycle in CI's company (l
 e9b65f6), twice the whole deck's 7.7 s in the same run: the stand-in's 6f oscillator and its
 phase outputs put ngspice breakpoints at every sixth of a period. At that cost the 832-cycle
 settling run does not fit CI, so CI leaves it out (make loop-settle; signoff/pending loop_lock).
-Next: a stand-in whose phases come from one analog oscillator with smooth edges.
+Fix: the DCO stand-in is a phase integrator (a 1 F node charged by the frequency) whose outputs are
+smooth steps of the phase, and the counter and divider stand-ins are master-slave pairs on 1 aF
+nodes, with no events at all. The settling deck then cost 4.37 s a DCO cycle at tt and locked in
+0.833 µs (832 cycles, development run through a serial copy of main.py's path); the old counter
+and divider alone cost ~1.9 s a cycle. The rest of its ~150 points a cycle come from the
+transistor blocks switching on the six phase edges. At that cost the settling runs still do not
+fit CI beside the tt lock run (signoff/pending: loop_lock).
 
 **The tt lock run does not hold lock (open; four recorded attempts).** Row loop_lock_tt, loop
 bench, tt, FCW 8:
@@ -339,7 +351,7 @@ move the supply resonance (more
 on-chip decap, or a series resistor in part of it), filter the ring's and the bias's supply from
 the rest, and give every phase the same mux load (signoff/pending: supply_resonance, phase_loads).
 
-**On-chip decap 1/20 of its value: the cause of the reference-rate pulling.** The top's decaps
+**On-chip decap 1/20 of its value.** The top's decaps
 were written `sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=20`. The kit's MIM subcircuit uses `mult`
 only in its mismatch term, so each line was one 30 x 30 um plate: 1.8 pF on VDD and 0.9 pF on
 VDDO, not 36 and 18 pF (an AC check of both forms: 1.82 pF with mult=20, 36.4 pF with m=20). With
@@ -357,6 +369,47 @@ development decks of the tt deck (FINE 186, FREF running, 300 ns, frequency in 2
 | 250 pF (m=139)            | 5   | 805.1-805.6   | 0.5          |
 | ideal supplies            | 5   | 807.7-808.0   | 0.3          |
 
-With the decap present, SEL no longer moves the frequency, and what is left of the spread is the
-slow settle that the ideal-supply deck shows too. Fix (commit ba8e245): the decaps take `m=`,
+With the decap present, SEL no longer moves the frequency of the held deck, and what is left of
+the spread is the slow settle that the ideal-supply deck shows too. The loop decks still show a
+pull (fifth attempt of the tt lock run, below). Fix (commit ba8e245): the decaps take `m=`,
 ~200 pF on VDD (resonance near 250 MHz with the package's 2 nH, Q ~3) and ~100 pF on VDDO.
+
+**The tt lock run does not hold lock: fifth attempt (open).** CI run of commit ba8e245 (decap by
+`m=`, 200 pF on VDD): the frequency run moved the preset from 166.9 to 182.9; the lock run started
+at 0.104 UI for 0.1, and its phase error went to −0.20 UI by 0.29 µs with FINE falling from 186 to
+175, then crept back to −0.06 UI by 0.85 µs with FINE at 174-176. The loop bench itself timed out
+at 110 minutes (development runs shared the machine), so CI printed no figure. Read from the
+waveforms (CKVD against the FREF source's edges):
+- the DCO's true phase stays within about ±0.08 UI from 0.25 µs on, so the loop holds the ring;
+  the logic's phase error sits at −0.06 to −0.2 UI because the integrator is still carrying the
+  preset's error, which the type-II loop removes with a time constant of about α/ρ = 42 reference
+  cycles;
+- the code at which the DCO runs at 800 MHz is ~183 in the step run at 0.1 µs and ~175.5 in the
+  lock run from 0.3 µs, in the same deck (the same shift, 186.5 to 178.8 over 0.9 µs, is in the
+  earlier `make loop` run). The bias, VDD − VSS and the band units' floating plates are flat in a
+  development rerun of the lock deck (VBN 0.9191-0.9193 V over 40-260 ns) and in a held-logic deck
+  over 600 ns (the off units' plates at 0.68-0.72 V mean). Frequencies over the same code differ
+  by up to 3 MHz between decks whose FREF edges are placed differently, so the loop decks are
+  still pulled with the phase at which the reference's events land; the mechanism with the logic
+  running is not pinned down.
+- the frequency run's estimate from the logic's phase errors (182.9) used the tuning's LSB of 0.30
+  MHz, while the deck's own slope over 166-191 is 0.35 MHz a code.
+Fix so far: the preset comes from a least-squares fit of every DCO edge of the frequency run
+against the time and the code in force (loop.deck_code: 180.7 on the same run, rms 0.011
+cycles). The remaining pull is open (signoff/pending: loop_lock_tt).
+
+**Second CKR edge in the tt step run.** CI run of commit ba8e245, tt step run: at the 0.5 UI step
+CKR rose at 142.66 ns, fell at 143.11 ns and rose again at 143.92 ns; the logic counted an extra
+reference cycle, the phase error jumped by ~7 UI and FINE went to its rail (26 sign errors). The
+step run's deck rerun with the retimer's and the sampler's nodes saved (development runs) shows
+FREF landing at the P1 boundary: replica 1's sense stage hung at ~0.63 V for ~0.6 ns and resolved
+only when its input moved a period later, so BIN moved ~1 ns after FREFD. The bin latches were
+transparent for all of FREFD's high time, so the select followed, after path R's output had risen
+and before path F's. Fix: the bin latches close at CKR's rise (retimer, XLE2 a NOR of FREFD and
+CKR), so the select and BINL keep the bin of the path that made CKR. At the boundaries where the
+select changes both paths are safe. Retimer bench after the change: 0 errors at tt and ss_hot
+(0.45, 0.8 GHz and the top code, FREF slid and jumped), CKR 1.33-2.30 / 1.45-2.42 T_V after
+FREFD at 0.8 GHz. The step deck was rerun only with an earlier form of the fix (a hold gate on
+CKR, dropped for the latch change); that rerun did not reproduce the late decision (BIN settled
+0.8 ns after FREFD), so the step deck has exercised neither form. The sense
+stage's slow resolution itself is open (signoff/pending: sampler_meta).
