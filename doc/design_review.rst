@@ -117,12 +117,12 @@ The second round, after the first loop was built.
        loaded DCO at the corner, band and fine to a fraction of an LSB, integrator through the
        co-simulation wrapper, R_R aligned as the ACQUIRE preset does) with a phase error set by
        FREF's delay from a short phase run.
-     - loop bench, CI run (.ci/run, clean clone) of commit 24fe4af, schematic: every run starts in TRACK from its corner's preset, moved by a 14-cycle TRACK run (−0.74% tt, −0.24% ff_cold); tt: the lock run starts at 0.075 UI (asked 0.1) and the step run at −0.006 UI (asked 0); ff_cold: the step run starts at +0.075 UI (asked 0, outside 0.06: no figures); ss_hot: the TDC misses whenever SEL is odd (P5), so no run starts in lock
+     - loop bench, CI run (.ci/run, clean clone) of commit 0790e87, schematic: every run starts in TRACK from its corner's preset, moved to the code that a fit of the 14-cycle TRACK run's DCO edges gives (P8: 92.2 → 101.0 tt, 141.0 → 156.3 ss_hot, 112.9 → 112.3 ff_cold); tt: the lock run starts at 0.104 UI (asked 0.1) and the step run at +0.023 UI (asked 0; tt figures read afterwards from the run folder, the bench having run out of time); ff_cold: the step run starts at +0.023 UI; ss_hot: the step run starts at +0.299 UI for 0 (the phase run's +0.167 UI residual does not carry over), so no figures
    * - R12
      - The deck cost 3 to 4 times its budget (2,200 MOS instances, 10.7–16.7 s a DCO cycle).
      - high
      - tdc_window, `m=` for parallel units, lighter flops (counter, retimer, predictor, TDC).
-     - loop bench, CI run (.ci/run, clean clone) of commit 24fe4af, schematic: 1,145 MOS instances (2,200 in the first loop); s a DCO cycle 6.0 at tt in the step run (no step-run figures at ss_hot and ff_cold) and 5.5 in the tt lock run (75.9 minutes for its 832 cycles; the whole CI run took ~110 minutes, signoff 6,508 s), corners side by side (budget 4.5 at tt and 5.5 elsewhere: missed). device bypass is off (P5), and the deck with the co-simulated logic costs about 1.6 times the same deck with the logic's outputs held (development decks; the cause is not measured yet)
+     - loop bench, CI run (.ci/run, clean clone) of commit 0790e87, schematic: 1,157 MOS instances (2,200 in the first loop); s a DCO cycle 7.1 at tt in the step run (read from its folder), 9.1 at ff_cold, and about 6.5 in the tt lock run, corners side by side; the tt bench did not finish in its 110 minutes (budget 4.5 s a cycle and 60 minutes at tt: missed; pending loop_cost). Device bypass is off (P5), and the deck with the co-simulated logic costs about 1.6 times the same deck with the logic's outputs held (development decks; the cause is not measured yet)
    * - R13
      - The divider turns CKV's duty error into quadrature error (75 ps at 800 MHz).
      - high
@@ -155,7 +155,7 @@ The second round, after the first loop was built.
      - high
      - the specification's two runs at every corner (a step run on transistors, a settling run
        with fitted oscillator and dividers) and the whole lock run at tt.
-     - loop bench, CI run (.ci/run, clean clone) of commit 24fe4af, schematic: step runs at every corner and the tt lock run run in CI; the settling run is built (benches/loop/runs.py, fitted stand-ins) but costs ~16 s a cycle and is not run in CI (make loop-settle; pending loop_lock); the lock run at ss_hot and ff_cold is make loop-corners, not run
+     - loop bench, CI run (.ci/run, clean clone) of commit 0790e87, schematic: step runs at every corner and the tt lock run run in CI (tt out of time, see R12); the settling run's stand-ins are now event-free analog models: 4.37 s a cycle and fitted_lock_us 0.833 at tt (development run through a serial copy of the bench's path), still not run in CI beside the tt lock run (make loop-settle; pending loop_lock); the lock run at ss_hot and ff_cold is make loop-corners, not run
    * - R19
      - The CKR-domain logic cannot open the TDC window.
      - high
@@ -234,13 +234,13 @@ Found while building the loop's runs in this issue.
      - medium
      - a phase run of the same deck reads the residual, and FREF is delayed to turn it into the
        requested error; every run checks its first phase error within 0.06 UI.
-     - loop bench, CI run (.ci/run, clean clone) of commit 24fe4af, schematic: tt lock 0.075 UI for 0.1, tt step −0.006 UI for 0; ff_cold step +0.075 UI for 0 and ss_hot step −0.167 UI for 0 (both outside 0.06: no figures). At ff_cold the residual moved with FREF's delay, as the reference-rate pulling (P5) depends on where FREF lands
+     - loop bench, CI run (.ci/run, clean clone) of commit 0790e87, schematic: tt lock 0.104 UI for 0.1, tt step +0.023 UI for 0, ff_cold step +0.023 UI for 0, ss_hot step +0.299 UI for 0 (outside 0.06: no figures; its phase run read +0.167 UI). The residual moves with FREF's delay where the loop decks are pulled (P5)
    * - P2
      - A sign check on the logic's own φ_E against FINE only tests the filter.
      - medium
      - the step run checks the sign against the stimulus: a later FREF must read negative and
        must lower FINE + DITHER below the preset code.
-     - loop bench, CI run (.ci/run, clean clone) of commit 24fe4af, schematic: tt step run, 9 cycles checked for sign, 0 wrong; count check 35 cycles, 0 wrong; ss_hot and ff_cold not judged (no step-run figures)
+     - loop bench, CI run (.ci/run, clean clone) of commit 0790e87, schematic: tt step run (read from its folder with the bench's checks), 15 cycles checked for sign and 35 counted, 0 wrong; ff_cold 10 cycles checked for sign and 35 counted, 0 wrong; ss_hot not judged (no step-run figures)
    * - P3
      - The ring's start kicks the bias, and the frequency then drifts by up to 4% over ~100 ns,
        so a preset taken from short runs misses by a few percent.
@@ -251,12 +251,12 @@ Found while building the loop's runs in this issue.
    * - P4
      - The DCO in the whole deck runs up to ~1% away from the tuning deck at the same code.
      - high
-     - device bypass off in every deck of the loop bench (P5); the preset moves by the frequency
-       error that the phase errors of a 14-cycle run in TRACK show, with the loop's own code moves
-       taken off (loop.frequency_error).
-     - loop bench, CI run (.ci/run, clean clone) of commit 24fe4af, schematic: −0.74% (tt) and
-       −0.24% (ff_cold) at the tuning's code, preset 166.9 → 186.4 at tt; the tt lock run then
-       starts at 0.075 UI (asked 0.1) with the TDC code steady over four cycles
+     - device bypass off in every deck of the loop bench (P5); the preset moves to the code at
+       which a 14-cycle run in TRACK runs at FCW f_R (P8).
+     - loop bench, CI run (.ci/run, clean clone) of commit 0790e87, schematic: −0.33% (tt), −0.69%
+       (ss_hot) and +0.02% (ff_cold) at the tuning's code; the tt lock run then starts at 0.104 UI
+       (asked 0.1), but the deck's 800 MHz code moves by 6-8 codes in the first 0.3 µs after the
+       loop closes (open, pending loop_lock_tt)
    * - P5
      - At tt the whole deck's phase error runs away after the loop closes, as if the DCO kept
        speeding up by ~1.5%; at ss_hot the TDC reads a miss in every cycle with SEL = BIN = 1.
@@ -266,11 +266,43 @@ Found while building the loop's runs in this issue.
        and kept rising; 792–793 MHz and flat with bypass off); bypass is off. The tt run then holds
        to 0.23 µs and wanders, because the ring is pulled by the reference-rate supply disturbance
        (±1.2 MHz with the phase where it lands, ~2 MHz between SEL 0 and 5): damped supply
-       resonance, filtered ring supply and equal mux loads are to be built (open). ss_hot: the
-       complement phase P1 is high 74% of the period and its low pulse does not pass the SEL mux;
-       the phase buffers are to be redrawn for 50% duty (open).
-     - tt: loop bench lock run, CI run of commit 24fe4af: no LOCK in 800 cycles, phase error −0.1 to
-       −0.2 UI from 0.3 µs; development decks with the logic's outputs held: 803.1–805.5 MHz over
-       500 ns at one code, bias flat. ss_hot: the phase run's deck rerun with the mux nodes
+       resonance, filtered ring supply and equal mux loads were the plan; the held decks' pull
+       came from the top's decap, 1/20 of its value (P6, fixed), but the loop decks are still
+       pulled (open). ss_hot: the complement phase P1 was high 74% of the period and its low
+       pulse did not pass the SEL mux; the phase buffers are redrawn (48.2-51.3% duty).
+     - tt: loop bench lock run, CI run of commit 0790e87: no LOCK, phase error −0.06 to −0.12 UI
+       from 0.3 to 0.87 µs with FINE 104 → 94, bench out of time; development decks with the logic's outputs
+       held and the decap right: 805.1-805.6 MHz over 600 ns at one code, bias flat. ss_hot: the
+       development frequency run and the CI run of commit 0790e87 read TDC codes 0-13, no miss
+       with SEL odd. ss_hot: the phase run's deck rerun with the mux nodes
        saved (development run): P1 high 916–932 ps of 1250, low pulse down to 0.23 V only, m01 and
        msel stuck high once SEL = 1; the same with bypass off
+   * - P6
+     - The top's on-chip decap was 1/20 of its value: the kit's MIM takes its multiplier as `m=`,
+       and `mult=` scales only its mismatch term, so VDD had 1.8 pF behind the package's 1 nH.
+     - high
+     - decaps by `m=`: ~200 pF on VDD (resonance near 250 MHz with the package, Q ~3), ~100 pF on
+       VDDO.
+     - held-logic decks of the tt deck, 300 ns (development runs): DCO spread 2.4 MHz with 1.8 pF,
+       0.4-0.6 MHz with 36 or 250 pF, and SEL 0 and 5 alike; ideal supplies 0.3 MHz
+   * - P7
+     - A sampler decision that resolves late (FREF within picoseconds of a sixth boundary) moved
+       the retimer's select after one path's output had risen, and CKR rose twice; the logic
+       counted an extra reference cycle (tt step run: phase error +7 UI, FINE at its rail).
+     - high
+     - the retimer's bin latches close at CKR's rise; at the boundaries where the select changes
+       both paths are safe. The sense stage's slow resolution is open (pending: sampler_meta).
+     - retimer bench after the change (development runs): 0 errors at tt and ss_hot, FREF slid
+       and jumped, 0.45 and 0.8 GHz and the top code. tt step run of the CI run of commit
+       0790e87 (read from its folder): 35 cycles counted, none wrong; FREF landed on no boundary
+       there, so the closed latches were not exercised.
+   * - P8
+     - The frequency run's estimate from the logic's phase errors used the tuning's LSB on codes
+       the loop moved by 25, and it carried the TDC's own errors (182.9 against 180.7-181.6 from
+       the DCO's edges in the same tt run).
+     - medium
+     - the preset is the code at which a least-squares fit of every DCO edge of the frequency run,
+       against time and the code in force, gives FCW f_R (loop.deck_code).
+     - the tt frequency run of the CI run of commit ba8e245, refitted: 181.6 (rms 0.016 cycles)
+       against the old 182.9. CI run of commit 0790e87: the tt lock run starts 0.004 UI from the
+       0.1 asked, but the code drifts after the loop closes (P5).

@@ -42,35 +42,36 @@ their tests are in `doc/design_review.rst`, the design failures in `doc/failures
 
 | # | row (signoff) | limit | figure (tt / ss_hot / ff_cold) | status | run |
 |---|---|---|---|---|---|
-| 1 | dco_fmin | ≤ 0.6 GHz | 0.566 / 0.570 / 0.562 GHz | met on the schematic | dco bench (DCO with its real loads), CI run (clean clone) of commit 24fe4af |
-| 1 | dco_fmax | ≥ 0.8 GHz | 0.859 / 0.879 / 0.878 GHz | met on the schematic | dco bench, CI run (clean clone) of commit 24fe4af |
-| 1 | dco_overlap | ≥ 1 MHz | 28.8 / 26.5 / 33.1 MHz | met on the schematic | dco bench, CI run (clean clone) of commit 24fe4af |
+| 1 | dco_fmin | ≤ 0.6 GHz | 0.565 / 0.569 / 0.561 GHz | met on the schematic | dco bench (DCO with its real loads), CI run (clean clone) of commit 0790e87 |
+| 1 | dco_fmax | ≥ 0.8 GHz | 0.856 / 0.876 / 0.875 GHz | met on the schematic | dco bench, CI run (clean clone) of commit 0790e87 |
+| 1 | dco_overlap | ≥ 1 MHz | 28.6 / 26.3 / 33.2 MHz | met on the schematic | dco bench, CI run (clean clone) of commit 0790e87 |
 | 2 | loop_bandwidth | 1.2–1.9 MHz | — | not built: the model bench | — |
 | 2 | loop_peaking | ≤ 2 dB | — | not built: the model bench | — |
 | 3 | jitter | ≤ 15 ps rms | — | not built: the model bench | — |
 | 4 | lock_time | ≤ 15 µs | — | not built: the model bench | — |
 | 5 | quadrature | ±10 ps at 3σ | — | not built: the quad bench and the dcc | — |
-| 6 | ref_spur | ≤ −35 dBc | −54.5 / — / — dBc (step runs) | not met: no step-run figure at ss_hot or ff_cold (pending) | loop bench, step runs, CI run (clean clone) of commit 24fe4af |
-| 7 | power | ≤ 9 mW | — | not met: the tt lock run has no locked end (pending) | loop bench, tt lock run, CI run (clean clone) of commit 24fe4af |
+| 6 | ref_spur | ≤ −35 dBc | — / — / −52.7 dBc (step runs) | not met: no step-run figure at ss_hot (start missed), tt bench out of time (its step-run folder reads −52.3 dBc) (pending) | loop bench, step runs, CI run (clean clone) of commit 0790e87 |
+| 7 | power | ≤ 9 mW | — | not met: the tt lock run has no locked end (pending) | loop bench, tt lock run, CI run (clean clone) of commit 0790e87 |
 | S | jitter_stretch | ≤ 11 ps rms | — | not built: the model bench | — |
-| — | loop_lock_tt | ≤ 15 µs | — (no LOCK in the 800 cycles: the run starts at 0.075 UI for 0.1 and holds within 0.04 UI to 0.23 µs, then the phase error wanders to −0.1 to −0.2 UI as the ring is pulled by the reference-rate disturbance) | not met (pending, four attempts in doc/failures.md) | loop bench, tt lock run, CI run (clean clone) of commit 24fe4af; the same run by `make loop`, transient doc/plots/lock_transient_tt_fcw8.png |
-| — | loop_lock | ≤ 15 µs | 0.833 µs at tt (settling deck, development run); ss_hot, ff_cold not run | not run in CI: the settling deck costs 4.4 s a DCO cycle, ~60 minutes a corner, beside the tt lock run (`make loop-settle`) | settling deck through a serial copy of the loop bench's path, tt, stand-ins of this commit |
-| — | loop_cycles | 0 | 0 / — / — | not met: no step-run figures at ss_hot (P1's duty there) or ff_cold (its start missed by 0.075 UI; doc/failures.md) | loop bench, step runs, CI run (clean clone) of commit 24fe4af |
-| — | loop_cycles_run | ≥ 10 | 35 / — / — | not met at ss_hot and ff_cold, as loop_cycles | loop bench, step runs, CI run (clean clone) of commit 24fe4af |
+| — | loop_lock_tt | ≤ 15 µs | — (no LOCK: the run starts at 0.104 UI for 0.1, reaches +0.02 UI at 0.2 µs, then drifts to −0.06 to −0.12 UI as the deck's 800 MHz code moves by ~8 codes; the bench ran out of its 110 minutes at 0.87 µs of the run) | not met (pending, six attempts in doc/failures.md) | loop bench, tt lock run, CI run (clean clone) of commit 0790e87; transient doc/plots/lock_transient_tt_fcw8.png from that run's monitor log |
+| — | loop_lock | ≤ 15 µs | 0.833 µs at tt (settling deck, development run); ss_hot, ff_cold not run | not run in CI: the settling deck costs 4.4 s a DCO cycle, ~60 minutes a corner, beside the tt lock run (`make loop-settle`) | settling deck through a serial copy of the loop bench's path, tt, stand-ins of commit 0790e87 |
+| — | loop_cycles | 0 | — / — / 0 | not met: no step-run figures at ss_hot (start missed), tt bench out of time (its step-run folder: 0 of 35) | loop bench, step runs, CI run (clean clone) of commit 0790e87 |
+| — | loop_cycles_run | ≥ 10 | — / — / 35 | not met at tt and ss_hot, as loop_cycles | loop bench, step runs, CI run (clean clone) of commit 0790e87 |
 | — | model_agreement | ≤ 20 % | — | not built: the model | — |
-| — | logic_bench | 0 failures | 0 failures (3 listed misses: R1's 100 ps bound) | met | rtl bench, CI run (clean clone) of commit 24fe4af |
-| — | review_case1, review_case3 (project) | 0 failures | 0 of 16, 0 of 4 | met | rtl bench, CI run (clean clone) of commit 24fe4af |
+| — | logic_bench | 0 failures | 0 failures (3 listed misses: R1's 100 ps bound) | met | rtl bench, CI run (clean clone) of commit 0790e87 |
+| — | review_case1, review_case3 (project) | 0 failures | 0 of 16, 0 of 4 | met | rtl bench, CI run (clean clone) of commit 0790e87 |
 | — | logic_setup, logic_hold, logic_drc, logic_lvs | ≥ 0 ns, 0 | — | not built: the logic's OpenROAD flow | — |
 
-That CI run ended SIGNOFF OPEN after about 110 minutes (signoff 6,508 s). The loop bench's own
-figures from it: the whole deck in TRACK ran −0.74% (tt) and
-−0.24% (ff_cold) from the tuning deck at the tuning's code, and the preset moved by it (at ss_hot
-the TDC misses, so the figure there means nothing); step runs start at −0.01 / −0.17 (asked 0: no
-figures) / +0.075 UI (asked 0: no figures, because the reference-rate pulling moves the residual
-with FREF's delay) and cost 6.0 / — / — s a DCO cycle, and the tt lock run 5.5 s (budget 4.5
-at tt, 5.5 elsewhere: missed). The lock transient of the transistor loop at tt,
-doc/plots/lock_transient_tt_fcw8.png, is the same run made by `make loop` (benches/loop/main.py,
-development run on the loop bench of commit 2d61580, which 24fe4af keeps); it does not lock. The
+That CI run ended SIGNOFF OPEN. The tt loop bench ran out of its 110 minutes: the frequency and
+phase runs took ~32 minutes beside the other corners and the dco benches, and the 832-cycle lock
+run ran at about 6.5 s a DCO cycle (budget 4.5), so CI holds no tt loop figure. The tt step run
+had finished inside the bench, and its folder, read afterwards with the bench's own checks, gives
+a start at +0.023 UI, 0 of 35 cycles wrong and −52.3 dBc at 7.1 s a cycle. The ff_cold step run
+started at +0.023 UI and cost 9.1 s a cycle; at ss_hot the step run started at +0.299 UI for 0 and
+printed no figures. The frequency runs moved the presets by −0.33 / −0.69 / +0.02% from the
+tuning's codes. The lock transient of the transistor loop at tt,
+doc/plots/lock_transient_tt_fcw8.png, is drawn by benches/loop/plot_lock.py from that CI run's
+lock-run monitor log, which ends at 0.87 µs where the bench was stopped; it does not lock. The
 behavioural loop's lock from reset is doc/plots/lock_transient_behavioural_tt_fcw8.png.
 
 The loop bench (benches/loop) starts every transistor run in TRACK from the corner's own preset:
@@ -87,20 +88,21 @@ deck runs with ngspice's device bypass off, which otherwise lets the bias creep 
 (doc/failures.md).
 
 Figures of the blocks, from their own benches (benches/<block>/, plain ngspice decks) in
-development runs on the blocks of commit e1803e3, on the schematic, not in CI:
+development runs on the blocks of commit e1803e3, on the schematic, not in CI, except where a row
+names its run. The retimer's bin latches now close at CKR (commit 0790e87); its bench gave 0
+errors at tt and ss_hot after that change, and ff_cold was run only on an earlier form of it:
 
 | block | figure (tt / ss_hot / ff_cold) | bench |
 |---|---|---|
-| dco | fmin 0.566 / 0.570 / 0.563 GHz, fmax 0.859 / 0.879 / 0.878 GHz, overlap 28.8 / 26.5 / 33.1 MHz, top code 1.34 / 1.24 / 1.44 GHz, LSB 0.30 / 0.31 / 0.31 MHz, DNL 0.94 / 2.05 / 1.75 LSB, DCO power 1.65 / 1.48 / 1.82 mW | dco (with its real loads; also run by CI) |
+| dco | fmin 0.565 / 0.569 / 0.561 GHz, fmax 0.856 / 0.876 / 0.875 GHz, overlap 28.6 / 26.3 / 33.2 MHz, top code 1.33 / 1.23 / 1.43 GHz, LSB 0.30 / 0.31 / 0.31 MHz, DNL 0.95 / 2.14 / 1.44 LSB, DCO power 1.88 / 1.74 / 2.05 mW (CI run of commit 0790e87) | dco (with its real loads) |
 | tdc | step 18.0 / 23.0 / 14.1 ps, DNL ≤ 0.19 LSB, span 575 / 735 / 452 ps, windowed power 1.01 / 0.94 / 1.08 mW | tdc |
 | tdc_window | opens 0.86–1.78 / 0.84–1.76 / 0.88–1.79 T_V before FREFD at 0.8 GHz, counts right to the top code | tdcwin |
 | counter | counts right to 2.4 / 1.8 / ≥ 2.6 GHz | counter |
 | retimer | no skipped or doubled CKR, BINL right; CKR lags FREFD 1.30–2.27 / 1.42–2.39 / 1.22–2.19 T_V at 0.8 GHz | retimer |
 | predictor | sampler and TDC input within 0–6 ps; BIN early by up to ~55 ps at the boundaries of sixths 3–5 (listed miss) | predictor |
 
-MOS instances of the whole deck (an instance with `m=` counts once): 1,145 against 2,200 in the
-first loop (loop bench, every corner): TDC 404, predictor 199, counter 143, DCO 138, retimer 100,
-tdc_window 97, divider 32, output buffers 4 × 4, bias 14.
+MOS instances of the whole deck (an instance with `m=` counts once): 1,157 against 2,200 in the
+first loop (loop bench, CI run (clean clone) of commit 0790e87).
 
 ## Commands
 

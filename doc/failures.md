@@ -413,3 +413,18 @@ FREFD at 0.8 GHz. The step deck was rerun only with an earlier form of the fix (
 CKR, dropped for the latch change); that rerun did not reproduce the late decision (BIN settled
 0.8 ns after FREFD), so the step deck has exercised neither form. The sense
 stage's slow resolution itself is open (signoff/pending: sampler_meta).
+
+**The tt lock run does not hold lock: sixth attempt, and the tt loop bench out of time (open).**
+CI run of commit 0790e87 (phase buffers redrawn, bin latches closed at CKR, preset from the fit of
+the frequency run's edges): the preset moved from the tuning's 92.2 to 101.0 (band 20); the lock
+run started at 0.104 UI for 0.1, came to +0.02 UI at 0.2 µs with FINE 102-104, then drifted to
+−0.06 to −0.12 UI with FINE at 94-98 from 0.3 to 0.87 µs and SEL 0 in place of SEL 5, as in the fifth
+attempt. The tt loop bench did not finish in its 110 minutes: the frequency run took ~24 minutes
+and the phase run ~8 beside the other corners' runs and the dco benches, and the lock run ran at
+about 6.5 s a DCO cycle, so CI has no tt figure. The tt step run finished inside the bench and its
+folder was evaluated afterwards with the bench's own checks (loop.count_check, loop.sign_check,
+loop.spur_dbc): start +0.023 UI, 35 cycles count-checked and 15 sign-checked, none wrong, spur
+−52.3 dBc, 7.1 s a DCO cycle. At ss_hot the phase run read +0.167 UI and the step run, FREF
+delayed for it, started at +0.299 UI (no figures): the residual does not carry over between the
+two runs there. Both the drift of the 800 MHz code after the loop closes and the run's cost are
+open (signoff/pending: loop_lock_tt, loop_cost).
