@@ -12,9 +12,10 @@
 * the lowest band (0.45 GHz) keeps to 1.1 ns. They do not regenerate: the unselected path can come
 * out metastable, and the NAND mux holds it off.
 * The bin latches are transparent while FREFD is high and CKR low, and hold from CKR's rise and
-* while FREFD is low, when the sampler clears BIN to 1. Each cycle therefore starts on path F, and the select moves to path R only when
-* BIN settles, well before path F's earliest output a period after FREF. With both mux inputs low
-* a moving select cannot glitch CKR.
+* while FREFD is low, when the sampler clears BIN to 1. Each cycle therefore starts on path F, and
+* the select moves to path R when BIN settles, normally well before path F's earliest output a
+* period after FREF. With both mux inputs low a moving select cannot glitch CKR, and once CKR has
+* risen the select no longer moves.
 * Frame: CKV and CKVB are the predictor's CKVD and CKVBD, its replica-delayed P0 and P3 buffered
 * (XV0/XV0D). The sampler decides FREFD + d_K (its clock buffer XK0/XK1) against pd0, and a first
 * flop here decides its D against CKV + d_buf (XV0/XV0D). FREFD reaches both first flops through
