@@ -1,8 +1,10 @@
 # tramway-clock: build and check.
 #   make            leaf netlists and cell netlists (what the benches and signoff read)
-#   make loop       the main job: the whole transistor lock run at tt, FCW 8, and its PNG
-#   make loop-corners  the same run at ss_hot and ff_cold (results recorded in doc/)
-#   make loop-settle   the settling run (fitted oscillator and dividers) at every corner
+#   make loop       the main job: the loop bench's whole transistor run at tt, FCW 8, and its PNG
+#   make loop-corners  the same run at ss_hot and ff_cold
+#   make pull       the pull run at every corner (codes held 4 MHz off, FREF sliding one UI)
+#   make loop-long  800 DCO cycles from a 0.1 UI phase error to the lock detector's LOCK, tt
+#   make loop-settle   the run with fitted oscillator, counter and divider at every corner
 #   make lock-behavioural  the behavioural loop (stand-ins, real RTL) at tt, FCW 8, and its lock PNG
 #   make rtl        the logic's Verilator bench
 #   make signoff    signoff run signoff/adpll.toml (the project's sign-off)
@@ -18,7 +20,7 @@ LEAVES      := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCH))
 BLOCKS      := $(filter-out blocks/adpll.spice,$(wildcard blocks/*.spice))
 CELLS       := $(patsubst blocks/%.spice,build/cells/%.spice,$(BLOCKS))
 
-.PHONY: all leaves cells loop loop-corners loop-settle lock-behavioural rtl signoff test clean
+.PHONY: all leaves cells loop loop-corners pull loop-long loop-settle lock-behavioural rtl signoff test clean
 all: cells
 
 leaves: $(LEAVES)
@@ -41,6 +43,15 @@ loop-corners: cells
 	$(PYTHON) benches/loop/main.py --corner ff_cold --fcw 8 >build/loop_ff_cold.out 2>&1 & b=$$!; \
 	wait $$a; ra=$$?; wait $$b; rb=$$?; cat build/loop_ss_hot.out build/loop_ff_cold.out; \
 	test $$ra -eq 0 && test $$rb -eq 0
+
+pull: cells
+	@mkdir -p build
+	for c in tt ss_hot ff_cold; do \
+	  $(PYTHON) benches/loop/main.py --corner $$c --fcw 8 --run pull >build/pull_$$c.out 2>&1 & \
+	done; wait; cat build/pull_*.out
+
+loop-long: cells
+	$(PYTHON) benches/loop/main.py --corner tt --fcw 8 --run long
 
 loop-settle: cells
 	@mkdir -p build

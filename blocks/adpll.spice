@@ -1,15 +1,19 @@
 * tramway-clock top: the whole ADPLL, one subcircuit.
 * Blocks are the leaf cells of blocks/*.spice; the logic is the subcircuit `logic` (synthesised
 * SystemVerilog in the product; in the benches, the RTL itself run by ngspice's d_cosim from
-* benches/common/logic.spice). VDD feeds the bias, ring and every DCO-rate block and the logic; VDDO
-* feeds the four output buffers. FCW0..3 stand for the register block's FCW until that block exists.
+* benches/common/logic.spice). VDDA and VSSA feed the bias and the DCO alone, on pins of their own:
+* the starved ring's frequency moves ~0.8 MHz a mV of its supply, and the TDC window's burst, the
+* flops and the logic, drawn through a shared package return, moved it by ~1.7 MHz between the
+* forced and the gated window and with FREF's landing phase. VDD feeds every other DCO-rate block
+* and the logic, VDDO the four output buffers. FCW0..3 stand for the register block's FCW until that
+* block exists.
 * Internal nets carry the wire capacitors of architecture.md (2 fF + 0.5 fF a fan-out; CKV 5 fF)
 * until the top is drawn.
-.subckt adpll VDD VDDO VSS FREF RST_N FCW0 FCW1 FCW2 FCW3 I Q IB QB LOCK
+.subckt adpll VDD VDDA VDDO VSS VSSA FREF RST_N FCW0 FCW1 FCW2 FCW3 I Q IB QB LOCK
 * bias: always on (the logic never gates bias or DCO)
-xbias VDD VSS VDD VBN VBP bias
+xbias VDDA VSSA VDDA VBN VBP bias
 * DCO: band and fine codes from the logic; six phases for the predictor, CKV/CKVB for counter, retimer, divider
-xdco VDD VSS VBN VBP BAND0 BAND1 BAND2 BAND3 BAND4 FINE0 FINE1 FINE2 FINE3 FINE4 FINE5 FINE6 FINE7 DITHER P0 P1 P2 P3 P4 P5 CKV CKVB dco
+xdco VDDA VSSA VBN VBP BAND0 BAND1 BAND2 BAND3 BAND4 FINE0 FINE1 FINE2 FINE3 FINE4 FINE5 FINE6 FINE7 DITHER P0 P1 P2 P3 P4 P5 CKV CKVB dco
 * sampler + predictor: FREF through the dummy mux to FREFD; BIN of this edge; SEL phase into the TDC;
 * CKVD/CKVBD, P0/P3 delayed as the sampler sees them, clock the retimer and the counter, so that the
 * sampler, the retimer and the TDC measure FREF in one frame
@@ -44,9 +48,12 @@ cw_ten TDC_EN VSS 2.5f
 cw_ckvbd CKVBD VSS 2.5f
 * on-chip decoupling, MIM ~2 fF/um^2. The kit's MIM takes its multiplier as m=; its mult= only scales
 * the mismatch term. 111 x 900 um^2 (~200 pF) on VDD puts the package resonance (2 nH through VDD and
-* the shared ground) near 250 MHz, between the reference's second and third harmonics and far below
-* the ring, with Q ~3 from the package's 1 ohm. 56 x 900 um^2 (~100 pF) on VDDO puts its resonance near
+* its return) near 250 MHz, between the reference's second and third harmonics and far below the
+* ring, with Q ~3 from the package's 1 ohm. 56 x 900 um^2 (~100 pF) on VDDO puts its resonance near
 * 350 MHz, far below the 1.2-1.6 GHz at which the four quadrature buffers draw their edges' charge.
+* 56 x 900 um^2 on VDDA holds the ring's own rail; its current is nearly constant, so the package's
+* drop on it does not move with the loop.
 xdec1 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=111
 xdec2 VDDO VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=56
+xdec3 VDDA VSSA sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=56
 .ends adpll

@@ -20,6 +20,15 @@
 //           edge from this edge's R_V, eps and c, as the ACQUIRE preset does. From then on the pins
 //           are the logic's own. The stage registers of the phase detector have been filled by
 //           then, because they run from reset whatever the state.
+//   RELEASE_EDGE > 0: the loop runs open from the deposit on, as the register block's open-loop
+//           override will: the filter sees no valid phase error, so FINE and DITHER hold the
+//           integrator's code and fraction, while SEL follows the predictor. FORCE is held high
+//           until edge GATE_EDGE, then the window runs in TRACK's timing. Just after edge
+//           RELEASE_EDGE the integrator is loaded from release.txt (one integer, Q16, written by
+//           the bench while ngspice is paused); R_R is aligned again just after edge
+//           RELEASE_EDGE + ALIGN_AFTER, which lets FREF's edges move between the two, and the
+//           filter takes phase errors from the first edge whose capture follows the alignment.
+//           HOLD_OPEN = 1 keeps the loop open after the release (the pull run).
 // Monitor log: logic.log in the folder ngspice runs in (the run folder), one line a CKR edge:
 //   time_ps state band fine dither sel bin binl code phi_e lock rv
 // sampled just before each CKR rising edge takes effect: sel is the SEL that was applied for
@@ -34,7 +43,11 @@ module logic_cosim #(
   parameter int PRESET      = 0,
   parameter int PRESET_BAND = 16,
   parameter int PRESET_YI   = 0,
-  parameter int PRESET_EDGE = 3
+  parameter int PRESET_EDGE = 3,
+  parameter int GATE_EDGE    = 0,
+  parameter int RELEASE_EDGE = 0,
+  parameter int ALIGN_AFTER  = 2,
+  parameter int HOLD_OPEN    = 0
 ) (
   input  wire [17:0]      din,
   input  wire [31:0]      dthl,
@@ -77,27 +90,47 @@ module logic_cosim #(
   // start in TRACK from preset codes
   localparam int PRESET_FINE = 128 + (PRESET_YI >>> 16);
   integer edges = 0;
+  integer fd_rel, n_rel, yi_rel;
   reg     preset_done = (PRESET == 0);
-  always @(posedge ckr) if (rst_n && PRESET != 0 && !preset_done) begin
+  reg     force_hold  = (PRESET != 0 && RELEASE_EDGE > 0);
+  always @(posedge ckr) if (rst_n && PRESET != 0) begin
     edges = edges + 1;
+    #1;
     if (edges == PRESET_EDGE) begin
-      #1;
       u_logic.u_seq.state   = 3'd5;
       u_logic.u_bs.band     = 5'(PRESET_BAND);
+      u_logic.u_bs.band_d   = 5'(PRESET_BAND);
       u_logic.u_pi.yi_q     = 26'(PRESET_YI);
       u_logic.u_pi.intg_q   = '0;
       u_logic.u_pi.acc_q    = '0;
       u_logic.u_pi.fine     = 8'(PRESET_FINE);
       u_logic.u_pd.align_q  = 1'b1;
+      if (RELEASE_EDGE > 0) force u_logic.u_pi.phi_valid = 1'b0;
       preset_done = 1'b1;
     end
+    if (edges == GATE_EDGE) force_hold = 1'b0;
+    if (RELEASE_EDGE > 0 && edges == RELEASE_EDGE) begin
+      fd_rel = $fopen("release.txt", "r");
+      if (fd_rel == 0) $fatal(1, "logic_cosim: no release.txt at the release edge");
+      n_rel = $fscanf(fd_rel, "%d", yi_rel);
+      $fclose(fd_rel);
+      if (n_rel != 1) $fatal(1, "logic_cosim: release.txt holds no integrator value");
+      u_logic.u_pi.yi_q    = 26'(yi_rel);
+      u_logic.u_pi.intg_q  = '0;
+    end
+    if (RELEASE_EDGE > 0 && edges == RELEASE_EDGE + ALIGN_AFTER) u_logic.u_pd.align_q = 1'b1;
+    // the capture made while R_R is aligned reaches the filter two edges on, so the phase error
+    // is let in after it
+    if (RELEASE_EDGE > 0 && HOLD_OPEN == 0 && edges == RELEASE_EDGE + ALIGN_AFTER + 2)
+      release u_logic.u_pi.phi_valid;
   end
 
   wire [4:0] band_o   = held ? band_h : !preset_done ? 5'(PRESET_BAND) : band;
   wire [7:0] fine_o   = held ? fine_h : !preset_done ? 8'(PRESET_FINE) : fine;
   wire       dither_o = held ? 1'b0   : !preset_done ? 1'b0 : dither;
+  wire       force_o  = force_hold | tdc_force;
 
-  assign dout = {band_o, fine_o, dither_o, sel, tdc_force, tdc_win, lock};
+  assign dout = {band_o, fine_o, dither_o, sel, force_o, tdc_win, lock};
 
   // monitor: one line per CKR rising edge
   integer fd;

@@ -1,16 +1,19 @@
 # ------------------------------------------------------------------------------------------------
-# loop.py  transistor loop runs started in TRACK from preset codes
+# loop.py  the loop bench's deck, its pauses and its measurements
 # ------------------------------------------------------------------------------------------------
 """Decks, runs and measurements of the loop bench.
 
-A run starts the corner's whole ADPLL (blocks/adpll.spice, the logic as the RTL by d_cosim) in
-TRACK from the corner's lock state. The preset comes from the same corner in the same bench run:
-the tuning deck measures the loaded DCO at a few codes, the band whose 800 MHz code lies nearest
-mid-range is kept, and the fine code is taken to a fraction of an LSB (the fraction through the
-integrator and the sigma-delta DITHER). A short phase run of the same deck gives the phase error
-that R_R's alignment leaves, and FREF is then delayed so that the run starts at the phase error
-it asks for.
+A run is the corner's whole ADPLL (blocks/adpll.spice, the logic as the RTL by d_cosim) in one
+ngspice process. The band, the fine code and the LSB come from a short tuning deck of the DCO with
+its loads; the whole deck then runs open-loop at that code (FINE and DITHER from the integrator,
+SEL from the predictor), first with the TDC window forced open as outside TRACK, then in TRACK's
+timing. ngspice pauses before the release edge, and the bench reads the deck's own frequency from
+a ring node's edges (release.py): the integrator is loaded with the code that gives FCW f_R, and FREF's
+later edges are delayed so that the phase error starts near zero. After a few cycles in lock,
+ngspice pauses again and FREF's delay steps across a sixth boundary, and the run goes on until
+the phase error has settled.
 """
+import json
 import math
 import os
 import pathlib
@@ -21,35 +24,66 @@ import time
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 F_REF = 100e6
-T_FREF0 = 40e-9         # first FREF rising edge: the bias settles for the first 40 ns
 T_RST = 2e-9            # RST_N release
 FRAC = 256              # phi_e fraction (sixths x 256)
 LOG_NAME = "logic.log"  # written by benches/common/logic_cosim.v
-PRESET_EDGE = 3         # CKR edge after which the logic's registers are deposited
-VALID_AFTER_TRACK = 3   # monitor rows from the first in TRACK to the first valid phase error
-STEP_EDGE = 10          # FREF edge from which the step run's 0.5 UI step applies
 LATENCY_ROWS = 1        # monitor rows from a phase error to the FINE it sets
+PHI_ROWS = 3            # monitor rows from a CKR edge to the row that shows its phase error
 SIGN_THRESHOLD = 1 / 8  # UI: phase errors checked for the sign of FINE's move
+LOCK_WINDOW = 1 / 16    # UI: the lock detector's window
+LOCK_HOLD = 12          # reference cycles the phase error must hold inside it
 T_BIAS_SETTLE = 120e-9  # the tuning's run to the bias's running mean
-FREQ_MIN_CYCLES = 6     # reference cycles in TRACK that the deck's code needs
-# the bias block's nodes started at their running mean: its outputs, then the nodes of its
-# self-biased loop, which settle over ~60 ns if only the outputs are set
-BIAS_NODES = ["VBN", "VBP", "xbias.pg", "xbias.rs", "xbias.su"]
+
+# the run, in FREF edges (edge 0 at T_FREF0; CKR edge e is made by FREF edge e - 1)
+T_FREF0 = 10e-9         # the ring starts at t = 0 from .ic, the bias held for its first 5 ns
+PRESET_EDGE = 3         # CKR edge after which the registers are deposited (open loop)
+GATE_EDGE = 6           # CKR edge from which the window runs in TRACK's timing
+RELEASE_EDGE = 13       # CKR edge after which the integrator takes the release code
+ALIGN_AFTER = 2         # CKR edges from the release to R_R's alignment (FREF has moved by then)
+LOCK_FROM = 14          # first FREF edge in lock: moved, and at the release code
+FORCED_CYCLES = (1, 5)  # FREF edges bounding the frequency read with the window forced
+GATED_CYCLES = (6, 11)  # FREF edges bounding the frequency read in TRACK's timing (the tuning)
+STEP_FREF = 20          # first FREF edge after the step
+END_FREF = 43           # last FREF edge of the run
+STEP_UI = 0.2           # FREF's delay step: more than 1/8 UI, so it crosses a sixth boundary
+
+
+def bias_nodes(netlist):
+    """Every node of the bias block but its rails and enable, as the decks name them: the bias is
+    started at its running mean on all of them, because its self-biased loop and filters settle
+    over tens of ns if only the outputs are set."""
+    text = re.sub(r"\n\+", " ", pathlib.Path(netlist).read_text())
+    body = re.search(r"^\.subckt\s+bias\s+(.*?)$(.*?)^\.ends", text, re.M | re.S | re.I)
+    if not body:
+        raise SystemExit("loop: no bias subcircuit in the netlist")
+    ports = body.group(1).split()
+    if ports[:5] != ["VDD", "VSS", "EN", "VBN", "VBP"]:
+        raise SystemExit(f"loop: the bias's ports are {ports}")
+    nodes = []
+    for line in body.group(2).splitlines():
+        words = re.split(r"\s[$;]", " " + line)[0].split()
+        if not words or words[0][0] not in "xXrRcC":
+            continue
+        instance = words[0][0] in "xX"
+        words = [w for w in words[1:] if "=" not in w]
+        for n in (words[:-1] if instance else words[:2]):
+            if n not in nodes and n not in ("VDD", "VSS", "EN", "0"):
+                nodes.append(n)
+    return ["VBN", "VBP"] + [f"xbias.{n}" for n in nodes if n not in ("VBN", "VBP")]
 
 
 # ---------------------------------------------------------------- deck parts
 
-def logic_build(run_dir, preset=None):
-    """Compile the RTL and the d_cosim wrapper for Icarus into the run folder."""
+def logic_build(run_dir, params):
+    """Compile the RTL and the d_cosim wrapper for Icarus into the run folder; params go to
+    iverilog -P (wrapper's and the logic's parameters, by instance path)."""
     rtl = sorted(str(p) for p in (ROOT / "rtl").glob("*.sv"))
     wrap = str(ROOT / "benches/common/logic_cosim.v")
-    params = []
-    if preset:
-        params = ["-P", "logic_cosim.PRESET=1", "-P", f"logic_cosim.PRESET_BAND={preset['band']}",
-                  "-P", f"logic_cosim.PRESET_YI={preset['yi']}",
-                  "-P", f"logic_cosim.PRESET_EDGE={PRESET_EDGE}"]
+    args = []
+    for k, v in params.items():
+        args += ["-P", f"logic_cosim.{k}={v}"]
     out = pathlib.Path(run_dir) / "logic.vvp"
-    r = subprocess.run(["iverilog", "-g2012"] + params + ["-o", str(out)] + rtl + [wrap],
+    r = subprocess.run(["iverilog", "-g2012"] + args + ["-o", str(out)] + rtl + [wrap],
                        capture_output=True, text=True)
     if r.returncode != 0:
         sys.stderr.write(r.stdout + r.stderr)
@@ -132,7 +166,8 @@ def mos_instances(netlist):
 
 
 def supply_text():
-    return """* supplies through the package: 0.5 ohm + 1 nH each, one package ground
+    return """* supplies through the package: 0.5 ohm + 1 nH a pin; VDD and VDDO share one return, the
+* DCO's VDDA has its own
 vsup vsup 0 {vdd}
 rpv vsup vdd_p 0.5
 lpv vdd_p VDD 1n
@@ -140,47 +175,57 @@ rpo vsup vddo_p 0.5
 lpo vddo_p VDDO 1n
 rpg VSS vss_p 0.5
 lpg vss_p 0 1n
+rpa vsup vdda_p 0.5
+lpa vdda_p VDDA 1n
+rga VSSA vssa_p 0.5
+lga vssa_p 0 1n
 """
 
 
-def fref_text(edges, vdd, t_end):
-    """FREF: 50 ps edges at the given rising times, 5 ns high, through 100 ohm (the pad buffer)."""
-    pts, level = [(0.0, 0.0)], 0.0
-    for t in edges:
-        for t0, v0, v1 in ((t - 25e-12, 0.0, vdd), (t + 5e-9 - 25e-12, vdd, 0.0)):
-            if t0 + 50e-12 < t_end:
-                pts += [(t0, v0), (t0 + 50e-12, v1)]
-                level = v1
-    pts.append((t_end, level))
-    words = [f"{a:.6e} {b:g}" for a, b in pts]
-    body = "\n".join("+ " + " ".join(words[k:k + 4]) for k in range(0, len(words), 4))
-    return f"vfref fref_s VSS pwl(\n{body})\nrfref fref_s FREF 100\n"
+def fref_text(vdd, t_v, delay=0.0):
+    """FREF: a 100 MHz pulse with 50 ps edges, 5 ns high, through 100 ohm (the pad buffer). The
+    pauses move its delay, which moves every later edge."""
+    return (f"vfref fref_s VSS pulse(0 {vdd} {pulse_delay(delay)} 50p 50p 4.95n 10n)\n"
+            "rfref fref_s FREF 100\n")
 
 
-def fref_edges(n, delay, t_v, step_edge=None, step_ui=0.0):
-    edges = []
-    for k in range(n):
-        t = T_FREF0 + delay + k / F_REF
-        if step_edge is not None and k >= step_edge:
-            t += step_ui * t_v
-        edges.append(t)
-    return edges
+def pulse_delay(delay):
+    """The pulse's delay for a FREF delay: edge k rises through mid-swing at T_FREF0 + k/f_R + delay."""
+    return f"{T_FREF0 + delay - 25e-12:.6e}"
 
 
-def top_deck(header, netlist, top, fcw, vdd, tstop, edges, saves, ring_ic=True, bias=None):
-    t_v = 1 / (fcw * F_REF)
+def fref_time(k, delay):
+    return T_FREF0 + k / F_REF + delay
+
+
+def top_deck(header, netlist, top, fcw, vdd, plan, saves):
+    """The whole deck, one run. At each pause ngspice writes the ring node so far and runs release.py,
+    which writes the logic's release.txt and FREF's next delay (fref<n>.raw, one vector td); the
+    delay is loaded into the FREF source, and the run resumes."""
     bits = [(fcw >> i) & 1 for i in range(4)]
     fcw_src = "\n".join(f"vfcw{i} FCW{i} VSS {{{b}*vdd}}" for i, b in enumerate(bits))
+    step = 1 / (fcw * F_REF) / 50
+    tran = f"tran {step:.4g} {plan['tstop']:.6e} 0 {step:.4g}"
+    control = []
+    for n, t_pause in enumerate(plan["pauses"]):
+        control += [f"stop when time > {t_pause:.6e}", tran if n == 0 else "resume", "delete all",
+                    "rusage time", f"wrdata part{n}.txt v({ring_node(plan['kind'])})",
+                    f"shell {sys.executable} {ROOT}/benches/loop/release.py {n}",
+                    f"load fref{n}.raw", 'set fref_td = "$&td"', "setplot tran1",
+                    f"alter @vfref[pulse] = [ 0 {vdd} $fref_td 50p 50p 4.95n 10n ]"]
+    control += ["resume" if plan["pauses"] else tran, "rusage time",
+                f"wrdata out.txt {' '.join(saves)}"]
+    control = "\n".join(control)
     return f"""tramway-clock loop bench run (written by benches/loop/loop.py)
 .include {header}
 .include {netlist}
 .include {top}
 .include {ROOT}/benches/common/logic.spice
 {supply_text()}
-{fref_text(edges, vdd, tstop)}
+{fref_text(vdd, 1 / (fcw * F_REF))}
 vrst RST_N VSS pwl(0 0 {T_RST} 0 {T_RST + 50e-12} {{vdd}})
 {fcw_src}
-xtop VDD VDDO VSS FREF RST_N FCW0 FCW1 FCW2 FCW3 I Q IB QB LOCK adpll
+xtop VDD VDDA VDDO VSS VSSA FREF RST_N FCW0 FCW1 FCW2 FCW3 I Q IB QB LOCK adpll
 * the logic's supply charge: its 1 mW budget (P/f_R a cycle) drawn while CKR is high
 blogic VDD VSS i={{2*1e-3/vdd}}*max(0,min(1,v(xtop.CKR,VSS)/{{vdd}}))
 * 100 fF output loads
@@ -188,20 +233,33 @@ cli I VSS 100f
 clq Q VSS 100f
 clib IB VSS 100f
 clqb QB VSS 100f
-{ic_text() if ring_ic else "* oscillator and divider are stand-ins: no initial state to set"}
-{bias_ic(bias, "xtop.")}
+{ic_text() if plan["kind"] == "transistor" else "* oscillator and divider are stand-ins: no state to set"}
+{bias_ic(plan["bias"], "xtop.")}
 * Device bypass stays off: with it on, the bias nodes crept with the time-step pattern and the ring
-* ran 0.8 to 5% fast, more with finer steps.
-.options method=trap klu bypass=0
+* ran 0.8 to 5% fast, more with finer steps. ngspice sets trtol to 1 once a deck has event-driven
+* instances (the logic's bridges), which gave 2.4 times the time points of the same deck with its
+* logic as constant sources; xtrtol keeps the analog deck's own truncation tolerance.
+.options method=trap klu bypass=0 xtrtol=7
 .control
 set num_threads=1
 save {' '.join(saves)}
-tran {t_v / 50:.4g} {tstop:.6e} 0 {t_v / 50:.4g}
-rusage time
-wrdata out.txt {' '.join(saves)}
+{control}
 .endc
 .end
 """
+
+
+def write_delay(path, delay):
+    """FREF's delay as an ASCII raw file of one vector, td, for ngspice's load."""
+    pathlib.Path(path).write_text(
+        "Title: fref delay\nDate: -\nPlotname: fref delay\nFlags: real\nNo. Variables: 1\n"
+        f"No. Points: 1\nVariables:\n\t0\ttd\tnotype\nValues:\n 0\t{pulse_delay(delay)}\n")
+
+
+def ic_text():
+    return """* ring started in a state of its cycle; the divider's DC point is metastable (I = IB)
+.ic v(xtop.xdco.A)=0 v(xtop.xdco.B)={vdd}
+.ic v(xtop.I0)=0 v(xtop.IB0)={vdd} v(xtop.Q0)=0 v(xtop.QB0)={vdd}"""
 
 
 def bias_hold(bias, prefix=""):
@@ -214,16 +272,17 @@ def bias_hold(bias, prefix=""):
     time constant (2e-10 S by 10 ns)."""
     if bias is None:
         return "* bias from its DC point"
-    return f"""vholdn vbn_hold 0 {bias[0]:.5f}
-vholdp vbp_hold 0 {bias[1]:.5f}
+    return f"""vholdn vbn_hold 0 {bias["VBN"]:.5f}
+vholdp vbp_hold 0 {bias["VBP"]:.5f}
 bholdn {prefix}VBN vbn_hold i=v({prefix}VBN,vbn_hold)*0.1*exp(-max(0,time-2e-9)/0.4e-9)
 bholdp {prefix}VBP vbp_hold i=v({prefix}VBP,vbp_hold)*0.1*exp(-max(0,time-2e-9)/0.4e-9)"""
 
 
 def bias_ic(bias, prefix=""):
+    """bias: {node: running mean}, nodes as the tuning deck names them."""
     if bias is None:
         return "* bias from its DC point"
-    return ".ic " + " ".join(f"v({prefix}{n})={v:.5f}" for n, v in zip(BIAS_NODES, bias))
+    return ".ic " + " ".join(f"v({prefix}{n})={v:.5f}" for n, v in bias.items())
 
 
 def top_with_hold(run_dir, bias):
@@ -239,10 +298,6 @@ def top_with_hold(run_dir, bias):
     return path
 
 
-def ic_text():
-    return """* ring started in a state of its cycle; the divider's DC point is metastable (I = IB)
-.ic v(xtop.xdco.A)=0 v(xtop.xdco.B)={vdd}
-.ic v(xtop.I0)=0 v(xtop.IB0)={vdd} v(xtop.Q0)=0 v(xtop.QB0)={vdd}"""
 
 
 def tune_deck(header, netlist, vdd, codes, t_meas, bias=None):
@@ -252,9 +307,10 @@ def tune_deck(header, netlist, vdd, codes, t_meas, bias=None):
         return "\n".join(f"v{name.lower()}{k} {name}{k} VSS {{vdd*((floor({name.lower()}/{2 ** k}))"
                          f"-2*floor({name.lower()}/{2 ** (k + 1)}))}}" for k in range(n))
     runs = []
+    probes = " ".join(f"v({n})" for n in bias_nodes(netlist))
     for i, (band, fine, dither) in enumerate(codes):
         runs.append(f"alterparam band={band}\nalterparam fine={fine}\nalterparam dither={dither}\n"
-                    f"reset\ntran 20p {t_meas:.4g} 0 20p\nwrdata tune_{i}.txt v(CKV) {' '.join(f'v({n})' for n in BIAS_NODES)}\n"
+                    f"reset\ntran 20p {t_meas:.4g} 0 20p\nwrdata tune_{i}.txt v(CKV) {probes}\n"
                     "destroy all")
     control = "\n".join(runs)
     return f"""tramway-clock loop bench: DCO tuning with its loads (written by benches/loop/loop.py)
@@ -264,8 +320,8 @@ def tune_deck(header, netlist, vdd, codes, t_meas, bias=None):
 {supply_text()}
 vfref fref_s VSS pulse(0 {{vdd}} 5n 50p 50p 4.95n 10n)
 rfref fref_s FREF 100
-xbias VDD VSS VDD VBN VBP bias
-xdco VDD VSS VBN VBP BAND0 BAND1 BAND2 BAND3 BAND4 FINE0 FINE1 FINE2 FINE3 FINE4 FINE5 FINE6
+xbias VDDA VSSA VDDA VBN VBP bias
+xdco VDDA VSSA VBN VBP BAND0 BAND1 BAND2 BAND3 BAND4 FINE0 FINE1 FINE2 FINE3 FINE4 FINE5 FINE6
 + FINE7 DITHER P0 P1 P2 P3 P4 P5 CKV CKVB dco
 {bits(0, 5, "BAND")}
 {bits(0, 8, "FINE")}
@@ -283,8 +339,9 @@ clib IB VSS 100f
 clqb QB VSS 100f
 cw_ckv CKV VSS 5f
 cw_ckvb CKVB VSS 5f
-xdec1 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=20
-xdec2 VDDO VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=10
+xdec1 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=111
+xdec2 VDDO VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=56
+xdec3 VDDA VSSA sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=56
 .ic v(xdco.A)=0 v(xdco.B)={{vdd}}
 .ic v(I0)=0 v(IB0)={{vdd}} v(Q0)=0 v(QB0)={{vdd}}
 {bias_ic(bias)}
@@ -314,8 +371,13 @@ def finish(job):
     wall = time.time() - job["t0"]
     log_path = job["run_dir"] / f"{job['name']}.log"
     log = log_path.read_text(errors="replace") if log_path.exists() else ""
-    bad = (job["proc"].returncode != 0 or re.search(r"^\s*(Error|error)\b", log, re.M)
-           or "simulation(s) aborted" in log or "doAnalyses" in log)
+    # A pause in the first tran reports the error code of the operating point's first, failed
+    # Newton attempt (before gmin stepping) in place of "pause requested"; the run goes on.
+    log_checked = re.sub(r"condition met: stop[^\n]*\ndoAnalyses: Too many iterations without "
+                         r"convergence", "condition met: stop", log)
+    bad = (job["proc"].returncode != 0 or re.search(r"^\s*(Error|error)\b", log_checked, re.M)
+           or "simulation(s) aborted" in log_checked
+           or re.search(r"doAnalyses(?!: pause requested)", log_checked))
     if bad:
         sys.stderr.write(log[-4000:] + (err or "")[-2000:])
         raise SystemExit(f"loop: ngspice failed in {job['run_dir'].name}/{job['name']}")
@@ -408,8 +470,9 @@ def tune(run_dir, header, netlist, fcw, vdd):
 
     bias = None
 
-    def measure(codes, tag, per_run=1, t_run=t_meas):
-        """One ngspice run for every per_run codes, the runs side by side."""
+    def measure(codes, tag, t_run=t_meas):
+        """One ngspice run through the codes (the TDC deck runs beside it)."""
+        per_run = len(codes)
         import numpy as np
         jobs = []
         for k in range(0, len(codes), per_run):
@@ -446,11 +509,11 @@ def tune(run_dir, header, netlist, fcw, vdd):
     run_ngspice(sub, tune_deck(header, netlist, vdd, [(b_guess, 128, 0)], T_BIAS_SETTLE), "tune")
     a = np.loadtxt(sub / "tune_0.txt", ndmin=2)
     late = a[:, 0] >= T_BIAS_SETTLE - 40e-9
-    bias = tuple(float(np.mean(a[late, 2 * k + 3])) for k in range(len(BIAS_NODES)))
+    bias = {n: float(np.mean(a[late, 2 * k + 3])) for k, n in enumerate(bias_nodes(netlist))}
     f_late = frequency(a[:, 0], a[:, 1], vdd / 2, T_BIAS_SETTLE - 40e-9)
     cands = sorted({min(31, max(0, int(round(guess)) + d)) for d in (-1, 0, 1)})
     codes = [(b, f, 0) for b in cands for f in (96, 160)]
-    fm = measure(codes, "bands", per_run=2)
+    fm = measure(codes, "bands")
     best = None
     for k, b in enumerate(cands):
         f_lo, f_hi = fm[2 * k], fm[2 * k + 1]
@@ -480,49 +543,46 @@ def tune(run_dir, header, netlist, fcw, vdd):
         raise SystemExit(f"loop: FINE {c0} -> {c0 + 1} does not raise the frequency")
     frac = (target - f0) / lsb
     return dict(band=band, code=c0 + frac, fine=c0, frac=frac, lsb_hz=lsb, dither_hz=fd - f0, edge_s=edge,
-                bias=bias, vbn=bias[0], vbp=bias[1], start_error=f_check / f_late - 1,
+                bias=bias, vbn=bias["VBN"], vbp=bias["VBP"], start_error=f_check / f_late - 1,
                 f0=f0, yi=int(round((c0 + frac - 128) * 65536)), target=target,
                 slope_hz=slope, coarse=list(zip(coarse, fc)))
 
 
-def first_phase(rows):
-    """The first valid phase error after the preset (UI).
-
-    The first row in TRACK is the edge after the deposit; R_R is aligned at that edge, the next
-    one's capture is not used, and the phase error of the one after reaches the monitor a row
-    later."""
-    first = first_valid_row(rows)
-    if len(rows) <= first:
-        raise SystemExit(f"loop: the run logged {len(rows)} CKR edges, too few for a phase error")
-    return rows[first]["phi"]
 
 
-def first_valid_row(rows):
-    """Index of the first monitor row whose phase error is valid after the preset."""
-    first = next((k for k, r in enumerate(rows) if r["state"] == 5), None)
-    if first is None:
-        raise SystemExit("loop: the logic never reached TRACK after the preset")
-    return first + VALID_AFTER_TRACK
 
 
-def deck_code(rows, t, ckvd, vdd, dither_lsb, lsb_hz, target):
-    """The fine code (with its fraction) at which the whole deck's DCO runs at target.
+def ring_node(kind):
+    """The node whose rising edges time the DCO: a ring node of the transistor DCO, whose timing
+    no phase buffer's load moves (a selected phase runs later than an idle one, and CKVD, made
+    from P0 and P3 through the predictor, jumps by up to ~25 ps when SEL changes), and CKVD for
+    the stand-in."""
+    return "xtop.xdco.A" if kind == "transistor" else "xtop.CKVD"
 
-    Every DCO edge of a run in TRACK from its second reference cycle on (the first FREF edge and
-    the deposit disturb the first) is counted against the time and the code in force,
+
+def ring_edges(t, v, t_from=0.0):
+    """Rising crossings of a ring node at the middle of its swing (the starved ring's nodes do not
+    reach the rails)."""
+    import numpy as np
+    w = v[t >= t_from]
+    return crossings(t, v, (np.percentile(w, 2) + np.percentile(w, 98)) / 2)
+
+
+def deck_code(rows, edges, dither_lsb, lsb_hz, target, t_from, t_to):
+    """The fine code (with its fraction) at which the deck's DCO runs at target, from t_from to
+    t_to, and the fit's rms in DCO cycles.
+
+    Every DCO edge in the window is counted against the time and the code in force,
     n(t) = a*t + lsb*integral(code dt), and a comes from a least-squares fit over all the edges.
-    The run's phase errors are not used: they carry the TDC's and the predictor's own errors, and a
-    count over whole runs of edges lets the disturbance within each reference cycle average out.
-    A monitor row shows the code applied up to its CKR edge. The slope is the tuning's LSB,
-    because the loop moves the code over too few LSB in the run to fit it (at ss_hot a free fit
-    over 11 codes gave half the tuning's LSB)."""
+    The phase errors are not used: they carry the TDC's and the predictor's own errors. A monitor
+    row shows the code applied up to its CKR edge. The slope is the tuning's LSB."""
     import numpy as np
     t_row = np.array([r["t"] for r in rows])
     code = np.array([r["fine"] + dither_lsb * r["dither"] for r in rows])
-    edges = crossings(t, ckvd, vdd / 2)
-    edges = edges[(edges >= max(T_FREF0 + 1 / F_REF, t_row[0])) & (edges <= t_row[-1])]
-    if len(edges) < 2 or edges[-1] - edges[0] < FREQ_MIN_CYCLES / F_REF:
-        raise SystemExit(f"loop: DCO edges over fewer than {FREQ_MIN_CYCLES} reference cycles in TRACK")
+    edges = edges[(edges >= max(t_from, t_row[0])) & (edges <= min(t_to, t_row[-1]))]
+    if len(edges) < 16:
+        raise SystemExit(f"loop: {len(edges)} DCO edges from {t_from * 1e9:.1f} to {t_to * 1e9:.1f} ns,"
+                         " too few for a frequency")
 
     def code_integral(t1):
         total, t0 = 0.0, edges[0]
@@ -540,12 +600,61 @@ def deck_code(rows, t, ckvd, vdd, dither_lsb, lsb_hz, target):
     return (target - a) / lsb_hz, rms
 
 
-def fref_delay(phase_run_ui, target_ui, t_v):
-    """FREF delay that turns the phase run's first phase error into target_ui.
+def ckr_times(rows, k_from, k_to):
+    """Times of the CKR edges k_from and k_to (1-based, as the wrapper counts them)."""
+    if len(rows) < k_to:
+        raise SystemExit(f"loop: the monitor has {len(rows)} CKR edges, not {k_to}")
+    return rows[k_from - 1]["t"], rows[k_to - 1]["t"]
 
-    A later FREF edge raises eps and lowers phi_e by the same fraction of a UI; the alignment
-    keeps phi_e within half a UI, so the delay is taken in [0, 1) UI."""
-    return ((phase_run_ui - target_ui) % 1.0) * t_v
+
+def dco_phase(edges, times):
+    """The DCO's phase in cycles at the given times, from its rising edges (linear between them)."""
+    import numpy as np
+    k = np.arange(len(edges))
+    times = np.asarray(times)
+    if times.min() < edges[0] or times.max() > edges[-1]:
+        raise SystemExit("loop: a FREF edge outside the DCO edges on the waveform")
+    return np.interp(times, edges, k)
+
+
+def drift(edges, fref, fcw):
+    """The DCO's phase against FREF's: the least-squares slope, in UI a reference cycle, of its
+    phase at the FREF edges less FCW a cycle (positive: the DCO runs fast)."""
+    import numpy as np
+    theta = dco_phase(edges, fref) - fcw * np.arange(len(fref))
+    return float(np.polyfit(np.arange(len(fref)), theta, 1)[0])
+
+
+def phase_errors(rows, fref):
+    """The logic's phase error of each FREF edge (UI), None where the monitor has none yet.
+
+    The CKR edge that a FREF edge makes is the first monitor row after it, and its phase error
+    is shown PHI_ROWS rows later."""
+    import numpy as np
+    t_row = np.array([r["t"] for r in rows])
+    out = []
+    for t in fref:
+        i = int(np.searchsorted(t_row, t))
+        out.append(rows[i + PHI_ROWS]["phi"] if i + PHI_ROWS < len(rows) else None)
+    return out
+
+
+def lock_rise(rows):
+    """The time of the LOCK rise that holds to the end of the run, or None."""
+    if not rows or not rows[-1]["lock"]:
+        return None
+    k = len(rows) - 1
+    while k > 0 and rows[k - 1]["lock"]:
+        k -= 1
+    return rows[k]["t"]
+
+
+def settle_index(phis, start, window=LOCK_WINDOW):
+    """The first index from start after which every phase error lies inside the window."""
+    k = len(phis)
+    while k > start and phis[k - 1] is not None and abs(phis[k - 1]) < window:
+        k -= 1
+    return k
 
 
 # ---------------------------------------------------------------- checks of a run
@@ -610,35 +719,10 @@ def spur_dbc(tc, f_ref=F_REF):
     return 20 * math.log10(max(beta / 2, 1e-12)), 1 / period
 
 
-def r1_checks(rows, n6):
-    """R1 over the locked cycles: SEL constant, code within N6/4..3 N6/4, |phi_e| < 1/16 UI."""
-    locked = [r for r in rows if r["lock"]]
-    if not locked:
-        return {}
-    sel_changes = sum(1 for a, b in zip(locked, locked[1:]) if a["sel"] != b["sel"])
-    code_out = sum(1 for r in locked if not (n6 / 4 <= r["code"] <= 3 * n6 / 4))
-    phie_out = sum(1 for r in locked if abs(r["phi"]) >= 1 / 16)
-    return dict(r1_cycles=len(locked), r1_sel_changes=sel_changes, r1_code_out=code_out,
-                r1_phie_out=phie_out)
 
 
-def n6_of_logic():
-    """N-hat-6, the TDC taps a sixth that the logic uses: 256 / INV_N6 of rtl/adpll_logic.sv."""
-    text = (ROOT / "rtl/adpll_logic.sv").read_text()
-    m = re.search(r"parameter\s+int\s+INV_N6\s*=\s*(\d+)", text)
-    if not m:
-        raise SystemExit("loop: INV_N6 not found in rtl/adpll_logic.sv")
-    return 256.0 / int(m.group(1))
 
 
-def lock_time(rows):
-    """The LOCK rise that holds to the end of the run, or None."""
-    if not rows or not rows[-1]["lock"]:
-        return None
-    k = len(rows) - 1
-    while k > 0 and rows[k - 1]["lock"]:
-        k -= 1
-    return rows[k]["t"]
 
 
 _PRINTED = set()

@@ -2,11 +2,12 @@
 # ------------------------------------------------------------------------------------------------
 # main.py  the whole transistor lock run, outside signoff
 # ------------------------------------------------------------------------------------------------
-"""The README's main job: the corner's whole transistor loop started in TRACK from the corner's
-preset with a 0.1 UI phase error, for exactly 800 DCO cycles. Prints its progress from the logic's
-monitor log as it runs, then the figures, and draws the lock transient into
-doc/plots/lock_transient_<corner>_fcw<N>.png. Header from the kit's combined library, blocks from
-build/cells (`make cells`); run folder build/loop_<corner>_fcw<N>/.
+"""The loop bench's runs outside signoff: the README's main job (`make loop`, the tt run of the
+bench, each reference cycle's phase error, FINE and SEL printed as it goes, and the transient drawn
+into doc/plots), and the longer runs whose results are recorded in doc/: the pull run, the long
+run to the lock detector's LOCK, and the settling run with fitted stand-ins. Header from the
+kit's combined library, blocks from build/cells (`make cells`); run folder
+build/loop_<corner>_fcw<N>_<run>_<kind>/.
 """
 import argparse
 import os
@@ -52,7 +53,7 @@ def header(run_dir, corner, fcw):
 
 
 def netlist(run_dir):
-    cells = sorted((ROOT / "build/cells").glob("*.spice"))
+    cells = sorted(pathlib.Path(os.environ.get("LOOP_CELLS", ROOT / "build/cells")).glob("*.spice"))
     if not cells:
         raise SystemExit("main: no build/cells/*.spice: run `make cells` first")
     path = run_dir / "netlist.spice"
@@ -60,8 +61,11 @@ def netlist(run_dir):
     return path
 
 
-def follow(job, total_cycles, t_v):
-    """Print the monitor log's progress while the run goes on."""
+LONG_FREF = 100   # FREF edges of the long run: about 800 DCO cycles after its release
+
+
+def follow(job, rows_total):
+    """Print each reference cycle's phase error, FINE and SEL from the monitor log as the run goes."""
     log = job["run_dir"] / loop.LOG_NAME
     shown = 0
     while job["proc"].poll() is None:
@@ -71,44 +75,75 @@ def follow(job, total_cycles, t_v):
         lines = [l for l in log.read_text().splitlines() if l and not l.startswith("#")]
         for line in lines[shown:]:
             f = line.split()
-            if len(f) < 11:
+            if len(f) < 12:
                 continue
-            t = float(f[0]) * 1e-12
-            print(f"cycle {t / t_v:6.0f} of {total_cycles}  phase error {int(f[9]) / 1536:+.3f} UI"
-                  f"  FINE {f[3]}  LOCK {f[10]}", flush=True)
-        shown = len(lines)
+            print(f"CKR {shown + 1:3d} of ~{rows_total}  t {float(f[0]) * 1e-3:7.2f} ns  phase error "
+                  f"{int(f[9]) / 1536:+.3f} UI  FINE {f[3]:>3}  DITHER {f[4]}  SEL {f[5]}", flush=True)
+            shown += 1
 
 
 def main():
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("--corner", default="tt", choices=CORNERS)
     ap.add_argument("--fcw", type=int, default=8, choices=[6, 7, 8])
+    ap.add_argument("--run", default="step", choices=["step", "planted", "pull", "long"],
+                    help="step: the bench's run; planted: its start with the preset 0.5 MHz off; "
+                         "pull: codes held 4 MHz off lock, FREF sliding one UI; long: 800 DCO "
+                         "cycles from a 0.1 UI phase error, to the lock detector's LOCK")
     ap.add_argument("--kind", default="transistor", choices=["transistor", "fitted"],
-                    help="fitted: the settling run, oscillator, counter and divider as fitted stand-ins")
+                    help="fitted: oscillator, counter and divider as stand-ins fitted to the "
+                         "corner's tuning (the settling run)")
     a = ap.parse_args()
-    run_dir = ROOT / f"build/loop_{a.corner}_fcw{a.fcw}"
+    run_dir = ROOT / f"build/loop_{a.corner}_fcw{a.fcw}_{a.run}_{a.kind}"
     run_dir.mkdir(parents=True, exist_ok=True)
     hdr, vdd = header(run_dir, a.corner, a.fcw)
     c = runs.Corner(run_dir, hdr, netlist(run_dir), a.fcw, vdd)
     loop.print_figs(c.figures())
-    if a.kind == "transistor":
-        loop.print_figs(c.correct(c.freq_job()))
-    residual = c.phase_result(c.phase_jobs([a.kind])[a.kind])
-    loop.print_figs({"phase_run_ui": residual})
-    job = c.start_lock(residual, a.kind)
-    follow(job, runs.LOCK_DCO_CYCLES, c.t_v)
-    prefix = "lock" if a.kind == "transistor" else "settle"
-    figs, rows, t_lock = c.lock_figures(job, prefix)
-    loop.print_figs(figs)
-    name = "lock_transient" if a.kind == "transistor" else "settling"
-    png = ROOT / f"doc/plots/{name}_{a.corner}_fcw{a.fcw}.png"
-    what = "whole transistor loop" if a.kind == "transistor" else "settling run (fitted oscillator)"
-    plot(rows, t_lock, png, f"{what} from the {a.corner} preset, FCW {a.fcw}")
-    print(f"lock transient: {png.relative_to(ROOT)}")
-    if t_lock is None:
-        print("LOCK did not rise and hold to the end of the run")
+    if a.run == "pull":
+        plan = c.pull_plan()
+        job = c.start(plan)
+        figs, curve = c.evaluate_pull(job, plan)
+        loop.print_figs(figs)
+        import numpy as np
+        np.savetxt(run_dir / "pull_curve.txt", curve, header="landing phase (UI), frequency less trend (MHz)")
+        return
+    if a.run == "step":
+        plan = c.plan("run", kind=a.kind)
+    elif a.run == "long":
+        plan = c.plan("long", end_fref=LONG_FREF, step=False, start_ui=0.1, kind=a.kind)
+    else:
+        plan = c.plan("planted", 0.5e6, loop.RELEASE_EDGE + 5, step=False, kind=a.kind)
+    job = c.start(plan)
+    follow(job, plan["end_fref"] + 4)
+    if a.run == "long":
+        figs, rows, _ = c.evaluate(job, plan)
+        loop.print_figs(figs)
+        t_lock = loop.lock_rise(rows)
+        png = ROOT / f"doc/plots/lock_long_{a.corner}_fcw{a.fcw}.png"
+        plot(rows, t_lock, png, f"whole loop ({a.kind}), {a.corner}, FCW {a.fcw}, from 0.1 UI")
+        if t_lock is None:
+            print("LOCK did not rise and hold to the end of the run")
+            sys.exit(1)
+        loop.print_figs({"long_lock_us": (t_lock - loop.fref_time(loop.RELEASE_EDGE - 1, 0)) * 1e6})
+        return
+    try:
+        figs, rows, phis = c.evaluate(job, plan)
+    except runs.RunMismatch as e:
+        loop.print_figs(e.figs)
+        print(f"the run is not the one asked for: {e}")
         sys.exit(1)
-    print(f"lock time: {t_lock * 1e6:.3f} us from the start of the run")
+    loop.print_figs(figs)
+    if a.run == "step":
+        name = "lock_transient" if a.kind == "transistor" else "settling"
+        png = ROOT / f"doc/plots/{name}_{a.corner}_fcw{a.fcw}.png"
+        t_lock = None if "lock_us" not in figs else figs["lock_us"] * 1e-6 + \
+            loop.fref_time(loop.STEP_FREF, 0.0)
+        plot(rows, t_lock, png, f"whole transistor loop, {a.corner}, FCW {a.fcw}: "
+             f"{loop.STEP_UI:g} UI step at {loop.fref_time(loop.STEP_FREF, 0) * 1e9:.0f} ns")
+        print(f"lock transient: {png.relative_to(ROOT)}")
+        if "lock_us" not in figs:
+            print("the phase error did not settle inside 1/16 UI for the last 12 cycles")
+            sys.exit(1)
 
 
 if __name__ == "__main__":

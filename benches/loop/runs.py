@@ -1,22 +1,16 @@
 # ------------------------------------------------------------------------------------------------
-# runs.py  the loop bench's step, lock and settling runs
+# runs.py  the loop bench's corner: measurements, the run and its figures
 # ------------------------------------------------------------------------------------------------
-"""Every run starts in TRACK from the corner's preset (loop.tune) with a phase error:
+"""A corner's preset comes from the blocks measured at that corner: the tuning deck gives the
+band, the fine code and the LSB (K_DCO), the TDC deck the step and the offset, and the logic is
+compiled with N6, the offset and the gains for that K_DCO, as calibration would set them.
 
-  step run     whole transistor loop, in lock, 0.5 UI FREF step at edge STEP_EDGE, 40 reference
-               cycles: cycle_errors, cycles_checked, spur_dbc
-  lock run     whole transistor loop, 0.1 UI phase error, exactly 800 DCO cycles: lock_us,
-               power_mw, spur over its last 20 reference cycles
-  settling run the loop with the oscillator, counter and divider as stand-ins fitted to this
-               corner's tuning, the other blocks transistors, 0.1 UI, 800 DCO cycles:
-               fitted_lock_us
-
-Every run holds FREF low for its first T_FREF0 while the bias settles. The whole deck first runs
-FREQ_EDGES reference cycles in TRACK from the tuning's preset, and the preset moves to the code at
-which the DCO's edges in that run give FCW f_R (loop.deck_code). Each kind of deck
-then runs PHASE_EDGES reference cycles to read the phase error that R_R's alignment leaves, and
-FREF is delayed from that.
+One run of the whole deck then gives every loop figure (loop.py has its form): the frequency with
+the window forced and in TRACK's timing at a held code, the drift in lock before the step, the
+settling after it, the count and sign of every cycle, the spur and the power over the held cycles.
 """
+import json
+import math
 import pathlib
 import re
 import sys
@@ -26,17 +20,40 @@ sys.path.insert(0, str(HERE))
 import loop  # noqa: E402
 
 ROOT = loop.ROOT
-STEP_CYCLES = 40        # reference cycles of the step run (320 DCO cycles at FCW 8)
-LOCK_DCO_CYCLES = 800   # DCO cycles of the lock and settling runs
-PHASE_EDGES = 8         # reference cycles of a phase run
-FREQ_EDGES = 14         # reference cycles of the frequency run (in TRACK from the tuning's preset)
-SPUR_CYCLES = 20        # reference cycles at a run's end for its spur
-START_TOLERANCE = 0.06  # UI: a run's first phase error against the one it asked for
-SAVES = ["v(I)", "v(LOCK)", "i(vsup)", "v(xtop.CKVD)", "v(xtop.CKR)"]
+SAVES = ["v(I)", "v(LOCK)", "i(vsup)", "v(xtop.CKVD)", "v(xtop.CKR)", "v(RING)"]
+ALPHA_N = 2 * math.pi * 1.5e6 / loop.F_REF   # proportional gain for 1.5 MHz, as the RTL's defaults
+RHO_N = ALPHA_N ** 2 / 4                      # zeta ~1
+DRIFT_LIMIT = 0.002                           # UI a reference cycle before the step
+START_LIMIT = 1 / 16                          # UI: the run must start inside the lock window
+WINDOW_LIMIT_MHZ = 0.1                        # the window's state and the first cycles (R31)
+PULL_OFFSET_HZ = 4e6                          # the pull run's offset from lock: one UI in 25 cycles
+PULL_CYCLES = 41                              # last FREF edge of the pull run
+PULL_FROM = loop.LOCK_FROM                    # first FREF edge of the pull run that is read
 
 
 class RunMismatch(Exception):
-    """A run that is not the one asked for (its start), so its figures are not printed."""
+    """A run that is not the one asked for (its start or its preset), so its loop figures are not
+    printed; the figures read before that are carried."""
+
+    def __init__(self, why, figs):
+        super().__init__(why)
+        self.figs = figs
+
+
+def tdc_deck(header, netlist):
+    """The TDC bench's code sweep alone (benches/tdc/tdc_sweep.spice up to its windowed reads)."""
+    text = (ROOT / "benches/tdc/tdc_sweep.spice").read_text()
+    cut = text.index('echo "undefined_sweep = $&undefined_sweep"')
+    body = text[:cut] + 'echo "undefined_sweep = $&undefined_sweep"\n.endc\n.end\n'
+    title, rest = body.split("\n", 1)
+    return f"{title}\n.include {header}\n.include {netlist}\n{rest}"
+
+
+def figure(log, name):
+    m = re.findall(rf"^{name} = (\S+)", log, re.M)
+    if not m:
+        raise SystemExit(f"runs: the TDC deck printed no {name}")
+    return float(m[-1])
 
 
 def fitted_dco(tuning):
@@ -64,154 +81,198 @@ class Corner:
         self.header, self.fcw, self.vdd = header, fcw, vdd
         self.t_v = 1 / (fcw * loop.F_REF)
         self.netlist = loop.dedupe_netlist(netlist, self.root / "cells_once.spice")
+        tdc_dir = self.root / "tdc"
+        tdc_dir.mkdir(exist_ok=True)
+        tdc_job = loop.run_ngspice(tdc_dir, tdc_deck(header, self.netlist), "tdc", wait=False)
         self.tuning = loop.tune(self.root / "tune", header, self.netlist, fcw, vdd)
-        self.preset_fitted = dict(band=self.tuning["band"], yi=self.tuning["yi"])
-        self.preset = dict(self.preset_fitted)
-        self.fine_ref = self.tuning["code"]
-        self.freq_error = None
+        _, log = loop.finish(tdc_job)
+        self.tdc = {"step_ps": figure(log, "step_ps"), "offset_ps": figure(log, "offset_ps")}
+        if figure(log, "nonmono") != 0 or figure(log, "undefined_sweep") != 0:
+            raise SystemExit("runs: the TDC's code sweep is not monotonic or has undefined taps")
+        self.mos = loop.mos_instances(self.netlist)
         self.fitted_net = loop.dedupe_netlist(
             netlist, self.root / "cells_fitted.spice",
             replace={"dco": fitted_dco(self.tuning), "counter": stand_in("counter"),
                      "div2": stand_in("div2")})
-        self.mos = loop.mos_instances(self.netlist)
-        self.mos_fitted = loop.mos_instances(self.fitted_net)
+
+    def logic_params(self):
+        """What calibration would set at this corner, from the blocks measured here."""
+        k_dco = self.tuning["lsb_hz"]
+        n6 = self.t_v / 6 / (self.tdc["step_ps"] * 1e-12)
+        scale = loop.F_REF / (6 * k_dco)
+        return {"u_logic.INV_N6": int(round(256 / n6)),
+                "u_logic.TDC_OFS": int(round(-self.tdc["offset_ps"] / self.tdc["step_ps"] * 256)),
+                "u_logic.ALPHA": int(round(ALPHA_N * scale * 256)),
+                "u_logic.RHO": int(round(RHO_N * scale * 4096))}
 
     def figures(self):
         t = self.tuning
+        params = self.logic_params()
         return {"tune_band": t["band"], "tune_code": t["code"], "tune_lsb_mhz": t["lsb_hz"] / 1e6,
-                "tune_dither_lsb": t["dither_hz"] / t["lsb_hz"], "tune_edge_ps": t["edge_s"] * 1e12,
-                "tune_vbn": t["vbn"], "tune_vbp": t["vbp"], "tune_start_error_ppm": t["start_error"] * 1e6,
-                "mos_instances": self.mos,
-                "fitted_mos_instances": self.mos_fitted}
+                "tune_dither_lsb": t["dither_hz"] / t["lsb_hz"], "tune_vbn": t["vbn"],
+                "tune_vbp": t["vbp"], "tdc_step_ps": self.tdc["step_ps"],
+                "tdc_offset_ps": self.tdc["offset_ps"], "logic_inv_n6": params["u_logic.INV_N6"],
+                "logic_tdc_ofs": params["u_logic.TDC_OFS"], "logic_alpha": params["u_logic.ALPHA"],
+                "logic_rho": params["u_logic.RHO"], "mos_instances": self.mos}
 
-    def start(self, name, netlist, edges, tstop):
-        run_dir = self.root / name
+    def plan(self, name, preset_offset_hz=0.0, end_fref=loop.END_FREF, step=True, start_ui=0.0,
+             kind="transistor"):
+        t = self.tuning
+        pauses = [loop.fref_time(loop.RELEASE_EDGE - 1, 0.0) - 2e-9]
+        if step:
+            pauses.append(loop.fref_time(loop.STEP_FREF, 0.0) - 2e-9)
+        return {"name": name, "fcw": self.fcw, "vdd": self.vdd, "t_v": self.t_v,
+                "lsb_hz": t["lsb_hz"], "dither_lsb": t["dither_hz"] / t["lsb_hz"],
+                "target": t["target"], "yi": t["yi"], "preset_offset_hz": preset_offset_hz,
+                "bias": t["bias"], "pauses": pauses, "step": step, "end_fref": end_fref,
+                "start_ui": start_ui, "kind": kind,
+                "tstop": loop.fref_time(end_fref, 0.0) + 2.5 * self.t_v + 2e-9}
+
+    def pull_plan(self, offset_hz=PULL_OFFSET_HZ, cycles=PULL_CYCLES):
+        """Codes held offset_hz above lock with no dither (an integer code), the window in TRACK's
+        timing, FREF undisturbed: FREF's landing phase slides about one UI in PULL_CYCLES."""
+        plan = self.plan("pull", end_fref=cycles, step=False)
+        plan.update({"pull": True, "pull_offset_hz": offset_hz})
+        return plan
+
+    def start(self, plan):
+        run_dir = self.root / plan["name"]
         run_dir.mkdir(exist_ok=True)
-        loop.logic_build(run_dir, self.preset if netlist == self.netlist else self.preset_fitted)
+        for old in list(run_dir.glob("release*")) + list(run_dir.glob("fref*.raw")) + \
+                list(run_dir.glob("part*.txt")) + [run_dir / "out.txt", run_dir / loop.LOG_NAME]:
+            old.unlink(missing_ok=True)
+        params = {"PRESET": 1, "PRESET_BAND": self.tuning["band"], "PRESET_YI": plan["yi"],
+                  "PRESET_EDGE": loop.PRESET_EDGE, "GATE_EDGE": loop.GATE_EDGE,
+                  "RELEASE_EDGE": loop.RELEASE_EDGE, "ALIGN_AFTER": loop.ALIGN_AFTER,
+                  "HOLD_OPEN": int(bool(plan.get("pull")))}
+        params.update(self.logic_params())
+        loop.logic_build(run_dir, params)
+        (run_dir / "plan.json").write_text(json.dumps(plan, indent=1))
         top = loop.top_with_hold(run_dir, self.tuning["bias"])
-        deck = loop.top_deck(self.header, netlist, top, self.fcw, self.vdd, tstop, edges, SAVES,
-                             ring_ic=netlist == self.netlist, bias=self.tuning["bias"])
+        netlist = self.netlist if plan["kind"] == "transistor" else self.fitted_net
+        deck = loop.top_deck(self.header, netlist, top, self.fcw, self.vdd, plan, self.saves(plan))
         return loop.run_ngspice(run_dir, deck, "run", wait=False)
 
-    def freq_job(self):
-        """The whole deck in TRACK from the tuning's preset, FREQ_EDGES reference cycles."""
-        tstop = loop.T_FREF0 + (FREQ_EDGES - 0.5) / loop.F_REF
-        return self.start("freq", self.netlist, loop.fref_edges(FREQ_EDGES + 1, 0.0, self.t_v), tstop)
-
-    def correct(self, job):
-        """Move the transistor deck's preset to the code at which its own DCO runs at FCW f_R.
-
-        The tuning deck carries the DCO's loads but not the rest of the IP, and the whole deck ran
-        0.2 to 0.7% away from it at the same code (tt, ff_cold). The code is read from the DCO's
-        edges in the loop's own conditions (window, logic, dither), so that the preset is right to
-        a fraction of an LSB there."""
-        loop.finish(job)
-        rows = loop.read_monitor(job["run_dir"])
-        wave_t, waves = loop.read_wave(job["run_dir"], len(SAVES))
-        ckvd = waves[SAVES.index("v(xtop.CKVD)")]
-        t = self.tuning
-        code_ref = 128 + self.preset["yi"] / 65536
-        code, rms = loop.deck_code(rows, wave_t, ckvd, self.vdd, t["dither_hz"] / t["lsb_hz"],
-                                   t["lsb_hz"], t["target"])
-        if not 8 <= code <= 247:
-            raise SystemExit(f"runs: the whole deck needs fine code {code:.1f} at the preset band")
-        self.freq_error = (code_ref - code) * t["lsb_hz"] / t["target"]
-        self.preset["yi"] = int(round((code - 128) * 65536))
-        self.fine_ref = code
-        return {"deck_freq_error_ppm": self.freq_error * 1e6, "deck_code": code,
-                "deck_fit_rms_cycles": rms}
-
-    def phase_jobs(self, kinds):
-        """Start the phase runs of the deck kinds asked for ("transistor", "fitted")."""
-        tstop = loop.T_FREF0 + (PHASE_EDGES - 0.5) / loop.F_REF
-        edges = loop.fref_edges(PHASE_EDGES + 1, 0.0, self.t_v)
-        return {k: self.start(f"phase_{k}", self.net_of(k), edges, tstop) for k in kinds}
-
-    def net_of(self, kind):
-        return self.netlist if kind == "transistor" else self.fitted_net
-
-    def phase_result(self, job):
-        loop.finish(job)
-        return loop.first_phase(loop.read_monitor(job["run_dir"]))
-
-    def edges(self, residual, target_ui, n, step=False):
-        delay = loop.fref_delay(residual, target_ui, self.t_v)
-        return loop.fref_edges(n, delay, self.t_v, loop.STEP_EDGE if step else None,
-                               0.5 if step else 0.0)
-
-    def start_step(self, residual):
-        tstop = loop.T_FREF0 + STEP_CYCLES / loop.F_REF
-        return self.start("step", self.netlist, self.edges(residual, 0.0, STEP_CYCLES + 2, True), tstop)
-
-    def start_lock(self, residual, kind="transistor"):
-        tstop = loop.T_FREF0 + LOCK_DCO_CYCLES * self.t_v
-        n = int(tstop * loop.F_REF) + 2
-        name = "lock" if kind == "transistor" else "settle"
-        return self.start(name, self.net_of(kind), self.edges(residual, 0.1, n), tstop)
+    def saves(self, plan):
+        return [s.replace("RING", loop.ring_node(plan["kind"])) for s in SAVES]
 
     # ------------------------------------------------------------ evaluation
 
-    def cost(self, job, log, prefix):
-        tran = loop.analysis_seconds(log)
-        t_run = float(re.findall(r"tran \S+ (\S+)", (job["run_dir"] / "run.sp").read_text())[0])
-        return {f"{prefix}_s_per_cycle": tran / (t_run / self.t_v), f"{prefix}_minutes": tran / 60}
+    def cost(self, log, plan, prefix):
+        """Analysis time of the tuning part (to the first pause) and of the whole run."""
+        times = [float(x) for x in re.findall(r"Total analysis time \(seconds\)\s*=\s*(\S+)", log)]
+        if len(times) != len(plan["pauses"]) + 1:
+            raise SystemExit(f"runs: {len(times)} analysis times in the log of {plan['name']}")
+        cycles = plan["tstop"] / self.t_v
+        tune_cycles = plan["pauses"][0] / self.t_v
+        return {f"{prefix}dco_cycles": cycles, f"{prefix}tune_dco_cycles": tune_cycles,
+                f"{prefix}tune_minutes": times[0] / 60, f"{prefix}minutes": times[-1] / 60,
+                f"{prefix}s_per_cycle": times[-1] / cycles}
 
-    def start_phase(self, rows, target, prefix):
-        """The first valid phase error of a run against the one it asked for."""
-        got = loop.first_phase(rows)
-        err = (got - target + 0.5) % 1.0 - 0.5
-        if abs(err) > START_TOLERANCE:
-            raise RunMismatch(f"started at {got:.3f} UI, not {target:g} UI")
-        return {f"{prefix}_start_ui": got}
-
-    def spur(self, t, v_i, rows):
+    def evaluate(self, job, plan, prefix=""):
+        """The run's figures; RunMismatch where it did not start in lock."""
         import numpy as np
-        t_end = rows[-1]["t"]
-        window = t >= t_end - SPUR_CYCLES / loop.F_REF
-        tc = loop.crossings(t[window], v_i[window], self.vdd / 2)
-        if len(tc) < 4 * SPUR_CYCLES:
-            raise SystemExit(f"runs: {len(tc)} output edges in the spur window")
-        return loop.spur_dbc(np.asarray(tc))[0]
-
-    def step_figures(self, job):
         _, log = loop.finish(job)
-        rows = loop.read_monitor(job["run_dir"])
-        t, (v_i, v_lock, i_sup, ckvd, ckr) = loop.read_wave(job["run_dir"], len(SAVES))
-        figs = self.cost(job, log, "step")
-        figs.update(self.start_phase(rows, 0.0, "step"))
-        checked, count_errors, _ = loop.count_check(rows, t, ckvd, ckr, self.vdd)
-        step_t = loop.T_FREF0 + loop.STEP_EDGE / loop.F_REF
-        first = next(k for k, r in enumerate(rows) if r["t"] > step_t)
-        sign_checked, sign_errors = loop.sign_check(rows, self.fine_ref, first, -1)
+        run_dir = job["run_dir"]
+        rows = loop.read_monitor(run_dir)
+        t, (v_i, v_lock, i_sup, ckvd, ckr, ring) = loop.read_wave(run_dir, len(SAVES))
+        rel = json.loads((run_dir / "release0.json").read_text())
+        figs = self.cost(log, plan, prefix)
+        figs.update({prefix + k: rel[k] for k in ("window_shift_mhz", "gated_drift_mhz",
+                                                  "release_code", "fref_delay_ps")})
+
+        # FREF's edges as the run placed them
+        delay0 = rel["fref_delay_ps"] * 1e-12
+        step_delay = loop.STEP_UI * self.t_v if plan["step"] else 0.0
+        fref = []
+        for k in range(plan["end_fref"] + 1):
+            d = 0.0 if k < loop.RELEASE_EDGE - 1 else delay0
+            if plan["step"] and k >= loop.STEP_FREF:
+                d += step_delay
+            fref.append(loop.fref_time(k, d))
+        edges = loop.ring_edges(t, ring, fref[0])
+        phis = loop.phase_errors(rows, fref)
+
+        # in lock before the step: the drift on the waveform and the phase errors, from the
+        # first edge at the release code and its alignment
+        k_pre = loop.STEP_FREF if plan["step"] else plan["end_fref"] + 1
+        figs[prefix + "drift_ui"] = loop.drift(edges, fref[loop.LOCK_FROM:k_pre], self.fcw)
+        start = [p for p in phis[loop.LOCK_FROM + 1:k_pre] if p is not None]
+        if not start:
+            raise SystemExit(f"runs: no phase error in lock before the step in {plan['name']}")
+        figs[prefix + "start_ui"] = max(start, key=abs)
+        if not plan["step"]:
+            return figs, rows, None
+        if abs(figs[prefix + "start_ui"]) >= START_LIMIT:
+            raise RunMismatch(f"the phase error reached {figs[prefix + 'start_ui']:+.3f} UI in lock "
+                              "before the step", figs)
+        if abs(figs[prefix + "drift_ui"]) > DRIFT_LIMIT:
+            raise RunMismatch(f"the preset drifts {figs[prefix + 'drift_ui']:+.4f} UI a cycle in lock",
+                              figs)
+
+        # the step and the settling
+        k_end = max(k for k, p in enumerate(phis) if p is not None)
+        k_lock = loop.settle_index(phis[:k_end + 1], loop.STEP_FREF)
+        figs["step_min_phase_ui"] = min(p for p in phis[loop.STEP_FREF:k_end + 1])
+        figs["held_cycles"] = k_end + 1 - k_lock
+        t_step = fref[loop.STEP_FREF]
+        lock_figs = {}
+        if figs["held_cycles"] >= loop.LOCK_HOLD:
+            lock_figs["lock_us"] = (fref[k_lock] - t_step) * 1e6
+        else:
+            print(f"note: {plan['name']}: the phase error holds 1/16 UI for {figs['held_cycles']} "
+                  f"cycles at the end, fewer than {loop.LOCK_HOLD}", file=sys.stderr)
+
+        # every cycle from the release: the count, and the sign after the step
+        first = next(k for k, r in enumerate(rows) if r["t"] > fref[loop.LOCK_FROM])
+        checked, count_errors, _ = loop.count_check(rows[first:], t, ckvd, ckr, self.vdd)
+        step_row = next(k for k, r in enumerate(rows) if r["t"] > t_step)
+        sign_checked, sign_errors = loop.sign_check(rows, rel["release_code"], step_row, -1)
         if sign_checked == 0:
-            raise SystemExit("runs: no cycle of the step run had a phase error to check the sign on")
+            raise SystemExit("runs: no cycle after the step had a phase error to check the sign on")
         figs.update({"cycles_checked": checked, "count_errors": count_errors,
                      "sign_checked": sign_checked, "sign_errors": sign_errors,
-                     "cycle_errors": count_errors + sign_errors,
-                     "step_min_phase_ui": min(r["phi"] for r in rows[first:]),
-                     "step_spur_dbc": self.spur(t, v_i, rows)})
-        return figs, rows
+                     "cycle_errors": count_errors + sign_errors})
 
-    def lock_figures(self, job, prefix):
+        # the held cycles: spur and power
+        if "lock_us" in lock_figs:
+            t0, t1 = fref[k_lock], fref[k_end]
+            window = (t >= t0) & (t <= t1)
+            tc = loop.crossings(t[window], v_i[window], self.vdd / 2)
+            lock_figs["spur_dbc"] = loop.spur_dbc(np.asarray(tc))[0]
+            tw, iw = t[window], i_sup[window]
+            lock_figs["power_mw"] = -self.vdd * np.trapezoid(iw, tw) / (tw[-1] - tw[0]) * 1e3
+        figs.update(lock_figs)
+        return figs, rows, phis
+
+    def evaluate_pull(self, job, plan):
+        """The DCO's frequency in each reference cycle against FREF's landing phase in the ring's
+        cycle, a trend in time and two harmonics of the landing phase fitted; the pull is the
+        fit's largest slope against the phase (MHz a UI)."""
         import numpy as np
         _, log = loop.finish(job)
-        rows = loop.read_monitor(job["run_dir"])
-        figs = self.cost(job, log, prefix)
-        figs.update(self.start_phase(rows, 0.1, prefix))
-        t_lock = loop.lock_time(rows)
-        if t_lock is None:
-            print(f"note: {prefix} run: LOCK did not rise and hold to the end", file=sys.stderr)
-            return figs, rows, None
-        figs[f"{prefix}_lock_us"] = t_lock * 1e6
-        if prefix == "lock":
-            t, (v_i, v_lock, i_sup, ckvd, ckr) = loop.read_wave(job["run_dir"], len(SAVES))
-            window = t >= t_lock
-            tw, iw = t[window], i_sup[window]
-            if tw[-1] - tw[0] < 5 / loop.F_REF:
-                print("note: lock run: locked end shorter than 5 reference cycles, no power",
-                      file=sys.stderr)
-            else:
-                figs["power_mw"] = -self.vdd * np.trapezoid(iw, tw) / (tw[-1] - tw[0]) * 1e3
-            figs["lock_spur_dbc"] = self.spur(t, v_i, rows)
-            figs.update(loop.r1_checks(rows, loop.n6_of_logic()))
-        return figs, rows, t_lock
+        t, (v_i, v_lock, i_sup, ckvd, ckr, ring) = loop.read_wave(job["run_dir"], len(SAVES))
+        edges = loop.ring_edges(t, ring, loop.fref_time(0, 0.0))
+        ks = np.arange(PULL_FROM, plan["end_fref"] + 1)
+        fref = np.array([loop.fref_time(k, 0.0) for k in ks])
+        theta = loop.dco_phase(edges, fref)
+        freq = np.diff(theta) * loop.F_REF
+        land = (theta[:-1] + theta[1:]) / 2 % 1.0
+        n = np.arange(len(freq)) / len(freq)
+        cols = [np.ones_like(n), n]
+        for h in (1, 2):
+            cols += [np.cos(2 * np.pi * h * land), np.sin(2 * np.pi * h * land)]
+        a = np.column_stack(cols)
+        coef, *_ = np.linalg.lstsq(a, freq, rcond=None)
+        grid = np.linspace(0, 1, 721)
+        slope = sum(2 * np.pi * h * (-coef[2 * h] * np.sin(2 * np.pi * h * grid)
+                                     + coef[2 * h + 1] * np.cos(2 * np.pi * h * grid)) for h in (1, 2))
+        resid = freq - a @ coef
+        slide = theta[-1] - theta[0] - self.fcw * (len(theta) - 1)
+        figs = {"pull_slope_mhz_per_ui": float(np.max(np.abs(slope))) / 1e6,
+                "pull_swing_mhz": float(np.ptp(a[:, 2:] @ coef[2:])) / 1e6,
+                "pull_trend_mhz": float(coef[1]) / 1e6, "pull_mean_mhz": float(coef[0]) / 1e6,
+                "pull_resid_mhz": float(np.std(resid)) / 1e6, "pull_slide_ui": float(slide),
+                "pull_cycles": len(freq)}
+        curve = np.column_stack([land, (freq - coef[0] - coef[1] * n) / 1e6])
+        return figs, curve
