@@ -1,35 +1,81 @@
-* First cut (dco helper): start-up, EN and the 0.3 us settling not yet benched (benches/bias/bias.sp pending).
-* bias: beta-multiplier reference (poly resistor), start-up, enable, and a replica that makes VBP
-* from VBN so the ring's P/N tail currents keep their ratio over corners (R7).
-* Reference ~10 uA a branch at tt (54 uA from VDD in all, 0.1 mW); the ring tails (W 28 N / 56 P, L 1) mirror it x20.
+* =====================================================================================================
+* bias.spice
+* Beta-multiplier reference, start-up and filtered tail biases
+* =====================================================================================================
+* Reference ~18 uA a branch at tt. The ring tails (W 28 N / 56 P, L 1) mirror it x20 through the
+* output filters, which carry no DC current.
 .subckt bias VDD VSS EN VBN VBP
-* enable inverter (digital, minimum devices)
+
+* ---------------------------------------------------------------------------------------------------
+* Enable
+* ---------------------------------------------------------------------------------------------------
 XMEP enb EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1
 XMEN enb EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
-* M1: diode, the ring's N-tail master (1/20 of a ring tail: W 1.4, L 1 = tail length)
-XM1 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1.4 L=1 nf=1
-* M2: 4x M1 with the poly resistor in its source (K = 4 beta multiplier)
-XM2 pg VBN rs VSS sky130_fd_pr__nfet_01v8 W=5.6 L=1 nf=1
-* R: xhigh_po 0.69 x 2.5 um (~7 kOhm); its negative TC and the beta multiplier's 1/mu give more current hot,
-* which offsets the slow corner (r = 1.2 with the ring current-starved)
-XR rs VSS VSS sky130_fd_pr__res_xhigh_po w=0.69 l=2.5
-* M3/M4: PMOS mirror closing the loop (L 1 for output resistance)
+
+* ---------------------------------------------------------------------------------------------------
+* Reference
+* ---------------------------------------------------------------------------------------------------
+XM1 bn bn VSS VSS sky130_fd_pr__nfet_01v8 W=1.4 L=1 nf=1          ; 1/20 of an N tail
+XM2 pg bn rs VSS sky130_fd_pr__nfet_01v8 W=5.6 L=1 nf=1           ; K = 4
+XR rs VSS VSS sky130_fd_pr__res_xhigh_po w=0.69 l=2.5             ; ~7.9 kOhm
 XM3 pg pg VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1
-XM4 VBN pg VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1
-* replica: an N tail master copy pulls the reference current from a P diode that is 1/20 of a ring
-* P tail (W 2.8, L 1): VBP follows VBN so the P/N tail ratio holds over corners
-XM5 VBP VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1.4 L=1 nf=1
-XM6 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2.8 L=1 nf=1
-* start-up: weak long pull-up makes su high while VBN is low; su pulls pg down until VBN rises
-XMS1 su enb VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=4 nf=1
-XMS2 su VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1
-XMS3 pg su VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1
-* disable: EN low pulls VBN to VSS and pg, VBP to VDD
-XMD1 VBN enb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
+XM4 bn pg VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1
+
+* output branches
+* Each output diode has its own copy of the reference current, so the filter capacitors charge from
+* these branches and never load the reference loop, which settles in a few ns on its own nodes.
+XM7 an pg VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1            ; I(M3) into the N output diode
+XM8 an an VSS VSS sky130_fd_pr__nfet_01v8 W=1.4 L=1 nf=1          ; as M1
+XM5 bp bn VSS VSS sky130_fd_pr__nfet_01v8 W=1.4 L=1 nf=1          ; I(M1) into the P output diode
+XM6 bp bp VDD VDD sky130_fd_pr__pfet_01v8 W=2.8 L=1 nf=1          ; 1/20 of a P tail, so the P/N ratio holds over corners
+
+* ---------------------------------------------------------------------------------------------------
+* Start-up
+* ---------------------------------------------------------------------------------------------------
+* The detector compares the reference current with the kit's own resistor instead of watching VBN
+* alone: MS4 copies half of M3's current into RD (25 x R), so det sits near 10 x V(rs) (1.1 to 1.7 V)
+* at the intended point and below MS2's threshold whenever the reference runs under about half of
+* it. su then stays high and MS3 drives current into bn until the loop carries itself. A start-up
+* that sees only "VBN low" let go at VBN ~0.7 V, where the loop's own surplus is ~3 uA.
+XMS4 det pg VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1           ; I(M3)/2
+XRD det VSS VSS sky130_fd_pr__res_xhigh_po w=0.69 l=62.5           ; 25 x R, tracks its corner
+XMS1 su enb VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=4 nf=1        ; weak pull-up, ~3 uA
+XMS2 su det VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1
+XMS3 VDD su bn VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1          ; follower, stops at su - VT
+
+* ---------------------------------------------------------------------------------------------------
+* Disable
+* ---------------------------------------------------------------------------------------------------
+XMD1 bn enb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
+XMD7 an enb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
 XMD2 pg EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1
-XMD3 VBP EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1
-* wire loads (2 fF + 0.5 fF per fan-out); VBN/VBP also carry the ring tails' gates
+XMD3 bp EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1
+XMD4 su enb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
+XMD5 VBN enb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1    ; ring off without the filter's delay
+XMD6 VBP EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1
+
+* ---------------------------------------------------------------------------------------------------
+* Output filters
+* ---------------------------------------------------------------------------------------------------
+* Each capacitor goes to the rail of the tails it feeds, so that supply and ground bounce leave the
+* tails' VGS alone. The tails' own gates (~0.7 pF N, ~1.2 pF P) are most of each capacitor.
+* The corners (~4 MHz at ss_hot) are as low as the 0.3 us settling from EN or power-up allows with
+* margin at ss, -40 C. MIM, not MOS: the kit's FET with source, drain and bulk tied shows only its
+* overlap capacitance in ngspice, so a MOS capacitor would be far larger in silicon than simulated.
+XRFN an VBN VSS sky130_fd_pr__res_xhigh_po w=0.69 l=9             ; ~28 kOhm, + 1/gm(M8) ~8 kOhm
+XCFN VBN VSS sky130_fd_pr__cap_mim_m3_1 W=12 L=12 m=1             ; 0.29 pF + N tails' gates
+XRFP bp VBP VSS sky130_fd_pr__res_xhigh_po w=0.69 l=4.5            ; ~14 kOhm, + 1/gm(M6) ~12 kOhm
+XCFP VBP VDD sky130_fd_pr__cap_mim_m3_1 W=12 L=12 m=1             ; 0.29 pF + P tails' gates
+
+* ---------------------------------------------------------------------------------------------------
+* Wire loads
+* ---------------------------------------------------------------------------------------------------
 cwn VBN VSS 5f
 cwp VBP VSS 3.5f
+cwbn bn VSS 3f
+cwan an VSS 2.5f
+cwbp bp VSS 2.5f
 cwg pg VSS 3f
+cwd det VSS 2.5f
+cws su VSS 2.5f
 .ends bias
