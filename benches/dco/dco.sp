@@ -234,19 +234,20 @@ let top_ghz = f255[31]/1e9
 let bottom_ghz = f0[0]/1e9
 let ratio = f255[31]/f0[0]
 let band_for_800 = b8
-let lsb = (f255[b8] - f0[b8])/255
-let lsb_mhz = lsb/1e6
 
 * ---------------------------------------------------------------------------------------------------
 * Fine sweep in the 800 MHz band
 * ---------------------------------------------------------------------------------------------------
-* Steps at the carries of every bit from 3 up, whose varactors are sized apart from the LSB units,
-* give the DNL. Codes 64 and 128 give the gain at mid code, and code 128 the DCO's power.
+* The step into every bit from the bits below it gives the DNL, at the carry's lowest code (2^k - 1
+* to 2^k) and at its highest (255 - 2^k to 256 - 2^k), with the single LSB steps at either end. A
+* bit's pairs add the same capacitance whatever the bits above it hold, so the other carries into a
+* bit differ from these two only by the slope of the curve between them. The LSB is the mean step of
+* this sweep, codes 64 and 128 give the gain at mid code, and code 128 the DCO's power.
 let fc = vector(256)*0
 let fhi = f255[b8]
 let flo = f0[b8]
 alterparam band=$&b8
-foreach c 3 4 7 8 15 16 31 32 63 64 127 128
+foreach c 0 1 2 3 4 7 8 15 16 31 32 63 64 127 128 191 192 223 224 239 240 247 248 251 252 253 254 255
   alterparam fine=$c
   reset
   let tstep = 1/(50*fhi)
@@ -267,14 +268,21 @@ foreach c 3 4 7 8 15 16 31 32 63 64 127 128
     let dco_power_mw = $pq
   end
 end
+let lsb = (fc[255] - fc[0])/255
+let lsb_mhz = lsb/1e6
 let dnl_lsb = 0
-foreach c 3 7 15 31 63 127
+let dnl_worst_code = -1
+foreach c 0 1 3 7 15 31 63 127 191 223 239 247 251 253 254
   let dd = abs((fc[$c + 1] - fc[$c])/lsb - 1)
+  let ds = (fc[$c + 1] - fc[$c])/lsb - 1
+  echo carry_table $c $&ds
   if dd > dnl_lsb
     let dnl_lsb = dd
+    let dnl_worst_code = $c
   end
 end
 let kdco_mhz = (fc[128] - fc[64])/64/1e6
+let fine_over_step = frange/stepmax
 
 * ---------------------------------------------------------------------------------------------------
 * Figures
@@ -296,8 +304,10 @@ echo band_for_800 = $&band_for_800
 echo kdco_mhz = $&kdco_mhz
 echo lsb_mhz = $&lsb_mhz
 echo dnl_lsb = $&dnl_lsb
+echo dnl_worst_code = $&dnl_worst_code
 echo band_step_max_mhz = $&band_step_max_mhz
 echo fine_range_mhz = $&fine_range_mhz
+echo fine_over_step = $&fine_over_step
 echo dco_power_mw = $&dco_power_mw
 .endc
 .end
