@@ -12,18 +12,26 @@
 * Replicas 1 and 2 are gated by TDC_EN as CKVP is, to stop their switching outside the window.
 * BIN then needs TDC_EN high from at least T_V/2 before FREF, which the window's 1-2 T_V lead
 * gives; TDC_EN is forced on outside TRACK.
-* Measured with pred_sweep (0.8 GHz unless noted):
+* Measured with pred_sweep (0.8 GHz unless noted), before the sense stage had its keepers:
 *   sampler against the bench's copy of the TDC input, P0 rise / fall: 0 / -3 ps tt, 0 / -6 ps
 *   ff_cold, 0 / 0 ps ss_hot (3 ps steps)
 *   BIN with FREF 13 ps either side of each boundary: right at the boundaries of sixths 0, 1, 2;
 *   the boundaries of sixths 3, 4, 5 come from the fall of P0, P1, P2, which crosses ~42 ps sooner
 *   than a rise (tt), so there BIN moves on early, by up to ~55 ps at tt (errors at 0.6 and 0.8 GHz)
-*   BIN settles 0.53-0.59 ns after FREFD at tt for FREF 13 ps from a boundary; at ss_hot about
-*   half of those decisions come later than 0.6 ns, all before FREFD + 1.2 ns
 *   BIN holds from FREFD + 0.6 ns to + 4.8 ns with FREF at 100 MHz and the phases running (tt)
 *   supply current 586 uA at tt with TDC_EN open 4 T_V of every 10 ns; CKVP stays below 1 mV
 *   while TDC_EN is low
-
+* Measured with pred_boundary (0.8 GHz), keepers in: FREFD to the last BIN crossing
+*   corner    own boundary from the frame's   30 ps from one    +-2 ps of one    on one (0.03 ps)
+*   tt        +9 ps rises, -42 ps falls       0.37-0.54 ns      0.37-0.62 ns     0.42-0.84 ns
+*   ss_hot    +11 ps rises, -37 ps falls      0.49-0.69 ns      0.49-0.82 ns     0.51-1.11 ns
+*   ff_cold   +8 ps rises, -37 ps falls       0.30-0.44 ns      0.30-0.48 ns     0.30-0.62 ns
+* BIN is therefore not settled within 0.3 T_V at any corner, even 30 ps from a boundary: the clock
+* buffer alone takes 0.17 ns (tt) to keep the TDC's frame, and the decoder follows a clear decision
+* by 0.1-0.2 ns. The retimer's bin latches close at CKR, at least 1.2 T_V after FREFD, and its bench
+* takes a BIN as late as FREFD + 1 ns at 0.8 GHz with one CKR and BINL right. A decision within
+* ~0.1 ps of a boundary can still come later than that, so the logic must treat a BIN that is not
+* settled by CKR as a missed prediction.
 .subckt predictor VDD VSS P0 P1 P2 P3 P4 P5 FREF SEL0 SEL1 SEL2 TDC_EN BIN0 BIN1 BIN2 CKVP FREFD CKVD CKVBD
 
 * select complements
@@ -148,6 +156,8 @@ Cckvbd_n ckvbd_n VSS 2.5f
 * sampler
 * Each output carries one unit inverter, as the TDC flop's latch loads its sense stage, so both
 * decide with one aperture and the decoder's load stays off the regenerating nodes.
+* pred_sense has the TDC flop's keepers: without them a phase edge inside the aperture cut off the
+* input device of the side that had begun to fall, and both outputs sat near 0.9 V for up to 1 ns.
 XF0 pd0 pd3 cks q0 qb0 VDD VSS pred_sense
 XF1 pd1 pd4 cks q1 qb1 VDD VSS pred_sense
 XF2 pd2 pd5 cks q2 qb2 VDD VSS pred_sense

@@ -12,7 +12,7 @@
 * the lowest band (0.45 GHz) keeps to 1.1 ns. They do not regenerate: the unselected path can come
 * out metastable, and the NAND mux holds it off.
 * The bin latches are transparent while FREFD is high and CKR low, and hold from CKR's rise and
-* while FREFD is low, when the sampler clears BIN to 1. Each cycle therefore starts on path F, and
+* while FREFD is low, when the sampler's decoder reads 6. Each cycle therefore starts on path F, and
 * the select moves to path R when BIN settles, normally well before path F's earliest output a
 * period after FREF. With both mux inputs low a moving select cannot glitch CKR, and once CKR has
 * risen the select no longer moves.

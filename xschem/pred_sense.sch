@@ -224,3 +224,47 @@ C {lab_pin.sym} 1100 500 0 0 {name=l42 sig_type=std_logic lab=CK}
 N 1160 500 1180 500 {lab=VDD}
 C {lab_pin.sym} 1180 500 0 1 {name=l43 sig_type=std_logic lab=VDD}
 T {precharge Q, minimum} 1200 470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 700 0 0 {name=MK1
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+N 120 670 120 650 {lab=QB}
+C {lab_pin.sym} 120 650 1 0 {name=l44 sig_type=std_logic lab=QB}
+N 120 730 120 750 {lab=T}
+C {lab_pin.sym} 120 750 3 0 {name=l45 sig_type=std_logic lab=T}
+N 80 700 60 700 {lab=Q}
+C {lab_pin.sym} 60 700 0 0 {name=l46 sig_type=std_logic lab=Q}
+N 120 700 140 700 {lab=VSS}
+C {lab_pin.sym} 140 700 0 1 {name=l47 sig_type=std_logic lab=VSS}
+T {keeper, minimum: ends the decision once a phase edge inside the aperture has cut its input device off (R24)} 160 670 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 700 0 0 {name=MK2
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+N 640 670 640 650 {lab=Q}
+C {lab_pin.sym} 640 650 1 0 {name=l48 sig_type=std_logic lab=Q}
+N 640 730 640 750 {lab=T}
+C {lab_pin.sym} 640 750 3 0 {name=l49 sig_type=std_logic lab=T}
+N 600 700 580 700 {lab=QB}
+C {lab_pin.sym} 580 700 0 0 {name=l50 sig_type=std_logic lab=QB}
+N 640 700 660 700 {lab=VSS}
+C {lab_pin.sym} 660 700 0 1 {name=l51 sig_type=std_logic lab=VSS}
+T {keeper, equal to MK1; 1 um keepers outweigh the input pair and move the decision by tens of ps} 680 670 0 0 0.2 0.2 {}

@@ -14,13 +14,24 @@ retimer bench: CKR and BINL with FREF slid across one DCO period, three frequenc
 * alternates between the two paths every cycle.
 * BIN is an ideal sampler (the sixth of T_V in which FREFD + tfr rose), valid tbin after FREFD
 * rises (the predictor's slowest decision at the corner, FREF 13 ps from a phase edge). As in the
-* predictor, it is cleared to 1 while FREFD is low, here an early tclr after FREFD falls.
+* predictor, whose decoder reads 6 while its sense stages are precharged, it is 6 while FREFD is low,
+* here from tclr after FREFD falls.
 * Each cycle from the third on (the retimer has no reset) is judged on:
 *   one CKR rise between FREFD k and FREFD k+1;
 *   the CKV rises between FREFD + tfr and CKR: 1 for BINL 0..3, 2 for BINL 4, 5 (c_int);
 *   BINL equal to the cycle's BIN at the CKR rise and still 0.1 ns before FREFD k+1.
 * The CKR rise is also timed against the nearest CKV rise, where the counter moves (ckr_space_tv).
 * The top frequency is the DCO's top code at the corner, told by the supply.
+* Boundary cases (0.8 GHz): FREF held at -2, 0 and +2 ps of each sixth boundary j, four cycles a case,
+* cycles 2 and 3 judged. The bin below the boundary is j-1 (mod 6), above it j; on it each is taken
+* in turn. Each position runs with four BIN timings:
+*   0  the case's bin from tbin
+*   1  the other bin from 0.2 ns, the case's bin from FREFD + 0.3 T_V
+*   2  the other bin from 0.2 ns, the case's bin from FREFD + 1 ns
+*   3  6 until FREFD + 1 ns, then the case's bin
+* A late BIN that the bin latches no longer take leaves BINL at the other bin; that case is counted
+* (retimer_binl_missed), not judged, since the logic must treat it as a missed prediction. CKR is
+* judged in every case: one rise, and c_int equal to the one BINL asks for.
 .include ../../blocks/retimer.spice
 .param fck=0.8e9
 .param np=24
@@ -34,7 +45,11 @@ retimer bench: CKR and BINL with FREF slid across one DCO period, three frequenc
 .param nper={floor(10n*fck + 0.5)}
 .param per={(nper + step/np)*tv}
 .param tfr=285p
-.param tdf={tdc + trc/2 - trf/2 + (2 + 0.5/np)*tv - tfr}
+.param ph0={0.5/np}
+.param bina=-1
+.param binb=-1
+.param tlate=1
+.param tdf={tdc + trc/2 - trf/2 + (2 + ph0)*tv - tfr}
 .csparam vddc={vdd}
 vdd VDD 0 {vdd}
 vddr VDDR 0 {vdd}
@@ -45,10 +60,12 @@ vckb CKVB 0 pulse({vdd} 0 {tdc} {trc} {trc} {tv/2-trc} {tv})
 bqck qck 0 v = max(-i(vck), 0) + max(-i(vckb), 0)
 vfr FREFD 0 pulse(0 {vdd} {tdf} {trf} {trf} {per/2-trf} {per})
 
-* ideal sampler, cleared to 1 from tclr after FREFD falls to tbin after it rises
+* ideal sampler, 6 from tclr after FREFD falls to tbin after it rises
+* bina, binb >= 0 replace the sweep's bin before and after tlate (boundary cases)
 bcyc cyc 0 v = floor((time - tdf)/per)
+bsix six 0 v = floor(6*((ph0 + step*v(cyc)/np) - floor(ph0 + step*v(cyc)/np)))
 bbin binv 0 v = (time - tdf - v(cyc)*per >= tbin) && (time - tdf - v(cyc)*per < per/2 + tclr)
-+ ? floor(6*((0.5/np + step*v(cyc)/np) - floor(0.5/np + step*v(cyc)/np))) : 1
++ ? ((time - tdf - v(cyc)*per >= tlate) ? (binb < 0 ? v(six) : binb) : (bina < 0 ? v(six) : bina)) : 6
 bb0 b0s 0 v = vdd*(v(binv) - 2*floor(v(binv)/2))
 bb1 b1s 0 v = vdd*(floor(v(binv)/2) - 2*floor(v(binv)/4))
 bb2 b2s 0 v = vdd*floor(v(binv)/4)
@@ -279,6 +296,156 @@ foreach fi 0 1 2
   set toterr = "$&te"
 end
 end
+
+* ------------------------------------------------------------------------------------------------
+* boundary cases at 0.8 GHz
+* ------------------------------------------------------------------------------------------------
+set tbin_corner = "$&tbin"
+alterparam fck = 0.8e9
+alterparam step = 0
+set nberr = 0
+set nmissed = 0
+set ncases = 0
+foreach j 0 1 2 3 4 5
+  let jm = $j - 1
+  if $j = 0
+    let jm = 5
+  end
+  set jm = "$&jm"
+  foreach offp -2 0 2
+    let offv = $offp
+    set sides = ( 1 )
+    if offv lt 0
+      set sides = ( 0 )
+    end
+    if offv eq 0
+      set sides = ( 0 1 )
+    end
+    foreach sd $sides
+      set want = $j
+      set other = $jm
+      if $sd = 0
+        set want = $jm
+        set other = $j
+      end
+      foreach late 0 1 2 3
+        set ba = $want
+        set tb = $tbin_corner
+        set tl = 1
+        if $late = 1
+          set ba = $other
+          set tb = 0.2e-9
+          set tl = 0.375e-9
+        end
+        if $late = 2
+          set ba = $other
+          set tb = 0.2e-9
+          set tl = 1e-9
+        end
+        if $late = 3
+          set tb = 1e-9
+        end
+        let phx = $j/6 + $offp*1e-12/1.25e-9
+        alterparam ph0 = $&phx
+        alterparam bina = $ba
+        alterparam binb = $want
+        alterparam tbin = $tb
+        alterparam tlate = $tl
+        reset
+        let tv = 1.25e-9
+        let per = 8*tv
+        let tstop = 4*per + 4e-9
+        let tstep = tv/50
+        tran $&tstep $&tstop
+        let tv = 1.25e-9
+        let per = 8*tv
+        let trc = 0.08*tv
+        let tc0 = 1e-9 + trc/2
+        let tfr = $tfrs
+        let phx = $j/6 + $offp*1e-12/1.25e-9
+        let tf0 = tc0 + (2 + phx)*tv - tfr
+        let vh = 0.5*vddc
+        let nerr = 0
+        let k = 2
+        while k < 4
+          let tf = tf0 + k*per
+          let tfn = tf + per
+          let tr1 = 0
+          let tr2 = 0
+          meas tran tr1 when v(CKR)=$&vh rise=1 from=$&tf
+          meas tran tr2 when v(CKR)=$&vh rise=2 from=$&tf
+          if tr1 > tfn
+            let tr1 = 0
+          end
+          if tr1 = 0
+            echo case $j $offp $sd $late cycle $&k: no CKR
+            let nerr = nerr + 1
+          else
+            if tr2 > tf
+              if tr2 < tfn
+                echo case $j $offp $sd $late cycle $&k: CKR doubled
+                let nerr = nerr + 1
+              end
+            end
+            let l0 = -1
+            let l1 = -1
+            let l2 = -1
+            meas tran l0 find v(BINL0) at=$&tr1
+            meas tran l1 find v(BINL1) at=$&tr1
+            meas tran l2 find v(BINL2) at=$&tr1
+            let binl = (l0 gt vh) + 2*(l1 gt vh) + 4*(l2 gt vh)
+
+            * on a boundary FREF counts on the side that BINL names (boundary 0 is a CKV rise)
+            let tref = tf + tfr
+            if $offp = 0
+              let tref = tf + tfr + 0.1e-12
+              if binl = $jm
+                let tref = tf + tfr - 0.1e-12
+              end
+            end
+            let edges = ceil((tr1 - tc0)/tv) - ceil((tref - tc0)/tv)
+            let tend = tfn - 0.1e-9
+            meas tran l0 find v(BINL0) at=$&tend
+            meas tran l1 find v(BINL1) at=$&tend
+            meas tran l2 find v(BINL2) at=$&tend
+            let binle = (l0 gt vh) + 2*(l1 gt vh) + 4*(l2 gt vh)
+            let need = 1 + (binl gt 3.5)
+            if abs(binle - binl) > 0.5
+              echo case $j $offp $sd $late cycle $&k: BINL $&binl at CKR, $&binle at the end
+              let nerr = nerr + 1
+            end
+            if abs(edges - need) > 0.5
+              echo case $j $offp $sd $late cycle $&k: c_int $&edges for BINL $&binl
+              let nerr = nerr + 1
+            end
+            if abs(binl - $want) > 0.5
+              if abs(binl - $other) > 0.5
+                echo case $j $offp $sd $late cycle $&k: BINL $&binl, neither $want nor $other
+                let nerr = nerr + 1
+              else
+                let nm = $nmissed + 1
+                set nmissed = "$&nm"
+              end
+            end
+            let lag = (tr1 - tf)/tv
+            echo case $j $offp $sd $late cycle $&k: bin $want binl $&binl lag_tv $&lag edges $&edges
+          end
+          let k = k + 1
+        end
+        let ne = $nberr + nerr
+        set nberr = "$&ne"
+        let nc = $ncases + 1
+        set ncases = "$&nc"
+      end
+    end
+  end
+end
+echo retimer_boundary_cases = $ncases
+echo retimer_boundary_errors = $nberr
+echo retimer_binl_missed = $nmissed
+set toterr = "$nberr + $toterr"
+let te = $toterr
+set toterr = "$&te"
 echo retimer_errors = $toterr
 .endc
 .end
