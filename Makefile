@@ -7,8 +7,9 @@
 #   make loop-settle   the run with fitted oscillator, counter and divider at every corner
 #   make lock-behavioural  the behavioural loop (stand-ins, real RTL) at tt, FCW 8, and its lock PNG
 #   make rtl        the logic's Verilator bench
+#   make measure    tests of the loop bench's own measurements
 #   make signoff    signoff run signoff/adpll.toml (the project's sign-off)
-#   make test       what CI runs: netlists, the logic's bench, then the sign-off
+#   make test       what CI runs: netlists, the logic's bench, the measurement tests, then the sign-off
 SHELL       := /bin/bash
 ifndef PDK_ROOT
 $(error PDK_ROOT is not set: it must name the folder that holds sky130A)
@@ -20,7 +21,7 @@ LEAVES      := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCH))
 BLOCKS      := $(filter-out blocks/adpll.spice,$(wildcard blocks/*.spice))
 CELLS       := $(patsubst blocks/%.spice,build/cells/%.spice,$(BLOCKS))
 
-.PHONY: all leaves cells loop loop-corners pull loop-long loop-settle lock-behavioural rtl signoff test clean
+.PHONY: all leaves cells loop loop-corners pull loop-long loop-settle lock-behavioural rtl measure signoff test clean
 all: cells
 
 leaves: $(LEAVES)
@@ -67,10 +68,13 @@ lock-behavioural:
 rtl:
 	bash benches/rtl/run.sh
 
+measure:
+	$(PYTHON) tests/loop_measure.py
+
 signoff: cells
 	signoff run signoff/adpll.toml
 
-test: cells rtl signoff
+test: cells rtl measure signoff
 
 clean:
 	rm -rf build spec

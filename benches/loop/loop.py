@@ -32,7 +32,7 @@ PHI_ROWS = 3            # monitor rows from a CKR edge to the row that shows its
 SIGN_THRESHOLD = 1 / 8  # UI: phase errors checked for the sign of FINE's move
 LOCK_WINDOW = 1 / 16    # UI: the lock detector's window
 LOCK_HOLD = 12          # reference cycles the phase error must hold inside it
-T_BIAS_SETTLE = 120e-9  # the tuning's run to the bias's running mean
+T_BIAS_SETTLE = 300e-9  # the tuning's run to the bias's running mean (its filters: tau ~40 ns)
 
 # the run, in FREF edges (edge 0 at T_FREF0; CKR edge e is made by FREF edge e - 1)
 T_FREF0 = 10e-9         # the ring starts at t = 0 from .ic, the bias held for its first 5 ns
@@ -238,8 +238,10 @@ clqb QB VSS 100f
 * Device bypass stays off: with it on, the bias nodes crept with the time-step pattern and the ring
 * ran 0.8 to 5% fast, more with finer steps. ngspice sets trtol to 1 once a deck has event-driven
 * instances (the logic's bridges), which gave 2.4 times the time points of the same deck with its
-* logic as constant sources; xtrtol keeps the analog deck's own truncation tolerance.
-.options method=trap klu bypass=0 xtrtol=7
+* logic as constant sources; xtrtol keeps the analog deck's own truncation tolerance. ngspice's
+* default sparse solver, not KLU: with the bias's poly resistors at ss_hot, KLU stopped on the first
+* time step (timestep too small), and with a 1 Tohm shunt on every node it settled on a false point.
+.options method=trap bypass=0 xtrtol=7
 .control
 set num_threads=1
 save {' '.join(saves)}
@@ -346,7 +348,8 @@ xdec3 VDDA VSSA sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=56
 .ic v(I0)=0 v(IB0)={{vdd}} v(Q0)=0 v(QB0)={{vdd}}
 {bias_ic(bias)}
 {bias_hold(bias)}
-.options method=trap klu
+* the default sparse solver: KLU stops on the first time step at ss_hot (timestep too small)
+.options method=trap
 .control
 set num_threads=1
 {control}
@@ -508,9 +511,9 @@ def tune(run_dir, header, netlist, fcw, vdd):
     sub.mkdir(exist_ok=True)
     run_ngspice(sub, tune_deck(header, netlist, vdd, [(b_guess, 128, 0)], T_BIAS_SETTLE), "tune")
     a = np.loadtxt(sub / "tune_0.txt", ndmin=2)
-    late = a[:, 0] >= T_BIAS_SETTLE - 40e-9
+    late = a[:, 0] >= T_BIAS_SETTLE - 60e-9
     bias = {n: float(np.mean(a[late, 2 * k + 3])) for k, n in enumerate(bias_nodes(netlist))}
-    f_late = frequency(a[:, 0], a[:, 1], vdd / 2, T_BIAS_SETTLE - 40e-9)
+    f_late = frequency(a[:, 0], a[:, 1], vdd / 2, T_BIAS_SETTLE - 60e-9)
     cands = sorted({min(31, max(0, int(round(guess)) + d)) for d in (-1, 0, 1)})
     codes = [(b, f, 0) for b in cands for f in (96, 160)]
     fm = measure(codes, "bands")
@@ -637,6 +640,37 @@ def phase_errors(rows, fref):
         i = int(np.searchsorted(t_row, t))
         out.append(rows[i + PHI_ROWS]["phi"] if i + PHI_ROWS < len(rows) else None)
     return out
+
+
+def pull_fit(theta, fcw, f_ref=F_REF):
+    """The DCO's frequency in each reference cycle (from its phase in cycles at FREF's edges)
+    against FREF's landing phase in the ring's cycle. A trend in time and two harmonics of the
+    landing phase are fitted; the pull is the fit's largest slope against the phase (MHz a UI).
+    Returns the figures and the curve (landing phase, frequency less the trend in MHz)."""
+    import numpy as np
+    theta = np.asarray(theta, dtype=float)
+    freq = np.diff(theta) * f_ref
+    land = (theta[:-1] + theta[1:]) / 2 % 1.0
+    slide = theta[-1] - theta[0] - fcw * (len(theta) - 1)
+    if abs(slide) < 0.8:
+        raise SystemExit(f"loop: the landing phase slid {slide:+.2f} UI, too little for a pull curve")
+    n = np.arange(len(freq)) / len(freq)
+    cols = [np.ones_like(n), n]
+    for h in (1, 2):
+        cols += [np.cos(2 * np.pi * h * land), np.sin(2 * np.pi * h * land)]
+    a = np.column_stack(cols)
+    coef, *_ = np.linalg.lstsq(a, freq, rcond=None)
+    grid = np.linspace(0, 1, 721)
+    slope = sum(2 * np.pi * h * (-coef[2 * h] * np.sin(2 * np.pi * h * grid)
+                                 + coef[2 * h + 1] * np.cos(2 * np.pi * h * grid)) for h in (1, 2))
+    curve_fit = sum(coef[2 * h] * np.cos(2 * np.pi * h * grid) + coef[2 * h + 1] * np.sin(2 * np.pi * h * grid)
+                    for h in (1, 2))
+    figs = {"pull_slope_mhz_per_ui": float(np.max(np.abs(slope))) / 1e6,
+            "pull_swing_mhz": float(np.ptp(curve_fit)) / 1e6,
+            "pull_trend_mhz": float(coef[1]) / 1e6, "pull_mean_mhz": float(coef[0]) / 1e6,
+            "pull_resid_mhz": float(np.std(freq - a @ coef)) / 1e6, "pull_slide_ui": float(slide),
+            "pull_cycles": len(freq)}
+    return figs, np.column_stack([land, (freq - coef[0] - coef[1] * n) / 1e6])
 
 
 def lock_rise(rows):

@@ -53,9 +53,11 @@ def first_pause(plan):
         code = round(gated + plan["pull_offset_hz"] / lsb)
     yi = int(round((code - 128) * 65536))
 
-    # FREF's delay: the phase error that FREF edge RELEASE_EDGE (the first at the release code)
-    # would see, from the open-loop phase errors and the held code's slide, which lasts until
-    # the release edge's CKR (a later FREF lowers the phase error by as much)
+    # FREF's delay: the phase error that the first FREF edge at the release code would see, from
+    # the open-loop phase errors and the held code's slide. The integrator takes the release value
+    # just after CKR edge RELEASE_EDGE, and FINE follows at the next CKR edge, which FREF edge
+    # RELEASE_EDGE makes, so the slide lasts to that edge's CKR (a later FREF lowers the phase
+    # error by as much)
     held = 128 + plan["yi"] / 65536
     slide = (held - gated) * lsb / loop.F_REF
     k_move = loop.RELEASE_EDGE - 1
@@ -64,7 +66,7 @@ def first_pause(plan):
     ckr_lag = np.mean([r["t"] - fref(k - 1) for k, r in enumerate(rows, 1) if k > 1][-4:]) * loop.F_REF
     delay = 0.0
     for _ in range(2):
-        k_at = k_move + ckr_lag + delay * loop.F_REF
+        k_at = loop.RELEASE_EDGE + ckr_lag + delay * loop.F_REF
         points = [p - (k_at - k) * slide for k, p in zip(known, phis) if p is not None]
         if len(points) < 2:
             raise SystemExit("release: fewer than two open-loop phase errors before the release")

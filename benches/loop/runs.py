@@ -246,33 +246,12 @@ class Corner:
         return figs, rows, phis
 
     def evaluate_pull(self, job, plan):
-        """The DCO's frequency in each reference cycle against FREF's landing phase in the ring's
-        cycle, a trend in time and two harmonics of the landing phase fitted; the pull is the
-        fit's largest slope against the phase (MHz a UI)."""
+        """The pull run's figures (loop.pull_fit) from the ring's phase at FREF's edges."""
         import numpy as np
         _, log = loop.finish(job)
         t, (v_i, v_lock, i_sup, ckvd, ckr, ring) = loop.read_wave(job["run_dir"], len(SAVES))
         edges = loop.ring_edges(t, ring, loop.fref_time(0, 0.0))
         ks = np.arange(PULL_FROM, plan["end_fref"] + 1)
         fref = np.array([loop.fref_time(k, 0.0) for k in ks])
-        theta = loop.dco_phase(edges, fref)
-        freq = np.diff(theta) * loop.F_REF
-        land = (theta[:-1] + theta[1:]) / 2 % 1.0
-        n = np.arange(len(freq)) / len(freq)
-        cols = [np.ones_like(n), n]
-        for h in (1, 2):
-            cols += [np.cos(2 * np.pi * h * land), np.sin(2 * np.pi * h * land)]
-        a = np.column_stack(cols)
-        coef, *_ = np.linalg.lstsq(a, freq, rcond=None)
-        grid = np.linspace(0, 1, 721)
-        slope = sum(2 * np.pi * h * (-coef[2 * h] * np.sin(2 * np.pi * h * grid)
-                                     + coef[2 * h + 1] * np.cos(2 * np.pi * h * grid)) for h in (1, 2))
-        resid = freq - a @ coef
-        slide = theta[-1] - theta[0] - self.fcw * (len(theta) - 1)
-        figs = {"pull_slope_mhz_per_ui": float(np.max(np.abs(slope))) / 1e6,
-                "pull_swing_mhz": float(np.ptp(a[:, 2:] @ coef[2:])) / 1e6,
-                "pull_trend_mhz": float(coef[1]) / 1e6, "pull_mean_mhz": float(coef[0]) / 1e6,
-                "pull_resid_mhz": float(np.std(resid)) / 1e6, "pull_slide_ui": float(slide),
-                "pull_cycles": len(freq)}
-        curve = np.column_stack([land, (freq - coef[0] - coef[1] * n) / 1e6])
+        figs, curve = loop.pull_fit(loop.dco_phase(edges, fref), self.fcw)
         return figs, curve
