@@ -3,6 +3,9 @@
 // "Phase detection", design review R1, R2, R3). Units: a sixth of a DCO period ("sixth") with
 // 8 fraction bits (Q8); 1 UI = 6 sixths = 1536.
 //   code  = leading ones of THERM; miss: code == 0 or NT
+//   BIN or BINL above 5 is a sampler that had not decided by CKR (it reads 6 while FREFD is low, and
+//           can still be resolving at a sixth boundary): such an edge is a missed prediction whose
+//           phase error is not used, and SEL holds
 //   eps   = SEL*256 + t, t = (code + 1/2 - OFS)*INV_N6   (SEL applied for this edge; the half tap
 //           centres the quantiser; OFS = TDC_OFS/256 taps is the TDC's offset: FREF' reaches the
 //           TDC's flops later than the SEL phase reaches the line, so a FREF on the SEL edge reads
@@ -99,7 +102,11 @@ module phase_detector #(
   assign t = t_of(oh);
   assign j = j_of(oh);
   assign sj    = 5'(sel) + 5'(j);
-  assign sel_n = miss ? bin :
+  // a sampler still undecided at CKR: no prediction from this edge and no phase error
+  logic late, late_a, late_q;
+  assign late  = (binl > 3'd5) || (miss && bin > 3'd5);
+  assign sel_n = late ? sel :
+                 miss ? bin :
                  (sj < 0)     ? 3'(sj + 5'sd6) :
                  (sj >= 5'sd12) ? 3'(sj - 5'sd12) :
                  (sj >= 5'sd6)  ? 3'(sj - 5'sd6) : 3'(sj);
@@ -110,7 +117,7 @@ module phase_detector #(
   logic signed [12:0] t_a;
   logic [2:0]        sel_e_a, binl_a;
 
-  assign cint   = CINT[2*binl_a +: 2];                      // c_int of the edge R_V belongs to
+  assign cint   = (binl_a > 3'd5) ? 2'd0 : CINT[2*binl_a +: 2]; // c_int of the edge R_V belongs to
   assign rr_now = rr_q + {2'b00, fcw};                      // R_R (mod 64), one step an edge
   assign dk     = rr_now - rv + {4'b0000, cint};
   assign g0     = 10'($signed(dk)) * 10'sd6 - $signed({7'b0, sel_e_a});
@@ -144,6 +151,7 @@ module phase_detector #(
     if (!rst_n) begin
       rr_q <= '0; sel <= '0; rv_int <= '0; t_a <= '0; sel_e_a <= '0; binl_a <= '0;
       t_q <= '0; sel_e_q <= '0; binl_q <= '0; dk_q <= '0; g0_q <= '0; v1_q <= 1'b0; align_q <= 1'b0;
+      late_a <= 1'b0; late_q <= 1'b0;
       phi_q <= '0; phi_valid_q <= 1'b0; phi_out <= '0;
     end else begin
       rr_q    <= align_q ? rr_now - corr : rr_now;
@@ -158,7 +166,9 @@ module phase_detector #(
       dk_q    <= dk;
       g0_q    <= g0;
       align_q <= preset;
-      v1_q    <= run && !align_q;        // the edge captured while R_R is aligned is not used
+      late_a  <= late;
+      late_q  <= late_a;
+      v1_q    <= run && !align_q && !late_a;  // the edge captured while R_R is aligned is not used
       phi_q       <= v1_q ? phi_c : '0;
       phi_valid_q <= v1_q;
       phi_out     <= !v1_q ? '0 :
@@ -171,7 +181,7 @@ module phase_detector #(
     assert (sel <= 3'd5) else $error("phase_detector: sel %0d out of 0..5", sel);
     assert (phi_c > -PHI_MAX && phi_c <= PHI_MAX)
       else $error("phase_detector: phi_e %0d out of (-192, 192] sixths", phi_c);
-    assert (x - 14'(u) * 14'sd1536 >= -14'sd768 && x - 14'(u) * 14'sd1536 <= 14'sd768)
+    assert (late_q || (x - 14'(u) * 14'sd1536 >= -14'sd768 && x - 14'(u) * 14'sd1536 <= 14'sd768))
       else $error("phase_detector: eps not agreed with BINL (x %0d, u %0d)", x, u);
     assert ($countones(oh) == 1) else $error("phase_detector: TDC decode not one-hot");
   end

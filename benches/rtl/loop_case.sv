@@ -4,6 +4,8 @@
 //  1 lock from reset within 1500 cycles; the band holds the target within the fine range
 //  2 R1: 10^4 locked cycles: SEL constant, code in N6/4..3N6/4 (plus the TDC offset: FREF in the
 //    middle half of the sixth), |phi_e| < 1/16 UI, FREF >= 100 ps from every ring edge (sampler's frame)
+//  (LATE_PS > 0: the sampler's BIN reads 6, undecided, for FREF that near a sixth boundary; the
+//   tests run so, and T7 checks that the logic met such an edge; R24)
 //  3 review case 1: ACQUIRE entered at eps = 0 and 7 more phases across 1 UI: lock mid-sixth
 //  4 review case 3: reference steps from lock of -0.1 UI (FREF lands just before P0), +0.1 UI,
 //    and the step that puts FREF exactly 21 ps before P0: no |phi_e| > 1/2 UI, LOCK stays
@@ -17,6 +19,7 @@ module loop_case #(
   parameter real   OFS_TAPS = 4.67,     // model: TDC offset, taps
   parameter int    INV_N6  = 22,        // logic: round(256/N6) (the other gains: adpll_logic's defaults)
   parameter int    TESTS   = 6'b111111,
+  parameter real   LATE_PS = 0.0,       // model: BIN undecided at CKR this near a sixth boundary (R24)
   parameter int    SEED    = 1
 ) (
   input  logic clk,
@@ -60,7 +63,7 @@ module loop_case #(
     .ckr(clk), .rst_n, .fcw(4'(FCW)), .rv, .bin, .binl, .therm,
     .band, .fine, .dither, .sel, .tdc_force, .tdc_win, .lock, .state, .phi_e);
 
-  loop_model #(.NT(NT), .STEP_PS(STEP_PS), .OFS_TAPS(OFS_TAPS), .K_MHZ(K_MHZ), .SEED(SEED)) u_m (
+  loop_model #(.NT(NT), .STEP_PS(STEP_PS), .OFS_TAPS(OFS_TAPS), .K_MHZ(K_MHZ), .LATE_PS(LATE_PS), .SEED(SEED)) u_m (
     .clk, .band, .fine, .dither, .sel, .rv, .bin, .binl, .therm);
 
   int lock_cyc, entry_cyc, max_dev;
@@ -278,6 +281,10 @@ module loop_case #(
                                           tmin, tmax, dmax));
   endtask
 
+  // edges the logic took as undecided by the sampler (R24)
+  int late_cyc = 0;
+  always @(posedge clk) if (u_dut.u_pd.late) late_cyc++;
+
   initial begin
     nfail = 0; done = 0;
     tick();
@@ -287,6 +294,11 @@ module loop_case #(
     if (TESTS[3]) t_case3();
     if (TESTS[4]) t_r2();
     if (TESTS[5]) t_r3();
+    if (LATE_PS > 0.0) begin
+      $display("late_cycles_%s = %0d", NAME, late_cyc);
+      check(late_cyc > 0, $sformatf("T7 R24 BIN undecided at CKR within %0.0f ps of a boundary: %0d edges taken as missed predictions, every test above held",
+                                    LATE_PS, late_cyc));
+    end
     done = 1;
   end
 endmodule

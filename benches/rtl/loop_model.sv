@@ -26,6 +26,7 @@ module loop_model #(
   parameter real         DELAY_FRAC = 0.25,    // share of T_R before new codes act
   parameter logic [11:0] CINT       = 12'b10_10_01_01_01_01,
   parameter int          RV_LAG     = 1,       // CKR edges between the counter's capture and the logic's read
+  parameter real         LATE_PS    = 0.0,     // the sampler is still undecided at CKR (BIN reads 6) for FREF this near a sixth boundary
   parameter int          SEED       = 1
 ) (
   input  logic          clk,
@@ -113,6 +114,7 @@ module loop_model #(
     th_s = theta + gauss() * DEC_PS * 1.0e-3 * f_cmd;
     th_r = theta + gauss() * DEC_PS * 1.0e-3 * f_cmd;
     bin  = 3'($rtoi($floor(6.0 * frac(th_s))));
+    if (edge_ps < LATE_PS) bin = 3'd6;
     bl   = $rtoi($floor(6.0 * frac(th_r)));
     binl = 3'(bl);
     rv    = (RV_LAG != 0) ? cnt_q : 6'($rtoi($floor(th_r)) + int'(CINT[2*bl +: 2]) + 13);

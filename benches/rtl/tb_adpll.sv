@@ -3,7 +3,7 @@
 // with its own adpll_logic, loop model and seed. INV_N6 = round(256/N6) with N6 the model's TDC
 // taps a sixth at the case's frequency (the value the gain calibration will measure).
 module tb_adpll;
-  localparam int NC = 4;
+  localparam int NC = 5;
   logic clk = 1'b0;
   always #5000 clk = ~clk;                      // CKR, 10 ns
 
@@ -23,13 +23,17 @@ module tb_adpll;
     c8 (.clk, .nfail(nf[2]), .done(dn[2]));
   loop_case #(.NAME("fcw8ss"), .FCW(8), .STEP_PS(23.0), .OFS_TAPS(5.43), .INV_N6(22), .TESTS(6'b001011), .SEED(9))
     c8s (.clk, .nfail(nf[3]), .done(dn[3]));
+  // R24: the sampler still undecided at CKR (BIN reads 6) for FREF within 20 ps of a sixth boundary
+  loop_case #(.NAME("fcw8late"), .FCW(8), .STEP_PS(18.0), .OFS_TAPS(5.28), .INV_N6(22), .TESTS(6'b011011),
+              .LATE_PS(20.0), .SEED(10))
+    c8l (.clk, .nfail(nf[4]), .done(dn[4]));
 
   initial begin : run
     int total, ncyc;
     ncyc = 0;
     while (ncyc < 200000) begin
       @(posedge clk); ncyc++;
-      if (dn[0] && dn[1] && dn[2] && dn[3]) break;
+      if (dn[0] && dn[1] && dn[2] && dn[3] && dn[4]) break;
     end
     total = 0;
     for (int i = 0; i < NC; i++) begin
