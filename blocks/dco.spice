@@ -62,48 +62,77 @@ xb4C C bsw4 VSS dco_band_unit m=16
 * Fine array
 * ---------------------------------------------------------------------------------------------------
 * FINE_k high depletes the wide varactor of each pair and inverts the narrow one, which lowers the
-* node capacitance and raises the frequency. Every bit is built from pairs of L 0.15 under the same
-* controls, so that their swings track over corners and bands: the LSB pair (dco_fine_unit) for bits
-* 0-2 and DITHER, the 8-LSB pair (dco_fine_pair8) for bit 3 and the 16-LSB pair
-* (dco_fine_pair16) for bits 4-7. Each pair drives its own varactors through its own inverters, sized
-* to its varactors. The ring kicks the varactor channels' charge into the controls at every edge, so
-* a control shared by pairs on one node, or driven apart from its load, would move a bit's weight.
+* node capacitance and raises the frequency. Each bit has two minimum inverters, giving the true
+* and complement controls of its pairs.
 
-* bits 0-2
-cwf0 FINE0 VSS 2.5f
-cwf1 FINE1 VSS 3f
-cwf2 FINE2 VSS 4f
-xf0A A FINE0 VDD VSS dco_fine_unit m=1      ; one LSB pair
-xf1B B FINE1 VDD VSS dco_fine_unit m=1      ; two, spread over B and C
-xf1C C FINE1 VDD VSS dco_fine_unit m=1
-xf2A A FINE2 VDD VSS dco_fine_unit m=2      ; four: two on A, one each on B and C
-xf2B B FINE2 VDD VSS dco_fine_unit m=1
-xf2C C FINE2 VDD VSS dco_fine_unit m=1
+* bit 0
+xfi0 VDD VSS FINE0 fb0 dco_inv
+xft0 VDD VSS fb0 ft0 dco_inv
+cwfb0 fb0 VSS 3f
+cwft0 ft0 VSS 2.5f
+xf0A A ft0 fb0 VSS dco_fine_unit m=1       ; one LSB pair
 
-* bit 3
-cwf3 FINE3 VSS 2.5f
-xf3C C FINE3 VDD VSS dco_fine_pair8 m=1     ; one 8-LSB pair
+* bit 1
+xfi1 VDD VSS FINE1 fb1 dco_inv
+xft1 VDD VSS fb1 ft1 dco_inv
+cwfb1 fb1 VSS 3.5f
+cwft1 ft1 VSS 3f
+xf1B B ft1 fb1 VSS dco_fine_unit m=1       ; two LSB pairs, spread over B and C
+xf1C C ft1 fb1 VSS dco_fine_unit m=1
 
-* bits 4-7
-* Fifteen 16-LSB pairs, five on each node. Node C moves the frequency ~3% less per fF than A and B
-* (tt), so every bit's share on C is kept near the sum of the lower bits' shares on C.
-cwf4 FINE4 VSS 2.5f
-cwf5 FINE5 VSS 3f
-cwf6 FINE6 VSS 4f
-cwf7 FINE7 VSS 6f
-xf4B B FINE4 VDD VSS dco_fine_pair16 m=1    ; one 16-LSB pair
-xf5A A FINE5 VDD VSS dco_fine_pair16 m=1    ; two, on A and C
-xf5C C FINE5 VDD VSS dco_fine_pair16 m=1
-xf6A A FINE6 VDD VSS dco_fine_pair16 m=1    ; four: 1, 2, 1
-xf6B B FINE6 VDD VSS dco_fine_pair16 m=2
-xf6C C FINE6 VDD VSS dco_fine_pair16 m=1
-xf7A A FINE7 VDD VSS dco_fine_pair16 m=3    ; eight: 3, 2, 3
-xf7B B FINE7 VDD VSS dco_fine_pair16 m=2
-xf7C C FINE7 VDD VSS dco_fine_pair16 m=3
+* bit 2
+xfi2 VDD VSS FINE2 fb2 dco_inv
+xft2 VDD VSS fb2 ft2 dco_inv
+cwfb2 fb2 VSS 4.5f
+cwft2 ft2 VSS 4f
+xf2A A ft2 fb2 VSS dco_fine_unit m=2       ; four LSB pairs: two on A, one each on B and C
+xf2B B ft2 fb2 VSS dco_fine_unit m=1
+xf2C C ft2 fb2 VSS dco_fine_unit m=1
+
+* bits 3 to 7
+* Single varactors from here up. The width is the bit's share in LSBs times 0.084 fF over the
+* varactor's swing per um (0.48 fF at L 0.15, 1.14 at L 0.3, 2.61 at L 0.6), trimmed at tt in band
+* 19 to the LSB units. Longer devices keep the width near a micron.
+xfi3 VDD VSS FINE3 fb3 dco_inv
+xft3 VDD VSS fb3 ft3 dco_inv
+cwfb3 fb3 VSS 2.5f
+cwft3 ft3 VSS 2.5f
+XMF3A ft3 A ft3 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.454 nf=1 ad=0.4215 as=0.4215 pd=3.487 ps=3.487 nrd=0.1995 nrs=0.1995 ; 8 LSB on A, trim 1.038
+
+xfi4 VDD VSS FINE4 fb4 dco_inv
+xft4 VDD VSS fb4 ft4 dco_inv
+cwfb4 fb4 VSS 2.5f
+cwft4 ft4 VSS 2.5f
+XMF4B ft4 B ft4 VSS sky130_fd_pr__nfet_01v8 L=0.3 W=1.224 nf=1 ad=0.355 as=0.355 pd=3.028 ps=3.028 nrd=0.2369 nrs=0.2369 ; 16 LSB on B, trim 1.038
+
+xfi5 VDD VSS FINE5 fb5 dco_inv
+xft5 VDD VSS fb5 ft5 dco_inv
+cwfb5 fb5 VSS 2.5f
+cwft5 ft5 VSS 2.5f
+XMF5C ft5 C ft5 VSS sky130_fd_pr__nfet_01v8 L=0.6 W=1.095 nf=1 ad=0.3174 as=0.3174 pd=2.769 ps=2.769 nrd=0.2649 nrs=0.2649 ; 32 LSB on C, trim 1.063
+
+xfi6 VDD VSS FINE6 fb6 dco_inv
+xft6 VDD VSS fb6 ft6 dco_inv
+cwfb6 fb6 VSS 2.5f
+cwft6 ft6 VSS 3.5f
+XMF6A ft6 A ft6 VSS sky130_fd_pr__nfet_01v8 L=0.3 W=1.518 nf=1 ad=0.4404 as=0.4404 pd=3.617 ps=3.617 nrd=0.191 nrs=0.191 ; 64/3 LSB a node, trim 0.966
+XMF6B ft6 B ft6 VSS sky130_fd_pr__nfet_01v8 L=0.3 W=1.518 nf=1 ad=0.4404 as=0.4404 pd=3.617 ps=3.617 nrd=0.191 nrs=0.191 ; same on B
+XMF6C ft6 C ft6 VSS sky130_fd_pr__nfet_01v8 L=0.3 W=1.518 nf=1 ad=0.4404 as=0.4404 pd=3.617 ps=3.617 nrd=0.191 nrs=0.191 ; same on C
+
+xfi7 VDD VSS FINE7 fb7 dco_inv
+xft7 VDD VSS fb7 ft7 dco_inv
+cwfb7 fb7 VSS 2.5f
+cwft7 ft7 VSS 3.5f
+XMF7A ft7 A ft7 VSS sky130_fd_pr__nfet_01v8 L=0.6 W=1.355 nf=1 ad=0.3928 as=0.3928 pd=3.289 ps=3.289 nrd=0.2141 nrs=0.2141 ; 128/3 LSB a node, trim 0.986
+XMF7B ft7 B ft7 VSS sky130_fd_pr__nfet_01v8 L=0.6 W=1.355 nf=1 ad=0.3928 as=0.3928 pd=3.289 ps=3.289 nrd=0.2141 nrs=0.2141 ; same on B
+XMF7C ft7 C ft7 VSS sky130_fd_pr__nfet_01v8 L=0.6 W=1.355 nf=1 ad=0.3928 as=0.3928 pd=3.289 ps=3.289 nrd=0.2141 nrs=0.2141 ; same on C
 
 * dither
-cwf8 DITHER VSS 2.5f
-xf8B B DITHER VDD VSS dco_fine_unit m=1     ; one LSB pair, for the sigma-delta fraction
+xfi8 VDD VSS DITHER fb8 dco_inv
+xft8 VDD VSS fb8 ft8 dco_inv
+cwfb8 fb8 VSS 3f
+cwft8 ft8 VSS 2.5f
+xf8B B ft8 fb8 VSS dco_fine_unit m=1       ; one LSB pair, for the sigma-delta fraction
 
 * ---------------------------------------------------------------------------------------------------
 * Phase buffers
