@@ -59,12 +59,15 @@ XMD6 VBP EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1
 * ---------------------------------------------------------------------------------------------------
 * Each capacitor goes to the rail of the tails it feeds, so that supply and ground bounce leave the
 * tails' VGS alone. The tails' own gates (~0.7 pF N, ~1.2 pF P) are most of each capacitor.
+* The filter resistors are high_po, whose model is linear: they carry no DC current, and xhigh_po's
+* voltage coefficient has its kink (abs of the resistor's voltage) at zero, where ngspice's Newton
+* stalled (timestep too small at ss_hot in the loop bench's decks).
 * The corners (~4 MHz at ss_hot) are as low as the 0.3 us settling from EN or power-up allows with
 * margin at ss, -40 C. MIM, not MOS: the kit's FET with source, drain and bulk tied shows only its
 * overlap capacitance in ngspice, so a MOS capacitor would be far larger in silicon than simulated.
-XRFN an VBN VSS sky130_fd_pr__res_xhigh_po w=0.69 l=9             ; ~28 kOhm, + 1/gm(M8) ~8 kOhm
+XRFN an VBN VSS sky130_fd_pr__res_high_po w=0.35 l=28            ; ~26 kOhm, + 1/gm(M8) ~8 kOhm
 XCFN VBN VSS sky130_fd_pr__cap_mim_m3_1 W=12 L=12 m=1             ; 0.29 pF + N tails' gates
-XRFP bp VBP VSS sky130_fd_pr__res_xhigh_po w=0.69 l=4.5            ; ~14 kOhm, + 1/gm(M6) ~12 kOhm
+XRFP bp VBP VSS sky130_fd_pr__res_high_po w=0.35 l=14            ; ~13 kOhm, + 1/gm(M6) ~12 kOhm
 XCFP VBP VDD sky130_fd_pr__cap_mim_m3_1 W=12 L=12 m=1             ; 0.29 pF + P tails' gates
 
 * ---------------------------------------------------------------------------------------------------
