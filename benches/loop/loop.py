@@ -33,6 +33,9 @@ SIGN_THRESHOLD = 1 / 8  # UI: phase errors checked for the sign of FINE's move
 LOCK_WINDOW = 1 / 16    # UI: the lock detector's window
 LOCK_HOLD = 12          # reference cycles the phase error must hold inside it
 T_BIAS_SETTLE = 300e-9  # the tuning's run to the bias's running mean (its filters: tau ~40 ns)
+FINE_SPAN = 16          # codes over which the tuning takes the LSB
+T_FINE = 40e-9          # the tuning's fine runs: 25 ns of edges after a 15 ns start, to ~0.03 MHz
+T_FINE_FROM = 15e-9
 
 # the run, in FREF edges (edge 0 at T_FREF0; CKR edge e is made by FREF edge e - 1)
 T_FREF0 = 10e-9         # the ring starts at t = 0 from .ic, the bias held for its first 5 ns
@@ -43,9 +46,9 @@ ALIGN_AFTER = 2         # CKR edges from the release to R_R's alignment (FREF ha
 LOCK_FROM = 14          # first FREF edge in lock: moved, and at the release code
 FORCED_CYCLES = (1, 5)  # FREF edges bounding the frequency read with the window forced
 GATED_CYCLES = (6, 11)  # FREF edges bounding the frequency read in TRACK's timing (the tuning)
-STEP_FREF = 20          # first FREF edge after the step
+STEP_FREF = 17          # first FREF edge after the step
 END_FREF = 43           # last FREF edge of the run
-STEP_UI = 0.2           # FREF's delay step: more than 1/8 UI, so it crosses a sixth boundary
+STEP_UI = 0.15          # FREF's delay step: over 1/8 UI, so it crosses a sixth boundary from mid-sixth
 
 
 def bias_nodes(netlist):
@@ -304,7 +307,9 @@ def top_with_hold(run_dir, bias):
 
 def tune_deck(header, netlist, vdd, codes, t_meas, bias=None):
     """The DCO with its real loads (bias, predictor, divider, output buffers, package), one
-    transient a code, from the bias voltages given (the ring's running mean)."""
+    transient a code, from the bias voltages given (the ring's running mean). The time step is
+    the whole deck's, T_V/50 at 0.8 GHz: at ss_hot 20 ps and 19 ps stopped the 300 ns bias run at a
+    FREF edge (timestep too small) and 25 ps ran."""
     def bits(value, n, name):
         return "\n".join(f"v{name.lower()}{k} {name}{k} VSS {{vdd*((floor({name.lower()}/{2 ** k}))"
                          f"-2*floor({name.lower()}/{2 ** (k + 1)}))}}" for k in range(n))
@@ -312,7 +317,7 @@ def tune_deck(header, netlist, vdd, codes, t_meas, bias=None):
     probes = " ".join(f"v({n})" for n in bias_nodes(netlist))
     for i, (band, fine, dither) in enumerate(codes):
         runs.append(f"alterparam band={band}\nalterparam fine={fine}\nalterparam dither={dither}\n"
-                    f"reset\ntran 20p {t_meas:.4g} 0 20p\nwrdata tune_{i}.txt v(CKV) {probes}\n"
+                    f"reset\ntran 25p {t_meas:.4g} 0 25p\nwrdata tune_{i}.txt v(CKV) {probes}\n"
                     "destroy all")
     control = "\n".join(runs)
     return f"""tramway-clock loop bench: DCO tuning with its loads (written by benches/loop/loop.py)
@@ -473,7 +478,7 @@ def tune(run_dir, header, netlist, fcw, vdd):
 
     bias = None
 
-    def measure(codes, tag, t_run=t_meas):
+    def measure(codes, tag, t_run=t_meas, t_from=t_from):
         """One ngspice run through the codes (the TDC deck runs beside it)."""
         per_run = len(codes)
         import numpy as np
@@ -530,20 +535,22 @@ def tune(run_dir, header, netlist, fcw, vdd):
     if not 16 <= code <= 240:
         raise SystemExit(f"loop: the target code {code:.1f} of band {band} is too near a rail")
 
-    # the fine code to a fraction of an LSB: the two codes about it and DITHER's own weight
+    # the fine code to a fraction of an LSB: the LSB as the mean step over FINE_SPAN codes about
+    # it (one step moves by up to half an LSB with the array's DNL), and DITHER's own weight
     c0 = int(math.floor(code))
-    f0, f1, fd, f_check = measure([(band, c0, 0), (band, c0 + 1, 0), (band, c0, 1), (b_guess, 128, 0)],
-                                  "fine")
+    lo, hi = max(0, c0 - FINE_SPAN // 2), min(255, c0 + FINE_SPAN // 2)
+    f0, f_lo, f_hi, fd, f_check = measure([(band, c0, 0), (band, lo, 0), (band, hi, 0), (band, c0, 1),
+                                           (b_guess, 128, 0)], "fine", t_run=T_FINE, t_from=T_FINE_FROM)
     # the short runs start from the bias hold and read a little low against the settled ring;
     # the preset is for the settled ring, so they are scaled by the check code's ratio
     scale = f_late / f_check
-    f0, f1, fd = f0 * scale, f1 * scale, fd * scale
+    f0, f_lo, f_hi, fd = f0 * scale, f_lo * scale, f_hi * scale, fd * scale
     import numpy as np
     a = np.loadtxt(run_dir / "fine_0" / "tune_0.txt", ndmin=2)
     edge = rise_time(a[:, 0], a[:, 1], vdd, t_from)
-    lsb = f1 - f0
+    lsb = (f_hi - f_lo) / (hi - lo)
     if lsb <= 0:
-        raise SystemExit(f"loop: FINE {c0} -> {c0 + 1} does not raise the frequency")
+        raise SystemExit(f"loop: FINE {lo} -> {hi} does not raise the frequency")
     frac = (target - f0) / lsb
     return dict(band=band, code=c0 + frac, fine=c0, frac=frac, lsb_hz=lsb, dither_hz=fd - f0, edge_s=edge,
                 bias=bias, vbn=bias["VBN"], vbp=bias["VBP"], start_error=f_check / f_late - 1,

@@ -5,8 +5,8 @@
 """Runs in $SIGNOFF_DIR with the corner's header and the blocks' netlists ($SIGNOFF_HEADER,
 $SIGNOFF_NETLIST): the blocks measured at the corner, then the one run of the whole deck. At tt a
 copy of the run's start with its preset 0.5 MHz off runs beside it, and its drift must exceed the
-limit that the run's own drift is held to. Exits non-zero when a simulation fails; a run that does
-not start in lock, or whose preset drifts, prints no loop figures, so their rows fail.
+limit that the run's own drift is held to. Exits non-zero when a simulation fails; a run whose
+phase error leaves the lock window before the step prints no loop figures, so their rows fail.
 """
 import os
 import pathlib
