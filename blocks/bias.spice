@@ -1,9 +1,9 @@
 * =====================================================================================================
 * bias.spice
-* Beta-multiplier reference, start-up and filtered tail biases
+* Beta-multiplier reference, start-up and decoupled tail biases
 * =====================================================================================================
-* Reference ~18 uA a branch at tt. The ring tails (W 28 N / 56 P, L 1) mirror it x20 through the
-* output filters, which carry no DC current.
+* Reference ~18 uA a branch at tt. The ring tails (W 28 N / 56 P, L 1) mirror it x20 from the
+* output diodes.
 .subckt bias VDD VSS EN VBN VBP
 
 * ---------------------------------------------------------------------------------------------------
@@ -22,12 +22,12 @@ XM3 pg pg VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1
 XM4 bn pg VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1
 
 * output branches
-* Each output diode has its own copy of the reference current, so the filter capacitors charge from
+* Each output diode has its own copy of the reference current, so the output capacitors charge from
 * these branches and never load the reference loop, which settles in a few ns on its own nodes.
-XM7 an pg VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1            ; I(M3) into the N output diode
-XM8 an an VSS VSS sky130_fd_pr__nfet_01v8 W=1.4 L=1 nf=1          ; as M1
-XM5 bp bn VSS VSS sky130_fd_pr__nfet_01v8 W=1.4 L=1 nf=1          ; I(M1) into the P output diode
-XM6 bp bp VDD VDD sky130_fd_pr__pfet_01v8 W=2.8 L=1 nf=1          ; 1/20 of a P tail, so the P/N ratio holds over corners
+XM7 VBN pg VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1           ; I(M3) into the N output diode
+XM8 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1.4 L=1 nf=1          ; as M1
+XM5 VBP bn VSS VSS sky130_fd_pr__nfet_01v8 W=1.4 L=1 nf=1         ; I(M1) into the P output diode
+XM6 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2.8 L=1 nf=1          ; 1/20 of a P tail, so the P/N ratio holds over corners
 
 * ---------------------------------------------------------------------------------------------------
 * Start-up
@@ -47,27 +47,22 @@ XMS3 VDD su bn VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1          ; follower, s
 * Disable
 * ---------------------------------------------------------------------------------------------------
 XMD1 bn enb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
-XMD7 an enb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
 XMD2 pg EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1
-XMD3 bp EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1
 XMD4 su enb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
-XMD5 VBN enb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1    ; ring off without the filter's delay
+XMD5 VBN enb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
 XMD6 VBP EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1
 
 * ---------------------------------------------------------------------------------------------------
-* Output filters
+* Output capacitors
 * ---------------------------------------------------------------------------------------------------
 * Each capacitor goes to the rail of the tails it feeds, so that supply and ground bounce leave the
-* tails' VGS alone. The tails' own gates (~0.7 pF N, ~1.2 pF P) are most of each capacitor.
-* The filter resistors are high_po, whose model is linear: they carry no DC current, and xhigh_po's
-* voltage coefficient has its kink (abs of the resistor's voltage) at zero, where ngspice's Newton
-* stalled (timestep too small at ss_hot in the loop bench's decks).
-* The corners (~4 MHz at ss_hot) are as low as the 0.3 us settling from EN or power-up allows with
-* margin at ss, -40 C. MIM, not MOS: the kit's FET with source, drain and bulk tied shows only its
-* overlap capacitance in ngspice, so a MOS capacitor would be far larger in silicon than simulated.
-XRFN an VBN VSS sky130_fd_pr__res_high_po w=0.35 l=28            ; ~26 kOhm, + 1/gm(M8) ~8 kOhm
+* tails' VGS alone; with the output diodes' own 8-12 kOhm they make a ~15 MHz pole. The tails' own
+* gates (~0.7 pF N, ~1.2 pF P) are most of each capacitor. A series resistor for a ~4 MHz corner was
+* tried and dropped: VBN behind 34 kOhm took up the ring's coupling through the tails' gate-drain
+* capacitance, and the DCO at a held code drifted by 0.5-1.3 MHz over its first 400 ns in the loop
+* bench. MIM, not MOS: the kit's FET with source, drain and bulk tied shows only its overlap
+* capacitance in ngspice, so a MOS capacitor would be far larger in silicon than simulated.
 XCFN VBN VSS sky130_fd_pr__cap_mim_m3_1 W=12 L=12 m=1             ; 0.29 pF + N tails' gates
-XRFP bp VBP VSS sky130_fd_pr__res_high_po w=0.35 l=14            ; ~13 kOhm, + 1/gm(M6) ~12 kOhm
 XCFP VBP VDD sky130_fd_pr__cap_mim_m3_1 W=12 L=12 m=1             ; 0.29 pF + P tails' gates
 
 * ---------------------------------------------------------------------------------------------------
@@ -76,8 +71,6 @@ XCFP VBP VDD sky130_fd_pr__cap_mim_m3_1 W=12 L=12 m=1             ; 0.29 pF + P 
 cwn VBN VSS 5f
 cwp VBP VSS 3.5f
 cwbn bn VSS 3f
-cwan an VSS 2.5f
-cwbp bp VSS 2.5f
 cwg pg VSS 3f
 cwd det VSS 2.5f
 cws su VSS 2.5f

@@ -53,6 +53,18 @@ def ring_edges_at_mid_swing():
 
 
 @case
+def ring_edges_ignore_a_kick():
+    t, v = ring(800e6, t_end=50e-9)
+    # a kick that takes the falling node back over the middle and down again, once a period
+    period = 1.25e-9
+    ph = (t % period) / period
+    bump = np.where((ph > 0.80) & (ph < 0.86), 0.6, 0.0)
+    e_clean = loop.ring_edges(t, v)
+    e_kick = loop.ring_edges(t, v + bump)
+    return len(e_kick) == len(e_clean) and np.max(np.abs(e_kick - e_clean)) < 5e-12
+
+
+@case
 def drift_sign_and_size():
     f_ref, fcw = 100e6, 8
     ok = True

@@ -37,10 +37,8 @@ xtp dpt VBP VDDT VDDT sky130_fd_pr__pfet_01v8 L=1 W=56 nf=1 ad=16.24 as=16.24 pd
 * su at the release shows whether the detector saw the point.
 .param ghold={second*0.1} thold=20n
 bh1 VBN sp_n i=v(VBN,sp_n)*ghold*exp(-max(0,time-thold)/0.4n)
-bh2 xbias.an sp_n i=v(xbias.an,sp_n)*ghold*exp(-max(0,time-thold)/0.4n)
 bh3 xbias.bn sp_n i=v(xbias.bn,sp_n)*ghold*exp(-max(0,time-thold)/0.4n)
 bh4 VBP sp_p i=v(VBP,sp_p)*ghold*exp(-max(0,time-thold)/0.4n)
-bh5 xbias.bp sp_p i=v(xbias.bp,sp_p)*ghold*exp(-max(0,time-thold)/0.4n)
 
 * loop-break sweep: bn forced through 1 S, so i(vforce) is the loop's surplus at each bn
 .param gforce=0
@@ -49,10 +47,10 @@ vforce vf 0 0
 vspn sp_n 0 0.707
 vspp sp_p 0 0.655
 
-* small-signal probes of the filters
+* small-signal probes of the output poles
 .param acn=0 acp=0
-ian 0 xbias.an dc 0 ac {acn}
-iap 0 xbias.bp dc 0 ac {acp}
+ian 0 VBN dc 0 ac {acn}
+iap 0 VBP dc 0 ac {acp}
 .options method=trap
 
 .control
@@ -97,10 +95,10 @@ print operating_points
 alterparam gforce=0
 
 * ---------------------------------------------------------------------------------------------------
-* Filter corners
+* Output poles
 * ---------------------------------------------------------------------------------------------------
-* A small-signal current into each output diode follows the bias's own noise to VBN and VBP, with
-* the diode's 1/gm in series with the filter resistor.
+* A small-signal current into each output node follows the bias's own noise: the diode's 1/gm
+* against the output capacitor and the tails' gates.
 alterparam acn=1
 reset
 ac dec 40 1e4 1e10

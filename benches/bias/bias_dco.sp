@@ -43,10 +43,8 @@ cckvb CKVB 0 20f
 * As in bias.sp: held at VBN 0.707 V, VBP 0.655 V for thold with the ring running, start-up free.
 .param ghold={second*0.1}
 bh1 VBN sp_n i=v(VBN,sp_n)*ghold*exp(-max(0,time-thold)/0.4n)
-bh2 xbias.an sp_n i=v(xbias.an,sp_n)*ghold*exp(-max(0,time-thold)/0.4n)
 bh3 xbias.bn sp_n i=v(xbias.bn,sp_n)*ghold*exp(-max(0,time-thold)/0.4n)
 bh4 VBP sp_p i=v(VBP,sp_p)*ghold*exp(-max(0,time-thold)/0.4n)
-bh5 xbias.bp sp_p i=v(xbias.bp,sp_p)*ghold*exp(-max(0,time-thold)/0.4n)
 vspn sp_n 0 0.707
 vspp sp_p 0 0.655
 .options method=trap

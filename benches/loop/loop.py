@@ -572,10 +572,19 @@ def ring_node(kind):
 
 def ring_edges(t, v, t_from=0.0):
     """Rising crossings of a ring node at the middle of its swing (the starved ring's nodes do not
-    reach the rails)."""
+    reach the rails), each counted only after the node has fallen to 30% of its swing since the
+    last: a kick from the phase buffers near the middle otherwise reads as an extra edge."""
     import numpy as np
     w = v[t >= t_from]
-    return crossings(t, v, (np.percentile(w, 2) + np.percentile(w, 98)) / 2)
+    lo, hi = np.percentile(w, 2), np.percentile(w, 98)
+    mid, low = (lo + hi) / 2, lo + 0.3 * (hi - lo)
+    keep, last = [], 0
+    for x in crossings(t, v, mid):
+        k = int(np.searchsorted(t, x))
+        if not keep or np.any(v[last:k] < low):
+            keep.append(x)
+            last = k
+    return np.array(keep)
 
 
 def deck_code(rows, edges, dither_lsb, lsb_hz, target, t_from, t_to):
