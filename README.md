@@ -23,7 +23,8 @@ transistors; the loop's logic is synthesisable SystemVerilog.
        |   tdc_window <--- CKVD, CKR: TDC_EN opens WIN CKVD edges after CKR         ^ VBN VBP
        +-> retimer (both CKVD edges, the safer by BIN) -> CKR, BINL
                         counter (mod 64, ripple) <--- CKVD    CKV ----> divider /2 ---> 4 output buffers --> I Q IB QB
-                                                         bias (poly-R reference, start-up, replica VBP)
+                                                         bias (poly-R reference, start-up, RC-filtered VBN, VBP)
+   supplies: VDDA/VSSA bias and DCO (own pins) · VDD/VSS every other block and the logic · VDDO output buffers
 ```
 
 Files: `xschem/` leaf cells (netlisted by the Makefile) · `blocks/` one SPICE block a file over

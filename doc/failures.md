@@ -428,3 +428,45 @@ loop.spur_dbc): start +0.023 UI, 35 cycles count-checked and 15 sign-checked, no
 delayed for it, started at +0.299 UI (no figures): the residual does not carry over between the
 two runs there. Both the drift of the 800 MHz code after the loop closes and the run's cost are
 open (signoff/pending: loop_lock_tt, loop_cost).
+
+## One run a corner, and the ring's isolation (issue 13)
+
+**Event-driven instances cost 2.4 times the time points.** The whole deck took 144 time points a
+DCO cycle with the co-simulated logic against 61 with the logic's outputs as constant sources, and
+one adc_bridge was enough to make the difference. Cause: once a deck has event-driven instances,
+ngspice 45 overrides the truncation tolerance to trtol = 1 ("Override trtol to 7 for xspice 'A'
+devices" is printed when the option below is set). A bias and DCO deck at one code (tt, 100 ns,
+development run) took 4,122 time points and no rejected step, 7,029 points and 1,496 rejected
+steps with one adc_bridge on a DC source, and 4,122 again with `.options xtrtol=7`; the frequency
+moved by 0.04 MHz between the two tolerances. Fix: `xtrtol=7` in the loop bench's deck. The tt
+run of commit 36aa9fc's bench then cost 1.5-2.0 s a DCO cycle with up to eight ngspice processes
+on the machine (9-12 minutes for its 356 cycles).
+
+**CKVD's edges jump when SEL changes.** In the first pull runs the DCO's frequency, read from CKVD
+cycle by cycle, showed ±2 MHz spikes at every change of SEL, in alternating sign, and the fitted
+pull read 4.3 MHz a UI (tt, development run). Cause: CKVD is made from P0 and P3 through the
+predictor's replicas, and the selected phase's mux load moves its timing by up to ~25 ps, which
+the bench read as a one-cycle frequency step. Fix: the bench times the DCO on a ring node (node A
+of the ring, read at the middle of its swing), which no buffer's load moves. The count check
+still counts CKVD's edges, as the counter does.
+
+**The alignment across FREF's move gave a 1 UI phase error.** The first one-run deck moved FREF
+and aligned R_R at the same CKR edge: the phase error after the release read −1.000 UI and the
+loop slewed for ~20 cycles. Cause: the alignment uses the capture of the edge before, which FREF
+had not yet moved. Fix: the integrator takes the release code at one edge and R_R is aligned two
+edges later, after the moved FREF's edge has been captured (logic_cosim ALIGN_AFTER).
+
+**The release started the run 0.075 UI off.** The tt run started at +0.075 UI for 0: FINE takes
+the integrator's release value one CKR edge after the logic loads it, so the held code's slide
+(0.057 UI a cycle) lasted one reference cycle longer than release.py assumed. Fix: the slide is
+projected to the CKR edge that FREF edge RELEASE_EDGE makes.
+
+**KLU and the poly resistor's model.** With the new bias the tuning deck at ss_hot stopped on its
+first time step with KLU (timestep too small at 40 ps); a 1 TΩ shunt on every node (rshunt) let
+it run but settled the bias on a false point (VBN 0.03 V, an internal node at 430 kV), and the
+default sparse solver ran. Fix: the loop bench's decks use the default solver.
+
+**The bias's filter resistors stalled Newton.** With the sparse solver the ss_hot tuning deck
+stopped at 140 ns (timestep too small). Cause: the filter resistors carry no DC current, and the
+kit's xhigh_po model has a voltage coefficient in abs() of the resistor's own voltage, whose kink
+sits at zero. Fix: high_po filter resistors (a linear model), 26 and 13 kΩ.
