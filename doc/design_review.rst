@@ -306,3 +306,109 @@ Found while building the loop's runs in this issue.
      - the tt frequency run of the CI run of commit ba8e245, refitted: 181.6 (rms 0.016 cycles)
        against the old 182.9. CI run of commit 0790e87: the tt lock run starts 0.004 UI from the
        0.1 asked, but the code drifts after the loop closes (P5).
+
+1.5 Review of the six lock attempts, R21 to R32
+-----------------------------------------------
+
+The third round, after six recorded lock attempts of the 800-cycle run. Each row names the run that
+gives its latest result; "CI run" is the run of .ci/run on a clean clone of commit 886a92e (exit 0,
+SIGNOFF OPEN, 32 minutes on 8 cores). The results of R11, R12, R18 and P1-P8 above are those of
+the earlier run forms (frequency, phase, step and 800-cycle lock runs), which the one-run form of
+R21 replaces; the supply pull of P5 is R22's, and P8's fit of the DCO's edges is now release.py's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 6 22 44
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - test or run, latest result
+   * - R21
+     - The run forms did not fit CI (95-111 of 120 minutes), and LOCK cannot rise inside them.
+     - high
+     - one whole-deck run a corner: tuning in its own process, a few cycles in lock, a 0.15 UI
+       step across a sixth boundary, lock judged as φ_E inside 1/16 UI to the end (≥ 12 cycles).
+     - loop bench at every corner, CI run: every corner starts in lock (within 0.035 UI), 0 of 28
+       cycles wrong at each, but the phase error holds 1/16 UI for the last 4 / 0 / 9 cycles at tt /
+       ss_hot / ff_cold, not 12 (pending: loop_lock_tt, loop_lock; attempts A1-A3 in
+       doc/failures.md)
+   * - R22
+     - The ring is pulled by the reference's events (up to ~7.5 MHz per UI).
+     - high
+     - the DCO and bias on their own supply pins (VDDA, VSSA) with their own decap; the DCO timed
+       on a ring node, since CKVD's delay jumps with SEL.
+     - make pull at tt (development run, blocks of commit 1bb26e1): 0.32 MHz per UI, swing
+       0.05 MHz over 1.75 UI. ss_hot and ff_cold not run (pending: pull_corners)
+   * - R23
+     - The fine array is not monotonic (DNL 0.94-2.05 LSB).
+     - high
+     - bits from like pairs of one length were built and reverted: they met the dco bench's
+       2^k carries (0.40 / 0.51 / 0.52 LSB) but lost 1.6-1.9 MHz at 79→80 and 95→96.
+     - dco bench, CI run: DNL 1.19 / 2.17 / 2.35 LSB at tt / ss_hot / ff_cold over the wider carry
+       sweep, fmin, fmax and overlap met (pending: fine_dnl)
+   * - R24
+     - The sampler can hang at a sixth boundary and BIN reach the logic late.
+     - high
+     - keepers in the sense stage; a BIN or BINL not decided by CKR is a missed prediction.
+     - pred_boundary bench (development runs): worst FREFD-to-BIN 0.62 / 1.11 / 0.48 ns at tt /
+       ss_hot / ff_cold, against 0.375 ns (not met); retimer bench, 96 boundary cases a corner
+       with BIN up to FREFD + 1 ns: 0 errors; rtl bench T7 (BIN undecided within 20 ps of every
+       boundary): 78 edges taken as missed predictions, every other test held
+   * - R25
+     - The preset came from a deck that is not the loop (0.2-0.7% away).
+     - high
+     - the whole deck tunes itself while paused before its release edge (release.py).
+     - loop bench, CI run: drift before the step +0.0020 / +0.0077 / +0.0015 UI a cycle at tt /
+       ss_hot / ff_cold (row loop_drift: not met at ss_hot)
+   * - R26
+     - The run's length was set from gains that the bandwidth row rules out.
+     - medium
+     - the gains come from the corner's measured K_DCO (a 16-code span of the tuning) and N̂6;
+       the step is 0.15 UI, crossing a sixth boundary.
+     - loop bench: gains printed at every corner (logic_alpha, logic_rho). The replay with
+       calibrated gains and ±20% is the model's, not built (pending: model)
+   * - R27
+     - A preset 0.5 MHz off was accepted.
+     - high
+     - the drift on the waveform over the cycles in lock, ≤ 0.002 UI a cycle; a copy with the
+       preset 0.5 MHz off must be rejected.
+     - CI run: the tt copy with its preset 0.5 MHz off drifts +0.0075 UI a cycle and is rejected
+       (row loop_preset_check: met); the run's own drift as R25
+   * - R28
+     - The one-run form broke the budget at the measured cost (7.1-9.1 s a cycle).
+     - high
+     - `.options xtrtol=7`: ngspice set trtol to 1 for the event-driven bridges, 2.4 times the
+       time points; 356 whole-deck cycles a corner, tuning included.
+     - loop bench, CI run: 3.3 / 2.5 / 4.4 s a DCO cycle and 19 / 15 / 26 minutes of whole-deck
+       analysis at tt / ss_hot / ff_cold beside the other corners and the dco benches (1.6-3.1 s in
+       development runs); 356 DCO cycles a corner (row loop_cycles_total: met); CI 32 minutes
+       on 8 cores, 121 core-minutes
+   * - R29
+     - The pull limit came from an α that the bandwidth row rules out.
+     - high
+     - pull ≤ 0.6 MHz per UI at every corner.
+     - as R22: 0.32 at tt; the curve is written to the run folder for the model (not built)
+   * - R30
+     - 2^k copies of the LSB pair would halve the top code.
+     - high
+     - like pairs, larger ones for bits 3-7, ≤ ~35 fF.
+     - the like-pair array loaded the nodes with ~61 fF and cost 22% of the top code (reverted,
+       R23); the restored array tops out at 1.33 / 1.23 / 1.43 GHz (dco bench, CI run)
+   * - R31
+     - The ring follows the TDC window's state, and the deck is not settled when the run starts.
+     - high
+     - the DCO's own supply pins; every bias node started from a 300 ns tuning run.
+     - held-code decks, tt (development runs): ≤ 0.1 MHz across the window's change with the DCO's
+       own pins, against 0.8 MHz on the shared supply. CI run: loop_window_shift +0.40 / +0.83 /
+       +0.18 MHz and loop_first_cycles +0.17 / +0.34 / +0.06 MHz at tt / ss_hot / ff_cold: the
+       first cycles still settle, a node not yet found (pending)
+   * - R32
+     - The bias has a second operating point (VBN 0.707 V, ring at 380 MHz).
+     - high
+     - a start-up that compares the reference current with its own poly resistor.
+     - bias bench, four corners (ss, −40 °C, 1.71 V included), 1 V/µs and 1 V/ns ramps with the DCO
+       as load, development run of commit d8f3683: one operating point, settled ≤ 184 ns, the
+       second point left in 72-105 ns; at ss_hot the start-up does not flag it (pending:
+       bias_ss_hot)

@@ -39,86 +39,98 @@ Every row of the specification, with the project's own rows after it. "Run" name
 corner(s) and the commit of the run that made the figure. Nothing is laid out yet, so every
 transistor figure is on the schematic, with the wire capacitors of the architecture. Rows not met
 are listed, with their reasons, in `signoff/pending`, which CI prints; the review findings and
-their tests are in `doc/design_review.rst`, the design failures in `doc/failures.md`.
+their tests are in `doc/design_review.rst`, the design failures in `doc/failures.md`. The CI run
+below is `.ci/run` on a clean clone of commit 886a92e with an empty HOME: exit 0, SIGNOFF OPEN
+(spec 12 of 29 items, the fault 1 of 1), 32 minutes 10 seconds on 8 cores and 121 core-minutes.
+Later commits change only the loop bench's time-out (40 to 60 minutes), docs and the pending
+list's reasons.
 
 | # | row (signoff) | limit | figure (tt / ss_hot / ff_cold) | status | run |
 |---|---|---|---|---|---|
-| 1 | dco_fmin | ≤ 0.6 GHz | 0.565 / 0.569 / 0.561 GHz | met on the schematic | dco bench (DCO with its real loads), CI run (clean clone) of commit 0790e87 |
-| 1 | dco_fmax | ≥ 0.8 GHz | 0.856 / 0.876 / 0.875 GHz | met on the schematic | dco bench, CI run (clean clone) of commit 0790e87 |
-| 1 | dco_overlap | ≥ 1 MHz | 28.6 / 26.3 / 33.2 MHz | met on the schematic | dco bench, CI run (clean clone) of commit 0790e87 |
+| 1 | dco_fmin | ≤ 0.6 GHz | 0.564 / 0.568 / 0.559 GHz | met on the schematic | dco bench (DCO with its real loads), CI run |
+| 1 | dco_fmax | ≥ 0.8 GHz | 0.854 / 0.875 / 0.873 GHz | met on the schematic | dco bench, CI run |
+| 1 | dco_overlap | ≥ 1 MHz | 28.4 / 26.1 / 33.1 MHz | met on the schematic | dco bench, CI run |
 | 2 | loop_bandwidth | 1.2–1.9 MHz | — | not built: the model bench | — |
 | 2 | loop_peaking | ≤ 2 dB | — | not built: the model bench | — |
 | 3 | jitter | ≤ 15 ps rms | — | not built: the model bench | — |
 | 4 | lock_time | ≤ 15 µs | — | not built: the model bench | — |
 | 5 | quadrature | ±10 ps at 3σ | — | not built: the quad bench and the dcc | — |
-| 6 | ref_spur | ≤ −35 dBc | — / — / −52.7 dBc (step runs) | not met: no step-run figure at ss_hot (start missed), tt bench out of time (its step-run folder reads −52.3 dBc) (pending) | loop bench, step runs, CI run (clean clone) of commit 0790e87 |
-| 7 | power | ≤ 9 mW | — | not met: the tt lock run has no locked end (pending) | loop bench, tt lock run, CI run (clean clone) of commit 0790e87 |
+| 6 | ref_spur | ≤ −35 dBc | — | not met: read over the held cycles, and no run holds 12 (pending) | loop bench, CI run |
+| 7 | power | ≤ 9 mW | — | not met: the tt run holds no 12 cycles (pending) | loop bench, CI run |
 | S | jitter_stretch | ≤ 11 ps rms | — | not built: the model bench | — |
-| — | loop_lock_tt | ≤ 15 µs | — (no LOCK: the run starts at 0.104 UI for 0.1, reaches +0.02 UI at 0.2 µs, then drifts to −0.06 to −0.12 UI as the deck's 800 MHz code moves by ~8 codes; the bench ran out of its 110 minutes at 0.87 µs of the run) | not met (pending, six attempts in doc/failures.md) | loop bench, tt lock run, CI run (clean clone) of commit 0790e87; transient doc/plots/lock_transient_tt_fcw8.png from that run's monitor log |
-| — | loop_lock | ≤ 15 µs | 0.833 µs at tt (settling deck, development run); ss_hot, ff_cold not run | not run in CI: the settling deck costs 4.4 s a DCO cycle, ~60 minutes a corner, beside the tt lock run (`make loop-settle`) | settling deck through a serial copy of the loop bench's path, tt, stand-ins of commit 0790e87 |
-| — | loop_cycles | 0 | — / — / 0 | not met: no step-run figures at ss_hot (start missed), tt bench out of time (its step-run folder: 0 of 35) | loop bench, step runs, CI run (clean clone) of commit 0790e87 |
-| — | loop_cycles_run | ≥ 10 | — / — / 35 | not met at tt and ss_hot, as loop_cycles | loop bench, step runs, CI run (clean clone) of commit 0790e87 |
+| — | loop_lock_tt | ≤ 15 µs | — (the phase error is back inside 1/16 UI for the last 4 cycles of the run) | not met (pending, attempts in doc/failures.md) | loop bench, tt, CI run |
+| — | loop_lock | ≤ 15 µs | — / — / — (held 4 / 0 / 9 cycles at the end, 12 asked) | not met (pending) | loop bench, CI run |
+| — | loop_cycles | 0 | 0 / 0 / 0 | met | loop bench, CI run |
+| — | loop_cycles_run | ≥ 10 | 28 / 28 / 28 counted (9 / 22 / 7 of them sign-checked) | met | loop bench, CI run |
 | — | model_agreement | ≤ 20 % | — | not built: the model | — |
-| — | logic_bench | 0 failures | 0 failures (3 listed misses: R1's 100 ps bound) | met | rtl bench, CI run (clean clone) of commit 0790e87 |
-| — | review_case1, review_case3 (project) | 0 failures | 0 of 16, 0 of 4 | met | rtl bench, CI run (clean clone) of commit 0790e87 |
+| — | logic_bench | 0 failures | 0 failures (4 listed misses: R1's 100 ps bound) | met | rtl bench, CI run |
 | — | logic_setup, logic_hold, logic_drc, logic_lvs | ≥ 0 ns, 0 | — | not built: the logic's OpenROAD flow | — |
+| — | review_case1, review_case3 (project) | 0 failures | 0 of 16, 0 of 8 | met | rtl bench, CI run |
+| — | loop_drift (project) | ±0.002 UI a cycle | +0.0020 / +0.0077 / +0.0015 | not met at ss_hot (pending) | loop bench, CI run |
+| — | loop_preset_check (project) | 1 | 1 (the copy 0.5 MHz off drifts +0.0075 UI a cycle) | met | loop bench, tt, CI run |
+| — | loop_window_shift (project) | ±0.1 MHz | +0.40 / +0.83 / +0.18 MHz | not met (pending) | loop bench, CI run |
+| — | loop_first_cycles (project) | ±0.1 MHz | +0.17 / +0.34 / +0.06 MHz | not met at tt and ss_hot (pending) | loop bench, CI run |
+| — | loop_cycles_total (project) | ≤ 360 | 356 DCO cycles a corner | met | loop bench, CI run |
 
-That CI run ended SIGNOFF OPEN. The tt loop bench ran out of its 110 minutes: the frequency and
-phase runs took ~32 minutes beside the other corners and the dco benches, and the 832-cycle lock
-run ran at about 6.5 s a DCO cycle (budget 4.5), so CI holds no tt loop figure. The tt step run
-had finished inside the bench, and its folder, read afterwards with the bench's own checks, gives
-a start at +0.023 UI, 0 of 35 cycles wrong and −52.3 dBc at 7.1 s a cycle. The ff_cold step run
-started at +0.023 UI and cost 9.1 s a cycle; at ss_hot the step run started at +0.299 UI for 0 and
-printed no figures. The frequency runs moved the presets by −0.33 / −0.69 / +0.02% from the
-tuning's codes. The lock transient of the transistor loop at tt,
-doc/plots/lock_transient_tt_fcw8.png, is drawn by benches/loop/plot_lock.py from that CI run's
-lock-run monitor log, which ends at 0.87 µs where the bench was stopped; it does not lock. The
-behavioural loop's lock from reset is doc/plots/lock_transient_behavioural_tt_fcw8.png.
+The loop bench (benches/loop) measures the blocks at the corner first: the TDC's code sweep gives
+its step and offset, and a tuning deck of the DCO with its loads gives the band, the fine code and
+the LSB as the mean step over 16 codes. The logic is compiled with N̂6, the TDC offset and the gains
+for that LSB, as calibration would set them. The whole deck then runs once, 356 DCO cycles with
+the logic co-simulated. The logic's registers are deposited in TRACK with the loop open (FINE and
+DITHER from the integrator, SEL following the predictor), the TDC window forced open for five
+reference cycles and then in TRACK's timing for six. ngspice pauses before the release edge, and
+release.py fits every edge of a ring node over the held-code cycles for the code that gives
+800 MHz, loads it into the integrator and moves FREF's later edges so that the phase error starts
+near zero; R_R is aligned two edges later. After three cycles in lock ngspice pauses again, FREF's
+delay steps by 0.15 UI across a sixth boundary, and the run goes on for 26 more cycles. At tt a
+copy with its preset 0.5 MHz off runs beside it, and its drift must exceed the loop_drift limit.
+The deck costs 3.3 / 2.5 / 4.4 s a DCO cycle and 19 / 15 / 26 minutes in CI beside the other
+corners and the dco benches (1.6-3.1 s a cycle in development runs), with 1,168 MOS instances.
 
-The loop bench (benches/loop) starts every transistor run in TRACK from the corner's own preset:
-a tuning deck (the DCO with its bias, predictor, divider and output buffers, through the package)
-finds the band and the fine code for 800 MHz at the corner, and the integrator carries the fraction
-through the sigma-delta DITHER. The logic's registers are deposited by the co-simulation wrapper
-(state TRACK, band, integrator, R_R aligned as the ACQUIRE preset does). A 14-cycle run of the
-whole deck in TRACK then reads the DCO's frequency error from its phase errors, with the loop's
-own code moves taken off, and the preset moves by it. A short phase run of the same deck reads the
-phase error that the alignment leaves, and FREF is delayed so that the step run starts in lock and
-the lock and settling runs start 0.1 UI off. The bias starts at its running mean, because the
-ring's start otherwise kicks it and the frequency drifts by a few percent over ~100 ns, and every
-deck runs with ngspice's device bypass off, which otherwise lets the bias creep with the time steps
-(doc/failures.md).
+In the CI run every corner started in lock (phase error within 0.035 UI), and every count and
+sign was right, but the phase error came back inside 1/16 UI too late to hold 12 cycles: the DCO at
+a held code keeps speeding up over the run (~1 MHz over its first 150 ns at tt), and the loop's
+integrator follows that moving 800 MHz code after the step. The lock transient of the tt run is
+doc/plots/lock_transient_tt_fcw8.png, drawn by `make loop` (benches/loop/main.py, the bench's own
+path) at commit d8f3683. The behavioural loop's lock from reset is
+doc/plots/lock_transient_behavioural_tt_fcw8.png.
 
-Figures of the blocks, from their own benches (benches/<block>/, plain ngspice decks) in
-development runs on the blocks of commit e1803e3, on the schematic, not in CI, except where a row
-names its run. The retimer's bin latches now close at CKR (commit 0790e87); its bench gave 0
-errors at tt and ss_hot after that change, and ff_cold was run only on an earlier form of it:
+The DCO and its bias run from pins of their own (VDDA, VSSA): on the shared package return the
+TDC window's burst moved the ring by 0.8 MHz, and the pull run at tt reads 0.32 MHz a UI of
+FREF's landing phase (development run, blocks of commit 1bb26e1; `make pull` at every corner is
+recorded in doc/design_review.rst).
+
+Figures of the blocks from their own benches (benches/<block>/, plain ngspice decks), on the
+schematic, in development runs unless a row names its run:
 
 | block | figure (tt / ss_hot / ff_cold) | bench |
 |---|---|---|
-| dco | fmin 0.565 / 0.569 / 0.561 GHz, fmax 0.856 / 0.876 / 0.875 GHz, overlap 28.6 / 26.3 / 33.2 MHz, top code 1.33 / 1.23 / 1.43 GHz, LSB 0.30 / 0.31 / 0.31 MHz, DNL 0.95 / 2.14 / 1.44 LSB, DCO power 1.88 / 1.74 / 2.05 mW (CI run of commit 0790e87) | dco (with its real loads) |
-| tdc | step 18.0 / 23.0 / 14.1 ps, DNL ≤ 0.19 LSB, span 575 / 735 / 452 ps, windowed power 1.01 / 0.94 / 1.08 mW | tdc |
-| tdc_window | opens 0.86–1.78 / 0.84–1.76 / 0.88–1.79 T_V before FREFD at 0.8 GHz, counts right to the top code | tdcwin |
-| counter | counts right to 2.4 / 1.8 / ≥ 2.6 GHz | counter |
-| retimer | no skipped or doubled CKR, BINL right; CKR lags FREFD 1.30–2.27 / 1.42–2.39 / 1.22–2.19 T_V at 0.8 GHz | retimer |
-| predictor | sampler and TDC input within 0–6 ps; BIN early by up to ~55 ps at the boundaries of sixths 3–5 (listed miss) | predictor |
-
-MOS instances of the whole deck (an instance with `m=` counts once): 1,157 against 2,200 in the
-first loop (loop bench, CI run (clean clone) of commit 0790e87).
+| dco | fmin 0.564 / 0.568 / 0.559 GHz, fmax 0.854 / 0.875 / 0.873 GHz, overlap 28.4 / 26.1 / 33.1 MHz, top code 1.33 / 1.23 / 1.43 GHz, LSB 0.30 / 0.31 / 0.32 MHz, DNL 1.19 / 2.17 / 2.35 LSB, DCO power 1.88 / 1.74 / 2.09 mW (CI run) | dco (with its real loads) |
+| bias | VBN 0.918 / 0.975 / 0.884 V, 18.0 / 20.4 / 16.8 µA, 0.15 mW, one operating point, settles in 118 / 122 / 109 ns from EN and ≤ 184 ns from a 1 V/ns ramp with the DCO as load (also at ss, −40 °C, 1.71 V), the low-current point left in 72-105 ns (commit d8f3683) | bias (run.sh) |
+| predictor | worst FREFD-to-BIN 0.62 / 1.11 / 0.48 ns for FREF on a sixth boundary (0.375 ns asked), after the sense stage's keepers | predictor (pred_boundary) |
+| retimer | 96 boundary cases a corner with BIN up to FREFD + 1 ns: one CKR an edge, BINL right; CKR lags FREFD 1.31-2.32 / 1.43-2.44 / 1.23-2.23 T_V at 0.8 GHz | retimer |
+| tdc | step 18.0 / 23.0 / 14.1 ps, offset 95 / 125 / 75 ps (the loop bench's TDC deck, CI run) | tdc |
+| tdc_window | opens 0.86–1.78 / 0.84–1.76 / 0.88–1.79 T_V before FREFD at 0.8 GHz, counts right to the top code (commit e1803e3) | tdcwin |
+| counter | counts right to 2.4 / 1.8 / ≥ 2.6 GHz (commit e1803e3) | counter |
 
 ## Commands
 
 Both do all the set-up on a fresh machine of this project's kind (Debian and Python packages;
 the EDA tools and the sky130A kit under `$PDK_ROOT` come with the machine):
 
-    tools/setup.sh && make loop     # the main job: the whole transistor lock run at tt, FCW 8,
-                                    # from the corner's preset with a 0.1 UI phase error, 800 DCO
-                                    # cycles; prints its progress and the lock time, and writes
-                                    # doc/plots/lock_transient_tt_fcw8.png
-    tools/setup.sh && make test     # the tests: the logic's bench and `signoff run signoff/adpll.toml`
+    tools/setup.sh && make loop     # the main job: the loop bench's whole transistor run at tt,
+                                    # FCW 8 (tuning, cycles in lock, a 0.15 UI step, settling),
+                                    # each reference cycle's phase error, FINE and SEL as it goes,
+                                    # and doc/plots/lock_transient_tt_fcw8.png
+    tools/setup.sh && make test     # the tests: the logic's bench, the loop bench's measurement
+                                    # tests and `signoff run signoff/adpll.toml`
 
-`make loop-corners` runs the same lock run at ss_hot and ff_cold side by side; its results are
-recorded in doc/design_review.rst. `make lock-behavioural` draws the behavioural loop's lock from
-reset in about two minutes.
+The longer runs are make targets, whose results are recorded in doc/failures.md and
+doc/design_review.rst: `make loop-corners` (the same run at ss_hot and ff_cold), `make pull` (codes
+held ~4 MHz off lock at every corner, FREF's landing phase sliding over more than one UI, the pull
+in MHz a UI), `make loop-long` (800 DCO cycles from a 0.1 UI phase error to the lock detector's
+LOCK, tt) and `make loop-settle` (the run with fitted oscillator, counter and divider at every
+corner). `make lock-behavioural` draws the behavioural loop's lock from reset in about two minutes.
 
 The project needs `signoff`, the sign-off command of this machine, which judges every row of the
 specification from the project's benches. Its last line is the verdict: only `SIGNOFF PASS` is

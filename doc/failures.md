@@ -442,6 +442,18 @@ moved by 0.04 MHz between the two tolerances. Fix: `xtrtol=7` in the loop bench'
 run of commit 36aa9fc's bench then cost 1.5-2.0 s a DCO cycle with up to eight ngspice processes
 on the machine (9-12 minutes for its 356 cycles).
 
+**The ring heard the TDC window through the package (R31, R22).** The starved ring's tails work
+in triode (the P tail's drain sits ~0.11 V under VDD), so the ring's frequency follows its supply
+at ~0.9 MHz a mV (tt, a bias and DCO deck with separate sources, development run), and the bias
+tracking VDD takes back only ~0.2 of it. The TDC line toggling every cycle with the window forced
+draws ~0.75 mA more than in TRACK's timing, and through the shared 1 Ω of package that moved VDD by
+0.8 mV. Held-code decks of the whole tt deck with the logic as constant sources, FORCE falling at
+100 ns (development runs): 802.6-802.7 MHz forced and 803.4-803.6 MHz gated with the shared
+supply; 806.14-806.16 MHz either way with ideal supplies; 805.29-805.31 and 805.28-805.38 MHz with
+the DCO and bias on pins of their own. Fix: VDDA and VSSA for the bias and the DCO, with 100 pF of
+their own (blocks/adpll.spice, commit 36aa9fc). The pull run at tt then read 0.32 MHz a UI, a
+0.05 MHz swing over 1.75 UI of FREF's landing phase (development run, blocks as of commit 1bb26e1).
+
 **CKVD's edges jump when SEL changes.** In the first pull runs the DCO's frequency, read from CKVD
 cycle by cycle, showed ±2 MHz spikes at every change of SEL, in alternating sign, and the fitted
 pull read 4.3 MHz a UI (tt, development run). Cause: CKVD is made from P0 and P3 through the
@@ -470,3 +482,61 @@ default sparse solver ran. Fix: the loop bench's decks use the default solver.
 stopped at 140 ns (timestep too small). Cause: the filter resistors carry no DC current, and the
 kit's xhigh_po model has a voltage coefficient in abs() of the resistor's own voltage, whose kink
 sits at zero. Fix: high_po filter resistors (a linear model), 26 and 13 kΩ.
+
+**The like-pair fine array was not monotonic in the loop's deck.** Bits 3 to 7 were rebuilt from
+8-LSB and 16-LSB pairs of the LSB pair's length, each pair with its own drivers (commit 710f225).
+The dco bench's carries 2^k−1 → 2^k and 255−2^k → 256−2^k read 0.40 / 0.51 / 0.52 LSB at tt /
+ss_hot / ff_cold, but a sweep of codes 64 to 96 in the loop bench's tuning deck (tt, band 22 and
+band 25) moved the frequency down by 1.6-1.9 MHz at 79 → 80 and 95 → 96: with bit 6 set, a 16-LSB
+pair was worth ~11 LSB. The tuning's LSB over a 16-code span then read 0.15 MHz against 0.30, and
+the loop's gains came out twice too high. The array also took the top code from 1.33 to 1.04 GHz at
+tt and loads the nodes with ~61 fF. Fix: the earlier array is back (commit 44c1361); the dco bench
+keeps the wider carry sweep. Open: R23 and R30 (signoff/pending: fine_dnl).
+
+**The sampler's sense stage hung at a sixth boundary (R24).** In the sense stage (pred_sense) the
+input device on the side that had begun to fall was cut off by a phase edge inside the slow
+aperture of its clock (~100 ps rise), so neither output had a pull-down and both sat near 0.9 V
+for up to 1 ns. Fix: keepers (0.42 µm) from Q and QB to the tail, as in tdc_sense (commit 623dd07).
+BIN still settles 0.3-1.1 ns after FREFD near a boundary (pred_boundary bench), beyond 0.3 T_V, so
+the logic treats a BIN or BINL that is not decided by CKR as a missed prediction (commit 32b1589).
+
+**The bias's start-up let go at VBN ~0.7 V (R32).** The old start-up watched only "VBN low" and
+released at about 0.7 V, where the reference loop's own surplus is 1-3 µA, so a disturbed deck
+could sit near VBN 0.7 V with the ring at ~370 MHz. Fix: the start-up compares the reference
+current with a copy of the bias's own poly resistor and pushes current into the core until the
+reference passes about half its value (commit d1b8ce2). At ss_hot the detector does not flag that
+point, and the reference loop leaves it on its own (signoff/pending: bias_ss_hot).
+
+**The bias's filter capacitors loaded the reference loop.** A filter resistor fed from the core node
+made the core charge the capacitors with its small surplus, and settling took ~250 ns. Fix:
+separate output diode branches. A MOS capacitor with source, drain and bulk tied shows only its
+overlap capacitance in ngspice, so the capacitors are MIM.
+
+**The ring drifted at a held code behind a filtered VBN.** With 26 kΩ and 13 kΩ in series with the
+output diodes (a ~4 MHz corner) the DCO at a held code moved 0.5-1.3 MHz over the loop run's first
+400 ns. Without the resistors (the diodes' own 8-12 kΩ against the capacitors, a 15-25 MHz pole
+for VBN, 8-11 MHz for VBP, commit d8f3683) it moves about as much (0.20 / 0.35 MHz between the
+halves of the tuning cycles at tt / ss_hot), so the filter was not the cause; the resistors stay
+out because the bias settles faster without them (118 against 182 ns from EN at tt).
+
+**Lock in the one-run form: attempts 7 to 9 (open).** Attempts 1 to 6 were the 800-cycle lock
+runs of the earlier bench (above). All three below are development runs of the loop bench's own
+path (benches/loop/main.py) on the schematic:
+- A1, tt, blocks of commit 1bb26e1 (the DCO and bias on their own supply pins, the RC-filtered
+  bias, the like-pair fine array, a 0.2 UI step at FREF edge 20): start −0.006 UI, drift
+  −0.0002 UI a cycle, the phase error back inside 1/16 UI 13 cycles after the step, held 8
+  cycles to the end.
+- A2, commit ac9127d (the fine array restored, a 0.15 UI step at edge 17): drift +0.0024 /
+  +0.0073 / +0.0007 UI a cycle and 4 / 0 / 10 cycles held at tt / ss_hot / ff_cold.
+- A3, commit d8f3683 (the bias without its resistors): drift +0.0019 / +0.0072, 4 / 0 cycles
+  held at tt / ss_hot; 28 cycles counted and 9 / 23 sign-checked, none wrong. Its CI run (commit
+  886a92e, the same blocks and bench): drift +0.0020 / +0.0077 / +0.0015 UI a cycle, 4 / 0 / 9
+  cycles held at tt / ss_hot / ff_cold, every corner started within 0.035 UI, 0 of 28 cycles
+  wrong at each.
+Cause, from held-code runs of the same deck at tt (FINE 87 then 100, window forced or in TRACK's
+timing): the DCO speeds up by ~1 MHz over the first ~150 ns and ~0.4 MHz over the next 250 ns
+whatever the window does, and after the step the integrator follows that moving 800 MHz code, so
+the phase error comes back too late to hold 12 cycles in a 40-cycle run. The node that settles is
+not found: the bias is flat over the last 90 ns of its 300 ns tuning run (VBN within 0.1 mV), the
+DCO's own supply stays within 0.1 mV in a held-code deck of the whole tt deck with the logic as
+constant sources, and the band units' floating plates were not saved in these runs.
