@@ -13,9 +13,7 @@ later edges are delayed so that the phase error starts near zero. After a few cy
 ngspice pauses again and FREF's delay steps across a sixth boundary, and the run goes on until
 the phase error has settled.
 """
-import json
 import math
-import os
 import pathlib
 import re
 import subprocess

@@ -25,7 +25,6 @@ ALPHA_N = 2 * math.pi * 1.5e6 / loop.F_REF   # proportional gain for 1.5 MHz, as
 RHO_N = ALPHA_N ** 2 / 4                      # zeta ~1
 DRIFT_LIMIT = 0.002                           # UI a reference cycle before the step
 START_LIMIT = 1 / 16                          # UI: the run must start inside the lock window
-WINDOW_LIMIT_MHZ = 0.1                        # the window's state and the first cycles (R31)
 PULL_OFFSET_HZ = 4e6                          # the pull run's offset from lock: one UI in 25 cycles
 PULL_CYCLES = 48                              # last FREF edge of the pull run
 PULL_FROM = loop.LOCK_FROM                    # first FREF edge of the pull run that is read
