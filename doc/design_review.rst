@@ -339,8 +339,9 @@ R21 replaces; the supply pull of P5 is R22's, and P8's fit of the DCO's edges is
      - high
      - the DCO and bias on their own supply pins (VDDA, VSSA) with their own decap; the DCO timed
        on a ring node, since CKVD's delay jumps with SEL.
-     - make pull at tt (development run, blocks of commit 1bb26e1): 0.32 MHz per UI, swing
-       0.05 MHz over 1.75 UI. ss_hot and ff_cold not run (pending: pull_corners)
+     - make pull, every corner (development run, blocks of commit d8f3683): 0.18 / 0.59 / 0.40 MHz
+       per UI at tt / ss_hot / ff_cold, swing 0.04 / 0.12 / 0.07 MHz over 1.5-1.6 UI of landing
+       phase: met (ss_hot with 1% to spare)
    * - R23
      - The fine array is not monotonic (DNL 0.94-2.05 LSB).
      - high
@@ -389,7 +390,8 @@ R21 replaces; the supply pull of P5 is R22's, and P8's fit of the DCO's edges is
      - The pull limit came from an α that the bandwidth row rules out.
      - high
      - pull ≤ 0.6 MHz per UI at every corner.
-     - as R22: 0.32 at tt; the curve is written to the run folder for the model (not built)
+     - as R22: 0.18 / 0.59 / 0.40 MHz per UI; each curve is written to its run folder for the
+       model's DCO (the model is not built)
    * - R30
      - 2^k copies of the LSB pair would halve the top code.
      - high

@@ -42,8 +42,9 @@ are listed, with their reasons, in `signoff/pending`, which CI prints; the revie
 their tests are in `doc/design_review.rst`, the design failures in `doc/failures.md`. The CI run
 below is `.ci/run` on a clean clone of commit 886a92e with an empty HOME: exit 0, SIGNOFF OPEN
 (spec 12 of 29 items, the fault 1 of 1), 32 minutes 10 seconds on 8 cores and 121 core-minutes.
-Later commits change only the loop bench's time-out (40 to 60 minutes), docs and the pending
-list's reasons.
+Later commits change only the loop bench's time-out (40 to 60 minutes), two unused imports and an
+unused constant of the loop bench, docs and the pending list's reasons; .ci/run was not rerun on
+them.
 
 | # | row (signoff) | limit | figure (tt / ss_hot / ff_cold) | status | run |
 |---|---|---|---|---|---|
@@ -96,9 +97,10 @@ path) at commit d8f3683. The behavioural loop's lock from reset is
 doc/plots/lock_transient_behavioural_tt_fcw8.png.
 
 The DCO and its bias run from pins of their own (VDDA, VSSA): on the shared package return the
-TDC window's burst moved the ring by 0.8 MHz, and the pull run at tt reads 0.32 MHz a UI of
-FREF's landing phase (development run, blocks of commit 1bb26e1; `make pull` at every corner is
-recorded in doc/design_review.rst).
+TDC window's burst moved the ring by 0.8 MHz. `make pull` (codes held ~4 MHz above lock, FREF's
+landing phase sliding 1.5-1.6 UI, development run on the blocks of commit d8f3683) reads
+0.18 / 0.59 / 0.40 MHz a UI at tt / ss_hot / ff_cold, a swing of 0.04 / 0.12 / 0.07 MHz, against
+the 0.6 MHz a UI that R29 allows.
 
 Figures of the blocks from their own benches (benches/<block>/, plain ngspice decks), on the
 schematic, in development runs unless a row names its run:

@@ -451,8 +451,8 @@ draws ~0.75 mA more than in TRACK's timing, and through the shared 1 Ω of packa
 100 ns (development runs): 802.6-802.7 MHz forced and 803.4-803.6 MHz gated with the shared
 supply; 806.14-806.16 MHz either way with ideal supplies; 805.29-805.31 and 805.28-805.38 MHz with
 the DCO and bias on pins of their own. Fix: VDDA and VSSA for the bias and the DCO, with 100 pF of
-their own (blocks/adpll.spice, commit 36aa9fc). The pull run at tt then read 0.32 MHz a UI, a
-0.05 MHz swing over 1.75 UI of FREF's landing phase (development run, blocks as of commit 1bb26e1).
+their own (blocks/adpll.spice, commit 36aa9fc). `make pull` then read 0.18 / 0.59 / 0.40 MHz a
+UI at tt / ss_hot / ff_cold (development run, blocks of commit d8f3683).
 
 **CKVD's edges jump when SEL changes.** In the first pull runs the DCO's frequency, read from CKVD
 cycle by cycle, showed ±2 MHz spikes at every change of SEL, in alternating sign, and the fitted
