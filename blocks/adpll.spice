@@ -2,9 +2,9 @@
 * Blocks are the leaf cells of blocks/*.spice; the logic is the subcircuit `logic` (synthesised
 * SystemVerilog in the product; in the benches, the RTL itself run by ngspice's d_cosim from
 * benches/common/logic.spice). VDDA and VSSA feed the bias and the DCO alone, on pins of their own:
-* the starved ring's frequency moves ~0.8 MHz a mV of its supply, and the TDC window's burst, the
-* flops and the logic, drawn through a shared package return, moved it by ~1.7 MHz between the
-* forced and the gated window and with FREF's landing phase. VDD feeds every other DCO-rate block
+* the starved ring's frequency moves ~0.9 MHz a mV of its supply, and the TDC window's burst, drawn
+* through a shared package return, moved it by ~0.8 MHz between the forced and the gated window at a
+* held code. VDD feeds every other DCO-rate block
 * and the logic, VDDO the four output buffers. FCW0..3 stand for the register block's FCW until that
 * block exists.
 * Internal nets carry the wire capacitors of architecture.md (2 fF + 0.5 fF a fan-out; CKV 5 fF)

@@ -168,7 +168,7 @@ module phase_detector #(
       align_q <= preset;
       late_a  <= late;
       late_q  <= late_a;
-      v1_q    <= run && !align_q && !late_a;  // the edge captured while R_R is aligned is not used
+      v1_q    <= run && !align_q && !late_a;  // not used: the edge captured while R_R is aligned, a late one
       phi_q       <= v1_q ? phi_c : '0;
       phi_valid_q <= v1_q;
       phi_out     <= !v1_q ? '0 :
