@@ -43,8 +43,9 @@ their tests are in `doc/design_review.rst`, the design failures in `doc/failures
 below is `.ci/run` on a clean clone of commit 886a92e with an empty HOME: exit 0, SIGNOFF OPEN
 (spec 12 of 29 items, the fault 1 of 1), 32 minutes 10 seconds on 8 cores and 121 core-minutes.
 Later commits change only the loop bench's time-out (40 to 60 minutes), two unused imports and an
-unused constant of the loop bench, docs and the pending list's reasons; .ci/run was not rerun on
-them.
+unused constant of the loop bench, docs, comments and the pending list's reasons. A second
+`.ci/run` on a clean clone of commit e20e91e (the final code but for comments) gave the same
+verdict and the same loop figures: exit 0, SIGNOFF OPEN, 34 minutes 33 seconds, 121 core-minutes.
 
 | # | row (signoff) | limit | figure (tt / ss_hot / ff_cold) | status | run |
 |---|---|---|---|---|---|
