@@ -1,18 +1,20 @@
 `timescale 1ps/1ps
-// adpll_logic: the loop's logic of tramway-clock, clocked by CKR (retimed FREF, ~100 MHz).
-// Phase detector (TDC decode, predictor, phase error), PI filter with sigma-delta dither,
-// band search, sequencer, lock detector and the TDC window's controls. All outputs come from
-// registers.
-// Latency (timing at ~5.5 ns, R5): RV at CKR n is the count captured at CKR n-1 (the counter and
-// the logic share CKR's rising edge), so the phase detector pairs it with edge n-1's TDC, BIN and
-// BINL, held one cycle, and forms the phase error one stage later: the phase error of FREF edge n
-// is in phi_e after CKR n+2; with PIPE = 1 the filter works from that register and sets FINE at
-// CKR n+3, which first moves the phase at FREF n+4 (3 CKR cycles from edge to FINE; PIPE = 0: 2).
-// SEL for edge n+1 is set at CKR n. On entry to ACQUIRE the first two edges align R_R.
+// =================================================================================================
+// adpll_logic.sv   the loop's logic, clocked by CKR
+// =================================================================================================
+// Phase detector, PI filter with sigma-delta dither, band search, gain calibration, sequencer,
+// lock and loss detector, register block and the TDC window's controls. Outputs come from
+// registers through static selects (overrides, band floor, calibration). LOCK is LOCKED gated by
+// the raw REF_LOST, because without FREF there is no CKR to clock it down.
+// Latency: RV at CKR n is the count captured at CKR n-1 (the counter and the logic share CKR's
+// rising edge), so the phase detector pairs it with edge n-1's TDC, BIN and BINL, held one cycle,
+// and forms the phase error one stage later: the phase error of FREF edge n is in phi_e after
+// CKR n+2; with PIPE = 1 the filter works from that register and sets FINE at CKR n+3, which
+// first moves the phase at FREF n+4 (3 CKR cycles from edge to FINE; PIPE = 0: 2).
 module adpll_logic #(
   // defaults: the blocks as measured at tt (dco bench: K_DCO = 0.305 MHz/LSB at 800 MHz, band 19;
-  // tdc bench: step 18.0 ps, N6 = 11.6 taps a sixth at 0.8 GHz, offset 95 ps); f_R = 100 MHz;
-  // loop BW 1.5 MHz, zeta ~1: alpha_n = 2*pi*1.5/100 = 0.0942, rho_n = alpha_n^2/4 = 0.00222
+  // tdc bench: step 18.0 ps, N6 = 11.6 taps a sixth at 0.8 GHz, offset 95 ps); f_R = 100 MHz.
+  // ALPHA and RHO are the gains used until a calibration succeeds (and the overrides' reset values)
   parameter int          NT         = 32,      // TDC taps (tdc bench, blocks/tdc.spice)
   parameter int          INV_N6     = 22,      // round(256/N6_HAT) = round(256/11.6) (tdc bench, tt, 0.8 GHz)
   parameter int          TDC_OFS    = 1351,    // TDC offset, taps, 8 fraction bits: 95 ps/18.0 ps = 5.28 (tdc bench, tt)
@@ -25,11 +27,19 @@ module adpll_logic #(
   parameter int          SETTLE_CYC = 32,      // cycles in SETTLE
   parameter int          BS_SETTLE  = 4,       // band search: cycles settled before each count
   parameter int          LOCK_CYC   = 64,
-  parameter int          LOCK_THR   = 96       // 1/16 UI in sixths with 8 fraction bits
+  parameter int          LOCK_THR   = 96,      // 1/16 UI in sixths with 8 fraction bits
+  parameter int          FCW_RST    = 8,       // FCW register after reset
+  parameter int          BAND_MIN   = 0        // band floor: the lowest band reaching 0.57 GHz at ff_cold (dco bench, schematic)
 ) (
   input  logic          ckr,
   input  logic          rst_n,
-  input  logic [3:0]    fcw,
+  input  logic          ref_lost,    // ref_watch, asynchronous
+  input  logic          reg_req,
+  input  logic          reg_we,
+  input  logic [3:0]    reg_addr,
+  input  logic [15:0]   reg_wdata,
+  output logic          reg_ack,
+  output logic [15:0]   reg_rdata,
   input  logic [5:0]    rv,
   input  logic [2:0]    bin,
   input  logic [2:0]    binl,
@@ -41,54 +51,123 @@ module adpll_logic #(
   output logic          tdc_force,   // tdc_window held open (outside TRACK)
   output logic [2:0]    tdc_win,     // tdc_window's count, FCW - 3
   output logic          lock,
+  output logic          ref_clr,     // ref_watch's CLR
   output logic [2:0]    state,
   output logic signed [15:0] phi_e
 );
-  logic               bs_run, bs_done, preset, run, locked;
+  logic               bs_run, bs_done, preset, preset_keep, run, locked, loss, cal_valid;
+  logic               cal_start, cal_busy, cal_done, cal_ok, cal_err;
+  logic [3:0]         fcw;
   logic [5:0]         rv_int;
   logic [9:0]         cnt_best;
   logic signed [10:0] cnt_err;
   /* verilator lint_off UNUSEDSIGNAL */
   logic signed [17:0] phi_c;             // used when PIPE = 0
+  logic               phi_c_valid;
   /* verilator lint_on UNUSEDSIGNAL */
   logic signed [17:0] phi_q, phi_f;
-  /* verilator lint_off UNUSEDSIGNAL */
-  logic               phi_c_valid;           // used when PIPE = 0
-  /* verilator lint_on UNUSEDSIGNAL */
   logic               phi_valid_q, pv_f;
+  logic [5:0]         code_q;
+  logic               code_ok_q;
+  logic [2:0]         sel_q;
+  logic [9:0]         inv_n6, n6_hat;
+  logic [11:0]        k_hat, cal_alpha, alpha;
+  logic [9:0]         cal_rho, rho;
+  logic signed [15:0] lock_code;
+  logic [4:0]         bs_band, band_n;
+  logic [7:0]         pi_fine, fine_n;
+  logic               pi_dither;
+
+  // register port
+  logic        enable, restart, open_loop, fcw_change;
+  logic        ovr_band, ovr_fine, ovr_alpha, ovr_rho, ovr_int;
+  logic [4:0]  band_ovr, band_min;
+  logic [7:0]  fine_ovr;
+  logic [11:0] alpha_ovr;
+  logic [9:0]  rho_ovr;
+  logic signed [15:0] int_ovr;
+  logic        ref_lost_q;
+
+  // REF_LOST needs no synchroniser: it rises only while CKR is stopped (64 T_V after the last
+  // edge) and falls only after CLR, which this block raises at a CKR edge, so it never moves near
+  // a CKR edge. The sequencer takes it as it stands, so the first edge after FREF returns
+  // already enters HOLD and no stale phase error reaches the filter.
+  assign ref_lost_q = ref_lost;
+
+  regs #(.FCW_RST(FCW_RST), .ALPHA_RST(ALPHA), .RHO_RST(RHO), .BAND_MIN(BAND_MIN)) u_regs (
+    .ckr, .rst_n, .req(reg_req), .we(reg_we), .addr(reg_addr), .wdata(reg_wdata),
+    .ack(reg_ack), .rdata(reg_rdata),
+    .enable, .restart, .open_loop, .fcw, .fcw_change,
+    .ovr_band, .ovr_fine, .ovr_alpha, .ovr_rho, .ovr_int,
+    .band_ovr, .fine_ovr, .alpha_ovr, .rho_ovr, .int_ovr, .band_min, .ref_clr,
+    .state, .locked, .loss, .ref_lost(ref_lost_q), .err_set(cal_done && cal_err), .cal_valid,
+    .k_hat, .n6_hat, .band, .fine, .phi_e, .alpha, .rho);
 
   sequencer #(.SETTLE_CYC(SETTLE_CYC)) u_seq (
-    .ckr, .rst_n, .bs_done, .locked, .state, .bs_run, .preset, .run);
+    .ckr, .rst_n, .enable, .restart, .fcw_change, .ref_lost(ref_lost_q),
+    .bs_done, .cal_done, .cal_ok, .locked, .loss,
+    .state, .bs_run, .cal_start, .preset, .preset_keep, .run, .cal_valid);
 
-  phase_detector #(.NT(NT), .INV_N6(INV_N6), .TDC_OFS(TDC_OFS), .CINT(CINT), .SEL_MARGIN(SEL_MARGIN)) u_pd (
-    .ckr, .rst_n, .fcw, .rv, .bin, .binl, .therm, .preset, .run,
-    .sel, .rv_int, .phi_c, .phi_c_valid, .phi_q, .phi_valid_q, .phi_out(phi_e));
+  phase_detector #(.NT(NT), .TDC_OFS(TDC_OFS), .INV_RST(INV_N6 * 4), .CINT(CINT), .SEL_MARGIN(SEL_MARGIN)) u_pd (
+    .ckr, .rst_n, .fcw, .rv, .bin, .binl, .therm, .preset, .run, .meas(cal_busy), .inv_n6,
+    .sel, .rv_int, .phi_c, .phi_c_valid, .phi_q, .phi_valid_q, .phi_out(phi_e),
+    .code_q, .code_ok_q, .sel_q);
 
   band_search #(.SETTLE_CYC(BS_SETTLE)) u_bs (
-    .ckr, .rst_n, .run(bs_run), .fcw, .rv_int, .band, .done(bs_done), .cnt_best);
+    .ckr, .rst_n, .run(bs_run), .fcw, .rv_int, .band(bs_band), .done(bs_done), .cnt_best);
+
+  gain_cal #(.ALPHA_DEF(ALPHA), .RHO_DEF(RHO), .INV_DEF(INV_N6 * 4)) u_cal (
+    .ckr, .rst_n, .start(cal_start), .fcw,
+    .m_phi(phi_q), .m_valid(phi_valid_q), .m_code(code_q), .m_code_ok(code_ok_q), .m_sel(sel_q),
+    .busy(cal_busy), .fine(fine_n), .done(cal_done), .ok(cal_ok), .err(cal_err),
+    .inv_n6, .alpha(cal_alpha), .rho(cal_rho), .n6_hat, .k_hat, .lock_code);
 
   assign cnt_err = $signed({3'b000, fcw, 4'b0000}) - $signed({1'b0, cnt_best});
+  assign alpha   = ovr_alpha ? alpha_ovr : cal_alpha;
+  assign rho     = ovr_rho   ? rho_ovr   : cal_rho;
 
   generate
     if (PIPE != 0) begin : g_pipe
       assign phi_f = phi_q;
-      assign pv_f  = phi_valid_q;
+      assign pv_f  = phi_valid_q && !open_loop;
     end else begin : g_nopipe
       assign phi_f = phi_c;
-      assign pv_f  = phi_c_valid;
+      assign pv_f  = phi_c_valid && !open_loop;
     end
   endgenerate
 
-  pi_filter #(.ALPHA(ALPHA), .RHO(RHO), .KCNT(KCNT)) u_pi (
-    .ckr, .rst_n, .run, .preset, .cnt_err, .phi(phi_f), .phi_valid(pv_f), .fine, .dither);
+  // the integrator's preset: the calibration's lock code, the band search's count, or kept
+  logic [1:0]         preset_sel;
+  logic signed [15:0] preset_val;
+  assign preset_sel = preset_keep ? 2'd2 : (ovr_int || cal_ok) ? 2'd1 : 2'd0;
+  assign preset_val = ovr_int ? int_ovr : lock_code;
+
+  pi_filter #(.KCNT(KCNT)) u_pi (
+    .ckr, .rst_n, .run, .preset, .preset_sel, .preset_val, .int_hold(ovr_int), .hold(state == 3'd6),
+    .alpha, .rho, .cnt_err, .phi(phi_f), .phi_valid(pv_f), .fine(pi_fine), .dither(pi_dither));
 
   lock_detect #(.LOCK_CYC(LOCK_CYC), .LOCK_THR(LOCK_THR)) u_ld (
-    .ckr, .rst_n, .phi(phi_q), .phi_valid(phi_valid_q), .locked);
+    .ckr, .rst_n, .run, .loss_arm(!open_loop), .phi(phi_q), .phi_valid(phi_valid_q && run), .fine,
+    .locked, .loss);
 
-  assign lock = locked;
+  // codes to the DCO: the band floored at band_min; FINE from the calibration while it runs
+  logic [4:0] band_sel;
+  assign band_sel = ovr_band ? band_ovr : bs_band;
+  assign band_n   = (band_sel < band_min) ? band_min : band_sel;
+
+  assign band = band_n;
+  // between the calibration's end and the preset FINE sits at the predicted lock code
+  logic signed [8:0] cal_end;
+  logic [7:0]        fine_end;
+  assign cal_end  = 9'sd128 + 9'((lock_code + 16'sd128) >>> 8);
+  assign fine_end = !cal_ok ? 8'd128 : (cal_end < 0) ? 8'd0 : (cal_end > 9'sd255) ? 8'd255 : cal_end[7:0];
+  assign fine   = ovr_fine ? fine_ovr : (state == 3'd3) ? (cal_busy ? fine_n : fine_end) : pi_fine;
+  assign dither = !ovr_fine && state != 3'd3 && pi_dither;
+  assign lock   = locked && !ref_lost;
 
   // TDC window: the DCO-rate block opens TDC_EN tdc_win CKVD edges after CKR; forced open
-  // outside TRACK, because the band search and the alignment read the TDC every cycle
+  // outside TRACK, because the band search, the calibration and the alignment read the TDC
+  // every cycle
   always_ff @(posedge ckr or negedge rst_n)
     if (!rst_n) begin
       tdc_force <= 1'b1;

@@ -6,7 +6,7 @@
 //   BIN or BINL above 5 is a sampler that had not decided by CKR (it reads 6 while FREFD is low, and
 //           can still be resolving at a sixth boundary): such an edge is a missed prediction whose
 //           phase error is not used, and SEL holds
-//   eps   = SEL*256 + t, t = (code + 1/2 - OFS)*INV_N6   (SEL applied for this edge; the half tap
+//   eps   = SEL*256 + t, t = (code + 1/2 - OFS)*inv_n6/4 (SEL applied for this edge; the half tap
 //           centres the quantiser; OFS = TDC_OFS/256 taps is the TDC's offset: FREF' reaches the
 //           TDC's flops later than the SEL phase reaches the line, so a FREF on the SEL edge reads
 //           OFS taps, 5.28 at tt). eps is thus in the sampler's frame (the true one; its flops see
@@ -29,8 +29,8 @@
 // from THERM. The band search's per-cycle count R_V - c_int(BINL) pairs the same way.
 module phase_detector #(
   parameter int          NT         = 36,     // TDC taps
-  parameter int          INV_N6     = 22,     // round(256/N6_HAT), 1..63
   parameter int          TDC_OFS    = 1351,   // TDC offset, taps with 8 fraction bits (5.28 at tt)
+  parameter int          INV_RST    = 88,     // inv_n6 after reset (1024/11.6)
   parameter logic [11:0] CINT       = 12'b10_10_01_01_01_01, // c_int(BINL), 2 bits an entry, BINL 0 in [1:0]
   parameter int          SEL_MARGIN = 64      // predictor keeps FREF >= 1/4 sixth after the SEL edge
 ) (
@@ -43,90 +43,170 @@ module phase_detector #(
   input  logic [NT-1:0]      therm,
   input  logic               preset,     // this edge enters ACQUIRE; R_R is aligned at the next
   input  logic               run,        // ACQUIRE or TRACK
-  output logic [2:0]         sel,        // registered: SEL for the next FREF edge
+  input  logic               meas,       // phase error also formed outside run (calibration)
+  input  logic [9:0]         inv_n6,     // 1024/N6_HAT (Q10), 16..256
+  output logic [2:0]         sel,        // SEL for the next FREF edge, from registers within the cycle
   output logic [5:0]         rv_int,     // registered: R_V - c_int(BINL), both of edge n-1, at CKR n
   output logic signed [17:0] phi_c,      // stage 2, combinational
   output logic               phi_c_valid,
   output logic signed [17:0] phi_q,      // registered (0 when not valid)
   output logic               phi_valid_q,
-  output logic signed [15:0] phi_out     // registered, saturated to 16 bits for the port
+  output logic signed [15:0] phi_out,    // registered, saturated to 16 bits for the port
+  output logic [5:0]         code_q,     // TDC code of phi_q's edge
+  output logic               code_ok_q,  // that code is no miss and the sampler had decided
+  output logic [2:0]         sel_q       // SEL applied at phi_q's edge
 );
   localparam logic signed [17:0] PHI_MAX = 18'sd49152;   // 192 sixths
 
-  // ---------------- stage 0: thermometer decode, SEL; stage 1: integer part ----------------
+  // ---------------- stage 0: inputs registered, decode, SEL ----------------
+  // THERM, BIN and BINL are latched at FREF', only 1-2 T_V before CKR, so they go straight into
+  // registers. SEL for the next edge is formed from those registers within the cycle and leaves
+  // without a register of its own: it has to settle before the TDC window opens for the next
+  // edge, which is a whole cycle away, and the window's gate keeps its settling out of the line.
+  logic [NT-1:0] therm_r;
+  logic [2:0]    bin_r, binl_r;
+  logic [2:0]    sel_r;                    // SEL applied at the edge held in therm_r
   logic [NT-1:0] lead;                     // lead[i]: bits 0..i all one
   logic [NT:0]   oh;                       // one-hot code
   logic          miss;
-  logic signed [12:0] t;                   // (code + 1/2 - OFS)*INV_N6, sixths Q8, -4096..4095
-  logic signed [3:0] j;                    // floor((t - SEL_MARGIN)/256): sixths SEL moves by, -8..7
-  logic signed [4:0] sj;
+  logic signed [12:0] t;                   // (code + 1/2 - OFS)*inv_n6, sixths Q8, -4096..4095
   logic [2:0]    sel_n, sel_e;
   logic [1:0]    cint;
   logic [5:0]    rr_q, rr_now, dk;
   logic signed [9:0] g0;
 
-  assign lead[0] = therm[0];
-  assign oh[0]   = !therm[0];
-  assign oh[NT]  = lead[NT-1];
+  // prefix ANDs, each a reduction, so the SEL path sees a tree rather than a 32-gate chain
+  for (genvar i = 0; i < NT; i++) begin : g_lead
+    assign lead[i] = &therm_r[i:0];
+  end
+  assign oh[0]  = !therm_r[0];
+  assign oh[NT] = lead[NT-1];
   for (genvar i = 1; i < NT; i++) begin : g_decode
-    assign lead[i] = lead[i-1] & therm[i];
-    assign oh[i]   = lead[i-1] & !therm[i];
+    assign oh[i] = lead[i-1] & !therm_r[i];
   end
   assign miss = oh[0] | oh[NT];
 
-  // tap -> fraction and tap -> SEL step as one-hot lookups (constants per tap)
+  logic [5:0] code;
+  always_comb begin
+    code = '0;
+    for (int i = 1; i <= NT; i++) if (oh[i]) code = 6'(i);
+  end
+
+  // fraction of the code: t = (code + 1/2 - OFS)*inv_n6, Q8 from Q8 taps times Q10; it is only
+  // registered (stage 1), so the multiply is off the SEL path
+  logic signed [24:0] tprod;
+  logic signed [14:0] t_w;
+  assign tprod = (25'($signed({1'b0, code, 8'h80})) - 25'(TDC_OFS)) * 25'($signed({1'b0, inv_n6}));
+  assign t_w   = 15'((tprod + 25'sd512) >>> 10);
+  assign t     = (t_w > 15'sd4095) ? 13'sd4095 : (t_w < -15'sd4096) ? -13'sd4096 : 13'(t_w);
+
+  // SEL step by thresholds on the code: j = -2 + #{m = -1..5 : t - SEL_MARGIN >= 256m}, and
+  // t >= 256m + SEL_MARGIN exactly when code >= thr[m]
+  localparam int NM = 7;
   function automatic int floor_div(input int a, input int b);   // floor(a/b), b > 0
     return (a >= 0) ? a / b : -((-a + b - 1) / b);
   endfunction
-  function automatic int t_tap(input int i);                     // round((i + 1/2 - OFS)*INV_N6), Q8
-    return floor_div((256 * i + 128 - TDC_OFS) * INV_N6 + 128, 256);
+  function automatic int thr_of(input int m, input int inv);
+    for (int c = 0; c <= NT; c++)
+      if (floor_div((256 * c + 128 - TDC_OFS) * inv + 512, 1024) - SEL_MARGIN >= 256 * m) return c;
+    return NT + 1;
   endfunction
-  function automatic logic signed [12:0] t_of(input logic [NT:0] o);
-    logic [12:0] r;
-    r = '0;
-    for (int i = 1; i < NT; i++) if (o[i]) r = r | 13'(t_tap(i));
-    return r;
-  endfunction
-  function automatic logic signed [3:0] j_of(input logic [NT:0] o);
-    logic [3:0] r;
-    r = '0;
-    for (int i = 1; i < NT; i++) if (o[i]) r = r | 4'(floor_div(t_tap(i) - SEL_MARGIN, 256));
-    return r;
-  endfunction
-  // the lookups' ranges hold the whole span: t in 13 bits, j in -8..7
-  if (t_tap(1) < -4096 || t_tap(NT - 1) > 4095 ||
-      floor_div(t_tap(1) - SEL_MARGIN, 256) < -8 || floor_div(t_tap(NT - 1) - SEL_MARGIN, 256) > 7)
-  begin : g_range_error
-    $error("phase_detector: NT, INV_N6, TDC_OFS out of the lookups' range");
+
+  // The SEL path is short: each threshold is a thermometer mask (bits below thr[m] set), so
+  // "code >= thr[m]" is one AND over THERM or-ed with the mask's complement, and the SEL for each
+  // count of passed thresholds is ready in a register from the cycle before.
+  logic [5:0]    thr [NM];
+  logic [NT-1:0] mask [NM];
+  logic [NM-1:0] passed;
+  logic [2:0]    cand [NM+1];              // (SEL + k - 2) mod 6 for k passed thresholds
+  logic [2:0]    sel_pred;
+  for (genvar m = 0; m < NM; m++) begin : g_passed
+    assign passed[m] = &(therm_r | ~mask[m]);
   end
-  assign t = t_of(oh);
-  assign j = j_of(oh);
-  assign sj    = 5'(sel) + 5'(j);
+  always_comb begin
+    sel_pred = cand[0];
+    for (int m = 0; m < NM; m++) if (passed[m]) sel_pred = cand[m + 1];
+  end
+
   // a sampler still undecided at CKR: no prediction from this edge and no phase error
-  logic late, late_a, late_q;
-  assign late  = (binl > 3'd5) || (miss && bin > 3'd5);
-  assign sel_n = late ? sel :
-                 miss ? bin :
-                 (sj < 0)     ? 3'(sj + 5'sd6) :
-                 (sj >= 5'sd12) ? 3'(sj - 5'sd12) :
-                 (sj >= 5'sd6)  ? 3'(sj - 5'sd6) : 3'(sj);
-  assign sel_e = miss ? bin : sel;
+  logic late, late_q;
+  assign late  = (binl_r > 3'd5) || (miss && bin_r > 3'd5);
+  assign sel_n = late ? sel_r : miss ? bin_r : sel_pred;
+  assign sel_e = miss ? bin_r : sel_r;
+  assign sel   = sel_n;
 
-  // stage 0 registers: edge n's fraction, SEL applied (BIN on a miss) and BINL, to meet R_V of
-  // edge n at CKR n+1
-  logic signed [12:0] t_a;
-  logic [2:0]        sel_e_a, binl_a;
+  function automatic logic [2:0] mod6_step(input logic [2:0] base, input int k);  // (base + k) mod 6
+    int v;
+    v = int'(base) + k;
+    return 3'((v < 0) ? v + 6 : (v >= 6) ? v - 6 : v);
+  endfunction
+  function automatic logic [NT-1:0] mask_of(input int c);   // bits 0..c-1 set
+    logic [NT-1:0] r;
+    for (int i = 0; i < NT; i++) r[i] = (i < c);
+    return r;
+  endfunction
 
-  assign cint   = (binl_a > 3'd5) ? 2'd0 : CINT[2*binl_a +: 2]; // c_int of the edge R_V belongs to
+  // thresholds: rescanned over the codes, one a cycle, whenever inv_n6 moves; t of the scanned
+  // code is accumulated (t*1024 + 512 grows by 256*inv a code), so the scan needs no multiplier
+  logic [9:0]         inv_s;
+  logic               scan;
+  logic [5:0]         sc;
+  logic [5:0]         thr_s [NM];
+  logic [NT-1:0]      mask_s [NM];
+  logic signed [24:0] acc_s, acc0;
+  logic signed [14:0] st;
+  logic [NM-1:0]      below;
+  assign acc0 = (25'sd128 - 25'(TDC_OFS)) * 25'($signed({1'b0, inv_n6})) + 25'sd512;
+  assign st   = 15'(acc_s >>> 10);
+  for (genvar m = 0; m < NM; m++) begin : g_below
+    assign below[m] = (st - 15'(SEL_MARGIN) < 15'sd256 * 15'(m - 1));
+  end
+
+  always_ff @(posedge ckr or negedge rst_n)
+    if (!rst_n) begin
+      inv_s <= 10'(INV_RST); scan <= 1'b0; sc <= '0; acc_s <= '0;
+      for (int m = 0; m < NM; m++) begin
+        thr[m]    <= 6'(thr_of(m - 1, INV_RST));
+        mask[m]   <= mask_of(thr_of(m - 1, INV_RST));
+        thr_s[m]  <= '0;
+        mask_s[m] <= '0;
+      end
+    end else if (inv_n6 != inv_s) begin
+      inv_s <= inv_n6; scan <= 1'b1; sc <= '0; acc_s <= acc0;
+      for (int m = 0; m < NM; m++) begin
+        thr_s[m]  <= '0;
+        mask_s[m] <= '0;
+      end
+    end else if (scan) begin
+      for (int m = 0; m < NM; m++)
+        if (below[m]) begin
+          thr_s[m] <= sc + 6'd1;
+          if (sc < 6'(NT)) mask_s[m][sc] <= 1'b1;
+        end
+      if (sc == 6'(NT)) begin
+        scan <= 1'b0;
+        for (int m = 0; m < NM; m++) begin
+          thr[m]  <= below[m] ? 6'(NT + 1) : thr_s[m];
+          mask[m] <= mask_s[m];
+        end
+      end
+      sc    <= sc + 6'd1;
+      acc_s <= acc_s + (25'($signed({1'b0, inv_s})) <<< 8);
+    end
+
+  // ---------------- stage 1: integer part, with R_V of edge n at CKR n+1 ----------------
+  assign cint   = (binl_r > 3'd5) ? 2'd0 : CINT[2*binl_r +: 2]; // c_int of the edge R_V belongs to
   assign rr_now = rr_q + {2'b00, fcw};                      // R_R (mod 64), one step an edge
   assign dk     = rr_now - rv + {4'b0000, cint};
-  assign g0     = 10'($signed(dk)) * 10'sd6 - $signed({7'b0, sel_e_a});
+  assign g0     = 10'($signed(dk)) * 10'sd6 - $signed({7'b0, sel_e});
 
   logic signed [12:0] t_q;
   logic [2:0]        sel_e_q, binl_q;
   logic [5:0]        dk_q;
   logic signed [9:0] g0_q;
   logic              v1_q, align_q;
+  logic [5:0]        code_b;
+  logic              ok_b;
 
   // ---------------- stage 2: phase error ----------------
   logic signed [13:0] x;                   // eps - mid-bin of BINL, sixths Q8
@@ -149,26 +229,34 @@ module phase_detector #(
 
   always_ff @(posedge ckr or negedge rst_n)
     if (!rst_n) begin
-      rr_q <= '0; sel <= '0; rv_int <= '0; t_a <= '0; sel_e_a <= '0; binl_a <= '0;
+      therm_r <= '0; bin_r <= '0; binl_r <= '0; sel_r <= '0;
+      for (int k = 0; k <= NM; k++) cand[k] <= mod6_step(3'd0, k - 2);
+      rr_q <= '0; rv_int <= '0;
       t_q <= '0; sel_e_q <= '0; binl_q <= '0; dk_q <= '0; g0_q <= '0; v1_q <= 1'b0; align_q <= 1'b0;
-      late_a <= 1'b0; late_q <= 1'b0;
+      late_q <= 1'b0;
+      code_b <= '0; code_q <= '0; ok_b <= 1'b0; code_ok_q <= 1'b0; sel_q <= '0;
       phi_q <= '0; phi_valid_q <= 1'b0; phi_out <= '0;
     end else begin
+      therm_r <= therm;
+      bin_r   <= bin;
+      binl_r  <= binl;
+      sel_r   <= sel_n;
+      for (int k = 0; k <= NM; k++) cand[k] <= mod6_step(sel_n, k - 2);
       rr_q    <= align_q ? rr_now - corr : rr_now;
-      sel     <= sel_n;
-      t_a     <= miss ? 13'sd128 : t;
-      sel_e_a <= sel_e;
-      binl_a  <= binl;
       rv_int  <= rv - {4'b0000, cint};
-      t_q     <= t_a;
-      sel_e_q <= sel_e_a;
-      binl_q  <= binl_a;
+      t_q     <= miss ? 13'sd128 : t;
+      sel_e_q <= sel_e;
+      binl_q  <= binl_r;
       dk_q    <= dk;
       g0_q    <= g0;
       align_q <= preset;
-      late_a  <= late;
-      late_q  <= late_a;
-      v1_q    <= run && !align_q && !late_a;  // not used: the edge captured while R_R is aligned, a late one
+      late_q  <= late;
+      v1_q    <= (run || meas) && !align_q && !late;  // not used: the edge captured while R_R is aligned, a late one
+      code_b  <= code;
+      ok_b    <= !miss && !late;
+      code_q  <= code_b;
+      code_ok_q <= ok_b;
+      sel_q   <= sel_e_q;
       phi_q       <= v1_q ? phi_c : '0;
       phi_valid_q <= v1_q;
       phi_out     <= !v1_q ? '0 :
@@ -178,12 +266,15 @@ module phase_detector #(
 
 `ifndef SYNTHESIS
   always @(posedge ckr) if (rst_n) begin
-    assert (sel <= 3'd5) else $error("phase_detector: sel %0d out of 0..5", sel);
+    assert (sel_r <= 3'd5) else $error("phase_detector: sel %0d out of 0..5", sel_r);
     assert (phi_c > -PHI_MAX && phi_c <= PHI_MAX)
       else $error("phase_detector: phi_e %0d out of (-192, 192] sixths", phi_c);
     assert (late_q || (x - 14'(u) * 14'sd1536 >= -14'sd768 && x - 14'(u) * 14'sd1536 <= 14'sd768))
       else $error("phase_detector: eps not agreed with BINL (x %0d, u %0d)", x, u);
     assert ($countones(oh) == 1) else $error("phase_detector: TDC decode not one-hot");
+    assert (scan || miss || late || inv_s != inv_n6 ||
+            sel_pred == mod6_step(sel_r, int'(((t_w - 15'(SEL_MARGIN)) >>> 8) > 15'sd5 ? 15'sd5 : ((t_w - 15'(SEL_MARGIN)) >>> 8))))
+      else $error("phase_detector: SEL %0d by thresholds, step %0d from t", sel_pred, (t_w - 15'(SEL_MARGIN)) >>> 8);
   end
 `endif
 endmodule

@@ -1,21 +1,26 @@
 `timescale 1ps/1ps
 // pi_filter: type-II loop filter and first-order sigma-delta of its fraction (architecture.md
 // "Logic", review R3, R10). All in fine LSBs with 16 fraction bits (Q16):
-//   y    = ALPHA*phi + YI            proportional path and the integrator before this cycle
-//   YI  += RHO*phi, clamped to +-128 LSB (RHO*phi is registered first: one more cycle in the
-//          integral path only, for timing)
+//   y    = alpha*phi + YI            proportional path (product registered) and the integrator
+//   YI  += rho*phi, clamped to +-128 LSB (rho*phi is registered first)
 //   FINE = clamp(128 + floor(y), 0, 255); DITHER = carry of an 8-bit accumulator of frac(y)
-// On entry to ACQUIRE, YI <- (16*FCW - cnt)*KCNT from the band search's count (R3).
-// Outside ACQUIRE and TRACK: FINE = 128, DITHER = 0, YI = 0.
+// On entry to ACQUIRE, YI <- the calibration's lock code, or (16*FCW - cnt)*KCNT from the band
+// search's count when no calibration succeeded, or keeps its value on the return from HOLD (R3).
+// In HOLD the integrator and its code hold. Elsewhere outside ACQUIRE and TRACK: FINE = 128,
+// DITHER = 0, YI = 0.
 module pi_filter #(
-  parameter int ALPHA = 1318,   // LSB per sixth, 8 fraction bits (5.150; K_DCO 0.305 MHz/LSB)
-  parameter int RHO   = 497,    // LSB per sixth per cycle, 12 fraction bits (0.1214)
   parameter int KCNT  = 328     // LSB per count of 16 cycles, 4 fraction bits (20.49)
 ) (
   input  logic               ckr,
   input  logic               rst_n,
   input  logic               run,        // ACQUIRE or TRACK
   input  logic               preset,     // entry to ACQUIRE at this edge
+  input  logic [1:0]         preset_sel, // 0: from the count, 1: preset_val, 2: keep YI
+  input  logic signed [15:0] preset_val, // fine LSBs from mid, 8 fraction bits
+  input  logic               int_hold,   // YI held at preset_val (override)
+  input  logic               hold,       // HOLD: YI and FINE keep their values
+  input  logic [11:0]        alpha,      // LSB per sixth, 8 fraction bits
+  input  logic [9:0]         rho,        // LSB per sixth per cycle, 12 fraction bits
   input  logic signed [10:0] cnt_err,    // 16*FCW - count of the kept band
   input  logic signed [17:0] phi,        // phase error, sixths, 8 fraction bits
   input  logic               phi_valid,
@@ -23,15 +28,19 @@ module pi_filter #(
   output logic               dither
 );
   // widths: phi 18 bits signed (|phi| < 2^16); YI within +-2^23 (Q16); y = prop + YI
-  localparam int WA = 18 + $clog2(ALPHA + 1) + 1;      // ALPHA*phi, Q16
-  localparam int WR = 18 + $clog2(RHO + 1) + 1;        // RHO*phi, Q20
+  localparam int WP = 13;                              // phi into the gains, saturated to +-16 sixths
+  localparam int WA = WP + 12 + 1;                     // alpha*phi, Q16
+  localparam int WR = WP + 10 + 1;                     // rho*phi, Q20
   localparam int WK = 11 + $clog2(KCNT + 1) + 1;       // KCNT*cnt_err, Q4
   localparam int WI = 26;                              // YI and YI + RHO*phi before the clamp
   localparam int WY = ((WA > WI) ? WA : WI) + 1;       // y
   localparam logic signed [WI-1:0] YI_MAX = WI'(128) <<< 16;
 
-  logic signed [WA-1:0] pa;
+  logic signed [WA-1:0] pa, pa_q;
   logic signed [WR-1:0] pr;
+  logic signed [WP-1:0] phi_s;
+  logic [11:0]          alpha_q;
+  logic [9:0]           rho_q;
   logic signed [WK-1:0] pk;
   logic signed [WI-1:0] intg, intg_q, pre, yi_q, yi_sum, yi_n;
   /* verilator lint_off UNUSEDSIGNAL */
@@ -48,19 +57,26 @@ module pi_filter #(
     return (v > YI_MAX) ? YI_MAX : (v < -YI_MAX) ? -YI_MAX : v;
   endfunction
 
-  // constant gains as CSD shift-and-add (the gain calibration replaces them later)
-  const_mul #(.WI(18), .WO(WA), .K(ALPHA)) u_alpha (.x(phi),     .y(pa));   // Q8 * Q8  = Q16
-  const_mul #(.WI(18), .WO(WR), .K(RHO))   u_rho   (.x(phi),     .y(pr));   // Q8 * Q12 = Q20
+  // gains from the calibration or the overrides; the count's gain stays a constant
+  // Both products are registered before use (timing at 10 ns less a slow T_V): the proportional
+  // path is four CKR cycles from a FREF edge to FINE, the integral path five. Beyond 16 sixths
+  // (2.7 UI) the phase error is saturated: FINE is then on a rail whatever the gain.
+  assign phi_s = (phi > 18'sd4095) ? 13'sd4095 : (phi < -18'sd4095) ? -13'sd4095 : 13'(phi);
+  assign pa = WA'(phi_s) * WA'($signed({1'b0, alpha_q}));                   // Q8 * Q8  = Q16
+  assign pr = WR'(phi_s) * WR'($signed({1'b0, rho_q}));                     // Q8 * Q12 = Q20
   const_mul #(.WI(11), .WO(WK), .K(KCNT))  u_kcnt  (.x(cnt_err), .y(pk));   // Q4
   assign intg   = WI'(pr >>> 4);                                            // Q16
-  assign pre    = (pk >  WK'(128 * 16)) ?  YI_MAX :                          // +-128 LSB in Q4
+  assign pre    = (preset_sel == 2'd2) ? yi_q :
+                  (preset_sel == 2'd1) ? WI'(preset_val) <<< 8 :
+                  (pk >  WK'(128 * 16)) ?  YI_MAX :                          // +-128 LSB in Q4
                   (pk < -WK'(128 * 16)) ? -YI_MAX : WI'(pk) <<< 12;
   assign yi_sum = clamp_yi(yi_q + intg_q);
 
   always_comb begin
     if (preset)                 begin yi_n = pre;    y = WY'(pre);             end
-    else if (run && phi_valid)  begin yi_n = yi_sum; y = WY'(pa) + WY'(yi_q);  end
-    else if (run)               begin yi_n = yi_sum; y = WY'(yi_q);            end
+    else if (run && int_hold)   begin yi_n = WI'(preset_val) <<< 8; y = WY'(yi_n); end
+    else if (hold)              begin yi_n = yi_q;   y = WY'(yi_q);            end
+    else if (run)               begin yi_n = yi_sum; y = WY'(pa_q) + WY'(yi_q); end
     else                        begin yi_n = '0;     y = '0;                   end
   end
 
@@ -74,15 +90,21 @@ module pi_filter #(
     if (!rst_n) begin
       yi_q   <= '0;
       intg_q <= '0;
+      pa_q   <= '0;
+      alpha_q <= '0;
+      rho_q  <= '0;
       acc_q  <= '0;
       fine   <= 8'd128;
       dither <= 1'b0;
     end else begin
       yi_q   <= yi_n;
       intg_q <= (run && phi_valid) ? intg : '0;
+      pa_q   <= (run && phi_valid) ? pa : '0;
+      alpha_q <= alpha;
+      rho_q  <= rho;
       fine   <= fine_n;
-      acc_q  <= (run || preset) ? sd_sum[7:0] : 8'd0;
-      dither <= (run || preset) && !rail && sd_sum[8];
+      acc_q  <= (run || preset || hold) ? sd_sum[7:0] : 8'd0;
+      dither <= (run || preset || hold) && !rail && sd_sum[8];
     end
 
 `ifndef SYNTHESIS

@@ -14,11 +14,7 @@ vfref FREF 0 pulse(0 {vdd} {tfref} 20p 20p {5n-20p} 10n)
 * RST_N released at trst; the counter's reset is its complement (the top's inverter)
 vrstn RST_N 0 pwl(0 0 {trst} 0 {trst+30p} {vdd})
 vrst RST 0 pwl(0 {vdd} {trst} {vdd} {trst+30p} 0)
-* FCW pins from the parameter
-vfcw0 FCW0 0 {vdd*(fcw-2*floor(fcw/2))}
-vfcw1 FCW1 0 {vdd*(floor(fcw/2)-2*floor(fcw/4))}
-vfcw2 FCW2 0 {vdd*(floor(fcw/4)-2*floor(fcw/8))}
-vfcw3 FCW3 0 {vdd*floor(fcw/8)}
+* FCW is the logic's register after reset (run_loop.sh sets FCW_RST); the register port idles
 
 xbias VDD 0 VDD VBN VBP bias
 xdco VDD 0 VBN VBP BAND0 BAND1 BAND2 BAND3 BAND4 FINE0 FINE1 FINE2 FINE3 FINE4 FINE5 FINE6 FINE7
@@ -38,12 +34,13 @@ cli I 0 100f
 clq Q 0 100f
 clib IB 0 100f
 clqb QB 0 100f
-xlogic CKR RST_N FCW0 FCW1 FCW2 FCW3 RV0 RV1 RV2 RV3 RV4 RV5 BIN0 BIN1 BIN2 BINL0 BINL1 BINL2
+xlogic CKR RST_N 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ RV0 RV1 RV2 RV3 RV4 RV5 BIN0 BIN1 BIN2 BINL0 BINL1 BINL2
 + THERM0 THERM1 THERM2 THERM3 THERM4 THERM5 THERM6 THERM7 THERM8 THERM9 THERM10 THERM11 THERM12
 + THERM13 THERM14 THERM15 THERM16 THERM17 THERM18 THERM19 THERM20 THERM21 THERM22 THERM23
 + THERM24 THERM25 THERM26 THERM27 THERM28 THERM29 THERM30 THERM31 BAND0 BAND1 BAND2 BAND3 BAND4
-+ FINE0 FINE1 FINE2 FINE3 FINE4 FINE5 FINE6 FINE7 DITHER SEL0 SEL1 SEL2 FORCE WIN0 WIN1 WIN2 LOCK VDD 0
-+ logic
++ FINE0 FINE1 FINE2 FINE3 FINE4 FINE5 FINE6 FINE7 DITHER SEL0 SEL1 SEL2 FORCE WIN0 WIN1 WIN2 LOCK RCLR
++ ACK RD0 RD1 RD2 RD3 RD4 RD5 RD6 RD7 RD8 RD9 RD10 RD11 RD12 RD13 RD14 RD15 VDD 0 logic
 * no window block among the stand-ins: the TDC stand-in reads every cycle
 vten TDC_EN 0 {vdd}
 * wire capacitors of the top-level nets, as blocks/adpll.spice

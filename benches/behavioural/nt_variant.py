@@ -25,20 +25,25 @@ def wrap(items, first, width=96):
 
 
 def logic(nt):
-    ins = (["CKR", "RST_N"] + [f"FCW{i}" for i in range(3, -1, -1)] + [f"RV{i}" for i in range(5, -1, -1)]
+    wd = [f"WD{i}" for i in range(15, -1, -1)]
+    ins = (["CKR", "RST_N", "REF_LOST", "REQ", "WE"] + [f"A{i}" for i in range(3, -1, -1)]
+           + [f"RV{i}" for i in range(5, -1, -1)]
            + [f"BIN{i}" for i in range(2, -1, -1)] + [f"BINL{i}" for i in range(2, -1, -1)]
-           + [f"THERM{i}" for i in range(nt - 1, -1, -1)])
+           + wd + [f"THERM{i}" for i in range(nt - 1, -1, -1)])
     d = lambda n: "d_" + n.lower()
     dins = [d(x) for x in ins]
     th = lambda i: f"d_therm{i}" if i < nt else "d_low"
-    cos_in = dins[:18] + [th(i) for i in range(31, -1, -1)] + [th(i) for i in range(47, 31, -1)]
+    cos_in = dins[:37] + [th(i) for i in range(31, -1, -1)] + [th(i) for i in range(47, 31, -1)]
     outs = ([f"BAND{i}" for i in range(4, -1, -1)] + [f"FINE{i}" for i in range(7, -1, -1)] + ["DITHER"]
             + [f"SEL{i}" for i in range(2, -1, -1)] + ["FORCE"] + [f"WIN{i}" for i in range(2, -1, -1)]
-            + ["LOCK"])
-    ports = (["CKR", "RST_N"] + [f"FCW{i}" for i in range(4)] + [f"RV{i}" for i in range(6)]
+            + ["LOCK", "RCLR"])
+    outs2 = ["ACK"] + [f"RD{i}" for i in range(15, -1, -1)]
+    ports = (["CKR", "RST_N", "REF_LOST", "REQ", "WE"] + [f"A{i}" for i in range(4)]
+             + [f"WD{i}" for i in range(16)] + [f"RV{i}" for i in range(6)]
              + [f"BIN{i}" for i in range(3)] + [f"BINL{i}" for i in range(3)] + [f"THERM{i}" for i in range(nt)]
              + [f"BAND{i}" for i in range(5)] + [f"FINE{i}" for i in range(8)]
-             + ["DITHER", "SEL0", "SEL1", "SEL2", "FORCE", "WIN0", "WIN1", "WIN2", "LOCK", "VDD", "VSS"])
+             + ["DITHER", "SEL0", "SEL1", "SEL2", "FORCE", "WIN0", "WIN1", "WIN2", "LOCK", "RCLR", "ACK"]
+             + [f"RD{i}" for i in range(16)] + ["VDD", "VSS"])
     low = ("* bits of dthh above THERM<NT-1> are tied low\nalow d_low logic_low\n"
            ".model logic_low d_pulldown load=1e-15\n") if nt < 48 else ""
     return f"""* logic: the loop's logic (rtl/adpll_logic.sv) run by ngspice's d_cosim through Icarus Verilog.
@@ -50,16 +55,17 @@ def logic(nt):
 * NT = {nt} TDC taps. SPICE ports cannot follow a parameter: for another NT (<= 48),
 * benches/behavioural/nt_variant.py NT logic OUT writes this file (run_loop.sh does, given NT).
 * d_cosim takes the Verilog ports in order, each vector MSB first (benches/common/logic_cosim.v):
-* din (18 bits), dthl = THERM31..0, dthh = THERM47..32; outputs dout (22 bits).
+* din (21 bits), dwd = WD15..0, dthl = THERM31..0, dthh = THERM47..32; outputs dout (23 bits),
+* drd = ACK, RD15..0.
 {wrap(ports, ".subckt logic")}
 * input bridges: threshold VDD/2, 1 ps delay (the XSPICE default of 1 ns would shift CKR)
 {wrap(["["] + ins + ["]", "["] + dins + ["]", "logic_adc"], "ain")}
 .model logic_adc adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1p fall_delay=1p
-{low}* the RTL: din, dthl, dthh in; dout out
-{wrap(["["] + cos_in + ["]", "["] + [d(x) for x in outs] + ["]", "logic_vlog"], "acosim")}
+{low}* the RTL: din, dwd, dthl, dthh in; dout, drd out
+{wrap(["["] + cos_in + ["]", "["] + [d(x) for x in outs + outs2] + ["]", "logic_vlog"], "acosim")}
 .model logic_vlog d_cosim simulation="ivlng" sim_args=["logic.vvp"]
 * output bridges: 30 ps edges, as a logic cell's output into a short wire
-{wrap(["["] + [d(x) for x in outs] + ["]", "["] + outs + ["]", "logic_dac"], "aout")}
+{wrap(["["] + [d(x) for x in outs + outs2] + ["]", "["] + outs + outs2 + ["]", "logic_dac"], "aout")}
 .model logic_dac dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=30p t_fall=30p
 + input_load=1e-15
 .ends logic

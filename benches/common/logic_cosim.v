@@ -3,9 +3,11 @@
 // It holds the RTL's adpll_logic and a monitor that writes one line per CKR rising edge.
 // Vector ports only, in a fixed order (known.md: Verilator reorders ports). d_cosim lists the
 // ports' bits in port order, each vector MSB first; benches/common/logic.spice maps them so:
-//   din  = {ckr, rst_n, fcw[3:0], rv[5:0], bin[2:0], binl[2:0]}
+//   din  = {ckr, rst_n, ref_lost, reg_req, reg_we, reg_addr[3:0], rv[5:0], bin[2:0], binl[2:0]}
+//   dwd  = reg_wdata[15:0]
 //   dthl = therm[31:0],  dthh = therm[47:32] (bits NT and up tied low)
-//   dout = {band[4:0], fine[7:0], dither, sel[2:0], tdc_force, tdc_win[2:0], lock}
+//   dout = {band[4:0], fine[7:0], dither, sel[2:0], tdc_force, tdc_win[2:0], lock, ref_clr}
+//   drd  = {reg_ack, reg_rdata[15:0]}
 // The inputs take three vectors because ngspice 45's Icarus shim corrupts a vector wider than
 // 32 bits (its upper word lands on bits 31..0, the rest reads x/z): every vector is <= 32 bits.
 // NT <= 48.
@@ -49,14 +51,19 @@ module logic_cosim #(
   parameter int ALIGN_AFTER  = 2,
   parameter int HOLD_OPEN    = 0
 ) (
-  input  wire [17:0]      din,
+  input  wire [20:0]      din,
+  input  wire [15:0]      dwd,
   input  wire [31:0]      dthl,
   input  wire [15:0]      dthh,
-  output wire [21:0]      dout
+  output wire [22:0]      dout,
+  output wire [16:0]      drd
 );
-  wire          ckr   = din[17];
-  wire          rst_n = din[16];
-  wire [3:0]    fcw   = din[15:12];
+  wire          ckr      = din[20];
+  wire          rst_n    = din[19];
+  wire          ref_lost = din[18];
+  wire          reg_req  = din[17];
+  wire          reg_we   = din[16];
+  wire [3:0]    reg_addr = din[15:12];
   wire [5:0]    rv    = din[11:6];
   wire [2:0]    bin   = din[5:3];
   wire [2:0]    binl  = din[2:0];
@@ -65,16 +72,19 @@ module logic_cosim #(
 
   wire [4:0] band;
   wire [7:0] fine;
-  wire       dither, tdc_force, lock;
+  wire       dither, tdc_force, lock, ref_clr, reg_ack;
+  wire [15:0] reg_rdata;
   wire [2:0] tdc_win;
   wire [2:0] sel, state;
   wire signed [15:0] phi_e;
   wire [5:0] rv_l = rv + 6'(RV_OFS);
 
   adpll_logic #(.NT(NT)) u_logic (
-    .ckr(ckr), .rst_n(rst_n), .fcw(fcw), .rv(rv_l), .bin(bin), .binl(binl), .therm(therm),
+    .ckr(ckr), .rst_n(rst_n), .ref_lost(ref_lost), .reg_req(reg_req), .reg_we(reg_we),
+    .reg_addr(reg_addr), .reg_wdata(dwd), .reg_ack(reg_ack), .reg_rdata(reg_rdata),
+    .rv(rv_l), .bin(bin), .binl(binl), .therm(therm),
     .band(band), .fine(fine), .dither(dither), .sel(sel), .tdc_force(tdc_force),
-    .tdc_win(tdc_win), .lock(lock),
+    .tdc_win(tdc_win), .lock(lock), .ref_clr(ref_clr),
     .state(state), .phi_e(phi_e));
 
   // open-loop hold for the slide test: codes frozen at the first LOCK
@@ -130,7 +140,8 @@ module logic_cosim #(
   wire       dither_o = held ? 1'b0   : !preset_done ? 1'b0 : dither;
   wire       force_o  = force_hold | tdc_force;
 
-  assign dout = {band_o, fine_o, dither_o, sel, force_o, tdc_win, lock};
+  assign dout = {band_o, fine_o, dither_o, sel, force_o, tdc_win, lock, ref_clr};
+  assign drd  = {reg_ack, reg_rdata};
 
   // monitor: one line per CKR rising edge
   integer fd;

@@ -25,7 +25,7 @@ F_REF = 100e6
 T_RST = 2e-9            # RST_N release
 FRAC = 256              # phi_e fraction (sixths x 256)
 LOG_NAME = "logic.log"  # written by benches/common/logic_cosim.v
-LATENCY_ROWS = 1        # monitor rows from a phase error to the FINE it sets
+LATENCY_ROWS = 2        # monitor rows from a phase error to the FINE it sets (its product is registered)
 PHI_ROWS = 3            # monitor rows from a CKR edge to the row that shows its phase error
 SIGN_THRESHOLD = 1 / 8  # UI: phase errors checked for the sign of FINE's move
 LOCK_WINDOW = 1 / 16    # UI: the lock detector's window
@@ -203,8 +203,8 @@ def top_deck(header, netlist, top, fcw, vdd, plan, saves):
     """The whole deck, one run. At each pause ngspice writes the ring node so far and runs release.py,
     which writes the logic's release.txt and FREF's next delay (fref<n>.raw, one vector td); the
     delay is loaded into the FREF source, and the run resumes."""
-    bits = [(fcw >> i) & 1 for i in range(4)]
-    fcw_src = "\n".join(f"vfcw{i} FCW{i} VSS {{{b}*vdd}}" for i, b in enumerate(bits))
+    wd_tie = " ".join(["VSS"] * 16)
+    rd_out = " ".join(f"RD{i}" for i in range(16))
     step = 1 / (fcw * F_REF) / 50
     tran = f"tran {step:.4g} {plan['tstop']:.6e} 0 {step:.4g}"
     control = []
@@ -225,8 +225,10 @@ def top_deck(header, netlist, top, fcw, vdd, plan, saves):
 {supply_text()}
 {fref_text(vdd, 1 / (fcw * F_REF))}
 vrst RST_N VSS pwl(0 0 {T_RST} 0 {T_RST + 50e-12} {{vdd}})
-{fcw_src}
-xtop VDD VDDA VDDO VSS VSSA FREF RST_N FCW0 FCW1 FCW2 FCW3 I Q IB QB LOCK adpll
+* register port idle: FCW is the register's reset value (the logic's FCW_RST)
+xtop VDD VDDA VDDO VSS VSSA FREF RST_N VSS VSS VSS VSS VSS VSS {wd_tie}
++ ACK {rd_out} I Q IB QB LOCK REF_LOST adpll
+cl_lost REF_LOST VSS 20f
 * the logic's supply charge: its 1 mW budget (P/f_R a cycle) drawn while CKR is high
 blogic VDD VSS i={{2*1e-3/vdd}}*max(0,min(1,v(xtop.CKR,VSS)/{{vdd}}))
 * 100 fF output loads

@@ -10,7 +10,6 @@ the window forced and in TRACK's timing at a held code, the drift in lock before
 settling after it, the count and sign of every cycle, the spur and the power over the held cycles.
 """
 import json
-import math
 import pathlib
 import re
 import sys
@@ -21,8 +20,8 @@ import loop  # noqa: E402
 
 ROOT = loop.ROOT
 SAVES = ["v(I)", "v(LOCK)", "i(vsup)", "v(xtop.CKVD)", "v(xtop.CKR)", "v(RING)"]
-ALPHA_N = 2 * math.pi * 1.5e6 / loop.F_REF   # proportional gain for 1.5 MHz, as the RTL's defaults
-RHO_N = ALPHA_N ** 2 / 4                      # zeta ~1
+ALPHA_N = 3590 / 2 ** 16   # the gains gain_cal sets (rtl/gain_cal.sv ALPHA_N, RHO_N): 1.5 MHz,
+RHO_N = 787 / 2 ** 20      # zeta ~1, with the proportional path four CKR cycles from edge to FINE
 DRIFT_LIMIT = 0.002                           # UI a reference cycle before the step
 START_LIMIT = 1 / 16                          # UI: the run must start inside the lock window
 PULL_OFFSET_HZ = 4e6                          # the pull run's offset from lock: one UI in 25 cycles
@@ -99,7 +98,8 @@ class Corner:
         k_dco = self.tuning["lsb_hz"]
         n6 = self.t_v / 6 / (self.tdc["step_ps"] * 1e-12)
         scale = loop.F_REF / (6 * k_dco)
-        return {"u_logic.INV_N6": int(round(256 / n6)),
+        return {"u_logic.FCW_RST": self.fcw,
+                "u_logic.INV_N6": int(round(256 / n6)),
                 "u_logic.TDC_OFS": int(round(-self.tdc["offset_ps"] / self.tdc["step_ps"] * 256)),
                 "u_logic.ALPHA": int(round(ALPHA_N * scale * 256)),
                 "u_logic.RHO": int(round(RHO_N * scale * 4096))}

@@ -12,13 +12,28 @@
 //  5 R2: open loop at +-0.5 MHz from lock, 1000 cycles: the step of R_V + eps - c each cycle
 //    equals the DCO's phase advance within 2 TDC steps
 //  6 R3: ACQUIRE entered with the phase jumped over +-32 UI (16 values): all lock
+//  8 R6: FREF stopped 2 us in TRACK: LOCK falls within 1 us, REF_LOST rises and holds until it is
+//    cleared through the port, the loop reacquires with the DCO within 0.5% of its target
+//  9 an FCW change while locked: a new band search and calibration, lock at the new FCW
+// 10 review case 2: a reference drop before any calibration returns to BAND_SEARCH, and an ACQUIRE
+//    that cannot lock leaves after 512 cycles for BAND_SEARCH
+// 11 R20: FCW change, then a reference drop in the band search's second step: BAND_SEARCH again
+//    (CAL_VALID was cleared), and the lock at the new FCW is calibrated for it
+// 12 illegal FCW values are refused: ERR set, FCW kept, the loop stays in lock
+// 13 a calibration that cannot succeed (FINE does not move the DCO): ERR, CAL_VALID low, the
+//    default gains kept; after the DCO is mended and a restart, a calibrated lock
+// 14 LOSS: a frequency jump beyond the fine range in TRACK sets LOSS (sticky), the loop returns to
+//    BAND_SEARCH and locks again
+// The reference watchdog is modelled here as the transistor block behaves: REF_LOST 64 T_V after
+// the last CKR, held until CLR.
 module loop_case #(
   parameter string NAME    = "fcw8",
   parameter int    FCW     = 8,
   parameter real   STEP_PS = 18.2,      // model: TDC step
   parameter real   OFS_TAPS = 4.67,     // model: TDC offset, taps
   parameter int    INV_N6  = 22,        // logic: round(256/N6) (the other gains: adpll_logic's defaults)
-  parameter int    TESTS   = 6'b111111,
+  parameter int    TESTS   = 14'h3fbf,
+  parameter int    FCW_B   = 6,         // the FCW written in T9 and T11
   parameter real   LATE_PS = 0.0,       // model: BIN undecided at CKR this near a sixth boundary (R24)
   parameter int    SEED    = 1
 ) (
@@ -54,17 +69,24 @@ module loop_case #(
 `ifndef DUT_SEL_MARGIN
 `define DUT_SEL_MARGIN 64
 `endif
-`ifdef DUT_TDC_OFS
-  adpll_logic #(.NT(NT), .INV_N6(INV_N6), .PIPE(`DUT_PIPE), .SEL_MARGIN(`DUT_SEL_MARGIN),
-                .TDC_OFS(`DUT_TDC_OFS)) u_dut (
-`else
-  adpll_logic #(.NT(NT), .INV_N6(INV_N6), .PIPE(`DUT_PIPE), .SEL_MARGIN(`DUT_SEL_MARGIN)) u_dut (
-`endif
-    .ckr(clk), .rst_n, .fcw(4'(FCW)), .rv, .bin, .binl, .therm,
-    .band, .fine, .dither, .sel, .tdc_force, .tdc_win, .lock, .state, .phi_e);
+  // FREF, and CKR with it, can be stopped (R6); the model steps only on CKR
+  logic          fref_on = 1'b1;
+  wire           ckr = clk & fref_on;
+  logic          ref_lost = 1'b0, reg_req = 1'b0, reg_we = 1'b0, reg_ack, ref_clr;
+  logic [3:0]    reg_addr = '0;
+  logic [15:0]   reg_wdata = '0, reg_rdata;
 
-  loop_model #(.NT(NT), .STEP_PS(STEP_PS), .OFS_TAPS(OFS_TAPS), .K_MHZ(K_MHZ), .LATE_PS(LATE_PS), .SEED(SEED)) u_m (
-    .clk, .band, .fine, .dither, .sel, .rv, .bin, .binl, .therm);
+`ifndef DUT_TDC_OFS
+`define DUT_TDC_OFS 1351
+`endif
+  adpll_logic #(.NT(NT), .INV_N6(INV_N6), .PIPE(`DUT_PIPE), .SEL_MARGIN(`DUT_SEL_MARGIN),
+                .TDC_OFS(`DUT_TDC_OFS), .FCW_RST(FCW)) u_dut (
+    .ckr, .rst_n, .ref_lost, .reg_req, .reg_we, .reg_addr, .reg_wdata, .reg_ack, .reg_rdata,
+    .rv, .bin, .binl, .therm,
+    .band, .fine, .dither, .sel, .tdc_force, .tdc_win, .lock, .ref_clr, .state, .phi_e);
+
+  loop_model #(.NT(NT), .STEP_PS(STEP_PS), .OFS_TAPS(OFS_TAPS), .K_MHZ(K_MHZ), .K_EXP(2.0), .LATE_PS(LATE_PS), .SEED(SEED)) u_m (
+    .clk(ckr), .band, .fine, .dither, .sel, .rv, .bin, .binl, .therm);
 
   int lock_cyc, entry_cyc, max_dev;
 
@@ -89,6 +111,29 @@ module loop_case #(
     @(posedge clk); #1;
   endtask
 
+  // register access through the port, as a master on its own clock would make it: the fields
+  // are set, req rises, the master waits for ack, drops req and waits for ack to fall
+  task automatic reg_access(input bit wr, input logic [3:0] a, input logic [15:0] d,
+                            output logic [15:0] q);
+    int n;
+    #1300; reg_we = wr; reg_addr = a; reg_wdata = d;
+    #700;  reg_req = 1'b1;
+    n = 0;
+    while (!reg_ack && n < 100) begin #1700; n++; end
+    q = reg_rdata;
+    #900;  reg_req = 1'b0;
+    n = 0;
+    while (reg_ack && n < 100) begin #1700; n++; end
+    if (n >= 100) begin $display("FAIL %s register port hung (addr %0d)", NAME, a); nfail++; end
+  endtask
+  task automatic reg_write(input logic [3:0] a, input logic [15:0] d);
+    logic [15:0] q;
+    reg_access(1'b1, a, d, q);
+  endtask
+  task automatic reg_read(input logic [3:0] a, output logic [15:0] q);
+    reg_access(1'b0, a, '0, q);
+  endtask
+
   // reset, optionally set the entry phase (mode 1: force eps, 2: phase jump) at the FREF edge that
   // aligns R_R on entry to ACQUIRE, wait for LOCK
   // lock_cyc: cycles from reset release; entry_cyc: from the ACQUIRE entry edge;
@@ -104,10 +149,10 @@ module loop_case #(
         entry_cyc++;
         if ((fine > 128 ? fine - 128 : 128 - fine) > max_dev) max_dev = fine > 128 ? fine - 128 : 128 - fine;
       end
-      if (state == S_CAL) seen_cal = 1;
+      if (state == S_CAL) seen_cal = 1;   // entry_cyc counts from the calibration's start
       // the entry phase is set at the FREF edge whose eps and R_V align R_R: the edge of the CKR
       // that enters CAL (R_V read one CKR later); the model's next step is that edge
-      if (u_dut.bs_done && state != S_CAL && !seen_cal && !acted) begin
+      if (u_dut.cal_done && state == S_CAL && !acted) begin
         acted = 1;
         if (mode == 1) begin u_m.ctl_force = 1; u_m.ctl_frac = arg; end
         if (mode == 2) u_m.ctl_jump = arg;
@@ -232,6 +277,7 @@ module loop_case #(
     for (int s = 0; s < 2; s++) begin
       reset_and_lock(0, 0.0, ok);
       repeat (300) tick();
+      reg_write(4'd0, 16'h0005);                 // CTRL: enable, open loop
       u_m.ctl_hold   = 1;
       u_m.ctl_f_hold = F_TGT + ((s == 0) ? 0.5e-3 : -0.5e-3);
       tick(); a_prev = u_m.adv; tick();
@@ -252,6 +298,7 @@ module loop_case #(
         if (u_m.code == 0 || u_m.code == NT) miss++;
       end
       u_m.ctl_hold = 0;
+      reg_write(4'd0, 16'h0001);
       $display("r2_err_max_steps_%s_%0d = %0.3f", NAME, s, emax / (STEP_PS * 1.0e-3 * F_TGT));
       check(ok && bad == 0, $sformatf("T5 R2 slide %s0.5 MHz: largest error %0.3f TDC steps (limit 2), %0d cycles over, %0d missed predictions",
                                       s == 0 ? "+" : "-", emax / (STEP_PS * 1.0e-3 * F_TGT), bad, miss));
@@ -281,6 +328,240 @@ module loop_case #(
                                           tmin, tmax, dmax));
   endtask
 
+  // reference watchdog: REF_LOST after 64 T_V without CKR, held until CLR
+  real stop_ns = 0.0;
+  always @(posedge clk) begin
+    if (!fref_on) begin
+      stop_ns += 10.0;
+      if (stop_ns >= 64.0 / u_m.f_now) ref_lost = 1'b1;
+    end else stop_ns = 0.0;
+    if (ref_clr) ref_lost = 1'b0;
+  end
+
+  localparam logic [2:0] S_BAND = 3'd2, S_ACQ = 3'd4, S_HOLD = 3'd6;
+  localparam logic [3:0] R_CTRL = 4'd0, R_STATUS = 4'd1, R_FCW = 4'd2, R_KDCO = 4'd9, R_N6 = 4'd10,
+                         R_GALPHA = 4'd14, R_GRHO = 4'd15;
+
+  // FREF stopped for n reference periods; the DCO keeps running, so its phase moves on
+  task automatic stop_fref(input int n);
+    @(negedge clk); fref_on = 1'b0;
+    repeat (n) @(posedge clk);
+    u_m.ctl_jump = real'(n) * 10.0 * u_m.f_now;
+    @(negedge clk); fref_on = 1'b1;
+    tick();
+  endtask
+
+  task automatic wait_lock(input int limit, output int n);
+    n = 0;
+    while (!(lock && state == S_TRACK) && n < limit) begin tick(); n++; end
+  endtask
+
+  function automatic real f_err_pct(input real f_tgt);
+    return (u_m.f_now / f_tgt - 1.0) * 100.0;
+  endfunction
+
+  // 8: R6, FREF stopped 2 us in TRACK
+  task automatic t_r6();
+    bit ok;
+    int n, lock_fall, lost_cyc;
+    real dev, e;
+    logic [15:0] st;
+    reset_and_lock(0, 0.0, ok);
+    repeat (200) tick();
+    dev = 0.0; lock_fall = -1;
+    fork
+      stop_fref(200);
+      begin
+        for (int i = 0; i < 200 && lock_fall < 0; i++) begin @(posedge clk); #1; if (!lock) lock_fall = i; end
+      end
+    join
+    // FREF is back with REF_LOST still set: the loop holds its codes
+    lost_cyc = 0;
+    for (int i = 0; i < 30; i++) begin
+      tick();
+      if (ref_lost && state == S_HOLD && !lock) lost_cyc++;
+      e = f_err_pct(F_TGT); if ((e < 0 ? -e : e) > dev) dev = e < 0 ? -e : e;
+    end
+    reg_read(R_STATUS, st);
+    reg_write(R_STATUS, 16'h0020);              // clear REF_LOST
+    n = 0;
+    while (!(lock && state == S_TRACK) && n < LOCK_MAX) begin
+      tick(); n++;
+      e = f_err_pct(F_TGT); if ((e < 0 ? -e : e) > dev) dev = e < 0 ? -e : e;
+    end
+    $display("r6_lock_fall_ns_%s = %0d", NAME, lock_fall * 10);
+    $display("r6_relock_cycles_%s = %0d", NAME, n);
+    $display("r6_f_excursion_pct_%s = %0.3f", NAME, dev);
+    check(lock_fall >= 0 && lock_fall < 100, $sformatf("T8 R6 LOCK falls %0d ns after FREF stops (limit 1000 ns)", lock_fall * 10));
+    check(lost_cyc == 30 && st[5] == 1'b1, $sformatf("T8 R6 REF_LOST held and the loop in HOLD for the 30 cycles after FREF returned (%0d), STATUS.REF_LOST %0d", lost_cyc, st[5]));
+    check(lock && state == S_TRACK && dev < 0.5,
+          $sformatf("T8 R6 after the clear the loop locks again in %0d cycles, DCO within %0.3f%% of its target (limit 0.5%%)", n, dev));
+  endtask
+
+  // 9: an FCW change while locked
+  task automatic t_fcw_change();
+    bit ok;
+    int n;
+    real e;
+    logic [15:0] kd, n6;
+    reset_and_lock(0, 0.0, ok);
+    repeat (100) tick();
+    reg_write(R_FCW, 16'(FCW_B));
+    wait_lock(2 * LOCK_MAX, n);
+    repeat (100) tick();
+    e = f_err_pct(0.1 * FCW_B);
+    reg_read(R_KDCO, kd); reg_read(R_N6, n6);
+    $display("fcw_change_cycles_%s = %0d", NAME, n);
+    check(lock && state == S_TRACK && (e < 0 ? -e : e) < 0.05,
+          $sformatf("T9 FCW %0d -> %0d while locked: lock again in %0d cycles, DCO %0.4f%% off %0.1f GHz, K_DCO %0.4f MHz/LSB, N6 %0.2f",
+                    FCW, FCW_B, n, e, 0.1 * FCW_B, kd / 4096.0, n6 / 16.0));
+    reg_write(R_FCW, 16'(FCW));
+    wait_lock(2 * LOCK_MAX, n);
+  endtask
+
+  // 10: review case 2
+  task automatic t_case2();
+    int n, nb, acq_len;
+    bit seen_hold, went_band, went_acq;
+    // (a) a reference drop during the first band search
+    rst_n = 1'b0; repeat (3) tick(); rst_n = 1'b1;
+    n = 0;
+    while (state != S_BAND && n < 200) begin tick(); n++; end
+    repeat (10) tick();
+    stop_fref(20);
+    seen_hold = 0; went_band = 0; went_acq = 0;
+    repeat (10) begin tick(); if (state == S_HOLD) seen_hold = 1; end
+    reg_write(R_STATUS, 16'h0020);
+    n = 0;
+    while (n < 60) begin
+      tick(); n++;
+      if (state == S_ACQ) went_acq = 1;
+      if (state == S_BAND && !went_acq) went_band = 1;
+      if (went_band) break;
+    end
+    check(seen_hold && went_band && !went_acq,
+          $sformatf("T10 case 2 reference drop before any calibration: HOLD %0d, then BAND_SEARCH %0d, not ACQUIRE", seen_hold, went_band));
+    wait_lock(2 * LOCK_MAX, n);
+    check(lock, $sformatf("T10 case 2 lock after the drop in %0d cycles", n));
+    // (b) ACQUIRE that cannot lock: the DCO jumps beyond the fine range as ACQUIRE starts
+    rst_n = 1'b0; repeat (3) tick(); rst_n = 1'b1;
+    n = 0;
+    while (state != S_ACQ && n < 2000) begin tick(); n++; end
+    u_m.ctl_f_offset = 0.3e-3 * 200.0;          // ~200 LSB: out of the fine range
+    acq_len = 0;
+    while (state == S_ACQ && acq_len < 1000) begin tick(); acq_len++; end
+    nb = state;
+    u_m.ctl_f_offset = 0.0;
+    $display("case2_acquire_cycles_%s = %0d", NAME, acq_len);
+    check(nb == S_BAND && acq_len >= 500 && acq_len <= 520,
+          $sformatf("T10 case 2 ACQUIRE that cannot lock leaves after %0d cycles (limit 512) for state %0d (BAND_SEARCH %0d)", acq_len, nb, S_BAND));
+    wait_lock(2 * LOCK_MAX, n);
+    check(lock, $sformatf("T10 case 2 lock after the failed ACQUIRE in %0d cycles", n));
+  endtask
+
+  // 11: R20, FCW change then a reference drop in the band search's second step
+  task automatic t_r20();
+    bit ok, went_acq, went_band;
+    int n;
+    real kerr, n6err, f_b, n6_b;
+    logic [15:0] kd, n6;
+    reset_and_lock(0, 0.0, ok);
+    repeat (100) tick();
+    reg_write(R_FCW, 16'(FCW_B));
+    n = 0;
+    while (state != S_BAND && n < 20) begin tick(); n++; end
+    repeat (4 + 16 + 1 + 6) tick();              // into the second step
+    stop_fref(30);
+    repeat (10) tick();
+    reg_write(R_STATUS, 16'h0020);
+    went_acq = 0; went_band = 0; n = 0;
+    while (n < 60 && !went_band) begin
+      tick(); n++;
+      if (state == S_ACQ) went_acq = 1;
+      if (state == S_BAND) went_band = 1;
+    end
+    check(went_band && !went_acq, $sformatf("T11 R20 after the drop: BAND_SEARCH %0d, ACQUIRE %0d (CAL_VALID cleared)", went_band, went_acq));
+    wait_lock(2 * LOCK_MAX, n);
+    reg_read(R_KDCO, kd); reg_read(R_N6, n6);
+    f_b   = 0.1 * FCW_B;
+    n6_b  = 1.0e3 / (6.0 * f_b * STEP_PS);
+    n6err = (n6 / 16.0 / n6_b - 1.0) * 100.0;
+    kerr  = (kd / 4096.0 / k_true() - 1.0) * 100.0;
+    $display("r20_n6_err_pct_%s = %0.2f", NAME, n6err);
+    $display("r20_k_err_pct_%s = %0.2f", NAME, kerr);
+    check(lock && (n6err < 0 ? -n6err : n6err) < 3.0 && (kerr < 0 ? -kerr : kerr) < 3.0,
+          $sformatf("T11 R20 lock at FCW %0d with its own calibration: N6 %0.2f (model %0.2f, %0.2f%%), K_DCO %0.4f (model %0.4f, %0.2f%%)",
+                    FCW_B, n6 / 16.0, n6_b, n6err, kd / 4096.0, k_true(), kerr));
+    reg_write(R_FCW, 16'(FCW));
+    wait_lock(2 * LOCK_MAX, n);
+  endtask
+
+  // 12: illegal FCW values
+  logic [15:0] bad_fcw [5] = '{16'd5, 16'd9, 16'd0, 16'd15, 16'h0108};
+  task automatic t_illegal();
+    bit ok;
+    int lost;
+    logic [15:0] st, fw, st2;
+    reset_and_lock(0, 0.0, ok);
+    repeat (50) tick();
+    lost = 0;
+    foreach (bad_fcw[i]) begin
+      reg_write(R_FCW, bad_fcw[i]);
+      repeat (5) begin tick(); if (!lock || state != S_TRACK) lost++; end
+    end
+    reg_read(R_STATUS, st); reg_read(R_FCW, fw);
+    reg_write(R_STATUS, 16'h0040);
+    reg_read(R_STATUS, st2);
+    check(st[6] && fw == 16'(FCW) && lost == 0 && !st2[6],
+          $sformatf("T12 FCW 5, 9, 0, 15 and 0x108 refused: ERR %0d, FCW reads %0d, lock lost %0d cycles, ERR after its clear %0d",
+                    st[6], fw, lost, st2[6]));
+  endtask
+  // 13: a calibration that cannot succeed
+  task automatic t_cal_fail();
+    int n;
+    logic [15:0] st, ga, gr;
+    u_m.ctl_k_scale = 0.0;
+    rst_n = 1'b0; repeat (3) tick(); rst_n = 1'b1;
+    n = 0;
+    while (!u_dut.cal_done && n < 3000) begin tick(); n++; end
+    repeat (3) tick();
+    reg_read(R_STATUS, st); reg_read(R_GALPHA, ga); reg_read(R_GRHO, gr);
+    check(st[6] && !st[7] && ga == 16'(u_dut.ALPHA) && gr == 16'(u_dut.RHO),
+          $sformatf("T13 calibration with a stuck FINE: ERR %0d, CAL_VALID %0d, gains %0d / %0d (defaults %0d / %0d)",
+                    st[6], st[7], ga, gr, u_dut.ALPHA, u_dut.RHO));
+    u_m.ctl_k_scale = 1.0;
+    reg_write(R_STATUS, 16'h0040);
+    reg_write(R_CTRL, 16'h0003);                // restart
+    wait_lock(2 * LOCK_MAX, n);
+    reg_read(R_STATUS, st);
+    check(lock && st[7] && !st[6], $sformatf("T13 after the DCO is mended and a restart: lock in %0d cycles, CAL_VALID %0d, ERR %0d", n, st[7], st[6]));
+  endtask
+
+  // 14: LOSS
+  task automatic t_loss();
+    bit ok, seen_band;
+    int n, m;
+    logic [15:0] st;
+    reset_and_lock(0, 0.0, ok);
+    repeat (100) tick();
+    u_m.ctl_f_offset = 0.3e-3 * 200.0;
+    n = 0; seen_band = 0;
+    while (!seen_band && n < 200) begin tick(); n++; if (state == S_BAND) seen_band = 1; end
+    reg_read(R_STATUS, st);
+    u_m.ctl_f_offset = 0.0;
+    wait_lock(2 * LOCK_MAX, m);
+    $display("loss_cycles_%s = %0d", NAME, n);
+    check(seen_band && st[4] && n <= 40,
+          $sformatf("T14 LOSS on a jump beyond the fine range: BAND_SEARCH after %0d cycles, STATUS.LOSS %0d", n, st[4]));
+    check(lock, $sformatf("T14 lock again %0d cycles after the jump is removed", m));
+    reg_write(R_STATUS, 16'h0010);
+  endtask
+
+  // the model's fine gain at its frequency now, MHz per LSB
+  function automatic real k_true();
+    return K_MHZ * ((u_m.f_mid[band] / 0.8) ** u_m.K_EXP);
+  endfunction
+
   // edges the logic took as undecided by the sampler (R24)
   int late_cyc = 0;
   always @(posedge clk) if (u_dut.u_pd.late) late_cyc++;
@@ -294,6 +575,13 @@ module loop_case #(
     if (TESTS[3]) t_case3();
     if (TESTS[4]) t_r2();
     if (TESTS[5]) t_r3();
+    if (TESTS[7]) t_r6();
+    if (TESTS[8]) t_fcw_change();
+    if (TESTS[9]) t_case2();
+    if (TESTS[10]) t_r20();
+    if (TESTS[11]) t_illegal();
+    if (TESTS[12]) t_cal_fail();
+    if (TESTS[13]) t_loss();
     if (LATE_PS > 0.0) begin
       $display("late_cycles_%s = %0d", NAME, late_cyc);
       check(late_cyc > 0, $sformatf("T7 R24 BIN undecided at CKR within %0.0f ps of a boundary: %0d edges taken as missed predictions, every test above held",

@@ -1,7 +1,7 @@
 `timescale 1ps/1ps
 // loop_model: cycle-level behavioural model of the ADPLL's DCO-rate side, for the logic's bench.
 // One step per reference period, taken on the falling edge of clk (between two CKR edges):
-//   f      = f_mid[BAND] + K*(FINE + DITHER - 128)                 DCO, GHz
+//   f      = f_mid[BAND] + K*(f_mid/0.8)^K_EXP*(FINE + DITHER - 128) + offset   DCO, GHz
 //   theta += f_prev*D*T_R + f*(T_R + dT_ref - D*T_R) + n            DCO phase in UI at FREF n
 //            (codes set at CKR act after D*T_R: CKR lag and logic delay; n: white-FM noise)
 //   BIN    = floor(6*frac(theta + s))                               sampler (s: its decision noise)
@@ -21,6 +21,7 @@ module loop_model #(
   parameter real         STEP_PS    = 18.2,    // TDC tap delay, tdc bench, tt (N6 = 11.44 at 0.8 GHz)
   parameter real         OFS_TAPS   = 4.67,    // TDC offset, taps: 85 ps / 18.2 ps, tdc bench, tt
   parameter real         K_MHZ      = 0.305,   // fine LSB, dco bench, tt, 800 MHz
+  parameter real         K_EXP      = 0.0,     // the LSB scales as (f_mid/0.8 GHz)^K_EXP (a ring's K goes as f^2)
   parameter real         NOISE_PS   = 2.2,     // DCO jitter accumulated over T_R, rms (L(1 MHz) ~ -95 dBc/Hz at 0.8 GHz)
   parameter real         DEC_PS     = 1.0,     // sampler and retimer decision noise, rms
   parameter real         DELAY_FRAC = 0.25,    // share of T_R before new codes act
@@ -63,6 +64,8 @@ module loop_model #(
   real ctl_frac     = 0.0;
   bit  ctl_hold     = 0;   // open loop: the DCO runs at ctl_f_hold, codes ignored
   real ctl_f_hold   = 0.0;
+  real ctl_f_offset = 0.0; // GHz added to the DCO's frequency while set
+  real ctl_k_scale  = 1.0; // fine gain multiplier (0: FINE does not move the DCO, < 0: it moves it down)
 
   real f_prev = 0.0;
   logic [5:0] cnt_q = '0;  // count captured at the last CKR edge
@@ -81,7 +84,8 @@ module loop_model #(
     return $sqrt(-2.0 * $ln(u1)) * $cos(6.283185307179586 * u2);
   endfunction
   function automatic real f_of(input logic [4:0] b, input logic [7:0] fn, input logic d);
-    return f_mid[b] + K_MHZ * 1.0e-3 * (real'(fn) + real'(d) - 128.0);
+    return f_mid[b] + ctl_f_offset
+           + ctl_k_scale * K_MHZ * 1.0e-3 * ((f_mid[b] / 0.8) ** K_EXP) * (real'(fn) + real'(d) - 128.0);
   endfunction
 
   initial begin

@@ -1,7 +1,8 @@
 #!/bin/sh
 # The logic's bench: builds adpll_logic with the loop model in Verilator (assertions on),
-# runs every case and prints failures = N (bench failures + assertion failures) last.
-# Exit status 0 unless the bench could not be built or run. Usage: benches/rtl/run.sh [build dir]
+# runs every case, then the reset test in Icarus, and prints failures = N (bench failures,
+# assertion failures and unknown outputs after reset) last.
+# Exit status 0 unless a bench could not be built. Usage: benches/rtl/run.sh [build dir]
 # RTL_BENCH_FLAGS adds Verilator options, e.g. +define+DUT_SEL_MARGIN=0 for a fault run.
 set -u
 ROOT=$(cd "$(dirname "$0")/../.." && pwd)
@@ -19,15 +20,26 @@ tb=$(sed -n 's/^failures_tb = \([0-9]*\)$/\1/p' "$OUT/run.log")
 asrt=$(grep -c 'Assertion failed\|%Error' "$OUT/run.log")
 if [ -z "$tb" ]; then
   echo "FAIL bench did not report (simulator exit $rc)"
-  echo "failures = $((asrt + 1))"
-  exit 0
+  tb=1
 fi
-# per-case counts for the project's rows on the second review's cases 1 and 3 (T3, T4): checks run, checks failed
-for t in T3:case1 T4:case3; do
+
+# reset test, Icarus
+iverilog -g2012 -o "$OUT/reset.vvp" "$ROOT"/rtl/*.sv "$ROOT"/benches/rtl/tb_reset.sv \
+  > "$OUT/reset_build.log" 2>&1 || { cat "$OUT/reset_build.log"; echo "reset test: build failed" >&2; exit 2; }
+vvp -n "$OUT/reset.vvp" > "$OUT/reset.log" 2>&1
+grep -v '\$finish' "$OUT/reset.log"
+unk=$(sed -n 's/^reset_unknown = \([0-9]*\)$/\1/p' "$OUT/reset.log")
+if [ -z "$unk" ]; then
+  echo "FAIL reset test did not report"
+  unk=1
+fi
+
+# per-case counts for the project's rows: checks run, checks failed
+for t in T3:case1 T4:case3 T10:case2 T8:r6 T11:r20 T13:cal_fail; do
   echo "${t#*:}_checks = $(grep -c "^\(PASS\|FAIL\) [^ ]* ${t%%:*} " "$OUT/run.log")"
   echo "${t#*:}_failures = $(grep -c "^FAIL [^ ]* ${t%%:*} " "$OUT/run.log")"
 done
 echo "listed_misses = $(grep -c '^MISS' "$OUT/run.log")"
 echo "assertion_failures = $asrt"
-echo "failures = $((tb + asrt))"
+echo "failures = $((tb + asrt + unk))"
 exit 0

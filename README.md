@@ -116,6 +116,33 @@ schematic, in development runs unless a row names its run:
 | tdc_window | opens 0.86–1.78 / 0.84–1.76 / 0.88–1.79 T_V before FREFD at 0.8 GHz, counts right to the top code (commit e1803e3) | tdcwin |
 | counter | counts right to 2.4 / 1.8 / ≥ 2.6 GHz (commit e1803e3) | counter |
 
+## Register map
+
+The logic's register block sits behind a four-phase req/ack port. The master sets A, WE and WD,
+raises REQ and holds them until ACK rises, then drops REQ; RD is valid while ACK is high. REQ
+passes a two-flop synchroniser on CKR, so an access takes about four reference cycles and needs
+FREF: while the reference is lost the port does not answer. Addresses and fields are listed below
+(reset values in brackets; w1c: write 1 to clear).
+
+| addr | name | access | fields |
+|---|---|---|---|
+| 0 | CTRL | rw | [0] enable [1]: low holds the loop in RESET; [1] restart (write 1: back to SETTLE); [2] open loop [0]: the filter takes no phase error, FINE holds the integrator's code |
+| 1 | STATUS | r, w1c | [2:0] state (0 RESET, 1 SETTLE, 2 BAND_SEARCH, 3 CAL, 4 ACQUIRE, 5 TRACK, 6 HOLD); [3] LOCKED; [4] LOSS, sticky, w1c; [5] REF_LOST, w1 clears the watchdog; [6] ERR, sticky, w1c (calibration failed or FCW refused); [7] CAL_VALID |
+| 2 | FCW | rw | [3:0] FCW [8]; 6, 7 or 8, any other value is refused (ERR set, FCW kept); a new value restarts the band search |
+| 3 | OVR | rw | override enables [0]: [0] band, [1] fine, [2] α, [3] ρ, [4] integrator |
+| 4 | BAND_OVR | rw | [4:0] band while OVR[0] [16]; floored at BAND_MIN |
+| 5 | FINE_OVR | rw | [7:0] FINE while OVR[1] [128]; DITHER is then 0 |
+| 6 | ALPHA_OVR | rw | [11:0] α in fine LSBs a sixth, 8 fraction bits, while OVR[2] [1318] |
+| 7 | RHO_OVR | rw | [9:0] ρ in fine LSBs a sixth a cycle, 12 fraction bits, while OVR[3] [497] |
+| 8 | INT_OVR | rw | [15:0] signed integrator in fine LSBs from mid, 8 fraction bits: held there while OVR[4], and the preset on entry to ACQUIRE |
+| 9 | K_DCO | r | [11:0] K̂_DCO from the calibration, MHz a fine LSB, 12 fraction bits |
+| 10 | N6 | r | [9:0] N̂6 from the calibration, TDC taps a sixth of a DCO period, 4 fraction bits |
+| 11 | CODES | r | [4:0] BAND, [15:8] FINE |
+| 12 | PHI | r | [15:0] phase error, sixths of a DCO period, 8 fraction bits |
+| 13 | BAND_MIN | rw | [4:0] floor of the band search and of BAND_OVR [0] |
+| 14 | ALPHA | r | [11:0] α in use |
+| 15 | RHO | r | [9:0] ρ in use |
+
 ## Commands
 
 Both do all the set-up on a fresh machine of this project's kind (Debian and Python packages;

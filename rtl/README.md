@@ -5,13 +5,27 @@ compiles in any order).
 
 | file | module |
 |---|---|
-| adpll_logic.sv | top: ports of the d_cosim interface, parameters, wiring |
-| sequencer.sv | RESET -> SETTLE (32) -> BAND_SEARCH -> CAL (passes through) -> ACQUIRE -> TRACK |
+| adpll_logic.sv | top: ports, parameters, wiring, the code selects (overrides, BAND_MIN, calibration) |
+| sequencer.sv | RESET -> SETTLE (32) -> BAND_SEARCH -> CAL -> ACQUIRE -> TRACK, HOLD while REF_LOST; CAL_VALID; the 512-cycle ACQUIRE limit |
 | phase_detector.sv | TDC decode, predictor (SEL), phase error phi_e, R_R and its alignment on entry to ACQUIRE |
 | band_search.sv | binary band search at FINE = 128, then the better of b and b+1 |
-| pi_filter.sv | type-II filter, integrator clamp and preset, first-order sigma-delta DITHER |
-| const_mul.sv | constant gains as canonic-signed-digit shift-and-add |
-| lock_detect.sv | LOCKED after 64 cycles of \|phi_e\| < 1/16 UI (sticky until reset) |
+| gain_cal.sv | loop-gain calibration: K̂_DCO, N̂6, then alpha and rho (R4) |
+| udiv.sv | sequential divider for gain_cal |
+| pi_filter.sv | type-II filter with alpha and rho from gain_cal or the overrides, integrator clamp and preset, first-order sigma-delta DITHER |
+| const_mul.sv | constant gains as canonic-signed-digit shift-and-add (the count's preset gain) |
+| lock_detect.sv | LOCKED after 64 cycles of \|phi_e\| < 1/16 UI; LOSS after 8 of 16 cycles over 1/4 UI or FINE within 8 of a rail |
+| regs.sv | register block behind the req/ack port (map in the top README) |
+
+Sequence: from reset the loop settles 32 cycles, runs the band search, calibrates (gain_cal drives
+FINE; a calibration that cannot succeed sets ERR and leaves the parameters' gains), presets the
+integrator at the calibrated lock code (or from the band search's count after a failed
+calibration) and aligns R_R on entry to ACQUIRE, and enters TRACK at LOCKED. LOSS, an accepted FCW
+change and an ACQUIRE without LOCKED for 512 cycles return to BAND_SEARCH, which clears CAL_VALID.
+REF_LOST (from the DCO-rate ref_watch) moves any state from BAND_SEARCH on to HOLD, where the codes
+hold; once it is cleared through STATUS the loop re-enters ACQUIRE with band and integrator kept if
+CAL_VALID is set, else BAND_SEARCH. REF_LOST is taken without a synchroniser: it rises only while
+CKR is stopped and falls only after CLR, which the logic raises at a CKR edge. LOCK = LOCKED and not
+REF_LOST, the only output not from a register.
 
 The TDC window: `tdc_force` holds the DCO-rate tdc_window block open outside TRACK (the band
 search and the alignment read the TDC every cycle), and `tdc_win` = FCW − 3 is its count of CKVD
@@ -20,7 +34,10 @@ edges after CKR; both are registers, one CKR cycle after the state.
 Units: phase in sixths of a DCO period with 8 fraction bits (1 UI = 1536); filter in fine LSBs
 with 16 fraction bits. State codes: 0 RESET, 1 SETTLE, 2 BAND_SEARCH, 3 CAL, 4 ACQUIRE, 5 TRACK.
 
-Parameters (defaults: the blocks measured at tt; f_R = 100 MHz; BW 1.5 MHz, zeta ~1):
+Parameters (defaults: the blocks measured at tt; f_R = 100 MHz). INV_N6, ALPHA and RHO are the
+gains used until a calibration succeeds; the phase detector takes 1024/N6 at run time (Q10, from
+gain_cal, 4*INV_N6 until then). `FCW_RST` 8, the FCW register after reset; `BAND_MIN` 0, the band
+floor (band 0 reaches 0.559 GHz at ff_cold on the schematic, dco bench);
 `NT` 32 (tdc bench); `INV_N6` 22 = round(256/11.6), N6 at 0.8 GHz (tdc bench, tt);
 `TDC_OFS` 1351 (taps Q8, 5.28 = 95 ps / 18.0 ps; tdc bench, tt); `ALPHA` 1318 (Q8, 5.150
 LSB/sixth), `RHO` 497 (Q12, 0.1214), `KCNT` 328 (Q4, 20.49 LSB/count), all for K_DCO = 0.305
@@ -50,9 +67,13 @@ phi_e is used from the edge after that.
 Build:
 - bench: `benches/rtl/run.sh [build dir]` (Verilator, assertions on; prints `failures = N` last).
   Model: the logic reads at CKR n the count captured at CKR n-1, as the counter block gives it
-  (loop_model RV_LAG = 1); NT 32, step 18.0 ps, offset 5.28 taps, K 0.305 MHz/LSB at FCW 6, 7, 8 (INV_N6 17, 19,
-  22 for each frequency's N6); fcw8ss: step 23.0 ps, offset 5.43 taps (tdc bench, ss_hot) under
-  the logic's tt parameters (robustness until the gain calibration). R1 also checks FREF >= 100
+  (loop_model RV_LAG = 1); NT 32, step 18.0 ps, offset 5.28 taps, K 0.305 MHz/LSB at 0.8 GHz
+  scaling as f^2, at FCW 6, 7, 8 (the default INV_N6 17, 19, 22 for each frequency's N6, which the
+  calibration then measures); fcw8ss: step 23.0 ps, offset 5.43 taps (tdc bench, ss_hot).
+  Tests T1-T14 are listed at the head of benches/rtl/loop_case.sv (lock, R1-R3, R6, R20, review
+  cases 1-3, FCW change, illegal FCW, a calibration that cannot succeed, LOSS); then the reset test
+  (benches/rtl/tb_reset.sv, Icarus: no unknown output in reset or in 200 cycles after it).
+  gain_cal's own bench: `benches/gaincal/run.sh` (R4's forced residuals and slides). R1 also checks FREF >= 100
   ps from every ring edge in the sampler's frame; this misses at FCW 7 and 8 (T_V/12 is 119 and
   104 ps, FREF's locked wander is ~6-7 ps rms) and in fcw8ss: listed misses, see the bench output.
   `RTL_BENCH_FLAGS=+define+DUT_TDC_OFS=0` runs the logic without the offset correction (fault).
