@@ -6,7 +6,10 @@
 #   make loop-long  800 DCO cycles from a 0.1 UI phase error to the lock detector's LOCK, tt
 #   make loop-settle   the run with fitted oscillator, counter and divider at every corner
 #   make lock-behavioural  the behavioural loop (stand-ins, real RTL) at tt, FCW 8, and its lock PNG
-#   make rtl        the logic's Verilator bench
+#   make rtl        the logic's Verilator bench and its reset test in Icarus
+#   make gaincal    the gain calibration's bench (R4's forced residuals and slides)
+#   make refwatch   the reference watchdog's bench at tt, ss_hot and ff_cold
+#   make timing     the logic's synthesis timing run at the slow corner (flow/timing.sdc)
 #   make measure    tests of the loop bench's own measurements
 #   make signoff    signoff run signoff/adpll.toml (the project's sign-off)
 #   make test       what CI runs: netlists, the logic's bench, the measurement tests, then the sign-off
@@ -21,7 +24,7 @@ LEAVES      := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCH))
 BLOCKS      := $(filter-out blocks/adpll.spice,$(wildcard blocks/*.spice))
 CELLS       := $(patsubst blocks/%.spice,build/cells/%.spice,$(BLOCKS))
 
-.PHONY: all leaves cells loop loop-corners pull loop-long loop-settle lock-behavioural rtl measure signoff test clean
+.PHONY: all leaves cells loop loop-corners pull loop-long loop-settle lock-behavioural rtl gaincal refwatch timing measure signoff test clean
 all: cells
 
 leaves: $(LEAVES)
@@ -67,6 +70,15 @@ lock-behavioural:
 
 rtl:
 	bash benches/rtl/run.sh
+
+gaincal:
+	sh benches/gaincal/run.sh
+
+refwatch: cells
+	bash benches/refwatch/run.sh
+
+timing:
+	bash flow/timing.sh build/timing
 
 measure:
 	$(PYTHON) tests/loop_measure.py

@@ -9,8 +9,8 @@
 // Latency: RV at CKR n is the count captured at CKR n-1 (the counter and the logic share CKR's
 // rising edge), so the phase detector pairs it with edge n-1's TDC, BIN and BINL, held one cycle,
 // and forms the phase error one stage later: the phase error of FREF edge n is in phi_e after
-// CKR n+2; with PIPE = 1 the filter works from that register and sets FINE at CKR n+3, which
-// first moves the phase at FREF n+4 (3 CKR cycles from edge to FINE; PIPE = 0: 2).
+// CKR n+2; with PIPE = 1 the filter registers its products at CKR n+3 and sets FINE at CKR n+4,
+// which first moves the phase at FREF n+5 (4 CKR cycles from edge to FINE; PIPE = 0: 3).
 module adpll_logic #(
   // defaults: the blocks as measured at tt (dco bench: K_DCO = 0.305 MHz/LSB at 800 MHz, band 19;
   // tdc bench: step 18.0 ps, N6 = 11.6 taps a sixth at 0.8 GHz, offset 95 ps); f_R = 100 MHz.

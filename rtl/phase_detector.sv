@@ -22,11 +22,11 @@
 // edge, so at CKR n it reads R_V of edge n-1, while THERM, BIN and BINL (sampler and TDC at
 // FREF', 1-2 T_V before CKR) are edge n's. R_V is therefore paired with edge n-1's eps, BINL and
 // miss/BIN, held one cycle in stage 0; SEL's own prediction needs no R_V and stays on edge n.
-// Pipeline (timing at ~5.5 ns, R5): stage 0 decodes the thermometer and registers t, the SEL
-// applied (or BIN on a miss) and BINL of edge n; at CKR n+1, with R_V of edge n, stage 1
-// registers the integer part G0 = 6*(R_R - R_V + c_int) - SEL; stage 2 forms phi_e. The phase
-// error of FREF edge n is in phi_q after CKR n+2. SEL for edge n+1 is set at CKR n straight
-// from THERM. The band search's per-cycle count R_V - c_int(BINL) pairs the same way.
+// Pipeline: stage 0 registers THERM, BIN and BINL of edge n at CKR n and decodes them within the
+// cycle (SEL for edge n+1 leaves from there); at CKR n+1, with R_V of edge n, stage 1 registers t,
+// the SEL applied (or BIN on a miss), BINL and the integer part G0 = 6*(R_R - R_V + c_int) - SEL;
+// stage 2 forms phi_e. The phase error of FREF edge n is in phi_q after CKR n+2. The band
+// search's per-cycle count R_V - c_int(BINL) pairs the same way.
 module phase_detector #(
   parameter int          NT         = 36,     // TDC taps
   parameter int          TDC_OFS    = 1351,   // TDC offset, taps with 8 fraction bits (5.28 at tt)
@@ -61,8 +61,8 @@ module phase_detector #(
   // ---------------- stage 0: inputs registered, decode, SEL ----------------
   // THERM, BIN and BINL are latched at FREF', only 1-2 T_V before CKR, so they go straight into
   // registers. SEL for the next edge is formed from those registers within the cycle and leaves
-  // without a register of its own: it has to settle before the TDC window opens for the next
-  // edge, which is a whole cycle away, and the window's gate keeps its settling out of the line.
+  // without a register of its own: it has to settle before the TDC window opens, (FCW - 3) T_V
+  // after CKR (5.0 ns at FCW 6), and the window's gate keeps its settling out of the line.
   logic [NT-1:0] therm_r;
   logic [2:0]    bin_r, binl_r;
   logic [2:0]    sel_r;                    // SEL applied at the edge held in therm_r

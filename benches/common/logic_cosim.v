@@ -17,13 +17,15 @@
 //           with, in UI (review R3 sweep).
 //   PRESET = 1: the loop bench's start in TRACK (R11, R18). Until CKR edge PRESET_EDGE after
 //           reset the pins carry BAND = PRESET_BAND, FINE = 128 + floor(PRESET_YI / 2^16),
-//           DITHER = 0; just after that edge the logic's registers are deposited: state TRACK,
-//           band PRESET_BAND, integrator PRESET_YI (fine LSBs, Q16), and R_R aligned at the next
-//           edge from this edge's R_V, eps and c, as the ACQUIRE preset does. From then on the pins
-//           are the logic's own. The stage registers of the phase detector have been filled by
+//           DITHER = 0; just after that edge the logic's registers are deposited: the band
+//           override (OVR.band, BAND_OVR = PRESET_BAND) as the register port would set it, and,
+//           with no override for them, state TRACK, integrator PRESET_YI (fine LSBs, Q16) and R_R
+//           aligned at the next edge from this edge's R_V, eps and c, as the ACQUIRE preset does.
+//           The port itself is not used: an access takes four reference cycles. From then on the
+//           pins are the logic's own. The stage registers of the phase detector have been filled by
 //           then, because they run from reset whatever the state.
-//   RELEASE_EDGE > 0: the loop runs open from the deposit on, as the register block's open-loop
-//           override will: the filter sees no valid phase error, so FINE and DITHER hold the
+//   RELEASE_EDGE > 0: the loop runs open from the deposit on, by the register block's open-loop
+//           override (CTRL.open, deposited): the filter sees no valid phase error, so FINE and DITHER hold the
 //           integrator's code and fraction, while SEL follows the predictor. FORCE is held high
 //           until edge GATE_EDGE, then the window runs in TRACK's timing. Just after edge
 //           RELEASE_EDGE the integrator is loaded from release.txt (one integer, Q16, written by
@@ -108,14 +110,14 @@ module logic_cosim #(
     #1;
     if (edges == PRESET_EDGE) begin
       u_logic.u_seq.state   = 3'd5;
-      u_logic.u_bs.band     = 5'(PRESET_BAND);
-      u_logic.u_bs.band_d   = 5'(PRESET_BAND);
+      u_logic.u_regs.band_ovr = 5'(PRESET_BAND);
+      u_logic.u_regs.ovr_band = 1'b1;
       u_logic.u_pi.yi_q     = 26'(PRESET_YI);
       u_logic.u_pi.intg_q   = '0;
       u_logic.u_pi.acc_q    = '0;
       u_logic.u_pi.fine     = 8'(PRESET_FINE);
       u_logic.u_pd.align_q  = 1'b1;
-      if (RELEASE_EDGE > 0) force u_logic.u_pi.phi_valid = 1'b0;
+      if (RELEASE_EDGE > 0) u_logic.u_regs.open_loop = 1'b1;
       preset_done = 1'b1;
     end
     if (edges == GATE_EDGE) force_hold = 1'b0;
@@ -132,7 +134,7 @@ module logic_cosim #(
     // the capture made while R_R is aligned reaches the filter two edges on, so the phase error
     // is let in after it
     if (RELEASE_EDGE > 0 && HOLD_OPEN == 0 && edges == RELEASE_EDGE + ALIGN_AFTER + 2)
-      release u_logic.u_pi.phi_valid;
+      u_logic.u_regs.open_loop = 1'b0;
   end
 
   wire [4:0] band_o   = held ? band_h : !preset_done ? 5'(PRESET_BAND) : band;

@@ -24,6 +24,7 @@
 //    default gains kept; after the DCO is mended and a restart, a calibrated lock
 // 14 LOSS: a frequency jump beyond the fine range in TRACK sets LOSS (sticky), the loop returns to
 //    BAND_SEARCH and locks again
+// 15 R17: BAND_MIN floors the band search and the band override
 // The reference watchdog is modelled here as the transistor block behaves: REF_LOST 64 T_V after
 // the last CKR, held until CLR.
 module loop_case #(
@@ -32,7 +33,7 @@ module loop_case #(
   parameter real   STEP_PS = 18.2,      // model: TDC step
   parameter real   OFS_TAPS = 4.67,     // model: TDC offset, taps
   parameter int    INV_N6  = 22,        // logic: round(256/N6) (the other gains: adpll_logic's defaults)
-  parameter int    TESTS   = 14'h3fbf,
+  parameter int    TESTS   = 15'h7fbf,
   parameter int    FCW_B   = 6,         // the FCW written in T9 and T11
   parameter real   LATE_PS = 0.0,       // model: BIN undecided at CKR this near a sixth boundary (R24)
   parameter int    SEED    = 1
@@ -557,6 +558,30 @@ module loop_case #(
     reg_write(R_STATUS, 16'h0010);
   endtask
 
+  // 15: BAND_MIN
+  task automatic t_band_min();
+    bit ok;
+    int n, b_lock, b_search, b_ovr;
+    reset_and_lock(0, 0.0, ok);
+    b_lock = band;
+    reg_write(4'd13, 16'(b_lock + 3));          // BAND_MIN above the band that locks
+    reg_write(R_CTRL, 16'h0003);                // restart
+    n = 0;
+    while (state != S_CAL && n < 600) begin tick(); n++; end
+    b_search = band;
+    reg_write(4'd4, 16'(b_lock));               // BAND_OVR below the floor
+    reg_write(4'd3, 16'h0001);                  // OVR.band
+    repeat (3) tick();
+    b_ovr = band;
+    reg_write(4'd3, 16'h0000);
+    reg_write(4'd13, 16'h0000);
+    reg_write(R_CTRL, 16'h0003);
+    wait_lock(2 * LOCK_MAX, n);
+    check(ok && b_search == b_lock + 3 && b_ovr == b_lock + 3 && lock,
+          $sformatf("T15 R17 BAND_MIN %0d: the search gives %0d, the override %0d gives %0d; lock again at BAND_MIN 0 in %0d cycles (band %0d)",
+                    b_lock + 3, b_search, b_lock, b_ovr, n, band));
+  endtask
+
   // the model's fine gain at its frequency now, MHz per LSB
   function automatic real k_true();
     return K_MHZ * ((u_m.f_mid[band] / 0.8) ** u_m.K_EXP);
@@ -582,6 +607,7 @@ module loop_case #(
     if (TESTS[11]) t_illegal();
     if (TESTS[12]) t_cal_fail();
     if (TESTS[13]) t_loss();
+    if (TESTS[14]) t_band_min();
     if (LATE_PS > 0.0) begin
       $display("late_cycles_%s = %0d", NAME, late_cyc);
       check(late_cyc > 0, $sformatf("T7 R24 BIN undecided at CKR within %0.0f ps of a boundary: %0d edges taken as missed predictions, every test above held",

@@ -1,0 +1,44 @@
+# ============================================================================
+# timing.tcl  Yosys synthesis of the logic onto sky130_fd_sc_hd
+# ============================================================================
+
+set liberty   $::env(TIMING_LIBERTY)
+set out       $::env(TIMING_OUT)
+set period_ps $::env(TIMING_PERIOD_PS)
+
+# Probe and lpflow cells are left out, as the stock sky130hd flow does, because ABC otherwise
+# picks isolation cells as plain gates.
+set dont_use {-dont_use *probe* -dont_use *lpflow*}
+
+# ---- elaboration ----
+# The cells are read as black boxes so that the checks know their pin directions.
+yosys read_liberty -lib $liberty
+yosys read_slang {*}[lsort [glob rtl/*.sv]] --top adpll_logic
+yosys hierarchy -check -top adpll_logic
+
+# ---- generic synthesis ----
+# Carry chains become Kogge-Stone prefix trees, since a ripple carry alone sets the period here.
+# The generic ABC pass is skipped: the mapping ABC below optimises the same logic, and the
+# generic pass took four fifths of the run time.
+yosys synth -top adpll_logic -flatten -noabc -extra-map +/choices/kogge-stone.v
+yosys rename -wire -suffix _reg {t:$_*DFF*}
+
+# ---- mapping ----
+# ABC sizes and buffers against the platform's synthesis driver (buf_1) and load (5 fF).
+set constr [open $out/abc.constr w]
+puts $constr "set_driving_cell sky130_fd_sc_hd__buf_1"
+puts $constr "set_load 0.005"
+close $constr
+
+yosys dfflibmap -liberty $liberty {*}$dont_use
+yosys opt
+yosys abc -liberty $liberty {*}$dont_use -D $period_ps -constr $out/abc.constr
+yosys setundef -zero
+yosys splitnets
+yosys opt_clean -purge
+yosys hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
+
+# ---- checks and netlist ----
+yosys check -assert -mapped
+yosys tee -o $out/synth_stat.txt stat -liberty $liberty
+yosys write_verilog -noattr -noexpr -nohex -nodec $out/adpll_logic.v

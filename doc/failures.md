@@ -540,3 +540,56 @@ the phase error comes back too late to hold 12 cycles in a 40-cycle run. The nod
 not found: the bias is flat over the last 90 ns of its 300 ns tuning run (VBN within 0.1 mV), the
 DCO's own supply stays within 0.1 mV in a held-code deck of the whole tt deck with the logic as
 constant sources, and the band units' floating plates were not saved in these runs.
+
+## Calibration, register block and reference loss (issue 14)
+
+**SEL could not be formed inside the TDC's window.** The phase detector decoded THERM straight
+into the SEL register at CKR. THERM settles at FREF', only 1-2 T_V before CKR, so that path had
+about 1.2 ns at the top band and needed 19 gate levels (−7.4 ns in the synthesis timing run).
+THERM, BIN and BINL are now registered as they arrive, and SEL for the next edge is formed from
+those registers within the cycle. It goes out without a register of its own, through thermometer
+masks (one AND a threshold) and a table of the next SEL for each count of thresholds passed,
+because an encoder, a multiply and a mod-6 add took 10.6 ns against the 3.6-5 ns before the next
+window opens. The thresholds are rescanned over the codes (an accumulator, no multiplier) when
+the calibration moves inv_n6, and an assertion checks them against the formula on every edge.
+
+**The filter's products had no cycle to themselves.** α·φ, the add of the integrator and the
+clamp came to 15.6 ns in the slow library. The products are now registered and φ is saturated to
+±16 sixths before them, which adds one CKR cycle to the proportional path (four from a FREF edge
+to FINE). The calibration's gains were refitted for that latency with gain_cal's bench: α_n
+0.0595 → 0.0548, ρ_n = α_n²/4, giving 1.45-1.55 MHz and at most 1.62 dB over its 180 cases
+(1.47-1.56 MHz before the extra cycle). The loop bench's check of FINE's sign now looks two
+monitor rows on.
+
+**The logic still misses its 7 ns period.** flow/timing.sh (Yosys onto sky130_fd_sc_hd at
+ss_100C_1v60, OpenSTA, unsized, 5% derate) reads −5.5 ns at 7 ns and −2.5 ns at 10 ns on this
+issue's RTL. ABC turns the Kogge-Stone adders back into carry chains of 0.7-0.9 ns a bit-stage, so
+one 20-bit register-to-register add alone misses 7 ns by 0.8 ns. The worst groups are the
+thermometer-to-fraction multiply (t), stage 2 of the phase detector, the filter's products and
+gain_cal's dividers and window sums. Closing it needs chains of at most 16 bits a cycle and a
+second phase-detector stage, with the latency in the gains; it is listed (pending: timing).
+
+**HOLD came late when FREF came back.** With REF_LOST through a synchroniser the sequencer
+entered HOLD only on a later resumed edge (29 of the 30 cycles after the return in HOLD in the rtl
+bench's R6 case), so the first resumed edge, whose phase is arbitrary after the gap, was still
+treated as a TRACK edge. REF_LOST now enters the sequencer without a synchroniser: it rises only
+while CKR is stopped and falls only after CLR, which the logic raises at a CKR edge.
+
+**LOSS fired in the open-loop slide.** The R2 test holds the DCO off lock with the loop open, and
+LOSS then counted the growing phase error. LOSS is armed only with the loop closed; the test opens
+the loop through CTRL, as the register block now allows.
+
+**A slide of one sixth a cycle read as none.** Near one sixth a cycle nearly every TDC code
+misses; gain_cal bridged missed codes with the last decided step before one existed (0), so a try
+at s = 1.0 read 0 and cost a re-command. A miss is bridged only after a decided step, and until
+then the sampler's bin resolves the phase.
+
+**N̂6 had no margin at a slide of 1/8 sixth.** N̂6 comes from the code steps at the ~32 SEL moves
+of 256 cycles, and their quantisation gave up to 3.5% at ss_hot (N6 = 9.1), while a low coarse K̂
+at FCW 6 cost a second re-command (up to 488 cycles). The commanded slide is 1/4 sixth a cycle
+(window 1/8-3/8), a try more than 1/4 sixth off is re-commanded after 8 edges, and the first read
+is the fourth edge after a FINE change.
+
+**ref_watch's clear merged with its CLR pin.** The block's internal clear net was named clr, and
+ngspice ignores case, so it was the CLR port: REF_LOST came up set and every set time was
+missing. The internal net is rst.

@@ -58,8 +58,12 @@ miss) and BINL one cycle and pairs them with that R_V; the band search's count (
 and the alignment on entry to ACQUIRE pair the same way. SEL's prediction uses edge n directly.
 
 Timing of one FREF edge n: SEL for edge n+1 at CKR n; R_V of edge n read at CKR n+1; phi_e of
-edge n after CKR n+2; FINE from it at CKR n+3 (PIPE = 1), first moving the phase at FREF n+4:
-3 CKR cycles from edge to FINE (PIPE = 0: 2). On entry to ACQUIRE the integrator is preset at the
+edge n after CKR n+2; its products alpha*phi and rho*phi registered at CKR n+3, FINE at CKR n+4
+(PIPE = 1), first moving the phase at FREF n+5: 4 CKR cycles from edge to FINE (PIPE = 0: 3), the
+integral path one more. THERM, BIN and BINL are registered as they arrive (they settle only 1-2 T_V
+before CKR); SEL for the next edge is formed from those registers within the cycle by thresholds
+on the thermometer (rescanned when inv_n6 moves) and must settle before the TDC window opens,
+(FCW - 3) T_V after CKR. On entry to ACQUIRE the integrator is preset at the
 CAL edge; R_R is aligned at the next from the edge that entered CAL (its R_V read then), and
 phi_e is used from the edge after that.
 `phi_e` on the port is saturated to 16 bits (+-128 sixths); inside it is 18 bits, +-192 sixths.
