@@ -64,7 +64,7 @@ loop-settle: cells
 	done; wait; cat build/settle_*.out
 
 lock-behavioural:
-	RUN=build/beh_lock TSTOP=4u FCW=8 NT=32 bash benches/behavioural/run_loop.sh
+	RUN=build/beh_lock TSTOP=10u FCW=8 NT=32 bash benches/behavioural/run_loop.sh
 	$(PYTHON) benches/loop/plot_lock.py build/beh_lock/logic.log doc/plots/lock_transient_behavioural_tt_fcw8.png \
 	  "behavioural loop (stand-ins, real RTL by d_cosim), tt, FCW 8"
 

@@ -51,23 +51,40 @@ The first review's findings, as the architecture now carries their fixes.
      - No phase re-alignment on closing the loop: FINE rails and the integrator winds up.
      - high
      - R_R ← R_V + ε − c and the integrator preset on entering ACQUIRE; integrator clamped.
-     - rtl bench T6 (16 entry phases over ±32 UI, FCW 6 and 8), commit 6af0e54: all lock.
-       Behavioural loop: 16 of 16 lock. FREF stopped 1 µs while locked: not built yet (ref_watch)
+     - rtl bench T6 (16 entry phases over ±32 UI, FCW 6 and 8), commit bbe271b: all lock, 496–598
+       cycles from the calibration's start. Behavioural loop: 16 of 16 lock. FREF stopped while
+       locked: rtl bench T8 stops it 2 µs (R6 below), the DCO within 0.28% of its target after
    * - R4
      - Gain calibration misses the bandwidth window (N̂6 taken while sliding, K̂ about mid).
      - high
      - coarse K̂, N̂6 from a commanded slide, fine K̂ about the lock code.
-     - not built yet: gains are parameters from the tt benches (pending: gain_cal, R4)
+     - gain_cal's bench (benches/gaincal, the real phase detector closed through the cycle model
+       with K ∝ f²), commit bbe271b: residuals 0, ±¼, ±½ band step × slides 0.02–1.02 sixth a
+       cycle × FCW 6, 8 × the tt, ss_hot and ff_cold TDC and DCO figures, 180 cases: N̂6 within
+       2.0%, K̂ within 2.6%, bandwidth 1.45–1.55 MHz and peaking ≤ 1.62 dB from the z-domain loop
+       with the calibrated gains and the true K and N6, ≤ 468 cycles; the 9 cases whose lock code
+       lies within 8 of a rail and the inert and reversed FINE set ERR and keep the defaults:
+       met (rows gain_cal_bench, gain_cal_bench_ran). The loop model's own bandwidth row: not
+       built yet (pending: loop_bandwidth)
    * - R5
      - The logic is timed at a period it does not get (CKR shrinks by up to one T_V).
      - high
      - time at 10 ns less the slowest band's T_V, pipelined.
-     - Yosys/OpenSTA by hand at 5.5 ns: 6.1 ns at tt, 12.7 ns slow; the flow is not built yet
+     - make timing (flow/timing.sh: Yosys onto the slow sky130_fd_sc_hd library, OpenSTA, 5%
+       derate, unsized) at 7.0 ns (R17's period), commit bbe271b: see R16. The rtl bench on the
+       synthesised netlist: not built yet (pending: R5)
    * - R6
      - REF_LOST cannot be read, and the register port hangs without FREF.
      - medium
      - sticky REF_LOST pin from a DCO-rate watchdog; LOCK = LOCKED and not REF_LOST.
-     - not built yet (ref_watch, regs)
+     - ref_watch bench (benches/refwatch, schematic), every corner, development runs of the block
+       of commit 97451b1: REF_LOST 64.8–65.9 T_V after the last CKR (about 66–69 T_V after FREF)
+       at 0.45 GHz, 0.8 GHz and the top code, no false set over 24 CKR cycles, sticky, cleared by
+       CLR, 61–65 µA at 0.8 GHz (row refwatch_bench). rtl bench T8 (FCW 6 and 8), commit bbe271b:
+       LOCK falls 70–100 ns after FREF stops, REF_LOST holds and the loop waits in HOLD with its
+       codes until REF_LOST is cleared through STATUS, then relocks in 68–135 cycles with the DCO
+       within 0.04–0.28% of its target (row review_r6): met. The datasheet's note that the port
+       needs FREF: not written yet (pending: datasheet)
    * - R7
      - Quadrature judged at tt only while the ring's duty moves with corner.
      - high
@@ -144,12 +161,18 @@ The second round, after the first loop was built.
      - The logic's period was set from a guess.
      - high
      - time at 10 ns less the slowest band's T_V; pipeline.
-     - not built yet (flow; a synthesis timing run is pending as R16)
+     - THERM, BIN and BINL registered as they arrive, SEL formed from them by thermometer masks,
+       the filter's products registered (one more cycle, gains refitted). make timing at 7.0 ns,
+       commit bbe271b: setup slack −5.47 ns (−2.47 ns at 10 ns; SEL −1.31 ns against its 5 ns): not met, listed (pending:
+       timing); the OpenROAD flow: not built yet
    * - R17
      - R14 and R16 used schematic speeds that extraction will lower.
      - high
      - schematic top ≥ 1.4 GHz at ss_hot; BAND_MIN floor on the search and override.
-     - top code 1.24 GHz at ss_hot (dco bench), short of 1.4 GHz; BAND_MIN: not built yet (pending: R17)
+     - top code 1.23 GHz at ss_hot (dco bench, CI run of commit 886a92e), short of 1.4 GHz
+       (pending: dco_top). BAND_MIN: a register (reset 0, band 0 reaching 0.559 GHz at ff_cold on
+       the schematic) that floors the band search and BAND_OVR; rtl bench T15, commit bbe271b:
+       met (row logic_band_min)
    * - R18
      - An 800-cycle transistor run at every corner does not fit CI and is too short to judge.
      - high
@@ -168,7 +191,10 @@ The second round, after the first loop was built.
      - A reference loss during a new band search resumes with a stale calibration.
      - high
      - CAL_VALID cleared on entry to BAND_SEARCH.
-     - not built yet (gain_cal, ref_watch; pending: R20)
+     - rtl bench T11, commit bbe271b: locked at FCW 8, FCW 6 written, FREF dropped in the band
+       search's second step; after REF_LOST is cleared the loop goes to BAND_SEARCH, not ACQUIRE,
+       and locks at FCW 6 with N̂6 within 0.4% and K̂ within 0.8% of the model's: met (row
+       review_r20); the planted fault hold_exit_uncalibrated fails it
 
 1.3 Second review of the plan
 -----------------------------
@@ -193,7 +219,9 @@ The five cases of the second review, read against the design as built.
      - Clearing REF_LOST enters ACQUIRE uncalibrated; a failed ACQUIRE has no exit.
      - high
      - ACQUIRE only while CAL_VALID; a 512-cycle limit on ACQUIRE.
-     - not built yet (pending: case4-2)
+     - rtl bench T10, commit bbe271b: a reference drop in the first band search returns to
+       BAND_SEARCH; an ACQUIRE that cannot lock leaves for BAND_SEARCH after 512 cycles; both lock
+       after: met (row review_case2); the planted fault hold_exit_uncalibrated fails it
    * - 3
      - ε and c_int(BINL) wrap at different instants near P0 (1 UI errors).
      - high

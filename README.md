@@ -6,24 +6,27 @@ phases (I, Q, IB, QB) at 300, 350 or 400 MHz (FCW 6, 7 or 8) from a three-stage 
 ring DCO running at 0.6 to 0.8 GHz. A counter of DCO edges, a reference retimed on the safer DCO
 edge, a predictor that passes the ring phase nearest the reference into a short inverter-line TDC,
 and a type-II digital filter with sigma-delta dither close the loop; a start-up sequencer, a
-binary band search and a lock detector run it from reset. Everything clocked at DCO rate is
+binary band search, a loop-gain calibration, a lock and loss detector and a register block run it
+from reset and bring it back after a lost lock or reference. Everything clocked at DCO rate is
 transistors; the loop's logic is synthesisable SystemVerilog.
 
 ## Block diagram
 
 ```
-                                                         rst_n (async)   FCW (pins until the register block)
-   +---------------------------------------------------------v--------------v------------------------+
-   | logic, SystemVerilog, clock CKR (~100 MHz): sequencer  band_search  phase_detector  pi_filter+SD |
-   |   lock_detect              -> BAND[4:0] FINE[7:0] DITHER  SEL[2:0]  FORCE WIN[2:0]  LOCK          |
-   +---^ RV[5:0] ---------^ BIN[2:0] BINL[2:0] THERM[31:0] -------------|----------------------------+
-       |                  |                                             v
+        register port (REQ/ACK, A, WD, RD)                 rst_n (async)
+   +-------------------v-------------------------------------v--------------------------------------+
+   | logic, SystemVerilog, clock CKR (~100 MHz): regs  sequencer  band_search  gain_cal              |
+   |   phase_detector  pi_filter+SD  lock_detect (LOCKED, LOSS)                                      |
+   |                  -> BAND[4:0] FINE[7:0] DITHER  SEL[2:0]  FORCE WIN[2:0]  LOCK  RCLR            |
+   +---^ RV[5:0] ---------^ BIN[2:0] BINL[2:0] THERM[31:0] ----^ REF_LOST -----|-----------------------+
+       |                  |                                   |               v
  FREF -+-> predictor: dummy mux -> FREFD      sampler (3 replicas) <-- P0..P5 -- DCO: 3-stage starved ring,
        |   SEL mux (gated by TDC_EN) -> CKVP -> TDC: 2 lines, 32 sense stages      band bank, fine array
        |   tdc_window <--- CKVD, CKR: TDC_EN opens WIN CKVD edges after CKR         ^ VBN VBP
        +-> retimer (both CKVD edges, the safer by BIN) -> CKR, BINL
                         counter (mod 64, ripple) <--- CKVD    CKV ----> divider /2 ---> 4 output buffers --> I Q IB QB
-                                                         bias (poly-R reference, start-up, RC-filtered VBN, VBP)
+                        ref_watch <--- CKVD, CKR, RCLR --> REF_LOST (pin)
+                                                         bias (poly-R reference, start-up)
    supplies: VDDA/VSSA bias and DCO (own pins) · VDD/VSS every other block and the logic · VDDO output buffers
 ```
 
@@ -68,6 +71,11 @@ verdict and the same loop figures: exit 0, SIGNOFF OPEN, 34 minutes 33 seconds, 
 | — | logic_bench | 0 failures | 0 failures (4 listed misses: R1's 100 ps bound) | met | rtl bench, CI run |
 | — | logic_setup, logic_hold, logic_drc, logic_lvs | ≥ 0 ns, 0 | — | not built: the logic's OpenROAD flow | — |
 | — | review_case1, review_case3 (project) | 0 failures | 0 of 16, 0 of 8 | met | rtl bench, CI run |
+| — | review_case2, review_r6, review_r20 (project) | 0 failures | 0 of 4, 0 of 6, 0 of 2 | met | rtl bench, CI run |
+| — | logic_loss, logic_band_min, logic_fcw_port, logic_fcw_change, logic_cal_fail (project) | 0 failures | 0 each | met | rtl bench, CI run |
+| — | logic_reset (project) | 0 unknown outputs | 0 of 202 checks | met | reset test (Icarus), CI run |
+| — | gain_cal_bench (project) | 0 failures | 0 of 182 (N̂6 within 2.0%, K̂ within 2.6%, 1.45–1.55 MHz, ≤ 1.62 dB) | met | gaincal bench, CI run |
+| — | refwatch_bench (project) | 0 failures | 0 / 0 / 0 (REF_LOST 64.8–65.9 T_V after the last CKR) | met on the schematic | refwatch bench, CI run |
 | — | loop_drift (project) | ±0.002 UI a cycle | +0.0020 / +0.0077 / +0.0015 | not met at ss_hot (pending) | loop bench, CI run |
 | — | loop_preset_check (project) | 1 | 1 (the copy 0.5 MHz off drifts +0.0075 UI a cycle) | met | loop bench, tt, CI run |
 | — | loop_window_shift (project) | ±0.1 MHz | +0.40 / +0.83 / +0.18 MHz | not met (pending) | loop bench, CI run |
@@ -94,8 +102,19 @@ sign was right, but the phase error came back inside 1/16 UI too late to hold 12
 a held code keeps speeding up over the run (~1 MHz over its first 150 ns at tt), and the loop's
 integrator follows that moving 800 MHz code after the step. The lock transient of the tt run is
 doc/plots/lock_transient_tt_fcw8.png, drawn by `make loop` (benches/loop/main.py, the bench's own
-path) at commit d8f3683. The behavioural loop's lock from reset is
+path) at commit bbe271b: every count and sign right, 4 cycles held at the end, as in CI. The behavioural loop's lock from reset is
 doc/plots/lock_transient_behavioural_tt_fcw8.png.
+
+The logic calibrates itself between the band search and ACQUIRE. gain_cal takes a coarse K̂_DCO
+from FINE = 128 ± 32, commands a slide of 1/4 sixth a cycle and takes N̂6 from 256 cycles of TDC
+codes (the mean code step with SEL held less the mean step where SEL moves, which cancels the
+slide), then a fine K̂_DCO about the predicted lock code, and sets α and ρ for 1.5 MHz with the
+loop's own latency. In its bench (benches/gaincal, 180 cases of residual, slide, FCW and corner
+figures) it takes at most 468 reference cycles, and in the rtl bench the loop locks from reset in
+668-742 cycles (cycle model, FCW 6, 7, 8). LOSS, an FCW change and an ACQUIRE without LOCKED for
+512 cycles return to the band search; a lost reference holds the codes until REF_LOST is cleared.
+The synthesis timing run (`make timing`) misses the 7.0 ns period by 5.5 ns (listed in
+`signoff/pending` as timing).
 
 The DCO and its bias run from pins of their own (VDDA, VSSA): on the shared package return the
 TDC window's burst moved the ring by 0.8 MHz. `make pull` (codes held ~4 MHz above lock, FREF's
