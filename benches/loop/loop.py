@@ -237,6 +237,7 @@ clq Q VSS 100f
 clib IB VSS 100f
 clqb QB VSS 100f
 {ic_text() if plan["kind"] == "transistor" else "* oscillator and divider are stand-ins: no state to set"}
+{WATCH_IC}
 {bias_ic(plan["bias"], "xtop.")}
 * Device bypass stays off: with it on, the bias nodes crept with the time-step pattern and the ring
 * ran 0.8 to 5% fast, more with finer steps. ngspice sets trtol to 1 once a deck has event-driven
@@ -259,6 +260,13 @@ def write_delay(path, delay):
     pathlib.Path(path).write_text(
         "Title: fref delay\nDate: -\nPlotname: fref delay\nFlags: real\nNo. Variables: 1\n"
         f"No. Points: 1\nVariables:\n\t0\ttd\tnotype\nValues:\n 0\t{pulse_delay(delay)}\n")
+
+
+# ref_watch's count and latch start cleared. Its dynamic stages have no DC point of their own, and
+# without these the operating point failed at ss_hot and ff_cold (gmin and source stepping, then a
+# transient operating point that had not ended after 35 minutes).
+WATCH_IC = (".ic " + " ".join(f"v(xtop.xrw.s{k})=0" for k in range(7))
+            + " v(xtop.xrw.bit6)={vdd} v(xtop.xrw.lost_n)={vdd} v(REF_LOST)=0")
 
 
 def ic_text():
