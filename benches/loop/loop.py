@@ -262,11 +262,11 @@ def write_delay(path, delay):
         f"No. Points: 1\nVariables:\n\t0\ttd\tnotype\nValues:\n 0\t{pulse_delay(delay)}\n")
 
 
-# ref_watch's count and latch start cleared. Its dynamic stages have no DC point of their own, and
-# without these the operating point failed at ss_hot and ff_cold (gmin and source stepping, then a
-# transient operating point that had not ended after 35 minutes).
-WATCH_IC = (".ic " + " ".join(f"v(xtop.xrw.s{k})=0" for k in range(7))
-            + " v(xtop.xrw.bit6)={vdd} v(xtop.xrw.lost_n)={vdd} v(REF_LOST)=0")
+# ref_watch's count and latch start cleared (a stage node is its bit inverted). Its dynamic stages
+# have no DC point of their own, and without these the operating point failed at ss_hot and
+# ff_cold (gmin and source stepping, then a transient operating point still running at 35 min).
+WATCH_IC = (".ic " + " ".join(f"v(xtop.xrw.s{k})={{vdd}}" for k in range(7))
+            + " v(xtop.xrw.bit6)=0 v(xtop.xrw.lost_n)={vdd} v(REF_LOST)=0")
 
 
 def ic_text():

@@ -593,3 +593,10 @@ is the fourth edge after a FINE change.
 **ref_watch's clear merged with its CLR pin.** The block's internal clear net was named clr, and
 ngspice ignores case, so it was the CLR port: REF_LOST came up set and every set time was
 missing. The internal net is rst.
+
+**The loop deck's operating point failed once ref_watch was in it.** In the first CI run with
+ref_watch in the top (commit 82f6af7), the ss_hot and ff_cold runs failed gmin and source stepping
+and sat in a transient operating point for over 35 minutes (tt converged by source stepping).
+ref_watch's count stages are dynamic and its latch is bistable, so nothing fixes their DC state.
+The loop bench now starts them cleared by .ic (the count low, the latch reset); a copy of the
+ss_hot deck then reached its operating point in 4 s. That CI run was stopped.
