@@ -1,11 +1,13 @@
 #!/usr/bin/env bash
 # ------------------------------------------------------------------------------------------------
 # run.sh
-# Reference watchdog bench at tt, ss_hot and ff_cold
+# Reference watchdog bench at tt, ss_hot and ff_cold, or a corner list
 # ------------------------------------------------------------------------------------------------
 # usage: bash benches/refwatch/run.sh   (from the repository, after `make cells`)
 #   RUN    run folder, default build/refwatch
 #   CELLS  folder holding refwatch.spice, default build/cells
+#   CORNERS  corners to run, default "tt ss_hot ff_cold"; the crossings ff_hot and ss_cold can
+#            be added, e.g. CORNERS="tt ss_hot ff_cold ff_hot ss_cold"
 # Under signoff (SIGNOFF_CORNER set) it runs that corner alone, in $SIGNOFF_DIR, with the corner's
 # header and the cell's netlist ($SIGNOFF_HEADER, $SIGNOFF_NETLIST).
 set -u
@@ -14,7 +16,7 @@ root=$(cd "$here/../.." && pwd)
 run=${RUN:-$root/build/refwatch}
 cells=${CELLS:-$root/build/cells}
 netlist=$cells/refwatch.spice
-corners="tt ss_hot ff_cold"
+corners=${CORNERS:-tt ss_hot ff_cold}
 if [ -n "${SIGNOFF_CORNER:-}" ]; then
   run=$SIGNOFF_DIR
   netlist=$SIGNOFF_NETLIST
@@ -48,10 +50,22 @@ header() {
 }
 
 # decks, at most three runs at once
+# The crossings take the CKR lag and top code of the main corner at their supply (the deck picks
+# both by supply): ff_hot those of ss_hot, ss_cold those of ff_cold.
 declare -A corner=([tt]="tt 1.8 27 typical typical" [ss_hot]="ss 1.71 125 high high"
-                   [ff_cold]="ff 1.89 -40 low low")
+                   [ff_cold]="ff 1.89 -40 low low" [ff_hot]="ff 1.71 125 low low"
+                   [ss_cold]="ss 1.89 -40 high high")
+if [ -z "${SIGNOFF_CORNER:-}" ]; then
+  for c in $corners; do
+    [ -n "${corner[$c]:-}" ] || { echo "run.sh: unknown corner $c"; exit 1; }
+  done
+fi
 pids=()
 for c in $corners; do
+  if [ ${#pids[@]} -ge 3 ]; then
+    wait "${pids[0]}"
+    pids=("${pids[@]:1}")
+  fi
   d=$run/$c
   mkdir -p "$d"
   if [ -n "${SIGNOFF_CORNER:-}" ]; then
@@ -98,7 +112,7 @@ done
 
 # The supply limit is what the 0.9 mW of counter, retimer and ref_watch leaves after the other two
 # (96 + 103 uA at 0.8 GHz, tt).
-declare -A ftop=([tt]=1380 [ss_hot]=1250 [ff_cold]=1510)
+declare -A ftop=([tt]=1380 [ss_hot]=1250 [ff_cold]=1510 [ff_hot]=1250 [ss_cold]=1510)
 for c in $corners; do
   for f in 450 800 ${ftop[$c]}; do
     check set_tv_${c}_$f 64 72
