@@ -334,13 +334,45 @@ Found while building the loop's runs in this issue.
      - the tt frequency run of the CI run of commit ba8e245, refitted: 181.6 (rms 0.016 cycles)
        against the old 182.9. CI run of commit 0790e87: the tt lock run starts 0.004 UI from the
        0.1 asked, but the code drifts after the loop closes (P5).
+   * - P9
+     - THERM was decoded straight into the SEL register, but it settles only 1-2 T_V before CKR
+       (−7.4 ns in the synthesis timing run, at any period).
+     - high
+     - THERM, BIN and BINL registered as they arrive; SEL from those registers by thermometer
+       masks and a table of the next SEL, the thresholds rescanned when inv_n6 moves.
+     - make timing, commit bbe271b: the input paths pass; SEL −1.31 ns against its 5 ns budget
+       (pending: timing); rtl bench, commit bbe271b: an assertion checks the thresholds against
+       the formula on every edge, 0 failures
+   * - P10
+     - The filter's product, the integrator's add and the clamp took 15.6 ns in one cycle.
+     - medium
+     - products registered (the proportional path one cycle longer); α_n 0.0595 → 0.0548,
+       ρ_n = α_n²/4.
+     - gain_cal bench, commit bbe271b: 1.45–1.55 MHz, ≤ 1.62 dB with the new latency; loop bench,
+       tt, development run of commit bbe271b: every count and sign right (the sign check looks two
+       rows on)
+   * - P11
+     - ref_watch's dynamic count stages lose their state at ff, 125 C, 1.71 V: REF_LOST 40.4 /
+       52.0 T_V after the last CKR at 0.45 / 0.8 GHz against 64–72.
+     - medium
+     - static stages for bits 3–6 (attempted, not in the block).
+     - refwatch bench, CORNERS=ff_hot, development runs: committed block misses; the best static
+       version (126 MOS) meets ff_hot, tt and ff_cold but leaves one start-up clear incomplete at
+       ss_hot and ss_cold (pending: refwatch_ff_hot; counter_ff_hot for the counter's like stages)
+   * - P12
+     - With ref_watch in the top the loop deck's operating point failed at ss_hot and ff_cold
+       (first CI run with it, commit 82f6af7, stopped).
+     - high
+     - ref_watch's count and latch started cleared by .ic.
+     - a copy of that ss_hot deck reached its operating point in 4 s; CI run of commit 089a31c:
+       see the loop rows
 
 1.5 Review of the six lock attempts, R21 to R32
 -----------------------------------------------
 
 The third round, after six recorded lock attempts of the 800-cycle run. Each row names the run that
-gives its latest result; "CI run" is the run of .ci/run on a clean clone of commit 886a92e (exit 0,
-SIGNOFF OPEN, 32 minutes on 8 cores). The results of R11, R12, R18 and P1-P8 above are those of
+gives its latest result; "CI run" is the run of .ci/run on a clean clone of commit 089a31c (exit 0,
+SIGNOFF OPEN, 45 minutes on 8 cores, 166 core-minutes). The results of R11, R12, R18 and P1-P8 above are those of
 the earlier run forms (frequency, phase, step and 800-cycle lock runs), which the one-run form of
 R21 replaces; the supply pull of P5 is R22's, and P8's fit of the DCO's edges is now release.py's.
 
@@ -359,9 +391,9 @@ R21 replaces; the supply pull of P5 is R22's, and P8's fit of the DCO's edges is
      - one whole-deck run a corner: tuning in its own process, a few cycles in lock, a 0.15 UI
        step across a sixth boundary, lock judged as φ_E inside 1/16 UI to the end (≥ 12 cycles).
      - loop bench at every corner, CI run: every corner starts in lock (within 0.035 UI), 0 of 28
-       cycles wrong at each, but the phase error holds 1/16 UI for the last 4 / 0 / 9 cycles at tt /
-       ss_hot / ff_cold, not 12 (pending: loop_lock_tt, loop_lock; attempts A1-A3 in
-       doc/failures.md)
+       cycles wrong at each, but the phase error holds 1/16 UI for the last 5 / 0 / 8 cycles at tt /
+       ss_hot / ff_cold, not 12 (pending: loop_lock_tt, loop_lock; attempts A1-A4 in
+       doc/failures.md and signoff/pending)
    * - R22
      - The ring is pulled by the reference's events (up to ~7.5 MHz per UI).
      - high
@@ -389,31 +421,34 @@ R21 replaces; the supply pull of P5 is R22's, and P8's fit of the DCO's edges is
      - The preset came from a deck that is not the loop (0.2-0.7% away).
      - high
      - the whole deck tunes itself while paused before its release edge (release.py).
-     - loop bench, CI run: drift before the step +0.0020 / +0.0077 / +0.0015 UI a cycle at tt /
-       ss_hot / ff_cold (row loop_drift: not met at ss_hot)
+     - loop bench, CI run: drift before the step +0.0021 / +0.0076 / +0.0014 UI a cycle at tt /
+       ss_hot / ff_cold (row loop_drift: not met at tt and ss_hot)
    * - R26
      - The run's length was set from gains that the bandwidth row rules out.
      - medium
      - the gains come from the corner's measured K_DCO (a 16-code span of the tuning) and N̂6;
        the step is 0.15 UI, crossing a sixth boundary.
-     - loop bench: gains printed at every corner (logic_alpha, logic_rho). The replay with
-       calibrated gains and ±20% is the model's, not built (pending: model)
+     - loop bench, CI run: the gains that gain_cal sets (α_n 0.0548, ρ_n 0.00075 with the
+       filter's extra cycle) for each corner's measured LSB, printed as logic_alpha 762 / 758 / 732
+       and logic_rho 167 / 166 / 160. The replay with ±0.3 MHz and ±20% is the model's, not built
+       (pending: model)
    * - R27
      - A preset 0.5 MHz off was accepted.
      - high
      - the drift on the waveform over the cycles in lock, ≤ 0.002 UI a cycle; a copy with the
        preset 0.5 MHz off must be rejected.
-     - CI run: the tt copy with its preset 0.5 MHz off drifts +0.0075 UI a cycle and is rejected
+     - CI run: the tt copy with its preset 0.5 MHz off drifts +0.0076 UI a cycle and is rejected
        (row loop_preset_check: met); the run's own drift as R25
    * - R28
      - The one-run form broke the budget at the measured cost (7.1-9.1 s a cycle).
      - high
      - `.options xtrtol=7`: ngspice set trtol to 1 for the event-driven bridges, 2.4 times the
        time points; 356 whole-deck cycles a corner, tuning included.
-     - loop bench, CI run: 3.3 / 2.5 / 4.4 s a DCO cycle and 19 / 15 / 26 minutes of whole-deck
-       analysis at tt / ss_hot / ff_cold beside the other corners and the dco benches (1.6-3.1 s in
-       development runs); 356 DCO cycles a corner (row loop_cycles_total: met); CI 32 minutes
-       on 8 cores, 121 core-minutes
+     - loop bench, CI run: 4.4 / 3.2 / 6.2 s a DCO cycle and 26 / 19 / 37 minutes of whole-deck
+       analysis at tt / ss_hot / ff_cold beside the other corners and the block benches, with
+       ref_watch in the deck (1,268 MOS; 3.1 s a cycle at tt in a development run); 356 DCO
+       cycles a corner (row loop_cycles_total: met); ff_cold over 30 minutes (pending, in
+       loop_lock's reason); CI 45 minutes on 8 cores, 166 core-minutes
    * - R29
      - The pull limit came from an α that the bandwidth row rules out.
      - high
@@ -431,8 +466,8 @@ R21 replaces; the supply pull of P5 is R22's, and P8's fit of the DCO's edges is
      - high
      - the DCO's own supply pins; every bias node started from a 300 ns tuning run.
      - held-code decks, tt (development runs): ≤ 0.1 MHz across the window's change with the DCO's
-       own pins, against 0.8 MHz on the shared supply. CI run: loop_window_shift +0.40 / +0.83 /
-       +0.18 MHz and loop_first_cycles +0.17 / +0.34 / +0.06 MHz at tt / ss_hot / ff_cold: the
+       own pins, against 0.8 MHz on the shared supply. CI run: loop_window_shift +0.39 / +0.84 /
+       +0.17 MHz and loop_first_cycles +0.19 / +0.34 / +0.04 MHz at tt / ss_hot / ff_cold: the
        first cycles still settle, a node not yet found (pending)
    * - R32
      - The bias has a second operating point (VBN 0.707 V, ring at 380 MHz).

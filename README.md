@@ -43,12 +43,9 @@ corner(s) and the commit of the run that made the figure. Nothing is laid out ye
 transistor figure is on the schematic, with the wire capacitors of the architecture. Rows not met
 are listed, with their reasons, in `signoff/pending`, which CI prints; the review findings and
 their tests are in `doc/design_review.rst`, the design failures in `doc/failures.md`. The CI run
-below is `.ci/run` on a clean clone of commit 886a92e with an empty HOME: exit 0, SIGNOFF OPEN
-(spec 12 of 29 items, the fault 1 of 1), 32 minutes 10 seconds on 8 cores and 121 core-minutes.
-Later commits change only the loop bench's time-out (40 to 60 minutes), two unused imports and an
-unused constant of the loop bench, docs, comments and the pending list's reasons. A second
-`.ci/run` on a clean clone of commit e20e91e (the final code but for comments) gave the same
-verdict and the same loop figures: exit 0, SIGNOFF OPEN, 34 minutes 33 seconds, 121 core-minutes.
+below is `.ci/run` on a clean clone of commit 089a31c with an empty HOME: exit 0, SIGNOFF OPEN
+(spec 30 of 47 items, the faults 2 of 2), 45 minutes 2 seconds on 8 cores and 166 core-minutes.
+Later commits change only docs and the pending list's reasons.
 
 | # | row (signoff) | limit | figure (tt / ss_hot / ff_cold) | status | run |
 |---|---|---|---|---|---|
@@ -63,10 +60,10 @@ verdict and the same loop figures: exit 0, SIGNOFF OPEN, 34 minutes 33 seconds, 
 | 6 | ref_spur | ≤ −35 dBc | — | not met: read over the held cycles, and no run holds 12 (pending) | loop bench, CI run |
 | 7 | power | ≤ 9 mW | — | not met: the tt run holds no 12 cycles (pending) | loop bench, CI run |
 | S | jitter_stretch | ≤ 11 ps rms | — | not built: the model bench | — |
-| — | loop_lock_tt | ≤ 15 µs | — (the phase error is back inside 1/16 UI for the last 4 cycles of the run) | not met (pending, attempts in doc/failures.md) | loop bench, tt, CI run |
-| — | loop_lock | ≤ 15 µs | — / — / — (held 4 / 0 / 9 cycles at the end, 12 asked) | not met (pending) | loop bench, CI run |
+| — | loop_lock_tt | ≤ 15 µs | — (the phase error is back inside 1/16 UI for the last 5 cycles of the run) | not met (pending, attempts in doc/failures.md) | loop bench, tt, CI run |
+| — | loop_lock | ≤ 15 µs | — / — / — (held 5 / 0 / 8 cycles at the end, 12 asked) | not met (pending) | loop bench, CI run |
 | — | loop_cycles | 0 | 0 / 0 / 0 | met | loop bench, CI run |
-| — | loop_cycles_run | ≥ 10 | 28 / 28 / 28 counted (9 / 22 / 7 of them sign-checked) | met | loop bench, CI run |
+| — | loop_cycles_run | ≥ 10 | 28 / 28 / 28 counted (9 / 22 / 8 of them sign-checked) | met | loop bench, CI run |
 | — | model_agreement | ≤ 20 % | — | not built: the model | — |
 | — | logic_bench | 0 failures | 0 failures (4 listed misses: R1's 100 ps bound) | met | rtl bench, CI run |
 | — | logic_setup, logic_hold, logic_drc, logic_lvs | ≥ 0 ns, 0 | — | not built: the logic's OpenROAD flow | — |
@@ -75,34 +72,39 @@ verdict and the same loop figures: exit 0, SIGNOFF OPEN, 34 minutes 33 seconds, 
 | — | logic_loss, logic_band_min, logic_fcw_port, logic_fcw_change, logic_cal_fail (project) | 0 failures | 0 each | met | rtl bench, CI run |
 | — | logic_reset (project) | 0 unknown outputs | 0 of 202 checks | met | reset test (Icarus), CI run |
 | — | gain_cal_bench (project) | 0 failures | 0 of 182 (N̂6 within 2.0%, K̂ within 2.6%, 1.45–1.55 MHz, ≤ 1.62 dB) | met | gaincal bench, CI run |
-| — | refwatch_bench (project) | 0 failures | 0 / 0 / 0 (REF_LOST 64.8–65.9 T_V after the last CKR) | met on the schematic | refwatch bench, CI run |
-| — | loop_drift (project) | ±0.002 UI a cycle | +0.0020 / +0.0077 / +0.0015 | not met at ss_hot (pending) | loop bench, CI run |
-| — | loop_preset_check (project) | 1 | 1 (the copy 0.5 MHz off drifts +0.0075 UI a cycle) | met | loop bench, tt, CI run |
-| — | loop_window_shift (project) | ±0.1 MHz | +0.40 / +0.83 / +0.18 MHz | not met (pending) | loop bench, CI run |
-| — | loop_first_cycles (project) | ±0.1 MHz | +0.17 / +0.34 / +0.06 MHz | not met at tt and ss_hot (pending) | loop bench, CI run |
+| — | refwatch_bench (project) | 0 failures | 0 / 0 / 0 (REF_LOST 64.8–65.9 T_V after the last CKR, 61–65 µA at 0.8 GHz) | met on the schematic | refwatch bench, CI run |
+| — | loop_drift (project) | ±0.002 UI a cycle | +0.0021 / +0.0076 / +0.0014 | not met at tt and ss_hot (pending) | loop bench, CI run |
+| — | loop_preset_check (project) | 1 | 1 (the copy 0.5 MHz off drifts +0.0076 UI a cycle) | met | loop bench, tt, CI run |
+| — | loop_window_shift (project) | ±0.1 MHz | +0.39 / +0.84 / +0.17 MHz | not met (pending) | loop bench, CI run |
+| — | loop_first_cycles (project) | ±0.1 MHz | +0.19 / +0.34 / +0.04 MHz | not met at tt and ss_hot (pending) | loop bench, CI run |
 | — | loop_cycles_total (project) | ≤ 360 | 356 DCO cycles a corner | met | loop bench, CI run |
 
 The loop bench (benches/loop) measures the blocks at the corner first: the TDC's code sweep gives
 its step and offset, and a tuning deck of the DCO with its loads gives the band, the fine code and
 the LSB as the mean step over 16 codes. The logic is compiled with N̂6, the TDC offset and the gains
 for that LSB, as calibration would set them. The whole deck then runs once, 356 DCO cycles with
-the logic co-simulated. The logic's registers are deposited in TRACK with the loop open (FINE and
-DITHER from the integrator, SEL following the predictor), the TDC window forced open for five
+the logic co-simulated. The band comes from the register block's band override and the loop is
+opened by its open-loop override (both deposited in the registers); the state TRACK and the
+integrator, which have no override, are deposited (FINE and DITHER from the integrator, SEL
+following the predictor), the TDC window forced open for five
 reference cycles and then in TRACK's timing for six. ngspice pauses before the release edge, and
 release.py fits every edge of a ring node over the held-code cycles for the code that gives
 800 MHz, loads it into the integrator and moves FREF's later edges so that the phase error starts
 near zero; R_R is aligned two edges later. After three cycles in lock ngspice pauses again, FREF's
 delay steps by 0.15 UI across a sixth boundary, and the run goes on for 26 more cycles. At tt a
 copy with its preset 0.5 MHz off runs beside it, and its drift must exceed the loop_drift limit.
-The deck costs 3.3 / 2.5 / 4.4 s a DCO cycle and 19 / 15 / 26 minutes in CI beside the other
-corners and the dco benches (1.6-3.1 s a cycle in development runs), with 1,168 MOS instances.
+The deck costs 4.4 / 3.2 / 6.2 s a DCO cycle and 26 / 19 / 37 minutes in CI beside the other
+corners and the block benches (3.1 s a cycle at tt in a development run), with 1,268 MOS
+instances since ref_watch joined the top. The ff_cold run is over the specification's 30 minutes a
+corner; the settling run that would serve in its place (make loop-settle) is not in CI, so its
+loop rows stay pending with that reason.
 
 In the CI run every corner started in lock (phase error within 0.035 UI), and every count and
 sign was right, but the phase error came back inside 1/16 UI too late to hold 12 cycles: the DCO at
 a held code keeps speeding up over the run (~1 MHz over its first 150 ns at tt), and the loop's
 integrator follows that moving 800 MHz code after the step. The lock transient of the tt run is
 doc/plots/lock_transient_tt_fcw8.png, drawn by `make loop` (benches/loop/main.py, the bench's own
-path) at commit bbe271b: every count and sign right, 4 cycles held at the end, as in CI. The behavioural loop's lock from reset is
+path) at commit bbe271b: every count and sign right, 4 cycles held at the end (5 in CI). The behavioural loop's lock from reset is
 doc/plots/lock_transient_behavioural_tt_fcw8.png.
 
 The logic calibrates itself between the band search and ACQUIRE. gain_cal takes a coarse K̂_DCO
