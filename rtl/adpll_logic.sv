@@ -100,7 +100,7 @@ module adpll_logic #(
     .enable, .restart, .open_loop, .fcw, .fcw_change,
     .ovr_band, .ovr_fine, .ovr_alpha, .ovr_rho, .ovr_int,
     .band_ovr, .fine_ovr, .alpha_ovr, .rho_ovr, .int_ovr, .band_min, .ref_clr,
-    .state, .locked, .loss, .ref_lost(ref_lost_q), .err_set(cal_done && cal_err), .cal_valid,
+    .state, .locked, .loss, .ref_lost(ref_lost_q), .err_set(cal_done && cal_err && state == 3'd3), .cal_valid,
     .k_hat, .n6_hat, .band, .fine, .phi_e, .alpha, .rho);
 
   sequencer #(.SETTLE_CYC(SETTLE_CYC)) u_seq (

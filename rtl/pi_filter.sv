@@ -60,7 +60,8 @@ module pi_filter #(
   // gains from the calibration or the overrides; the count's gain stays a constant
   // Both products are registered before use (timing at 10 ns less a slow T_V): the proportional
   // path is four CKR cycles from a FREF edge to FINE, the integral path five. Beyond 16 sixths
-  // (2.7 UI) the phase error is saturated: FINE is then on a rail whatever the gain.
+  // (2.7 UI) the phase error is saturated, which leaves the proportional term at 16 sixths times
+  // alpha (about 50 fine LSBs); the LOSS window has long opened by then.
   assign phi_s = (phi > 18'sd4095) ? 13'sd4095 : (phi < -18'sd4095) ? -13'sd4095 : 13'(phi);
   assign pa = WA'(phi_s) * WA'($signed({1'b0, alpha_q}));                   // Q8 * Q8  = Q16
   assign pr = WR'(phi_s) * WR'($signed({1'b0, rho_q}));                     // Q8 * Q12 = Q20

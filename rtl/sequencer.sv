@@ -15,7 +15,7 @@ module sequencer #(
   input  logic       enable,
   input  logic       restart,
   input  logic       fcw_change,
-  input  logic       ref_lost,      // synchronised
+  input  logic       ref_lost,      // from ref_watch, taken as it stands (adpll_logic)
   input  logic       bs_done,
   input  logic       cal_done,
   input  logic       cal_ok,
@@ -38,7 +38,8 @@ module sequencer #(
   logic          cal_first, cal_fin;
   logic [2:0]    state_n;
 
-  assign bs_run      = (state == BAND_SEARCH);
+  // an accepted FCW in the search starts it again: the search resets while bs_run is low
+  assign bs_run      = (state == BAND_SEARCH) && !fcw_change;
   assign run         = (state == ACQUIRE) || (state == TRACK);
   assign cal_start   = (state == CAL) && cal_first;
   assign preset_keep = (state == HOLD);

@@ -405,8 +405,21 @@ module loop_case #(
     int n;
     real e;
     logic [15:0] kd, n6;
+    int b0, nb;
     reset_and_lock(0, 0.0, ok);
+    b0 = band;
     repeat (100) tick();
+    // an FCW change inside the band search restarts the search
+    reg_write(R_FCW, 16'(FCW_B));
+    nb = 0;
+    while (state != S_BAND && nb < 20) begin tick(); nb++; end
+    repeat (30) tick();
+    reg_write(R_FCW, 16'(FCW));
+    wait_lock(2 * LOCK_MAX, n);
+    check(lock && band == b0 && state == S_TRACK,
+          $sformatf("T9 FCW %0d written 30 cycles into the search for FCW %0d: lock again in %0d cycles in band %0d (band %0d before)",
+                    FCW, FCW_B, n, band, b0));
+    repeat (50) tick();
     reg_write(R_FCW, 16'(FCW_B));
     wait_lock(2 * LOCK_MAX, n);
     repeat (100) tick();

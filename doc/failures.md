@@ -600,3 +600,10 @@ and sat in a transient operating point for over 35 minutes (tt converged by sour
 ref_watch's count stages are dynamic and its latch is bistable, so nothing fixes their DC state.
 The loop bench now starts them cleared by .ic (the count low, the latch reset); a copy of the
 ss_hot deck then reached its operating point in 4 s. That CI run was stopped.
+
+**An FCW change inside the band search did not restart it.** The sequencer stayed in BAND_SEARCH
+and the search went on with the new target from the step it had reached, so at FCW 8 it kept band
+16 instead of 17 (found on reading the change; rtl bench T9 with the restart reverted: band 16,
+and 1,384 cycles to lock at FCW 6). The search now resets for the cycle of an accepted FCW. The
+same reading found that a calibration cut short by an FCW change ran on in the background and
+could set ERR when it ended outside CAL; ERR now comes only from a calibration that ends in CAL.
