@@ -371,8 +371,9 @@ Found while building the loop's runs in this issue.
 -----------------------------------------------
 
 The third round, after six recorded lock attempts of the 800-cycle run. Each row names the run that
-gives its latest result; "CI run" is the run of .ci/run on a clean clone of commit 089a31c (exit 0,
-SIGNOFF OPEN, 45 minutes on 8 cores, 166 core-minutes). The results of R11, R12, R18 and P1-P8 above are those of
+gives its latest result; "CI run" is the run of .ci/run on a clean clone of commit 2002626 (exit 0,
+SIGNOFF OPEN, 39 minutes on 8 cores, 159 core-minutes; the loop figures are those of the run of
+commit 089a31c, whose logic differs only in the band search's restart). The results of R11, R12, R18 and P1-P8 above are those of
 the earlier run forms (frequency, phase, step and 800-cycle lock runs), which the one-run form of
 R21 replaces; the supply pull of P5 is R22's, and P8's fit of the DCO's edges is now release.py's.
 
@@ -444,11 +445,11 @@ R21 replaces; the supply pull of P5 is R22's, and P8's fit of the DCO's edges is
      - high
      - `.options xtrtol=7`: ngspice set trtol to 1 for the event-driven bridges, 2.4 times the
        time points; 356 whole-deck cycles a corner, tuning included.
-     - loop bench, CI run: 4.4 / 3.2 / 6.2 s a DCO cycle and 26 / 19 / 37 minutes of whole-deck
+     - loop bench, CI run: 4.0 / 3.1 / 5.1 s a DCO cycle and 24 / 18 / 30.4 minutes of whole-deck
        analysis at tt / ss_hot / ff_cold beside the other corners and the block benches, with
        ref_watch in the deck (1,268 MOS; 3.1 s a cycle at tt in a development run); 356 DCO
        cycles a corner (row loop_cycles_total: met); ff_cold over 30 minutes (pending, in
-       loop_lock's reason); CI 45 minutes on 8 cores, 166 core-minutes
+       loop_lock's reason); CI 39 minutes on 8 cores, 159 core-minutes
    * - R29
      - The pull limit came from an α that the bandwidth row rules out.
      - high

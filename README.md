@@ -43,9 +43,10 @@ corner(s) and the commit of the run that made the figure. Nothing is laid out ye
 transistor figure is on the schematic, with the wire capacitors of the architecture. Rows not met
 are listed, with their reasons, in `signoff/pending`, which CI prints; the review findings and
 their tests are in `doc/design_review.rst`, the design failures in `doc/failures.md`. The CI run
-below is `.ci/run` on a clean clone of commit 089a31c with an empty HOME: exit 0, SIGNOFF OPEN
-(spec 30 of 47 items, the faults 2 of 2), 45 minutes 2 seconds on 8 cores and 166 core-minutes.
-Later commits change only docs and the pending list's reasons.
+below is `.ci/run` on a clean clone of commit 2002626 with an empty HOME: exit 0, SIGNOFF OPEN
+(spec 30 of 47 items, the faults 2 of 2), 39 minutes 12 seconds on 8 cores and 159 core-minutes.
+An earlier run on commit 089a31c (before the band search's restart on an FCW change) gave the same
+verdict and loop figures in 45 minutes. Later commits change only docs and the pending list.
 
 | # | row (signoff) | limit | figure (tt / ss_hot / ff_cold) | status | run |
 |---|---|---|---|---|---|
@@ -93,8 +94,8 @@ release.py fits every edge of a ring node over the held-code cycles for the code
 near zero; R_R is aligned two edges later. After three cycles in lock ngspice pauses again, FREF's
 delay steps by 0.15 UI across a sixth boundary, and the run goes on for 26 more cycles. At tt a
 copy with its preset 0.5 MHz off runs beside it, and its drift must exceed the loop_drift limit.
-The deck costs 4.4 / 3.2 / 6.2 s a DCO cycle and 26 / 19 / 37 minutes in CI beside the other
-corners and the block benches (3.1 s a cycle at tt in a development run), with 1,268 MOS
+The deck costs 4.0 / 3.1 / 5.1 s a DCO cycle and 24 / 18 / 30.4 minutes in CI beside the other
+corners and the block benches (26 / 19 / 37 in the run of 089a31c; 3.1 s a cycle at tt in a development run), with 1,268 MOS
 instances since ref_watch joined the top. The ff_cold run is over the specification's 30 minutes a
 corner; the settling run that would serve in its place (make loop-settle) is not in CI, so its
 loop rows stay pending with that reason.
