@@ -10,6 +10,8 @@
 #   make gaincal    the gain calibration's bench (R4's forced residuals and slides)
 #   make refwatch   the reference watchdog's bench at tt, ss_hot and ff_cold
 #   make timing     the logic's synthesis timing run at the slow corner (flow/timing.sdc)
+#   make model      the model bench at ss_hot, FCW 8 (blocks measured, loop model, budget) and the
+#                   phase-noise-by-source PNG; CORNER=tt FCW=6 for another
 #   make measure    tests of the loop bench's own measurements
 #   make signoff    signoff run signoff/adpll.toml (the project's sign-off)
 #   make test       what CI runs: netlists, the logic's bench, the measurement tests, then the sign-off
@@ -24,7 +26,7 @@ LEAVES      := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCH))
 BLOCKS      := $(filter-out blocks/adpll.spice,$(wildcard blocks/*.spice))
 CELLS       := $(patsubst blocks/%.spice,build/cells/%.spice,$(BLOCKS))
 
-.PHONY: all leaves cells loop loop-corners pull loop-long loop-settle lock-behavioural rtl gaincal refwatch timing measure signoff test clean
+.PHONY: all leaves cells loop loop-corners pull loop-long loop-settle lock-behavioural rtl gaincal refwatch timing model measure signoff test clean
 all: cells
 
 leaves: $(LEAVES)
@@ -79,6 +81,12 @@ refwatch: cells
 
 timing:
 	bash flow/timing.sh build/timing
+
+CORNER      ?= ss_hot
+FCW         ?= 8
+model: cells
+	$(PYTHON) benches/model/run.py --corner $(CORNER) --fcw $(FCW) \
+	  $(if $(filter 8,$(FCW)),--plot doc/plots/phase_noise_$(CORNER)_fcw$(FCW).png)
 
 measure:
 	$(PYTHON) tests/loop_measure.py

@@ -694,6 +694,9 @@ def pull_fit(theta, fcw, f_ref=F_REF):
             "pull_trend_mhz": float(coef[1]) / 1e6, "pull_mean_mhz": float(coef[0]) / 1e6,
             "pull_resid_mhz": float(np.std(freq - a @ coef)) / 1e6, "pull_slide_ui": float(slide),
             "pull_cycles": len(freq)}
+    for h in (1, 2):
+        figs[f"pull_cos{h}_mhz"] = float(coef[2 * h]) / 1e6
+        figs[f"pull_sin{h}_mhz"] = float(coef[2 * h + 1]) / 1e6
     return figs, np.column_stack([land, (freq - coef[0] - coef[1] * n) / 1e6])
 
 

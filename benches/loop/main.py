@@ -82,6 +82,28 @@ def follow(job, rows_total):
             shown += 1
 
 
+def write_pull(corner, fcw, figs):
+    """The pull curve as the DCO model reads it: model/pull_<corner>.json (committed, generated)."""
+    import json
+    import subprocess
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                            text=True).stdout.strip() or "unknown"
+    dirty = subprocess.run(["git", "status", "--porcelain", "blocks", "xschem"], cwd=ROOT,
+                           capture_output=True, text=True).stdout.strip()
+    data = {"generated_by": "make pull (benches/loop/main.py --run pull); do not edit",
+            "source": "schematic", "corner": corner, "fcw": fcw,
+            "commit": commit + ("+blocks modified" if dirty else ""),
+            "form": "df(phi) = sum over h of cos_h cos(2 pi h phi) + sin_h sin(2 pi h phi), MHz; "
+                    "phi = the DCO's phase in UI at the FREF edge, modulo 1",
+            "cos_mhz": [figs["pull_cos1_mhz"], figs["pull_cos2_mhz"]],
+            "sin_mhz": [figs["pull_sin1_mhz"], figs["pull_sin2_mhz"]],
+            "slope_mhz_per_ui": figs["pull_slope_mhz_per_ui"], "resid_mhz": figs["pull_resid_mhz"]}
+    out = ROOT / f"model/pull_{corner}.json"
+    out.parent.mkdir(exist_ok=True)
+    out.write_text(json.dumps(data, indent=1) + "\n")
+    print(f"pull curve: {out.relative_to(ROOT)}")
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("--corner", default="tt", choices=CORNERS)
@@ -97,7 +119,7 @@ def main():
     run_dir = ROOT / f"build/loop_{a.corner}_fcw{a.fcw}_{a.run}_{a.kind}"
     run_dir.mkdir(parents=True, exist_ok=True)
     hdr, vdd = header(run_dir, a.corner, a.fcw)
-    c = runs.Corner(run_dir, hdr, netlist(run_dir), a.fcw, vdd)
+    c = runs.Corner(run_dir, hdr, netlist(run_dir), a.fcw, vdd, a.corner)
     loop.print_figs(c.figures())
     if a.run == "pull":
         plan = c.pull_plan()
@@ -106,6 +128,7 @@ def main():
         loop.print_figs(figs)
         import numpy as np
         np.savetxt(run_dir / "pull_curve.txt", curve, header="landing phase (UI), frequency less trend (MHz)")
+        write_pull(a.corner, a.fcw, figs)
         return
     if a.run == "step":
         plan = c.plan("run", kind=a.kind)
@@ -132,6 +155,8 @@ def main():
         loop.print_figs(e.figs)
         print(f"the run is not the one asked for: {e}")
         sys.exit(1)
+    if a.run == "step":
+        figs.update(c.agreement(job["run_dir"], figs, phis))
     loop.print_figs(figs)
     if a.run == "step":
         name = "lock_transient" if a.kind == "transistor" else "settling"

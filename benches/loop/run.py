@@ -24,7 +24,7 @@ def main():
     corner = env["SIGNOFF_CORNER"]
     fcw = int(float(env.get("SIGNOFF_FCW", "8")))
     vdd = float(env["SIGNOFF_VDD"])
-    c = runs.Corner(env["SIGNOFF_DIR"], env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], fcw, vdd)
+    c = runs.Corner(env["SIGNOFF_DIR"], env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], fcw, vdd, corner)
     loop.print_figs(c.figures())
 
     plan = c.plan("run")
@@ -35,7 +35,8 @@ def main():
         planted = (planted_plan, c.start(planted_plan))
 
     try:
-        figs, _, _ = c.evaluate(job, plan)
+        figs, _, phis = c.evaluate(job, plan)
+        figs.update(c.agreement(job["run_dir"], figs, phis))
     except runs.RunMismatch as e:
         print(f"note: run: {e}", file=sys.stderr)
         figs = e.figs

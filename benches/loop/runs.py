@@ -9,9 +9,11 @@ One run of the whole deck then gives every loop figure (loop.py has its form): t
 the window forced and in TRACK's timing at a held code, the drift in lock before the step, the
 settling after it, the count and sign of every cycle, the spur and the power over the held cycles.
 """
+from concurrent.futures import ThreadPoolExecutor
 import json
 import pathlib
 import re
+import subprocess
 import sys
 
 HERE = pathlib.Path(__file__).resolve().parent
@@ -19,6 +21,8 @@ sys.path.insert(0, str(HERE))
 import loop  # noqa: E402
 
 ROOT = loop.ROOT
+sys.path.insert(0, str(ROOT / "benches/model"))
+import measure  # noqa: E402
 SAVES = ["v(I)", "v(LOCK)", "i(vsup)", "v(xtop.CKVD)", "v(xtop.CKR)", "v(RING)"]
 ALPHA_N = 3590 / 2 ** 16   # the gains gain_cal sets (rtl/gain_cal.sv ALPHA_N, RHO_N): 1.5 MHz,
 RHO_N = 787 / 2 ** 20      # zeta ~1, with the proportional path four CKR cycles from edge to FINE
@@ -27,6 +31,7 @@ START_LIMIT = 1 / 16                          # UI: the run must start inside th
 PULL_OFFSET_HZ = 4e6                          # the pull run's offset from lock: one UI in 25 cycles
 PULL_CYCLES = 48                              # last FREF edge of the pull run
 PULL_FROM = loop.LOCK_FROM                    # first FREF edge of the pull run that is read
+MODEL_FIRST = 3                               # the loop model's first edge after its deposit
 
 
 class RunMismatch(Exception):
@@ -73,8 +78,9 @@ def stand_in(name):
 
 
 class Corner:
-    def __init__(self, run_root, header, netlist, fcw, vdd):
+    def __init__(self, run_root, header, netlist, fcw, vdd, corner):
         self.root = pathlib.Path(run_root)
+        self.corner = corner
         self.root.mkdir(parents=True, exist_ok=True)
         self.header, self.fcw, self.vdd = header, fcw, vdd
         self.t_v = 1 / (fcw * loop.F_REF)
@@ -82,7 +88,10 @@ class Corner:
         tdc_dir = self.root / "tdc"
         tdc_dir.mkdir(exist_ok=True)
         tdc_job = loop.run_ngspice(tdc_dir, tdc_deck(header, self.netlist), "tdc", wait=False)
-        self.tuning = loop.tune(self.root / "tune", header, self.netlist, fcw, vdd)
+        with ThreadPoolExecutor(1) as pool:
+            delays = pool.submit(measure.measure_delays, header, netlist, corner, fcw, self.root / "delays")
+            self.tuning = loop.tune(self.root / "tune", header, self.netlist, fcw, vdd)
+            self.delays = delays.result()
         _, log = loop.finish(tdc_job)
         self.tdc = {"step_ps": figure(log, "step_ps"), "offset_ps": figure(log, "offset_ps")}
         if figure(log, "nonmono") != 0 or figure(log, "undefined_sweep") != 0:
@@ -112,7 +121,8 @@ class Corner:
                 "tune_vbp": t["vbp"], "tdc_step_ps": self.tdc["step_ps"],
                 "tdc_offset_ps": self.tdc["offset_ps"], "logic_inv_n6": params["u_logic.INV_N6"],
                 "logic_tdc_ofs": params["u_logic.TDC_OFS"], "logic_alpha": params["u_logic.ALPHA"],
-                "logic_rho": params["u_logic.RHO"], "mos_instances": self.mos}
+                "logic_rho": params["u_logic.RHO"], "mos_instances": self.mos,
+                **{f"delay_{k}": v for k, v in self.delays.items()}}
 
     def plan(self, name, preset_offset_hz=0.0, end_fref=loop.END_FREF, step=True, start_ui=0.0,
              kind="transistor"):
@@ -243,6 +253,70 @@ class Corner:
             lock_figs["power_mw"] = -self.vdd * np.trapezoid(iw, tw) / (tw[-1] - tw[0]) * 1e3
         figs.update(lock_figs)
         return figs, rows, phis
+
+    # ------------------------------------------------------------ the model's step
+
+    def model_params(self, run_dir, drift_ui):
+        """The loop model's plant from this corner's tuning and TDC deck: the lock band's fine line
+        through the release code, the DITHER unit, the TDC (taps a step apart from the deck's
+        first threshold), the model bench's delay decks, the pull curve of `make pull`. The band
+        is held by the override in both runs, so only the lock band is given."""
+        t = self.tuning
+        rel = json.loads((run_dir / "release0.json").read_text())
+        f_lock = self.fcw * loop.F_REF
+        code = rel["release_code"]
+        fine_hz = [f_lock + t["lsb_hz"] * (c - code) for c in (0, 255)]
+        band_hz = [None] * 32
+        band_hz[t["band"]] = f_lock + t["lsb_hz"] * (128 - code)
+        pull = json.loads((ROOT / f"model/pull_{self.corner}.json").read_text())
+        params = {"corner": self.corner, "fcw": self.fcw, "source": "schematic", "f_ref_hz": loop.F_REF,
+                  "dco": {"band_hz": band_hz, "fine_bands": [t["band"]], "fine_codes": [0, 255],
+                          "fine_hz": [fine_hz], "dither_lsb": t["dither_hz"] / t["lsb_hz"],
+                          "k_exp": 2.0},
+                  "tdc": {"taps": 32, "step_ps": self.tdc["step_ps"],
+                          "offset_ps": self.tdc["step_ps"] - self.tdc["offset_ps"], "tap_ps": None},
+                  "delays": self.delays, "noise": None,
+                  "pull": {"cos_mhz": pull["cos_mhz"], "sin_mhz": pull["sin_mhz"]}}
+        preset = {"band": t["band"], "yi": rel["release_yi"], "start_ui": 0.0,
+                  "offset_hz": drift_ui * loop.F_REF, "step_ui": loop.STEP_UI,
+                  "step_edge": MODEL_FIRST + loop.STEP_FREF - loop.LOCK_FROM,
+                  "edges": MODEL_FIRST + loop.END_FREF - loop.LOCK_FROM + 1,
+                  "logic": {k.split(".")[1]: v for k, v in self.logic_params().items()
+                            if k.split(".")[1] in ("INV_N6", "TDC_OFS", "ALPHA", "RHO")}}
+        return params, preset
+
+    def agreement(self, run_dir, figs, phis):
+        """step_mismatch_pct: the loop model started as the run is (its preset, the phase error of
+        its first edge in lock and its drift as a frequency offset) and given the same step. Both
+        phase-error sequences, less their settled values (the mean of the last LOCK_HOLD edges),
+        are compared from the first edge in lock to the end: the rms of the difference over the
+        transistors' own rms."""
+        import numpy as np
+        params, preset = self.model_params(run_dir, figs["drift_ui"])
+        k_end = max(k for k, p in enumerate(phis) if p is not None)
+        tr = np.array([phis[k] for k in range(loop.LOCK_FROM, k_end + 1)], dtype=float)
+        preset["start_ui"] = float(tr[0])
+        folder = run_dir / "model_step"
+        folder.mkdir(exist_ok=True)
+        (folder / "params.json").write_text(json.dumps(params, indent=1))
+        (folder / "preset.json").write_text(json.dumps(preset, indent=1))
+        r = subprocess.run([sys.executable, str(ROOT / "model/run_model.py"), "--params",
+                            str(folder / "params.json"), "--mode", "step", "--preset",
+                            str(folder / "preset.json"), "--out", str(folder)],
+                           capture_output=True, text=True)
+        (folder / "run_model.log").write_text(r.stdout + r.stderr)
+        if r.returncode != 0:
+            raise SystemExit(f"runs: the loop model's step run failed; see {folder / 'run_model.log'}")
+        model = np.loadtxt(folder / "phi.txt", ndmin=2)
+        by_edge = dict(zip(model[:, 0].astype(int), model[:, 1]))
+        md = np.array([by_edge[MODEL_FIRST + k] for k in range(len(tr))])
+        tr_d = tr - tr[-loop.LOCK_HOLD:].mean()
+        md_d = md - md[-loop.LOCK_HOLD:].mean()
+        np.savetxt(folder / "compare.txt", np.column_stack([np.arange(loop.LOCK_FROM, k_end + 1), tr, md]),
+                   header="FREF edge, phase error: transistors, model (UI)")
+        return {"step_mismatch_pct": float(np.sqrt(np.mean((md_d - tr_d) ** 2)) /
+                                           np.sqrt(np.mean(tr_d ** 2)) * 100),
+                "model_step_min_ui": float(md.min()), "model_step_end_ui": float(md[-1])}
 
     def evaluate_pull(self, job, plan):
         """The pull run's figures (loop.pull_fit) from the ring's phase at FREF's edges."""
