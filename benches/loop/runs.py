@@ -34,6 +34,15 @@ PULL_FROM = loop.LOCK_FROM                    # first FREF edge of the pull run 
 MODEL_FIRST = 3                               # the loop model's first edge after its deposit
 
 
+def mismatch_pct(model, reference):
+    """The rms difference of two phase-error sequences, each less its settled value (the mean of
+    its last LOCK_HOLD edges), over the reference's own rms, in %."""
+    import numpy as np
+    m = model - model[-loop.LOCK_HOLD:].mean()
+    r = reference - reference[-loop.LOCK_HOLD:].mean()
+    return float(np.sqrt(np.mean((m - r) ** 2)) / np.sqrt(np.mean(r ** 2)) * 100)
+
+
 class RunMismatch(Exception):
     """A run that is not the one asked for (its start or its preset), so its loop figures are not
     printed; the figures read before that are carried."""
@@ -296,7 +305,22 @@ class Corner:
         k_end = max(k for k, p in enumerate(phis) if p is not None)
         tr = np.array([phis[k] for k in range(loop.LOCK_FROM, k_end + 1)], dtype=float)
         preset["start_ui"] = float(tr[0])
-        folder = run_dir / "model_step"
+        md = self.model_step(run_dir / "model_step", params, preset, len(tr))
+        np.savetxt(run_dir / "model_step" / "compare.txt",
+                   np.column_stack([np.arange(loop.LOCK_FROM, k_end + 1), tr, md]),
+                   header="FREF edge, phase error: transistors, model (UI)")
+
+        # the second review's case 5: the same model at twice the bandwidth (alpha x2, rho x4)
+        # must fall outside the agreement limit against the model itself
+        wide = dict(preset, logic=dict(preset["logic"], ALPHA=2 * preset["logic"]["ALPHA"],
+                                       RHO=4 * preset["logic"]["RHO"]))
+        md_wide = self.model_step(run_dir / "model_step_wide", params, wide, len(tr))
+        return {"step_mismatch_pct": mismatch_pct(md, tr), "case5_mismatch_pct": mismatch_pct(md_wide, md),
+                "model_step_min_ui": float(md.min()), "model_step_end_ui": float(md[-1])}
+
+    def model_step(self, folder, params, preset, edges):
+        """The loop model's step run in folder: its phase errors from its first edge after the deposit."""
+        import numpy as np
         folder.mkdir(exist_ok=True)
         (folder / "params.json").write_text(json.dumps(params, indent=1))
         (folder / "preset.json").write_text(json.dumps(preset, indent=1))
@@ -309,14 +333,7 @@ class Corner:
             raise SystemExit(f"runs: the loop model's step run failed; see {folder / 'run_model.log'}")
         model = np.loadtxt(folder / "phi.txt", ndmin=2)
         by_edge = dict(zip(model[:, 0].astype(int), model[:, 1]))
-        md = np.array([by_edge[MODEL_FIRST + k] for k in range(len(tr))])
-        tr_d = tr - tr[-loop.LOCK_HOLD:].mean()
-        md_d = md - md[-loop.LOCK_HOLD:].mean()
-        np.savetxt(folder / "compare.txt", np.column_stack([np.arange(loop.LOCK_FROM, k_end + 1), tr, md]),
-                   header="FREF edge, phase error: transistors, model (UI)")
-        return {"step_mismatch_pct": float(np.sqrt(np.mean((md_d - tr_d) ** 2)) /
-                                           np.sqrt(np.mean(tr_d ** 2)) * 100),
-                "model_step_min_ui": float(md.min()), "model_step_end_ui": float(md[-1])}
+        return np.array([by_edge[MODEL_FIRST + k] for k in range(edges)])
 
     def evaluate_pull(self, job, plan):
         """The pull run's figures (loop.pull_fit) from the ring's phase at FREF's edges."""

@@ -540,12 +540,17 @@ class Measure:
                 for i, s in enumerate(x for x in (b - 1, b + 1) if 0 <= x <= 31):
                     segs += self.code_segments(s, SIDE_CODES, T_START_FINE if i == 0 else T_SETTLE_BAND)
             state["segs"] = segs
-            return dco_deck(self.c, segs, ["v(A)"])
+            return dco_deck(self.c, segs, ["v(A)", "v(VBNR)", "v(VBPR)"])
 
         def done(run_dir, log):
             segs = state["segs"]
-            t, (ring,) = read_wave(run_dir / "wave.txt", 1)
+            t, (ring, vbn, vbp) = read_wave(run_dir / "wave.txt", 3)
             segment_frequencies(t, ring, segs, run_dir.name)
+            # the tails' own bias over each read: a step of the series source is shared with the
+            # bias's output capacitor, so the tails see less than OFFSET_V
+            for seg in (x for x in segs if x.get("read")):
+                w = (t >= seg["t1"] - seg["read"]) & (t <= seg["t1"])
+                seg["vbn"], seg["vbp"] = float(np.mean(vbn[w])), float(np.mean(vbp[w]))
             for band in sorted({s["code_band"] for s in segs if "code_band" in s}):
                 self.fine[band] = self.drift_free(band, [s for s in segs if s.get("code_band") == band])
             if which == "lock":
@@ -569,7 +574,14 @@ class Measure:
         self.figs["dither_repeat_mhz"] = (d[0] - d[4]) / 1e6
         if self.a.fcw == 8:
             f = {s["sens"]: s["f"] for s in segs if "sens" in s}
-            self.sens = {n: (f[(n, 1)] - f[(n, -1)]) / (2 * OFFSET_V) for n in ("vbn", "vbp")}
+            v = {s["sens"]: s[s["sens"][0]] for s in segs if "sens" in s}
+            self.sens = {}
+            for n in ("vbn", "vbp"):
+                dv = v[(n, 1)] - v[(n, -1)]
+                if abs(dv) < 0.2 * OFFSET_V:
+                    fail(f"the {n} step moved the tails' bias by only {dv * 1e3:.2f} mV")
+                self.sens[n] = (f[(n, 1)] - f[(n, -1)]) / dv
+                self.figs[f"sens_step_{n}_mv"] = dv / 2 * 1e3
 
     def dco_results(self):
         b = self.band
@@ -675,6 +687,7 @@ class Measure:
             for sign in (1, -1):
                 a = loop.ring_edges(t_r[settled], sign * ref[n][settled])
                 b = loop.ring_edges(t_k[t_k > t_r[settled][0]], sign * kick[n][t_k > t_r[settled][0]])
+                a = a[a > t_r[settled][0] + t_v]   # an edge at the window's start may be missed in one run
                 near = np.searchsorted(b, a).clip(1, len(b) - 1)
                 near = np.where(np.abs(b[near - 1] - a) < np.abs(b[near] - a), near - 1, near)
                 d = b[near] - a

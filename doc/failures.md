@@ -607,3 +607,47 @@ and the search went on with the new target from the step it had reached, so at F
 and 1,384 cycles to lock at FCW 6). The search now resets for the cycle of an accepted FCW. The
 same reading found that a calibration cut short by an FCW change ran on in the background and
 could set ERR when it ended outside CAL; ERR now comes only from a calibration that ends in CAL.
+
+## The model, its measurements and the noise budget (issue 15)
+
+**The loop model sat in RESET.** The step mode releases reset before the first CKR, as the loop
+bench's co-simulation does, and in Verilator every flop stayed unreset: two-state variables give
+rst_n no falling edge at time 0, so the asynchronous reset never fired and the register block's
+enable read 0. Fix: the testbench drives a reset pulse (high, low at 1 ps, high at 2 ns) before
+the first CKR.
+
+**The transfer read ±1.5 dB off.** The first tone plan put sums and differences of tones on other
+tones, and through the TDC's quantiser that moved |H| by up to 1.5 dB. Fix: every tone on an FFT
+bin that no second- or third-order product reaches, and a record of 2^18 reference cycles
+(about ±0.3 dB).
+
+**Peaking 2.8 dB at tt with the measured noise.** With the DCO's measured noise on, the tones
+(4 ps each) sat under the ring's close-in wander and the tt transfer read 1.26 MHz and 2.8 dB.
+Fix: the transfer is read with the ring's and FREF's noise off, the TDC's quantisation kept
+(1.435 MHz, 1.82 dB at tt on the same plant).
+
+**A 50 ps limit cycle from the TDC offset's frame.** The first measured plant gave the TDC offset
+against the SEL phase's edge at the DCO, through the mux's 350-460 ps, while the model's sampler
+reads the ring's own phase. The TDC and the sampler then disagreed by more than a sixth and the
+noise-free model ran a 50 ps limit cycle. Fix: the offset is given in the sampler's frame (the
+sampler's clock is matched to CKVP by its replica, within 8-11 ps on the predictor bench), 100.9
+ps at tt; the noise-free model then reads 1.2-1.7 ps.
+
+**The budget's TDC term four times the model's.** R10's rule (the whole step²/12 in band, as a
+limit cycle) gave 7.5 ps at ss_hot against the time-domain model's quantisation share of about
+1.5 ps, and the budget missed its 25% agreement (28.9%) on that term alone. The model's ring
+wander (about 2 ps a reference cycle) and the fine step's sigma-delta dither the TDC, and its
+R10 sweep over the lock code's fraction moves the jitter by less than 0.4 ps. Fix: the budget
+takes the quantisation as dithered (white to f_R/2) and prints R10's bound beside it
+(budget_tdc_limit_ps, budget_jitter_limit_ps).
+
+**The ISF deck failed on a band not read.** Once the band table was read at 9 of its 32 bands, the
+ISF plan divided by the frequency of a lock band that had not been read (ss_hot, band 23). Fix:
+every use of the lock band's frequency before the table is complete takes the filled table.
+
+**The bias's noise sets the DCO's phase noise.** The model bench's estimate reads -80.0 / -88.8
+dBc/Hz at 1 MHz at tt / ss_hot against about -99 that the 5.7 ps budget line needs, nearly all
+from the bias (ring thermal -98.4, ring flicker -96.8, bias -80.1 dBc/Hz at tt), and the loop
+model gives 45.9 ps at tt and 18.6 ps at ss_hot. The bias's output noise (140 Hz/√Hz of ring
+frequency at 1 MHz at tt) passed the output diodes' 15 MHz pole unfiltered into tails that mirror
+it x20, at 913 MHz/V. Fix: see the next note.
