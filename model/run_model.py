@@ -22,7 +22,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 LOCK_MAX = 3000                 # CKR cycles from reset release to LOCK
 TONE_MHZ = [0.2, 0.4, 0.7, 1.0, 1.2, 1.4, 1.6, 1.8, 2.0, 2.25, 2.5, 2.8, 3.2, 4.0, 5.5, 8.0]
-TONE_PS = 4.0                   # each tone's delay amplitude
+TONE_PS = 6.0                   # each tone's delay amplitude: a third to a half of a TDC step
 TONE_SETTLE = 1000              # cycles from the modulation's start to the record
 TONE_RECORD = 1 << 18
 JITTER_SETTLE = 1000
@@ -311,11 +311,11 @@ def main():
     elif a.mode == "tones":
         tones = tone_plan(f_ref, TONE_RECORD)
         (out / "tones.txt").write_text("".join(f"{f:.6f} {amp:.4f} {ph:.6f}\n" for f, amp, ph in tones))
-        # the transfer is read with the ring's and FREF's noise off: at the measured noise a tone
-        # small enough for a linear reading sits under the DCO's close-in wander
+        # the ring's and FREF's noise stay on: they dither the TDC as in the loop, and without them
+        # tones smaller than a TDC step read the quantiser's local gain (0.96-1.47 MHz at ff_cold
+        # for pull curves scaled by 0, 0.1, 0.5 and 1)
         figs = simulate(binary, out, base + ["+mode=tones", f"+settle={TONE_SETTLE}",
-                                             f"+record={TONE_RECORD}", "+dco_noise=0", "+fref_noise=0"],
-                        "tones")
+                                             f"+record={TONE_RECORD}"], "tones")
         lock_figures(figs)
         pts, phi_max = transfer(out, fcw, f_ref, TONE_RECORD, tones)
         for f, h in pts:
