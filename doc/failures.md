@@ -621,10 +621,14 @@ tones, and through the TDC's quantiser that moved |H| by up to 1.5 dB. Fix: ever
 bin that no second- or third-order product reaches, and a record of 2^18 reference cycles
 (about ±0.3 dB).
 
-**Peaking 2.8 dB at tt with the measured noise.** With the DCO's measured noise on, the tones
-(4 ps each) sat under the ring's close-in wander and the tt transfer read 1.26 MHz and 2.8 dB.
-Fix: the transfer is read with the ring's and FREF's noise off, the TDC's quantisation kept
-(1.435 MHz, 1.82 dB at tt on the same plant).
+**Peaking 2.8 dB at tt with the measured noise, then 0.96 MHz at ff_cold without it.** With the
+unfiltered bias the ring's close-in wander (45.9 ps of jitter at tt) buried the 4 ps tones and the
+tt transfer read 1.26 MHz and 2.8 dB. Reading it with the noise off then gave the quantiser's
+local gain instead: tones under a TDC step (14 ps at ff_cold) read 0.96, 1.20, 1.12 and 1.47 MHz at
+ff_cold, FCW 8, for the pull curve scaled by 1, 0.1, 0.5 and 0, though the pull's slope at the lock
+phase is only -0.1 MHz a UI. Fix: the bias's filter (below) and the transfer read with the ring's
+and FREF's noise on, which dither the TDC as in the loop, with 6 ps tones: 1.45 MHz and 1.85 dB at
+ff_cold, FCW 8, and within 0.05 MHz for the four pull scalings.
 
 **A 50 ps limit cycle from the TDC offset's frame.** The first measured plant gave the TDC offset
 against the SEL phase's edge at the DCO, through the mux's 350-460 ps, while the model's sampler
@@ -651,3 +655,38 @@ from the bias (ring thermal -98.4, ring flicker -96.8, bias -80.1 dBc/Hz at tt),
 model gives 45.9 ps at tt and 18.6 ps at ss_hot. The bias's output noise (140 Hz/√Hz of ring
 frequency at 1 MHz at tt) passed the output diodes' 15 MHz pole unfiltered into tails that mirror
 it x20, at 913 MHz/V. Fix: see the next note.
+
+**The bias filtered, and what the filter cost (blocks/bias.spice).** The output diodes now feed the
+tails through 2.0 MΩ into 7.2 pF (VBN, ~10 kHz) and 0.70 MΩ into 5.4 pF (VBP, ~35 kHz), each
+capacitor at the tails' side and to their rail; 13.5 pF of MIM in all (6,750 µm², against 290
+before) and 55 MOS against 19. A timer on a copy of the reference current runs a fast start of
+~0.33 µs: copies of the output branches (x12, x8) drive the capacitors, then the diodes alone pull
+them onto their own point through small bypass switches. The bias's share at 1 MHz fell by 29.4 /
+27.8 / 29.6 dB at tt / ss_hot / ff_cold (measure.py, development runs), and the ring's own devices
+now set the DCO's noise: -94.5 / -95.7 / -90.8 dBc/Hz in all. The ss_hot jitter of the loop model
+went from 18.6 to 8.4 ps (`make model`, commit 222ddc2). The way there:
+- Copies drawn wider than the branch's devices (W 11.2 against 1.4) put the fast-start point 33 mV
+  low (the kit's width binning): the copies are m= units of the branch's own devices.
+- Switches in the copies' sources cut their current by up to 20%, and a matching switch in the main
+  branch moved VBN by -8 mV: the copies are switched at their gates.
+- A gate pass still half on while its pull-up fired dipped bn by 7 mV: the passes open at fs and the
+  pulls fire at a later threshold (fm).
+- A copy turned off while still joined drove its whole current into the output (+20 mV): it is cut
+  off by its transmission gate first, then its current source is turned off.
+- An 8 µm bypass NMOS left -0.4 mV on VBN when it opened: the bypass switches are 1-4 µm.
+- With 1 MΩ and 3.6 pF a start from the DC point moved VBN +4.4 mV and the DCO drifted 1.1 MHz/µs in
+  the loop bench's tuning deck: 2 MΩ and 7.2 pF (2.4 mV, flat within 0.1 MHz from 240 to 950 ns).
+- A 1 V/µs supply ramp let the timer expire before the supply arrived (VBN 68 mV low): the timer is
+  held through 0.51 pF on a copy of the ramp's current.
+- The mid-rail transmission gates were nearly off at ss_cold (VBN 14-20 mV low): LVT PMOS with the
+  well on VBN or bn.
+Open: in the bias bench's second-point run at ss_hot the outputs, forced by the bench, come back only
+at RC (16 µs), because the start-up detector does not flag that point and the fast start is not
+re-armed; and a start from EN leaves VBN 1.1-1.4 mV above its diode (about 2 MHz at tt), decaying at
+16 µs, from the copy switch's charge (signoff/pending: bias_filter).
+
+**The bias's sensitivities read low.** The noise estimate took df/dVBN from a 5 mV step of a source
+in series with VBN, but the step is shared between the tails' gates and the bias's own output
+capacitor, so the tails saw less: 912 MHz/V read against 1,932 with ideal sources (tt, the old
+bias). Fix: the sensitivity is taken over the tails' measured bias step (4.6 mV at ss_hot with the
+filter).
