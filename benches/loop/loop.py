@@ -746,15 +746,15 @@ def count_check(rows, t, ckvd, ckr, vdd):
     return checked, errors, worst
 
 
-def sign_check(rows, fine_ref, start_row, direction):
-    """Cycles from start_row on whose phase error is over SIGN_THRESHOLD: the detector must read
+def sign_check(rows, fine_ref, start_row, direction, threshold=SIGN_THRESHOLD):
+    """Cycles from start_row on whose phase error is over threshold: the detector must read
     the error with the sign of the step applied (direction -1: FREF came later, so the DCO is
     ahead), and FINE + DITHER one latency later must lie on that side of the preset code (FINE
     up is frequency up). Returns cycles checked and cycles wrong."""
     checked, errors = 0, 0
     for n in range(start_row, len(rows) - LATENCY_ROWS):
         phi = rows[n]["phi"]
-        if abs(phi) < SIGN_THRESHOLD:
+        if abs(phi) < threshold:
             continue
         later = rows[n + LATENCY_ROWS]
         move = later["fine"] + later["dither"] - fine_ref

@@ -245,7 +245,14 @@ class Corner:
         first = next(k for k, r in enumerate(rows) if r["t"] > fref[loop.LOCK_FROM])
         checked, count_errors, _ = loop.count_check(rows[first:], t, ckvd, ckr, self.vdd)
         step_row = next(k for k, r in enumerate(rows) if r["t"] > t_step)
+        # where no cycle after the step reaches SIGN_THRESHOLD (a step landing the error just inside
+        # it), the cycles outside the lock window are checked instead
+        threshold = loop.SIGN_THRESHOLD
         sign_checked, sign_errors = loop.sign_check(rows, rel["release_code"], step_row, -1)
+        if sign_checked == 0:
+            threshold = loop.LOCK_WINDOW
+            sign_checked, sign_errors = loop.sign_check(rows, rel["release_code"], step_row, -1, threshold)
+        figs["sign_threshold_ui"] = threshold
         if sign_checked == 0:
             raise SystemExit("runs: no cycle after the step had a phase error to check the sign on")
         figs.update({"cycles_checked": checked, "count_errors": count_errors,
