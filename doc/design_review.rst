@@ -64,8 +64,10 @@ The first review's findings, as the architecture now carries their fixes.
        2.0%, K̂ within 2.6%, bandwidth 1.45–1.55 MHz and peaking ≤ 1.62 dB from the z-domain loop
        with the calibrated gains and the true K and N6, ≤ 468 cycles; the 9 cases whose lock code
        lies within 8 of a rail and the inert and reversed FINE set ERR and keep the defaults:
-       met (rows gain_cal_bench, gain_cal_bench_ran). The loop model's own bandwidth row: not
-       built yet (pending: loop_bandwidth)
+       met (rows gain_cal_bench, gain_cal_bench_ran). Model bench, CI run of commit 1053ddf
+       (loop model with the real RTL on the blocks measured at each corner): K̂ within 1.0% and
+       N̂6 within 1.2% of the model's plant, bw_mhz 1.31-1.68 and peaking_db ≤ 1.88 over FCW 6, 7,
+       8 at tt, ss_hot and ff_cold: met (rows loop_bandwidth, loop_peaking)
    * - R5
      - The logic is timed at a period it does not get (CKR shrinks by up to one T_V).
      - high
@@ -111,7 +113,10 @@ The first review's findings, as the architecture now carries their fixes.
      - high
      - TDC step ≤ 25 ps at ss_hot; first-order ΣΔ DITHER; jitter from the time-domain model.
      - tdc bench, schematic, three corners, commit e1803e3: step 18.0 / 23.0 / 14.1 ps (≤ 25 ps at
-       ss_hot: met), span 452 ps at ff_cold (≥ 420: met), DNL ≤ 0.19 LSB. ΣΔ DITHER in the logic (rtl bench). The model's jitter: not built yet
+       ss_hot: met), span 452 ps at ff_cold (≥ 420: met), DNL ≤ 0.19 LSB. ΣΔ DITHER in the logic
+       (rtl bench). Model bench, CI run of commit 1053ddf, ss_hot, FCW 8: 7.48 ps, and 9.62 ps at
+       the worst of the lock code's fractions 0..7/8 (≤ 11: met, row review_r10); the budget's
+       TDC share 1.39 ps dithered, 6.85 ps by R10's undithered bound (printed beside it)
 
 1.2 Review of the first transistor loop, R11 to R20
 ---------------------------------------------------
@@ -240,7 +245,9 @@ The five cases of the second review, read against the design as built.
      - The model-agreement figure can pass with the model's bandwidth off by two.
      - medium
      - settled value removed, norm over the settling time, 20% kept.
-     - not built yet: the model (pending: case4-5, model_agreement)
+     - loop bench, CI run of commit 1053ddf: the model at twice the bandwidth (α x2, ρ x4)
+       against the model itself reads CASE5 % in model_agreement's form (≥ 20: row review_case5);
+       model_agreement itself: see R18
 
 1.4 Findings of this project's runs
 -----------------------------------
@@ -366,6 +373,45 @@ Found while building the loop's runs in this issue.
      - ref_watch's count and latch started cleared by .ic.
      - a copy of that ss_hot deck reached its operating point in 4 s; CI run of commit 089a31c:
        see the loop rows
+   * - P13
+     - The bias's noise set the DCO's phase noise: -80.0 / -88.8 dBc/Hz at 1 MHz at tt / ss_hot,
+       45.9 ps of jitter at tt in the loop model (the ring's own devices -94.5).
+     - high
+     - RC filters of ~10 kHz (VBN) and ~35 kHz (VBP) between the output diodes and the tails, with
+       a fast start of ~0.33 µs (commit 222ddc2).
+     - model bench, CI run of commit 1053ddf: -94.9 / -95.7 / -92.0 dBc/Hz at tt / ss_hot /
+       ff_cold, the bias's share 27.8-29.6 dB lower (development runs); jitter 7.48 ps at ss_hot
+       (met). Planted fault bias_bypass_stuck (the VBN filter's bypass left closed) reads 22.6 ps at
+       ss_hot (development run) and must fail the jitter row. Open: the bias bench's second-point
+       run at ss_hot, a 1.1-1.4 mV start-up residual at 16 µs (pending: bias_filter)
+   * - P14
+     - The loop model's transfer read 0.96-1.47 MHz at ff_cold, FCW 8, for one plant, with the noise
+       off: tones under a TDC step read the quantiser's local gain.
+     - medium
+     - the ring's and FREF's noise on while the tones run (they dither the TDC), 6 ps tones.
+     - model bench, CI run of commit 1053ddf: 1.31-1.68 MHz at every corner and FCW; the budget's
+       z-domain transfer 1.42-1.46 MHz beside it
+   * - P15
+     - The model's TDC offset was first given against the SEL edge at the DCO, through the mux,
+       while its sampler reads the ring's own phase: a 50 ps limit cycle with the noise off.
+     - high
+     - the offset in the sampler's frame (the sampler's clock is matched to CKVP by its replica).
+     - model bench: jitter with the noise off 0.9-1.7 ps at every corner (development and CI runs)
+   * - P16
+     - R10's in-band limit-cycle rule gave the budget four times the model's TDC share and 28.9%
+       disagreement at ss_hot.
+     - medium
+     - the budget's TDC term dithered (white to f_R/2); R10's bound printed beside it.
+     - model bench, CI run of commit 1053ddf: budget against the time-domain jitter 5.0 / 16.3 /
+       3.1% at tt / ss_hot / ff_cold (≤ 25: row model_budget_agree met)
+   * - P17
+     - The model bench costs more than its 10 minutes a corner in CPU: ff_cold's noise deck needs
+       gmin stepping at each of its 72 operating points (193 s CPU against 6-11 s at the other
+       corners).
+     - low
+     - not yet mended (pending: model_cost).
+     - CI run of commit 1053ddf: the measurements took 2.4-3.3 minutes a call, 8.2 at ff_cold,
+       FCW 8; the corner's three calls run side by side
 
 1.5 Review of the six lock attempts, R21 to R32
 -----------------------------------------------
@@ -400,9 +446,10 @@ R21 replaces; the supply pull of P5 is R22's, and P8's fit of the DCO's edges is
      - high
      - the DCO and bias on their own supply pins (VDDA, VSSA) with their own decap; the DCO timed
        on a ring node, since CKVD's delay jumps with SEL.
-     - make pull, every corner (development run, blocks of commit d8f3683): 0.18 / 0.59 / 0.40 MHz
-       per UI at tt / ss_hot / ff_cold, swing 0.04 / 0.12 / 0.07 MHz over 1.5-1.6 UI of landing
-       phase: met (ss_hot with 1% to spare)
+     - make pull, every corner (development run, blocks of commit 222ddc2, the filtered bias):
+       0.30 / 0.49 / 0.48 MHz per UI at tt / ss_hot / ff_cold: met (0.18 / 0.59 / 0.40 on the
+       blocks of commit d8f3683, 0.22 / 0.64 / 0.62 on those of acd2ad6). Agreement of the model
+       with the transistors: R18 / case 5
    * - R23
      - The fine array is not monotonic (DNL 0.94-2.05 LSB).
      - high
@@ -454,8 +501,10 @@ R21 replaces; the supply pull of P5 is R22's, and P8's fit of the DCO's edges is
      - The pull limit came from an α that the bandwidth row rules out.
      - high
      - pull ≤ 0.6 MHz per UI at every corner.
-     - as R22: 0.18 / 0.59 / 0.40 MHz per UI; each curve is written to its run folder for the
-       model's DCO (the model is not built)
+     - as R22: 0.30 / 0.49 / 0.48 MHz per UI, each curve committed as model/pull_<corner>.json
+       and read by the model's DCO as a frequency term in the ring's phase at FREF; the model's
+       bw_mhz and peaking_db with it, CI run of commit 1053ddf: 1.31-1.68 MHz, ≤ 1.88 dB (met);
+       the budget's worst slope moves the proportional gain by 2-10%
    * - R30
      - 2^k copies of the LSB pair would halve the top code.
      - high

@@ -26,13 +26,15 @@ transistors; the loop's logic is synthesisable SystemVerilog.
        +-> retimer (both CKVD edges, the safer by BIN) -> CKR, BINL
                         counter (mod 64, ripple) <--- CKVD    CKV ----> divider /2 ---> 4 output buffers --> I Q IB QB
                         ref_watch <--- CKVD, CKR, RCLR --> REF_LOST (pin)
-                                                         bias (poly-R reference, start-up)
+                                                         bias (poly-R reference, start-up, RC filters)
    supplies: VDDA/VSSA bias and DCO (own pins) · VDD/VSS every other block and the logic · VDDO output buffers
 ```
 
 Files: `xschem/` leaf cells (netlisted by the Makefile) · `blocks/` one SPICE block a file over
-them, `blocks/adpll.spice` the top · `rtl/` the logic · `benches/` decks and command benches
-(`dco`, `loop`, `rtl`, one bench a block, the behavioural loop under `benches/behavioural/`) ·
+them, `blocks/adpll.spice` the top · `rtl/` the logic · `model/` the SystemVerilog block models,
+the loop model around the RTL (`run_model.py`), the noise budget (`budget.py`) and the pull
+curves that `make pull` writes · `benches/` decks and command benches (`dco`, `model`, `loop`,
+`rtl`, one bench a block, the behavioural loop under `benches/behavioural/`) ·
 `signoff/` the sign-off configuration, its locked limits and the pending list · `doc/` the design
 review table (design_review.rst), failure notes, plots.
 
@@ -53,14 +55,14 @@ verdict and loop figures in 45 minutes. Later commits change only docs and the p
 | 1 | dco_fmin | ≤ 0.6 GHz | 0.564 / 0.568 / 0.559 GHz | met on the schematic | dco bench (DCO with its real loads), CI run |
 | 1 | dco_fmax | ≥ 0.8 GHz | 0.854 / 0.875 / 0.873 GHz | met on the schematic | dco bench, CI run |
 | 1 | dco_overlap | ≥ 1 MHz | 28.4 / 26.1 / 33.1 MHz | met on the schematic | dco bench, CI run |
-| 2 | loop_bandwidth | 1.2–1.9 MHz | — | not built: the model bench | — |
-| 2 | loop_peaking | ≤ 2 dB | — | not built: the model bench | — |
-| 3 | jitter | ≤ 15 ps rms | — | not built: the model bench | — |
-| 4 | lock_time | ≤ 15 µs | — | not built: the model bench | — |
+| 2 | loop_bandwidth | 1.2–1.9 MHz | 1.421–1.535 / 1.387–1.512 / 1.305–1.679 MHz over FCW 6, 7, 8 | met (model) | model bench, CI run |
+| 2 | loop_peaking | ≤ 2 dB | ≤ 1.676 / ≤ 1.876 / ≤ 1.858 dB over FCW 6, 7, 8 | met (model) | model bench, CI run |
+| 3 | jitter | ≤ 15 ps rms | 7.48 ps at ss_hot, FCW 8 (8.64 at tt, 12.60 at ff_cold, not judged) | met (model, noise from the schematic) | model bench, CI run |
+| 4 | lock_time | ≤ 15 µs | 6.79–7.53 / 6.73–7.64 / 6.78–7.38 µs over FCW 6, 7, 8 | met (model) | model bench, CI run |
 | 5 | quadrature | ±10 ps at 3σ | — | not built: the quad bench and the dcc | — |
 | 6 | ref_spur | ≤ −35 dBc | — | not met: read over the held cycles, and no run holds 12 (pending) | loop bench, CI run |
 | 7 | power | ≤ 9 mW | — | not met: the tt run holds no 12 cycles (pending) | loop bench, CI run |
-| S | jitter_stretch | ≤ 11 ps rms | — | not built: the model bench | — |
+| S | jitter_stretch | ≤ 11 ps rms | 7.48 ps at ss_hot | met (model, noise from the schematic) | model bench, CI run |
 | — | loop_lock_tt | ≤ 15 µs | — (the phase error is back inside 1/16 UI for the last 5 cycles of the run) | not met (pending, attempts in doc/failures.md) | loop bench, tt, CI run |
 | — | loop_lock | ≤ 15 µs | — / — / — (held 5 / 0 / 8 cycles at the end, 12 asked) | not met (pending) | loop bench, CI run |
 | — | loop_cycles | 0 | 0 / 0 / 0 | met | loop bench, CI run |
@@ -108,6 +110,34 @@ doc/plots/lock_transient_tt_fcw8.png, drawn by `make loop` (benches/loop/main.py
 path) at commit bbe271b: every count and sign right, 4 cycles held at the end (5 in CI). The behavioural loop's lock from reset is
 doc/plots/lock_transient_behavioural_tt_fcw8.png.
 
+The model bench (benches/model, a signoff command bench over every block) measures the blocks at
+the corner through signoff's header and netlists, in the same run: the DCO with its real loads
+(nine bands on one staircase, the lock band's fine curve, its neighbours, the DITHER unit), the TDC's
+code sweep (step, offset in the sampler's frame, every tap), the delays from FREF to FREFD, from
+the chosen CKV edge to CKR and through the code drivers, and at FCW 8 the ring's impulse
+sensitivity from 24 charge kicks against a kick-free run and `.noise` at 24 bias points of the
+cycle, with the bias's output noise through the ring's measured sensitivity to VBN and VBP. Then
+the loop model (model/: real-number SystemVerilog models of the DCO with its pull curve and seeded
+white and flicker FM, the TDC, the sampler and predictor, the retimer, the counter and the divider,
+around the unmodified RTL, in Verilator) runs from reset release: band search, calibration, ACQUIRE
+and LOCK (lock_us), 16 tones on FREF's phase over 2^18 cycles (bw_mhz, peaking_db), and at FCW 8
+2^15 cycles of the 400 MHz output with the ring's and FREF's noise (jitter_ps, 10 kHz to 50 MHz,
+and again with the lock code's fraction moved by 1/8 to 7/8 of an LSB). Last, model/budget.py sums
+the phase noise by source through the loop's z-domain transfer with the calibrated gains and the
+pull curve's worst slope. Its figures, and the jitter, are estimates from simulated sensitivities:
+ngspice's devices are silent in transient. The jitter is on the schematic until the DCO is drawn.
+In the CI run every model row was met: 1.31-1.68 MHz and at most 1.88 dB over FCW 6, 7, 8 at the
+three corners, lock from reset in 6.7-7.6 µs, 7.48 ps at ss_hot (the budget 8.70 ps: DCO 8.52,
+TDC 1.39, fine step 1.10, FREF 0.07 ps, 16% apart), and 9.62 ps at the worst fraction (R10). The
+phase noise by source at ss_hot is doc/plots/phase_noise_ss_hot_fcw8.png (`make model`, commit
+1053ddf). Each call costs 2.4-3.3 minutes of measurement (8.2 at ff_cold, FCW 8, where the noise
+deck's operating points need gmin stepping), and the three FCW runs of a corner run side by side.
+
+The bias's noise set the DCO's phase noise until this issue (-80 dBc/Hz at 1 MHz at tt, 45.9 ps of
+jitter in the loop model): its outputs now reach the tails through RC filters of ~10 kHz (VBN,
+2.0 MΩ, 7.2 pF) and ~35 kHz (VBP), with a fast start of ~0.33 µs, and the ring's own devices set
+the noise (-94.9 / -95.7 / -92.0 dBc/Hz at 1 MHz at tt / ss_hot / ff_cold, CI run).
+
 The logic calibrates itself between the band search and ACQUIRE. gain_cal takes a coarse K̂_DCO
 from FINE = 128 ± 32, commands a slide of 1/4 sixth a cycle and takes N̂6 from 256 cycles of TDC
 codes (the mean code step with SEL held less the mean step where SEL moves, which cancels the
@@ -121,9 +151,9 @@ The synthesis timing run (`make timing`) misses the 7.0 ns period by 5.5 ns (lis
 
 The DCO and its bias run from pins of their own (VDDA, VSSA): on the shared package return the
 TDC window's burst moved the ring by 0.8 MHz. `make pull` (codes held ~4 MHz above lock, FREF's
-landing phase sliding 1.5-1.6 UI, development run on the blocks of commit d8f3683) reads
-0.18 / 0.59 / 0.40 MHz a UI at tt / ss_hot / ff_cold, a swing of 0.04 / 0.12 / 0.07 MHz, against
-the 0.6 MHz a UI that R29 allows.
+landing phase sliding over more than one UI, development run on the blocks of commit 222ddc2, with
+the filtered bias) reads 0.30 / 0.49 / 0.48 MHz a UI at tt / ss_hot / ff_cold, against the 0.6 MHz
+a UI that R29 allows; it writes each curve to model/pull_<corner>.json, which the model's DCO reads.
 
 Figures of the blocks from their own benches (benches/<block>/, plain ngspice decks), on the
 schematic, in development runs unless a row names its run:
@@ -131,7 +161,7 @@ schematic, in development runs unless a row names its run:
 | block | figure (tt / ss_hot / ff_cold) | bench |
 |---|---|---|
 | dco | fmin 0.564 / 0.568 / 0.559 GHz, fmax 0.854 / 0.875 / 0.873 GHz, overlap 28.4 / 26.1 / 33.1 MHz, top code 1.33 / 1.23 / 1.43 GHz, LSB 0.30 / 0.31 / 0.32 MHz, DNL 1.19 / 2.17 / 2.35 LSB, DCO power 1.88 / 1.74 / 2.09 mW (CI run) | dco (with its real loads) |
-| bias | VBN 0.918 / 0.975 / 0.884 V, 18.0 / 20.4 / 16.8 µA, 0.15 mW, one operating point, settles in 118 / 122 / 109 ns from EN and ≤ 184 ns from a 1 V/ns ramp with the DCO as load (also at ss, −40 °C, 1.71 V), the low-current point left in 72-105 ns (commit d8f3683) | bias (run.sh) |
+| bias | VBN 0.918 / 0.975 / 0.884 V, 18.0 / 20.4 / 16.8 µA, 0.15 mW, one operating point (commit d8f3683); with the RC filters (commit 222ddc2) the operating point within 0.01 mV of that, settles to 1% in 0.118 / 0.147 / 0.090 µs from EN (0.184 at ss, −40 °C), 1 V/µs and 1 V/ns supply ramps reach it at every corner; the second-point run misses at ss_hot (pending bias_filter) | bias (run.sh) |
 | predictor | worst FREFD-to-BIN 0.62 / 1.11 / 0.48 ns for FREF on a sixth boundary (0.375 ns asked), after the sense stage's keepers | predictor (pred_boundary) |
 | retimer | 96 boundary cases a corner with BIN up to FREFD + 1 ns: one CKR an edge, BINL right; CKR lags FREFD 1.31-2.32 / 1.43-2.44 / 1.23-2.23 T_V at 0.8 GHz | retimer |
 | tdc | step 18.0 / 23.0 / 14.1 ps, offset 95 / 125 / 75 ps (the loop bench's TDC deck, CI run) | tdc |
@@ -182,7 +212,9 @@ doc/design_review.rst: `make loop-corners` (the same run at ss_hot and ff_cold),
 held ~4 MHz off lock at every corner, FREF's landing phase sliding over more than one UI, the pull
 in MHz a UI), `make loop-long` (800 DCO cycles from a 0.1 UI phase error to the lock detector's
 LOCK, tt) and `make loop-settle` (the run with fitted oscillator, counter and divider at every
-corner). `make lock-behavioural` draws the behavioural loop's lock from reset in about two minutes.
+corner). `make model` runs the model bench outside signoff at ss_hot, FCW 8 (CORNER=tt FCW=6 for
+another) and draws doc/plots/phase_noise_ss_hot_fcw8.png. `make lock-behavioural` draws the
+behavioural loop's lock from reset in about two minutes.
 
 The project needs `signoff`, the sign-off command of this machine, which judges every row of the
 specification from the project's benches. Its last line is the verdict: only `SIGNOFF PASS` is
