@@ -183,7 +183,10 @@ The second round, after the first loop was built.
      - high
      - the specification's two runs at every corner (a step run on transistors, a settling run
        with fitted oscillator and dividers) and the whole lock run at tt.
-     - loop bench, CI run (.ci/run, clean clone) of commit 0790e87, schematic: step runs at every corner and the tt lock run run in CI (tt out of time, see R12); the settling run's stand-ins are now event-free analog models: 4.37 s a cycle and fitted_lock_us 0.833 at tt (development run through a serial copy of the bench's path), still not run in CI beside the tt lock run (make loop-settle; pending loop_lock); the lock run at ss_hot and ff_cold is make loop-corners, not run
+     - loop bench, CI run (.ci/run, clean clone) of commit 0790e87, schematic: step runs at every corner and the tt lock run run in CI (tt out of time, see R12); the settling run's stand-ins are now event-free analog models: 4.37 s a cycle and fitted_lock_us 0.833 at tt (development run through a serial copy of the bench's path), still not run in CI beside the tt lock run (make loop-settle; pending loop_lock); the lock run at ss_hot and ff_cold is make loop-corners, not run; model agreement (the loop model started as each step run is, given the same step), CI run of
+       commit 1053ddf: 29.8 / 154.6 / 46.6 % at tt / ss_hot / ff_cold against 20 (pending:
+       model_agreement): the transistors' ring keeps speeding up at a held code and the model's
+       does not
    * - R19
      - The CKR-domain logic cannot open the TDC window.
      - high
@@ -246,7 +249,8 @@ The five cases of the second review, read against the design as built.
      - medium
      - settled value removed, norm over the settling time, 20% kept.
      - loop bench, CI run of commit 1053ddf: the model at twice the bandwidth (α x2, ρ x4)
-       against the model itself reads CASE5 % in model_agreement's form (≥ 20: row review_case5);
+       against the model itself reads 105.1 / 80.2 / 88.6 % at tt / ss_hot / ff_cold in
+       model_agreement's form (≥ 20: row review_case5, met);
        model_agreement itself: see R18
 
 1.4 Findings of this project's runs
@@ -469,8 +473,9 @@ R21 replaces; the supply pull of P5 is R22's, and P8's fit of the DCO's edges is
      - The preset came from a deck that is not the loop (0.2-0.7% away).
      - high
      - the whole deck tunes itself while paused before its release edge (release.py).
-     - loop bench, CI run: drift before the step +0.0021 / +0.0076 / +0.0014 UI a cycle at tt /
-       ss_hot / ff_cold (row loop_drift: not met at tt and ss_hot)
+     - loop bench, CI run of commit 1053ddf (the bias's filter): drift before the step +0.0026 /
+       +0.0005 / +0.0006 UI a cycle at tt / ss_hot / ff_cold (row loop_drift: not met at tt;
+       +0.0021 / +0.0076 / +0.0014 before the filter)
    * - R26
      - The run's length was set from gains that the bandwidth row rules out.
      - medium
@@ -492,11 +497,10 @@ R21 replaces; the supply pull of P5 is R22's, and P8's fit of the DCO's edges is
      - high
      - `.options xtrtol=7`: ngspice set trtol to 1 for the event-driven bridges, 2.4 times the
        time points; 356 whole-deck cycles a corner, tuning included.
-     - loop bench, CI run: 4.0 / 3.1 / 5.1 s a DCO cycle and 24 / 18 / 30.4 minutes of whole-deck
-       analysis at tt / ss_hot / ff_cold beside the other corners and the block benches, with
-       ref_watch in the deck (1,268 MOS; 3.1 s a cycle at tt in a development run); 356 DCO
-       cycles a corner (row loop_cycles_total: met); ff_cold over 30 minutes (pending, in
-       loop_lock's reason); CI 39 minutes on 8 cores, 159 core-minutes
+     - loop bench, CI run of commit 1053ddf: 2.8 / 2.1 / 4.0 s a DCO cycle and 16.8 / 12.6 / 23.7
+       minutes of whole-deck analysis at tt / ss_hot / ff_cold beside the other corners and the
+       block benches and the model bench (1,304 MOS); 356 DCO cycles a corner (row
+       loop_cycles_total: met); CI 40 minutes on 8 cores, 170 core-minutes
    * - R29
      - The pull limit came from an α that the bandwidth row rules out.
      - high
@@ -516,9 +520,10 @@ R21 replaces; the supply pull of P5 is R22's, and P8's fit of the DCO's edges is
      - high
      - the DCO's own supply pins; every bias node started from a 300 ns tuning run.
      - held-code decks, tt (development runs): ≤ 0.1 MHz across the window's change with the DCO's
-       own pins, against 0.8 MHz on the shared supply. CI run: loop_window_shift +0.39 / +0.84 /
-       +0.17 MHz and loop_first_cycles +0.19 / +0.34 / +0.04 MHz at tt / ss_hot / ff_cold: the
-       first cycles still settle, a node not yet found (pending)
+       own pins, against 0.8 MHz on the shared supply. CI run of commit 1053ddf: loop_window_shift
+       +0.39 / +0.82 / +0.17 MHz and loop_first_cycles +0.17 / +0.34 / +0.004 MHz at tt / ss_hot /
+       ff_cold: the first cycles still settle, a node not yet found, and not VBN or VBP, which are
+       now behind 16 µs and 4.6 µs filters (pending)
    * - R32
      - The bias has a second operating point (VBN 0.707 V, ring at 380 MHz).
      - high
@@ -526,4 +531,8 @@ R21 replaces; the supply pull of P5 is R22's, and P8's fit of the DCO's edges is
      - bias bench, four corners (ss, −40 °C, 1.71 V included), 1 V/µs and 1 V/ns ramps with the DCO
        as load, development run of commit d8f3683: one operating point, settled ≤ 184 ns, the
        second point left in 72-105 ns; at ss_hot the start-up does not flag it (pending:
-       bias_ss_hot)
+       bias_ss_hot). With the RC filters (commit 222ddc2, development runs at tt, ss_hot, ff_cold
+       and ss, −40 °C): one operating point, within 0.01 mV of the unfiltered one, settled to 1%
+       in 0.090-0.184 µs from EN, both ramps reach it; the second-point run recovers at tt,
+       ff_cold and ss_cold, but at ss_hot the forced outputs come back only at RC, 16 µs (pending:
+       bias_filter)

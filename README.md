@@ -42,19 +42,21 @@ review table (design_review.rst), failure notes, plots.
 
 Every row of the specification, with the project's own rows after it. "Run" names the bench, the
 corner(s) and the commit of the run that made the figure. Nothing is laid out yet, so every
-transistor figure is on the schematic, with the wire capacitors of the architecture. Rows not met
-are listed, with their reasons, in `signoff/pending`, which CI prints; the review findings and
+transistor figure is on the schematic, with the wire capacitors of the architecture; the model's
+figures come from the loop model on the blocks measured at each corner, and its jitter and phase
+noise are estimates from simulated sensitivities on the schematic until the DCO is drawn. Rows not
+met are listed, with their reasons, in `signoff/pending`, which CI prints; the review findings and
 their tests are in `doc/design_review.rst`, the design failures in `doc/failures.md`. The CI run
-below is `.ci/run` on a clean clone of commit 2002626 with an empty HOME: exit 0, SIGNOFF OPEN
-(spec 30 of 47 items, the faults 2 of 2), 39 minutes 12 seconds on 8 cores and 159 core-minutes.
-An earlier run on commit 089a31c (before the band search's restart on an FCW change) gave the same
-verdict and loop figures in 45 minutes. Later commits change only docs and the pending list.
+below is `.ci/run` on a clean clone of commit 1053ddf with an empty HOME: 40 minutes 3 seconds on
+8 cores and 170 core-minutes, spec 37 of 54 items, the faults 3 of 3; its verdict was SIGNOFF FAIL
+only because the pending list still held the four model rows that it met, which commit 112a977
+removes (CI_B).
 
 | # | row (signoff) | limit | figure (tt / ss_hot / ff_cold) | status | run |
 |---|---|---|---|---|---|
-| 1 | dco_fmin | ≤ 0.6 GHz | 0.564 / 0.568 / 0.559 GHz | met on the schematic | dco bench (DCO with its real loads), CI run |
-| 1 | dco_fmax | ≥ 0.8 GHz | 0.854 / 0.875 / 0.873 GHz | met on the schematic | dco bench, CI run |
-| 1 | dco_overlap | ≥ 1 MHz | 28.4 / 26.1 / 33.1 MHz | met on the schematic | dco bench, CI run |
+| 1 | dco_fmin | ≤ 0.6 GHz | 0.560 / 0.566 / 0.565 GHz | met on the schematic | dco bench (DCO with its real loads), CI run |
+| 1 | dco_fmax | ≥ 0.8 GHz | 0.882 / 0.874 / 0.868 GHz | met on the schematic | dco bench, CI run |
+| 1 | dco_overlap | ≥ 1 MHz | 28.3 / 26.1 / 34.8 MHz | met on the schematic | dco bench, CI run |
 | 2 | loop_bandwidth | 1.2–1.9 MHz | 1.421–1.535 / 1.387–1.512 / 1.305–1.679 MHz over FCW 6, 7, 8 | met (model) | model bench, CI run |
 | 2 | loop_peaking | ≤ 2 dB | ≤ 1.676 / ≤ 1.876 / ≤ 1.858 dB over FCW 6, 7, 8 | met (model) | model bench, CI run |
 | 3 | jitter | ≤ 15 ps rms | 7.48 ps at ss_hot, FCW 8 (8.64 at tt, 12.60 at ff_cold, not judged) | met (model, noise from the schematic) | model bench, CI run |
@@ -63,11 +65,11 @@ verdict and loop figures in 45 minutes. Later commits change only docs and the p
 | 6 | ref_spur | ≤ −35 dBc | — | not met: read over the held cycles, and no run holds 12 (pending) | loop bench, CI run |
 | 7 | power | ≤ 9 mW | — | not met: the tt run holds no 12 cycles (pending) | loop bench, CI run |
 | S | jitter_stretch | ≤ 11 ps rms | 7.48 ps at ss_hot | met (model, noise from the schematic) | model bench, CI run |
-| — | loop_lock_tt | ≤ 15 µs | — (the phase error is back inside 1/16 UI for the last 5 cycles of the run) | not met (pending, attempts in doc/failures.md) | loop bench, tt, CI run |
-| — | loop_lock | ≤ 15 µs | — / — / — (held 5 / 0 / 8 cycles at the end, 12 asked) | not met (pending) | loop bench, CI run |
+| — | loop_lock_tt | ≤ 15 µs | — (the phase error is back inside 1/16 UI for the last 7 cycles of the run) | not met (pending, attempts A1–A5) | loop bench, tt, CI run |
+| — | loop_lock | ≤ 15 µs | — / — / — (held 7 / 0 / 11 cycles at the end, 12 asked) | not met (pending) | loop bench, CI run |
 | — | loop_cycles | 0 | 0 / 0 / 0 | met | loop bench, CI run |
-| — | loop_cycles_run | ≥ 10 | 28 / 28 / 28 counted (9 / 22 / 8 of them sign-checked) | met | loop bench, CI run |
-| — | model_agreement | ≤ 20 % | — | not built: the model | — |
+| — | loop_cycles_run | ≥ 10 | 28 / 28 / 28 counted (10 / 22 / 6 of them sign-checked; at ss_hot beyond 1/16 UI, as no cycle reached 1/8) | met | loop bench, CI run |
+| — | model_agreement | ≤ 20 % | 29.8 / 154.6 / 46.6 % | not met: the transistors' ring keeps speeding up at a held code, the model's does not (pending) | loop bench with the loop model, CI run |
 | — | logic_bench | 0 failures | 0 failures (4 listed misses: R1's 100 ps bound) | met | rtl bench, CI run |
 | — | logic_setup, logic_hold, logic_drc, logic_lvs | ≥ 0 ns, 0 | — | not built: the logic's OpenROAD flow | — |
 | — | review_case1, review_case3 (project) | 0 failures | 0 of 16, 0 of 8 | met | rtl bench, CI run |
@@ -76,10 +78,13 @@ verdict and loop figures in 45 minutes. Later commits change only docs and the p
 | — | logic_reset (project) | 0 unknown outputs | 0 of 202 checks | met | reset test (Icarus), CI run |
 | — | gain_cal_bench (project) | 0 failures | 0 of 182 (N̂6 within 2.0%, K̂ within 2.6%, 1.45–1.55 MHz, ≤ 1.62 dB) | met | gaincal bench, CI run |
 | — | refwatch_bench (project) | 0 failures | 0 / 0 / 0 (REF_LOST 64.8–65.9 T_V after the last CKR, 61–65 µA at 0.8 GHz) | met on the schematic | refwatch bench, CI run |
-| — | loop_drift (project) | ±0.002 UI a cycle | +0.0021 / +0.0076 / +0.0014 | not met at tt and ss_hot (pending) | loop bench, CI run |
-| — | loop_preset_check (project) | 1 | 1 (the copy 0.5 MHz off drifts +0.0076 UI a cycle) | met | loop bench, tt, CI run |
-| — | loop_window_shift (project) | ±0.1 MHz | +0.39 / +0.84 / +0.17 MHz | not met (pending) | loop bench, CI run |
-| — | loop_first_cycles (project) | ±0.1 MHz | +0.19 / +0.34 / +0.04 MHz | not met at tt and ss_hot (pending) | loop bench, CI run |
+| — | loop_drift (project) | ±0.002 UI a cycle | +0.0026 / +0.0005 / +0.0006 | not met at tt (pending) | loop bench, CI run |
+| — | loop_preset_check (project) | 1 | 1 (the copy 0.5 MHz off drifts +0.0080 UI a cycle) | met | loop bench, tt, CI run |
+| — | loop_window_shift (project) | ±0.1 MHz | +0.39 / +0.82 / +0.17 MHz | not met (pending) | loop bench, CI run |
+| — | loop_first_cycles (project) | ±0.1 MHz | +0.17 / +0.34 / +0.004 MHz | not met at tt and ss_hot (pending) | loop bench, CI run |
+| — | review_case5 (project) | ≥ 20 % | 105.1 / 80.2 / 88.6 % (the model at twice the bandwidth against the model) | met | loop bench with the loop model, CI run |
+| — | model_budget_agree (project) | ≤ 25 % | 5.0 / 16.3 / 3.1 % (budget 9.07 / 8.70 / 12.99 ps against the model's 8.64 / 7.48 / 12.60) | met (model) | model bench, FCW 8, CI run |
+| — | review_r10 (project) | ≤ 11 ps rms | 9.62 ps at ss_hot, the worst of the lock code's fractions 0..7/8 | met (model) | model bench, CI run |
 | — | loop_cycles_total (project) | ≤ 360 | 356 DCO cycles a corner | met | loop bench, CI run |
 
 The loop bench (benches/loop) measures the blocks at the corner first: the TDC's code sweep gives
@@ -96,19 +101,24 @@ release.py fits every edge of a ring node over the held-code cycles for the code
 near zero; R_R is aligned two edges later. After three cycles in lock ngspice pauses again, FREF's
 delay steps by 0.15 UI across a sixth boundary, and the run goes on for 26 more cycles. At tt a
 copy with its preset 0.5 MHz off runs beside it, and its drift must exceed the loop_drift limit.
-The deck costs 4.0 / 3.1 / 5.1 s a DCO cycle and 24 / 18 / 30.4 minutes in CI beside the other
-corners and the block benches (26 / 19 / 37 in the run of 089a31c; 3.1 s a cycle at tt in a development run), with 1,268 MOS
-instances since ref_watch joined the top. The ff_cold run is over the specification's 30 minutes a
-corner; the settling run that would serve in its place (make loop-settle) is not in CI, so its
-loop rows stay pending with that reason.
+The deck costs 2.8 / 2.1 / 4.0 s a DCO cycle and 16.8 / 12.6 / 23.7 minutes in CI beside the other
+corners and the block benches, with 1,304 MOS instances (ref_watch and the bias's filter), within
+the specification's 30 minutes a corner. After the run the loop model is started as the run was
+(its preset, its first phase error in lock, its drift as a frequency offset, the delays of the
+model bench's decks) and given the same step; model_agreement compares the two phase-error
+sequences.
 
-In the CI run every corner started in lock (phase error within 0.035 UI), and every count and
-sign was right, but the phase error came back inside 1/16 UI too late to hold 12 cycles: the DCO at
-a held code keeps speeding up over the run (~1 MHz over its first 150 ns at tt), and the loop's
-integrator follows that moving 800 MHz code after the step. The lock transient of the tt run is
-doc/plots/lock_transient_tt_fcw8.png, drawn by `make loop` (benches/loop/main.py, the bench's own
-path) at commit bbe271b: every count and sign right, 4 cycles held at the end (5 in CI). The behavioural loop's lock from reset is
-doc/plots/lock_transient_behavioural_tt_fcw8.png.
+In the CI run every corner started in lock (phase error within 0.01 UI), and every count and sign
+was right, but the phase error came back inside 1/16 UI too late to hold 12 cycles (7 / 0 / 11):
+the DCO at a held code keeps speeding up over the run at tt and ss_hot (+0.17 / +0.34 MHz between
+the halves of the tuning cycles), and the loop's integrator follows that moving 800 MHz code after
+the step; at ss_hot the lock code moved by four codes around the step and the phase error stays at
+-0.09 UI. Since the bias's filter the ss_hot and ff_cold presets drift by only +0.0005 and +0.0006
+UI a cycle (+0.0076 and +0.0014 before). The loop model, which has no such speed-up, disagrees by
+29.8 / 154.6 / 46.6 %. The lock transient of the tt run is doc/plots/lock_transient_tt_fcw8.png,
+drawn by `make loop` (benches/loop/main.py, the bench's own path) at commit bbe271b, before the
+bias's filter: every count and sign right, 4 cycles held at the end. The behavioural loop's lock
+from reset is doc/plots/lock_transient_behavioural_tt_fcw8.png.
 
 The model bench (benches/model, a signoff command bench over every block) measures the blocks at
 the corner through signoff's header and netlists, in the same run: the DCO with its real loads
@@ -160,7 +170,7 @@ schematic, in development runs unless a row names its run:
 
 | block | figure (tt / ss_hot / ff_cold) | bench |
 |---|---|---|
-| dco | fmin 0.564 / 0.568 / 0.559 GHz, fmax 0.854 / 0.875 / 0.873 GHz, overlap 28.4 / 26.1 / 33.1 MHz, top code 1.33 / 1.23 / 1.43 GHz, LSB 0.30 / 0.31 / 0.32 MHz, DNL 1.19 / 2.17 / 2.35 LSB, DCO power 1.88 / 1.74 / 2.09 mW (CI run) | dco (with its real loads) |
+| dco | fmin 0.560 / 0.566 / 0.565 GHz, fmax 0.882 / 0.874 / 0.868 GHz, overlap 28.3 / 26.1 / 34.8 MHz, top code 1.33 / 1.23 / 1.42 GHz, LSB 0.31 / 0.31 / 0.32 MHz, DNL 1.08 / 2.20 / 1.85 LSB, DCO power 1.92 / 1.74 / 2.08 mW (CI run of commit 1053ddf) | dco (with its real loads) |
 | bias | VBN 0.918 / 0.975 / 0.884 V, 18.0 / 20.4 / 16.8 µA, 0.15 mW, one operating point (commit d8f3683); with the RC filters (commit 222ddc2) the operating point within 0.01 mV of that, settles to 1% in 0.118 / 0.147 / 0.090 µs from EN (0.184 at ss, −40 °C), 1 V/µs and 1 V/ns supply ramps reach it at every corner; the second-point run misses at ss_hot (pending bias_filter) | bias (run.sh) |
 | predictor | worst FREFD-to-BIN 0.62 / 1.11 / 0.48 ns for FREF on a sixth boundary (0.375 ns asked), after the sense stage's keepers | predictor (pred_boundary) |
 | retimer | 96 boundary cases a corner with BIN up to FREFD + 1 ns: one CKR an edge, BINL right; CKR lags FREFD 1.31-2.32 / 1.43-2.44 / 1.23-2.23 T_V at 0.8 GHz | retimer |

@@ -690,3 +690,11 @@ in series with VBN, but the step is shared between the tails' gates and the bias
 capacitor, so the tails saw less: 912 MHz/V read against 1,932 with ideal sources (tt, the old
 bias). Fix: the sensitivity is taken over the tails' measured bias step (4.6 mV at ss_hot with the
 filter).
+
+**The ss_hot loop run printed nothing after the bias's filter.** With the filtered bias the ss_hot
+run started at -0.006 UI and the 0.15 UI step took the phase error only to -0.120 UI, inside the
+sign check's 1/8 UI, so no cycle was sign-checked and the bench stopped without its figures (signoff
+sim, commit 222ddc2). Cause: the lock code moved from 152 to 148 around the step, so the phase error
+sat on a plateau at -0.09 UI. Fix: where no cycle after the step reaches 1/8 UI the check takes the
+cycles outside the lock window (1/16 UI), and prints the threshold it used: 22 cycles checked, none
+wrong, in the CI run of commit 1053ddf.
