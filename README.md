@@ -50,7 +50,10 @@ their tests are in `doc/design_review.rst`, the design failures in `doc/failures
 below is `.ci/run` on a clean clone of commit 1053ddf with an empty HOME: 40 minutes 3 seconds on
 8 cores and 170 core-minutes, spec 37 of 54 items, the faults 3 of 3; its verdict was SIGNOFF FAIL
 only because the pending list still held the four model rows that it met, which commit 112a977
-removes (CI_B).
+removes. `.ci/run` on a clean clone of commit 112a977 with an empty HOME then gave exit 0,
+SIGNOFF OPEN (spec 37 of 50 items, the faults 3 of 3) in 38 minutes 35 seconds and 175
+core-minutes, with the same figures (the loop runs 15.2 / 11.4 / 21.0 minutes). Later commits
+change docs only.
 
 | # | row (signoff) | limit | figure (tt / ss_hot / ff_cold) | status | run |
 |---|---|---|---|---|---|
