@@ -481,10 +481,15 @@ R21 replaces; the supply pull of P5 is R22's, and P8's fit of the DCO's edges is
      - medium
      - the gains come from the corner's measured K_DCO (a 16-code span of the tuning) and N̂6;
        the step is 0.15 UI, crossing a sixth boundary.
-     - loop bench, CI run: the gains that gain_cal sets (α_n 0.0548, ρ_n 0.00075 with the
-       filter's extra cycle) for each corner's measured LSB, printed as logic_alpha 762 / 758 / 732
-       and logic_rho 167 / 166 / 160. The replay with ±0.3 MHz and ±20% is the model's, not built
-       (pending: model)
+     - loop bench, CI run of commit 1053ddf: the gains that gain_cal sets (α_n 0.0548, ρ_n 0.00075
+       with the filter's extra cycle) for each corner's measured LSB, logic_alpha 753 / 759 / 718
+       and logic_rho 165 / 166 / 157. The replay (development run: the loop model's step mode on
+       the plant and start of each corner's run in the CI run of 112a977, 27 cycles after the
+       0.15 UI step): enters 1/16 UI 25 / 18 / 19 cycles after the step at tt / ss_hot / ff_cold and
+       holds 2 / 9 / 8; with the preset 0.3 MHz fast 27 / 27 / 27 (holds none), 0.3 MHz slow 16 /
+       13 / 13, gain +20% 20 / 16 / 16, gain -20% 27 / 23 / 23. So the run's 27 cycles after the
+       step are too few to hold 12 at the calibrated gains even in the model: not met (the loop
+       rows stay pending with this as part of their cause)
    * - R27
      - A preset 0.5 MHz off was accepted.
      - high
