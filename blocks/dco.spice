@@ -22,11 +22,14 @@ cwC C VSS 5f
 * ---------------------------------------------------------------------------------------------------
 * BAND_k high turns the 2^k units of bit k off on every node, which raises the frequency. Each bit's
 * inverter drives only switch gates (a DC load), so a minimum inverter is enough.
+* A unit's switch sits between the ring node and its MIM, whose other plate is grounded. An off
+* unit's inner node then has no path to follow the ring, so a band change leaves no charge that
+* creeps (R33); the MIM is 1.1 um square because the switch passes only up to VDD - Vt.
 
 * bit 0
 xbi0 VDD VSS BAND0 bsw0 dco_inv
 cwb0 bsw0 VSS 3.5f
-xb0A A bsw0 VSS dco_band_unit m=1          ; one 2.6 fF MIM unit a node
+xb0A A bsw0 VSS dco_band_unit m=1          ; one unit a node
 xb0B B bsw0 VSS dco_band_unit m=1
 xb0C C bsw0 VSS dco_band_unit m=1
 
