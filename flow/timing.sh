@@ -21,30 +21,19 @@ cd "$root"
 liberty=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib
 paths=10
 
-command -v yosys >/dev/null || fail "yosys is not on PATH"
-command -v sta >/dev/null   || fail "sta is not on PATH"
+command -v sta >/dev/null || fail "sta is not on PATH"
 [ -r "$liberty" ] || fail "no liberty at $liberty"
-compgen -G 'rtl/*.sv' >/dev/null || fail "no rtl/*.sv"
-
-# The period is read once from the SDC, for ABC's delay target.
-period=$(sed -n 's/^set period *\([0-9.]*\) *$/\1/p' "$sdc")
-[[ $period =~ ^[0-9]+(\.[0-9]+)?$ ]] || fail "no 'set period N' line in $sdc"
 
 # OpenSTA does not apply a library's default wire load on its own, so it is set by name.
 wire_load=$(sed -n 's/^ *default_wire_load *: *"\([^"]*\)".*/\1/p' "$liberty" | head -n 1)
 
-rm -f "$out/adpll_logic.v" "$out/synth_stat.txt" "$out/sta.log" "$out/paths.rpt"
+rm -f "$out/sta.log" "$out/paths.rpt"
 
 export TIMING_OUT=$out TIMING_LIBERTY=$liberty TIMING_SDC=$sdc TIMING_WIRE_LOAD=$wire_load
-export TIMING_PERIOD_PS=$(awk -v p="$period" 'BEGIN { printf "%d", p * 1000 + 0.5 }')
 export TIMING_PATHS=$paths
 
 # ---- synthesis ----
-if ! yosys -q -l "$out/yosys.log" -c flow/timing.tcl >"$out/yosys.out" 2>&1; then
-  tail -n 20 "$out/yosys.log" >&2
-  fail "yosys failed (log in $out/yosys.log)"
-fi
-[ -s "$out/adpll_logic.v" ] || fail "yosys wrote no netlist"
+bash flow/synth.sh "$out"
 
 # ---- static timing ----
 cat >"$out/sta.tcl" <<'STA'

@@ -1,10 +1,10 @@
 # ============================================================================
-# timing.tcl  Yosys synthesis of the logic onto sky130_fd_sc_hd
+# synth.tcl  Yosys synthesis of the logic onto sky130_fd_sc_hd
 # ============================================================================
 
-set liberty   $::env(TIMING_LIBERTY)
-set out       $::env(TIMING_OUT)
-set period_ps $::env(TIMING_PERIOD_PS)
+set liberty   $::env(SYNTH_LIBERTY)
+set out       $::env(SYNTH_OUT)
+set period_ps $::env(SYNTH_PERIOD_PS)
 
 # Probe and lpflow cells are left out, as the stock sky130hd flow does, because ABC otherwise
 # picks isolation cells as plain gates.
