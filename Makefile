@@ -10,6 +10,8 @@
 #   make gaincal    the gain calibration's bench (R4's forced residuals and slides)
 #   make refwatch   the reference watchdog's bench at tt, ss_hot and ff_cold
 #   make timing     the logic's synthesis timing run at the slow corner (flow/timing.sdc)
+#   make power      the logic's power at tt with a loop run's toggle rates (POWER_LOG, by default
+#                   the committed log of the tt loop run in tests/cases)
 #   make model      the model bench at ss_hot, FCW 8 (blocks measured, loop model, budget) and the
 #                   phase-noise-by-source PNG; CORNER=tt FCW=6 for another
 #   make measure    tests of the loop bench's own measurements
@@ -26,7 +28,7 @@ LEAVES      := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCH))
 BLOCKS      := $(filter-out blocks/adpll.spice,$(wildcard blocks/*.spice))
 CELLS       := $(patsubst blocks/%.spice,build/cells/%.spice,$(BLOCKS))
 
-.PHONY: all leaves cells loop loop-corners pull loop-long loop-settle lock-behavioural rtl gaincal refwatch timing model measure signoff test clean
+.PHONY: all leaves cells loop loop-corners pull loop-long loop-settle lock-behavioural rtl gaincal refwatch timing power model measure signoff test clean
 all: cells
 
 leaves: $(LEAVES)
@@ -82,6 +84,10 @@ refwatch: cells
 timing:
 	bash flow/timing.sh build/timing
 
+POWER_LOG   ?= tests/cases/logic_tt_fcw8.log
+power:
+	bash flow/power.sh $(POWER_LOG) build/power
+
 CORNER      ?= ss_hot
 FCW         ?= 8
 model: cells
@@ -90,6 +96,7 @@ model: cells
 
 measure:
 	$(PYTHON) tests/loop_measure.py
+	$(PYTHON) tests/power_measure.py
 
 signoff: cells
 	signoff run signoff/adpll.toml

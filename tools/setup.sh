@@ -12,7 +12,7 @@ if [ ${#need_apt[@]} -gt 0 ]; then
   apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq "${need_apt[@]}"
 fi
 python3 -m pip install -q --disable-pip-version-check numpy matplotlib
-for c in ngspice xschem iverilog vvp verilator yosys signoff; do
+for c in ngspice xschem iverilog vvp verilator yosys sta signoff; do
   command -v "$c" >/dev/null || { echo "setup: $c is not installed on this machine" >&2; exit 1; }
 done
 : "${PDK_ROOT:?PDK_ROOT must name the folder that holds sky130A}"

@@ -698,3 +698,15 @@ sim, commit 222ddc2). Cause: the lock code moved from 152 to 148 around the step
 sat on a plateau at -0.09 UI. Fix: where no cycle after the step reaches 1/8 UI the check takes the
 cycles outside the lock window (1/16 UI), and prints the threshold it used: 22 cycles checked, none
 wrong, in the CI run of commit 1053ddf.
+
+## The logic's power (R35)
+
+**The logic's clocks alone are over the IP's power budget.** `make power` (flow/power.sh: the
+netlist of `make timing` analysed by OpenSTA at the tt_025C_1v80 library, CKR at 100 MHz, the input
+toggle rates of the TRACK rows of the tt loop run at commit ed274cb, schematic) reads 11.69 mW for
+the logic, against 9 mW for the whole IP and 1 mW in the budget. The clock pins of the 2,102 flops
+take 8.66 mW (gain_cal's 1,134 flops 4.68 mW, the phase detector's 640 flops 2.63 mW), and the CKR
+net, with no clock tree yet, 1.35 mW. The data activity adds 1.67 mW, but it is OpenSTA's
+propagation from the inputs alone and follows the state it assumes: with the sequencer's state
+flops held at TRACK it reads 9.9 mW. Fix (R35): gate the clocks of what idles in TRACK, and give the
+flops' activity from a simulation of the run.
