@@ -38,13 +38,13 @@ T_FINE_FROM = 15e-9
 # the run, in FREF edges (edge 0 at T_FREF0; CKR edge e is made by FREF edge e - 1)
 T_FREF0 = 10e-9         # the ring starts at t = 0 from .ic, the bias held for its first 5 ns
 PRESET_EDGE = 3         # CKR edge after which the registers are deposited (open loop)
-GATE_EDGE = 6           # CKR edge from which the window runs in TRACK's timing
-RELEASE_EDGE = 13       # CKR edge after which the integrator takes the release code
+GATE_EDGE = 4           # CKR edge from which the window runs in TRACK's timing
+RELEASE_EDGE = 11       # CKR edge after which the integrator takes the release code
 ALIGN_AFTER = 2         # CKR edges from the release to R_R's alignment (FREF has moved by then)
-LOCK_FROM = 14          # first FREF edge in lock: moved, and at the release code
-FORCED_CYCLES = (1, 5)  # FREF edges bounding the frequency read with the window forced
-GATED_CYCLES = (6, 11)  # FREF edges bounding the frequency read in TRACK's timing (the tuning)
-STEP_FREF = 17          # first FREF edge after the step
+LOCK_FROM = 12          # first FREF edge in lock: moved, and at the release code
+FORCED_CYCLES = (1, 3)  # FREF edges bounding the frequency read with the window forced
+GATED_CYCLES = (4, 9)   # FREF edges bounding the frequency read in TRACK's timing (the tuning)
+STEP_FREF = 15          # first FREF edge after the step
 END_FREF = 43           # last FREF edge of the run
 STEP_UI = 0.15          # FREF's delay step: over 1/8 UI, so it crosses a sixth boundary from mid-sixth
 
@@ -216,6 +216,8 @@ def top_deck(header, netlist, top, fcw, vdd, plan, saves):
                     f"alter @vfref[pulse] = [ 0 {vdd} $fref_td 50p 50p 4.95n 10n ]"]
     control += ["resume" if plan["pauses"] else tran, "rusage time",
                 f"wrdata out.txt {' '.join(saves)}"]
+    if plan["kind"] == "transistor":
+        control.append(f"wrdata plates.txt {' '.join(PLATES)}")
     control = "\n".join(control)
     return f"""tramway-clock loop bench run (written by benches/loop/loop.py)
 .include {header}
@@ -248,11 +250,41 @@ clqb QB VSS 100f
 .options method=trap bypass=0 xtrtol=7
 .control
 set num_threads=1
-save {' '.join(saves)}
+save {' '.join(saves + (PLATES if plan["kind"] == "transistor" else []))}
 {control}
 .endc
 .end
 """
+
+
+# Every node that can hold charge is saved (R33): the inner node of each band unit behind its
+# switch, on each ring node. The fine array's varactors and the bias's nodes are driven.
+PLATES = [f"v(xtop.xdco.xb{bit}{node}.x)" for bit in range(5) for node in "abc"]
+
+
+def plate_move(run_dir, band, t_early, t_late, span=40e-9):
+    """The largest move of an off band unit's inner node (BAND bit high), mean over span from
+    t_early against that from t_late, in mV, and the off nodes' lowest and highest voltage. An on
+    unit's node follows its ring node, so only the off ones can hold a charge that moves."""
+    import numpy as np
+    path = pathlib.Path(run_dir) / "plates.txt"
+    if not path.exists():
+        raise SystemExit(f"loop: no band unit nodes in {path}")
+    a = np.loadtxt(path, ndmin=2)
+    if a.shape[1] != 2 * len(PLATES) or a.shape[0] < 10:
+        raise SystemExit(f"loop: {path} has {a.shape} values, not {len(PLATES)} vectors")
+    off = [k for k in range(len(PLATES)) if (band >> (k // 3)) & 1]
+    if not off:
+        return {"plate_move_mv": 0.0, "plate_min_v": 0.0, "plate_max_v": 0.0, "plates_off": 0}
+    t = a[:, 0]
+    early = (t >= t_early) & (t < t_early + span)
+    late = (t >= t_late) & (t < t_late + span)
+    if not early.any() or not late.any():
+        raise SystemExit(f"loop: no samples in the plate windows of {path}")
+    v = a[:, 1::2][:, off]
+    move = np.abs(v[late].mean(axis=0) - v[early].mean(axis=0)).max()
+    return {"plate_move_mv": float(move * 1e3), "plate_min_v": float(v.min()),
+            "plate_max_v": float(v.max()), "plates_off": len(off)}
 
 
 def write_delay(path, delay):

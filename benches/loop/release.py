@@ -40,10 +40,11 @@ def first_pause(plan):
     f0, f1 = loop.FORCED_CYCLES
     g0, g1 = loop.GATED_CYCLES
     forced, forced_rms = loop.deck_code(*args, fref(f0), fref(f1))
-    gated, gated_rms = loop.deck_code(*args, fref(g0), min(fref(g1 + 1), t_last))
-    mid = fref((g0 + g1 + 1) / 2)
+    g_end = min(fref(g1 + 1), t_last)
+    gated, gated_rms = loop.deck_code(*args, fref(g0), g_end)
+    mid = (fref(g0) + g_end) / 2
     early, _ = loop.deck_code(*args, fref(g0), mid)
-    late, _ = loop.deck_code(*args, mid, min(fref(g1 + 1), t_last))
+    late, _ = loop.deck_code(*args, mid, g_end)
     lsb = plan["lsb_hz"]
 
     # the integrator's release value, with the planted preset error where asked; the pull run

@@ -19,6 +19,7 @@ import sys
 HERE = pathlib.Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 import loop  # noqa: E402
+import logic_power  # noqa: E402
 
 ROOT = loop.ROOT
 sys.path.insert(0, str(ROOT / "benches/model"))
@@ -157,7 +158,7 @@ class Corner:
         run_dir = self.root / plan["name"]
         run_dir.mkdir(exist_ok=True)
         for old in list(run_dir.glob("release*")) + list(run_dir.glob("fref*.raw")) + \
-                list(run_dir.glob("part*.txt")) + [run_dir / "out.txt", run_dir / loop.LOG_NAME]:
+                list(run_dir.glob("part*.txt")) + [run_dir / "out.txt", run_dir / "plates.txt", run_dir / loop.LOG_NAME]:
             old.unlink(missing_ok=True)
         params = {"PRESET": 1, "PRESET_BAND": self.tuning["band"], "PRESET_YI": plan["yi"],
                   "PRESET_EDGE": loop.PRESET_EDGE, "GATE_EDGE": loop.GATE_EDGE,
@@ -198,6 +199,10 @@ class Corner:
         figs = self.cost(log, plan, prefix)
         figs.update({prefix + k: rel[k] for k in ("window_shift_mhz", "gated_drift_mhz",
                                                   "release_code", "fref_delay_ps")})
+        if plan["kind"] == "transistor":
+            moved = loop.plate_move(run_dir, self.tuning["band"], loop.fref_time(loop.LOCK_FROM, 0.0),
+                                    plan["tstop"] - 40e-9)
+            figs.update({prefix + k: v for k, v in moved.items()})
 
         # FREF's edges as the run placed them
         delay0 = rel["fref_delay_ps"] * 1e-12
@@ -266,7 +271,19 @@ class Corner:
             tc = loop.crossings(t[window], v_i[window], self.vdd / 2)
             lock_figs["spur_dbc"] = loop.spur_dbc(np.asarray(tc))[0]
             tw, iw = t[window], i_sup[window]
-            lock_figs["power_mw"] = -self.vdd * np.trapezoid(iw, tw) / (tw[-1] - tw[0]) * 1e3
+            span = tw[-1] - tw[0]
+            supply_mw = -self.vdd * np.trapezoid(iw, tw) / span * 1e3
+            # The deck's logic stand-in (blogic: 2 mW while CKR is high) loads the shared supply
+            # but is not the logic's power, so it is taken out here; the logic's share is OpenSTA's
+            # report_power on its synthesised netlist with this run's toggle rates (R35), at tt,
+            # where the row is judged.
+            stand_in_mw = 2.0 * np.trapezoid(np.clip(ckr[window] / self.vdd, 0, 1), tw) / span
+            lock_figs["analog_power_mw"] = supply_mw - stand_in_mw
+            if self.corner == "tt":
+                logic = logic_power.measure(run_dir / loop.LOG_NAME, run_dir / "logic_power",
+                                            from_ps=t0 * 1e12, to_ps=t1 * 1e12)
+                figs.update(logic)
+                lock_figs["power_mw"] = lock_figs["analog_power_mw"] + logic["logic_power_mw"]
         figs.update(lock_figs)
         return figs, rows, phis
 
