@@ -1,6 +1,7 @@
 # tramway-clock: build and check.
 #   make            leaf netlists and cell netlists (what the benches and signoff read)
-#   make loop       the main job: the loop bench's whole transistor run at tt, FCW 8, and its PNG
+#   make loop       the main job: the loop bench's whole transistor run at tt, FCW 8, and its PNG;
+#                   CKR_DELAY=0.8n for another clock tree delay into the logic [0.5n]
 #   make loop-corners  the same run at ss_hot and ff_cold
 #   make pull       the pull run at every corner (codes held 4 MHz off, FREF sliding one UI)
 #   make loop-long  800 DCO cycles from a 0.1 UI phase error to the lock detector's LOCK, tt
@@ -40,8 +41,9 @@ cells: $(CELLS)
 build/cells/%.spice: blocks/%.spice $(LEAVES) tools/assemble.py
 	$(PYTHON) tools/assemble.py build/cells $<
 
+CKR_DELAY   ?= 0.5n
 loop: cells
-	$(PYTHON) benches/loop/main.py --corner tt --fcw 8
+	$(PYTHON) benches/loop/main.py --corner tt --fcw 8 --ckr-delay $(CKR_DELAY)
 
 loop-corners: cells
 	@mkdir -p build

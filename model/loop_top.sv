@@ -4,7 +4,8 @@
 // =================================================================================================
 // The logic runs on a CKR of 10 ns in simulation time, while the blocks keep the physical times
 // in reals. Each FREF edge is evaluated between two CKR edges, at ckr's falling edge, so at the
-// next CKR the logic reads THERM, BIN and BINL of that edge and the count of the one before.
+// next CKR the logic reads THERM, BIN and BINL of that edge. The counter puts the edge's count
+// on RV at that CKR's rise, and the logic takes it at the falling edge after.
 module loop_top #(
   parameter int INV_N6  = 22,
   parameter int TDC_OFS = 1351,
@@ -164,6 +165,8 @@ module loop_top #(
     bin   <= bin_n;
     binl  <= binl_n;
     therm <= therm_n;
-    rv    <= u_cnt.rv;
   end
+
+  // counter capture
+  always @(posedge ckr) rv <= u_cnt.cnt_q;
 endmodule

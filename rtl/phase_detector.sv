@@ -18,10 +18,10 @@
 // The +128 (+1/12 UI) puts lock mid-sixth 0 in the sampler's frame (R1): code = N6/2 + OFS there
 // (about 10.4 at tt, 0.8 GHz). On entry to ACQUIRE, R_R <- round(R_V + eps - c)
 // (R3, review case 1): the first phase error lies in (-1/2, 1/2] UI.
-// Pairing: the counter captures R_V at CKR's rising edge and the logic samples RV on that same
-// edge, so at CKR n it reads R_V of edge n-1, while THERM, BIN and BINL (sampler and TDC at
-// FREF', 1-2 T_V before CKR) are edge n's. R_V is therefore paired with edge n-1's eps, BINL and
-// miss/BIN, held one cycle in stage 0; SEL's own prediction needs no R_V and stays on edge n.
+// Pairing: the counter captures R_V at CKR's rising edge and the logic takes RV at the falling
+// edge after it, so at CKR n it reads R_V of edge n-1, while THERM, BIN and BINL (sampler and TDC
+// at FREF', 1-2 T_V before CKR) are edge n's. R_V is therefore paired with edge n-1's eps, BINL
+// and miss/BIN, held one cycle in stage 0; SEL's own prediction needs no R_V and stays on edge n.
 // Pipeline: stage 0 registers THERM, BIN and BINL of edge n at CKR n and decodes them within the
 // cycle (SEL for edge n+1 leaves from there); at CKR n+1, with R_V of edge n, stage 1 registers t,
 // the SEL applied (or BIN on a miss), BINL and the integer part G0 = 6*(R_R - R_V + c_int) - SEL;
@@ -194,10 +194,20 @@ module phase_detector #(
       acc_s <= acc_s + (25'($signed({1'b0, inv_s})) <<< 8);
     end
 
+  // ---------------- RV capture ----------------
+  // RV is taken on CKR's falling edge. The counter moves RV 0.11 to 1.01 ns after CKR rises
+  // (RV0 at ff_cold to RV5 at ss_hot), so a rising-edge flop behind the clock tree would catch a
+  // mix of old and new bits. Half a cycle on, RV has settled and still holds the count that the
+  // rising edge used to read, so the detector's latency is unchanged.
+  logic [5:0] rv_f;
+  always_ff @(negedge ckr or negedge rst_n)
+    if (!rst_n) rv_f <= '0;
+    else        rv_f <= rv;
+
   // ---------------- stage 1: integer part, with R_V of edge n at CKR n+1 ----------------
   assign cint   = (binl_r > 3'd5) ? 2'd0 : CINT[2*binl_r +: 2]; // c_int of the edge R_V belongs to
   assign rr_now = rr_q + {2'b00, fcw};                      // R_R (mod 64), one step an edge
-  assign dk     = rr_now - rv + {4'b0000, cint};
+  assign dk     = rr_now - rv_f + {4'b0000, cint};
   assign g0     = 10'($signed(dk)) * 10'sd6 - $signed({7'b0, sel_e});
 
   logic signed [12:0] t_q;
@@ -243,7 +253,7 @@ module phase_detector #(
       sel_r   <= sel_n;
       for (int k = 0; k <= NM; k++) cand[k] <= mod6_step(sel_n, k - 2);
       rr_q    <= align_q ? rr_now - corr : rr_now;
-      rv_int  <= rv - {4'b0000, cint};
+      rv_int  <= rv_f - {4'b0000, cint};
       t_q     <= miss ? 13'sd128 : t;
       sel_e_q <= sel_e;
       binl_q  <= binl_r;

@@ -154,12 +154,13 @@ def count_check_finds_a_wrong_count():
     t_ckr = [12.3e-9 + 10e-9 * k for k in range(9)]
     rows, rv = [], 0
     for tr in t_ckr:
-        rows.append(dict(t=tr + 1e-12, state=5, rv=rv))
+        rows.append(dict(t=tr + loop.CKR_DELAY, state=5, rv=rv))
         rv = (rv + 8) % 64
-    good = loop.count_check(rows, t, ckvd, ckr, vdd)
+    good = loop.count_check(rows, t, ckvd, ckr, vdd, loop.CKR_DELAY)
+    unmatched = loop.count_check(rows, t, ckvd, ckr, vdd, 0.0)
     rows[5]["rv"] = (rows[5]["rv"] + 1) % 64
-    bad = loop.count_check(rows, t, ckvd, ckr, vdd)
-    return good[0] >= 5 and good[1] == 0 and bad[1] == 2
+    bad = loop.count_check(rows, t, ckvd, ckr, vdd, loop.CKR_DELAY)
+    return good[0] >= 5 and good[1] == 0 and unmatched[0] == 0 and bad[1] == 2
 
 
 @case

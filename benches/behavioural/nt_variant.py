@@ -49,7 +49,8 @@ def logic(nt):
     return f"""* logic: the loop's logic (rtl/adpll_logic.sv) run by ngspice's d_cosim through Icarus Verilog.
 * Analog ports at 0/VDD levels; inputs read at VDD/2 by adc_bridge, outputs driven by dac_bridge with
 * 30 ps edges (a logic output pin driving a short wire). VDD and VSS are for the swap-in only: the
-* bridges are referenced to ground and {{vdd}} (the deck's supply parameter).
+* bridges are referenced to ground and {{vdd}} (the deck's supply parameter). The deck also sets
+* ckr_delay, CKR's delay into the logic.
 * The Verilog is compiled into logic.vvp in the folder that ngspice runs in:
 *   iverilog -g2012 -P logic_cosim.NT={nt} -o logic.vvp rtl/*.sv benches/common/logic_cosim.v
 * NT = {nt} TDC taps. SPICE ports cannot follow a parameter: for another NT (<= 48),
@@ -58,9 +59,14 @@ def logic(nt):
 * din (21 bits), dwd = WD15..0, dthl = THERM31..0, dthh = THERM47..32; outputs dout (23 bits),
 * drd = ACK, RD15..0.
 {wrap(ports, ".subckt logic")}
-* input bridges: threshold VDD/2, 1 ps delay (the XSPICE default of 1 ns would shift CKR)
-{wrap(["["] + ins + ["]", "["] + dins + ["]", "logic_adc"], "ain")}
+* input bridges: threshold VDD/2, 1 ps delay (the XSPICE default of 1 ns would shift them)
+{wrap(["["] + ins[1:] + ["]", "["] + dins[1:] + ["]", "logic_adc"], "ain")}
 .model logic_adc adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1p fall_delay=1p
+* CKR reaches the logic's flops ckr_delay late, as through the logic's clock tree, while RV and
+* the other inputs arrive at once: the capture of RV must not depend on the tree's delay.
+ackr [ CKR ] [ d_ckr ] logic_ckr
+.model logic_ckr adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay={{ckr_delay}}
++ fall_delay={{ckr_delay}}
 {low}* the RTL: din, dwd, dthl, dthh in; dout, drd out
 {wrap(["["] + cos_in + ["]", "["] + [d(x) for x in outs + outs2] + ["]", "logic_vlog"], "acosim")}
 .model logic_vlog d_cosim simulation="ivlng" sim_args=["logic.vvp"]

@@ -9,6 +9,8 @@
 #   FCW [8]  TSTOP [20u]  TRST [50n]  TFREF [2n]: deck parameters (simulated time limits the run)
 #   RTL_DIR    folder of the logic's SystemVerilog [rtl]
 #   OPEN_LOOP, RV_OFS: logic_cosim parameters [0, 0]
+#   CKR_DELAY  CKR's delay into the logic [1p, as in the runs recorded in doc/; the loop bench's
+#              clock tree is 0.5n]
 #   DCO_FSET, DCO_TSET, DCO_FOFS: stand-in DCO bench parameters [0, 1, 0] (Hz, s, Hz)
 #   NT         TDC taps [32]; another NT writes its own logic.spice, TDC stand-in and loop.sp
 #              into the run folder (nt_variant.py), e.g. NT=36 for a 36-tap tdc block
@@ -20,7 +22,7 @@ TRANSISTOR=${TRANSISTOR:-}
 CORNER=${CORNER:-tt}; TEMP_C=${TEMP_C:-27}; VDD=${VDD:-1.8}
 FCW=${FCW:-8}; TSTOP=${TSTOP:-20u}; TRST=${TRST:-50n}; TFREF=${TFREF:-2n}
 RTL_DIR=${RTL_DIR:-rtl}
-OPEN_LOOP=${OPEN_LOOP:-0}; RV_OFS=${RV_OFS:-0}
+OPEN_LOOP=${OPEN_LOOP:-0}; RV_OFS=${RV_OFS:-0}; CKR_DELAY=${CKR_DELAY:-1p}
 DCO_FSET=${DCO_FSET:-0}; DCO_TSET=${DCO_TSET:-1}; DCO_FOFS=${DCO_FOFS:-0}
 NT=${NT:-32}
 BLOCKS="bias dco predictor tdc retimer counter div2 outbuf"
@@ -47,6 +49,7 @@ inc="$RUN/loop_blocks.inc"
 {
   echo "* written by run_loop.sh; transistor blocks: ${TRANSISTOR:-none}"
   echo ".param vdd=$VDD"
+  echo ".param ckr_delay=$CKR_DELAY"
   echo ".option temp=$TEMP_C"
   if [ -n "$TRANSISTOR" ]; then
     echo ".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice $CORNER"

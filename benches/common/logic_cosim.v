@@ -35,9 +35,11 @@
 //           HOLD_OPEN = 1 keeps the loop open after the release (the pull run).
 // Monitor log: logic.log in the folder ngspice runs in (the run folder), one line a CKR edge:
 //   time_ps state band fine dither sel bin binl code phi_e lock rv
-// sampled just before each CKR rising edge takes effect: sel is the SEL that was applied for
-// this FREF edge; bin, binl, code (leading ones of THERM from bit 0) and rv are the inputs the
-// logic reads at this edge (rv is the count the counter captured at the previous CKR edge);
+// sampled just before each CKR rising edge takes effect at the logic's flops (ckr_delay after
+// the retimer's CKR): sel is the SEL that was applied for this FREF edge; bin, binl and code
+// (leading ones of THERM from bit 0) are the inputs the logic reads at this edge, and rv is the
+// count it took at CKR's last falling edge (captured by the counter at the previous rising edge,
+// less RV_OFS);
 // phi_e (sixths of a DCO period, 8 fraction bits) is the port as it stands before this edge
 // (with the current rtl, the phase error of the FREF edge three lines up).
 module logic_cosim #(
@@ -163,7 +165,7 @@ module logic_cosim #(
 
   always @(posedge ckr) begin
     $fdisplay(fd, "%0t %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d", $time, state, band_o, fine_o,
-              dither_o, sel, bin, binl, lead_ones(therm), phi_e, lock, rv);
+              dither_o, sel, bin, binl, lead_ones(therm), phi_e, lock, 6'(u_logic.u_pd.rv_f - 6'(RV_OFS)));
     $fflush(fd);
   end
 endmodule

@@ -47,6 +47,7 @@ GATED_CYCLES = (6, 11)  # FREF edges bounding the frequency read in TRACK's timi
 STEP_FREF = 17          # first FREF edge after the step
 END_FREF = 43           # last FREF edge of the run
 STEP_UI = 0.15          # FREF's delay step: over 1/8 UI, so it crosses a sixth boundary from mid-sixth
+CKR_DELAY = 0.5e-9      # CKR's delay into the logic, as its clock tree would give it (R34)
 
 
 def bias_nodes(netlist):
@@ -221,6 +222,7 @@ def top_deck(header, netlist, top, fcw, vdd, plan, saves):
 .include {header}
 .include {netlist}
 .include {top}
+.param ckr_delay={plan['ckr_delay']:.4g}
 .include {ROOT}/benches/common/logic.spice
 {supply_text()}
 {fref_text(vdd, 1 / (fcw * F_REF))}
@@ -720,11 +722,12 @@ def settle_index(phis, start, window=LOCK_WINDOW):
 
 # ---------------------------------------------------------------- checks of a run
 
-def count_check(rows, t, ckvd, ckr, vdd):
+def count_check(rows, t, ckvd, ckr, vdd, ckr_delay):
     """Reference cycles whose captured count differs from the CKVD edges on the waveform.
 
     The monitor's rv at CKR edge n is the count captured at CKR edge n-1, so
-    rv[n+1] - rv[n] (mod 64) is the CKVD rising edges between CKR edges n-1 and n."""
+    rv[n+1] - rv[n] (mod 64) is the CKVD rising edges between CKR edges n-1 and n. The monitor
+    times the edges at the logic, ckr_delay after the waveform's CKR."""
     import numpy as np
     t_ckr = crossings(t, ckr, vdd / 2)
     t_ckv = crossings(t, ckvd, vdd / 2)
@@ -732,8 +735,9 @@ def count_check(rows, t, ckvd, ckr, vdd):
         raise SystemExit("loop: fewer than three CKR edges on the waveform")
     checked, errors, worst = 0, 0, []
     for n in range(1, len(rows) - 1):
-        k = int(np.argmin(abs(t_ckr - rows[n]["t"])))
-        if abs(t_ckr[k] - rows[n]["t"]) > 50e-12 or k == 0:
+        t_edge = rows[n]["t"] - ckr_delay
+        k = int(np.argmin(abs(t_ckr - t_edge)))
+        if abs(t_ckr[k] - t_edge) > 50e-12 or k == 0:
             continue
         if rows[n]["state"] != 5 or rows[n - 1]["state"] != 5:
             continue

@@ -7,7 +7,7 @@ bench, each reference cycle's phase error, FINE and SEL printed as it goes, and 
 into doc/plots), and the longer runs whose results are recorded in doc/: the pull run, the long
 run to the lock detector's LOCK, and the settling run with fitted stand-ins. Header from the
 kit's combined library, blocks from build/cells (`make cells`); run folder
-build/loop_<corner>_fcw<N>_<run>_<kind>/.
+build/loop_<corner>_fcw<N>_<run>_<kind>/, or --out, which then takes the plot too.
 """
 import argparse
 import os
@@ -62,6 +62,19 @@ def netlist(run_dir):
 
 
 LONG_FREF = 100   # FREF edges of the long run: about 800 DCO cycles after its release
+UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
+
+
+def seconds(text):
+    """A time as SPICE writes it (0.8n, 800p, 8e-10)."""
+    scale = UNITS.get(text[-1:].lower(), 1.0)
+    try:
+        value = float(text[:-1] if scale != 1.0 else text) * scale
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is no time")
+    if not 1e-12 <= value <= 5e-9:
+        raise argparse.ArgumentTypeError(f"{text} is outside 1 ps .. 5 ns")
+    return value
 
 
 def follow(job, rows_total):
@@ -115,11 +128,18 @@ def main():
     ap.add_argument("--kind", default="transistor", choices=["transistor", "fitted"],
                     help="fitted: oscillator, counter and divider as stand-ins fitted to the "
                          "corner's tuning (the settling run)")
+    ap.add_argument("--ckr-delay", type=seconds, default=loop.CKR_DELAY,
+                    help="CKR's delay into the logic, as its clock tree gives it (1p .. 5n; default "
+                         f"{loop.CKR_DELAY * 1e9:g}n)")
+    ap.add_argument("--out", type=pathlib.Path,
+                    help="run folder, which also takes the plot (a development run: doc/plots is left alone)")
     a = ap.parse_args()
-    run_dir = ROOT / f"build/loop_{a.corner}_fcw{a.fcw}_{a.run}_{a.kind}"
+    run_dir = a.out.resolve() if a.out else ROOT / f"build/loop_{a.corner}_fcw{a.fcw}_{a.run}_{a.kind}"
+    plots = run_dir if a.out else ROOT / "doc/plots"
     run_dir.mkdir(parents=True, exist_ok=True)
     hdr, vdd = header(run_dir, a.corner, a.fcw)
-    c = runs.Corner(run_dir, hdr, netlist(run_dir), a.fcw, vdd, a.corner)
+    c = runs.Corner(run_dir, hdr, netlist(run_dir), a.fcw, vdd, a.corner, a.ckr_delay)
+    loop.print_figs({"ckr_delay_ns": a.ckr_delay * 1e9})
     loop.print_figs(c.figures())
     if a.run == "pull":
         plan = c.pull_plan()
@@ -142,7 +162,7 @@ def main():
         figs, rows, _ = c.evaluate(job, plan)
         loop.print_figs(figs)
         t_lock = loop.lock_rise(rows)
-        png = ROOT / f"doc/plots/lock_long_{a.corner}_fcw{a.fcw}.png"
+        png = plots / f"lock_long_{a.corner}_fcw{a.fcw}.png"
         plot(rows, t_lock, png, f"whole loop ({a.kind}), {a.corner}, FCW {a.fcw}, from 0.1 UI")
         if t_lock is None:
             print("LOCK did not rise and hold to the end of the run")
@@ -160,12 +180,12 @@ def main():
     loop.print_figs(figs)
     if a.run == "step":
         name = "lock_transient" if a.kind == "transistor" else "settling"
-        png = ROOT / f"doc/plots/{name}_{a.corner}_fcw{a.fcw}.png"
+        png = plots / f"{name}_{a.corner}_fcw{a.fcw}.png"
         t_lock = None if "lock_us" not in figs else figs["lock_us"] * 1e-6 + \
             loop.fref_time(loop.STEP_FREF, 0.0)
         plot(rows, t_lock, png, f"whole transistor loop, {a.corner}, FCW {a.fcw}: "
              f"{loop.STEP_UI:g} UI step at {loop.fref_time(loop.STEP_FREF, 0) * 1e9:.0f} ns")
-        print(f"lock transient: {png.relative_to(ROOT)}")
+        print(f"lock transient: {png}")
         if "lock_us" not in figs:
             print("the phase error did not settle inside 1/16 UI for the last 12 cycles")
             sys.exit(1)

@@ -87,9 +87,10 @@ def stand_in(name):
 
 
 class Corner:
-    def __init__(self, run_root, header, netlist, fcw, vdd, corner):
+    def __init__(self, run_root, header, netlist, fcw, vdd, corner, ckr_delay=loop.CKR_DELAY):
         self.root = pathlib.Path(run_root)
         self.corner = corner
+        self.ckr_delay = ckr_delay
         self.root.mkdir(parents=True, exist_ok=True)
         self.header, self.fcw, self.vdd = header, fcw, vdd
         self.t_v = 1 / (fcw * loop.F_REF)
@@ -143,7 +144,7 @@ class Corner:
                 "lsb_hz": t["lsb_hz"], "dither_lsb": t["dither_hz"] / t["lsb_hz"],
                 "target": t["target"], "yi": t["yi"], "preset_offset_hz": preset_offset_hz,
                 "bias": t["bias"], "pauses": pauses, "step": step, "end_fref": end_fref,
-                "start_ui": start_ui, "kind": kind,
+                "start_ui": start_ui, "kind": kind, "ckr_delay": self.ckr_delay,
                 "tstop": loop.fref_time(end_fref, 0.0) + 2.5 * self.t_v + 2e-9}
 
     def pull_plan(self, offset_hz=PULL_OFFSET_HZ, cycles=PULL_CYCLES):
@@ -243,7 +244,7 @@ class Corner:
 
         # every cycle from the release: the count, and the sign after the step
         first = next(k for k, r in enumerate(rows) if r["t"] > fref[loop.LOCK_FROM])
-        checked, count_errors, _ = loop.count_check(rows[first:], t, ckvd, ckr, self.vdd)
+        checked, count_errors, _ = loop.count_check(rows[first:], t, ckvd, ckr, self.vdd, plan["ckr_delay"])
         step_row = next(k for k, r in enumerate(rows) if r["t"] > t_step)
         # where no cycle after the step reaches SIGN_THRESHOLD (a step landing the error just inside
         # it), the cycles outside the lock window are checked instead

@@ -6,9 +6,8 @@
 //            (codes set at CKR act after D*T_R: CKR lag and logic delay; n: white-FM noise)
 //   BIN    = floor(6*frac(theta + s))                               sampler (s: its decision noise)
 //   BINL   = floor(6*frac(theta + r));  C = floor(theta + r) + c_int(BINL)    retimer and counter
-//   RV     = C of the previous FREF edge: the counter captures C at CKR's rising edge and the
-//            logic samples RV on that same edge, so at CKR n it reads the count of CKR n-1
-//            (RV_LAG = 1, the hardware; RV_LAG = 0 only to show what a current count would hide)
+//   RV     = C, captured by the counter at the next CKR rise and settled RV_PS after it; the
+//            logic takes RV at CKR's falling edge, so at CKR n it reads the count of CKR n-1
 //   THERM[k] = CKV'(FREF + OFS*STEP - (k+1)*STEP)
 //            = frac(theta - SEL/6 - (k+1-OFS)*STEP*f) < 1/2                         TDC line
 //            so code = floor((t_FREF - t_SEL edge)/STEP + OFS), limited to 0..NT (tdc bench:
@@ -26,7 +25,7 @@ module loop_model #(
   parameter real         DEC_PS     = 1.0,     // sampler and retimer decision noise, rms
   parameter real         DELAY_FRAC = 0.25,    // share of T_R before new codes act
   parameter logic [11:0] CINT       = 12'b10_10_01_01_01_01,
-  parameter int          RV_LAG     = 1,       // CKR edges between the counter's capture and the logic's read
+  parameter int          RV_PS      = 1000,    // RV settles after CKR's rise (RV5 at ss_hot, counter bench)
   parameter real         LATE_PS    = 0.0,     // the sampler is still undecided at CKR (BIN reads 6) for FREF this near a sixth boundary
   parameter int          SEED       = 1
 ) (
@@ -68,7 +67,7 @@ module loop_model #(
   real ctl_k_scale  = 1.0; // fine gain multiplier (0: FINE does not move the DCO, < 0: it moves it down)
 
   real f_prev = 0.0;
-  logic [5:0] cnt_q = '0;  // count captured at the last CKR edge
+  logic [5:0] cnt_q = '0;  // count of this FREF edge, captured at the next CKR rise
   longint unsigned rs = 64'h9e3779b97f4a7c15;
 
   function automatic real frac(input real x);
@@ -121,7 +120,6 @@ module loop_model #(
     if (edge_ps < LATE_PS) bin = 3'd6;
     bl   = $rtoi($floor(6.0 * frac(th_r)));
     binl = 3'(bl);
-    rv    = (RV_LAG != 0) ? cnt_q : 6'($rtoi($floor(th_r)) + int'(CINT[2*bl +: 2]) + 13);
     cnt_q = 6'($rtoi($floor(th_r)) + int'(CINT[2*bl +: 2]) + 13);
     for (int k = 0; k < NT; k++) begin
       tap      = theta - real'(sel) / 6.0 - (real'(k + 1) - OFS_TAPS) * STEP_PS * 1.0e-3 * f_cmd;
@@ -130,4 +128,7 @@ module loop_model #(
     code = NT;
     for (int k = NT - 1; k >= 0; k--) if (!therm[k]) code = k;
   end
+
+  // counter capture
+  always @(posedge clk) rv <= #(RV_PS) cnt_q;
 endmodule

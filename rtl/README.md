@@ -51,11 +51,15 @@ edge), used by the phase error, the agreement with BINL, the predictor and the A
 alignment. At lock FREF sits mid-sixth 0 and the code reads N6/2 + OFS (~11.1 at tt, 0.8 GHz).
 A miss is still code 0 or NT.
 
-Pairing: the counter captures R_V at CKR's rising edge and the logic samples RV on that same edge,
-so at CKR n the logic reads R_V of edge n-1, while THERM, BIN and BINL are edge n's (sampler and
-TDC at FREF', 1-2 T_V before CKR). The phase detector holds edge n-1's fraction, SEL (BIN on a
-miss) and BINL one cycle and pairs them with that R_V; the band search's count (R_V - c_int(BINL))
-and the alignment on entry to ACQUIRE pair the same way. SEL's prediction uses edge n directly.
+Pairing: the counter captures R_V at CKR's rising edge and the logic takes RV at the falling
+edge after it, so at CKR n the logic reads R_V of edge n-1, while THERM, BIN and BINL are edge n's
+(sampler and TDC at FREF', 1-2 T_V before CKR). The phase detector holds edge n-1's fraction, SEL
+(BIN on a miss) and BINL one cycle and pairs them with that R_V; the band search's count (R_V -
+c_int(BINL)) and the alignment on entry to ACQUIRE pair the same way. SEL's prediction uses edge n
+directly. RV moves 0.11-1.01 ns after CKR rises (counter bench, RV0 at ff_cold to RV5 at ss_hot),
+so a rising-edge capture behind the clock tree would race it, while the falling edge, a high time
+later, sees it settled. The path from that register into the phase detector's first stage has
+CKR's low time.
 
 Timing of one FREF edge n: SEL for edge n+1 at CKR n; R_V of edge n read at CKR n+1; phi_e of
 edge n after CKR n+2; its products alpha*phi and rho*phi registered at CKR n+3, FINE at CKR n+4
@@ -70,8 +74,8 @@ phi_e is used from the edge after that.
 
 Build:
 - bench: `benches/rtl/run.sh [build dir]` (Verilator, assertions on; prints `failures = N` last).
-  Model: the logic reads at CKR n the count captured at CKR n-1, as the counter block gives it
-  (loop_model RV_LAG = 1); NT 32, step 18.0 ps, offset 5.28 taps, K 0.305 MHz/LSB at 0.8 GHz
+  Model: the counter's capture reaches RV 1 ns after CKR rises (loop_model RV_PS), and the logic
+  takes it at the falling edge; NT 32, step 18.0 ps, offset 5.28 taps, K 0.305 MHz/LSB at 0.8 GHz
   scaling as f^2, at FCW 6, 7, 8 (the default INV_N6 17, 19, 22 for each frequency's N6, which the
   calibration then measures); fcw8ss: step 23.0 ps, offset 5.43 taps (tdc bench, ss_hot).
   Tests T1-T14 are listed at the head of benches/rtl/loop_case.sv (lock, R1-R3, R6, R20, review
