@@ -164,6 +164,21 @@ def count_check_finds_a_wrong_count():
 
 
 @case
+def logic_params_checked_against_the_log():
+    asked = {"FCW_RST": 8, "INV_N6": 28, "TDC_OFS": 1394, "ALPHA": 672, "RHO": 147}
+    with tempfile.TemporaryDirectory() as d:
+        d = pathlib.Path(d)
+        head = "# time_ps state band fine dither sel bin binl code phi_e lock rv\n"
+        (d / loop.LOG_NAME).write_text(head + "# logic FCW_RST 8 INV_N6 28 TDC_OFS 1394 ALPHA 672 RHO 147\n")
+        good = not fails(loop.check_logic_params, d, asked)
+        (d / loop.LOG_NAME).write_text(head + "# logic FCW_RST 8 INV_N6 22 TDC_OFS 1351 ALPHA 1318 RHO 497\n")
+        defaults = fails(loop.check_logic_params, d, asked)
+        (d / loop.LOG_NAME).write_text(head)
+        unreported = fails(loop.check_logic_params, d, asked)
+    return good and defaults and unreported
+
+
+@case
 def missing_and_garbled_inputs_fail():
     with tempfile.TemporaryDirectory() as d:
         d = pathlib.Path(d)

@@ -33,7 +33,7 @@ case "$RTL_DIR" in /*) ;; *) RTL_DIR="$ROOT/$RTL_DIR";; esac
 mkdir -p "$RUN"
 
 iverilog -g2012 -o "$RUN/logic.vvp" -P logic_cosim.NT="$NT" -P logic_cosim.OPEN_LOOP="$OPEN_LOOP" \
-  -P logic_cosim.u_logic.FCW_RST="$FCW" \
+  -P logic_cosim.FCW_RST="$FCW" \
   -P logic_cosim.RV_OFS="$RV_OFS" "$RTL_DIR"/*.sv benches/common/logic_cosim.v
 
 LOGIC=$ROOT/benches/common/logic.spice

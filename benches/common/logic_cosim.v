@@ -53,7 +53,14 @@ module logic_cosim #(
   parameter int GATE_EDGE    = 0,
   parameter int RELEASE_EDGE = 0,
   parameter int ALIGN_AFTER  = 2,
-  parameter int HOLD_OPEN    = 0
+  parameter int HOLD_OPEN    = 0,
+  // the logic's own parameters that a bench sets (the RTL's defaults): iverilog -P reaches the
+  // root module's parameters only, so they are passed down from here
+  parameter int FCW_RST = 8,
+  parameter int INV_N6  = 22,
+  parameter int TDC_OFS = 1351,
+  parameter int ALPHA   = 1318,
+  parameter int RHO     = 497
 ) (
   input  wire [20:0]      din,
   input  wire [15:0]      dwd,
@@ -83,7 +90,8 @@ module logic_cosim #(
   wire signed [15:0] phi_e;
   wire [5:0] rv_l = rv + 6'(RV_OFS);
 
-  adpll_logic #(.NT(NT)) u_logic (
+  adpll_logic #(.NT(NT), .FCW_RST(FCW_RST), .INV_N6(INV_N6), .TDC_OFS(TDC_OFS), .ALPHA(ALPHA),
+                .RHO(RHO)) u_logic (
     .ckr(ckr), .rst_n(rst_n), .ref_lost(ref_lost), .reg_req(reg_req), .reg_we(reg_we),
     .reg_addr(reg_addr), .reg_wdata(dwd), .reg_ack(reg_ack), .reg_rdata(reg_rdata),
     .rv(rv_l), .bin(bin), .binl(binl), .therm(therm),
@@ -152,6 +160,8 @@ module logic_cosim #(
   initial begin
     fd = $fopen("logic.log", "w");
     $fdisplay(fd, "# time_ps state band fine dither sel bin binl code phi_e lock rv");
+    $fdisplay(fd, "# logic FCW_RST %0d INV_N6 %0d TDC_OFS %0d ALPHA %0d RHO %0d", u_logic.FCW_RST,
+              u_logic.INV_N6, u_logic.TDC_OFS, u_logic.ALPHA, u_logic.RHO);
   end
 
   function automatic integer lead_ones(input [NT-1:0] t);

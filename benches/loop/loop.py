@@ -46,7 +46,7 @@ FORCED_CYCLES = (1, 3)  # FREF edges bounding the frequency read with the window
 GATED_CYCLES = (4, 9)   # FREF edges bounding the frequency read in TRACK's timing (the tuning)
 STEP_FREF = 15          # first FREF edge after the step
 END_FREF = 43           # last FREF edge of the run
-STEP_UI = 0.15          # FREF's delay step: over 1/8 UI, so it crosses a sixth boundary from mid-sixth
+STEP_UI = 0.13          # FREF's delay step: over 1/8 UI, so it crosses a sixth boundary from mid-sixth
 CKR_DELAY = 0.5e-9      # CKR's delay into the logic, as its clock tree would give it (R34)
 
 
@@ -442,6 +442,22 @@ def analysis_seconds(log):
 
 
 # ---------------------------------------------------------------- reading results
+
+def check_logic_params(run_dir, params, name=LOG_NAME):
+    """The logic's parameters as the compiled logic reports them (the monitor's '# logic' line)
+    must be those the bench asked for: a parameter that iverilog did not take runs the loop on the
+    RTL's defaults."""
+    path = pathlib.Path(run_dir) / name
+    line = next((l for l in path.read_text().splitlines() if l.startswith("# logic ")), None) \
+        if path.exists() else None
+    if line is None:
+        raise SystemExit(f"loop: the monitor log {path} does not report the logic's parameters")
+    words = line.split()[2:]
+    got = dict(zip(words[0::2], words[1::2]))
+    wrong = {k: (v, got.get(k)) for k, v in params.items() if got.get(k) != str(v)}
+    if wrong:
+        raise SystemExit(f"loop: the logic ran with other parameters than asked (asked, ran): {wrong}")
+
 
 def read_monitor(run_dir, name=LOG_NAME):
     path = pathlib.Path(run_dir) / name

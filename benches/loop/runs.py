@@ -118,11 +118,11 @@ class Corner:
         k_dco = self.tuning["lsb_hz"]
         n6 = self.t_v / 6 / (self.tdc["step_ps"] * 1e-12)
         scale = loop.F_REF / (6 * k_dco)
-        return {"u_logic.FCW_RST": self.fcw,
-                "u_logic.INV_N6": int(round(256 / n6)),
-                "u_logic.TDC_OFS": int(round(-self.tdc["offset_ps"] / self.tdc["step_ps"] * 256)),
-                "u_logic.ALPHA": int(round(ALPHA_N * scale * 256)),
-                "u_logic.RHO": int(round(RHO_N * scale * 4096))}
+        return {"FCW_RST": self.fcw,
+                "INV_N6": int(round(256 / n6)),
+                "TDC_OFS": int(round(-self.tdc["offset_ps"] / self.tdc["step_ps"] * 256)),
+                "ALPHA": int(round(ALPHA_N * scale * 256)),
+                "RHO": int(round(RHO_N * scale * 4096))}
 
     def figures(self):
         t = self.tuning
@@ -130,9 +130,9 @@ class Corner:
         return {"tune_band": t["band"], "tune_code": t["code"], "tune_lsb_mhz": t["lsb_hz"] / 1e6,
                 "tune_dither_lsb": t["dither_hz"] / t["lsb_hz"], "tune_vbn": t["vbn"],
                 "tune_vbp": t["vbp"], "tdc_step_ps": self.tdc["step_ps"],
-                "tdc_offset_ps": self.tdc["offset_ps"], "logic_inv_n6": params["u_logic.INV_N6"],
-                "logic_tdc_ofs": params["u_logic.TDC_OFS"], "logic_alpha": params["u_logic.ALPHA"],
-                "logic_rho": params["u_logic.RHO"], "mos_instances": self.mos,
+                "tdc_offset_ps": self.tdc["offset_ps"], "logic_inv_n6": params["INV_N6"],
+                "logic_tdc_ofs": params["TDC_OFS"], "logic_alpha": params["ALPHA"],
+                "logic_rho": params["RHO"], "mos_instances": self.mos,
                 **{f"delay_{k}": v for k, v in self.delays.items()}}
 
     def plan(self, name, preset_offset_hz=0.0, end_fref=loop.END_FREF, step=True, start_ui=0.0,
@@ -194,6 +194,7 @@ class Corner:
         import numpy as np
         _, log = loop.finish(job)
         run_dir = job["run_dir"]
+        loop.check_logic_params(run_dir, self.logic_params())
         rows = loop.read_monitor(run_dir)
         t, (v_i, v_lock, i_sup, ckvd, ckr, ring) = loop.read_wave(run_dir, len(SAVES))
         rel = json.loads((run_dir / "release0.json").read_text())
@@ -315,8 +316,8 @@ class Corner:
                   "offset_hz": drift_ui * loop.F_REF, "step_ui": loop.STEP_UI,
                   "step_edge": MODEL_FIRST + loop.STEP_FREF - loop.LOCK_FROM,
                   "edges": MODEL_FIRST + loop.END_FREF - loop.LOCK_FROM + 1,
-                  "logic": {k.split(".")[1]: v for k, v in self.logic_params().items()
-                            if k.split(".")[1] in ("INV_N6", "TDC_OFS", "ALPHA", "RHO")}}
+                  "logic": {k: v for k, v in self.logic_params().items()
+                            if k in ("INV_N6", "TDC_OFS", "ALPHA", "RHO")}}
         return params, preset
 
     def agreement(self, run_dir, figs, phis):

@@ -710,3 +710,37 @@ net, with no clock tree yet, 1.35 mW. The data activity adds 1.67 mW, but it is 
 propagation from the inputs alone and follows the state it assumes: with the sequencer's state
 flops held at TRACK it reads 9.9 mW. Fix (R35): gate the clocks of what idles in TRACK, and give the
 flops' activity from a simulation of the run.
+
+## The band bank and the loop's parameters (R33)
+
+**The band bank's off units held charge.** A unit was a MIM capacitor from the ring node to a plate
+that an NMOS switch grounds; off, the plate followed its node, swung below ground, was clamped by
+its own switch and bled off over microseconds, so the ring crept at a held code (R33). Held-code
+decks at tt (bias, DCO with its loads, band 20, FINE 100, the frequency over 20-60 ns against
+410-450 ns, development runs on commit ed274cb's blocks): the old unit crept +0.72 MHz with node B
+started high and +1.38 MHz with it started low. Fix: the switch sits between the ring node and the
+MIM, whose other plate is grounded, so an off unit's inner node has no path to swing. Candidates in
+the same deck: a 0.42 µm switch with the 1 µm MIM crept +0.084 / +0.086 MHz from either start (the
+bias's own settling from the deck's hold: VBN +0.04 mV and VBP -0.04 mV over the run), ran band 20
+at 833.8 MHz against 798.7 and read 1313 / 473 MHz at the top and bottom codes against 1327 / 453;
+a transmission gate (0.42 µm each) ran band 20 at 626.6 MHz and a 0.84 µm switch at 647.4 MHz, as
+their junctions load every node. The switch passes only to VDD - Vt, so the bottom is recovered
+with bank capacitance: a 1.1 µm MIM (xschem/dco_band_unit.sch) runs band 20 at 801.8 MHz and creeps
++0.082 MHz. The dco bench on commit ce9acca (schematic): fmin 0.564 / 0.555 / 0.560 GHz, fmax 0.894
+/ 0.870 / 0.882 GHz, overlap 36.0 / 38.8 / 39.0 MHz, top code 1.313 / 1.220 / 1.398 GHz, bottom
+0.438 / 0.433 / 0.462 GHz at tt / ss_hot / ff_cold; the fine range is now 1.92 / 2.21 / 2.11 band
+steps. In the loop deck an off unit's inner node moves by 0.15 mV over the run (tt).
+
+**The loop bench's logic ran on the RTL's default parameters.** The bench compiled the logic with
+`iverilog -P logic_cosim.u_logic.ALPHA=...`, but Icarus takes -P for the root module's parameters
+only and ignores the rest without a word: every transistor run so far (attempts A1-A5 and every CI
+run) had ALPHA 1318 and RHO 497 (the uncalibrated gains, ~2.8 MHz of bandwidth by R26), and tt's
+INV_N6 22 and TDC_OFS 1351 at every corner, while the bench printed the calibrated figures and the
+loop model ran them. Found in the ss_hot run of commit 9415d40: the 0.15 UI step read 0.115 UI,
+because the TDC's tt N6 (11.6 taps a sixth) was applied to ss_hot's 9.1. This is why
+model_agreement missed by 30-155 %, and why the second review's case 5 (the model at twice the
+bandwidth) read 80-105 %: the transistors ran at about twice it. Fix: benches/common/logic_cosim.v
+takes FCW_RST, INV_N6, TDC_OFS, ALPHA and RHO as its own parameters and passes them down, the
+monitor log reports the logic's parameters as compiled, and the loop bench stops when they differ
+from those asked (tests/loop_measure.py has the case). The behavioural loop's FCW was passed the
+same way and now goes through the root module too.
