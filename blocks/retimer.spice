@@ -33,6 +33,18 @@
 *             0.8      0       1.22 .. 2.19       0.32
 *             1.51     0       1.54 .. 2.52       0.18
 * Supply current at 0.8 GHz, tt: 69 uA, and 34 uA into the two clock inputs.
+* On benches/retimer/ckr_high.sp (FREFD's fall at every position against its rise, one CKR rise and
+* one fall a cycle throughout), CKR's high and low times fall short of FREFD's by at most:
+*   corner    high (T_V)   low (T_V)   high / low for FREFD 5 ns high and low (ns)
+*                                      0.45 GHz       0.8 GHz
+*   tt        0.774        0.878       3.29 / 3.28    4.16 / 3.90
+*   ss_hot    0.663        0.905       3.57 / 2.99    4.17 / 3.89
+*   ff_cold   0.774        0.874       3.28 / 3.29    4.16 / 3.91
+* Only the rise is kept clear of a first flop's aperture, since the bin latches hold the rise's
+* path through the fall. FREFD's low time must exceed path F's fall lag (about 2 T_V): with less,
+* the latches reopen at the next FREFD rise while the sampler still reads 6, the select moves to
+* path F while its output is still high, and CKR carries a runt (0.18 ns with FREFD 4.26 ns low at
+* 0.45 GHz, tt).
 * On benches/frame at 0.8 GHz, tt: no errors, the chosen first flop 160 ps or more from FREFD,
 * and the retimer's FREF 12 ps behind the sampler's.
 * Wire caps: 2 fF + 0.5 fF per fan-out.

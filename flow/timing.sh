@@ -33,7 +33,7 @@ period=$(sed -n 's/^set period *\([0-9.]*\) *$/\1/p' "$sdc")
 # OpenSTA does not apply a library's default wire load on its own, so it is set by name.
 wire_load=$(sed -n 's/^ *default_wire_load *: *"\([^"]*\)".*/\1/p' "$liberty" | head -n 1)
 
-rm -f "$out/adpll_logic.v" "$out/synth_stat.txt" "$out/sta.log" "$out/paths.rpt"
+rm -f "$out/adpll_logic.v" "$out/synth_stat.txt" "$out/sta.log" "$out/paths.rpt" "$out/paths_rv.rpt"
 
 export TIMING_OUT=$out TIMING_LIBERTY=$liberty TIMING_SDC=$sdc TIMING_WIRE_LOAD=$wire_load
 export TIMING_PERIOD_PS=$(awk -v p="$period" 'BEGIN { printf "%d", p * 1000 + 0.5 }')
@@ -61,6 +61,12 @@ check_setup -verbose
 report_checks -path_delay max -group_path_count $::env(TIMING_PATHS) -endpoint_path_count 1 \
   -fields {fanout cap slew} -digits 3 > $out/paths.rpt
 
+# rv's capture on CKR's fall, both checks, and the half cycle from that fall to the next rise
+set rv_ports [get_ports {rv[*]}]
+report_checks -from $rv_ports -path_delay min_max -format full_clock_expanded -digits 3 > $out/paths_rv.rpt
+report_checks -fall_from [get_clocks ckr] -path_delay max -format full_clock_expanded -digits 3 \
+  >> $out/paths_rv.rpt
+
 proc point_name {pin} {
   if {[$pin is_top_level_port]} {
     return [get_full_name $pin]
@@ -80,6 +86,15 @@ foreach cell [get_cells *] {
 }
 puts "result period_ns = [regsub {\.$} [trim [get_property $clock period]] {.0}]"
 puts "result setup_slack_ns = [format %.3f [worst_slack -max]]"
+puts "result hold_slack_ns = [format %.3f [worst_slack -min]]"
+proc worst_of {args} {
+  set path_end [lindex [find_timing_paths {*}$args -group_path_count 1 -sort_by_slack] 0]
+  if {$path_end eq ""} { return "none" }
+  return [format %.3f [sta::time_sta_ui [$path_end slack]]]
+}
+puts "result rv_setup_slack_ns = [worst_of -from $rv_ports -path_delay max]"
+puts "result rv_hold_slack_ns = [worst_of -from $rv_ports -path_delay min]"
+puts "result half_cycle_slack_ns = [worst_of -fall_from [get_clocks ckr] -path_delay max]"
 puts "result cells = [llength [get_cells *]]"
 puts "result area_um2 = [format %.1f $area]"
 
@@ -112,7 +127,8 @@ fi
 # ---- figures ----
 figures=$(sed -n 's/^result //p' "$out/sta.log")
 number='-?[0-9]+(\.[0-9]+)?'
-for name in period_ns setup_slack_ns area_um2; do
+for name in period_ns setup_slack_ns hold_slack_ns rv_setup_slack_ns rv_hold_slack_ns \
+            half_cycle_slack_ns area_um2; do
   grep -Eq "^$name = $number\$" <<<"$figures" || fail "$name missing or not a number"
 done
 grep -Eq '^cells = [1-9][0-9]*$' <<<"$figures" || fail "cell count missing"

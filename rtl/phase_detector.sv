@@ -197,8 +197,9 @@ module phase_detector #(
   // ---------------- RV capture ----------------
   // RV is taken on CKR's falling edge. The counter moves RV 0.11 to 1.01 ns after CKR rises
   // (RV0 at ff_cold to RV5 at ss_hot), so a rising-edge flop behind the clock tree would catch a
-  // mix of old and new bits. Half a cycle on, RV has settled and still holds the count that the
-  // rising edge used to read, so the detector's latency is unchanged.
+  // mix of old and new bits. CKR stays high at least 2.7 ns, so the fall sees RV settled and
+  // still holding the count that the rising edge used to read, and the detector's latency is
+  // unchanged. The R_V arithmetic into stage 1 then has CKR's low time only (2.3 ns at least).
   logic [5:0] rv_f;
   always_ff @(negedge ckr or negedge rst_n)
     if (!rst_n) rv_f <= '0;

@@ -698,3 +698,52 @@ sim, commit 222ddc2). Cause: the lock code moved from 152 to 148 around the step
 sat on a plateau at -0.09 UI. Fix: where no cycle after the step reaches 1/8 UI the check takes the
 cycles outside the lock window (1/16 UI), and prints the threshold it used: 22 cycles checked, none
 wrong, in the CI run of commit 1053ddf.
+
+## RV's capture and CKR's fall (R34)
+
+**The logic sampled RV on the edge that changes it.** The counter captures R_V at CKR's rise and
+moves RV 0.11 to 1.01 ns later (counter bench: RV0 109 / 149 / 199 ps and RV5 608 / 791 / 1005 ps
+after CKR at ff_cold / tt / ss_hot, development runs at commit 0b4d611), and the phase detector
+registered RV on that same rise, so behind a clock tree of more than ~0.1 ns it took a mix of old
+and new bits. The co-simulation hid it (CKR reached the logic through a 1 ps bridge), and
+flow/timing.sdc gave rv 1.0 ns as its earliest change, so no hold check could fail. Fix: RV is
+registered on CKR's falling edge, which still holds the count that the rise used to read, so the
+detector's latency, gain_cal's gains and the model are unchanged (the rtl and gaincal benches and
+the loop model's step and lock runs print the same figures as before). CKR's high time falls short
+of FREF's 5 ns by at most 0.78 T_V at any corner (benches/retimer/ckr_high.sp), which leaves 2.7 ns
+at the slowest band's 2.9 ns against RV5's 1.01 ns. The loop bench now delays CKR into the logic by
+0.5 ns (`make loop CKR_DELAY=0.8n` for another delay), and flow/timing.sdc takes rv's delays from
+the counter bench.
+
+The loop bench at tt, FCW 8 (`benches/loop/main.py --corner tt --fcw 8 --ckr-delay D --out DIR`),
+ran as two development runs side by side on the schematic at commit 0b4d611, one core each:
+
+| CKR delay | cycles checked | count errors | sign checked / errors | loop_cycles | held cycles | minutes (analysis / wall) | s a DCO cycle |
+|---|---|---|---|---|---|---|---|
+| 0.3 ns | 28 | 0 | 10 / 0 | 0 | 8 | 15.1 / 25.2 | 2.54 |
+| 0.8 ns | 28 | 0 | 10 / 0 | 0 | 7 | 14.7 / 24.9 | 2.48 |
+
+The held cycles, below the 12 that lock_us needs, and the preset's drift of +0.0026 / +0.0025 UI a
+cycle belong to the held-code creep (R33). The same deck with the old rising-edge capture reads no
+error at 0.3 ns, because at FCW 8 successive counts differ by 8, so RV0 to RV2 hold, and at tt only
+RV0 and RV1 move within 0.3 ns. At 0.8 ns it reads the wrong count in 22 of 28 cycles and the
+wrong sign in 7 of 22 (loop_cycles 29), and the phase error reaches -16.8 UI.
+
+`make timing`, before (commit ed274cb) and after: worst setup slack -5.612 and -5.935 ns at 7.0 ns
+(17,686 and 18,158 cells), both on therm_r to t_q, a path without rv. One-line rewrites that change
+nothing logically move ABC's result by as much (-5.716 ns before, -5.484 ns after). rv's capture
+reads -0.700 ns setup and +1.194 ns hold before (the hold against the 1.0 ns given as rv's earliest
+change), +1.331 and +4.271 ns after. With 0.5 ns of clock tree latency and rv's measured delays,
+the old capture's hold reads -0.197 ns and the new one's +3.771 ns. The R_V arithmetic from the
+falling-edge register into the detector's first stage now has CKR's low time, 2.3 ns at the least,
+and reads -5.224 ns (open, with the rest of the logic's timing).
+
+**CKR carries a runt when FREFD's low time is short (open).** In a first sweep of ckr_high.sp,
+with FREFD high for up to 5 ns + 7/8 T_V (4.26 ns low at 0.45 GHz, tt), CKR, low since 104.667 ns,
+rose at 106.667 ns and fell at 106.843 ns, a 0.18 ns runt (development run). Cause: path R had made
+CKR and fallen, but path F's output falls up to 2.2 T_V after FREFD does; the next FREFD rise found
+CKR low, so the bin latches opened while the sampler still read 6, the select moved to path F, and
+its output, still high, passed through the mux. With a 5 ns low FREF this needs T_V above about
+2.3 ns (below ~0.44 GHz), which the slowest band at ss_hot reaches once extracted (~0.34 GHz), and
+any FREF with less than half its period low brings it closer. Candidates: open the latches only
+when both path outputs are low, or hold the select while BIN reads 6. Not fixed here.
