@@ -344,7 +344,7 @@ let ratio = f255[31]/f0[0]
 * between them. The LSB is the mean step of this sweep, codes 64 and 128 give the gain at mid code,
 * and code 128 the DCO's power.
 let fc = vector(256)*0
-let fhi = 1.15*f255[held]
+let fhi = f255[held]
 let flo = f0[held]
 alterparam band=$&held
 foreach c 0 1 2 3 4 7 8 15 16 31 32 63 64 127 128 191 192 223 224 239 240 247 248 251 252 253 254 255
