@@ -39,12 +39,12 @@ T_FINE_FROM = 15e-9
 T_FREF0 = 10e-9         # the ring starts at t = 0 from .ic, the bias held for its first 5 ns
 PRESET_EDGE = 3         # CKR edge after which the registers are deposited (open loop)
 GATE_EDGE = 4           # CKR edge from which the window runs in TRACK's timing
-RELEASE_EDGE = 11       # CKR edge after which the integrator takes the release code
+RELEASE_EDGE = 10       # CKR edge after which the integrator takes the release code
 ALIGN_AFTER = 2         # CKR edges from the release to R_R's alignment (FREF has moved by then)
-LOCK_FROM = 12          # first FREF edge in lock: moved, and at the release code
+LOCK_FROM = 11          # first FREF edge in lock: moved, and at the release code
 FORCED_CYCLES = (1, 3)  # FREF edges bounding the frequency read with the window forced
-GATED_CYCLES = (4, 9)   # FREF edges bounding the frequency read in TRACK's timing (the tuning)
-STEP_FREF = 15          # first FREF edge after the step
+GATED_CYCLES = (4, 8)   # FREF edges bounding the frequency read in TRACK's timing (the tuning)
+STEP_FREF = 14          # first FREF edge after the step
 END_FREF = 43           # last FREF edge of the run
 STEP_UI = 0.13          # FREF's delay step: over 1/8 UI, so it crosses a sixth boundary from mid-sixth
 CKR_DELAY = 0.5e-9      # CKR's delay into the logic, as its clock tree would give it (R34)
