@@ -541,3 +541,85 @@ R21 replaces; the supply pull of P5 is R22's, and P8's fit of the DCO's edges is
        in 0.090-0.184 µs from EN, both ramps reach it; the second-point run recovers at tt,
        ff_cold and ss_cold, but at ss_hot the forced outputs come back only at RC, 16 µs (pending:
        bias_filter)
+
+1.6 Review of the band bank and the temperature range, R33 to R39
+-------------------------------------------------------------------
+
+The fourth round, after the held-code creep was traced to the band bank. Each row names the run
+that gives its latest result; every figure is from the schematic. "CI run" is `.ci/run` on a clean
+clone of the commit named in the README's results; "development run" is `signoff sim` of the one
+bench at the corner named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 6 22 44
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - test or run, latest result
+   * - R33
+     - An off band unit's plate follows its node, is clamped below ground and bleeds off, so the
+       ring creeps at a held code and a band remembers the band before it.
+     - high
+     - the switch in series with the ring node and the MIM (1.1 µm) to VSS (xschem/dco_band_unit.sch).
+     - dco bench rows dco_creep and dco_band_memory (450 ns at a held code from node B high and low;
+       the band reached from above and below, read 40 ns after), development runs of commit
+       27e4bdb at tt / ss_hot / ff_cold / ss, −40 °C / ff, 125 °C: creep +0.039 / +0.022 /
+       −0.036 / +0.064 / −0.012 MHz (met; the old unit +1.36 MHz at tt); band memory −0.124 /
+       −0.034 / −0.144 / −0.236 / −0.167 MHz (not met, 0.735 MHz on the old unit at tt). The
+       memory left is the bias's: a band change kicks VBP through the P tails' gate-drain
+       capacitance and its 4.6 µs filter holds the kick (held-code deck at tt, band 20 from 21 and
+       from 19: VBP +0.07 / −0.03 mV, −0.065 / +0.083 MHz). A pull-down on the off unit's inner
+       node was tried and changed nothing (−0.116 MHz at tt), so it was taken out. Pending for the
+       bias issue (the bias is redesigned there). In the loop deck an off unit's inner node moves
+       ≤ 0.5 mV over the run (plate_move_mv).
+   * - R34
+     - The logic registers RV on the CKR edge at which the counter moves it.
+     - high
+     - RV taken on CKR's falling edge (rtl/phase_detector.sv); the co-simulation's CKR reaches
+       the logic 0.5 ns late; flow/timing.sdc takes rv's input delays from the counter bench.
+     - loop bench at tt with CKR 0.3 and 0.8 ns late, development runs of commit 0b4d611:
+       loop_cycles 0 (28 counted, 10 signs checked) at both; the old capture at 0.8 ns got 22 of
+       28 counts wrong. make timing: rv setup +1.33 ns, hold +4.27 ns; the half cycle from the
+       falling-edge register reads −5.22 ns at the slow library (pending: timing)
+   * - R35
+     - The logic's clock power is not in the power row.
+     - high
+     - the power row takes the logic's share from OpenSTA's report_power on the synthesised
+       netlist with the run's toggle rates (make power); gating is the logic issue's.
+     - loop bench, tt (see the README's results): the transistors less the logic's stand-in plus
+       the logic's share; not met (pending: power)
+   * - R36
+     - A held band survives ~12 °C of drift.
+     - high
+     - the bias issue (a ring flat over temperature), then a band step in TRACK (the logic issue).
+     - not built (pending)
+   * - R37
+     - An FCW written in HOLD keeps the old calibration.
+     - medium
+     - an accepted FCW change clears CAL_VALID in every state (the logic issue).
+     - not built (pending)
+   * - R38
+     - REF_LOST enters the state register without a synchroniser.
+     - medium
+     - two flops before the sequencer (the logic issue).
+     - not built (pending)
+   * - R39
+     - The range's extremes are at the crossings, because the ring runs faster hot.
+     - high
+     - the locked crossing rows; the bias issue flattens the ring over temperature.
+     - dco bench at ss, −40 °C and ff, 125 °C now runs clean (every meas checked, the sweep's
+       bounds adapt), development runs of commit 27e4bdb: dco_fmax_cold 0.851 GHz and
+       dco_overlap_cold 32.7 MHz (met), dco_overlap_hot 54.9 MHz (met), dco_fmin_hot 0.750 GHz
+       against 0.6 (not met: band 0 at FINE 0 runs at 0.750 GHz, pending for the bias issue);
+       the drawn DCO's dco_top_cold waits for the layout
+   * - P18
+     - The loop bench compiled the logic with ``-P logic_cosim.u_logic.NAME``, which Icarus ignores,
+       so every transistor run ran the RTL's default gains (ALPHA 1318, RHO 497) and tt's TDC
+       figures while the model ran the calibrated ones.
+     - high
+     - the wrapper takes the parameters and passes them down; the monitor reports them and the
+       bench stops on a mismatch (tests/loop_measure.py).
+     - loop bench, every corner: the logic reports the asked INV_N6, TDC_OFS, ALPHA and RHO

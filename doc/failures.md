@@ -731,6 +731,18 @@ with bank capacitance: a 1.1 µm MIM (xschem/dco_band_unit.sch) runs band 20 at 
 0.438 / 0.433 / 0.462 GHz at tt / ss_hot / ff_cold; the fine range is now 1.92 / 2.21 / 2.11 band
 steps. In the loop deck an off unit's inner node moves by 0.15 mV over the run (tt).
 
+**A band still reads apart by the band it came from: the bias's filter.** With the new unit the
+dco bench's band memory (the held band reached from the band above and from the band below, read 40
+ns after the change; development runs of commit 27e4bdb) reads -0.124 / -0.034 / -0.144 MHz at tt /
+ss_hot / ff_cold and -0.236 / -0.167 MHz at ss, -40 C and ff, 125 C, against 0.1. A pull-down that
+held an off unit's inner node at VSS changed it by less than 0.01 MHz at tt (commit 9025d32, taken
+out again). A held-code deck at tt (band 20 at FINE 128, reached at 20 ns from band 21 and from band
+19, read over 60-90 ns) shows the cause: the band change moves the P tails' drains, which kick VBP
+through their gate-drain capacitance by +0.07 / -0.03 mV, and VBP's filter (0.70 MOhm, 5.4 pF, 4.6
+us) holds the kick; the ring reads -0.065 / +0.083 MHz against the band started in place. VBN moves
+by less than 0.05 mV. The kick scales with the tails' gate-drain capacitance over the filter's, so
+the bias that the next issue builds must take it (the row dco_band_memory stays pending).
+
 **The loop bench's logic ran on the RTL's default parameters.** The bench compiled the logic with
 `iverilog -P logic_cosim.u_logic.ALPHA=...`, but Icarus takes -P for the root module's parameters
 only and ignores the rest without a word: every transistor run so far (attempts A1-A5 and every CI
