@@ -488,8 +488,12 @@ R21 replaces; the supply pull of P5 is R22's, and P8's fit of the DCO's edges is
        0.15 UI step): enters 1/16 UI 25 / 18 / 19 cycles after the step at tt / ss_hot / ff_cold and
        holds 2 / 9 / 8; with the preset 0.3 MHz fast 27 / 27 / 27 (holds none), 0.3 MHz slow 16 /
        13 / 13, gain +20% 20 / 16 / 16, gain -20% 27 / 23 / 23. So the run's 27 cycles after the
-       step are too few to hold 12 at the calibrated gains even in the model: not met (the loop
-       rows stay pending with this as part of their cause)
+       step are too few to hold 12 at the calibrated gains even in the model. Issue 23: with the
+       ring flat the held-code cycles are cut (release at CKR 10, a 0.13 UI step at FREF edge 14,
+       phase errors read to edge 40), and the logic now runs the calibrated gains (P18). Loop
+       bench, development runs of commit 9a2e021: the phase error re-enters 1/16 UI 16 / 12 / 12
+       cycles after the step and holds 11 / 14 / 15 cycles at tt / ss_hot / ff_cold (loop_lock met
+       at ss_hot and ff_cold; tt one cycle short, pending)
    * - R27
      - A preset 0.5 MHz off was accepted.
      - high
@@ -528,7 +532,11 @@ R21 replaces; the supply pull of P5 is R22's, and P8's fit of the DCO's edges is
        own pins, against 0.8 MHz on the shared supply. CI run of commit 1053ddf: loop_window_shift
        +0.39 / +0.82 / +0.17 MHz and loop_first_cycles +0.17 / +0.34 / +0.004 MHz at tt / ss_hot /
        ff_cold: the first cycles still settle, a node not yet found, and not VBN or VBP, which are
-       now behind 16 µs and 4.6 µs filters (pending)
+       now behind 16 µs and 4.6 µs filters. The node was the band bank's off plates (R33). On the
+       new unit (development runs of commit 9a2e021, forced window FREF 1-3 against TRACK's 4-8):
+       loop_window_shift −0.141 / +0.058 / +0.113 MHz and loop_first_cycles −0.031 / −0.064 /
+       +0.162 MHz (pending at tt and ff_cold), drift before the step +0.0006 / −0.0016 / −0.0002 UI
+       a cycle (loop_drift: met)
    * - R32
      - The bias has a second operating point (VBN 0.707 V, ring at 380 MHz).
      - high

@@ -93,35 +93,34 @@ change docs only.
 The loop bench (benches/loop) measures the blocks at the corner first: the TDC's code sweep gives
 its step and offset, and a tuning deck of the DCO with its loads gives the band, the fine code and
 the LSB as the mean step over 16 codes. The logic is compiled with N̂6, the TDC offset and the gains
-for that LSB, as calibration would set them. The whole deck then runs once, 356 DCO cycles with
-the logic co-simulated. The band comes from the register block's band override and the loop is
-opened by its open-loop override (both deposited in the registers); the state TRACK and the
-integrator, which have no override, are deposited (FINE and DITHER from the integrator, SEL
-following the predictor), the TDC window forced open for five
-reference cycles and then in TRACK's timing for six. ngspice pauses before the release edge, and
-release.py fits every edge of a ring node over the held-code cycles for the code that gives
-800 MHz, loads it into the integrator and moves FREF's later edges so that the phase error starts
-near zero; R_R is aligned two edges later. After three cycles in lock ngspice pauses again, FREF's
-delay steps by 0.15 UI across a sixth boundary, and the run goes on for 26 more cycles. At tt a
-copy with its preset 0.5 MHz off runs beside it, and its drift must exceed the loop_drift limit.
-The deck costs 2.8 / 2.1 / 4.0 s a DCO cycle and 16.8 / 12.6 / 23.7 minutes in CI beside the other
-corners and the block benches, with 1,304 MOS instances (ref_watch and the bias's filter), within
-the specification's 30 minutes a corner. After the run the loop model is started as the run was
-(its preset, its first phase error in lock, its drift as a frequency offset, the delays of the
-model bench's decks) and given the same step; model_agreement compares the two phase-error
-sequences.
+for that LSB, as calibration would set them, and reports them in its monitor log; the bench stops
+if they differ from those asked. The whole deck then runs once, 356 DCO cycles with the logic
+co-simulated and CKR reaching it 0.5 ns late, as a clock tree would deliver it (R34). The band
+comes from the register block's band override and the loop is opened by its open-loop override
+(both deposited in the registers); the state TRACK and the integrator, which have no override, are
+deposited (FINE and DITHER from the integrator, SEL following the predictor), the TDC window forced
+open for three reference cycles and then in TRACK's timing for five. ngspice pauses before the
+release edge, and release.py fits every edge of a ring node over the held-code cycles for the code
+that gives 800 MHz, loads it into the integrator and moves FREF's later edges so that the phase
+error starts near zero; R_R is aligned two edges later. After three cycles in lock ngspice pauses
+again, FREF's delay steps by 0.13 UI across a sixth boundary (FREF edge 14), and the run goes on for
+29 more cycles, whose phase errors up to edge 40 are read. At tt a copy with its preset 0.5 MHz off
+runs beside it, and its drift must exceed the loop_drift limit. Every band unit's inner node is
+saved, and the bench prints how far an off unit's node moved over the run. After the run the loop
+model is started as the run was (its preset, its first phase error in lock, its drift as a
+frequency offset, the delays of the model bench's decks) and given the same step; model_agreement
+compares the two phase-error sequences. At tt the power row sums the transistors' supply power
+over the held cycles, less the deck's stand-in for the logic's supply charge, and the logic's power
+from OpenSTA's report_power on its synthesised netlist with the run's toggle rates (`make power`).
 
-In the CI run every corner started in lock (phase error within 0.01 UI), and every count and sign
-was right, but the phase error came back inside 1/16 UI too late to hold 12 cycles (7 / 0 / 11):
-the DCO at a held code keeps speeding up over the run at tt and ss_hot (+0.17 / +0.34 MHz between
-the halves of the tuning cycles), and the loop's integrator follows that moving 800 MHz code after
-the step; at ss_hot the lock code moved by four codes around the step and the phase error stays at
--0.09 UI. Since the bias's filter the ss_hot and ff_cold presets drift by only +0.0005 and +0.0006
-UI a cycle (+0.0076 and +0.0014 before). The loop model, which has no such speed-up, disagrees by
-29.8 / 154.6 / 46.6 %. The lock transient of the tt run is doc/plots/lock_transient_tt_fcw8.png,
-drawn by `make loop` (benches/loop/main.py, the bench's own path) at commit bbe271b, before the
-bias's filter: every count and sign right, 4 cycles held at the end. The behavioural loop's lock
-from reset is doc/plots/lock_transient_behavioural_tt_fcw8.png.
+Since the band units hold no charge (R33) the ring is flat at a held code, and the loop holds lock
+after the step at ss_hot and ff_cold (RESULTS_LOCK). The earlier attempts' creep was the band bank,
+and their logic ran on the RTL's default gains and tt's TDC figures at every corner, because
+Icarus ignored the bench's instance parameters (doc/failures.md): the model, which ran the
+calibrated gains, disagreed by 30-155 %. RESULTS_AGREE The lock transient of the tt run is
+doc/plots/lock_transient_tt_fcw8.png, drawn by `make loop` (benches/loop/main.py, the bench's own
+path) at commit PLOT_COMMIT. The behavioural loop's lock from reset is
+doc/plots/lock_transient_behavioural_tt_fcw8.png.
 
 The model bench (benches/model, a signoff command bench over every block) measures the blocks at
 the corner through signoff's header and netlists, in the same run: the DCO with its real loads
@@ -159,8 +158,14 @@ loop's own latency. In its bench (benches/gaincal, 180 cases of residual, slide,
 figures) it takes at most 468 reference cycles, and in the rtl bench the loop locks from reset in
 668-742 cycles (cycle model, FCW 6, 7, 8). LOSS, an FCW change and an ACQUIRE without LOCKED for
 512 cycles return to the band search; a lost reference holds the codes until REF_LOST is cleared.
-The synthesis timing run (`make timing`) misses the 7.0 ns period by 5.5 ns (listed in
-`signoff/pending` as timing).
+The logic takes RV, the counter's capture, on CKR's falling edge, so the count it reads has
+settled whatever the clock tree's delay (R34). The synthesis timing run (`make timing`, Yosys onto
+the slow library, OpenSTA, 5% derate) misses the 7.0 ns period by 5.9 ns; rv's own paths meet it
+(setup +1.33 ns, hold +4.27 ns), but the count's arithmetic after the falling-edge register has
+only CKR's low time and reads -5.22 ns (development run of commit 31f13fc, listed in
+`signoff/pending` as timing). `make power` (the same netlist at the tt library, CKR at 100 MHz, the
+input toggle rates of a loop run's monitor log) reads 10.4 mW for the logic, 8.7 mW of it in the
+clock pins of 2,108 flops, against 9 mW for the whole IP.
 
 The DCO and its bias run from pins of their own (VDDA, VSSA): on the shared package return the
 TDC window's burst moved the ring by 0.8 MHz. `make pull` (codes held ~4 MHz above lock, FREF's
@@ -214,7 +219,7 @@ Both do all the set-up on a fresh machine of this project's kind (Debian and Pyt
 the EDA tools and the sky130A kit under `$PDK_ROOT` come with the machine):
 
     tools/setup.sh && make loop     # the main job: the loop bench's whole transistor run at tt,
-                                    # FCW 8 (tuning, cycles in lock, a 0.15 UI step, settling),
+                                    # FCW 8 (tuning, cycles in lock, a 0.13 UI step, settling),
                                     # each reference cycle's phase error, FINE and SEL as it goes,
                                     # and doc/plots/lock_transient_tt_fcw8.png
     tools/setup.sh && make test     # the tests: the logic's bench, the loop bench's measurement
@@ -225,7 +230,8 @@ doc/design_review.rst: `make loop-corners` (the same run at ss_hot and ff_cold),
 held ~4 MHz off lock at every corner, FREF's landing phase sliding over more than one UI, the pull
 in MHz a UI), `make loop-long` (800 DCO cycles from a 0.1 UI phase error to the lock detector's
 LOCK, tt) and `make loop-settle` (the run with fitted oscillator, counter and divider at every
-corner). `make model` runs the model bench outside signoff at ss_hot, FCW 8 (CORNER=tt FCW=6 for
+corner). `make loop CKR_DELAY=0.8n` delays CKR into the logic by another figure than the bench's
+0.5 ns. `make power` prints the logic's power (report_power at tt). `make model` runs the model bench outside signoff at ss_hot, FCW 8 (CORNER=tt FCW=6 for
 another) and draws doc/plots/phase_noise_ss_hot_fcw8.png. `make lock-behavioural` draws the
 behavioural loop's lock from reset in about two minutes.
 
