@@ -493,6 +493,27 @@ the loop's gains came out twice too high. The array also took the top code from 
 tt and loads the nodes with ~61 fF. Fix: the earlier array is back (commit 44c1361); the dco bench
 keeps the wider carry sweep. Open: R23 and R30 (signoff/pending: fine_dnl).
 
+**The like-pair array again, on the band unit without memory (not adopted).** The array of commit
+710f225 was put back on the DCO of commit ce9acca and run in the loop bench's tuning deck (the DCO
+with bias, predictor, divider and buffers, the bias started at its running mean, each code read
+from 15 to 40 ns) at every carry into bits 3 to 7 and at 2^k−1 → 2^k and 255−2^k → 256−2^k, and
+in the dco bench, at tt / ss_hot / ff_cold. In the tuning deck it is monotonic at every carry, with
+worst DNL 0.50 / 0.58 / 0.82 LSB (159 → 160, 79 → 80, 95 → 96) against 0.89 / 3.09 / 1.85 LSB
+for today's array, which is not monotonic at ss_hot and ff_cold. The top code falls to 1.03 /
+0.97 / 1.07 GHz from 1.32 / 1.22 / 1.41 GHz, and the tuning ratio to 2.63 / 2.54 / 2.62 from
+2.98 / 2.81 / 3.01. The dco bench reads 0.27 / 0.43 / 0.34 LSB at its carries, which miss the
+carries into bits 3 to 5 with one of bits 6 and 7 set, where the worst ones lie. It was not adopted, because the top code is 20-24%
+low (the pairs' fixed load, R30) and the DNL exceeds 0.5 LSB at ss_hot and ff_cold.
+
+The earlier failure in the tuning deck was an artefact of the simulator, not of the array or of
+the creep. That sweep ran outside signoff, where ngspice runs without `ngbehavior=hsa`. ngspice 45
+then gives every device inside a subcircuit the instance's m= in place of its own, once any
+instance of that subcircuit carries m= (1 where it has none), so the 16-LSB pair's MA (m=2)
+counted once and the pair was worth ~7 LSB. With signoff's .spiceinit the multipliers multiply,
+and the same deck reads the figures above. No block of today holds a device with m= inside a
+subcircuit that is instantiated with m=. A leaf that needs both must draw its parallel devices
+as separate instances, and a deck run outside signoff must load signoff's .spiceinit.
+
 **The sampler's sense stage hung at a sixth boundary (R24).** In the sense stage (pred_sense) the
 input device on the side that had begun to fall was cut off by a phase edge inside the slow
 aperture of its clock (~100 ps rise), so neither output had a pull-down and both sat near 0.9 V
