@@ -47,47 +47,50 @@ figures come from the loop model on the blocks measured at each corner, and its 
 noise are estimates from simulated sensitivities on the schematic until the DCO is drawn. Rows not
 met are listed, with their reasons, in `signoff/pending`, which CI prints; the review findings and
 their tests are in `doc/design_review.rst`, the design failures in `doc/failures.md`. The CI run
-below is `.ci/run` on a clean clone of commit 1053ddf with an empty HOME: 40 minutes 3 seconds on
-8 cores and 170 core-minutes, spec 37 of 54 items, the faults 3 of 3; its verdict was SIGNOFF FAIL
-only because the pending list still held the four model rows that it met, which commit 112a977
-removes. `.ci/run` on a clean clone of commit 112a977 with an empty HOME then gave exit 0,
-SIGNOFF OPEN (spec 37 of 50 items, the faults 3 of 3) in 38 minutes 35 seconds and 175
-core-minutes, with the same figures (the loop runs 15.2 / 11.4 / 21.0 minutes). Later commits
-change docs only.
+below is `.ci/run` on a clean clone of commit 31c3dab with an empty HOME (CI_SUMMARY). The loop
+bench's figures of that run are the same, to the last digit, as the development runs of commit
+9a2e021 (`signoff sim` of the loop bench at each corner), which has the same blocks and benches.
 
 | # | row (signoff) | limit | figure (tt / ss_hot / ff_cold) | status | run |
 |---|---|---|---|---|---|
-| 1 | dco_fmin | ≤ 0.6 GHz | 0.560 / 0.566 / 0.565 GHz | met on the schematic | dco bench (DCO with its real loads), CI run |
-| 1 | dco_fmax | ≥ 0.8 GHz | 0.882 / 0.874 / 0.868 GHz | met on the schematic | dco bench, CI run |
-| 1 | dco_overlap | ≥ 1 MHz | 28.3 / 26.1 / 34.8 MHz | met on the schematic | dco bench, CI run |
-| 2 | loop_bandwidth | 1.2–1.9 MHz | 1.421–1.535 / 1.387–1.512 / 1.305–1.679 MHz over FCW 6, 7, 8 | met (model) | model bench, CI run |
-| 2 | loop_peaking | ≤ 2 dB | ≤ 1.676 / ≤ 1.876 / ≤ 1.858 dB over FCW 6, 7, 8 | met (model) | model bench, CI run |
-| 3 | jitter | ≤ 15 ps rms | 7.48 ps at ss_hot, FCW 8 (8.64 at tt, 12.60 at ff_cold, not judged) | met (model, noise from the schematic) | model bench, CI run |
-| 4 | lock_time | ≤ 15 µs | 6.79–7.53 / 6.73–7.64 / 6.78–7.38 µs over FCW 6, 7, 8 | met (model) | model bench, CI run |
+| 1 | dco_fmin | ≤ 0.6 GHz | 0.564 / 0.555 / 0.560 GHz | met on the schematic | dco bench (DCO with its real loads), CI run |
+| 1 | dco_fmax | ≥ 0.8 GHz | 0.894 / 0.870 / 0.882 GHz | met on the schematic | dco bench, CI run |
+| 1 | dco_overlap | ≥ 1 MHz | 36.0 / 38.8 / 39.0 MHz | met on the schematic | dco bench, CI run |
+| 1 | dco_fmax_cold | ≥ 0.8 GHz at ss, −40 °C | 0.851 GHz | met on the schematic | dco bench at the crossing, CI run |
+| 1 | dco_overlap_cold | ≥ 1 MHz at ss, −40 °C | 32.7 MHz | met on the schematic | dco bench at the crossing, CI run |
+| 1 | dco_fmin_hot | ≤ 0.6 GHz at ff, 125 °C | 0.750 GHz (band 0 at FINE 0) | not met: the ring runs ~0.27% faster a °C (pending, the bias issue) | dco bench at the crossing, CI run |
+| 1 | dco_overlap_hot | ≥ 1 MHz at ff, 125 °C | 54.9 MHz | met on the schematic | dco bench at the crossing, CI run |
+| 1 | dco_top_cold | ≥ 0.8 GHz, drawn DCO at ss, −40 °C | — | not built: no layout (pending) | — |
+| 2 | loop_bandwidth | 1.2–1.9 MHz | 1.487–1.672 / 1.307–1.500 / 1.412–1.561 MHz over FCW 6, 7, 8 | met (model) | model bench, CI run |
+| 2 | loop_peaking | ≤ 2 dB | ≤ 1.661 / ≤ 1.705 / ≤ 1.815 dB over FCW 6, 7, 8 | met (model) | model bench, CI run |
+| 3 | jitter | ≤ 15 ps rms | 7.38 ps at ss_hot, FCW 8 (7.43 at tt, 9.84 at ff_cold, not judged) | met (model, noise from the schematic) | model bench, CI run |
+| 4 | lock_time | ≤ 15 µs | 6.57–7.39 / 6.57–6.67 / 6.57–6.81 µs over FCW 6, 7, 8 | met (model) | model bench, CI run |
 | 5 | quadrature | ±10 ps at 3σ | — | not built: the quad bench and the dcc | — |
-| 6 | ref_spur | ≤ −35 dBc | — | not met: read over the held cycles, and no run holds 12 (pending) | loop bench, CI run |
-| 7 | power | ≤ 9 mW | — | not met: the tt run holds no 12 cycles (pending) | loop bench, CI run |
-| S | jitter_stretch | ≤ 11 ps rms | 7.48 ps at ss_hot | met (model, noise from the schematic) | model bench, CI run |
-| — | loop_lock_tt | ≤ 15 µs | — (the phase error is back inside 1/16 UI for the last 7 cycles of the run) | not met (pending, attempts A1–A5) | loop bench, tt, CI run |
-| — | loop_lock | ≤ 15 µs | — / — / — (held 7 / 0 / 11 cycles at the end, 12 asked) | not met (pending) | loop bench, CI run |
+| 6 | ref_spur | ≤ −35 dBc | — / −55.9 / −54.9 dBc | not met at tt: read over the held cycles, and the tt run holds 11 (pending) | loop bench, CI run |
+| 7 | power | ≤ 9 mW | 16.3 mW (transistors 5.95, logic 10.38 by report_power) | not met: the logic's clock pins (pending, R35) | loop bench, tt, development run of commit 2223f65 (the CI run's tt holds 11 cycles and prints none) |
+| S | jitter_stretch | ≤ 11 ps rms | 7.38 ps at ss_hot | met (model, noise from the schematic) | model bench, CI run |
+| — | loop_lock_tt | ≤ 15 µs | — (11 cycles held, 12 asked) | not met (pending, attempts B1, B2) | loop bench, tt, CI run |
+| — | loop_lock | ≤ 15 µs | — / 0.13 / 0.12 µs (held 11 / 14 / 15 cycles) | not met at tt (pending) | loop bench, CI run |
 | — | loop_cycles | 0 | 0 / 0 / 0 | met | loop bench, CI run |
-| — | loop_cycles_run | ≥ 10 | 28 / 28 / 28 counted (10 / 22 / 6 of them sign-checked; at ss_hot beyond 1/16 UI, as no cycle reached 1/8) | met | loop bench, CI run |
-| — | model_agreement | ≤ 20 % | 29.8 / 154.6 / 46.6 % | not met: the transistors' ring keeps speeding up at a held code, the model's does not (pending) | loop bench with the loop model, CI run |
+| — | loop_cycles_run | ≥ 10 | 31 / 31 / 31 counted | met | loop bench, CI run |
+| — | model_agreement | ≤ 20 % | 19.2 / 21.7 / 23.9 % | not met at ss_hot and ff_cold (pending) | loop bench with the loop model, CI run |
 | — | logic_bench | 0 failures | 0 failures (4 listed misses: R1's 100 ps bound) | met | rtl bench, CI run |
 | — | logic_setup, logic_hold, logic_drc, logic_lvs | ≥ 0 ns, 0 | — | not built: the logic's OpenROAD flow | — |
 | — | review_case1, review_case3 (project) | 0 failures | 0 of 16, 0 of 8 | met | rtl bench, CI run |
 | — | review_case2, review_r6, review_r20 (project) | 0 failures | 0 of 4, 0 of 6, 0 of 2 | met | rtl bench, CI run |
 | — | logic_loss, logic_band_min, logic_fcw_port, logic_fcw_change, logic_cal_fail (project) | 0 failures | 0 each | met | rtl bench, CI run |
 | — | logic_reset (project) | 0 unknown outputs | 0 of 202 checks | met | reset test (Icarus), CI run |
-| — | gain_cal_bench (project) | 0 failures | 0 of 182 (N̂6 within 2.0%, K̂ within 2.6%, 1.45–1.55 MHz, ≤ 1.62 dB) | met | gaincal bench, CI run |
-| — | refwatch_bench (project) | 0 failures | 0 / 0 / 0 (REF_LOST 64.8–65.9 T_V after the last CKR, 61–65 µA at 0.8 GHz) | met on the schematic | refwatch bench, CI run |
-| — | loop_drift (project) | ±0.002 UI a cycle | +0.0026 / +0.0005 / +0.0006 | not met at tt (pending) | loop bench, CI run |
-| — | loop_preset_check (project) | 1 | 1 (the copy 0.5 MHz off drifts +0.0080 UI a cycle) | met | loop bench, tt, CI run |
-| — | loop_window_shift (project) | ±0.1 MHz | +0.39 / +0.82 / +0.17 MHz | not met (pending) | loop bench, CI run |
-| — | loop_first_cycles (project) | ±0.1 MHz | +0.17 / +0.34 / +0.004 MHz | not met at tt and ss_hot (pending) | loop bench, CI run |
-| — | review_case5 (project) | ≥ 20 % | 105.1 / 80.2 / 88.6 % (the model at twice the bandwidth against the model) | met | loop bench with the loop model, CI run |
-| — | model_budget_agree (project) | ≤ 25 % | 5.0 / 16.3 / 3.1 % (budget 9.07 / 8.70 / 12.99 ps against the model's 8.64 / 7.48 / 12.60) | met (model) | model bench, FCW 8, CI run |
-| — | review_r10 (project) | ≤ 11 ps rms | 9.62 ps at ss_hot, the worst of the lock code's fractions 0..7/8 | met (model) | model bench, CI run |
+| — | gain_cal_bench (project) | 0 failures | 0 of 182 | met | gaincal bench, CI run |
+| — | refwatch_bench (project) | 0 failures | 0 / 0 / 0 | met on the schematic | refwatch bench, CI run |
+| — | dco_creep (project) | ±0.1 MHz | +0.039 / +0.022 / −0.036 MHz over 450 ns at a held code (the larger of node B started high and low) | met on the schematic | dco bench, CI run |
+| — | dco_band_memory (project) | ±0.1 MHz | −0.124 / −0.034 / −0.144 MHz (from the band above less from below, 40 ns after) | not met: the bias's VBP filter holds a kick (pending) | dco bench, CI run |
+| — | loop_drift (project) | ±0.002 UI a cycle | +0.0006 / −0.0016 / −0.0002 | met | loop bench, CI run |
+| — | loop_preset_check (project) | 1 | 1 (the copy 0.5 MHz off drifts +0.0055 UI a cycle) | met | loop bench, tt, CI run |
+| — | loop_window_shift (project) | ±0.1 MHz | −0.141 / +0.058 / +0.113 MHz | not met at tt and ff_cold (pending) | loop bench, CI run |
+| — | loop_first_cycles (project) | ±0.1 MHz | −0.031 / −0.064 / +0.162 MHz | not met at ff_cold (pending) | loop bench, CI run |
+| — | review_case5 (project) | ≥ 20 % | 68.5 / 48.1 / 62.8 % (the model at twice the bandwidth against the model) | met | loop bench with the loop model, CI run |
+| — | model_budget_agree (project) | ≤ 25 % | 20.7 / 18.3 / 6.5 % (budget 8.97 / 8.73 / 10.49 ps against the model's 7.43 / 7.38 / 9.84) | met (model) | model bench, FCW 8, CI run |
+| — | review_r10 (project) | ≤ 11 ps rms | 9.45 ps at ss_hot, the worst of the lock code's fractions 0..7/8 | met (model) | model bench, CI run |
 | — | loop_cycles_total (project) | ≤ 360 | 356 DCO cycles a corner | met | loop bench, CI run |
 
 The loop bench (benches/loop) measures the blocks at the corner first: the TDC's code sweep gives
@@ -138,11 +141,11 @@ and again with the lock code's fraction moved by 1/8 to 7/8 of an LSB). Last, mo
 the phase noise by source through the loop's z-domain transfer with the calibrated gains and the
 pull curve's worst slope. Its figures, and the jitter, are estimates from simulated sensitivities:
 ngspice's devices are silent in transient. The jitter is on the schematic until the DCO is drawn.
-In the CI run every model row was met: 1.31-1.68 MHz and at most 1.88 dB over FCW 6, 7, 8 at the
-three corners, lock from reset in 6.7-7.6 µs, 7.48 ps at ss_hot (the budget 8.70 ps: DCO 8.52,
-TDC 1.39, fine step 1.10, FREF 0.07 ps, 16% apart), and 9.62 ps at the worst fraction (R10). The
-phase noise by source at ss_hot is doc/plots/phase_noise_ss_hot_fcw8.png (`make model`, commit
-1053ddf). Each call costs 2.4-3.3 minutes of measurement (8.2 at ff_cold, FCW 8, where the noise
+In the CI run of commit 31c3dab, on the new band bank, every model row was met: 1.31-1.67 MHz and
+at most 1.82 dB over FCW 6, 7, 8 at the three corners, lock from reset in 6.6-7.4 µs, 7.38 ps at
+ss_hot (the budget 8.73 ps, its DCO share 8.54 ps, TDC 1.37 ps, 18% apart), and 9.45 ps at the
+worst fraction (R10). The phase noise by source at ss_hot is doc/plots/phase_noise_ss_hot_fcw8.png
+(`make model`, commit 1053ddf, the old band bank). Each call costs 2.4-3.3 minutes of measurement (8.2 at ff_cold, FCW 8, where the noise
 deck's operating points need gmin stepping), and the three FCW runs of a corner run side by side.
 
 The bias's noise set the DCO's phase noise until this issue (-80 dBc/Hz at 1 MHz at tt, 45.9 ps of
@@ -178,7 +181,7 @@ schematic, in development runs unless a row names its run:
 
 | block | figure (tt / ss_hot / ff_cold) | bench |
 |---|---|---|
-| dco | fmin 0.560 / 0.566 / 0.565 GHz, fmax 0.882 / 0.874 / 0.868 GHz, overlap 28.3 / 26.1 / 34.8 MHz, top code 1.33 / 1.23 / 1.42 GHz, LSB 0.31 / 0.31 / 0.32 MHz, DNL 1.08 / 2.20 / 1.85 LSB, DCO power 1.92 / 1.74 / 2.08 mW (CI run of commit 1053ddf) | dco (with its real loads) |
+| dco | fmin 0.564 / 0.555 / 0.560 GHz, fmax 0.894 / 0.870 / 0.882 GHz, overlap 36.0 / 38.8 / 39.0 MHz, top code 1.313 / 1.220 / 1.398 GHz, bottom code 0.438 / 0.433 / 0.462 GHz, LSB 0.34 / 0.35 / 0.37 MHz, DNL 1.00 / 2.39 / 1.99 LSB, fine range 1.92 / 2.21 / 2.11 band steps, DCO power 1.88 / 1.74 / 2.08 mW; at ss, −40 °C the top code is 0.851 GHz, at ff, 125 °C the bottom 0.750 GHz; creep at a held code +0.039 / +0.022 / −0.036 MHz over 450 ns (CI run of commit 31c3dab) | dco (with its real loads) |
 | bias | VBN 0.918 / 0.975 / 0.884 V, 18.0 / 20.4 / 16.8 µA, 0.15 mW, one operating point (commit d8f3683); with the RC filters (commit 222ddc2) the operating point within 0.01 mV of that, settles to 1% in 0.118 / 0.147 / 0.090 µs from EN (0.184 at ss, −40 °C), 1 V/µs and 1 V/ns supply ramps reach it at every corner; the second-point run misses at ss_hot (pending bias_filter) | bias (run.sh) |
 | predictor | worst FREFD-to-BIN 0.62 / 1.11 / 0.48 ns for FREF on a sixth boundary (0.375 ns asked), after the sense stage's keepers | predictor (pred_boundary) |
 | retimer | 96 boundary cases a corner with BIN up to FREFD + 1 ns: one CKR an edge, BINL right; CKR lags FREFD 1.31-2.32 / 1.43-2.44 / 1.23-2.23 T_V at 0.8 GHz | retimer |
