@@ -47,7 +47,7 @@ figures come from the loop model on the blocks measured at each corner, and its 
 noise are estimates from simulated sensitivities on the schematic until the DCO is drawn. Rows not
 met are listed, with their reasons, in `signoff/pending`, which CI prints; the review findings and
 their tests are in `doc/design_review.rst`, the design failures in `doc/failures.md`. The CI run
-below is `.ci/run` on a clean clone of commit 31c3dab with an empty HOME (CI_SUMMARY). The loop
+below is `.ci/run` on a clean clone of commit 31c3dab with an empty HOME (exit 0, SIGNOFF OPEN: spec 42 of 56 items, the faults 3 of 3; 56 minutes 45 seconds on 8 cores and 216 core-minutes, with development runs beside it for its last 33 minutes, so over the 50-minute aim). The loop
 bench's figures of that run are the same, to the last digit, as the development runs of commit
 9a2e021 (`signoff sim` of the loop bench at each corner), which has the same blocks and benches.
 
@@ -117,12 +117,12 @@ over the held cycles, less the deck's stand-in for the logic's supply charge, an
 from OpenSTA's report_power on its synthesised netlist with the run's toggle rates (`make power`).
 
 Since the band units hold no charge (R33) the ring is flat at a held code, and the loop holds lock
-after the step at ss_hot and ff_cold (RESULTS_LOCK). The earlier attempts' creep was the band bank,
+after the step at ss_hot and ff_cold (14 and 15 cycles held, 12 asked); at tt it holds 11, with three cycles one TDC level outside 1/16 UI. The earlier attempts' creep was the band bank,
 and their logic ran on the RTL's default gains and tt's TDC figures at every corner, because
 Icarus ignored the bench's instance parameters (doc/failures.md): the model, which ran the
-calibrated gains, disagreed by 30-155 %. RESULTS_AGREE The lock transient of the tt run is
+calibrated gains, disagreed by 30-155 %. With the logic's parameters reaching it the model agrees within 19.2 / 21.7 / 23.9 % (CI run). The lock transient of the tt run is
 doc/plots/lock_transient_tt_fcw8.png, drawn by `make loop` (benches/loop/main.py, the bench's own
-path) at commit PLOT_COMMIT. The behavioural loop's lock from reset is
+path) from the monitor log of the tt run of commit 9a2e021 (plot_lock.py). The behavioural loop's lock from reset is
 doc/plots/lock_transient_behavioural_tt_fcw8.png.
 
 The model bench (benches/model, a signoff command bench over every block) measures the blocks at
