@@ -32,17 +32,17 @@ xtp dpt VBP VDDT VDDT sky130_fd_pr__pfet_01v8 L=1 W=56 nf=1 ad=16.24 as=16.24 pd
 * ---------------------------------------------------------------------------------------------------
 * Second operating point
 * ---------------------------------------------------------------------------------------------------
-* With second = 1 the bias is held for 20 ns at the point that R32 reported (VBN 0.707 V, VBP 0.655 V,
-* the reference at ~1/10 of its current), then let go over ~2 ns. The start-up is free throughout, so
-* su at the release shows whether the detector saw the point.
+* With second = 1 the bias is held for 20 ns at the point that R32 reported (VBN 0.707 V, VBP 0.655 V),
+* with the reference's nb at 0.707 V as well (a fraction of its current), then let go over ~2 ns. The
+* start-up is free throughout, so su at the release shows whether the detector saw the point.
 .param ghold={second*0.1} thold=20n
 bh1 VBN sp_n i=v(VBN,sp_n)*ghold*exp(-max(0,time-thold)/0.4n)
-bh3 xbias.bn sp_n i=v(xbias.bn,sp_n)*ghold*exp(-max(0,time-thold)/0.4n)
+bh3 xbias.nb sp_n i=v(xbias.nb,sp_n)*ghold*exp(-max(0,time-thold)/0.4n)
 bh4 VBP sp_p i=v(VBP,sp_p)*ghold*exp(-max(0,time-thold)/0.4n)
 
-* loop-break sweep: bn forced through 1 S, so i(vforce) is the loop's surplus at each bn
+* loop-break sweep: nb forced through 1 S, so i(vforce) is the loop's surplus at each nb
 .param gforce=0
-bforce xbias.bn vf i=v(xbias.bn,vf)*gforce
+bforce xbias.nb vf i=v(xbias.nb,vf)*gforce
 vforce vf 0 0
 vspn sp_n 0 0.707
 vspp sp_p 0 0.655
@@ -83,10 +83,10 @@ set vbp0 = $&vbp_v
 * ---------------------------------------------------------------------------------------------------
 * Operating points of the loop
 * ---------------------------------------------------------------------------------------------------
-* The surplus current at bn changes sign once for each operating point between 0 and 1.3 V.
+* The surplus current at nb changes sign once for each operating point between 0 and 1.7 V.
 alterparam gforce=1
 reset
-dc vforce 0 1.3 2m
+dc vforce 0 1.7 2m
 let surplus = i(vforce)
 let sgn = surplus gt 0
 let flips = sgn[1,length(sgn)-1] - sgn[0,length(sgn)-2]
@@ -187,6 +187,25 @@ foreach k 1 2 3 4
   if fail > 0
     echo "bias: run $run missed the operating point or the 0.3 us settling"
   end
+end
+* ---------------------------------------------------------------------------------------------------
+* Temperature
+* ---------------------------------------------------------------------------------------------------
+* The reference and the tails' currents at -40, 27 and 125 C. The current falls as the ring at a fixed
+* current speeds up; the ring's own drift at a held code is the dco bench's temp_drift_pct. The
+* temperature is set after each reset, which restores the deck's own.
+alterparam vstart=$vsup
+alterparam second=0
+foreach t -40 27 125
+  reset
+  set temp = $t
+  op
+  let iref_ua = @m.xbias.xm1.msky130_fd_pr__nfet_01v8[id]*1e6
+  let tail_n_ua = abs(i(vdn))/3*1e6
+  let tail_p_ua = abs(i(vdp))/3*1e6
+  let vbn_v = v(VBN)
+  let vbp_v = v(VBP)
+  echo temp_table $t $&iref_ua $&tail_n_ua $&tail_p_ua $&vbn_v $&vbp_v
 end
 .endc
 .end

@@ -40,10 +40,11 @@ cckvb CKVB 0 20f
 * ---------------------------------------------------------------------------------------------------
 * Second operating point
 * ---------------------------------------------------------------------------------------------------
-* As in bias.sp: held at VBN 0.707 V, VBP 0.655 V for thold with the ring running, start-up free.
+* As in bias.sp: held at VBN 0.707 V, VBP 0.655 V (nb 0.707 V) for thold with the ring running,
+* start-up free.
 .param ghold={second*0.1}
 bh1 VBN sp_n i=v(VBN,sp_n)*ghold*exp(-max(0,time-thold)/0.4n)
-bh3 xbias.bn sp_n i=v(xbias.bn,sp_n)*ghold*exp(-max(0,time-thold)/0.4n)
+bh3 xbias.nb sp_n i=v(xbias.nb,sp_n)*ghold*exp(-max(0,time-thold)/0.4n)
 bh4 VBP sp_p i=v(VBP,sp_p)*ghold*exp(-max(0,time-thold)/0.4n)
 vspn sp_n 0 0.707
 vspp sp_p 0 0.655

@@ -557,11 +557,62 @@ end
 alterparam hop=0
 
 * ---------------------------------------------------------------------------------------------------
+* Held code over temperature
+* ---------------------------------------------------------------------------------------------------
+* The held band at FINE 128 at -40, 27 and 125 C, on the corner's process and supply, the bias held at
+* its own operating point at each temperature. The drift is the half-span over the mean of the
+* extremes. The temperature is set after each reset, which restores the deck's own.
+let ftemp = vector(3)*0
+let temp_ok = 0
+let k = 0
+foreach t -40 27 125
+  alterparam hold=0
+  reset
+  set temp = $t
+  op
+  set oprun = $curplot
+  let vbn1 = v(VBN)
+  let vbp1 = v(VBP)
+  set vbn1 = $&vbn1
+  set vbp1 = $&vbp1
+  setplot $store
+  destroy $oprun
+  alterparam vbn_hold=$vbn1
+  alterparam vbp_hold=$vbp1
+  alterparam hold=1
+  reset
+  set temp = $t
+  let tstop = $tset + 12/(0.8*fmid)
+  tran $&tstep $&tstop 0 $&tstep
+  set run = $curplot
+  let t1 = 0
+  let t2 = 0
+  meas tran t1 when v(CKV)=$vh rise=1 td=$tset
+  meas tran t2 when v(CKV)=$vh rise=11 td=$tset
+  let fr = 0
+  if t2 > t1
+    let fr = 10/(t2 - t1)/1e6
+  end
+  set fr = $&fr
+  setplot $store
+  destroy $run
+  echo temp_table $t $fr
+  let ftemp[k] = $fr
+  if $fr > 0
+    let temp_ok = temp_ok + 1
+  end
+  let k = k + 1
+end
+alterparam vbn_hold=$vbn0
+alterparam vbp_hold=$vbp0
+
+* ---------------------------------------------------------------------------------------------------
 * Figures
 * ---------------------------------------------------------------------------------------------------
 * Figures that cannot be formed are left out, so their rows read "not measured": the band step and
 * fine-over-step with one band in reach, the creep when a window's crossings were not found, and the
-* band memory when either run gave no 10 periods.
+* band memory when either run gave no 10 periods, and the drift over temperature when one of its runs
+* gave none.
 let b = 0
 repeat 32
   let fa = f0[b]/1e6
@@ -601,6 +652,16 @@ if mem_ok[0] = 1 & mem_ok[1] = 1
   let band_memory_mhz = fm[0] - fm[1]
   echo band_memory_band = $&mband
   echo band_memory_mhz = $&band_memory_mhz
+end
+if temp_ok = 3
+  let temp_m40_mhz = ftemp[0]
+  let temp_27_mhz = ftemp[1]
+  let temp_125_mhz = ftemp[2]
+  let temp_drift_pct = 100*(vecmax(ftemp) - vecmin(ftemp))/(vecmax(ftemp) + vecmin(ftemp))
+  echo temp_m40_mhz = $&temp_m40_mhz
+  echo temp_27_mhz = $&temp_27_mhz
+  echo temp_125_mhz = $&temp_125_mhz
+  echo temp_drift_pct = $&temp_drift_pct
 end
 .endc
 .end
