@@ -576,13 +576,16 @@ bench at the corner named.
        the band reached from above and below, read 40 ns after), development runs of commit
        27e4bdb at tt / ss_hot / ff_cold / ss, −40 °C / ff, 125 °C: creep +0.039 / +0.022 /
        −0.036 / +0.064 / −0.012 MHz (met; the old unit +1.36 MHz at tt); band memory −0.124 /
-       −0.034 / −0.144 / −0.236 / −0.167 MHz (not met, 0.735 MHz on the old unit at tt). The
-       memory left is the bias's: a band change kicks VBP through the P tails' gate-drain
-       capacitance and its 4.6 µs filter holds the kick (held-code deck at tt, band 20 from 21 and
-       from 19: VBP +0.07 / −0.03 mV, −0.065 / +0.083 MHz). A pull-down on the off unit's inner
-       node was tried and changed nothing (−0.116 MHz at tt), so it was taken out. Pending for the
-       bias issue (the bias is redesigned there). In the loop deck an off unit's inner node moves
-       ≤ 0.5 mV over the run (plate_move_mv).
+       −0.034 / −0.144 / −0.236 / −0.167 MHz (0.735 MHz on the old unit at tt). The memory left
+       was the bias's: a band change kicks VBP through the P tails' gate-drain capacitance and its
+       filter holds the kick (held-code deck at tt, band 20 from 21 and from 19: VBP +0.07 /
+       −0.03 mV, −0.065 / +0.083 MHz). A pull-down on the off unit's inner node changed nothing
+       and was taken out. With the new bias and VBP's capacitor at 14.4 pF (development runs of
+       commit 020c049 at tt / ss_hot / ff_cold / ss, −40 °C / ff, 125 °C): creep +0.012 / +0.010 /
+       +0.072 / +0.029 / +0.021 MHz, band memory −0.075 / −0.015 / +0.011 / +0.066 / −0.133 MHz,
+       met at the three corners; the fast-and-hot crossing is over 0.1 (pending:
+       band_memory_hot). In the loop deck an off unit's inner node moves ≤ 0.5 mV over the run
+       (plate_move_mv).
    * - R34
      - The logic registers RV on the CKR edge at which the counter moves it.
      - high
@@ -602,8 +605,12 @@ bench at the corner named.
    * - R36
      - A held band survives ~12 °C of drift.
      - high
-     - the bias issue (a ring flat over temperature), then a band step in TRACK (the logic issue).
-     - not built (pending)
+     - a threshold-referenced bias whose current falls as the ring at a fixed current speeds up
+       (blocks/bias.spice); then a band step in TRACK (the logic issue).
+     - dco bench row dco_temp_drift (the held band at FINE 128 at −40, 27 and 125 °C) and the
+       held-code decks of doc/failures.md: 808 / 797 / 813 MHz at −40 / 27 / 125 °C at tt (±1.0%),
+       ±1.8% at ss, ±1.3% at ff, against ±2.5%. The model's ramp rows and the band step in TRACK
+       are open (pending: R36)
    * - R37
      - An FCW written in HOLD keeps the old calibration.
      - medium
@@ -617,12 +624,13 @@ bench at the corner named.
    * - R39
      - The range's extremes are at the crossings, because the ring runs faster hot.
      - high
-     - the locked crossing rows; the bias issue flattens the ring over temperature.
-     - dco bench at ss, −40 °C and ff, 125 °C now runs clean (every meas checked, the sweep's
-       bounds adapt), development runs of commit 27e4bdb: dco_fmax_cold 0.851 GHz and
-       dco_overlap_cold 32.7 MHz (met), dco_overlap_hot 54.9 MHz (met), dco_fmin_hot 0.750 GHz
-       against 0.6 (not met: band 0 at FINE 0 runs at 0.750 GHz, pending for the bias issue);
-       the drawn DCO's dco_top_cold waits for the layout
+     - the locked crossing rows; the bias holds the ring within ±2% over temperature, so the
+       range's extremes are ss_hot's top and ff_cold's bottom again.
+     - dco bench at ss, −40 °C and ff, 125 °C (every meas checked, the sweep's bounds adapt),
+       development runs of commit 020c049: dco_fmax_cold 0.848 GHz, dco_overlap_cold 26.2 MHz,
+       dco_fmin_hot 0.519 GHz (0.750 before the new bias), dco_overlap_hot 72.6 MHz, all met. The
+       top code at the slowest point is 1.04 GHz (ss, −40 °C) against the 1.4 GHz that extraction
+       would need (pending: dco_top); the drawn DCO's dco_top_cold waits for the layout
    * - P18
      - The loop bench compiled the logic with ``-P logic_cosim.u_logic.NAME``, which Icarus ignores,
        so every transistor run ran the RTL's default gains (ALPHA 1318, RHO 497) and tt's TDC

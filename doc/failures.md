@@ -764,6 +764,33 @@ us) holds the kick; the ring reads -0.065 / +0.083 MHz against the band started 
 by less than 0.05 mV. The kick scales with the tails' gate-drain capacitance over the filter's, so
 the bias that the next issue builds must take it (the row dco_band_memory stays pending).
 
+**The ring ran 0.27% faster a degree C: the bias's current rose with temperature.** Held-code decks
+(bias, DCO with its loads, band 20, FINE 92, each temperature with the bias at its own operating
+point, development runs on commit 88ca422's blocks) read 801.7 / 1001 MHz at 27 / 125 C at tt; the
+beta multiplier's current rose 64 / 82 / 112 uA (whole bias) at -40 / 27 / 125 C. Two facts set the
+fix. The ring itself, fed a fixed current, still runs 20% faster from -40 to 125 C (768 / 817 /
+921 MHz at tt, 653 / 770 MHz at ss, 896 / 1113 MHz at ff), and its frequency follows only the square
+root of the current (742 / 817 / 875 MHz at 15 / 18 / 21 uA), so the current must fall about 2,250
+ppm a degree C. And the kit's xhigh_po resistor has a behavioural body in ngspice, whose model
+temperature coefficient (-2,470 ppm) is not applied: its simulated resistance is flat (7,862 / 7,867
+/ 7,835 Ohm at -40 / 27 / 125 C), so a reference built on it is tuned to a coefficient the silicon
+does not have. Fix: a threshold-referenced core (M1's VGS in weak inversion over a high_po resistor,
+whose +514 ppm the kit models), with its output diodes on twice the core's current. Attempts in the
+same decks: M1 at W/L 20 (0.8 V of VGS, near its zero-coefficient point) ran +25% hot; W/L 80 ran
++4.5% at 125 C; 320 ran +1.3 / +2.0% at -40 / 125 C at tt but +3.0% at ss; 480 at L 1 held +-1.3%
+at every process, but its 4 pF gate put na's pole near nb's and the core oscillated from its
+operating point (a transient from the op left it in ~100 ns); W/L 240/0.5 with 1 pF on nb holds the
+ring at 808 / 797 / 799 / 813 MHz at -40 / 27 / 85 / 125 C at tt, 644 / 647 / 655 / 667 MHz at ss and
+1022 / 1002 / 1004 / 1029 MHz at ff (held-code decks). A share of n-diffusion resistor (+1,440 ppm) in
+XR moved the hot end by less than 0.7%, because the ring's own coefficient rises as its current
+falls. Two more faults came with the new core: the mirrors on pg are LVT (a standard PMOS diode
+left M2 no headroom), so pg sits at 0.8-1.4 V and the fast start's NMOS gate switch no longer passed
+it (VBN reached its point only after 0.5 us); the switch is now a transmission gate. The band memory
+that VBP's filter held (above) fell to -0.075 MHz at tt with VBP's capacitor at 14.4 pF, and the P
+side's fast-start copies went from x8 to x20 with switches of 4 um, so the start from EN settles in
+0.19 / 0.26 / 0.14 / 0.28 us at tt / ss_hot / ff_cold / ss_cold (bias bench, development runs of
+commit 020c049).
+
 **The loop bench's logic ran on the RTL's default parameters.** The bench compiled the logic with
 `iverilog -P logic_cosim.u_logic.ALPHA=...`, but Icarus takes -P for the root module's parameters
 only and ignores the rest without a word: every transistor run so far (attempts A1-A5 and every CI
