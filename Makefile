@@ -15,7 +15,7 @@
 #                   the committed log of the tt loop run in tests/cases)
 #   make model      the model bench at ss_hot, FCW 8 (blocks measured, loop model, budget) and the
 #                   phase-noise-by-source PNG; CORNER=tt FCW=6 for another
-#   make measure    tests of the loop bench's own measurements
+#   make measure    tests of the benches' own measurements (loop bench, power, drift and ramp)
 #   make signoff    signoff run signoff/adpll.toml (the project's sign-off)
 #   make test       what CI runs: netlists, the logic's bench, the measurement tests, then the sign-off
 SHELL       := /bin/bash
@@ -99,6 +99,7 @@ model: cells
 measure:
 	$(PYTHON) tests/loop_measure.py
 	$(PYTHON) tests/power_measure.py
+	$(PYTHON) tests/model_ramp.py
 
 signoff: cells
 	signoff run signoff/adpll.toml

@@ -188,6 +188,17 @@ def bandwidth(f, h):
     return float(np.exp(np.log(f[i]) + frac * np.log(f[i + 1] / f[i]))), float(db.max())
 
 
+def worst_pull(loop, f):
+    """The closed loop at each end of the pull's slope, as (bw, peak, slope, H, 1 - H, pole), and
+    the end that peaks more. A positive slope (frequency up as the ring's phase at FREF advances)
+    takes from the proportional gain."""
+    cases = []
+    for slope in loop["pull"]:
+        h, e, pole = closed_loop(loop, slope, f)
+        cases.append((*bandwidth(f, h), slope, h, e, pole))
+    return max(cases, key=lambda c: c[1]), cases
+
+
 # ------------------------------------------------------------------------------------------------
 # Sources, time at the DCO, one-sided s^2/Hz
 # ------------------------------------------------------------------------------------------------
@@ -273,16 +284,11 @@ def budget(params, gains, model_jitter, plot_path):
     f = np.geomspace(1e3, F_HI, 6000)
     f_out = loop["f_v"] / OUT_DIVIDE
 
-    # loop without pull, then at each end of the pull's slope. A positive slope (frequency up as
-    # the ring's phase at FREF advances) takes from the proportional gain; the end that peaks more
-    # is the worst case and sets the sources' transfers.
+    # loop without pull, then at each end of the pull's slope; the end that peaks more is the worst
+    # case and sets the sources' transfers
     h0, _, pole0 = closed_loop(loop, 0.0, f)
     bw0, peak0 = bandwidth(f, h0)
-    cases = []
-    for slope in loop["pull"]:
-        h, e, pole = closed_loop(loop, slope, f)
-        cases.append((*bandwidth(f, h), slope, h, e, pole))
-    bw, peak, slope, h, e, pole = max(cases, key=lambda c: c[1])
+    (bw, peak, slope, h, e, pole), cases = worst_pull(loop, f)
     pole = max(pole0, *(c[-1] for c in cases))
     prop = hz_per_ui(loop, loop["alpha"])
 

@@ -5,7 +5,9 @@
 // The phase theta counts P0's rising edges (P_k rises at theta = m + k/6). The frequency is
 // piecewise constant:
 //   f = (f_code(BAND, FINE, DITHER) + df_pull(phi_ref) + df_flicker + df_extra) * m_cycle
-//   f_code   = the band's fine curve at FINE, plus DITHER * DITHER_LSB local LSBs
+//   f_code   = the band's fine curve at FINE, plus DITHER * DITHER_LSB local LSBs, with the
+//              drift: f = speed (f_128 + span (f_curve - f_128)), speed = s(temp_c) + KV_PER_V
+//              (vdda_v - VDDA_V), s and span piecewise linear in the held-code reads DRIFT_*
 //   df_pull  = sum_h c_h cos(2 pi h phi_ref) + s_h sin(2 pi h phi_ref), phi_ref = frac(theta) at
 //              the last FREF edge
 //   m_cycle  = 1 / (1 + f sigma_T g), drawn at each rising edge (white FM), with
@@ -13,7 +15,8 @@
 //   df_flicker: a bank of first-order lowpass processes, 3 a decade, whose sum has the one-sided
 //              density 2 a3 / df (Hz^2/Hz), stepped at each FREF edge and scaled by f / f0
 // Bands without a fine curve take the nearest measured band's curve, its steps scaled by
-// (f_band / f_measured)^K_EXP.
+// (f_band / f_measured)^K_EXP. The speed scales every code alike, so the LSB follows the ring,
+// and span adds the LSB's own scaling beyond it.
 module dco_model #(
   parameter int SEED = 1
 );
@@ -34,6 +37,8 @@ module dco_model #(
   bit      noise_on = 1'b1;
   int      band_q = 0, fine_q = 128;
   bit      dither_q = 1'b0;
+  real     temp_c = T_CORNER_C;            // die temperature (C) and VDDA (V), set by the testbench
+  real     vdda_v = VDDA_V;
   longint unsigned rs;
 
   // ---------------------------------------------------------------- random numbers
@@ -59,6 +64,9 @@ module dco_model #(
     assert (FINE_CODES[0] == 0 && FINE_CODES[NFC-1] == 255)
       else $fatal(1, "dco_model: the fine curves must span codes 0 to 255");
     assert (DITHER_LSB >= 0.0 && DITHER_LSB < 4.0) else $fatal(1, "dco_model: DITHER_LSB %g", DITHER_LSB);
+    for (int i = 0; i < NDT; i++)
+      assert (DRIFT_SPEED[i] > 0.2 && DRIFT_SPEED[i] < 5.0 && DRIFT_SPAN[i] > 0.2 && DRIFT_SPAN[i] < 5.0)
+        else $fatal(1, "dco_model: drift read %0d: speed %g, span %g", i, DRIFT_SPEED[i], DRIFT_SPAN[i]);
   end
 
   // ---------------------------------------------------------------- tuning
@@ -84,14 +92,48 @@ module dco_model #(
     return best;
   endfunction
 
+  // drift with temperature, the table's end segments carried on beyond it
+  function automatic real drift_at(input real t, input bit of_span);
+    int  i;
+    real y0, y1;
+    if (NDT == 1) return 1.0;
+    i = 0;
+    while (i < NDT - 2 && DRIFT_T[i+1] < t) i++;
+    y0 = of_span ? DRIFT_SPAN[i] : DRIFT_SPEED[i];
+    y1 = of_span ? DRIFT_SPAN[i+1] : DRIFT_SPEED[i+1];
+    if (t == DRIFT_T[i+1]) return y1;
+    return y0 + (t - DRIFT_T[i]) / (DRIFT_T[i+1] - DRIFT_T[i]) * (y1 - y0);
+  endfunction
+
+  function automatic real speed();
+    return drift_at(temp_c, 1'b0) + KV_PER_V * (vdda_v - VDDA_V);
+  endfunction
+
   // frequency at a band and a fractional fine code, DITHER low
+  // (at the corner's temperature both factors are exactly 1, so the other modes are unchanged)
   function automatic real f_fine(input int band, input real code);
     int  j;
-    real scale;
+    real scale, span;
     j = nearest_fine_band(band);
-    if (FINE_BANDS[j] == band) return curve(j, code);
-    scale = (BAND_HZ[band] / BAND_HZ[FINE_BANDS[j]]) ** K_EXP;
-    return BAND_HZ[band] + scale * (curve(j, code) - curve(j, 128.0));
+    span = drift_at(temp_c, 1'b1);
+    if (FINE_BANDS[j] == band && span == 1.0) return speed() * curve(j, code);
+    if (FINE_BANDS[j] == band) return speed() * (curve(j, 128.0) + span * (curve(j, code) - curve(j, 128.0)));
+    scale = span * (BAND_HZ[band] / BAND_HZ[FINE_BANDS[j]]) ** K_EXP;
+    return speed() * (BAND_HZ[band] + scale * (curve(j, code) - curve(j, 128.0)));
+  endfunction
+
+  // the fractional code of a band that runs at f, 8 codes in from either rail; -1 outside that
+  function automatic real code_for(input int band, input real f);
+    real lo, hi, mid;
+    lo = 8.0;
+    hi = 247.0;
+    if (f < f_fine(band, lo) || f > f_fine(band, hi)) return -1.0;
+    repeat (40) begin
+      mid = 0.5 * (lo + hi);
+      if (f_fine(band, mid) < f) lo = mid;
+      else hi = mid;
+    end
+    return 0.5 * (lo + hi);
   endfunction
 
   // local LSB: the mean step over 16 codes about the code

@@ -1,6 +1,6 @@
 `timescale 1ps/1ps
 // =================================================================================================
-// model_tb.sv   testbench of the loop model: lock, tones, jitter, step
+// model_tb.sv   testbench of the loop model: lock, tones, jitter, step, ramp
 // =================================================================================================
 // Run by model/run_model.py, which passes the mode and its counts as plusargs and reads the
 // "name = value" lines and the files written in the folder the model runs in.
@@ -13,8 +13,8 @@ module model_tb #(
 );
   import plant::*;
 
-  localparam logic [3:0] R_STATUS = 4'd1, R_FCW = 4'd2, R_KDCO = 4'd9, R_N6 = 4'd10,
-                         R_ALPHA = 4'd14, R_RHO = 4'd15;
+  localparam logic [3:0] R_STATUS = 4'd1, R_FCW = 4'd2, R_OVR = 4'd3, R_ALPHA_OVR = 4'd6,
+                         R_RHO_OVR = 4'd7, R_KDCO = 4'd9, R_N6 = 4'd10, R_ALPHA = 4'd14, R_RHO = 4'd15;
   localparam int PRESET_EDGE = 3;      // CKR edge after which the step mode's registers are deposited
 
   loop_top #(.INV_N6(INV_N6), .TDC_OFS(TDC_OFS), .ALPHA(ALPHA), .RHO(RHO), .SEED(SEED)) top ();
@@ -23,6 +23,7 @@ module model_tb #(
   int    fcw, lock_max, settle, record, dco_noise, fref_noise;
   real   shift_lsb;
   int    failures = 0;
+  logic [15:0] alpha_cal, rho_cal;     // the gains of the lock from reset
 
   // ---------------------------------------------------------------- register port
   // as a master on its own clock: fields set, REQ up, wait for ACK, REQ down, wait for ACK to fall
@@ -72,6 +73,8 @@ module model_tb #(
     $display("lock_cycles = %0d", n);
     reg_read(R_STATUS, st);
     reg_read(R_ALPHA, ga); reg_read(R_RHO, gr); reg_read(R_KDCO, kd); reg_read(R_N6, n6);
+    alpha_cal = ga;
+    rho_cal   = gr;
     fsum = 0.0;
     f_lock = 0.0;
     for (int i = 0; i < 256; i++) begin
@@ -155,10 +158,101 @@ module model_tb #(
     $fclose(fd);
   endtask
 
+  // ---------------------------------------------------------------- tones: FREF's phase modulated
+  task automatic tones_run();
+    int  fd, n;
+    real f, a, ph;
+    fd = $fopen("tones.txt", "r");
+    if (fd == 0) $fatal(1, "model_tb: no tones.txt");
+    n = 0;
+    while ($fscanf(fd, "%f %f %f", f, a, ph) == 3) begin
+      assert (n < top.MAX_TONES && f > 0.0 && f < 0.5 * F_REF_HZ && a >= 0.0)
+        else $fatal(1, "model_tb: tone %0d at %g Hz, %g ps", n, f, a);
+      top.tone_hz[n] = f; top.tone_ps[n] = a; top.tone_rad[n] = ph; n++;
+    end
+    $fclose(fd);
+    top.n_tones  = n;
+    top.mod_from = top.k_edge + 2;
+    repeat (settle) tick();
+    fd = $fopen("ref.txt", "w");
+    $fdisplay(fd, "# FREF edge, DCO phase at it (UI), modulation (ps), phi_e (sixths x 256), LOCK");
+    for (int i = 0; i < record; i++) begin
+      $fdisplay(fd, "%0d %0.9f %0.6f %0d %0d", top.k_edge, top.th_fref, top.d_mod, top.phi_e, top.lock);
+      tick();
+    end
+    $fclose(fd);
+  endtask
+
+  // ---------------------------------------------------------------- ramp mode: drift after lock
+  // the plant that a lock at FCW f_R meets now: the band held if its fine range holds the
+  // frequency, else the nearest band that does
+  task automatic lock_point(input int band_held, output int b, output real code, output real k);
+    real f;
+    f = real'(fcw) * F_REF_HZ;
+    b = band_held;
+    code = top.u_dco.code_for(b, f);
+    for (int d = 1; d < 32 && code < 0.0; d++)
+      for (int s = -1; s <= 1; s += 2)
+        if (code < 0.0 && band_held + s * d >= 0 && band_held + s * d < 32) begin
+          b = band_held + s * d;
+          code = top.u_dco.code_for(b, f);
+        end
+    if (code < 0.0) b = -1;
+    k = (b < 0) ? 0.0 : top.u_dco.lsb(b, code);
+  endtask
+
+  // temperature and VDDA from the corner's to the ends given, each at its own rate, then held;
+  // with +tones_end the tones run there on the gains of the lock from reset
+  task automatic ramp_run();
+    real temp_end, vdda_end, k;
+    int  temp_cycles, vdda_cycles, hold, n, fd, b, tones_end;
+    real code;
+    temp_end = T_CORNER_C; vdda_end = VDDA_V; temp_cycles = 0; vdda_cycles = 0; hold = 2000; tones_end = 0;
+    void'($value$plusargs("temp_end=%f", temp_end));
+    void'($value$plusargs("vdda_end=%f", vdda_end));
+    void'($value$plusargs("temp_cycles=%d", temp_cycles));
+    void'($value$plusargs("vdda_cycles=%d", vdda_cycles));
+    void'($value$plusargs("hold=%d", hold));
+    void'($value$plusargs("tones_end=%d", tones_end));
+    assert (temp_cycles >= 0 && vdda_cycles >= 0 && hold > 0) else $fatal(1, "model_tb: ramp counts");
+
+    reset_and_lock();
+    lock_point(int'(top.band), b, code, k);
+    $display("start_band = %0d", b);
+    $display("start_code = %0.3f", code);
+    $display("start_k_hz = %0.1f", k);
+
+    fd = $fopen("ramp.txt", "w");
+    $fdisplay(fd, "# CKR cycle, temperature (C), VDDA (V), phi_e (sixths x 256), LOCK, state, BAND, FINE");
+    n = ((temp_cycles > vdda_cycles) ? temp_cycles : vdda_cycles) + hold;
+    for (int i = 1; i <= n; i++) begin
+      top.u_dco.temp_c = T_CORNER_C + (temp_end - T_CORNER_C) * ((i >= temp_cycles) ? 1.0 : real'(i) / real'(temp_cycles));
+      top.u_dco.vdda_v = VDDA_V + (vdda_end - VDDA_V) * ((i >= vdda_cycles) ? 1.0 : real'(i) / real'(vdda_cycles));
+      tick();
+      $fdisplay(fd, "%0d %0.4f %0.5f %0d %0d %0d %0d %0d", i, top.u_dco.temp_c, top.u_dco.vdda_v, top.phi_e,
+                top.lock, top.state, top.band, top.fine);
+    end
+    $fclose(fd);
+
+    lock_point(int'(top.band), b, code, k);
+    $display("end_band = %0d", b);
+    $display("end_code = %0.3f", code);
+    $display("end_k_hz = %0.1f", k);
+    if (tones_end == 0) return;
+
+    // a loop that lost lock has calibrated again: the overrides restore the first gains
+    n = 0;
+    while (!top.lock && n < lock_max) begin tick(); n++; end
+    $display("end_lock = %0d", top.lock);
+    if (!top.lock) return;
+    reg_write(R_ALPHA_OVR, alpha_cal);
+    reg_write(R_RHO_OVR, rho_cal);
+    reg_write(R_OVR, 16'h000c);
+    tones_run();
+  endtask
+
   // ---------------------------------------------------------------- modes
   initial begin : run
-    int fd, n;
-    real f, a, ph;
     mode = "lock"; fcw = 8; lock_max = 3000; settle = 1000; record = 16384; dco_noise = 1; fref_noise = 1;
     void'($value$plusargs("mode=%s", mode));
     void'($value$plusargs("fcw=%d", fcw));
@@ -176,29 +270,15 @@ module model_tb #(
       $display("failures = 0");
       $finish;
     end
+    if (mode == "ramp") begin
+      ramp_run();
+      $display("failures = 0");
+      $finish;
+    end
 
     reset_and_lock();
-    if (mode == "tones") begin
-      fd = $fopen("tones.txt", "r");
-      if (fd == 0) $fatal(1, "model_tb: no tones.txt");
-      n = 0;
-      while ($fscanf(fd, "%f %f %f", f, a, ph) == 3) begin
-        assert (n < top.MAX_TONES && f > 0.0 && f < 0.5 * F_REF_HZ && a >= 0.0)
-          else $fatal(1, "model_tb: tone %0d at %g Hz, %g ps", n, f, a);
-        top.tone_hz[n] = f; top.tone_ps[n] = a; top.tone_rad[n] = ph; n++;
-      end
-      $fclose(fd);
-      top.n_tones  = n;
-      top.mod_from = top.k_edge + 2;
-      repeat (settle) tick();
-      fd = $fopen("ref.txt", "w");
-      $fdisplay(fd, "# FREF edge, DCO phase at it (UI), modulation (ps), phi_e (sixths x 256), LOCK");
-      for (int i = 0; i < record; i++) begin
-        $fdisplay(fd, "%0d %0.9f %0.6f %0d %0d", top.k_edge, top.th_fref, top.d_mod, top.phi_e, top.lock);
-        tick();
-      end
-      $fclose(fd);
-    end else if (mode == "jitter") begin
+    if (mode == "tones") tones_run();
+    else if (mode == "jitter") begin
       // R10: the ring moved by a fraction of its LSB, so the lock code's fraction moves with it
       if ($value$plusargs("shift_lsb=%f", shift_lsb))
         top.u_dco.f_extra = shift_lsb * top.u_dco.lsb(top.u_dco.band_q, real'(top.u_dco.fine_q));

@@ -5,8 +5,10 @@ tramway-clock model bench: DCO with its loads, codes stepped in one transient
 * =====================================================================================================
 * measure.py fills the @...@ fields: the corner's header and blocks, the DCO's body at the top level
 * (so that its ring nodes A, B, C can take a probe), the code sources and the run's length.
+* The drift decks also move the temperature (a .temp after the header's) and give VDDA its own source.
 .include @HEADER@
 .include @NETLIST@
+@POINT@
 .param hold=0 vbn_hold=0.9 vbp_hold=0.4
 
 @SUPPLY@

@@ -6,7 +6,8 @@
 params.json for model/run_model.py and model/budget.py: the DCO's band table, fine curve, dither
 weight and LSB scaling, the TDC's step, offset and taps, the predictor's, retimer's and code
 drivers' delays and, at FCW 8, the DCO's phase noise from its ISF and the devices' noise at the
-cycle's bias points. measure_delays() gives the loop bench the same delays from the same decks.
+cycle's bias points, and the held code's drift with temperature and VDDA. measure_delays() gives
+the loop bench the same delays from the same decks.
 """
 import argparse
 import json
@@ -55,6 +56,16 @@ KICK_W = 10e-12                 # triangular kick, base width
 KICK_SPACING = 2                # whole DCO cycles between kicks, plus 1/KICKS
 NOISE_POINTS = 24               # bias points over one cycle
 F_NOISE = 1e6                   # offset at which the noise densities are read
+
+# held-code drift (FCW 8)
+T_RANGE = (-40.0, 125.0)
+DRIFT_DT = 10.0                 # second temperature, this far toward the middle of T_RANGE
+DRIFT_DV = 0.01                 # VDDA read at +-1% of the corner's
+DRIFT_CODES = (128, 96, 160)    # FINE 128 for the frequency, then 96 and 160 for the LSB
+T_START_DRIFT = 8e-9            # the ring's early creep is common to every point, so it cancels
+READ_DRIFT = 5                  # DCO cycles read at each code
+DRIFT_SLOW = 0.0035             # assumed fall a degree colder, only to size the read
+BIAS_SETTLED = 5e-3             # tails' bias over the first read against the deck's own operating point
 
 CORNER_NAMES = ("tt", "ss_hot", "ff_cold")
 
@@ -143,8 +154,22 @@ def place(segments):
     return t
 
 
-def dco_deck(c, segments, saves, kicks=None):
+def point_text(point):
+    """The drift deck's temperature and VDDA's own source (the loads keep VDD); none for the others."""
+    if point is None:
+        return "", loop.supply_text()
+    temp, vdda = point
+    shared = "rpa vsup vdda_p 0.5\n"
+    supply = loop.supply_text()
+    if shared not in supply:
+        fail("the supply text has no VDDA branch to split off")
+    supply = supply.replace(shared, f"vsupa vsupa 0 {vdda:.6g}\nrpa vsupa vdda_p 0.5\n")
+    return f"* held-code drift point: {temp:g} C, VDDA {vdda:.6g} V\n.temp {temp:g}", supply
+
+
+def dco_deck(c, segments, saves, kicks=None, point=None):
     tstop = place(segments)
+    point_line, supply = point_text(point)
     sources = code_sources(segments, c["vdd"])
     if kicks is not None:
         q, times = kicks
@@ -154,7 +179,7 @@ def dco_deck(c, segments, saves, kicks=None):
             pts += [(t - KICK_W / 2, 0.0), (t, peak), (t + KICK_W / 2, 0.0)]
         sources += f"\n* charge kicks into ring node A ({q * 1e15:g} fC each)\nikick 0 A {pwl(pts)}"
     return fill("dco_table.spice", {
-        "HEADER": c["header"], "NETLIST": c["netlist"], "SUPPLY": loop.supply_text(),
+        "HEADER": c["header"], "NETLIST": c["netlist"], "POINT": point_line, "SUPPLY": supply,
         "FIXTURE": fixture(segments), "DCO": c["dco_body"], "SOURCES": sources,
         "SAVES": " ".join(saves), "STEP": f"{STEP:.4g}", "TSTOP": f"{tstop:.6e}"})
 
@@ -245,6 +270,69 @@ def noise_split(raw):
             flicker[name[len("onoise."):-len(".1overf")]] = value ** 2
     total = raw["onoise_spectrum"] ** 2
     return flicker, max(total - sum(flicker.values()), 0.0)
+
+
+# ---------------------------------------------------------------- drift
+
+def drift_points(temp, vdd):
+    """The held-code decks of one corner: name -> (temperature, VDDA, FINE codes read)."""
+    second = temp + DRIFT_DT if temp < sum(T_RANGE) / 2 else temp - DRIFT_DT
+    points = {"base": (temp, vdd, DRIFT_CODES), "temp": (second, vdd, DRIFT_CODES[:1]),
+              "vdda_hi": (temp, vdd * (1 + DRIFT_DV), DRIFT_CODES[:1]),
+              "vdda_lo": (temp, vdd * (1 - DRIFT_DV), DRIFT_CODES[:1])}
+    for name, end in zip(("cold", "hot"), T_RANGE):
+        if abs(end - temp) > 0.5:
+            points[name] = (end, vdd, DRIFT_CODES)
+    return points
+
+
+def drift_coefficients(points, t_corner, vdda):
+    """The held code's relative coefficients from the drift decks' reads. points maps a name of
+    drift_points() to dict(temp, vdda, f[, lsb]); cold and hot, where read, check the linear
+    form at the ends of T_RANGE and the LSB's scaling with the ring's speed. The table holds, at
+    each temperature read at the corner's VDDA, the frequency against the corner's (speed) and
+    the LSB's scaling beyond it (span, interpolated where only FINE 128 was read)."""
+    missing = [n for n in ("base", "temp", "vdda_hi", "vdda_lo") if n not in points]
+    if missing:
+        fail(f"drift: no read at {missing}")
+    for name, x in points.items():
+        if not (np.isfinite(x["f"]) and x["f"] > 0):
+            fail(f"drift: {name} reads {x['f']} Hz")
+    base = points["base"]
+    if abs(base["temp"] - t_corner) > 1e-6 or abs(base["vdda"] / vdda - 1) > 1e-9:
+        fail("drift: the base read is not at the corner's temperature and VDDA")
+    f0 = base["f"]
+    dt = points["temp"]["temp"] - base["temp"]
+    dv = points["vdda_hi"]["vdda"] - points["vdda_lo"]["vdda"]
+    if abs(dt) < 1.0 or dv <= 0:
+        fail(f"drift: temperatures {dt:+g} C apart, VDDA {dv:+g} V apart")
+    kt = (points["temp"]["f"] / f0 - 1) / dt
+    kv = (points["vdda_hi"]["f"] - points["vdda_lo"]["f"]) / f0 / dv
+    # the quadratic through the three VDDA reads, its square term at +-5% of VDDA
+    bend = (points["vdda_hi"]["f"] + points["vdda_lo"]["f"] - 2 * f0) / (2 * f0 * (dv / 2) ** 2)
+    out = {"f_hz": f0, "kt_per_k": kt, "kv_per_v": kv,
+           "dfdt_hz_per_k": kt * f0, "dfdt_ppm_per_k": kt * 1e6,
+           "dfdv_hz_per_v": kv * f0, "dfdv_ppm_per_mv": kv * 1e3,
+           "vdda_bend_5pct": bend * (0.05 * vdda) ** 2 * 100}
+    for name in ("cold", "hot"):
+        if name in points:
+            end = points[name]
+            speed = end["f"] / f0
+            out[f"speed_{name}"] = speed
+            out[f"lin_err_{name}_pct"] = (speed / (1 + kt * (end["temp"] - t_corner)) - 1) * 100
+            if "lsb" in end and "lsb" in base:
+                out[f"lsb_scale_{name}"] = end["lsb"] / base["lsb"] / speed
+    at_vdda = sorted((x for n, x in points.items() if n not in ("vdda_hi", "vdda_lo")), key=lambda x: x["temp"])
+    temps = [x["temp"] for x in at_vdda]
+    if len(set(temps)) != len(temps):
+        fail("drift: two reads at one temperature")
+    spans = [(x["temp"], x["lsb"] / base["lsb"] / (x["f"] / f0)) for x in at_vdda if "lsb" in x and "lsb" in base]
+    if spans:
+        span = np.interp(temps, [t for t, _ in spans], [v for _, v in spans])
+    else:
+        span = np.ones(len(temps))
+    out["table"] = {"temp": temps, "speed": [x["f"] / f0 for x in at_vdda], "span": [float(v) for v in span]}
+    return out
 
 
 # ---------------------------------------------------------------- jobs
@@ -837,13 +925,58 @@ class Measure:
             "corner_1f3_hz": a3 / a2 if a2 > 0 else float("inf"),
             "sigma_t_fs": math.sqrt(a2 / self.f0 ** 3) * 1e15})
 
+    # ------------------------------------------------------------ drift at a held code
+
+    def drift_job(self, name, temp, vdda, codes):
+        """The lock band at the codes given, the bias's operating point found at this temperature
+        and VDDA and held through the ring's start."""
+        state = {}
+
+        def make():
+            b = self.band
+            slow = max(0.4, 1 - DRIFT_SLOW * max(0.0, self.c["temp"] - temp))
+            read = READ_DRIFT / (0.9 * self.table[b] * slow)
+            segs = [dict(band=b, fine=code, dither=0, dur=(T_START_DRIFT if i == 0 else T_SETTLE) + read,
+                         read=read, tag=f"{name}, fine {code}") for i, code in enumerate(codes)]
+            state["segs"] = segs
+            return dco_deck(self.c, segs, ["v(A)", "v(VBNR)", "v(VBPR)"], point=(temp, vdda))
+
+        def done(run_dir, log):
+            segs = state["segs"]
+            t, (ring, vbn, vbp) = read_wave(run_dir / "wave.txt", 3)
+            segment_frequencies(t, ring, segs, run_dir.name)
+            w = (t >= segs[0]["t1"] - segs[0]["read"]) & (t <= segs[0]["t1"])
+            dev = max(abs(float(np.mean(vbn[w])) - log_figure(log, "op_vbn")),
+                      abs(float(np.mean(vbp[w])) - log_figure(log, "op_vbp")))
+            if dev > BIAS_SETTLED:
+                fail(f"drift {name}: the tails' bias sits {dev * 1e3:.1f} mV off its operating point")
+            f = {s["fine"]: s["f"] for s in segs}
+            point = dict(temp=temp, vdda=vdda, f=f[128], bias_dev=dev)
+            if 96 in f and 160 in f:
+                point["lsb"] = (f[160] - f[96]) / 64
+            self.drift_reads[name] = point
+        return make, done
+
+    def drift_results(self):
+        d = drift_coefficients(self.drift_reads, self.c["temp"], self.c["vdd"])
+        self.drift = {"t_corner": self.c["temp"], "vdda": self.c["vdd"], "band": self.band, "fine": 128,
+                      **{k: (v if k == "table" else float(v)) for k, v in d.items()},
+                      "reads": {n: {k: float(v) for k, v in x.items()} for n, x in self.drift_reads.items()}}
+        self.figs.update({k: v for k, v in d.items() if k.startswith(("dfdt", "dfdv"))})
+        self.figs.update({f"drift_{k}": v for k, v in d.items()
+                          if k.startswith(("speed", "lin_err", "lsb_scale", "vdda_bend"))})
+        for name, x in self.drift_reads.items():
+            self.figs[f"drift_{name}_mhz"] = x["f"] / 1e6
+        self.figs["drift_temp2_c"] = self.drift_reads["temp"]["temp"]
+        self.figs["drift_bias_dev_mv"] = max(x["bias_dev"] for x in self.drift_reads.values()) * 1e3
+
     # ------------------------------------------------------------ the whole run
 
     def run(self):
         t_start = time.time()
         fcw8 = self.a.fcw == 8
         jobs = Jobs(self.out)
-        self.fine, self.isf_waves = {}, {}
+        self.fine, self.isf_waves, self.drift_reads, self.drift = {}, {}, {}, None
         delays = Delays(self.c, self.a.fcw)
 
         def after_bands():
@@ -859,6 +992,10 @@ class Measure:
                 make, done = self.isf_job(kicked)
                 jobs.add(name, ["bands"], (lambda m=make: (after_bands(), m())[1]), done)
         delays.add_jobs(jobs)
+        drift = drift_points(self.c["temp"], self.c["vdd"]) if fcw8 else {}
+        for name, point in drift.items():
+            make, done = self.drift_job(name, *point)
+            jobs.add(f"drift_{name}", ["bands"], (lambda m=make: (after_bands(), m())[1]), done)
         if fcw8:
             make, done = self.noise_job()
             jobs.add("noise", ["isf_kicked", "isf_ref", "fine_lock"],
@@ -871,8 +1008,10 @@ class Measure:
         self.figs.update(delays.figs)
         if fcw8:
             self.noise_results()
+            self.drift_results()
         part = {"dco": ["bands", "fine_lock", "fine_sides"], "tdc": ["tdc"],
-                "isf": ["isf_kicked", "isf_ref"], "noise": ["noise"], "delays": ["delays", "codes"]}
+                "isf": ["isf_kicked", "isf_ref"], "noise": ["noise"], "delays": ["delays", "codes"],
+                "drift": [f"drift_{n}" for n in drift]}
         minutes = {k: sum(jobs.walls.get(n, 0.0) for n in v) / 60 for k, v in part.items()}
         for name in jobs.walls:
             self.figs[f"t_{name}_s"] = jobs.walls[name]
@@ -894,7 +1033,8 @@ class Measure:
             "delays": self.delays,
             "noise": self.noise if self.a.fcw == 8 else None,
             "pull": self.pull,
-            "minutes": {k: round(minutes[k], 3) for k in ("dco", "tdc", "isf", "noise")}}
+            "drift": self.drift,
+            "minutes": {k: round(minutes[k], 3) for k in ("dco", "tdc", "isf", "noise", "drift")}}
         (self.out / "params.json").write_text(json.dumps(params, indent=1) + "\n")
         self.figs["delays_minutes"] = minutes["delays"]
         for k, v in self.figs.items():

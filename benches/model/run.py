@@ -5,9 +5,9 @@
 """Runs in $SIGNOFF_DIR with the corner's header and the blocks' netlists ($SIGNOFF_HEADER,
 $SIGNOFF_NETLIST): the blocks measured at the corner (benches/model/measure.py), then the loop
 model with the real RTL from reset (lock, then the reference's phase modulated by tones, and at
-FCW 8 the long noise run), then the noise budget. The row figures (lock_us, bw_mhz, peaking_db,
-jitter_ps) are the time-domain model's; every other figure carries its step's prefix. Exits
-non-zero when a step fails.
+FCW 8 the long noise run and the temperature and VDDA ramps), then the noise budget. The row
+figures (lock_us, bw_mhz, peaking_db, jitter_ps, ramp_*) are the loop model's; every other figure
+carries its step's prefix. Exits non-zero when a step fails.
 """
 import argparse
 import os
@@ -21,7 +21,8 @@ ROOT = pathlib.Path(__file__).resolve().parents[2]
 PYTHON = sys.executable
 ROW_FIGURES = {"lock":   ["lock_us"],
                "tones":  ["bw_mhz", "peaking_db"],
-               "jitter": ["jitter_ps", "jitter_frac_max_ps"]}
+               "jitter": ["jitter_ps", "jitter_frac_max_ps"],
+               "ramp":   ["ramp_locked", "ramp_phase_ui", "ramp_bw_lo_mhz", "ramp_bw_hi_mhz"]}
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
 
 
@@ -84,7 +85,7 @@ def main():
     params = meas / "params.json"
 
     # loop model with the real RTL
-    modes = ["lock", "tones"] + (["jitter"] if fcw == 8 else [])
+    modes = ["lock", "tones"] + (["jitter", "ramp"] if fcw == 8 else [])
     model = {}
     for mode in modes:
         figs = step(mode, [PYTHON, "model/run_model.py", "--params", str(params), "--mode", mode,
