@@ -35,9 +35,9 @@ LOGIC_KEYS = ("INV_N6", "TDC_OFS", "ALPHA", "RHO")
 
 # ramps after lock
 T_RANGE = (-40.0, 125.0)
+VDDA_RANGE = (1.71, 1.89)       # 1.8 V +-5%
 RAMP_C_PER_CYCLE = 165.0 / 1e5  # the whole temperature range in 1 ms
-RAMP_V_PER_CYCLE = 0.10 / 1e5   # VDDA's whole +-5% in 1 ms, a share of the corner's VDDA
-RAMP_VDDA = 0.05
+RAMP_V_PER_CYCLE = 0.18 / 1e5   # the whole VDDA range in 1 ms
 RAMP_HOLD = 2000                # cycles held at the end
 RAMP_COLUMNS = 8
 
@@ -295,8 +295,9 @@ def jitter(out, tag, write_tie):
 
 def ramp_plan(drift):
     """The two ramps from the corner: to the cold end of T_RANGE and to the hot end, VDDA moved
-    over +-RAMP_VDDA to the side that moves the ring as the temperature does (high with hot when
-    both coefficients are positive), so each ramp ends at an extreme of the ring's speed."""
+    to the end of VDDA_RANGE that moves the ring as the temperature does (high with hot when both
+    coefficients are positive), so each ramp ends at an extreme of the ring's speed. A corner at
+    an end of either range moves only the other quantity on that side."""
     tc, vc = float(drift["t_corner"]), float(drift["vdda"])
     kt, kv = float(drift["kt_per_k"]), float(drift["kv_per_v"])
     plan = []
@@ -304,10 +305,10 @@ def ramp_plan(drift):
         way = -1.0 if name == "cold" else 1.0
         if kt * (end - tc) != 0:
             way = math.copysign(1.0, kt * (end - tc))
-        vdda = vc * (1 + RAMP_VDDA * way * (1.0 if kv >= 0 else -1.0))
+        vdda = VDDA_RANGE[1] if way * (1.0 if kv >= 0 else -1.0) > 0 else VDDA_RANGE[0]
         plan.append({"name": name, "temp_end": end, "vdda_end": vdda,
                      "temp_cycles": int(round(abs(end - tc) / RAMP_C_PER_CYCLE)),
-                     "vdda_cycles": int(round(RAMP_VDDA / RAMP_V_PER_CYCLE))})
+                     "vdda_cycles": int(round(abs(vdda - vc) / RAMP_V_PER_CYCLE))})
     return plan
 
 

@@ -135,7 +135,8 @@ def ramp_plan_pairs_vdda_with_temperature():
             and plan["cold"]["temp_cycles"] == 40606 and plan["hot"]["temp_cycles"] == 59394
             and plan["cold"]["vdda_cycles"] == 50000
             and hot_corner["hot"]["temp_cycles"] == 0 and hot_corner["cold"]["temp_cycles"] == 100000
-            and abs(hot_corner["hot"]["vdda_end"] - 1.7955) < 1e-12)
+            and hot_corner["hot"]["vdda_end"] == 1.89 and hot_corner["hot"]["vdda_cycles"] == 100000
+            and hot_corner["cold"]["vdda_end"] == 1.71 and hot_corner["cold"]["vdda_cycles"] == 0)
 
 
 def record(path, phi, lock, temp=None):
