@@ -603,7 +603,12 @@ bench at the corner named.
      - A held band survives ~12 °C of drift.
      - high
      - the bias issue (a ring flat over temperature), then a band step in TRACK (the logic issue).
-     - not built (pending)
+     - model bench, FCW 8, rows model_ramp_locked, model_ramp_phase, model_ramp_bw_lo and
+       model_ramp_bw_hi (the DCO moved by the held-code drift decks, a ramp to each end of the
+       range at 165 °C a ms with VDDA to 1.71 or 1.89 V), development runs of commit 0bf0509 at
+       tt / ss_hot: LOCKED falls in every ramp (9-16 °C into it at tt), 0.102 / 0.065 UI before
+       it falls, bandwidth 1.927 / — MHz at the cold end and 1.340 / 1.566 MHz at the hot end
+       (not met, pending). The band step's cases with 0, ±1 and ±2 MHz of error wait for the step
    * - R37
      - An FCW written in HOLD keeps the old calibration.
      - medium

@@ -91,6 +91,10 @@ bench's figures of that run are the same, to the last digit, as the development 
 | — | review_case5 (project) | ≥ 20 % | 68.5 / 48.1 / 62.8 % (the model at twice the bandwidth against the model) | met | loop bench with the loop model, CI run |
 | — | model_budget_agree (project) | ≤ 25 % | 20.7 / 18.3 / 6.5 % (budget 8.97 / 8.73 / 10.49 ps against the model's 7.43 / 7.38 / 9.84) | met (model) | model bench, FCW 8, CI run |
 | — | review_r10 (project) | ≤ 11 ps rms | 9.45 ps at ss_hot, the worst of the lock code's fractions 0..7/8 | met (model) | model bench, CI run |
+| — | model_ramp_locked (project) | 1 | 0 / 0 / — | not met: no band step in TRACK (pending, R36) | model bench, FCW 8, development runs of commit 0bf0509 (ff_cold not run) |
+| — | model_ramp_phase (project) | ≤ 0.25 UI | 21.3 / 21.3 / — UI (0.102 / 0.065 UI before LOCKED fell) | not met (pending, R36) | model bench, FCW 8, development runs of commit 0bf0509 (ff_cold not run) |
+| — | model_ramp_bw_lo (project) | 1.2–1.9 MHz | 1.927 / — / — MHz | not met (pending, R36) | model bench, FCW 8, development runs of commit 0bf0509 (ff_cold not run) |
+| — | model_ramp_bw_hi (project) | 1.2–1.9 MHz | 1.340 / 1.566 / — MHz | met at tt and ss_hot (model) | model bench, FCW 8, development runs of commit 0bf0509 (ff_cold not run) |
 | — | loop_cycles_total (project) | ≤ 360 | 356 DCO cycles a corner | met | loop bench, CI run |
 
 The loop bench (benches/loop) measures the blocks at the corner first: the TDC's code sweep gives
@@ -147,6 +151,22 @@ ss_hot (the budget 8.73 ps, its DCO share 8.54 ps, TDC 1.37 ps, 18% apart), and 
 worst fraction (R10). The phase noise by source at ss_hot is doc/plots/phase_noise_ss_hot_fcw8.png
 (`make model`, commit 1053ddf, the old band bank). Each call costs 2.4-3.3 minutes of measurement (8.2 at ff_cold, FCW 8, where the noise
 deck's operating points need gmin stepping), and the three FCW runs of a corner run side by side.
+
+At FCW 8 the model bench also reads the lock band at FINE 128 in held-code decks at the corner, at
+a second temperature 10 °C toward the middle of the range, at VDDA ±1% and at −40 and 125 °C,
+each with the bias's operating point found and held at that point (FINE 96 and 160 give the LSB at
+the corner and the ends). With today's bias the ring runs 2.35 / 1.66 MHz a K faster (2998 / 2100
+ppm/K) and 0.705 / 1.031 MHz a mV of VDDA (897 / 1300 ppm/mV) at tt / ss_hot. A linear form from
+the 10 °C read misses the ends by −2.1% (−40 °C) and −3.0% (125 °C) at tt and by −4.5% at −40 °C
+from ss_hot, and the LSB moves 7-22% beyond the ring's speed there, so the model's DCO scales
+every code piecewise between the temperatures read (speed and LSB) and linearly in VDDA, whose
+square term reads below 0.5% at ±5%. These reads cost 40-52 s of CPU a corner. The model's
+`ramp` mode locks from reset at the corner, then ramps to −40 °C and to 125 °C at 165 °C a ms,
+with VDDA moved at 0.18 V a ms to the end of 1.71-1.89 V that moves the ring the same way, holds
+2,000 cycles, and runs the tones there on the gains of the first lock (write-overrides of α and ρ
+where the loop calibrated again). budget.py's closed-loop formula on the end's lock point is
+printed beside the tones' figure. With today's bias LOCKED falls 9-16 °C into each ramp at tt,
+because FINE reaches its rail and the logic does not yet step the band in TRACK (R36).
 
 The bias's noise set the DCO's phase noise until this issue (-80 dBc/Hz at 1 MHz at tt, 45.9 ps of
 jitter in the loop model): its outputs now reach the tails through RC filters of ~10 kHz (VBN,

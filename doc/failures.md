@@ -826,3 +826,22 @@ its output, still high, passed through the mux. With a 5 ns low FREF this needs 
 2.3 ns (below ~0.44 GHz), which the slowest band at ss_hot reaches once extracted (~0.34 GHz), and
 any FREF with less than half its period low brings it closer. Candidates: open the latches only
 when both path outputs are low, or hold the select while BIN reads 6. Not fixed here.
+
+## Drift after lock (R36)
+
+**A held band lost lock 9-16 °C into the temperature ramp.** The loop model, locked at tt and then
+ramped at 165 °C a ms with VDDA moving the same way, dropped LOCKED at 11.0 °C on the way to −40 °C
+and at 35.9 °C on the way to 125 °C; at ss_hot at 105.3 °C and, on VDDA alone, at 1.759 V
+(development runs of commit 0bf0509). Cause: the ring moves 2.35 MHz a K and 0.705 MHz a mV at a
+held code (1.66 MHz and 1.031 MHz at ss_hot), FINE reaches 8 codes from a rail, LOSS fires and the
+band search runs the phase error to 21 UI. Up to the loss the loop tracks within 0.10 UI. Fix:
+a bias that holds the ring flat over temperature (the bias issue) and a band step in TRACK with
+the gains following the band's LSB (the logic issue); after relocking at −40 °C in band 28 the
+first gains give 1.927 MHz, over the 1.9 MHz limit.
+
+**The model ran out of bands at ss, −40 °C.** Scaled by the lock band's measured drift (0.624 from
+125 °C to −40 °C), no band of the model reaches 800 MHz at −40 °C and 1.71 V, while the dco bench
+at that crossing reads 0.851 GHz at band 31. The drift is read in the lock band alone and applied
+to every band, and the top bands slow less when cold. Not fixed: reading the top band's drift at
+the cold end would cost one more deck a corner.
+
