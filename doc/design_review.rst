@@ -609,8 +609,10 @@ bench at the corner named.
        (blocks/bias.spice); then a band step in TRACK (the logic issue).
      - dco bench row dco_temp_drift (the held band at FINE 128 at −40, 27 and 125 °C) and the
        held-code decks of doc/failures.md: 808 / 797 / 813 MHz at −40 / 27 / 125 °C at tt (±1.0%),
-       ±1.8% at ss, ±1.3% at ff, against ±2.5%. The model's ramp rows and the band step in TRACK
-       are open (pending: R36)
+       ±1.8% at ss, ±1.3% at ff, against ±2.5%. Model bench, FCW 8, rows model_ramp_locked,
+       model_ramp_phase, model_ramp_bw_lo and model_ramp_bw_hi (the DCO moved by the held-code
+       drift decks, a ramp to each end of the range at 165 °C a ms with VDDA to 1.71 or 1.89 V);
+       the latest figures are the CI run's in the README (pending until the band step in TRACK)
    * - R37
      - An FCW written in HOLD keeps the old calibration.
      - medium
