@@ -589,6 +589,22 @@ def tune(run_dir, header, netlist, fcw, vdd):
         code = 96 + (target - f_lo) / slope
         if best is None or abs(code - 128) < abs(best[1] - 128):
             best = (b, code, slope)
+    # the guess assumes the period linear in the band code; where the best target code is still
+    # in the fine range's outer quarters, the next band toward mid-range is read too
+    tried = set(cands)
+    while not 64 <= best[1] <= 192:
+        b = best[0] - 1 if best[1] < 64 else best[0] + 1
+        if b in tried or not 0 <= b <= 31:
+            break
+        tried.add(b)
+        f_lo, f_hi = measure([(b, 96, 0), (b, 160, 0)], f"band{b}")
+        slope = (f_hi - f_lo) / 64
+        if slope <= 0:
+            raise SystemExit(f"loop: FINE up does not raise the frequency in band {b}")
+        code = 96 + (target - f_lo) / slope
+        if abs(code - 128) >= abs(best[1] - 128):
+            break
+        best = (b, code, slope)
     band, code, slope = best
     if not 16 <= code <= 240:
         raise SystemExit(f"loop: the target code {code:.1f} of band {band} is too near a rail")
