@@ -88,11 +88,15 @@ module adpll_logic #(
   logic signed [15:0] int_ovr;
   logic        ref_lost_q;
 
-  // REF_LOST needs no synchroniser: it rises only while CKR is stopped (64 T_V after the last
-  // edge) and falls only after CLR, which this block raises at a CKR edge, so it never moves near
-  // a CKR edge. The sequencer takes it as it stands, so the first edge after FREF returns
-  // already enters HOLD and no stale phase error reaches the filter.
-  assign ref_lost_q = ref_lost;
+  // REF_LOST synchroniser
+  // FREF back after about 64 T_V puts REF_LOST's rise within a CKR edge's capture window, and
+  // TRACK to HOLD moves two state bits, so the sequencer, the filter and STATUS take it after two
+  // flops. The raw signal gates LOCK alone, which must fall while CKR is stopped.
+  logic [1:0] ref_lost_sync;
+  always_ff @(posedge ckr or negedge rst_n)
+    if (!rst_n) ref_lost_sync <= '0;
+    else        ref_lost_sync <= {ref_lost_sync[0], ref_lost};
+  assign ref_lost_q = ref_lost_sync[1];
 
   regs #(.FCW_RST(FCW_RST), .ALPHA_RST(ALPHA), .RHO_RST(RHO), .BAND_MIN(BAND_MIN)) u_regs (
     .ckr, .rst_n, .req(reg_req), .we(reg_we), .addr(reg_addr), .wdata(reg_wdata),
@@ -142,8 +146,14 @@ module adpll_logic #(
   assign preset_sel = preset_keep ? 2'd2 : (ovr_int || cal_ok) ? 2'd1 : 2'd0;
   assign preset_val = ovr_int ? int_ovr : lock_code;
 
+  // The filter holds from the synchroniser's output, one cycle before HOLD. The first edge after a
+  // gap reaches the integrator at the fourth CKR edge after it, so a REF_LOST that rises up to two
+  // CKR cycles after FREF's return (72 T_V at 0.6 GHz) still keeps its phase error out.
+  logic filter_hold;
+  assign filter_hold = (state == 3'd6) || ref_lost_q;
+
   pi_filter #(.KCNT(KCNT)) u_pi (
-    .ckr, .rst_n, .run, .preset, .preset_sel, .preset_val, .int_hold(ovr_int), .hold(state == 3'd6),
+    .ckr, .rst_n, .run, .preset, .preset_sel, .preset_val, .int_hold(ovr_int), .hold(filter_hold),
     .alpha, .rho, .cnt_err, .phi(phi_f), .phi_valid(pv_f), .fine(pi_fine), .dither(pi_dither));
 
   lock_detect #(.LOCK_CYC(LOCK_CYC), .LOCK_THR(LOCK_THR)) u_ld (

@@ -15,7 +15,7 @@ module sequencer #(
   input  logic       enable,
   input  logic       restart,
   input  logic       fcw_change,
-  input  logic       ref_lost,      // from ref_watch, taken as it stands (adpll_logic)
+  input  logic       ref_lost,      // from ref_watch through two flops (adpll_logic)
   input  logic       bs_done,
   input  logic       cal_done,
   input  logic       cal_ok,
@@ -81,7 +81,9 @@ module sequencer #(
       cal_fin   <= (state == CAL) && cal_done;
       if (state_n == BAND_SEARCH && state != BAND_SEARCH) cal_valid <= 1'b0;
       else if (state == CAL && cal_fin && cal_ok)         cal_valid <= 1'b1;
-      if (state_n == RESET) cal_valid <= 1'b0;
+      // an accepted FCW voids the calibration in every state, HOLD included, where the state
+      // stays until the reference is back and REF_LOST cleared
+      if (state_n == RESET || fcw_change) cal_valid <= 1'b0;
     end
 
 `ifndef SYNTHESIS

@@ -25,15 +25,22 @@
 // 14 LOSS: a frequency jump beyond the fine range in TRACK sets LOSS (sticky), the loop returns to
 //    BAND_SEARCH and locks again
 // 15 R17: BAND_MIN floors the band search and the band override
+// 16 R37: locked, FREF stops (REF_LOST, HOLD), FCW_B is written in HOLD and REF_LOST cleared: a new
+//    band search and calibration, lock at FCW_B within LOCK_MAX on its own gains
+// 17 R38: FREF gaps of 63, 64 and 65 T_V from lock (and at FCW 6 a 64 T_V gap with the watchdog's
+//    latest set, 72 T_V): legal states only, no REF_LOST-driven register input moving in a CKR
+//    edge's capture window, HOLD with the codes held and LOCK low for a lost reference, the loop
+//    in lock again for a returned one
 // The reference watchdog is modelled here as the transistor block behaves: REF_LOST 64 T_V after
-// the last CKR, held until CLR.
+// the last CKR, held until CLR (T17 places the rise itself, 65.2 T_V after the last CKR, as the
+// refwatch bench reads 64.8-65.9 T_V).
 module loop_case #(
   parameter string NAME    = "fcw8",
   parameter int    FCW     = 8,
   parameter real   STEP_PS = 18.2,      // model: TDC step
   parameter real   OFS_TAPS = 4.67,     // model: TDC offset, taps
   parameter int    INV_N6  = 22,        // logic: round(256/N6) (the other gains: adpll_logic's defaults)
-  parameter int    TESTS   = 15'h7fbf,
+  parameter int    TESTS   = 17'h1ffbf,
   parameter int    FCW_B   = 6,         // the FCW written in T9 and T11
   parameter real   LATE_PS = 0.0,       // model: BIN undecided at CKR this near a sixth boundary (R24)
   parameter int    SEED    = 1
@@ -331,8 +338,9 @@ module loop_case #(
 
   // reference watchdog: REF_LOST after 64 T_V without CKR, held until CLR
   real stop_ns = 0.0;
+  bit  watch_manual = 0;                        // T17 sets REF_LOST at its own time
   always @(posedge clk) begin
-    if (!fref_on) begin
+    if (!fref_on && !watch_manual) begin
       stop_ns += 10.0;
       if (stop_ns >= 64.0 / u_m.f_now) ref_lost = 1'b1;
     end else stop_ns = 0.0;
@@ -343,11 +351,13 @@ module loop_case #(
   localparam logic [3:0] R_CTRL = 4'd0, R_STATUS = 4'd1, R_FCW = 4'd2, R_KDCO = 4'd9, R_N6 = 4'd10,
                          R_GALPHA = 4'd14, R_GRHO = 4'd15;
 
-  // FREF stopped for n reference periods; the DCO keeps running, so its phase moves on
+  // FREF stopped for n reference periods; the DCO keeps running, so its phase moves on. The model
+  // steps at CKR's fall to the FREF edge that the next CKR reads, so the step as CKR stops is the
+  // returning edge's and takes the gap's advance.
   task automatic stop_fref(input int n);
+    u_m.ctl_jump = real'(n) * 10.0 * u_m.f_now;
     @(negedge clk); fref_on = 1'b0;
     repeat (n) @(posedge clk);
-    u_m.ctl_jump = real'(n) * 10.0 * u_m.f_now;
     @(negedge clk); fref_on = 1'b1;
     tick();
   endtask
@@ -376,11 +386,13 @@ module loop_case #(
         for (int i = 0; i < 200 && lock_fall < 0; i++) begin @(posedge clk); #1; if (!lock) lock_fall = i; end
       end
     join
-    // FREF is back with REF_LOST still set: the loop holds its codes
+    // FREF is back with REF_LOST still set: the loop holds its codes. REF_LOST rose while CKR was
+    // stopped, so its two flops pass it at the first and second edges back and HOLD is the state
+    // from the third on; REF_LOST and a low LOCK are checked on every edge.
     lost_cyc = 0;
     for (int i = 0; i < 30; i++) begin
       tick();
-      if (ref_lost && state == S_HOLD && !lock) lost_cyc++;
+      if (ref_lost && (state == S_HOLD || i == 0) && !lock) lost_cyc++;
       e = f_err_pct(F_TGT); if ((e < 0 ? -e : e) > dev) dev = e < 0 ? -e : e;
     end
     reg_read(R_STATUS, st);
@@ -394,7 +406,7 @@ module loop_case #(
     $display("r6_relock_cycles_%s = %0d", NAME, n);
     $display("r6_f_excursion_pct_%s = %0.3f", NAME, dev);
     check(lock_fall >= 0 && lock_fall < 100, $sformatf("T8 R6 LOCK falls %0d ns after FREF stops (limit 1000 ns)", lock_fall * 10));
-    check(lost_cyc == 30 && st[5] == 1'b1, $sformatf("T8 R6 REF_LOST held and the loop in HOLD for the 30 cycles after FREF returned (%0d), STATUS.REF_LOST %0d", lost_cyc, st[5]));
+    check(lost_cyc == 30 && st[5] == 1'b1, $sformatf("T8 R6 REF_LOST held, LOCK low and the loop in HOLD from the third edge back, for the 30 cycles after FREF returned (%0d), STATUS.REF_LOST %0d", lost_cyc, st[5]));
     check(lock && state == S_TRACK && dev < 0.5,
           $sformatf("T8 R6 after the clear the loop locks again in %0d cycles, DCO within %0.3f%% of its target (limit 0.5%%)", n, dev));
   endtask
@@ -595,6 +607,179 @@ module loop_case #(
                     b_lock + 3, b_search, b_lock, b_ovr, n, band));
   endtask
 
+  // 16: R37, an FCW written in HOLD
+  task automatic t_r37();
+    bit ok, acq_first, seen_band, seen_cal;
+    int n;
+    real e, n6err, kerr, n6_b;
+    logic [15:0] st_hold, fw, st, kd, n6;
+    reset_and_lock(0, 0.0, ok);
+    repeat (100) tick();
+    stop_fref(200);
+    repeat (10) tick();
+    // the port needs CKR, so the write comes once FREF is back, with REF_LOST still set
+    reg_write(R_FCW, 16'(FCW_B));
+    repeat (5) tick();
+    reg_read(R_STATUS, st_hold); reg_read(R_FCW, fw);
+    check(st_hold[2:0] == S_HOLD && st_hold[5] && !st_hold[7] && fw == 16'(FCW_B),
+          $sformatf("T16 R37 FCW %0d written in HOLD: state %0d, REF_LOST %0d, CAL_VALID %0d (cleared), FCW reads %0d",
+                    FCW_B, st_hold[2:0], st_hold[5], st_hold[7], fw));
+    reg_write(R_STATUS, 16'h0020);              // clear REF_LOST
+    acq_first = 0; seen_band = 0; seen_cal = 0; n = 0;
+    while (!(lock && state == S_TRACK) && n < LOCK_MAX) begin
+      tick(); n++;
+      if (state == S_BAND) seen_band = 1;
+      if (state == S_CAL) seen_cal = 1;
+      if (state == S_ACQ && !seen_cal) acq_first = 1;
+    end
+    check(seen_band && seen_cal && !acq_first,
+          $sformatf("T16 R37 after the clear: BAND_SEARCH %0d, CAL %0d, ACQUIRE on the old calibration %0d",
+                    seen_band, seen_cal, acq_first));
+    repeat (100) tick();
+    e = f_err_pct(0.1 * FCW_B);
+    reg_read(R_STATUS, st); reg_read(R_KDCO, kd); reg_read(R_N6, n6);
+    n6_b  = 1.0e3 / (6.0 * 0.1 * FCW_B * STEP_PS);
+    n6err = (n6 / 16.0 / n6_b - 1.0) * 100.0;
+    kerr  = (kd / 4096.0 / k_true() - 1.0) * 100.0;
+    $display("r37_lock_cycles_%s = %0d", NAME, n);
+    check(n < LOCK_MAX && lock && state == S_TRACK && st[7] && (e < 0 ? -e : e) < 0.05 &&
+          (n6err < 0 ? -n6err : n6err) < 3.0 && (kerr < 0 ? -kerr : kerr) < 3.0,
+          $sformatf("T16 R37 lock at FCW %0d %0d cycles after the clear (limit %0d), CAL_VALID %0d, DCO %0.4f%% off %0.1f GHz, N6 %0.2f (model %0.2f), K_DCO %0.4f (model %0.4f)",
+                    FCW_B, n, LOCK_MAX, st[7], e, 0.1 * FCW_B, n6 / 16.0, n6_b, kd / 4096.0, k_true()));
+    reg_write(R_FCW, 16'(FCW));
+    wait_lock(2 * LOCK_MAX, n);
+  endtask
+
+  // Capture window of the CKR-domain flops behind a clock tree (its insertion delay taken as up to
+  // 2 ns, not drawn yet): a register input driven from REF_LOST that moves from W_SU before to W_CK
+  // after a CKR edge may be taken by some flops of a register and not by others. Registers move at
+  // the edge itself in this simulation, so only a move at another time counts.
+  localparam longint W_SU = 300, W_CK = 2500;   // ps
+  longint t_ckr = -1000000, t_mov = -1000000;
+  int     splits = 0;
+  always @(posedge ckr) begin
+    t_ckr = $time;
+    if (t_ckr != t_mov && t_ckr - t_mov < W_SU) splits++;
+  end
+  always @(u_dut.u_seq.ref_lost or u_dut.u_pi.hold or u_dut.u_regs.ref_lost)
+    if ($time != t_ckr) begin
+      t_mov = $time;
+      if (t_mov - t_ckr < W_CK) splits++;
+    end
+
+  function automatic bit legal_step(input logic [2:0] a, input logic [2:0] b);
+    case (a)
+      S_TRACK: return b == S_HOLD || b == S_BAND;
+      S_HOLD:  return b == S_ACQ || b == S_BAND;
+      S_ACQ:   return b == S_TRACK || b == S_BAND || b == S_HOLD;
+      S_BAND:  return b == S_CAL || b == S_HOLD;
+      S_CAL:   return b == S_ACQ || b == S_BAND || b == S_HOLD;
+      default: return 1'b0;
+    endcase
+  endfunction
+
+  // FREF gap of g T_V after the last CKR edge. The simulation returns FREF on its next period, the
+  // model's DCO advances g UI over the gap, and REF_LOST rises set_tv T_V after the last CKR when
+  // g >= 64 (rise: ns after the returning edge, -1 for none)
+  task automatic gap_fref(input real g, input real set_tv, output real rise);
+    real tv;
+    int  n;
+    tv = 1.0 / u_m.f_now;
+    n  = $rtoi($ceil(g * tv / 10.0)) - 1;
+    watch_manual = 1;
+    u_m.ctl_jump = g - 10.0 * u_m.f_now;
+    @(negedge clk); fref_on = 1'b0;
+    repeat (n) @(posedge clk);
+    @(negedge clk); fref_on = 1'b1;
+    @(posedge clk);
+    rise = -1.0;
+    if (g >= 64.0) begin
+      rise = (set_tv - g) * tv;
+      fork begin #($rtoi(rise * 1000.0)) ref_lost = 1'b1; end join_none
+    end
+    #1;
+    watch_manual = 0;
+  endtask
+
+  // 17: R38, FREF gaps about the watchdog's 64 T_V
+  real gap_tv [4] = '{63.0, 64.0, 65.0, 64.0};
+  real set_at [4] = '{65.2, 65.2, 65.2, 72.0};
+  task automatic t_r38();
+    bit ok, seen_band, seen_acq;
+    int n, ng, k, bad_steps, hold_at, loss_seen, lock_high;
+    real rise, yi0, dyi, dev, e;
+    logic [2:0] prev;
+    logic [15:0] st;
+    // the latest set comes after the second edge back only where 8 T_V exceed a CKR period
+    ng = (FCW < 8) ? 4 : 3;
+    reset_and_lock(0, 0.0, ok);
+    for (int j = 0; j < ng; j++) begin
+      wait_lock(2 * LOCK_MAX, n);
+      repeat (100) tick();
+      yi0 = real'(u_dut.u_pi.yi_q) / 65536.0;
+      splits = 0; bad_steps = 0; hold_at = -1; lock_high = 0; loss_seen = 0;
+      prev = state;
+      gap_fref(gap_tv[j], set_at[j], rise);
+      k = (rise < 0.0) ? 0 : $rtoi($floor(rise / 10.0)) + 1;     // first edge after the rise
+      dyi = 0.0;
+      for (int i = 0; i < 40; i++) begin
+        if (state != prev) begin
+          if (!legal_step(prev, state)) bad_steps++;
+          if (state == S_BAND) loss_seen = 1;
+          prev = state;
+        end
+        if (state == S_HOLD && hold_at < 0) begin
+          hold_at = i;
+          dyi = real'(u_dut.u_pi.yi_q) / 65536.0 - yi0;
+        end
+        if (rise >= 0.0 && i >= k && lock) lock_high++;
+        tick();
+      end
+      reg_read(R_STATUS, st);
+      if (rise >= 0.0) begin
+        check(splits == 0 && bad_steps == 0,
+              $sformatf("T17 R38 gap %0.0f T_V, REF_LOST %0.2f ns after the returning edge: %0d register inputs moved in a capture window, %0d illegal state steps",
+                        gap_tv[j], rise, splits, bad_steps));
+        $display("r38_hold_edge_%s_%0d = %0d", NAME, j, hold_at);
+        $display("r38_int_move_lsb_%s_%0d = %0.4f", NAME, j, dyi);
+        check(hold_at >= 0 && hold_at <= k + 2 && lock_high == 0 && (dyi < 0 ? -dyi : dyi) < 0.5 && st[5] && st[2:0] == S_HOLD,
+              $sformatf("T17 R38 gap %0.0f T_V: HOLD at edge %0d back (limit %0d), LOCK high on %0d edges from edge %0d, integrator moved %0.4f LSB (limit 0.5), STATUS.REF_LOST %0d, state %0d",
+                        gap_tv[j], hold_at, k + 2, lock_high, k, dyi, st[5], st[2:0]));
+        reg_write(R_STATUS, 16'h0020);
+        seen_band = 0; seen_acq = 0; n = 0; dev = 0.0;
+        while (!(lock && state == S_TRACK) && n < LOCK_MAX) begin
+          tick(); n++;
+          if (state == S_BAND) seen_band = 1;
+          if (state == S_ACQ) seen_acq = 1;
+          e = f_err_pct(F_TGT); if ((e < 0 ? -e : e) > dev) dev = e < 0 ? -e : e;
+        end
+        check(lock && state == S_TRACK && seen_acq && !seen_band && dev < 0.5,
+              $sformatf("T17 R38 gap %0.0f T_V, after the clear: ACQUIRE on the kept band and integrator (BAND_SEARCH %0d), lock in %0d cycles, DCO within %0.3f%% (limit 0.5%%)",
+                        gap_tv[j], seen_band, n, dev));
+      end else begin
+        check(splits == 0 && bad_steps == 0,
+              $sformatf("T17 R38 gap %0.0f T_V, no REF_LOST: %0d register inputs moved in a capture window, %0d illegal state steps",
+                        gap_tv[j], splits, bad_steps));
+        check(hold_at < 0 && !st[5],
+              $sformatf("T17 R38 gap %0.0f T_V: no HOLD (edge %0d), STATUS.REF_LOST %0d", gap_tv[j], hold_at, st[5]));
+        n = 0;
+        while (!(lock && state == S_TRACK) && n < LOCK_MAX) begin
+          tick(); n++;
+          if (state != prev) begin
+            if (!legal_step(prev, state)) bad_steps++;
+            if (state == S_BAND) loss_seen = 1;
+            prev = state;
+          end
+        end
+        repeat (100) tick();
+        e = f_err_pct(F_TGT);
+        check(lock && state == S_TRACK && bad_steps == 0 && (e < 0 ? -e : e) < 0.05,
+              $sformatf("T17 R38 gap %0.0f T_V: lock again %0d cycles later (limit %0d; a new search after LOSS %0d), DCO %0.4f%% off, %0d illegal state steps",
+                        gap_tv[j], n, LOCK_MAX, loss_seen, e, bad_steps));
+      end
+    end
+  endtask
+
   // the model's fine gain at its frequency now, MHz per LSB
   function automatic real k_true();
     return K_MHZ * ((u_m.f_mid[band] / 0.8) ** u_m.K_EXP);
@@ -621,6 +806,8 @@ module loop_case #(
     if (TESTS[12]) t_cal_fail();
     if (TESTS[13]) t_loss();
     if (TESTS[14]) t_band_min();
+    if (TESTS[15]) t_r37();
+    if (TESTS[16]) t_r38();
     if (LATE_PS > 0.0) begin
       $display("late_cycles_%s = %0d", NAME, late_cyc);
       check(late_cyc > 0, $sformatf("T7 R24 BIN undecided at CKR within %0.0f ps of a boundary: %0d edges taken as missed predictions, every test above held",
