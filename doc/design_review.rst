@@ -616,13 +616,29 @@ bench at the corner named.
    * - R37
      - An FCW written in HOLD keeps the old calibration.
      - medium
-     - an accepted FCW change clears CAL_VALID in every state (the logic issue).
-     - not built (pending)
+     - an accepted FCW change clears CAL_VALID in every state; HOLD stays until REF_LOST is
+       cleared, then BAND_SEARCH.
+     - rtl bench T16 (FCW 8 to 6 and 6 to 8, the write in HOLD once FREF is back, then the
+       clear), ``signoff sim`` of the rtl bench at tt, commit ff23db0: CAL_VALID reads 0 after the
+       write, BAND_SEARCH and CAL follow the clear, lock 642 / 708 cycles after it with N̂6 and
+       K̂_DCO of the new FCW (rows review_r37, review_r37_ran: 0 of 6): met. The RTL of commit
+       895048f in the same bench (development run) fails 4 of the 6 (ACQUIRE on the old
+       calibration, out after 512 cycles, lock 1220 / 1137 cycles after the clear)
    * - R38
      - REF_LOST enters the state register without a synchroniser.
      - medium
-     - two flops before the sequencer (the logic issue).
-     - not built (pending)
+     - two flops before the sequencer, STATUS and the filter's hold; the filter holds from the
+       second flop, one cycle ahead of HOLD; the raw signal gates LOCK alone.
+     - rtl bench T17 (FREF gaps of 63, 64 and 65 T_V at FCW 8 and 6, and at FCW 6 a 64 T_V gap
+       with the watchdog's latest set, 72 T_V), ``signoff sim`` of the rtl bench at tt, commit
+       ff23db0: no REF_LOST-driven register input moves within a CKR edge's capture window
+       (0.3 ns before to 2.5 ns after), every state step legal, HOLD three CKR edges after the
+       returning one (four after the late set) with the integrator within 0.012 LSB and LOCK
+       low, lock 69 cycles after the clear; the 63 T_V gap sets no REF_LOST and LOSS brings a
+       new lock in 610 / 687 cycles (rows review_r38, review_r38_ran: 0 of 21): met. In the same bench (development
+       runs) the RTL of commit 895048f fails 4 (REF_LOST into the state register 0.25-2.0 ns
+       after the returning edge), and the filter held from HOLD alone fails the late set (its
+       integrator moves 1.20 LSB)
    * - R39
      - The range's extremes are at the crossings, because the ring runs faster hot.
      - high

@@ -78,6 +78,7 @@ bench's figures of that run are the same, to the last digit, as the development 
 | — | logic_setup, logic_hold, logic_drc, logic_lvs | ≥ 0 ns, 0 | — | not built: the logic's OpenROAD flow | — |
 | — | review_case1, review_case3 (project) | 0 failures | 0 of 16, 0 of 8 | met | rtl bench, CI run |
 | — | review_case2, review_r6, review_r20 (project) | 0 failures | 0 of 4, 0 of 6, 0 of 2 | met | rtl bench, CI run |
+| — | review_r37, review_r38 (project) | 0 failures | 0 of 6, 0 of 21 | met | rtl bench, `signoff sim` at tt, commit ff23db0 |
 | — | logic_loss, logic_band_min, logic_fcw_port, logic_fcw_change, logic_cal_fail (project) | 0 failures | 0 each | met | rtl bench, CI run |
 | — | logic_reset (project) | 0 unknown outputs | 0 of 202 checks | met | reset test (Icarus), CI run |
 | — | gain_cal_bench (project) | 0 failures | 0 of 182 | met | gaincal bench, CI run |
@@ -180,7 +181,9 @@ slide), then a fine K̂_DCO about the predicted lock code, and sets α and ρ fo
 loop's own latency. In its bench (benches/gaincal, 180 cases of residual, slide, FCW and corner
 figures) it takes at most 468 reference cycles, and in the rtl bench the loop locks from reset in
 668-742 cycles (cycle model, FCW 6, 7, 8). LOSS, an FCW change and an ACQUIRE without LOCKED for
-512 cycles return to the band search; a lost reference holds the codes until REF_LOST is cleared.
+512 cycles return to the band search; a lost reference holds the codes until REF_LOST is cleared,
+and an FCW written meanwhile sends the loop to a new band search. REF_LOST reaches the sequencer
+through two flops on CKR, and LOCK falls with it at once.
 The logic takes RV, the counter's capture, on CKR's falling edge, so the count it reads has
 settled whatever the clock tree's delay (R34). The synthesis timing run (`make timing`, Yosys onto
 the slow library, OpenSTA, 5% derate) misses the 7.0 ns period by 5.9 ns; rv's own paths meet it

@@ -872,3 +872,39 @@ at that crossing reads 0.851 GHz at band 31. The drift is read in the lock band 
 to every band, and the top bands slow less when cold. Not fixed: reading the top band's drift at
 the cold end would cost one more deck a corner.
 
+
+## REF_LOST's synchroniser and an FCW written in HOLD (R37, R38)
+
+The runs of the old RTL below are development runs of the rtl bench of commit ff23db0 with
+rtl/sequencer.sv and rtl/adpll_logic.sv of commit 895048f.
+
+**An FCW written in HOLD kept the old calibration.** The sequencer ignored fcw_change in HOLD, so
+CAL_VALID stayed set. In T16 (locked, FREF stopped 2 µs, FCW written once FREF is back with
+REF_LOST still set, then the clear) the old RTL read CAL_VALID 1 after the write and entered
+ACQUIRE on the old band and integrator. FINE railed, the 512-cycle limit sent it to BAND_SEARCH,
+and it locked 1,220 cycles after the clear at FCW 8 to 6 (1,137 at 6 to 8), inside the bench's
+1,500-cycle lock limit, so the lock alone did not show the fault. 4 of the case's 6 checks
+failed. Fix: an accepted FCW clears CAL_VALID in every state, and HOLD still waits for the clear.
+
+**REF_LOST reached the state register as it stood.** T17 places the watchdog's set 65.2 T_V after
+the last CKR (the refwatch bench reads 64.8-65.9 T_V). After a gap of 64 or 65 T_V, REF_LOST
+rises 1.50 or 0.25 ns after the returning CKR at FCW 8 (2.00 or 0.33 ns at FCW 6). In a
+zero-delay simulation the state register takes it cleanly at the next edge, so the bench counts
+any move of a REF_LOST-driven register input from 0.3 ns before to 2.5 ns after a CKR edge,
+where flops behind a clock tree can split. The old RTL moved the sequencer's input inside that
+window in all four gaps (4 failures). Fix: two flops on CKR before the sequencer and STATUS.
+
+**Holding the filter from HOLD alone let the first edge back into the integrator.** With the
+synchroniser, the sequencer enters HOLD two CKR edges after the one that first samples REF_LOST,
+and the first edge back reaches the integrator at the fourth CKR after it. The watchdog may set as late as 72 T_V, which
+at 0.6 GHz is 13.3 ns after a 64 T_V gap, past the second edge back. In that case the filter held
+from HOLD alone took the edge's phase error and its integrator moved 1.20 LSB (limit 0.5). Fix:
+the filter holds from the synchroniser's output, one cycle ahead of HOLD, and the integrator then
+moves at most 0.012 LSB.
+
+**The rtl bench returned FREF one edge late.** stop_fref gave the gap's phase advance to the
+model's step after the returning CKR. The model steps at CKR's fall to the FREF edge that the next
+CKR reads, so the returning CKR read a phantom edge 10 ns after the last one, and the gap's phase
+reached the logic one CKR later than on the chip. This hid the filter's late-set failure above.
+The advance now goes to the step taken as CKR stops. R6's relock at FCW 6 went from 135 cycles and
+0.284% to 69 cycles and 0.052%, and every case still passes.

@@ -21,11 +21,19 @@ FINE; a calibration that cannot succeed sets ERR and leaves the parameters' gain
 integrator at the calibrated lock code (or from the band search's count after a failed
 calibration) and aligns R_R on entry to ACQUIRE, and enters TRACK at LOCKED. LOSS, an accepted FCW
 change and an ACQUIRE without LOCKED for 512 cycles return to BAND_SEARCH, which clears CAL_VALID.
-REF_LOST (from the DCO-rate ref_watch) moves any state from BAND_SEARCH on to HOLD, where the codes
-hold; once it is cleared through STATUS the loop re-enters ACQUIRE with band and integrator kept if
-CAL_VALID is set, else BAND_SEARCH. REF_LOST is taken without a synchroniser: it rises only while
-CKR is stopped and falls only after CLR, which the logic raises at a CKR edge. LOCK = LOCKED and not
-REF_LOST, the only output not from a register.
+An accepted FCW clears CAL_VALID in every state; in HOLD the state stays until the reference is
+back. REF_LOST (from the DCO-rate ref_watch) moves any state from BAND_SEARCH on to HOLD, where the
+codes hold; once it is cleared through STATUS the loop re-enters ACQUIRE with band and integrator
+kept if CAL_VALID is set, else BAND_SEARCH.
+
+REF_LOST passes two flops on CKR before the sequencer, STATUS and the filter. FREF returning after
+about 64 T_V puts its rise within a CKR edge's capture window (the watchdog sets 64.8-65.9 T_V
+after the last CKR), and TRACK (101) to HOLD (110) moves two state bits. The filter holds from the
+synchroniser's output, one cycle ahead of HOLD: the first edge back reaches the integrator at the
+fourth CKR after it, so a REF_LOST that rises up to two CKR cycles after FREF's return (the
+watchdog's 72 T_V limit at 0.6 GHz) still keeps that edge's phase error out. The raw signal gates
+LOCK alone, because LOCK must fall while CKR is stopped: LOCK = LOCKED and not REF_LOST, the only
+output not from a register.
 
 The TDC window: `tdc_force` holds the DCO-rate tdc_window block open outside TRACK (the band
 search and the alignment read the TDC every cycle), and `tdc_win` = FCW − 3 is its count of CKVD
@@ -79,7 +87,7 @@ Build:
   takes it at the falling edge; NT 32, step 18.0 ps, offset 5.28 taps, K 0.305 MHz/LSB at 0.8 GHz
   scaling as f^2, at FCW 6, 7, 8 (the default INV_N6 17, 19, 22 for each frequency's N6, which the
   calibration then measures); fcw8ss: step 23.0 ps, offset 5.43 taps (tdc bench, ss_hot).
-  Tests T1-T14 are listed at the head of benches/rtl/loop_case.sv (lock, R1-R3, R6, R20, review
+  Tests T1-T17 are listed at the head of benches/rtl/loop_case.sv (lock, R1-R3, R6, R20, R37, R38, review
   cases 1-3, FCW change, illegal FCW, a calibration that cannot succeed, LOSS); then the reset test
   (benches/rtl/tb_reset.sv, Icarus: no unknown output in reset or in 200 cycles after it).
   gain_cal's own bench: `benches/gaincal/run.sh` (R4's forced residuals and slides). R1 also checks FREF >= 100
