@@ -17,6 +17,16 @@ set ckr_low  2.3
 create_clock -name ckr -period $period -waveform [list 0 $ckr_high] [get_ports ckr]
 set_max_delay -fall_from [get_clocks ckr] -rise_to [get_clocks ckr] $ckr_low
 
+# ---- clock tree ----
+# Until the flow builds a tree, CKR reaches every register 0.5 ns late, as the loop bench
+# delivers it, and the uncertainty stands for the tree's skew and CKR's jitter.
+set tree_latency     0.5
+set uncertainty_setup 0.2
+set uncertainty_hold  0.05
+set_clock_latency $tree_latency [get_clocks ckr]
+set_clock_uncertainty -setup $uncertainty_setup [get_clocks ckr]
+set_clock_uncertainty -hold  $uncertainty_hold  [get_clocks ckr]
+
 # ---- derates ----
 set_timing_derate -early 0.95
 set_timing_derate -late  1.05
