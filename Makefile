@@ -10,7 +10,7 @@
 #   make rtl        the logic's Verilator bench and its reset test in Icarus
 #   make gaincal    the gain calibration's bench (R4's forced residuals and slides)
 #   make refwatch   the reference watchdog's bench at tt, ss_hot and ff_cold
-#   make timing     the logic's synthesis timing run at the slow corner (flow/timing.sdc)
+#   make timing     the logic's synthesis timing run at the slow and fast corners (flow/timing.sdc)
 #   make power      the logic's power at tt with a loop run's toggle rates (POWER_LOG, by default
 #                   the committed log of the tt loop run in tests/cases)
 #   make model      the model bench at ss_hot, FCW 8 (blocks measured, loop model, budget) and the

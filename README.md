@@ -183,9 +183,11 @@ figures) it takes at most 468 reference cycles, and in the rtl bench the loop lo
 512 cycles return to the band search; a lost reference holds the codes until REF_LOST is cleared.
 The logic takes RV, the counter's capture, on CKR's falling edge, so the count it reads has
 settled whatever the clock tree's delay (R34). The synthesis timing run (`make timing`, Yosys onto
-the slow library, OpenSTA, 5% derate) misses the 7.0 ns period by 5.9 ns; rv's own paths meet it
-(setup +1.33 ns, hold +4.27 ns), but the count's arithmetic after the falling-edge register has
-only CKR's low time and reads -5.22 ns (development run of commit 31f13fc, listed in
+the slow library, OpenSTA at the slow and fast libraries, 5% derate, CKR 0.5 ns late and 0.2 / 0.05 ns
+of setup / hold uncertainty) misses the 7.0 ns period by 6.14 ns at the slow library and by 0.16 ns
+at the fast one, while hold meets at both (+0.61 / +0.15 ns). rv's own paths meet (setup +1.63 ns,
+hold +3.72 ns at the slow library), but the count's arithmetic after the falling-edge register has
+only CKR's low time and reads -5.42 ns (development run of commit af411b4, listed in
 `signoff/pending` as timing). `make power` (the same netlist at the tt library, CKR at 100 MHz, the
 input toggle rates of a loop run's monitor log) reads 10.4 mW for the logic, 8.7 mW of it in the
 clock pins of 2,108 flops, against 9 mW for the whole IP.

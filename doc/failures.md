@@ -590,6 +590,15 @@ thermometer-to-fraction multiply (t), stage 2 of the phase detector, the filter'
 gain_cal's dividers and window sums. Closing it needs chains of at most 16 bits a cycle and a
 second phase-detector stage, with the latency in the gains; it is listed (pending: timing).
 
+**The dividers at two cycles a bit overran the calibration.** gain_cal's dividers already take
+one quotient bit a cycle, but each bit's 18-25 bit compare-subtract maps to a carry chain of
+8.3 ns in the slow library (udiv alone, 13-bit quotient). Giving each bit two cycles, as a
+multicycle path, added 13 + 10 + 15 cycles to the waits of steps 1, 3 and 4: gain_cal's bench
+took 481-505 calibration cycles against its 470, and since FINE then moves later against the
+phase, K̂ moved by up to 2.5% and α by up to 35 LSB (bandwidth 1.453-1.566 MHz). It was not
+adopted. In the whole netlist ABC also relaxes every path to the worst one's delay, so the
+calibration reads −5.7 ns beside the loop's paths and −3.1 ns synthesised alone.
+
 **HOLD came late when FREF came back.** With REF_LOST through a synchroniser the sequencer
 entered HOLD only on a later resumed edge (29 of the 30 cycles after the return in HOLD in the rtl
 bench's R6 case), so the first resumed edge, whose phase is arbitrary after the gap, was still
