@@ -27,7 +27,10 @@ LOCK_MAX = 3000                 # CKR cycles from reset release to LOCK
 TONE_MHZ = [0.2, 0.4, 0.7, 1.0, 1.2, 1.4, 1.6, 1.8, 2.0, 2.25, 2.5, 2.8, 3.2, 4.0, 5.5, 8.0]
 TONE_PS = 6.0                   # each tone's delay amplitude: a third to a half of a TDC step
 TONE_SETTLE = 1000              # cycles from the modulation's start to the record
-TONE_RECORD = 1 << 18
+# The ring's noise stays on in the tones run, and at ss_hot on the bias of commit 020c049 its share in
+# a tone's bin moved the 0.4 MHz point by up to 1.3 dB between seeds over 2^18 cycles (peaking 1.22 /
+# 2.13 / 2.47 dB at seeds 2 / 1 / 3); over 2^20 the three seeds read 1.39-1.60 dB.
+TONE_RECORD = 1 << 20
 JITTER_SETTLE = 1000
 JITTER_RECORD = 1 << 15
 JITTER_BAND = (10e3, 50e6)
