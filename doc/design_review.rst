@@ -657,3 +657,21 @@ bench at the corner named.
      - the wrapper takes the parameters and passes them down; the monitor reports them and the
        bench stops on a mismatch (tests/loop_measure.py).
      - loop bench, every corner: the logic reports the asked INV_N6, TDC_OFS, ALPHA and RHO
+   * - P19
+     - On the bias that holds the ring flat over temperature, the fine array's pair units (bits 0
+       to 2 and DITHER) weigh 1.31 / 1.43 / 1.08 mean LSBs at ss_hot, FCW 6 / 7 / 8, so the
+       sigma-delta fraction steps back at each integer wrap and the loop's small-signal gain falls
+       there: bandwidth 1.209 / 1.152 MHz and peaking 3.16 / 3.65 dB at FCW 6 / 7.
+     - high
+     - the fine array of like units (R23, R30); not built.
+     - model bench at ss_hot, development runs of commit b835e6b; tones of 6 / 9.2 / 11.5 / 18 ps
+       read 3.65 / 2.40 / 2.05 / 1.71 dB at FCW 7 against budget.py's linear 1.79 dB
+       (doc/failures.md; pending: loop_bandwidth, loop_peaking)
+   * - P20
+     - The loop bench's tuning guessed the band from a period linear in the band code and, on the
+       new bias at ss_hot, preset FINE 16.9 of band 26: the run drifted and held no cycle.
+     - medium
+     - the tuning reads the next band toward mid-range while the target code lies in the fine
+       range's outer quarters (benches/loop/loop.py).
+     - loop bench at ss_hot, development run of commit 2acdc72: band 25 at FINE 83.5, drift
+       +0.0008 UI a cycle, 12 cycles held

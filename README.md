@@ -26,7 +26,7 @@ transistors; the loop's logic is synthesisable SystemVerilog.
        +-> retimer (both CKVD edges, the safer by BIN) -> CKR, BINL
                         counter (mod 64, ripple) <--- CKVD    CKV ----> divider /2 ---> 4 output buffers --> I Q IB QB
                         ref_watch <--- CKVD, CKR, RCLR --> REF_LOST (pin)
-                                                         bias (poly-R reference, start-up, RC filters)
+                                                         bias (threshold reference, start-up, RC filters)
    supplies: VDDA/VSSA bias and DCO (own pins) · VDD/VSS every other block and the logic · VDDO output buffers
 ```
 
@@ -140,7 +140,7 @@ cycle, with the bias's output noise through the ring's measured sensitivity to V
 the loop model (model/: real-number SystemVerilog models of the DCO with its pull curve and seeded
 white and flicker FM, the TDC, the sampler and predictor, the retimer, the counter and the divider,
 around the unmodified RTL, in Verilator) runs from reset release: band search, calibration, ACQUIRE
-and LOCK (lock_us), 16 tones on FREF's phase over 2^18 cycles (bw_mhz, peaking_db), and at FCW 8
+and LOCK (lock_us), 16 tones on FREF's phase over 2^20 cycles (bw_mhz, peaking_db), and at FCW 8
 2^15 cycles of the 400 MHz output with the ring's and FREF's noise (jitter_ps, 10 kHz to 50 MHz,
 and again with the lock code's fraction moved by 1/8 to 7/8 of an LSB). Last, model/budget.py sums
 the phase noise by source through the loop's z-domain transfer with the calibrated gains and the
@@ -169,10 +169,23 @@ where the loop calibrated again). budget.py's closed-loop formula on the end's l
 printed beside the tones' figure. With today's bias LOCKED falls 9-16 °C into each ramp at tt,
 because FINE reaches its rail and the logic does not yet step the band in TRACK (R36).
 
-The bias's noise set the DCO's phase noise until this issue (-80 dBc/Hz at 1 MHz at tt, 45.9 ps of
-jitter in the loop model): its outputs now reach the tails through RC filters of ~10 kHz (VBN,
-2.0 MΩ, 7.2 pF) and ~35 kHz (VBP), with a fast start of ~0.33 µs, and the ring's own devices set
-the noise (-94.9 / -95.7 / -92.0 dBc/Hz at 1 MHz at tt / ss_hot / ff_cold, CI run).
+The bias's noise set the DCO's phase noise until issue 15 (-80 dBc/Hz at 1 MHz at tt, 45.9 ps of
+jitter in the loop model): its outputs reach the tails through RC filters of ~10 kHz (VBN, 2.0 MΩ,
+7.2 pF) and ~15 kHz (VBP, 0.70 MΩ, 14.4 pF), with a fast start of ~0.2-0.3 µs, and the ring's own
+devices set the noise (the bias's share at 1 MHz is -112 / -116 dBc/Hz at tt / ss_hot).
+
+The ring at a fixed tail current runs ~20% faster from -40 to 125 °C, and its frequency follows
+about the square root of the current, so the bias's current falls with temperature: the reference
+is M1's gate-source voltage in weak inversion across a high_po resistor, whose temperature
+coefficient the kit models (xhigh_po's body is a behavioural resistor in ngspice and its
+coefficient is not simulated). At a held code the ring stays within ±0.7-1.8% over -40 to 125 °C at
+every process (dco bench row dco_temp_drift), against 0.27% a °C before, so the range's extremes
+are ss_hot's top and ff_cold's bottom again and the crossing rows are met. The price is at ss_hot:
+the tails there carry ~40% less current than on the old bias, which ran hot, so the ring swings less
+and its noise rises (13.5 ps at ss_hot, FCW 8, against 7.4 before), and the fine array's pair units
+(bits 0-2 and DITHER) part from its single varactors there, so the sigma-delta fraction steps back
+at each integer wrap and the loop's small-signal gain falls (loop_bandwidth and loop_peaking at
+ss_hot, FCW 6 and 7, pending until the fine array of like units, R23 and R30).
 
 The logic calibrates itself between the band search and ACQUIRE. gain_cal takes a coarse K̂_DCO
 from FINE = 128 ± 32, commands a slide of 1/4 sixth a cycle and takes N̂6 from 256 cycles of TDC
@@ -206,8 +219,8 @@ schematic, in development runs unless a row names its run:
 
 | block | figure (tt / ss_hot / ff_cold) | bench |
 |---|---|---|
-| dco | fmin 0.564 / 0.555 / 0.560 GHz, fmax 0.894 / 0.870 / 0.882 GHz, overlap 36.0 / 38.8 / 39.0 MHz, top code 1.313 / 1.220 / 1.398 GHz, bottom code 0.438 / 0.433 / 0.462 GHz, LSB 0.34 / 0.35 / 0.37 MHz, DNL 1.00 / 2.39 / 1.99 LSB, fine range 1.92 / 2.21 / 2.11 band steps, DCO power 1.88 / 1.74 / 2.08 mW; at ss, −40 °C the top code is 0.851 GHz, at ff, 125 °C the bottom 0.750 GHz; creep at a held code +0.039 / +0.022 / −0.036 MHz over 450 ns (CI run of commit 31c3dab) | dco (with its real loads) |
-| bias | VBN 0.918 / 0.975 / 0.884 V, 18.0 / 20.4 / 16.8 µA, 0.15 mW, one operating point (commit d8f3683); with the RC filters (commit 222ddc2) the operating point within 0.01 mV of that, settles to 1% in 0.118 / 0.147 / 0.090 µs from EN (0.184 at ss, −40 °C), 1 V/µs and 1 V/ns supply ramps reach it at every corner; the second-point run misses at ss_hot (pending bias_filter) | bias (run.sh) |
+| dco | on the new bias: fmin 0.562 / 0.529 / 0.588 GHz, fmax 0.889 / 0.912 / 0.858 GHz, overlap 36.5 / 52.2 / 32.7 MHz, top code 1.303 / 1.083 / 1.616 GHz, bottom code 0.437 / 0.337 / 0.588 GHz, DNL 0.96 / 3.25 / 2.06 LSB, DCO power 1.91 / 1.64 / 2.19 mW; at ss, −40 °C the top code is 1.040 GHz and fmax 0.848 GHz, at ff, 125 °C fmin 0.519 GHz; band 20 at FINE 128 runs at 818.7 / 809.1 / 821.2 MHz at −40 / 27 / 125 °C at tt (±0.74%); creep +0.012 / +0.010 / +0.072 MHz over 450 ns, band memory −0.075 / −0.015 / +0.011 MHz (−0.133 at ff, 125 °C) (development runs of commit 020c049; the CI run's figures are in the results) | dco (with its real loads) |
+| bias | a threshold-referenced core (M1's VGS in weak inversion over a high_po resistor): reference 8.49 / 5.97 / 10.99 µA (8.55 at ss, −40 °C), 0.115 / 0.077 / 0.157 mW, one operating point; the N tails' current falls 430 / 361 / 261 µA at −40 / 27 / 125 °C at tt as the ring at a fixed current speeds up; settles to 1% in 0.19 / 0.26 / 0.14 µs from EN (0.28 at ss, −40 °C), and the 1 V/µs and 1 V/ns supply ramps and the second-point run reach the point at every corner, with the ring as load too (development runs of commit 020c049); a start from EN leaves VBN 1.0-1.1 mV high, decaying at 16 µs (pending bias_filter) | bias (run.sh) |
 | predictor | worst FREFD-to-BIN 0.62 / 1.11 / 0.48 ns for FREF on a sixth boundary (0.375 ns asked), after the sense stage's keepers | predictor (pred_boundary) |
 | retimer | 96 boundary cases a corner with BIN up to FREFD + 1 ns: one CKR an edge, BINL right; CKR lags FREFD 1.31-2.32 / 1.43-2.44 / 1.23-2.23 T_V at 0.8 GHz | retimer |
 | tdc | step 18.0 / 23.0 / 14.1 ps, offset 95 / 125 / 75 ps (the loop bench's TDC deck, CI run) | tdc |

@@ -800,6 +800,30 @@ side's fast-start copies went from x8 to x20 with switches of 4 um, so the start
 0.19 / 0.26 / 0.14 / 0.28 us at tt / ss_hot / ff_cold / ss_cold (bias bench, development runs of
 commit 020c049).
 
+**The loop bench tuned ss_hot to the rail's quarter of a band.** On the new bias the loop bench's
+tuning guessed band 27 from the end bands, read bands 26 to 28, and took band 26 at FINE 16.9, the
+best of the three: the run drifted +0.0029 UI a cycle and held no cycle (development run of commit
+020c049). The guess takes the period as linear in the band code, which the new bias's band table at
+ss_hot no longer follows closely. Fix: while the best target code lies in the fine range's outer
+quarters, the tuning reads the next band toward mid-range too. The same corner then tuned band 25
+at FINE 83.5 and held 12 cycles with a drift of +0.0008 UI a cycle (development run of commit
+2acdc72).
+
+**At ss_hot on the new bias the loop's small-signal gain falls (open).** The model bench at ss_hot
+read 1.209 / 1.152 MHz of bandwidth and 3.16 / 3.65 dB of peaking at FCW 6 / 7 (development runs of
+commit b835e6b), where budget.py's linear loop on the same plant reads 1.45 / 1.48 MHz and 1.82 /
+1.79 dB; the old bias met both rows at every corner (CI run of commit 31c3dab). The tones' transfer
+depends on their size: at FCW 7 tones of 6 / 9.2 / 11.5 / 18 ps read 1.15 / 1.35 / 1.45 / 1.53 MHz
+and 3.65 / 2.40 / 2.05 / 1.71 dB, alike for two seeds. The DITHER unit, a pair unit like bits 0 to
+2, weighs 1.31 / 1.43 / 1.08 mean LSBs at FCW 6 / 7 / 8 at ss_hot on the new bias (1.15 at tt), so
+the sigma-delta fraction's frequency steps back at each integer wrap and small phase errors meet a
+lower gain; the pair units' weight against the single varactors of bits 3 to 7 also sets the fine
+DNL of 3.25 LSB at ss_hot. The lower tail current at ss_hot (the bias now falls with temperature)
+lowers the ring's swing (1.41 V against 1.62 V at tt), where the pair units' C-V curves part from
+the single varactors'. Not fixed here: the fine array of like units (R23, R30) removes the unit
+ratio. At FCW 8 the same corner first read 2.13 dB over 2^18 cycles, but three seeds read 1.22 /
+2.13 / 2.47 dB there and 1.39-1.60 dB over 2^20, so the tones run now records 2^20 cycles.
+
 **The loop bench's logic ran on the RTL's default parameters.** The bench compiled the logic with
 `iverilog -P logic_cosim.u_logic.ALPHA=...`, but Icarus takes -P for the root module's parameters
 only and ignores the rest without a word: every transistor run so far (attempts A1-A5 and every CI
