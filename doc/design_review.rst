@@ -580,10 +580,10 @@ bench at the corner named.
        was the bias's: a band change kicks VBP through the P tails' gate-drain capacitance and its
        filter holds the kick (held-code deck at tt, band 20 from 21 and from 19: VBP +0.07 /
        −0.03 mV, −0.065 / +0.083 MHz). A pull-down on the off unit's inner node changed nothing
-       and was taken out. With the new bias and VBP's capacitor at 14.4 pF (development runs of
-       commit 020c049 at tt / ss_hot / ff_cold / ss, −40 °C / ff, 125 °C): creep +0.012 / +0.010 /
-       +0.072 / +0.029 / +0.021 MHz, band memory −0.075 / −0.015 / +0.011 / +0.066 / −0.133 MHz,
-       met at the three corners; the fast-and-hot crossing is over 0.1 (pending:
+       and was taken out. With the new bias and VBP's capacitor at 14.4 pF (the
+       CI run of commit 5e8b5ab at tt / ss_hot / ff_cold / ss, −40 °C / ff, 125 °C): creep −0.012 /
+       +0.010 / +0.057 / +0.027 / +0.010 MHz, band memory −0.068 / −0.015 / −0.068 / +0.065 /
+       −0.166 MHz, met at the three corners; the fast-and-hot crossing is over 0.1 (pending:
        band_memory_hot). In the loop deck an off unit's inner node moves ≤ 0.5 mV over the run
        (plate_move_mv).
    * - R34
@@ -607,9 +607,11 @@ bench at the corner named.
      - high
      - a threshold-referenced bias whose current falls as the ring at a fixed current speeds up
        (blocks/bias.spice); then a band step in TRACK (the logic issue).
-     - dco bench row dco_temp_drift (the held band at FINE 128 at −40, 27 and 125 °C) and the
-       held-code decks of doc/failures.md: 808 / 797 / 813 MHz at −40 / 27 / 125 °C at tt (±1.0%),
-       ±1.8% at ss, ±1.3% at ff, against ±2.5%. Model bench, FCW 8, rows model_ramp_locked,
+     - dco bench row dco_temp_drift (the 800 MHz band at FINE 128 at −40, 27 and 125 °C), CI run
+       of commit 5e8b5ab: 0.74 / 2.47 / 8.27 % at tt / ss_hot / ff_cold (bands 20 / 24 / 11),
+       against 2.5 (not met at ff_cold). The held-code decks of band 20 read ±1.0 / 1.8 / 1.3 % at
+       tt / ss / ff, but the coefficient follows the band: an on unit's switch passes its MIM only
+       to VDD − Vt, so low bands slow when hot (pending: dco_temp_drift). Model bench, FCW 8, rows model_ramp_locked,
        model_ramp_phase, model_ramp_bw_lo and model_ramp_bw_hi (the DCO moved by the held-code
        drift decks, a ramp to each end of the range at 165 °C a ms with VDDA to 1.71 or 1.89 V);
        the latest figures are the CI run's in the README (pending until the band step in TRACK)
@@ -642,10 +644,10 @@ bench at the corner named.
    * - R39
      - The range's extremes are at the crossings, because the ring runs faster hot.
      - high
-     - the locked crossing rows; the bias holds the ring within ±2% over temperature, so the
+     - the locked crossing rows; the new bias holds band 20 within ±2% over temperature, so the
        range's extremes are ss_hot's top and ff_cold's bottom again.
      - dco bench at ss, −40 °C and ff, 125 °C (every meas checked, the sweep's bounds adapt),
-       development runs of commit 020c049: dco_fmax_cold 0.848 GHz, dco_overlap_cold 26.2 MHz,
+       CI run of commit 5e8b5ab: dco_fmax_cold 0.848 GHz, dco_overlap_cold 26.2 MHz,
        dco_fmin_hot 0.519 GHz (0.750 before the new bias), dco_overlap_hot 72.6 MHz, all met. The
        top code at the slowest point is 1.04 GHz (ss, −40 °C) against the 1.4 GHz that extraction
        would need (pending: dco_top); the drawn DCO's dco_top_cold waits for the layout

@@ -47,55 +47,56 @@ figures come from the loop model on the blocks measured at each corner, and its 
 noise are estimates from simulated sensitivities on the schematic until the DCO is drawn. Rows not
 met are listed, with their reasons, in `signoff/pending`, which CI prints; the review findings and
 their tests are in `doc/design_review.rst`, the design failures in `doc/failures.md`. The CI run
-below is `.ci/run` on a clean clone of commit 31c3dab with an empty HOME (exit 0, SIGNOFF OPEN: spec 42 of 56 items, the faults 3 of 3; 56 minutes 45 seconds on 8 cores and 216 core-minutes, with development runs beside it for its last 33 minutes, so over the 50-minute aim). The loop
-bench's figures of that run are the same, to the last digit, as the development runs of commit
-9a2e021 (`signoff sim` of the loop bench at each corner), which has the same blocks and benches.
+below is `.ci/run` on a clean clone of commit CICOMMIT with an empty HOME (exit 0, SIGNOFF OPEN: CISUMMARY).
+Its figures are those of the CI run of commit 5e8b5ab, which has the same blocks and benches and
+failed only on dco_temp_drift, a new row not yet listed in `signoff/pending` then.
 
 | # | row (signoff) | limit | figure (tt / ss_hot / ff_cold) | status | run |
 |---|---|---|---|---|---|
-| 1 | dco_fmin | ≤ 0.6 GHz | 0.564 / 0.555 / 0.560 GHz | met on the schematic | dco bench (DCO with its real loads), CI run |
-| 1 | dco_fmax | ≥ 0.8 GHz | 0.894 / 0.870 / 0.882 GHz | met on the schematic | dco bench, CI run |
-| 1 | dco_overlap | ≥ 1 MHz | 36.0 / 38.8 / 39.0 MHz | met on the schematic | dco bench, CI run |
-| 1 | dco_fmax_cold | ≥ 0.8 GHz at ss, −40 °C | 0.851 GHz | met on the schematic | dco bench at the crossing, CI run |
-| 1 | dco_overlap_cold | ≥ 1 MHz at ss, −40 °C | 32.7 MHz | met on the schematic | dco bench at the crossing, CI run |
-| 1 | dco_fmin_hot | ≤ 0.6 GHz at ff, 125 °C | 0.750 GHz (band 0 at FINE 0) | not met: the ring runs ~0.27% faster a °C (pending, the bias issue) | dco bench at the crossing, CI run |
-| 1 | dco_overlap_hot | ≥ 1 MHz at ff, 125 °C | 54.9 MHz | met on the schematic | dco bench at the crossing, CI run |
+| 1 | dco_fmin | ≤ 0.6 GHz | 0.562 / 0.529 / 0.588 GHz | met on the schematic | dco bench (DCO with its real loads), CI run |
+| 1 | dco_fmax | ≥ 0.8 GHz | 0.889 / 0.912 / 0.858 GHz | met on the schematic | dco bench, CI run |
+| 1 | dco_overlap | ≥ 1 MHz | 36.6 / 52.2 / 32.8 MHz | met on the schematic | dco bench, CI run |
+| 1 | dco_fmax_cold | ≥ 0.8 GHz at ss, −40 °C | 0.848 GHz | met on the schematic | dco bench at the crossing, CI run |
+| 1 | dco_overlap_cold | ≥ 1 MHz at ss, −40 °C | 26.2 MHz | met on the schematic | dco bench at the crossing, CI run |
+| 1 | dco_fmin_hot | ≤ 0.6 GHz at ff, 125 °C | 0.519 GHz | met on the schematic (the new bias) | dco bench at the crossing, CI run |
+| 1 | dco_overlap_hot | ≥ 1 MHz at ff, 125 °C | 72.6 MHz | met on the schematic | dco bench at the crossing, CI run |
 | 1 | dco_top_cold | ≥ 0.8 GHz, drawn DCO at ss, −40 °C | — | not built: no layout (pending) | — |
-| 2 | loop_bandwidth | 1.2–1.9 MHz | 1.487–1.672 / 1.307–1.500 / 1.412–1.561 MHz over FCW 6, 7, 8 | met (model) | model bench, CI run |
-| 2 | loop_peaking | ≤ 2 dB | ≤ 1.661 / ≤ 1.705 / ≤ 1.815 dB over FCW 6, 7, 8 | met (model) | model bench, CI run |
-| 3 | jitter | ≤ 15 ps rms | 7.38 ps at ss_hot, FCW 8 (7.43 at tt, 9.84 at ff_cold, not judged) | met (model, noise from the schematic) | model bench, CI run |
-| 4 | lock_time | ≤ 15 µs | 6.57–7.39 / 6.57–6.67 / 6.57–6.81 µs over FCW 6, 7, 8 | met (model) | model bench, CI run |
+| 2 | loop_bandwidth | 1.2–1.9 MHz | 1.473–1.569 / 1.152–1.247 / 1.472–1.599 MHz over FCW 6, 7, 8 | not met at ss_hot, FCW 7 (pending, P19: the fine array's pair units on the new bias) | model bench, CI run |
+| 2 | loop_peaking | ≤ 2 dB | ≤ 1.438 / 1.41–3.652 / ≤ 1.493 dB over FCW 6, 7, 8 | not met at ss_hot, FCW 6 and 7 (pending, P19) | model bench, CI run |
+| 3 | jitter | ≤ 15 ps rms | 13.46 ps at ss_hot, FCW 8 (7.46 at tt, 6.39 at ff_cold, not judged) | met (model, noise from the schematic) | model bench, CI run |
+| 4 | lock_time | ≤ 15 µs | 6.74–7.44 / 6.80–7.23 / 6.72–7.63 µs over FCW 6, 7, 8 | met (model) | model bench, CI run |
 | 5 | quadrature | ±10 ps at 3σ | — | not built: the quad bench and the dcc | — |
-| 6 | ref_spur | ≤ −35 dBc | — / −55.9 / −54.9 dBc | not met at tt: read over the held cycles, and the tt run holds 11 (pending) | loop bench, CI run |
+| 6 | ref_spur | ≤ −35 dBc | — / −68.9 / −54.5 dBc | not met at tt: read over the held cycles, and the tt run holds 11 (pending) | loop bench, CI run |
 | 7 | power | ≤ 9 mW | 16.3 mW (transistors 5.95, logic 10.38 by report_power) | not met: the logic's clock pins (pending, R35) | loop bench, tt, development run of commit 2223f65 (the CI run's tt holds 11 cycles and prints none) |
-| S | jitter_stretch | ≤ 11 ps rms | 7.38 ps at ss_hot | met (model, noise from the schematic) | model bench, CI run |
-| — | loop_lock_tt | ≤ 15 µs | — (11 cycles held, 12 asked) | not met (pending, attempts B1, B2) | loop bench, tt, CI run |
-| — | loop_lock | ≤ 15 µs | — / 0.13 / 0.12 µs (held 11 / 14 / 15 cycles) | not met at tt (pending) | loop bench, CI run |
+| S | jitter_stretch | ≤ 11 ps rms | 13.46 ps at ss_hot | not met (stretch, gates nothing; listed in pending): the ring's noise at ss_hot on the new bias | model bench, CI run |
+| — | loop_lock_tt | ≤ 15 µs | — (11 cycles held, 12 asked) | not met (pending, attempts B1–B3) | loop bench, tt, CI run |
+| — | loop_lock | ≤ 15 µs | — / 0.15 / 0.12 µs (held 11 / 12 / 15 cycles) | not met at tt (pending) | loop bench, CI run |
 | — | loop_cycles | 0 | 0 / 0 / 0 | met | loop bench, CI run |
 | — | loop_cycles_run | ≥ 10 | 31 / 31 / 31 counted | met | loop bench, CI run |
-| — | model_agreement | ≤ 20 % | 19.2 / 21.7 / 23.9 % | not met at ss_hot and ff_cold (pending) | loop bench with the loop model, CI run |
+| — | model_agreement | ≤ 20 % | 21.7 / 27.6 / 17.9 % | not met at tt and ss_hot (pending) | loop bench with the loop model, CI run |
 | — | logic_bench | 0 failures | 0 failures (4 listed misses: R1's 100 ps bound) | met | rtl bench, CI run |
 | — | logic_setup, logic_hold, logic_drc, logic_lvs | ≥ 0 ns, 0 | — | not built: the logic's OpenROAD flow | — |
 | — | review_case1, review_case3 (project) | 0 failures | 0 of 16, 0 of 8 | met | rtl bench, CI run |
 | — | review_case2, review_r6, review_r20 (project) | 0 failures | 0 of 4, 0 of 6, 0 of 2 | met | rtl bench, CI run |
-| — | review_r37, review_r38 (project) | 0 failures | 0 of 6, 0 of 21 | met | rtl bench, `signoff sim` at tt, commit ff23db0 |
+| — | review_r37, review_r38 (project) | 0 failures | 0 of 6, 0 of 21 | met | rtl bench, CI run |
 | — | logic_loss, logic_band_min, logic_fcw_port, logic_fcw_change, logic_cal_fail (project) | 0 failures | 0 each | met | rtl bench, CI run |
 | — | logic_reset (project) | 0 unknown outputs | 0 of 202 checks | met | reset test (Icarus), CI run |
 | — | gain_cal_bench (project) | 0 failures | 0 of 182 | met | gaincal bench, CI run |
 | — | refwatch_bench (project) | 0 failures | 0 / 0 / 0 | met on the schematic | refwatch bench, CI run |
-| — | dco_creep (project) | ±0.1 MHz | +0.039 / +0.022 / −0.036 MHz over 450 ns at a held code (the larger of node B started high and low) | met on the schematic | dco bench, CI run |
-| — | dco_band_memory (project) | ±0.1 MHz | −0.124 / −0.034 / −0.144 MHz (from the band above less from below, 40 ns after) | not met: the bias's VBP filter holds a kick (pending) | dco bench, CI run |
-| — | loop_drift (project) | ±0.002 UI a cycle | +0.0006 / −0.0016 / −0.0002 | met | loop bench, CI run |
-| — | loop_preset_check (project) | 1 | 1 (the copy 0.5 MHz off drifts +0.0055 UI a cycle) | met | loop bench, tt, CI run |
-| — | loop_window_shift (project) | ±0.1 MHz | −0.141 / +0.058 / +0.113 MHz | not met at tt and ff_cold (pending) | loop bench, CI run |
-| — | loop_first_cycles (project) | ±0.1 MHz | −0.031 / −0.064 / +0.162 MHz | not met at ff_cold (pending) | loop bench, CI run |
-| — | review_case5 (project) | ≥ 20 % | 68.5 / 48.1 / 62.8 % (the model at twice the bandwidth against the model) | met | loop bench with the loop model, CI run |
-| — | model_budget_agree (project) | ≤ 25 % | 20.7 / 18.3 / 6.5 % (budget 8.97 / 8.73 / 10.49 ps against the model's 7.43 / 7.38 / 9.84) | met (model) | model bench, FCW 8, CI run |
-| — | review_r10 (project) | ≤ 11 ps rms | 9.45 ps at ss_hot, the worst of the lock code's fractions 0..7/8 | met (model) | model bench, CI run |
-| — | model_ramp_locked (project) | 1 | 0 / 0 / — | not met: no band step in TRACK (pending, R36) | model bench, FCW 8, development runs of commit 0bf0509 (ff_cold not run) |
-| — | model_ramp_phase (project) | ≤ 0.25 UI | 21.3 / 21.3 / — UI (0.102 / 0.065 UI before LOCKED fell) | not met (pending, R36) | model bench, FCW 8, development runs of commit 0bf0509 (ff_cold not run) |
-| — | model_ramp_bw_lo (project) | 1.2–1.9 MHz | 1.927 / — / — MHz | not met (pending, R36) | model bench, FCW 8, development runs of commit 0bf0509 (ff_cold not run) |
-| — | model_ramp_bw_hi (project) | 1.2–1.9 MHz | 1.340 / 1.566 / — MHz | met at tt and ss_hot (model) | model bench, FCW 8, development runs of commit 0bf0509 (ff_cold not run) |
+| — | dco_creep (project) | ±0.1 MHz | −0.012 / +0.010 / +0.057 MHz over 450 ns at a held code (the larger of node B started high and low) | met on the schematic | dco bench, CI run |
+| — | dco_band_memory (project) | ±0.1 MHz | −0.068 / −0.015 / −0.068 MHz (from the band above less from below, 40 ns after; −0.166 at ff, 125 °C, pending band_memory_hot) | met on the schematic (VBP's capacitor 14.4 pF) | dco bench, CI run |
+| — | dco_temp_drift (project) | ≤ 2.5 % | 0.74 / 2.47 / 8.27 % (the 800 MHz band at FINE 128 over −40, 27, 125 °C) | not met at ff_cold (pending): the ring's coefficient follows the band | dco bench, CI run |
+| — | loop_drift (project) | ±0.002 UI a cycle | −0.0003 / +0.0008 / −0.0014 | met | loop bench, CI run |
+| — | loop_preset_check (project) | 1 | 1 (the copy 0.5 MHz off drifts +0.0040 UI a cycle) | met | loop bench, tt, CI run |
+| — | loop_window_shift (project) | ±0.1 MHz | −0.111 / −0.141 / −0.154 MHz | not met (pending) | loop bench, CI run |
+| — | loop_first_cycles (project) | ±0.1 MHz | −0.030 / +0.194 / +0.012 MHz | not met at ss_hot (pending) | loop bench, CI run |
+| — | review_case5 (project) | ≥ 20 % | 57.2 / 73.0 / 55.9 % (the model at twice the bandwidth against the model) | met | loop bench with the loop model, CI run |
+| — | model_budget_agree (project) | ≤ 25 % | 6.7 / 11.8 / 13.6 % (budget 7.96 / 11.86 / 7.26 ps against the model's 7.46 / 13.46 / 6.39) | met (model) | model bench, FCW 8, CI run |
+| — | review_r10 (project) | ≤ 11 ps rms | 13.46 ps at ss_hot, the worst of the lock code's fractions 0..7/8 | not met: the ring's noise at ss_hot on the new bias (pending) | model bench, CI run |
+| — | model_ramp_locked (project) | 1 | 0 / 0 / 0 | not met: no band step in TRACK (pending, R36) | model bench, FCW 8, CI run |
+| — | model_ramp_phase (project) | ≤ 0.25 UI | 21.3 / 21.3 / 21.3 UI (the band search after LOSS) | not met (pending, R36) | model bench, FCW 8, CI run |
+| — | model_ramp_bw_lo (project) | 1.2–1.9 MHz | 1.12 / 0.917 / 1.67 MHz | not met at tt and ss_hot (pending, R36) | model bench, FCW 8, CI run |
+| — | model_ramp_bw_hi (project) | 1.2–1.9 MHz | 2.58 / 1.21 / 4.74 MHz | not met at tt and ff_cold (pending, R36) | model bench, FCW 8, CI run |
 | — | loop_cycles_total (project) | ≤ 360 | 356 DCO cycles a corner | met | loop bench, CI run |
 
 The loop bench (benches/loop) measures the blocks at the corner first: the TDC's code sweep gives
@@ -156,18 +157,20 @@ deck's operating points need gmin stepping), and the three FCW runs of a corner 
 At FCW 8 the model bench also reads the lock band at FINE 128 in held-code decks at the corner, at
 a second temperature 10 °C toward the middle of the range, at VDDA ±1% and at −40 and 125 °C,
 each with the bias's operating point found and held at that point (FINE 96 and 160 give the LSB at
-the corner and the ends). With today's bias the ring runs 2.35 / 1.66 MHz a K faster (2998 / 2100
-ppm/K) and 0.705 / 1.031 MHz a mV of VDDA (897 / 1300 ppm/mV) at tt / ss_hot. A linear form from
-the 10 °C read misses the ends by −2.1% (−40 °C) and −3.0% (125 °C) at tt and by −4.5% at −40 °C
-from ss_hot, and the LSB moves 7-22% beyond the ring's speed there, so the model's DCO scales
+the corner and the ends). On the new bias the local slope 10 °C toward mid-range reads −44 / +645 /
+−677 ppm/K and the VDDA sensitivity 841 / 1131 / 565 ppm/mV at tt / ss_hot / ff_cold (CI run; on the
+old bias 2998 / 2100 ppm/K at tt / ss_hot). The ring is not linear in temperature (on the old bias a
+linear form from the 10 °C read missed the ends by 2-4.5%, and the LSB moved 7-22% beyond the ring's
+speed there), so the model's DCO scales
 every code piecewise between the temperatures read (speed and LSB) and linearly in VDDA, whose
 square term reads below 0.5% at ±5%. These reads cost 40-52 s of CPU a corner. The model's
 `ramp` mode locks from reset at the corner, then ramps to −40 °C and to 125 °C at 165 °C a ms,
 with VDDA moved at 0.18 V a ms to the end of 1.71-1.89 V that moves the ring the same way, holds
 2,000 cycles, and runs the tones there on the gains of the first lock (write-overrides of α and ρ
 where the loop calibrated again). budget.py's closed-loop formula on the end's lock point is
-printed beside the tones' figure. With today's bias LOCKED falls 9-16 °C into each ramp at tt,
-because FINE reaches its rail and the logic does not yet step the band in TRACK (R36).
+printed beside the tones' figure. LOCKED still falls in every ramp at every corner (CI run), because
+VDDA's ±5% alone moves the ring by ±4-8%, beyond the fine range, and the logic does not yet step the
+band in TRACK (R36).
 
 The bias's noise set the DCO's phase noise until issue 15 (-80 dBc/Hz at 1 MHz at tt, 45.9 ps of
 jitter in the loop model): its outputs reach the tails through RC filters of ~10 kHz (VBN, 2.0 MΩ,
@@ -178,9 +181,11 @@ The ring at a fixed tail current runs ~20% faster from -40 to 125 °C, and its f
 about the square root of the current, so the bias's current falls with temperature: the reference
 is M1's gate-source voltage in weak inversion across a high_po resistor, whose temperature
 coefficient the kit models (xhigh_po's body is a behavioural resistor in ngspice and its
-coefficient is not simulated). At a held code the ring stays within ±0.7-1.8% over -40 to 125 °C at
-every process (dco bench row dco_temp_drift), against 0.27% a °C before, so the range's extremes
-are ss_hot's top and ff_cold's bottom again and the crossing rows are met. The price is at ss_hot:
+coefficient is not simulated). Band 20 at a held code stays within ±1.0 / 1.8 / 1.3% over -40 to
+125 °C at tt / ss / ff (held-code decks), against 0.27% a °C before, so the range's extremes are
+ss_hot's top and ff_cold's bottom again and the crossing rows are met. The coefficient still follows
+the band, because an on band unit's switch passes its MIM only to VDD - Vt: the 800 MHz band drifts
+0.74 / 2.47 / 8.27% at tt / ss_hot / ff_cold (bands 20 / 24 / 11, dco_temp_drift, pending). The price is at ss_hot:
 the tails there carry ~40% less current than on the old bias, which ran hot, so the ring swings less
 and its noise rises (13.5 ps at ss_hot, FCW 8, against 7.4 before), and the fine array's pair units
 (bits 0-2 and DITHER) part from its single varactors there, so the sigma-delta fraction steps back

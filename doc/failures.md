@@ -941,3 +941,13 @@ CKR reads, so the returning CKR read a phantom edge 10 ns after the last one, an
 reached the logic one CKR later than on the chip. This hid the filter's late-set failure above.
 The advance now goes to the step taken as CKR stops. R6's relock at FCW 6 went from 135 cycles and
 0.284% to 69 cycles and 0.052%, and every case still passes.
+
+**The ring's temperature coefficient follows the band (open).** The bias was set flat on band 20
+(held-code decks at FINE 92), and the dco bench's dco_temp_drift row, which holds the 800 MHz band of
+each corner, read 0.74 / 2.47 / 8.27 % at tt / ss_hot / ff_cold (bands 20 / 24 / 11; 795.4 / 759.6 /
+673.9 MHz at -40 / 27 / 125 C at ff_cold) and 4.99 % on band 14 at ff, 125 C (CI run of commit
+5e8b5ab). Low bands, with many units on, slow when hot and high bands speed up. An on unit's NMOS
+switch passes its MIM only to VDD - Vt, and Vt falls with temperature, so an on unit's share of the
+node's charge grows when hot. Candidates: a switch whose on level does not follow Vt (a boosted gate
+or a complementary pair, whose junctions cost the top code, see the band unit's note above), or a
+bias coefficient that follows the band code. Not fixed here.
