@@ -47,9 +47,11 @@ figures come from the loop model on the blocks measured at each corner, and its 
 noise are estimates from simulated sensitivities on the schematic until the DCO is drawn. Rows not
 met are listed, with their reasons, in `signoff/pending`, which CI prints; the review findings and
 their tests are in `doc/design_review.rst`, the design failures in `doc/failures.md`. The CI run
-below is `.ci/run` on a clean clone of commit CICOMMIT with an empty HOME (exit 0, SIGNOFF OPEN: CISUMMARY).
-Its figures are those of the CI run of commit 5e8b5ab, which has the same blocks and benches and
-failed only on dco_temp_drift, a new row not yet listed in `signoff/pending` then.
+below is `.ci/run` on a clean clone of commit 9194952 with an empty HOME (exit 0, SIGNOFF OPEN:
+spec 45 of 65 items, the faults 3 of 3; 38 minutes 56 seconds on 8 cores, 191 core-minutes). Its
+figures are the same, to the last digit, as those of the CI run of commit 5e8b5ab (39 minutes
+52 seconds), which has the same blocks and benches and failed only on dco_temp_drift, a new row not
+yet listed in `signoff/pending` then; the tables name that run as "CI run".
 
 | # | row (signoff) | limit | figure (tt / ss_hot / ff_cold) | status | run |
 |---|---|---|---|---|---|
@@ -123,12 +125,15 @@ over the held cycles, less the deck's stand-in for the logic's supply charge, an
 from OpenSTA's report_power on its synthesised netlist with the run's toggle rates (`make power`).
 
 Since the band units hold no charge (R33) the ring is flat at a held code, and the loop holds lock
-after the step at ss_hot and ff_cold (14 and 15 cycles held, 12 asked); at tt it holds 11, with three cycles one TDC level outside 1/16 UI. The earlier attempts' creep was the band bank,
-and their logic ran on the RTL's default gains and tt's TDC figures at every corner, because
+after the step at ss_hot and ff_cold (12 and 15 cycles held, 12 asked; CI run on the new bias); at
+tt it holds 11 (11 in B2 too, three cycles one TDC level outside 1/16 UI). The earlier creep was the band
+bank, and their logic ran on the RTL's default gains and tt's TDC figures at every corner, because
 Icarus ignored the bench's instance parameters (doc/failures.md): the model, which ran the
-calibrated gains, disagreed by 30-155 %. With the logic's parameters reaching it the model agrees within 19.2 / 21.7 / 23.9 % (CI run). The lock transient of the tt run is
-doc/plots/lock_transient_tt_fcw8.png, drawn by `make loop` (benches/loop/main.py, the bench's own
-path) from the monitor log of the tt run of commit 9a2e021 (plot_lock.py). The behavioural loop's lock from reset is
+calibrated gains, disagreed by 30-155 %. With the logic's parameters reaching it the model agrees
+within 21.7 / 27.6 / 17.9 % (CI run). The lock transient of the tt run is
+doc/plots/lock_transient_tt_fcw8.png, drawn by benches/loop/plot_lock.py from the monitor log of
+the tt run of commit 9a2e021 (`signoff sim` of the loop bench, the old bias). The behavioural loop's
+lock from reset is
 doc/plots/lock_transient_behavioural_tt_fcw8.png.
 
 The model bench (benches/model, a signoff command bench over every block) measures the blocks at
@@ -147,10 +152,10 @@ and again with the lock code's fraction moved by 1/8 to 7/8 of an LSB). Last, mo
 the phase noise by source through the loop's z-domain transfer with the calibrated gains and the
 pull curve's worst slope. Its figures, and the jitter, are estimates from simulated sensitivities:
 ngspice's devices are silent in transient. The jitter is on the schematic until the DCO is drawn.
-In the CI run of commit 31c3dab, on the new band bank, every model row was met: 1.31-1.67 MHz and
-at most 1.82 dB over FCW 6, 7, 8 at the three corners, lock from reset in 6.6-7.4 µs, 7.38 ps at
-ss_hot (the budget 8.73 ps, its DCO share 8.54 ps, TDC 1.37 ps, 18% apart), and 9.45 ps at the
-worst fraction (R10). The phase noise by source at ss_hot is doc/plots/phase_noise_ss_hot_fcw8.png
+In the CI run of commit 31c3dab, on the old bias, every model row was met (1.31-1.67 MHz, at most
+1.82 dB, 7.38 ps at ss_hot). On the new bias (CI run) tt and ff_cold read 1.47-1.60 MHz and at most
+1.49 dB, lock from reset takes 6.7-7.6 µs, and ss_hot reads 13.46 ps (the budget 11.86 ps, its DCO
+share 11.7 ps, 12% apart) with 1.15-1.25 MHz and up to 3.65 dB (P19). The phase noise by source at ss_hot is doc/plots/phase_noise_ss_hot_fcw8.png
 (`make model`, commit 1053ddf, the old band bank). Each call costs 2.4-3.3 minutes of measurement (8.2 at ff_cold, FCW 8, where the noise
 deck's operating points need gmin stepping), and the three FCW runs of a corner run side by side.
 
