@@ -20,6 +20,7 @@ sys.path.insert(0, str(ROOT / "benches/model"))
 sys.path.insert(0, str(ROOT / "model"))
 import measure    # noqa: E402
 import run_model  # noqa: E402
+import harness  # noqa: E402
 
 KNOWN_MISSES = set()
 CASES = []
@@ -195,21 +196,7 @@ def missing_and_garbled_records_fail():
 
 
 def main():
-    passed, failing = 0, []
-    for fn in CASES:
-        try:
-            ok = bool(fn())
-        except Exception as e:  # a crash is a failure
-            ok = False
-            print(f"{fn.__name__}: crashed: {e!r}")
-        miss = "" if ok or fn.__name__ not in KNOWN_MISSES else " (listed miss)"
-        print(f"{'PASS' if ok else 'FAIL'} {fn.__name__}{miss}")
-        if ok:
-            passed += 1
-        else:
-            failing.append(fn.__name__)
-    print(f"drift and ramp: {passed} passed, {len(failing)} failed")
-    sys.exit(1 if set(failing) - KNOWN_MISSES else 0)
+    harness.run(CASES, "drift and ramp", KNOWN_MISSES)
 
 
 if __name__ == "__main__":

@@ -17,6 +17,7 @@ sys.path.insert(0, str(ROOT / "flow"))
 sys.path.insert(0, str(ROOT / "benches/loop"))
 import activity  # noqa: E402
 import logic_power  # noqa: E402
+import harness  # noqa: E402
 
 HEADER = "# time_ps state band fine dither sel bin binl code phi_e lock rv"
 CASES = []
@@ -203,20 +204,7 @@ def measure_refuses_a_missing_log_or_tool():
 
 
 def main():
-    passed, failing = 0, []
-    for fn in CASES:
-        try:
-            ok = bool(fn())
-        except Exception as e:  # a crash is a failure
-            ok = False
-            print(f"{fn.__name__}: crashed: {e!r}")
-        print(f"{'PASS' if ok else 'FAIL'} {fn.__name__}")
-        if ok:
-            passed += 1
-        else:
-            failing.append(fn.__name__)
-    print(f"power measurements: {passed} passed, {len(failing)} failed")
-    sys.exit(1 if failing else 0)
+    harness.run(CASES, "power measurements")
 
 
 if __name__ == "__main__":
