@@ -3,9 +3,10 @@
 * Threshold-referenced current, start-up and filtered tail biases
 * =====================================================================================================
 * The reference is M1's gate-source voltage over XR, which falls with temperature as fast as the
-* ring at a fixed current speeds up (~0.11% a degree C), so the ring's frequency at a held code stays
-* within about +-2% over -40 to 125 C. The output diodes carry twice the core's ~8.5 uA, and the ring
-* tails (W 28 N / 56 P, L 1) mirror them x20 through RC filters with corners of ~10 kHz and ~15 kHz.
+* ring at a fixed current speeds up (~0.11% a degree C), so band 20 at a held code stays within
+* about +-2% over -40 to 125 C; the bands with many units on still slow when hot. The output diodes
+* carry twice the core's ~8.5 uA, and the ring tails (W 28 N / 56 P, L 1) mirror them x20 through RC
+* filters with corners of ~10 kHz and ~15 kHz.
 .subckt bias VDD VSS EN VBN VBP
 
 * ---------------------------------------------------------------------------------------------------
@@ -48,11 +49,11 @@ XM6 dp dp VDD VDD sky130_fd_pr__pfet_01v8 W=2.8 L=1 nf=1          ; 1/20 of a P 
 * is filtered before the tails. Each capacitor sits at the tails' side and goes to the rail of the
 * tails it feeds, so supply and ground bounce leave the tails' VGS alone, and it is 5x the tails'
 * gates (~0.7 pF N, ~1.2 pF P), so the ring's coupling through their gate-drain capacitance stays
-* off VBN and VBP. VBP moves the ring ~8x less than VBN, so its resistor is the smaller. The ring's
-* start from a DC point moves VBN by 19 fC over its capacitance, which then decays at RC. A band
-* change moves the P tails' drains, whose gate-drain charge stays on VBP for its RC and leaves the
-* band reading apart by the band it came from, so VBP's capacitor is 14.4 pF (at tt, 5.4 pF left
-* 0.126 MHz of band memory and 14.4 pF 0.075 MHz).
+* off VBN and VBP. VBP moves the ring less than VBN (-0.85 against 1.99 GHz a V at tt), so its
+* resistor is the smaller. The ring's start from a DC point moves VBN by 19 fC over its
+* capacitance, which then decays at RC. A band change moves the P tails' drains, whose gate-drain
+* charge stays on VBP for its RC and leaves the band reading apart by the band it came from, so
+* VBP's capacitor is 14.4 pF (at tt, 5.4 pF left 0.126 MHz of band memory and 14.4 pF 0.075 MHz).
 * high_po, not xhigh_po: the resistors carry no DC current, and the xhigh_po model's voltage
 * coefficient has its kink at zero volts, which stalled Newton at ss_hot. MIM, not MOS: the kit's
 * FET with source, drain and bulk tied shows only its overlap capacitance in ngspice, so a MOS
@@ -99,7 +100,7 @@ XBPP dp fbb VBP VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1
 * timer
 * tm ramps on a copy of the reference current (~1 uA) from the time the start-up lets go, so the
 * time tracks the reference and starts only once it runs. fs falls as tm passes ~0.65 V, fm at
-* ~0.85 V and fb at ~1.1 V (tt: 0.20, 0.26 and 0.33 us from EN).
+* ~0.85 V and fb at ~1.1 V (tt: about 0.29, 0.42 and 0.48 us from EN).
 XMT tm pg VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=2 nf=1        ; ~I(M3)/8
 XMTR tm enb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1   ; cleared while EN is low
 XMTS tm su VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1    ; and while the start-up pushes
