@@ -30,9 +30,19 @@ puts $constr "set_driving_cell sky130_fd_sc_hd__buf_1"
 puts $constr "set_load 0.005"
 close $constr
 
+# ABC's default script for -D runs dc2 and dretime, which rewrite the prefix trees for area into
+# ripple carries of maj3 cells, so its script is given here without them. The structural choices
+# of &dch stay, since &nf then picks the faster of the forms for each node. &nf relaxes every path
+# to the worst one's delay, so a slow path left in the loop also slows the rest.
+set abc_script [join {
+  strash {&get -n} {&fraig -x} {&put} scorr
+  strash {&get -n} {&dch -f} {&nf {D}} {&put}
+  buffer {upsize {D}} {dnsize {D}} {stime -p}
+} {; }]
+
 yosys dfflibmap -liberty $liberty {*}$dont_use
 yosys opt
-yosys abc -liberty $liberty {*}$dont_use -D $period_ps -constr $out/abc.constr
+yosys abc -liberty $liberty {*}$dont_use -D $period_ps -constr $out/abc.constr -script "+$abc_script"
 yosys setundef -zero
 yosys splitnets
 yosys opt_clean -purge
