@@ -23,10 +23,10 @@
 // at FREF', 1-2 T_V before CKR) are edge n's. R_V is therefore paired with edge n-1's eps, BINL
 // and miss/BIN, held one cycle in stage 0; SEL's own prediction needs no R_V and stays on edge n.
 // Pipeline: stage 0 registers THERM, BIN and BINL of edge n at CKR n and decodes them within the
-// cycle (SEL for edge n+1 leaves from there); at CKR n+1, with R_V of edge n, stage 1 registers t,
-// the SEL applied (or BIN on a miss), BINL and the integer part G0 = 6*(R_R - R_V + c_int) - SEL;
-// stage 2 forms phi_e. The phase error of FREF edge n is in phi_q after CKR n+2. The band
-// search's per-cycle count R_V - c_int(BINL) pairs the same way.
+// cycle (SEL for edge n+1 leaves from there); at CKR n+1 stage 1 registers t, the SEL applied (or
+// BIN on a miss), its differences from BINL, R_V of edge n and R_R + c_int; stage 2 forms phi_e.
+// The phase error of FREF edge n is in phi_q after CKR n+2. The band search's per-cycle count
+// R_V - c_int(BINL) pairs the same way.
 module phase_detector #(
   parameter int          NT         = 36,     // TDC taps
   parameter int          TDC_OFS    = 1351,   // TDC offset, taps with 8 fraction bits (5.28 at tt)
@@ -72,8 +72,7 @@ module phase_detector #(
   logic signed [12:0] t;                   // (code + 1/2 - OFS)*inv_n6, sixths Q8, -4096..4095
   logic [2:0]    sel_n, sel_e;
   logic [1:0]    cint;
-  logic [5:0]    rr_q, rr_now, dk;
-  logic signed [9:0] g0;
+  logic [5:0]    rr_q, rr_now;
 
   // prefix ANDs, each a reduction, so the SEL path sees a tree rather than a 32-gate chain
   for (genvar i = 0; i < NT; i++) begin : g_lead
@@ -199,51 +198,86 @@ module phase_detector #(
   // (RV0 at ff_cold to RV5 at ss_hot), so a rising-edge flop behind the clock tree would catch a
   // mix of old and new bits. CKR stays high at least 2.7 ns, so the fall sees RV settled and
   // still holding the count that the rising edge used to read, and the detector's latency is
-  // unchanged. The R_V arithmetic into stage 1 then has CKR's low time only (2.3 ns at least).
-  logic [5:0] rv_f;
+  // unchanged. From that fall to the next rise is CKR's low time only (2.3 ns at least), so R_V
+  // passes it in a plain register and its arithmetic runs in stage 2. The band search's count is
+  // formed ahead of the fall instead, in the slack that RV leaves before it (about 1.6 ns at the
+  // slow library); its reset value is what the subtraction gives from a reset count and BINL 0.
+  localparam logic [5:0] RVI_RST = 6'(-int'(CINT[1:0]));
+  logic [5:0] rv_f, rvi_f;
   always_ff @(negedge ckr or negedge rst_n)
-    if (!rst_n) rv_f <= '0;
-    else        rv_f <= rv;
+    if (!rst_n) begin
+      rv_f  <= '0;
+      rvi_f <= RVI_RST;
+    end else begin
+      rv_f  <= rv;
+      rvi_f <= rv - {4'b0000, cint};
+    end
 
-  // ---------------- stage 1: integer part, with R_V of edge n at CKR n+1 ----------------
+  // ---------------- stage 1: registers of edge n at CKR n+1, with its R_V ----------------
   assign cint   = (binl_r > 3'd5) ? 2'd0 : CINT[2*binl_r +: 2]; // c_int of the edge R_V belongs to
   assign rr_now = rr_q + {2'b00, fcw};                      // R_R (mod 64), one step an edge
-  assign dk     = rr_now - rv_f + {4'b0000, cint};
-  assign g0     = 10'($signed(dk)) * 10'sd6 - $signed({7'b0, sel_e});
 
   logic signed [12:0] t_q;
-  logic [2:0]        sel_e_q, binl_q;
-  logic [5:0]        dk_q;
-  logic signed [9:0] g0_q;
+  logic [2:0]        sel_e_q;
+  logic [5:0]        rv_q, pc_q;           // R_V, and R_R + c_int of the same edge
+  logic signed [4:0] dm_q;                 // SEL applied - BINL - 1
+  logic signed [3:0] sm_q;                 // SEL applied - 1
   logic              v1_q, align_q;
   logic [5:0]        code_b;
   logic              ok_b;
 
   // ---------------- stage 2: phase error ----------------
+  // phi_raw = 256*(g0 + 6u) + 128 - t, with g0 = 6*dk - SEL. Its high ten bits are formed for
+  // each of the four values of u beside the rounding u itself, and u only selects among them;
+  // the low eight bits are those of 128 - t. The wrap and the alignment's compare are likewise
+  // taken for each u.
   logic signed [13:0] x;                   // eps - mid-bin of BINL, sixths Q8
+  logic signed [13:0] xb;                  // eps - 128
   logic signed [2:0]  u;
-  logic signed [17:0] phi_raw;
-  logic signed [13:0] q;
-  logic [5:0]         corr;
+  logic [1:0]         ui;                  // u + 1
+  logic [5:0]         dk;                  // R_R - R_V + c_int (mod 64)
+  logic signed [9:0]  g0;
+  logic signed [13:0] w;                   // 128 - t
+  logic signed [5:0]  wh;
+  logic [7:0]         wl;
+  logic signed [9:0]  h [4], hc;           // high bits of phi_raw for u = -1..2, and the chosen
+  logic [3:0]         wrap, qgt;
+  logic               wrap_c, qgt_c;
 
-  assign x = $signed({3'b000, sel_e_q, 8'h00}) - $signed({3'b000, binl_q, 8'h80}) + 14'(t_q);
-  assign u = (x > 14'sd2304) ? 3'sd2 : (x > 14'sd768) ? 3'sd1 : (x < -14'sd768) ? -3'sd1 : 3'sd0;
-  always_comb begin
-    phi_raw = 18'(g0_q + 10'(u) * 10'sd6) * 18'sd256 + 18'sd128 - 18'(t_q);
-    phi_c   = (phi_raw <= -PHI_MAX) ? 18'(phi_raw + 18'sd98304) : phi_raw;
-  end
-  assign phi_c_valid = v1_q;
+  assign x  = 14'(t_q) + 14'($signed({dm_q, 8'h80}));
+  assign xb = 14'(t_q) + 14'($signed({sm_q, 8'h80}));
+  assign u  = (x > 14'sd2304) ? 3'sd2 : (x > 14'sd768) ? 3'sd1 : (x < -14'sd768) ? -3'sd1 : 3'sd0;
+  assign ui = 2'(u + 3'sd1);
+
+  assign dk = pc_q - rv_q;
+  assign g0 = 10'($signed(dk)) * 10'sd6 - $signed({7'b0, sel_e_q});
+  assign w  = 14'sd128 - 14'(t_q);
+  assign wh = 6'(w >>> 8);
+  assign wl = w[7:0];
+
   // alignment on entry to ACQUIRE: with eps_a = eps - 1536u and q = eps_a - 128 (in -768..2048),
-  // phi_e = 1536*dk - q; R_R moves by corr = dk - round(q/1536) so that phi_e is in (-1/2, 1/2] UI
-  assign q    = x - 14'(u) * 14'sd1536 + $signed({3'b000, binl_q, 8'h00});
-  assign corr = dk_q - {5'b0, (q > 14'sd768)};
+  // phi_e = 1536*dk - q; R_R moves by dk - round(q/1536) so that phi_e is in (-1/2, 1/2] UI
+  for (genvar k = 0; k < 4; k++) begin : g_cand
+    assign h[k]    = g0 + 10'sd6 * 10'(k - 1) + 10'(wh);
+    assign wrap[k] = (h[k] < -10'sd192) || (h[k] == -10'sd192 && wl == 8'd0);
+    assign qgt[k]  = (xb > 14'(768 + 1536 * (k - 1)));
+  end
+  assign hc     = h[ui];
+  assign wrap_c = wrap[ui];
+  assign qgt_c  = qgt[ui];
+
+  logic signed [9:0] hw;                   // high bits of phi_e after the wrap
+  assign hw          = wrap_c ? hc + 10'sd384 : hc;
+  assign phi_c       = {hw, wl};
+  assign phi_c_valid = v1_q;
 
   always_ff @(posedge ckr or negedge rst_n)
     if (!rst_n) begin
       therm_r <= '0; bin_r <= '0; binl_r <= '0; sel_r <= '0;
       for (int k = 0; k <= NM; k++) cand[k] <= mod6_step(3'd0, k - 2);
       rr_q <= '0; rv_int <= '0;
-      t_q <= '0; sel_e_q <= '0; binl_q <= '0; dk_q <= '0; g0_q <= '0; v1_q <= 1'b0; align_q <= 1'b0;
+      t_q <= '0; sel_e_q <= '0; rv_q <= '0; pc_q <= '0; dm_q <= -5'sd1; sm_q <= -4'sd1;
+      v1_q <= 1'b0; align_q <= 1'b0;
       late_q <= 1'b0;
       code_b <= '0; code_q <= '0; ok_b <= 1'b0; code_ok_q <= 1'b0; sel_q <= '0;
       phi_q <= '0; phi_valid_q <= 1'b0; phi_out <= '0;
@@ -253,13 +287,14 @@ module phase_detector #(
       binl_r  <= binl;
       sel_r   <= sel_n;
       for (int k = 0; k <= NM; k++) cand[k] <= mod6_step(sel_n, k - 2);
-      rr_q    <= align_q ? rr_now - corr : rr_now;
-      rv_int  <= rv_f - {4'b0000, cint};
+      rr_q    <= align_q ? rr_now - dk + {5'b0, qgt_c} : rr_now;
+      rv_int  <= rvi_f;
       t_q     <= miss ? 13'sd128 : t;
       sel_e_q <= sel_e;
-      binl_q  <= binl_r;
-      dk_q    <= dk;
-      g0_q    <= g0;
+      rv_q    <= rv_f;
+      pc_q    <= rr_now + {4'b0000, cint};
+      dm_q    <= 5'({2'b00, sel_e}) - 5'({2'b00, binl_r}) - 5'sd1;
+      sm_q    <= 4'({1'b0, sel_e}) - 4'sd1;
       align_q <= preset;
       late_q  <= late;
       v1_q    <= (run || meas) && !align_q && !late;  // not used: the edge captured while R_R is aligned, a late one
@@ -271,8 +306,8 @@ module phase_detector #(
       phi_q       <= v1_q ? phi_c : '0;
       phi_valid_q <= v1_q;
       phi_out     <= !v1_q ? '0 :
-                     (phi_c > 18'sd32767)  ? 16'sh7fff :
-                     (phi_c < -18'sd32768) ? 16'sh8000 : 16'(phi_c);
+                     (hw > 10'sd127)  ? 16'sh7fff :
+                     (hw < -10'sd128) ? 16'sh8000 : 16'(phi_c);
     end
 
 `ifndef SYNTHESIS
