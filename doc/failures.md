@@ -951,3 +951,51 @@ switch passes its MIM only to VDD - Vt, and Vt falls with temperature, so an on 
 node's charge grows when hot. Candidates: a switch whose on level does not follow Vt (a boosted gate
 or a complementary pair, whose junctions cost the top code, see the band unit's note above), or a
 bias coefficient that follows the band code. Not fixed here.
+
+## The logic's setup timing at 7 ns (issue 25)
+
+The figures below are development runs of `make timing` (Yosys onto sky130_fd_sc_hd at
+ss_100C_1v60, OpenSTA at ss_100C_1v60 and ff_n40C_1v95, with the clock latency, uncertainty and
+derates of flow/timing.sdc), given as the setup slack at the slow and fast libraries. The RTL of
+commit 0c19214 read −7.14 / −0.10 ns with ABC's default script.
+
+**ABC's default script rippled the prefix adders again.** Yosys maps every add to a Kogge-Stone
+tree, but the script that ABC runs for `-D` rewrites the AIG for area (dc2) before mapping, and the
+mapper then met 20-25 bit adds as chains of maj3 cells. The script is now given in
+flow/synth.tcl without dc2 and dretime, with &dch's structural choices kept: −5.69 / +0.02 ns on
+the same RTL. Without &dch as well it read −6.71 / −0.24 ns, with dc2 kept −5.68 ns, and with
+&nf's pin permutation (−p) −5.61 ns (the last two on the RTL of commit 8473d7b, against −5.15 ns).
+
+**Booth multipliers were slower.** `synth -booth` read −7.76 / +0.02 ns (RTL of 0c19214): the
+thermometer-to-fraction product went from −5.54 to −7.76 ns and the filter's α product from
+−5.32 to −6.79 ns. Yosys's own carry-save trees were kept.
+
+**One ABC run a module did not help.** With the hierarchy kept (`read_slang --keep-hierarchy`)
+each module is mapped against its own worst path, and the filter's α product improved from −5.32
+to −3.23 ns and gain_cal's worst from −2.05 to −1.60 ns, but the thermometer-to-fraction path went
+to −6.69 ns and the fast library to −0.04 ns (RTL of 0c19214). The flat mapping was kept.
+
+**The phase detector's R_V arithmetic had only CKR's low time.** RV is taken on CKR's fall, and
+R_R − R_V + c_int, its product by 6 and the band search's count R_V − c_int were formed between
+that fall and the next rise, 2.3 ns at the shortest: −4.83 ns at the slow library and +0.02 ns at
+the fast one with the new script (RTL of 0c19214), and −0.10 ns, the fast library's only miss,
+with the old one. Fix: R_V now passes into stage 1 in a
+plain register and the phase error's R_V terms are formed in stage 2, beside the rounding u. The
+band search's count is formed ahead of the fall, where RV leaves 1.6 ns (rv's setup slack 0.34 ns
+at the slow library after it). Stage 2 also forms the high bits of the phase error, its wrap and
+the alignment's compare for each of the four values of u and lets u select among them. The
+detector's outputs are unchanged cycle for cycle (400,000 random cycles against the old module,
+wraps and saturations included), and gain_cal's bench prints the same figures to the last digit.
+The half cycle now reads +0.88 / +1.76 ns and the fast library +0.92 ns (commit 8473d7b).
+
+**The loop's own paths still miss at the slow library (open).** At commit 8473d7b the slow
+library reads −5.15 ns. The filter's two products (α·φ −5.15 ns, ρ·φ −5.03 ns, each a 13-bit
+saturation and a 13 × 13 bit carry-save tree with its final add) and the thermometer-to-fraction
+path of the phase detector (−5.14 ns: 4.4 ns to decode THERM with its bubbles, then the code
+times inv_n6 and the rounding) need about twice the 5.3 ns that a register-to-register path has
+after the clock-to-output, setup, uncertainty and derates. Neither the faster adders nor a new
+arrangement within the cycle close them, and a register inside them adds a cycle of loop latency,
+which the gains and the model would have to carry, so they were left for that decision. Since ABC
+relaxes every path to the worst one's delay, the calibration, the lock detector and the band
+search (−3.2 to −0.03 ns) cannot be judged until these are closed: gain_cal mapped alone reaches
+6.6 ns in ABC's own delay model against about 5 ns needed.
