@@ -101,13 +101,36 @@ module gain_cal #(
     return !above[19] ? sum_lo : below[19] ? sum_hi : sum;
   endfunction
 
-  // signed a by unsigned b as a sum row and a carry row, the 13 partial products in a Wallace tree
-  function automatic logic [59:0] mul_cs(input logic signed [15:0] a, input logic [12:0] b);
-    logic [29:0] row [13];
-    logic [29:0] u, v, w;
+  // radix-4 Booth digits of an unsigned b, three bits each: one, two, negative
+  function automatic logic [20:0] booth_of(input logic [12:0] b);
+    logic [14:0] bb;
+    logic [20:0] d;
+    bb = {1'b0, b, 1'b0};
+    for (int j = 0; j < 7; j++) begin
+      d[3*j]     = bb[2*j + 1] ^ bb[2*j];
+      d[3*j + 1] = (bb[2*j + 2] & !bb[2*j + 1] & !bb[2*j]) | (!bb[2*j + 2] & bb[2*j + 1] & bb[2*j]);
+      d[3*j + 2] = bb[2*j + 2] & !(bb[2*j + 1] & bb[2*j]);
+    end
+    return d;
+  endfunction
+
+  // signed a by unsigned b (as its Booth digits), plus k, as a sum row and a carry row (mod 2^30):
+  // each digit selects 0, +-a or +-2a, the negated rows' +1s share one row, and the nine rows with
+  // k are reduced in a Wallace tree
+  function automatic logic [59:0] mul_cs(input logic signed [15:0] a, input logic [20:0] bd,
+                                         input logic [29:0] k);
+    logic [29:0] row [9];
+    logic [29:0] u, v, w, mag, corr;
     int n, m;
-    for (int i = 0; i < 13; i++) row[i] = b[i] ? 30'(a) << i : 30'd0;
-    n = 13;
+    corr = '0;
+    for (int j = 0; j < 7; j++) begin
+      mag  = bd[3*j] ? 30'(a) : bd[3*j + 1] ? 30'(a) << 1 : 30'd0;
+      row[j] = (bd[3*j + 2] ? ~mag : mag) << (2 * j);
+      corr[2 * j] = bd[3*j + 2];
+    end
+    row[7] = corr;
+    row[8] = k;
+    n = 9;
     while (n > 2) begin
       m = 0;
       for (int i = 0; i + 2 < n; i += 3) begin
@@ -125,17 +148,30 @@ module gain_cal #(
     return {row[0], row[1]};
   endfunction
 
-  // base + round(product/2^16) in 13 bits, from the product's two rows
-  function automatic logic signed [12:0] code_of(input logic [29:0] s, input logic [29:0] c,
-                                                 input logic signed [12:0] base);
-    logic [29:0] k, sum;
-    k   = {14'(base), 16'h8000};
-    sum = (s ^ c ^ k) + 30'(((s & c) | (s & k) | (c & k)) << 1);
-    return sum[28:16];
+  // the offset that gives base + round(product/2^16) in bits 28:16 of the rows' sum
+  function automatic logic [29:0] code_k(input logic signed [12:0] base);
+    return {14'(base), 16'h8000};
   endfunction
 
-  function automatic logic [7:0] clamp_code(input logic signed [12:0] c, input int hi);
-    return (c < 0) ? 8'd0 : (c > 13'(hi)) ? 8'(hi) : 8'(c);
+  // the code in bits 28:16 of s + c, clamped to 0..hi. The compare with hi is the sign of its own
+  // three-row sum, beside the code's carry chain rather than after it; it is read only for a code
+  // that is not negative, where the 13-bit difference cannot wrap.
+  function automatic logic [7:0] clamp_code(input logic [29:0] s, input logic [29:0] c, input int hi);
+    logic [29:0] sum, k, over;
+    sum  = s + c;
+    k    = 30'(-(hi + 1)) << 16;
+    over = (s ^ c ^ k) + (((s & c) | (s & k) | (c & k)) << 1);
+    return sum[28] ? 8'd0 : !over[28] ? 8'(hi) : sum[23:16];
+  endfunction
+
+  // a + b < k for unsigned a and b, as the sign of a + b - k in one carry chain
+  function automatic logic below(input logic [21:0] a, input logic [20:0] b, input int k);
+    logic [23:0] x, y, z, sum;
+    x   = 24'(a);
+    y   = 24'(b);
+    z   = 24'(-k);
+    sum = (x ^ y ^ z) + (((x & y) | (x & z) | (y & z)) << 1);
+    return sum[23];
   endfunction
 
   // ---------------------------------------------------------------------------------------------
@@ -197,19 +233,22 @@ module gain_cal #(
 
   // command and N6 products, carry-save one cycle and summed the next
   logic signed [15:0] cmd_x;           // slide error, Q12
-  logic        [12:0] rc;              // fine LSB per Q12 slide, Q16
+  logic        [20:0] rc;              // fine LSB per Q12 slide, Q16, as Booth digits
   logic        [29:0] prod_s, prod_c;
   logic        [23:0] pa_s, pa_c, pb_s, pb_c;
   logic        [17:0] nn_s, nn_c;
   logic        [59:0] pa_cs, pb_cs, nn_cs;
-  logic signed [12:0] cmd_code, lo_code, base_lo;
+  logic signed [12:0] base_lo;
+  logic        [29:0] lo_sum;
   logic        [7:0]  cmd_base, c2, c_lo;
 
-  assign pa_cs    = mul_cs(16'(s0), 13'(n1));
-  assign pb_cs    = mul_cs(16'(s1), 13'(n0));
-  assign nn_cs    = mul_cs(16'(n0), 13'(n1));
-  assign cmd_code = code_of(prod_s, prod_c, 13'(cmd_base));
-  assign lo_code  = code_of(prod_s, prod_c, base_lo);
+  // The command's offset is summed with the product's rows, so that FINE follows one carry chain.
+  // For the N6 product the rows carry base_lo's offset, and the lock code, 16 above it, is checked
+  // against its rails less 16 (a lock code that wraps past 4095 fails both ways).
+  assign pa_cs    = mul_cs(16'(s0), booth_of(13'(n1)), '0);
+  assign pb_cs    = mul_cs(16'(s1), booth_of(13'(n0)), '0);
+  assign nn_cs    = mul_cs(16'(n0), booth_of(13'(n1)), '0);
+  assign lo_sum   = prod_s + prod_c;
 
   // K = dD*KMUL/2^16, radix 4 over the constant's digits while the dividers run
   localparam int KQ_STEPS = 9;
@@ -220,30 +259,36 @@ module gain_cal #(
   logic        [21:0] kq_acc, kq_sum;
   logic        [3:0]  kq_step;
   logic [2*KQ_STEPS-1:0] kq_dig;
+  logic        [2:0]  kq_sel;
   logic               kq_busy, kq_valid;
   logic        [12:0] kq;
+  logic               kq_out1, kq_out3;   // the final kq outside the coarse and the fine K range,
+                                          // set at the product's last step
 
-  assign kq_add   = (kq_dig[1:0] == 2'd3) ? kq_x3 : (kq_dig[1:0] == 2'd2) ? {kq_x, 1'b0} :
-                    (kq_dig[1:0] == 2'd1) ? 21'(kq_x) : '0;
+  // the digit's select is decoded a step ahead, so that it leaves a register
+  function automatic logic [2:0] digit_sel(input logic [1:0] d);
+    return {d == 2'd3, d == 2'd2, d == 2'd1};
+  endfunction
+  assign kq_add   = kq_sel[2] ? kq_x3 : kq_sel[1] ? {kq_x, 1'b0} : kq_sel[0] ? 21'(kq_x) : '0;
   assign kq_sum   = kq_acc + 22'(kq_add);
   assign kq       = (kq_acc > 22'd8191) ? 13'd8191 : kq_acc[12:0];
 
   // ---------------------------------------------------------------------------------------------
   // Measurements and results
   // ---------------------------------------------------------------------------------------------
-  logic signed [19:0] d_a, d_lo, d2;
+  logic signed [19:0] d_a, d_lo;
   logic signed [19:0] dd;
   logic        [2:0]  tries;
   logic signed [23:0] num6;
   logic        [17:0] nn;
-  logic signed [12:0] c_lock;
+  logic signed [12:0] c_lock;          // the predicted lock code less 16
   logic               lock_neg;
   logic signed [16:0] lock_w, lock_base;
   logic signed [17:0] q_min, q_max;
   logic        [13:0] d_lo_mag;
 
   assign lock_base = $signed({1'b0, c_lo, 8'h00}) - 17'sd32768;
-  assign lock_w    = lock_base + (lock_neg ? -$signed({2'b00, dc_q}) : $signed({2'b00, dc_q}));
+  assign lock_w    = lock_base + ($signed({2'b00, dc_q}) ^ {17{lock_neg}}) + 17'(lock_neg);
 
   task automatic arm(input int wait_edges, input int len, input bit okonly, input bit stat);
     m_arm      <= 1'b1;
@@ -262,6 +307,7 @@ module gain_cal #(
     kq_busy  <= 1'b1;
     kq_valid <= 1'b0;
     kq_dig   <= fine_k ? KDIG3 : KDIG1;
+    kq_sel   <= digit_sel(fine_k ? KDIG3[1:0] : KDIG1[1:0]);
   endtask
 
   task automatic fail();
@@ -294,7 +340,8 @@ module gain_cal #(
       cmd_x <= '0; rc <= '0; cmd_base <= '0; base_lo <= '0; c2 <= '0; c_lo <= '0;
       prod_s <= '0; prod_c <= '0; pa_s <= '0; pa_c <= '0; pb_s <= '0; pb_c <= '0; nn_s <= '0; nn_c <= '0;
       kq_x <= '0; kq_x3 <= '0; kq_acc <= '0; kq_step <= '0; kq_busy <= 1'b0; kq_valid <= 1'b0; kq_dig <= '0;
-      d_a <= '0; d_lo <= '0; d2 <= '0; dd <= '0; tries <= '0;
+      kq_sel <= '0; kq_out1 <= 1'b0; kq_out3 <= 1'b0;
+      d_a <= '0; d_lo <= '0; dd <= '0; tries <= '0;
       num6 <= '0; nn <= '0; c_lock <= '0; lock_neg <= 1'b0; q_min <= '0; q_max <= '0; d_lo_mag <= '0;
     end else begin
       done     <= 1'b0;
@@ -367,9 +414,12 @@ module gain_cal #(
         kq_acc  <= (kq_step == 4'(KQ_STEPS - 1)) ? kq_sum : kq_sum >> 2;
         kq_step <= kq_step + 4'd1;
         kq_dig  <= kq_dig >> 2;
+        kq_sel  <= digit_sel(kq_dig[3:2]);
         if (kq_step == 4'(KQ_STEPS - 1)) begin
           kq_busy  <= 1'b0;
           kq_valid <= 1'b1;
+          kq_out1  <= below(kq_acc, kq_add, K1_MIN) || !below(kq_acc, kq_add, K1_MAX + 1);
+          kq_out3  <= below(kq_acc, kq_add, K_MIN) || !below(kq_acc, kq_add, K_MAX + 1);
         end
       end
 
@@ -408,10 +458,10 @@ module gain_cal #(
           end
         end
         C1_DIV: if (da_done) begin
-          if (kq < 13'(K1_MIN) || kq > 13'(K1_MAX)) fail();
+          if (kq_out1) fail();
           else begin
             k_hat <= (kq > 13'd4095) ? 12'd4095 : kq[11:0];
-            rc    <= da_q;
+            rc    <= booth_of(da_q);
             tries <= '0;
             state <= CMD_MUL;
           end
@@ -419,12 +469,12 @@ module gain_cal #(
 
         // (2) FINE for a slide of 1/8 sixth a cycle, re-commanded until the slide is in its window
         CMD_MUL: begin
-          {prod_s, prod_c} <= mul_cs(cmd_x, rc);
+          {prod_s, prod_c} <= mul_cs(cmd_x, rc, code_k(13'(cmd_base)));
           state <= CMD_SET;
         end
         CMD_SET: begin
-          fine  <= clamp_code(cmd_code, 255);
-          c2    <= clamp_code(cmd_code, 255);
+          fine  <= clamp_code(prod_s, prod_c, 255);
+          c2    <= clamp_code(prod_s, prod_c, 255);
           cal_step <= 3'd2;
           arm(SETTLE, NN6, 1'b1, 1'b1);
           state <= S2_TRY;
@@ -451,7 +501,7 @@ module gain_cal #(
           end
         end
         S2_LONG: if (m_end) begin
-          d2       <= dacc;
+          cmd_x    <= 16'(dacc >>> 4);
           cmd_base <= c2;
           base_lo  <= 13'(c2) - 13'(SPAN3 / 2);
           state    <= S2_PROD;
@@ -460,19 +510,20 @@ module gain_cal #(
           {pa_s, pa_c} <= {pa_cs[53:30], pa_cs[23:0]};
           {pb_s, pb_c} <= {pb_cs[53:30], pb_cs[23:0]};
           {nn_s, nn_c} <= {nn_cs[47:30], nn_cs[17:0]};
-          {prod_s, prod_c} <= mul_cs(16'(d2 >>> 4), rc);
+          {prod_s, prod_c} <= mul_cs(cmd_x, rc, code_k(base_lo));
           state <= S2_LOCK;
         end
         S2_LOCK: begin
           num6   <= pa_s + pa_c - pb_s - pb_c;
           nn     <= nn_s + nn_c;
-          c_lock <= cmd_code;
-          c_lo   <= clamp_code(lo_code, 255 - SPAN3);
-          fine   <= clamp_code(lo_code, 255 - SPAN3);
+          c_lock <= lo_sum[28:16];
+          c_lo   <= clamp_code(prod_s, prod_c, 255 - SPAN3);
+          fine   <= clamp_code(prod_s, prod_c, 255 - SPAN3);
           state  <= S2_DIV;
         end
         S2_DIV: begin
-          if (n1 < 9'(N1_MIN) || num6 <= 0 || c_lock < 13'(RAIL) || c_lock > 13'(255 - RAIL)) fail();
+          if (n1 < 9'(N1_MIN) || num6 <= 0 ||
+              c_lock < 13'(RAIL - SPAN3 / 2) || c_lock > 13'(255 - RAIL - SPAN3 / 2)) fail();
           else begin
             db_num   <= 28'({nn, 10'd0}) + 28'(num6 >>> 1);
             db_den   <= 24'(num6);
@@ -532,7 +583,7 @@ module gain_cal #(
         S4_DIV: begin
           q_min <= lock_neg ? 18'(lock_base) - 18'(LOCK_HI) : 18'(LOCK_LO) - 18'(lock_base);
           q_max <= lock_neg ? 18'(lock_base) - 18'(LOCK_LO) : 18'(LOCK_HI) - 18'(lock_base);
-          if (kq_valid && (kq < 13'(K_MIN) || kq > 13'(K_MAX))) fail();
+          if (kq_valid && kq_out3) fail();
           else if (kq_valid) begin
             k_hat    <= kq[11:0];
             cal_step <= 3'd4;
