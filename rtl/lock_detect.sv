@@ -25,13 +25,18 @@ module lock_detect #(
   localparam int CW = $clog2(LOCK_CYC + 1);
   logic [CW-1:0] cnt_q;
   logic [15:0]   hist_q;
-  logic [4:0]    bad_q, bad_n;
-  logic          near, bad;
+  logic [4:0]    bad_q, bad_n, bad_0, bad_1;
+  logic          near, bad, trip;
 
+  // FINE reaches here through the top's code selects, late in the cycle, so the window's count
+  // and its compare are formed for both values of this cycle's flag and the flag picks one.
   assign near  = (phi < 18'(LOCK_THR)) && (phi > -18'(LOCK_THR));
   assign bad   = (phi_valid && (phi > 18'(LOSS_THR) || phi < -18'(LOSS_THR))) ||
                  fine < 8'(RAIL_GAP) || fine > 8'(255 - RAIL_GAP);
-  assign bad_n = bad_q + 5'(bad) - 5'(hist_q[15]);
+  assign bad_0 = bad_q - 5'(hist_q[15]);
+  assign bad_1 = bad_q + 5'd1 - 5'(hist_q[15]);
+  assign bad_n = bad ? bad_1 : bad_0;
+  assign trip  = locked && loss_arm && (bad ? bad_1 >= 5'(LOSS_CNT) : bad_0 >= 5'(LOSS_CNT));
 
   always_ff @(posedge ckr or negedge rst_n)
     if (!rst_n) begin
@@ -44,7 +49,7 @@ module lock_detect #(
       else if (cnt_q != CW'(LOCK_CYC)) cnt_q <= cnt_q + 1'b1;
 
       // loss window, armed once locked
-      if (locked && loss_arm && bad_n >= 5'(LOSS_CNT)) begin
+      if (trip) begin
         locked <= 1'b0; loss <= 1'b1; hist_q <= '0; bad_q <= '0; cnt_q <= '0;
       end else begin
         if (phi_valid && near && cnt_q == CW'(LOCK_CYC - 1)) locked <= 1'b1;
