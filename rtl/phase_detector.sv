@@ -199,18 +199,19 @@ module phase_detector #(
   // mix of old and new bits. CKR stays high at least 2.7 ns, so the fall sees RV settled and
   // still holding the count that the rising edge used to read, and the detector's latency is
   // unchanged. From that fall to the next rise is CKR's low time only (2.3 ns at least), so R_V
-  // passes it in a plain register and its arithmetic runs in stage 2. The band search's count is
-  // formed ahead of the fall instead, in the slack that RV leaves before it (about 1.6 ns at the
-  // slow library); its reset value is what the subtraction gives from a reset count and BINL 0.
-  localparam logic [5:0] RVI_RST = 6'(-int'(CINT[1:0]));
-  logic [5:0] rv_f, rvi_f;
+  // passes it in a plain register and its arithmetic runs in stage 2. For the band search's count
+  // R_V - c_int the fall also takes R_V - 1 and R_V - 2, formed from RV alone in the time it
+  // leaves before the fall, and c_int picks one of the three at the rise.
+  logic [5:0] rv_f, rv_f1, rv_f2;
   always_ff @(negedge ckr or negedge rst_n)
     if (!rst_n) begin
       rv_f  <= '0;
-      rvi_f <= RVI_RST;
+      rv_f1 <= 6'd63;
+      rv_f2 <= 6'd62;
     end else begin
       rv_f  <= rv;
-      rvi_f <= rv - {4'b0000, cint};
+      rv_f1 <= rv - 6'd1;
+      rv_f2 <= rv - 6'd2;
     end
 
   // ---------------- stage 1: registers of edge n at CKR n+1, with its R_V ----------------
@@ -288,7 +289,7 @@ module phase_detector #(
       sel_r   <= sel_n;
       for (int k = 0; k <= NM; k++) cand[k] <= mod6_step(sel_n, k - 2);
       rr_q    <= align_q ? rr_now - dk + {5'b0, qgt_c} : rr_now;
-      rv_int  <= rvi_f;
+      rv_int  <= (cint == 2'd0) ? rv_f : (cint == 2'd1) ? rv_f1 : rv_f2;
       t_q     <= miss ? 13'sd128 : t;
       sel_e_q <= sel_e;
       rv_q    <= rv_f;
@@ -311,6 +312,9 @@ module phase_detector #(
     end
 
 `ifndef SYNTHESIS
+  initial for (int b = 0; b < 6; b++)
+    assert (CINT[2*b +: 2] != 2'd3) else $error("phase_detector: c_int(%0d) = 3, above the count's R_V - 2", b);
+
   always @(posedge ckr) if (rst_n) begin
     assert (sel_r <= 3'd5) else $error("phase_detector: sel %0d out of 0..5", sel_r);
     assert (phi_c > -PHI_MAX && phi_c <= PHI_MAX)
