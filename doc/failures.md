@@ -957,7 +957,10 @@ bias coefficient that follows the band code. Not fixed here.
 The figures below are development runs of `make timing` (Yosys onto sky130_fd_sc_hd at
 ss_100C_1v60, OpenSTA at ss_100C_1v60 and ff_n40C_1v95, with the clock latency, uncertainty and
 derates of flow/timing.sdc), given as the setup slack at the slow and fast libraries. The RTL of
-commit 0c19214 read −7.14 / −0.10 ns with ABC's default script.
+commit 0c19214 read −7.14 / −0.10 ns with ABC's default script. A block "mapped alone" is the same
+flow on that module, its ports timed as flops (inputs 1.3 ns after CKR, outputs 0.3 ns before).
+ABC's result for the loop's paths moves by up to 1.4 ns with changes elsewhere in the same run,
+so differences below that are not read as the effect of a change.
 
 **ABC's default script rippled the prefix adders again.** Yosys maps every add to a Kogge-Stone
 tree, but the script that ABC runs for `-D` rewrites the AIG for area (dc2) before mapping, and the
@@ -966,36 +969,67 @@ flow/synth.tcl without dc2 and dretime, with &dch's structural choices kept: −
 the same RTL. Without &dch as well it read −6.71 / −0.24 ns, with dc2 kept −5.68 ns, and with
 &nf's pin permutation (−p) −5.61 ns (the last two on the RTL of commit 8473d7b, against −5.15 ns).
 
-**Booth multipliers were slower.** `synth -booth` read −7.76 / +0.02 ns (RTL of 0c19214): the
-thermometer-to-fraction product went from −5.54 to −7.76 ns and the filter's α product from
-−5.32 to −6.79 ns. Yosys's own carry-save trees were kept.
+**Booth multipliers from Yosys were slower.** `synth -booth` read −7.76 / +0.02 ns (RTL of
+0c19214): the thermometer-to-fraction product went from −5.54 to −7.76 ns and the filter's α
+product from −5.32 to −6.79 ns. Yosys's own carry-save trees were kept for those two.
 
-**One ABC run a module did not help.** With the hierarchy kept (`read_slang --keep-hierarchy`)
-each module is mapped against its own worst path, and the filter's α product improved from −5.32
-to −3.23 ns and gain_cal's worst from −2.05 to −1.60 ns, but the thermometer-to-fraction path went
-to −6.69 ns and the fast library to −0.04 ns (RTL of 0c19214). The flat mapping was kept.
+**One ABC run for the whole logic relaxed every block to the loop's worst path.** &nf maps against
+the worst path's delay, not against the target, once the target cannot be met, and it recovers
+area on every other path up to that delay. With the loop's paths near 10 ns in ABC's model, the
+calibration, the lock detector and the band search read down to −3.2 ns (commit 8473d7b), against
+−1.07 ns for gain_cal mapped alone. ABC also met its own 7.0 ns target on a block whose
+register-to-register paths then missed by 1.17 ns in OpenSTA (gain_cal alone, +0.26 ns at a 5.0 ns
+target), because it sees neither the flops' clock-to-output and setup times, the uncertainty, the
+derates nor the wire load. Each block is now mapped by its own ABC run against the period less
+2 ns and the netlist flattened afterwards. On the RTL of commit 6c74d81 this reads −5.15 ns with no
+failing endpoint in gain_cal or the lock detector, against −5.34 ns for one flat run, in which
+gain_cal read −3.45 ns and the lock detector −1.53 ns. On the RTL of 0c19214 the same mapping had
+read −6.69 ns against −5.69 ns flat, and runs that kept only gain_cal, or gain_cal, the lock
+detector and the band search, apart read −5.77 and −5.80 ns. A path from one block through the top's code selects into another
+is split between runs that each allow it the whole target, so such paths (the top's control
+decodes into the filter and the lock detector) are mapped no better than before.
 
 **The phase detector's R_V arithmetic had only CKR's low time.** RV is taken on CKR's fall, and
 R_R − R_V + c_int, its product by 6 and the band search's count R_V − c_int were formed between
 that fall and the next rise, 2.3 ns at the shortest: −4.83 ns at the slow library and +0.02 ns at
 the fast one with the new script (RTL of 0c19214), and −0.10 ns, the fast library's only miss,
-with the old one. Fix: R_V now passes into stage 1 in a
-plain register and the phase error's R_V terms are formed in stage 2, beside the rounding u. The
-band search's count is formed ahead of the fall, where RV leaves 1.6 ns (rv's setup slack 0.34 ns
-at the slow library after it). Stage 2 also forms the high bits of the phase error, its wrap and
+with the old one. Fix: R_V passes into stage 1 in a plain register and the phase error's R_V terms
+are formed in stage 2, beside the rounding u. For the band search's count the fall also takes
+R_V − 1 and R_V − 2, formed from RV before the fall, and c_int picks one at the rise (a first
+version formed R_V − c_int before the fall, but c_int comes from a rising-edge register and had
+only the high time: −0.72 ns). Stage 2 also forms the high bits of the phase error, its wrap and
 the alignment's compare for each of the four values of u and lets u select among them. The
 detector's outputs are unchanged cycle for cycle (400,000 random cycles against the old module,
-wraps and saturations included), and gain_cal's bench prints the same figures to the last digit.
-The half cycle now reads +0.88 / +1.76 ns and the fast library +0.92 ns (commit 8473d7b).
+wraps and saturations included). The half cycle now reads +0.42 / +1.64 ns, rv's setup +0.01 /
++1.41 ns, and the fast library +0.92 ns (commit 6c74d81).
 
-**The loop's own paths still miss at the slow library (open).** At commit 8473d7b the slow
-library reads −5.15 ns. The filter's two products (α·φ −5.15 ns, ρ·φ −5.03 ns, each a 13-bit
-saturation and a 13 × 13 bit carry-save tree with its final add) and the thermometer-to-fraction
-path of the phase detector (−5.14 ns: 4.4 ns to decode THERM with its bubbles, then the code
-times inv_n6 and the rounding) need about twice the 5.3 ns that a register-to-register path has
-after the clock-to-output, setup, uncertainty and derates. Neither the faster adders nor a new
-arrangement within the cycle close them, and a register inside them adds a cycle of loop latency,
-which the gains and the model would have to carry, so they were left for that decision. Since ABC
-relaxes every path to the worst one's delay, the calibration, the lock detector and the band
-search (−3.2 to −0.03 ns) cannot be judged until these are closed: gain_cal mapped alone reaches
-6.6 ns in ABC's own delay model against about 5 ns needed.
+**gain_cal missed by 1.1 ns mapped alone.** Its worst paths were the 13-row product of the slide
+command (−0.88 ns), FINE from that product's rows through the final add, the command's offset and
+the clamp (−1.07 ns), the K range checks after the K product's last add, and the lock code's
+conditional negation. Fix, with no added cycle (the bench's longest calibration takes 468 of its
+470): radix-4 Booth digits of the divider's result, encoded when it is stored, so the products
+have eight rows; the command's offset summed as a ninth row, so FINE follows one carry chain; the
+clamp's compare as the sign of its own sum beside that chain; the K range checks taken at the
+product's last step as flags; the K digit's select decoded a step ahead; and the lock code's
+negation as a carry-in. The N6 product's rows carry the lower code's offset, and the lock code,
+16 above it, is checked against its rails less 16. gain_cal mapped alone reads +0.29 ns and its
+bench prints the same figures to the last digit; 15,000 random calibrations against the old
+module (about 12,000 succeed) gave the same outputs cycle for cycle.
+
+**The lock detector waited on FINE.** FINE reaches it through the top's code selects late in the
+cycle, and the loss window's count, its compare and the decisions followed. Both counts are now
+formed ahead and FINE's flag picks one; mapped alone it reads +0.84 ns, and 2 million random
+cycles against the old module gave the same outputs.
+
+**The loop's own paths still miss at the slow library (open).** At commit 6c74d81 the slow library
+reads −5.15 ns. The thermometer-to-fraction path of the phase detector (−5.15 ns: 4.4 ns to decode
+THERM with its bubbles, then the code times inv_n6 and the rounding) and the filter's two stages
+(α·φ −3.29 ns and ρ·φ −3.55 ns, each a 13-bit saturation and a 13 × 13 bit carry-save tree with
+its final add; FINE, DITHER and the integrator −3.7 to −4.7 ns, partly behind the top's control
+decodes and the band search's count) need up to twice the ~5.3 ns that a register-to-register
+path has after the clock-to-output, setup, uncertainty and derates. The detector and the filter
+mapped alone read −6.13 and −3.93 ns. Neither the faster adders nor a new arrangement within the
+cycle close them, and a register inside them adds a cycle of loop latency, which the gains and
+the model would have to carry, so they were left for that decision. The phase detector's other
+paths (the threshold scan −3.57 ns, SEL −1.38 ns, the masks) share its ABC run and are relaxed to
+its worst path.

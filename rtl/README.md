@@ -69,8 +69,8 @@ so a rising-edge capture behind the clock tree would race it. CKR's high and low
 5 ns less up to 0.78 and 0.91 T_V (benches/retimer/ckr_high.sp), at least 2.7 and 2.3 ns at the
 slowest band's 2.9 ns, so the falling edge sees RV settled. No arithmetic sits in CKR's low time
 (flow/timing.sdc times both halves): R_V passes from the falling-edge register into the first
-stage unchanged, the phase error's R_V terms are formed in the second, and the band search's
-count R_V - c_int(BINL) is formed ahead of the fall, in the time RV leaves before it.
+stage unchanged, the phase error's R_V terms are formed in the second, and for the band search's
+count R_V - c_int(BINL) the fall also takes R_V - 1 and R_V - 2, which c_int selects at the rise.
 
 Timing of one FREF edge n: SEL for edge n+1 at CKR n; R_V of edge n read at CKR n+1; phi_e of
 edge n after CKR n+2; its products alpha*phi and rho*phi registered at CKR n+3, FINE at CKR n+4
