@@ -967,7 +967,9 @@ tree, but the script that ABC runs for `-D` rewrites the AIG for area (dc2) befo
 mapper then met 20-25 bit adds as chains of maj3 cells. The script is now given in
 flow/synth.tcl without dc2 and dretime, with &dch's structural choices kept: −5.69 / +0.02 ns on
 the same RTL. Without &dch as well it read −6.71 / −0.24 ns, with dc2 kept −5.68 ns, and with
-&nf's pin permutation (−p) −5.61 ns (the last two on the RTL of commit 8473d7b, against −5.15 ns).
+&nf's pin permutation (−p) −5.61 ns (the last two on the RTL of commit 8473d7b, against −5.15 ns). The
+other prefix trees that Yosys ships read worse on the RTL of commit 6c74d81 (Han-Carlson −5.93 ns,
+Sklansky −5.85 ns, Kogge-Stone −5.15 ns).
 
 **Booth multipliers from Yosys were slower.** `synth -booth` read −7.76 / +0.02 ns (RTL of
 0c19214): the thermometer-to-fraction product went from −5.54 to −7.76 ns and the filter's α
