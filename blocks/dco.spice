@@ -20,56 +20,46 @@ cwC C VSS 5f
 * ---------------------------------------------------------------------------------------------------
 * Band bank
 * ---------------------------------------------------------------------------------------------------
-* BAND_k high turns the 2^k units of bit k off on every node, which raises the frequency. Each bit has
-* two minimum inverters, for the true and complement gates of its transmission gates (DC loads only).
+* BAND_k high turns the 2^k units of bit k off on every node, which raises the frequency. Each bit's
+* inverter drives only switch gates (a DC load), so a minimum inverter is enough.
 * A unit's switch sits between the ring node and its MIM, whose other plate is grounded. An off
 * unit's inner node then has no path to follow the ring, so a band change leaves no charge that
-* creeps (R33).
+* creeps (R33); the MIM is 1.1 um square because the switch passes only up to VDD - Vt.
 
 * bit 0
 xbi0 VDD VSS BAND0 bsw0 dco_inv
-xbf0 VDD VSS bsw0 bsf0 dco_inv
 cwb0 bsw0 VSS 3.5f
-cwf0 bsf0 VSS 3.5f
-xb0A A bsw0 bsf0 VDD VSS dco_band_unit m=1          ; one unit a node
-xb0B B bsw0 bsf0 VDD VSS dco_band_unit m=1
-xb0C C bsw0 bsf0 VDD VSS dco_band_unit m=1
+xb0A A bsw0 VSS dco_band_unit m=1          ; one unit a node
+xb0B B bsw0 VSS dco_band_unit m=1
+xb0C C bsw0 VSS dco_band_unit m=1
 
 * bit 1
 xbi1 VDD VSS BAND1 bsw1 dco_inv
-xbf1 VDD VSS bsw1 bsf1 dco_inv
 cwb1 bsw1 VSS 5f
-cwf1 bsf1 VSS 5f
-xb1A A bsw1 bsf1 VDD VSS dco_band_unit m=2          ; binary weight 2
-xb1B B bsw1 bsf1 VDD VSS dco_band_unit m=2
-xb1C C bsw1 bsf1 VDD VSS dco_band_unit m=2
+xb1A A bsw1 VSS dco_band_unit m=2          ; binary weight 2
+xb1B B bsw1 VSS dco_band_unit m=2
+xb1C C bsw1 VSS dco_band_unit m=2
 
 * bit 2
 xbi2 VDD VSS BAND2 bsw2 dco_inv
-xbf2 VDD VSS bsw2 bsf2 dco_inv
 cwb2 bsw2 VSS 8f
-cwf2 bsf2 VSS 8f
-xb2A A bsw2 bsf2 VDD VSS dco_band_unit m=4          ; binary weight 4
-xb2B B bsw2 bsf2 VDD VSS dco_band_unit m=4
-xb2C C bsw2 bsf2 VDD VSS dco_band_unit m=4
+xb2A A bsw2 VSS dco_band_unit m=4          ; binary weight 4
+xb2B B bsw2 VSS dco_band_unit m=4
+xb2C C bsw2 VSS dco_band_unit m=4
 
 * bit 3
 xbi3 VDD VSS BAND3 bsw3 dco_inv
-xbf3 VDD VSS bsw3 bsf3 dco_inv
 cwb3 bsw3 VSS 14f
-cwf3 bsf3 VSS 14f
-xb3A A bsw3 bsf3 VDD VSS dco_band_unit m=8          ; binary weight 8
-xb3B B bsw3 bsf3 VDD VSS dco_band_unit m=8
-xb3C C bsw3 bsf3 VDD VSS dco_band_unit m=8
+xb3A A bsw3 VSS dco_band_unit m=8          ; binary weight 8
+xb3B B bsw3 VSS dco_band_unit m=8
+xb3C C bsw3 VSS dco_band_unit m=8
 
 * bit 4
 xbi4 VDD VSS BAND4 bsw4 dco_inv
-xbf4 VDD VSS bsw4 bsf4 dco_inv
 cwb4 bsw4 VSS 26f
-cwf4 bsf4 VSS 26f
-xb4A A bsw4 bsf4 VDD VSS dco_band_unit m=16         ; binary weight 16
-xb4B B bsw4 bsf4 VDD VSS dco_band_unit m=16
-xb4C C bsw4 bsf4 VDD VSS dco_band_unit m=16
+xb4A A bsw4 VSS dco_band_unit m=16         ; binary weight 16
+xb4B B bsw4 VSS dco_band_unit m=16
+xb4C C bsw4 VSS dco_band_unit m=16
 
 * ---------------------------------------------------------------------------------------------------
 * Fine array
