@@ -987,4 +987,7 @@ inverted channel loads every off unit's node, and the coefficient still spread f
 to -10.6 % in band 24. Two units' MIM behind each series switch (bits 1 to 4) lifts the top code to 1448 MHz,
 but the larger charge behind each switch makes the unit's share follow the switch's drive: at a
 1.56 um MIM the bank gave too little capacitance (band 20 at 1046 MHz, bands 8 / 28 +5.5 / +3.7 % at
-tt), and at 2.0 um bands 4 / 16 / 28 read -1.2 / +31.6 / +8.5 %. Neither was committed.
+tt), and at 2.0 um bands 4 / 16 / 28 read -1.2 / +31.6 / +8.5 %. A longer series switch (L 0.3 and 0.5
+um, the committed MIM) does the same: at L 0.5 bands 4 / 16 / 28 read -10.0 / +13.3 / +7.6 % at tt and
+bands 8 / 14 / 20 -15.5 / +39.1 / +30.1 % at ff, since the low bands still slow when hot while the
+middle bands' units fall behind their switch. None of these was committed.
