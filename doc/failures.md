@@ -943,51 +943,51 @@ The advance now goes to the step taken as CKR stops. R6's relock at FCW 6 went f
 0.284% to 69 cycles and 0.052%, and every case still passes.
 
 **The ring's temperature coefficient follows the band (open).** The bias was set flat on band 20
-(held-code decks at FINE 92), and the dco bench's dco_temp_drift row, which holds the 800 MHz band of
-each corner, read 0.74 / 2.47 / 8.27 % at tt / ss_hot / ff_cold (bands 20 / 24 / 11; 795.4 / 759.6 /
-673.9 MHz at -40 / 27 / 125 C at ff_cold) and 4.99 % on band 14 at ff, 125 C (CI run of commit
-5e8b5ab). Low bands, with many units on, slow when hot and high bands speed up. The first reading
-blamed the band unit's NMOS switch, which passes its MIM only to VDD - Vt while Vt falls with
-temperature. Held-code decks at FINE 128 (bias, DCO with its loads, each temperature with the bias at
-its own operating point, development runs on the blocks of commit 0c19214, schematic) show that the
-switch is the smaller part. With each unit replaced by an ideally switched linear capacitor (2.0 fF
-on, 0.3 fF off, a behavioural stand-in) the ring still moves from -40 to 125 C by -11.9 / -4.5 /
-+0.4 % in bands 4 / 16 / 28 at tt, -11.8 / -4.4 / 0.0 % in bands 8 / 14 / 20 at ff and -2.6 / +0.6 /
-+2.3 % in bands 16 / 24 / 30 at ss. The committed unit reads -15.3 / -7.4 / -3.2 / +0.4 / +2.0 % in
-bands 4 / 12 / 16 / 20 / 24 at tt, -20.5 / -9.5 / -0.8 % in bands 8 / 14 / 20 at ff and +1.9 / +5.1 /
-+2.9 % in bands 16 / 24 / 30 at ss. The cause is in the ring and its bias: fed a fixed current (17 uA
-into each output diode) the ring with ideal capacitors speeds up by 14.2 / 17.6 / 18.3 % in bands
-4 / 16 / 28 at tt, but a heavily loaded ring follows its current more closely (about I^0.63 in band 4
-against I^0.40 in band 28), so the bias's falling current (73 to 48 uA over the range at tt) slows
-the low bands more. Read near 800 MHz, ideal units would leave the corners about -4.5 / 0 / -11 %
-apart end to end at tt / ss / ff, 11 % between them, so no single coefficient of the bias brings all
-three within 2.5 %; the committed unit widens that to about 20 %. Giving the N and P tails their own
-coefficients (ideal current sources, six pairs from -0.6 to -0.9 in ln(I) for N and -0.2 to +0.3 for
-P over the range) left bands 4 / 16 / 28 at tt at best at +1.8 / +6.0 / 0.0 % (N falling to 0.55 of
-its cold current, P flat), with band 16 always the highest. Candidates that remain: a ring whose frequency follows its current alike at
-every load, or a bias whose coefficient follows the band code (BAND brought to the bias). Neither
-is in the band bank or the bias alone.
+(held-code decks at FINE 92), and the dco bench's dco_temp_drift row, which holds the 800 MHz band
+of each corner, read 0.74 / 2.47 / 8.27 % at tt / ss_hot / ff_cold (bands 20 / 24 / 11; 795.4 /
+759.6 / 673.9 MHz at -40 / 27 / 125 C at ff_cold) and 4.99 % on band 14 at ff, 125 C (CI run of
+commit 5e8b5ab). Low bands, with many units on, slow when hot and high bands speed up. The first
+reading blamed the band unit's NMOS switch, which passes its MIM only to VDD - Vt while Vt falls
+with temperature. Held-code decks at FINE 128 (bias, DCO with its loads, each temperature with the
+bias at its own operating point, development runs on the blocks of commit 0c19214, schematic) show
+that the switch is the smaller part. With each unit replaced by an ideally switched linear capacitor
+(2.0 fF on, 0.3 fF off, a behavioural stand-in) the ring still moves from -40 to 125 C by -11.9 /
+-4.5 / +0.4 % in bands 4 / 16 / 28 at tt, -11.8 / -4.4 / 0.0 % in bands 8 / 14 / 20 at ff and -2.6 /
++0.6 / +2.3 % in bands 16 / 24 / 30 at ss. The committed unit reads -15.3 / -7.4 / -3.2 / +0.4 /
++2.0 % in bands 4 / 12 / 16 / 20 / 24 at tt, -20.5 / -9.5 / -0.8 % in bands 8 / 14 / 20 at ff and
++1.9 / +5.1 / +2.9 % in bands 16 / 24 / 30 at ss. The cause is in the ring and its bias: fed a fixed
+current (17 uA into each output diode) the ring with ideal capacitors speeds up by 14.2 / 17.6 /
+18.3 % in bands 4 / 16 / 28 at tt, but a heavily loaded ring follows its current more closely (about
+I^0.63 in band 4 against I^0.40 in band 28), so the bias's falling current (73 to 48 uA over the
+range at tt) slows the low bands more. Read near 800 MHz, ideal units would leave the corners about
+-4.5 / 0 / -11 % apart end to end at tt / ss / ff, 11 % between them, so no single coefficient of
+the bias brings all three within 2.5 %; the committed unit widens that to about 20 %. Giving the N
+and P tails their own coefficients (ideal current sources, six pairs from -0.6 to -0.9 in ln(I) for
+N and -0.2 to +0.3 for P over the range) left bands 4 / 16 / 28 at tt at best at +1.8 / +6.0 / 0.0 %
+(N falling to 0.55 of its cold current, P flat), with band 16 always the highest. Candidates that
+remain: a ring whose frequency follows its current alike at every load, or a bias whose coefficient
+follows the band code (BAND brought to the bias). Neither is in the band bank or the bias alone.
 
 **A transmission gate in the band unit drifted more (not adopted).** A PMOS beside each unit's
 switch (both 0.42 / 0.15 um, gates from a true and a complement inverter a bit) lets the MIM see the
 whole swing, so its MIM went to 0.85 um for the same band step (commit 3d60a54). The dco bench at
-ff_cold (schematic) read dco_temp_drift 9.26 % (band 17: 805.0 / 758.5 / 668.6 MHz at -40 / 27 /
-125 C), band memory +0.194 MHz, creep +0.055 MHz and a top code of 1.410 GHz against 1.616; at ff,
-125 C the held band 20 drifted 6.47 % and dco_fmin_hot read 0.545 GHz. Cause: the on gate's two
-channels and the PMOS junctions are MOS load on the node, whose capacitance grows when hot as Vt
-falls, so every band slows more when hot (held-code decks at ff: -27.4 / -21.1 / -12.2 % in bands 8 /
-14 / 20); a bank of MOS gate capacitors behind ideal switches reads -21 % in band 4 at tt for the
-same reason. Fix: the NMOS series unit is restored (commit 1770d5f).
+ff_cold (schematic) read dco_temp_drift 9.26 % (band 17: 805.0 / 758.5 / 668.6 MHz at -40 / 27 / 125
+C), band memory +0.194 MHz, creep +0.055 MHz and a top code of 1.410 GHz against 1.616; at ff, 125 C
+the held band 20 drifted 6.47 % and dco_fmin_hot read 0.545 GHz. Cause: the on gate's two channels
+and the PMOS junctions are MOS load on the node, whose capacitance grows when hot as Vt falls, so
+every band slows more when hot (held-code decks at ff: -27.4 / -21.1 / -12.2 % in bands 8 / 14 /
+20); a bank of MOS gate capacitors behind ideal switches reads -21 % in band 4 at tt for the same
+reason. Fix: the NMOS series unit is restored (commit 1770d5f).
 
-**A grounded switch with a follower costs the top code (not adopted).** The MIM from the node to a
-plate that a full-gate NMOS grounds sees the whole swing without a Vt limit, and a second NMOS (gate
-on BAND) ties the off plate to its node so that it keeps no charge (R33). Held-code decks at tt
-(development runs, schematic): the top code fell to 794 MHz against 1303, because the follower's
-inverted channel loads every off unit's node, and the coefficient still spread from -17.8 % in band 8
-to -10.6 % in band 24. Two units' MIM behind each series switch (bits 1 to 4) lifts the top code to 1448 MHz,
-but the larger charge behind each switch makes the unit's share follow the switch's drive: at a
-1.56 um MIM the bank gave too little capacitance (band 20 at 1046 MHz, bands 8 / 28 +5.5 / +3.7 % at
-tt), and at 2.0 um bands 4 / 16 / 28 read -1.2 / +31.6 / +8.5 %. A longer series switch (L 0.3 and 0.5
-um, the committed MIM) does the same: at L 0.5 bands 4 / 16 / 28 read -10.0 / +13.3 / +7.6 % at tt and
-bands 8 / 14 / 20 -15.5 / +39.1 / +30.1 % at ff, since the low bands still slow when hot while the
-middle bands' units fall behind their switch. None of these was committed.
+**Other band units in the held-code decks (not adopted).** A MIM from the node to a plate that a
+full-gate NMOS grounds sees the whole swing without a Vt limit, and a second NMOS (gate on BAND)
+ties the off plate to its node so that it keeps no charge (R33). Held-code decks at tt (development
+runs, schematic): the top code fell to 794 MHz against 1303, because the follower's inverted channel
+loads every off unit's node, and the coefficient still spread from -17.8 % in band 8 to -10.6 % in
+band 24. Two units' MIM behind each series switch (bits 1 to 4) lifts the top code to 1448 MHz, but
+the larger charge behind each switch makes the unit's share follow the switch's drive: at a 1.56 um
+MIM the bank gave too little capacitance (band 20 at 1046 MHz, bands 8 / 28 +5.5 / +3.7 % at tt),
+and at 2.0 um bands 4 / 16 / 28 read -1.2 / +31.6 / +8.5 %. A longer series switch (L 0.3 and 0.5
+um, the committed MIM) does the same: at L 0.5 bands 4 / 16 / 28 read -10.0 / +13.3 / +7.6 % at tt
+and bands 8 / 14 / 20 -15.5 / +39.1 / +30.1 % at ff, since the low bands still slow when hot while
+the middle bands' units fall behind their switch. None of these was committed.
