@@ -127,6 +127,23 @@ foreach port [all_inputs] {
   if {$name eq "ckr"} { set clock_net $watts }
 }
 
+# ---- clock gates ----
+# An enable's level is OpenSTA's propagation like any other net's. In TRACK the calibration, its
+# dividers and the threshold scan stand still, so each enable must read a duty of zero; a gate
+# whose clock still moves is listed.
+set clock_gates [get_cells -quiet -filter "ref_name =~ *__dlclkp_*" *]
+set gated_flops 0
+foreach gate $clock_gates {
+  set gclk [get_pins -of_objects $gate -filter "direction == output"]
+  set loads [get_pins -quiet -of_objects [get_nets -of_objects $gclk] -filter "direction == input"]
+  incr gated_flops [llength $loads]
+  lassign [get_property [get_pins -of_objects $gate -filter "direction == input && name == GATE"] activity] \
+    density duty
+  if {$duty > 0.0} {
+    puts [format "note: clock gate %s enabled with duty %.3f in TRACK" [get_full_name $gate] $duty]
+  }
+}
+
 # ---- figures ----
 set area 0.0
 foreach cell [get_cells *] {
@@ -144,6 +161,8 @@ puts "result logic_clock_net_mw = [mw $clock_net]"
 puts "result logic_leakage_mw = [mw $leakage]"
 puts "result logic_gates_mw = [mw $gates]"
 puts "result logic_flops = [llength [all_registers -cells]]"
+puts "result logic_clock_gates = [llength $clock_gates]"
+puts "result logic_gated_flops = $gated_flops"
 puts "result logic_cells = [llength [get_cells *]]"
 puts "result logic_area_um2 = [format %.1f $area]"
 puts "result logic_ckr_mhz = [format %.1f [expr {1e3 / $period}]]"

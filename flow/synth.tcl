@@ -17,6 +17,13 @@ yosys read_liberty -lib $liberty
 yosys read_slang {*}[lsort [glob rtl/*.sv]] --top adpll_logic --keep-hierarchy
 yosys hierarchy -check -top adpll_logic
 
+# The RTL's clock gates become the kit's latch-based gate before anything else sees their latch,
+# and their simulation model is then dropped as unused. read_slang names each instance's module
+# apart (clock_gate$adpll_logic.u_cal.u_gate), so the cells are first given the one type.
+yosys chtype -set clock_gate {t:clock_gate$*}
+yosys techmap -map flow/clock_gate_map.v
+yosys hierarchy -top adpll_logic
+
 # ---- generic synthesis ----
 # Carry chains become Kogge-Stone prefix trees, since a ripple carry alone sets the period here.
 # The generic ABC pass is skipped: the mapping ABC below optimises the same logic, and the

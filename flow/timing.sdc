@@ -19,7 +19,9 @@ set_max_delay -fall_from [get_clocks ckr] -rise_to [get_clocks ckr] $ckr_low
 
 # ---- clock tree ----
 # Until the flow builds a tree, CKR reaches every register 0.5 ns late, as the loop bench
-# delivers it, and the uncertainty stands for the tree's skew and CKR's jitter.
+# delivers it, and the uncertainty stands for the tree's skew and CKR's jitter. The clock gates
+# are part of that tree: the registers behind them take the same latency, and each gate's enable
+# is checked against the gate's own setup and hold at CKR's rise.
 set tree_latency     0.5
 set uncertainty_setup 0.2
 set uncertainty_hold  0.05

@@ -322,7 +322,18 @@ module gain_cal #(
     state     <= IDLE;
   endtask
 
-  always_ff @(posedge ckr or negedge rst_n)
+  // ---------------------------------------------------------------------------------------------
+  // Clock gate
+  // ---------------------------------------------------------------------------------------------
+  // Between calibrations only the inputs' copies (code_prev, sel_prev, ok_prev, cstep_q) would
+  // move, and a window reads them only after the SETTLE edges that follow a start. The clock runs
+  // on for the edge that clears done and FINE, and for the window's sum stage and the taps it
+  // sets when a failure stops a window.
+  logic gclk, clock_en;
+  assign clock_en = start || busy || done || acc_run || m_tap || m_tap8 || m_end;
+  clock_gate u_gate (.ckr, .rst_n, .en(clock_en), .gclk);
+
+  always_ff @(posedge gclk or negedge rst_n)
     if (!rst_n) begin
       state <= IDLE;
       busy <= 1'b0; fine <= 8'd128; done <= 1'b0; ok <= 1'b0; err <= 1'b0;
@@ -630,6 +641,9 @@ module gain_cal #(
     end
 
 `ifndef SYNTHESIS
+  // the phase detector's copies of code, its flag and SEL run only while busy, valid from the
+  // third edge after a start
+  initial assert (SETTLE >= 3) else $error("gain_cal: SETTLE %0d below the detector's 3 edges", SETTLE);
   initial assert (KMUL1 < (1 << 2 * KQ_STEPS) && KMUL3 < (1 << 2 * KQ_STEPS))
     else $error("gain_cal: K multiplier constant exceeds %0d digits", KQ_STEPS);
 

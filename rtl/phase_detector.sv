@@ -52,6 +52,7 @@ module phase_detector #(
   output logic signed [17:0] phi_q,      // registered (0 when not valid)
   output logic               phi_valid_q,
   output logic signed [15:0] phi_out,    // registered, saturated to 16 bits for the port
+  // the next three move only while meas is set, and are valid from its third edge
   output logic [5:0]         code_q,     // TDC code of phi_q's edge
   output logic               code_ok_q,  // that code is no miss and the sampler had decided
   output logic [2:0]         sel_q       // SEL applied at phi_q's edge
@@ -114,7 +115,6 @@ module phase_detector #(
   // The SEL path is short: each threshold is a thermometer mask (bits below thr[m] set), so
   // "code >= thr[m]" is one AND over THERM or-ed with the mask's complement, and the SEL for each
   // count of passed thresholds is ready in a register from the cycle before.
-  logic [5:0]    thr [NM];
   logic [NT-1:0] mask [NM];
   logic [NM-1:0] passed;
   logic [2:0]    cand [NM+1];              // (SEL + k - 2) mod 6 for k passed thresholds
@@ -146,12 +146,13 @@ module phase_detector #(
   endfunction
 
   // thresholds: rescanned over the codes, one a cycle, whenever inv_n6 moves; t of the scanned
-  // code is accumulated (t*1024 + 512 grows by 256*inv a code), so the scan needs no multiplier
+  // code is accumulated (t*1024 + 512 grows by 256*inv a code), so the scan needs no multiplier.
+  // t only grows over the scan, so each threshold's flag is set up to one code and clear beyond
+  // it: the last code found below is enough, and the new mask is decoded from it at the end.
   logic [9:0]         inv_s;
   logic               scan;
   logic [5:0]         sc;
   logic [5:0]         thr_s [NM];
-  logic [NT-1:0]      mask_s [NM];
   logic signed [24:0] acc_s, acc0;
   logic signed [14:0] st;
   logic [NM-1:0]      below;
@@ -161,33 +162,32 @@ module phase_detector #(
     assign below[m] = (st - 15'(SEL_MARGIN) < 15'sd256 * 15'(m - 1));
   end
 
-  always_ff @(posedge ckr or negedge rst_n)
+  function automatic logic [NT-1:0] mask_below(input logic [5:0] c);   // bits 0..c-1 set
+    logic [NT-1:0] r;
+    for (int i = 0; i < NT; i++) r[i] = (6'(i) < c);
+    return r;
+  endfunction
+
+  // clock gate: the scan runs only after inv_n6 moves
+  logic scan_clk;
+  clock_gate u_scan_gate (.ckr, .rst_n, .en(inv_n6 != inv_s || scan), .gclk(scan_clk));
+
+  always_ff @(posedge scan_clk or negedge rst_n)
     if (!rst_n) begin
       inv_s <= 10'(INV_RST); scan <= 1'b0; sc <= '0; acc_s <= '0;
       for (int m = 0; m < NM; m++) begin
-        thr[m]    <= 6'(thr_of(m - 1, INV_RST));
-        mask[m]   <= mask_of(thr_of(m - 1, INV_RST));
-        thr_s[m]  <= '0;
-        mask_s[m] <= '0;
+        mask[m]  <= mask_of(thr_of(m - 1, INV_RST));
+        thr_s[m] <= '0;
       end
     end else if (inv_n6 != inv_s) begin
       inv_s <= inv_n6; scan <= 1'b1; sc <= '0; acc_s <= acc0;
-      for (int m = 0; m < NM; m++) begin
-        thr_s[m]  <= '0;
-        mask_s[m] <= '0;
-      end
+      for (int m = 0; m < NM; m++) thr_s[m] <= '0;
     end else if (scan) begin
       for (int m = 0; m < NM; m++)
-        if (below[m]) begin
-          thr_s[m] <= sc + 6'd1;
-          if (sc < 6'(NT)) mask_s[m][sc] <= 1'b1;
-        end
+        if (below[m]) thr_s[m] <= sc + 6'd1;
       if (sc == 6'(NT)) begin
         scan <= 1'b0;
-        for (int m = 0; m < NM; m++) begin
-          thr[m]  <= below[m] ? 6'(NT + 1) : thr_s[m];
-          mask[m] <= mask_s[m];
-        end
+        for (int m = 0; m < NM; m++) mask[m] <= mask_below(thr_s[m]);
       end
       sc    <= sc + 6'd1;
       acc_s <= acc_s + (25'($signed({1'b0, inv_s})) <<< 8);
@@ -280,7 +280,6 @@ module phase_detector #(
       t_q <= '0; sel_e_q <= '0; rv_q <= '0; pc_q <= '0; dm_q <= -5'sd1; sm_q <= -4'sd1;
       v1_q <= 1'b0; align_q <= 1'b0;
       late_q <= 1'b0;
-      code_b <= '0; code_q <= '0; ok_b <= 1'b0; code_ok_q <= 1'b0; sel_q <= '0;
       phi_q <= '0; phi_valid_q <= 1'b0; phi_out <= '0;
     end else begin
       therm_r <= therm;
@@ -299,16 +298,28 @@ module phase_detector #(
       align_q <= preset;
       late_q  <= late;
       v1_q    <= (run || meas) && !align_q && !late;  // not used: the edge captured while R_R is aligned, a late one
-      code_b  <= code;
-      ok_b    <= !miss && !late;
-      code_q  <= code_b;
-      code_ok_q <= ok_b;
-      sel_q   <= sel_e_q;
       phi_q       <= v1_q ? phi_c : '0;
       phi_valid_q <= v1_q;
       phi_out     <= !v1_q ? '0 :
                      (hw > 10'sd127)  ? 16'sh7fff :
                      (hw < -10'sd128) ? 16'sh8000 : 16'(phi_c);
+    end
+
+  // ---------------- the calibration's copies ----------------
+  // Only gain_cal reads these, and only while it is busy, from the third edge after its start,
+  // so they are clocked while meas is set.
+  logic cal_clk;
+  clock_gate u_cal_gate (.ckr, .rst_n, .en(meas), .gclk(cal_clk));
+
+  always_ff @(posedge cal_clk or negedge rst_n)
+    if (!rst_n) begin
+      code_b <= '0; code_q <= '0; ok_b <= 1'b0; code_ok_q <= 1'b0; sel_q <= '0;
+    end else begin
+      code_b    <= code;
+      ok_b      <= !miss && !late;
+      code_q    <= code_b;
+      code_ok_q <= ok_b;
+      sel_q     <= sel_e_q;
     end
 
 `ifndef SYNTHESIS

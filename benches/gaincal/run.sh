@@ -11,7 +11,7 @@ mkdir -p "$OUT"
 
 verilator --binary --timing --assert -Wno-fatal -Wno-lint -Wno-style ${GAINCAL_BENCH_FLAGS:-} \
   --top-module tb_gain_cal --Mdir "$OUT/obj_dir" -o tb_gain_cal --build-jobs 2 \
-  "$ROOT"/rtl/phase_detector.sv "$ROOT"/rtl/gain_cal.sv "$ROOT"/rtl/udiv.sv \
+  "$ROOT"/rtl/phase_detector.sv "$ROOT"/rtl/gain_cal.sv "$ROOT"/rtl/udiv.sv "$ROOT"/rtl/clock_gate.sv \
   "$ROOT"/benches/rtl/loop_model.sv "$ROOT"/benches/gaincal/tb_gain_cal.sv > "$OUT/build.log" 2>&1 || {
   cat "$OUT/build.log"; echo "gaincal bench: build failed" >&2; exit 2; }
 
