@@ -741,6 +741,36 @@ propagation from the inputs alone and follows the state it assumes: with the seq
 flops held at TRACK it reads 9.9 mW. Fix (R35): gate the clocks of what idles in TRACK, and give the
 flops' activity from a simulation of the run.
 
+**Gated registers were never reset in the RTL benches.** The first build with clock gates
+(gain_cal, its dividers and the threshold scan behind rtl/clock_gate.sv) differed from the old
+logic from the first cycle in the rtl bench: SEL read 5 against 0 in SETTLE, because the phase
+detector's masks held Verilator's initial zeros. Cause: rst_n starts low, and a simulator applies
+an asynchronous reset that starts low only at an edge of the process's clock, which the gate kept
+off during reset. The kit's flops reset on the level. Fix: the gate's simulation model passes CKR
+while rst_n is low; the dlclkp it maps to has no such input and needs none.
+
+**The clock gates were left unmapped.** A Yosys techmap of `clock_gate` onto
+sky130_fd_sc_hd__dlclkp_1 found no cell to replace, and the netlist carried the simulation
+model's latch and AND as plain gates. Cause: read_slang with `--keep-hierarchy` names each
+instance's module apart (`clock_gate$adpll_logic.u_cal.u_gate`). Fix: flow/synth.tcl first gives
+every such cell the type `clock_gate` (chtype), then maps it.
+
+**Clock gating leaves the logic at 3.85 mW (attempt G1).** `make power` on commit d5f2ff5 (the
+netlist of `make timing`, OpenSTA at tt_025C_1v80, CKR at 100 MHz, the TRACK rows of
+tests/cases/logic_tt_fcw8.log) reads 3.85 mW against 11.83 mW on commit 6c74d81: the clock pins
+2.04 mW against 8.79, the CKR net 0.32 mW against 1.37. gain_cal with its three dividers (1,007 flops),
+the phase detector's threshold scan and its copies for the calibration sit behind six gates. Their
+enables are low throughout TRACK, in the RTL (no calibration runs and inv_n6 stands) and in
+OpenSTA's propagation, which prints any gate it finds enabled. The dividers lost their divisor copy and their separate quotient
+register, and the scan keeps each threshold's last code instead of a 32-bit mask in progress, so
+the flops fell from 2,134 to 1,815. The outputs are the same cycle for cycle: every case of the
+rtl bench and of the gaincal bench with the old modules beside the new (0 mismatches over 104,536
+and 27,806 compared edges a case), and 300,000 random cycles of the whole logic, 20,000 of the
+phase detector and 400,000 of gain_cal in Icarus. The rest is over the 1 mW budget: 491 flops still
+clock every cycle, 0.66 mW in the phase detector's loop stages, 0.46 mW in the filter, 0.39 mW in
+the register block and 0.28 mW in the band search. The last two idle in TRACK and can be gated by
+their write and update enables, which their own files must give; the loop's stages cannot.
+
 ## The band bank and the loop's parameters (R33)
 
 **The band bank's off units held charge.** A unit was a MIM capacitor from the ring node to a plate
