@@ -98,8 +98,13 @@ module loop_top #(
   real    t_ckr = 0.0, t_en = 0.0;
   longint div_next = 0;
 
-  wire [4:0] band_o   = pins_preset ? preset_band : band;
-  wire [7:0] fine_o   = pins_preset ? preset_fine : fine;
+  // code_skew: 1 delays BAND by one CKR cycle against FINE, -1 FINE against BAND (band step cases)
+  int         code_skew = 0;
+  logic [4:0] band_d = '0;
+  logic [7:0] fine_d = 8'd128;
+  always @(posedge ckr) begin band_d <= band; fine_d <= fine; end
+  wire [4:0] band_o   = pins_preset ? preset_band : (code_skew > 0) ? band_d : band;
+  wire [7:0] fine_o   = pins_preset ? preset_fine : (code_skew < 0) ? fine_d : fine;
   wire       dither_o = pins_preset ? 1'b0 : dither;
 
   always @(negedge ckr) begin : evaluate

@@ -206,6 +206,7 @@ module model_tb #(
   task automatic ramp_run();
     real temp_end, vdda_end, k;
     int  temp_cycles, vdda_cycles, hold, n, fd, b, tones_end;
+    bit  held;
     real code;
     temp_end = T_CORNER_C; vdda_end = VDDA_V; temp_cycles = 0; vdda_cycles = 0; hold = 2000; tones_end = 0;
     void'($value$plusargs("temp_end=%f", temp_end));
@@ -225,14 +226,21 @@ module model_tb #(
     fd = $fopen("ramp.txt", "w");
     $fdisplay(fd, "# CKR cycle, temperature (C), VDDA (V), phi_e (sixths x 256), LOCK, state, BAND, FINE");
     n = ((temp_cycles > vdda_cycles) ? temp_cycles : vdda_cycles) + hold;
+    held = 1'b1;
     for (int i = 1; i <= n; i++) begin
       top.u_dco.temp_c = T_CORNER_C + (temp_end - T_CORNER_C) * ((i >= temp_cycles) ? 1.0 : real'(i) / real'(temp_cycles));
       top.u_dco.vdda_v = VDDA_V + (vdda_end - VDDA_V) * ((i >= vdda_cycles) ? 1.0 : real'(i) / real'(vdda_cycles));
       tick();
       $fdisplay(fd, "%0d %0.4f %0.5f %0d %0d %0d %0d %0d", i, top.u_dco.temp_c, top.u_dco.vdda_v, top.phi_e,
                 top.lock, top.state, top.band, top.fine);
+      if (!top.lock) held = 1'b0;
     end
     $fclose(fd);
+    $display("end_alpha = %0.5f", top.u_logic.alpha / 256.0);
+    $display("end_rho = %0.6f", top.u_logic.rho / 4096.0);
+    $display("end_gains_tracked = %0d", top.u_logic.bst_gains);
+    $display("end_step_up = %0.3f", top.u_logic.u_bst.step_up / 256.0);
+    $display("end_step_dn = %0.3f", top.u_logic.u_bst.step_dn / 256.0);
 
     lock_point(int'(top.band), b, code, k);
     $display("end_band = %0d", b);
@@ -240,15 +248,66 @@ module model_tb #(
     $display("end_k_hz = %0.1f", k);
     if (tones_end == 0) return;
 
-    // a loop that lost lock has calibrated again: the overrides restore the first gains
+    // A loop that held lock runs the tones on the gains it holds, the corner's calibration as the
+    // band steps and the gain probes have moved them. One that lost lock has calibrated again at
+    // the end: the overrides restore the first gains.
     n = 0;
     while (!top.lock && n < lock_max) begin tick(); n++; end
     $display("end_lock = %0d", top.lock);
     if (!top.lock) return;
-    reg_write(R_ALPHA_OVR, alpha_cal);
-    reg_write(R_RHO_OVR, rho_cal);
-    reg_write(R_OVR, 16'h000c);
+    if (!held) begin
+      reg_write(R_ALPHA_OVR, alpha_cal);
+      reg_write(R_RHO_OVR, rho_cal);
+      reg_write(R_OVR, 16'h000c);
+    end
     tones_run();
+  endtask
+
+  // ---------------------------------------------------------------- band step mode
+  // After lock at the corner, one band step toward the side with room, its size in fine codes off
+  // by err_mhz (positive: the DCO lands fast) and BAND and FINE skewed by code_skew CKR cycles.
+  // The step is loaded into band_step as its probes would leave it, so that only the error given
+  // is in it; the largest |phi_E| and LOSS over the next cycles are printed.
+  task automatic bandstep_run();
+    real err_mhz, c, f, c2, k2, step;
+    int  skew, cycles, b, up, loss, fell;
+    real pmax, p;
+    err_mhz = 0.0; skew = 0; cycles = 3000;
+    void'($value$plusargs("err_mhz=%f", err_mhz));
+    void'($value$plusargs("skew=%d", skew));
+    void'($value$plusargs("cycles=%d", cycles));
+    reset_and_lock();
+    repeat (200) tick();
+    b  = int'(top.band);
+    c  = 128.0 + real'(top.u_logic.u_pi.yi_q) / 65536.0;
+    up = (c >= 128.0) ? 1 : 0;
+    f  = top.u_dco.f_fine(b, c);
+    c2 = top.u_dco.code_for(up ? b + 1 : b - 1, f);
+    if (c2 < 0.0) $fatal(1, "model_tb: band %0d has no code for %g Hz", up ? b + 1 : b - 1, f);
+    k2   = top.u_dco.lsb(up ? b + 1 : b - 1, c2);
+    step = up ? (c - c2) + err_mhz * 1.0e6 / k2 : (c2 - c) - err_mhz * 1.0e6 / k2;
+    $display("bandstep_band = %0d", b);
+    $display("bandstep_dir = %0d", up ? 1 : -1);
+    $display("bandstep_codes = %0.3f", step);
+    top.code_skew = skew;
+    @(negedge top.ckr);
+    top.u_logic.u_bst.dir      = up[0];
+    top.u_logic.u_bst.step_new = 16'($rtoi(step * 256.0 + 0.5));
+    top.u_logic.u_bst.round    = 2'd2;
+    top.u_logic.u_bst.dv_q     = '0;
+    top.u_logic.u_bst.st       = top.u_logic.u_bst.S_FIX;
+    pmax = 0.0; loss = 0; fell = 0;
+    for (int i = 0; i < cycles; i++) begin
+      tick();
+      p = real'(top.phi_e) / 1536.0;
+      if ((p < 0.0 ? -p : p) > pmax) pmax = (p < 0.0 ? -p : p);
+      if (top.u_logic.loss) loss = 1;
+      if (!top.lock) fell = 1;
+    end
+    $display("bandstep_end_band = %0d", top.band);
+    $display("bandstep_phi_ui = %0.4f", pmax);
+    $display("bandstep_loss = %0d", loss);
+    $display("bandstep_lock_fell = %0d", fell);
   endtask
 
   // ---------------------------------------------------------------- modes
@@ -267,6 +326,11 @@ module model_tb #(
 
     if (mode == "step") begin
       step_run();
+      $display("failures = 0");
+      $finish;
+    end
+    if (mode == "bandstep") begin
+      bandstep_run();
       $display("failures = 0");
       $finish;
     end

@@ -6,7 +6,7 @@
 figures as "name = value" lines. The exit status is non-zero on any failure: the build, an
 assertion, LOCK not rising, a calibration that failed where the mode needs calibrated gains.
 
-    run_model.py --params P.json --mode lock|tones|jitter|step|ramp --out DIR [--seed 1] [--preset Q.json]
+    run_model.py --params P.json --mode lock|tones|jitter|step|ramp|bandstep --out DIR [--seed 1] [--preset Q.json]
 """
 import argparse
 import json
@@ -43,6 +43,11 @@ RAMP_C_PER_CYCLE = 165.0 / 1e5  # the whole temperature range in 1 ms
 RAMP_V_PER_CYCLE = 0.18 / 1e5   # the whole VDDA range in 1 ms
 RAMP_HOLD = 2000                # cycles held at the end
 RAMP_COLUMNS = 8
+
+# band steps loaded with an error in their size (MHz, positive: the DCO lands fast), and BAND
+# delayed against FINE by a CKR cycle (1) or FINE against BAND (-1)
+BANDSTEP_ERR_MHZ = [0.0, 1.0, -1.0, 2.0, -2.0]
+BANDSTEP_SKEW = [0, 1, -1]
 
 
 def fail(msg):
@@ -354,7 +359,7 @@ def formula_bandwidth(params, gains):
 def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--params", required=True)
-    ap.add_argument("--mode", required=True, choices=["lock", "tones", "jitter", "step", "ramp"])
+    ap.add_argument("--mode", required=True, choices=["lock", "tones", "jitter", "step", "ramp", "bandstep"])
     ap.add_argument("--out", required=True)
     ap.add_argument("--seed", type=int, default=1)
     ap.add_argument("--preset", help="step mode: the loop bench's preset (JSON)")
@@ -467,6 +472,8 @@ def main():
                 figure(f"{name}_lost_vdda", got["lost_vdda"], "{:.4f}")
             figure(f"{name}_fine_min", got["fine_min"])
             figure(f"{name}_fine_max", got["fine_max"])
+            for k in ("end_alpha", "end_rho", "end_gains_tracked", "end_step_up", "end_step_dn"):
+                figure(f"{name}_{k}", float(figs[k]), "{:.6g}")
             for k in ("start_band", "start_code", "start_k_hz", "end_band", "end_code", "end_k_hz"):
                 figure(f"{name}_{k}", float(figs[k]), "{:.6g}")
             figure(f"{name}_formula_bw_start_mhz", bw_start / 1e6, "{:.3f}")
@@ -489,6 +496,25 @@ def main():
             locked, phase = min(locked, got["locked"]), max(phase, got["phase_ui"])
         figure("ramp_locked", locked)
         figure("ramp_phase_ui", phase, "{:.4f}")
+
+    elif a.mode == "bandstep":
+        # one band step after lock with its size off by each error, BAND and FINE on one edge and
+        # skewed by a cycle either way
+        worst = {}
+        for skew in BANDSTEP_SKEW:
+            for err in BANDSTEP_ERR_MHZ:
+                tag = f"err{err:+g}_skew{skew:+d}".replace("+", "p").replace("-", "m")
+                figs = simulate(binary, out, base + ["+mode=bandstep", f"+err_mhz={err}", f"+skew={skew}"], tag)
+                figure(f"{tag}_phi_ui", float(figs["bandstep_phi_ui"]), "{:.4f}")
+                figure(f"{tag}_loss", int(figs["bandstep_loss"]))
+                w = worst.setdefault(skew, [0.0, 0])
+                w[0] = max(w[0], float(figs["bandstep_phi_ui"]))
+                w[1] = max(w[1], int(figs["bandstep_loss"]))
+            figure(f"dir", int(figs["bandstep_dir"]))
+        for skew, (phi, loss) in worst.items():
+            name = "aligned" if skew == 0 else f"skew{skew:+d}".replace("+", "p").replace("-", "m")
+            figure(f"{name}_phi_max_ui", phi, "{:.4f}")
+            figure(f"{name}_loss", loss)
 
     else:
         args = base + ["+mode=step", "+dco_noise=0", "+fref_noise=0"]

@@ -29,7 +29,10 @@ module adpll_logic #(
   parameter int          LOCK_CYC   = 64,
   parameter int          LOCK_THR   = 96,      // 1/16 UI in sixths with 8 fraction bits
   parameter int          FCW_RST    = 8,       // FCW register after reset
-  parameter int          BAND_MIN   = 0        // band floor: the lowest band reaching 0.57 GHz at ff_cold (dco bench, schematic)
+  parameter int          BAND_MIN   = 0,       // band floor: the lowest band reaching 0.57 GHz at ff_cold (dco bench, schematic)
+  parameter int          ALPHA_N    = 3590,    // normalised gains for 1.5 MHz (gain_cal, band_step): alpha Q16,
+  parameter int          RHO_N      = 787,     // rho Q20
+  parameter int          STEP_GUESS = 76       // band step in fine codes for the first step probes (dco bench, tt, 27 C: 79-81)
 ) (
   input  logic          ckr,
   input  logic          rst_n,
@@ -120,15 +123,39 @@ module adpll_logic #(
   band_search #(.SETTLE_CYC(BS_SETTLE)) u_bs (
     .ckr, .rst_n, .run(bs_run), .fcw, .rv_int, .band(bs_band), .done(bs_done), .cnt_best);
 
-  gain_cal #(.ALPHA_DEF(ALPHA), .RHO_DEF(RHO), .INV_DEF(INV_N6 * 4)) u_cal (
+  gain_cal #(.ALPHA_DEF(ALPHA), .RHO_DEF(RHO), .INV_DEF(INV_N6 * 4), .ALPHA_N(ALPHA_N), .RHO_N(RHO_N)) u_cal (
     .ckr, .rst_n, .start(cal_start), .fcw,
     .m_phi(phi_q), .m_valid(phi_valid_q), .m_code(code_q), .m_code_ok(code_ok_q), .m_sel(sel_q),
     .busy(cal_busy), .fine(fine_n), .done(cal_done), .ok(cal_ok), .err(cal_err),
     .inv_n6, .alpha(cal_alpha), .rho(cal_rho), .n6_hat, .k_hat, .lock_code);
 
+  // The filter holds from the synchroniser's output, one cycle before HOLD. The first edge after a
+  // gap reaches the integrator at the fourth CKR edge after it, so a REF_LOST that rises up to two
+  // CKR cycles after FREF's return (72 T_V at 0.6 GHz) still keeps its phase error out.
+  logic filter_hold;
+  assign filter_hold = (state == 3'd6) || ref_lost_q;
+
+  // band steps and gain tracking in TRACK
+  logic               bst_track, bst_keep, bst_probe, bst_step, bst_gains, bst_band_on;
+  logic [4:0]         bst_band, band_base;
+  logic [7:0]         bst_fine;
+  logic signed [15:0] bst_step_val;
+  logic [11:0]        bst_alpha;
+  logic [9:0]         bst_rho;
+  assign bst_track = (state == 3'd5) && !open_loop && !filter_hold && !ovr_fine && !ovr_int;
+  assign bst_keep  = (state == 3'd4) || (state == 3'd5) || (state == 3'd6);
+  assign band_base = ovr_band ? band_ovr : bs_band;
+
+  band_step #(.ALPHA_N(ALPHA_N), .RHO_N(RHO_N), .STEP_GUESS(STEP_GUESS)) u_bst (
+    .ckr, .rst_n, .track(bst_track), .keep(bst_keep), .band_base, .band_min, .fine(pi_fine),
+    .phi(phi_q), .phi_valid(phi_valid_q), .band(bst_band), .probe(bst_probe), .band_on(bst_band_on),
+    .probe_fine(bst_fine),
+    .int_step(bst_step), .int_step_val(bst_step_val), .gains_ok(bst_gains), .alpha(bst_alpha),
+    .rho(bst_rho));
+
   assign cnt_err = $signed({3'b000, fcw, 4'b0000}) - $signed({1'b0, cnt_best});
-  assign alpha   = ovr_alpha ? alpha_ovr : cal_alpha;
-  assign rho     = ovr_rho   ? rho_ovr   : cal_rho;
+  assign alpha   = ovr_alpha ? alpha_ovr : bst_gains ? bst_alpha : cal_alpha;
+  assign rho     = ovr_rho   ? rho_ovr   : bst_gains ? bst_rho   : cal_rho;
 
   generate
     if (PIPE != 0) begin : g_pipe
@@ -146,23 +173,19 @@ module adpll_logic #(
   assign preset_sel = preset_keep ? 2'd2 : (ovr_int || cal_ok) ? 2'd1 : 2'd0;
   assign preset_val = ovr_int ? int_ovr : lock_code;
 
-  // The filter holds from the synchroniser's output, one cycle before HOLD. The first edge after a
-  // gap reaches the integrator at the fourth CKR edge after it, so a REF_LOST that rises up to two
-  // CKR cycles after FREF's return (72 T_V at 0.6 GHz) still keeps its phase error out.
-  logic filter_hold;
-  assign filter_hold = (state == 3'd6) || ref_lost_q;
-
   pi_filter #(.KCNT(KCNT)) u_pi (
     .ckr, .rst_n, .run, .preset, .preset_sel, .preset_val, .int_hold(ovr_int), .hold(filter_hold),
+    .step(bst_step), .step_val(bst_step_val),
     .alpha, .rho, .cnt_err, .phi(phi_f), .phi_valid(pv_f), .fine(pi_fine), .dither(pi_dither));
 
   lock_detect #(.LOCK_CYC(LOCK_CYC), .LOCK_THR(LOCK_THR)) u_ld (
     .ckr, .rst_n, .run, .loss_arm(!open_loop), .phi(phi_q), .phi_valid(phi_valid_q && run), .fine,
     .locked, .loss);
 
-  // codes to the DCO: the band floored at band_min; FINE from the calibration while it runs
+  // codes to the DCO: the band floored at band_min; FINE from the calibration while it runs, and
+  // from a probe for one cycle in TRACK; in ACQUIRE, TRACK and HOLD the band carries the steps
   logic [4:0] band_sel;
-  assign band_sel = ovr_band ? band_ovr : bs_band;
+  assign band_sel = (bst_keep && bst_band_on) ? bst_band : band_base;
   assign band_n   = (band_sel < band_min) ? band_min : band_sel;
 
   assign band = band_n;
@@ -171,7 +194,8 @@ module adpll_logic #(
   logic [7:0]        fine_end;
   assign cal_end  = 9'sd128 + 9'((lock_code + 16'sd128) >>> 8);
   assign fine_end = !cal_ok ? 8'd128 : (cal_end < 0) ? 8'd0 : (cal_end > 9'sd255) ? 8'd255 : cal_end[7:0];
-  assign fine   = ovr_fine ? fine_ovr : (state == 3'd3) ? (cal_busy ? fine_n : fine_end) : pi_fine;
+  assign fine   = ovr_fine ? fine_ovr : (state == 3'd3) ? (cal_busy ? fine_n : fine_end) :
+                  bst_probe ? bst_fine : pi_fine;
   assign dither = !ovr_fine && state != 3'd3 && pi_dither;
   assign lock   = locked && !ref_lost;
 

@@ -19,6 +19,8 @@ module pi_filter #(
   input  logic signed [15:0] preset_val, // fine LSBs from mid, 8 fraction bits
   input  logic               int_hold,   // YI held at preset_val (override)
   input  logic               hold,       // HOLD: YI and FINE keep their values
+  input  logic               step,       // band step in TRACK: YI moves by step_val at this edge
+  input  logic signed [15:0] step_val,   // fine LSBs, 8 fraction bits
   input  logic [11:0]        alpha,      // LSB per sixth, 8 fraction bits
   input  logic [9:0]         rho,        // LSB per sixth per cycle, 12 fraction bits
   input  logic signed [10:0] cnt_err,    // 16*FCW - count of the kept band
@@ -71,7 +73,8 @@ module pi_filter #(
                   (preset_sel == 2'd1) ? WI'(preset_val) <<< 8 :
                   (pk >  WK'(128 * 16)) ?  YI_MAX :                          // +-128 LSB in Q4
                   (pk < -WK'(128 * 16)) ? -YI_MAX : WI'(pk) <<< 12;
-  assign yi_sum = clamp_yi(yi_q + intg_q);
+  // a band step takes the place of one cycle's integral term, so the sum stays a two-input add
+  assign yi_sum = clamp_yi(yi_q + (step ? WI'(step_val) <<< 8 : intg_q));
 
   always_comb begin
     if (preset)                 begin yi_n = pre;    y = WY'(pre);             end

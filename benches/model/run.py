@@ -5,7 +5,8 @@
 """Runs in $SIGNOFF_DIR with the corner's header and the blocks' netlists ($SIGNOFF_HEADER,
 $SIGNOFF_NETLIST): the blocks measured at the corner (benches/model/measure.py), then the loop
 model with the real RTL from reset (lock, then the reference's phase modulated by tones, and at
-FCW 8 the long noise run and the temperature and VDDA ramps), then the noise budget. The row
+FCW 8 the long noise run, the temperature and VDDA ramps and the band steps loaded with an error),
+then the noise budget. The row
 figures (lock_us, bw_mhz, peaking_db, jitter_ps, ramp_*) are the loop model's; every other figure
 carries its step's prefix. Exits non-zero when a step fails.
 """
@@ -22,7 +23,8 @@ PYTHON = sys.executable
 ROW_FIGURES = {"lock":   ["lock_us"],
                "tones":  ["bw_mhz", "peaking_db"],
                "jitter": ["jitter_ps", "jitter_frac_max_ps"],
-               "ramp":   ["ramp_locked", "ramp_phase_ui", "ramp_bw_lo_mhz", "ramp_bw_hi_mhz"]}
+               "ramp":   ["ramp_locked", "ramp_phase_ui", "ramp_bw_lo_mhz", "ramp_bw_hi_mhz"],
+               "bandstep": []}
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
 
 
@@ -85,7 +87,7 @@ def main():
     params = meas / "params.json"
 
     # loop model with the real RTL
-    modes = ["lock", "tones"] + (["jitter", "ramp"] if fcw == 8 else [])
+    modes = ["lock", "tones"] + (["jitter", "ramp", "bandstep"] if fcw == 8 else [])
     model = {}
     for mode in modes:
         figs = step(mode, [PYTHON, "model/run_model.py", "--params", str(params), "--mode", mode,

@@ -31,6 +31,7 @@
 //    latest set, 72 T_V): legal states only, no REF_LOST-driven register input moving in a CKR
 //    edge's capture window, HOLD with the codes held and LOCK low for a lost reference, the loop
 //    in lock again for a returned one
+// 18 R36: a slow drift in TRACK: one band step with FINE on the same edge, LOCKED held
 // The reference watchdog is modelled here as the transistor block behaves: REF_LOST 64 T_V after
 // the last CKR, held until CLR (T17 places the rise itself, 65.2 T_V after the last CKR, as the
 // refwatch bench reads 64.8-65.9 T_V).
@@ -40,7 +41,7 @@ module loop_case #(
   parameter real   STEP_PS = 18.2,      // model: TDC step
   parameter real   OFS_TAPS = 4.67,     // model: TDC offset, taps
   parameter int    INV_N6  = 22,        // logic: round(256/N6) (the other gains: adpll_logic's defaults)
-  parameter int    TESTS   = 17'h1ffbf,
+  parameter int    TESTS   = 18'h3ffbf,
   parameter int    FCW_B   = 6,         // the FCW written in T9 and T11
   parameter real   LATE_PS = 0.0,       // model: BIN undecided at CKR this near a sixth boundary (R24)
   parameter int    SEED    = 1
@@ -584,6 +585,47 @@ module loop_case #(
   endtask
 
   // 15: BAND_MIN
+  // 18: R36, the ring slowing in TRACK: FINE nears its upper rail, the band steps up by one with
+  // FINE moved down on the same CKR edge, LOCKED held and |phi_e| within 1/4 UI throughout
+  task automatic t_band_step();
+    bit ok;
+    int n, lost, steps, split, moved, b0, b_set, at;
+    int bh [3], fh [3];
+    real pmax;
+    reset_and_lock(0, 0.0, ok);
+    check(ok, "T18 lock before the drift");
+    b0 = band; b_set = band;
+    for (int i = 0; i < 3; i++) begin bh[i] = band; fh[i] = fine; end
+    n = 0; lost = 0; steps = 0; split = 0; moved = 0; pmax = 0.0; at = 0;
+    // bh/fh hold BAND and FINE after the last three edges; a probe's band lasts one edge, the
+    // step's stays: judged one edge after it, the step's edge must carry FINE's move too, and no
+    // large FINE move may come without a band change
+    while (n < 60000 && (steps == 0 || n < at + 2000)) begin
+      if (steps == 0) u_m.ctl_f_offset = -2.0e-6 * real'(n);   // 2 kHz a cycle
+      tick(); n++;
+      bh[2] = bh[1]; fh[2] = fh[1]; bh[1] = bh[0]; fh[1] = fh[0]; bh[0] = band; fh[0] = fine;
+      if (!lock || state != S_TRACK) lost++;
+      if ((phi_ui() < 0 ? -phi_ui() : phi_ui()) > pmax) pmax = phi_ui() < 0 ? -phi_ui() : phi_ui();
+      if (bh[1] != bh[2] && bh[0] == bh[1] && bh[1] != b_set) begin
+        steps++;
+        b_set = bh[1];
+        at = n;
+        moved = fh[2] - fh[1];
+        if (moved < 40) split++;
+      end
+      if (bh[0] == bh[1] && bh[1] == bh[2] && fh[1] - fh[0] > 40) split++;
+    end
+    $display("band_step_cycles_%s = %0d", NAME, at);
+    $display("band_step_fine_move_%s = %0d", NAME, moved);
+    $display("band_step_phi_max_ui_%s = %0.4f", NAME, pmax);
+    check(steps == 1 && band == b0 + 1 && moved > 40 && split == 0,
+          $sformatf("T18 band %0d to %0d after %0d cycles of drift, FINE down %0d codes on the same edge (%0d moves apart from the band)",
+                    b0, band, at, moved, split));
+    check(lost == 0 && pmax < 0.25,
+          $sformatf("T18 LOCKED held over the step (%0d cycles lost), |phi_e| max %0.4f UI", lost, pmax));
+    u_m.ctl_f_offset = 0.0;
+  endtask
+
   task automatic t_band_min();
     bit ok;
     int n, b_lock, b_search, b_ovr;
@@ -808,6 +850,7 @@ module loop_case #(
     if (TESTS[14]) t_band_min();
     if (TESTS[15]) t_r37();
     if (TESTS[16]) t_r38();
+    if (TESTS[17]) t_band_step();
     if (LATE_PS > 0.0) begin
       $display("late_cycles_%s = %0d", NAME, late_cyc);
       check(late_cyc > 0, $sformatf("T7 R24 BIN undecided at CKR within %0.0f ps of a boundary: %0d edges taken as missed predictions, every test above held",

@@ -35,7 +35,7 @@ if [ -z "$unk" ]; then
 fi
 
 # per-case counts for the project's rows: checks run, checks failed
-for t in T3:case1 T4:case3 T10:case2 T8:r6 T11:r20 T13:cal_fail T14:loss T15:band_min T9:fcw_change T12:fcw_illegal T16:r37 T17:r38; do
+for t in T3:case1 T4:case3 T10:case2 T8:r6 T11:r20 T13:cal_fail T14:loss T15:band_min T9:fcw_change T12:fcw_illegal T16:r37 T17:r38 T18:band_step; do
   echo "${t#*:}_checks = $(grep -c "^\(PASS\|FAIL\) [^ ]* ${t%%:*} " "$OUT/run.log")"
   echo "${t#*:}_failures = $(grep -c "^FAIL [^ ]* ${t%%:*} " "$OUT/run.log")"
 done

@@ -19,7 +19,7 @@ module tb_adpll;
     c6 (.clk, .nfail(nf[0]), .done(dn[0]));
   loop_case #(.NAME("fcw7"),   .FCW(7), .STEP_PS(18.0), .OFS_TAPS(5.28), .INV_N6(19), .TESTS(6'b000011), .SEED(7))
     c7 (.clk, .nfail(nf[1]), .done(dn[1]));
-  loop_case #(.NAME("fcw8"),   .FCW(8), .STEP_PS(18.0), .OFS_TAPS(5.28), .INV_N6(22), .TESTS(17'b1_1111_1111_1011_0111), .FCW_B(6), .SEED(8))
+  loop_case #(.NAME("fcw8"),   .FCW(8), .STEP_PS(18.0), .OFS_TAPS(5.28), .INV_N6(22), .TESTS(18'b11_1111_1111_1011_0111), .FCW_B(6), .SEED(8))
     c8 (.clk, .nfail(nf[2]), .done(dn[2]));
   loop_case #(.NAME("fcw8ss"), .FCW(8), .STEP_PS(23.0), .OFS_TAPS(5.43), .INV_N6(22), .TESTS(6'b001011), .SEED(9))
     c8s (.clk, .nfail(nf[3]), .done(dn[3]));
