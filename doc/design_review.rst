@@ -606,15 +606,23 @@ bench at the corner named.
      - A held band survives ~12 °C of drift.
      - high
      - a threshold-referenced bias whose current falls as the ring at a fixed current speeds up
-       (blocks/bias.spice); then a band step in TRACK (the logic issue).
+       (blocks/bias.spice); in TRACK, rtl/band_step.sv measures each band step and the slide per
+       code by one-cycle probes where they are used, steps BAND and FINE on one CKR edge and sets
+       alpha and rho from the measured slide.
      - dco bench row dco_temp_drift (the 800 MHz band at FINE 128 at −40, 27 and 125 °C), CI run
        of commit 5e8b5ab: 0.74 / 2.47 / 8.27 % at tt / ss_hot / ff_cold (bands 20 / 24 / 11),
        against 2.5 (not met at ff_cold). The held-code decks of band 20 read ±1.0 / 1.8 / 1.3 % at
        tt / ss / ff, but the coefficient follows the band: an on unit's switch passes its MIM only
        to VDD − Vt, so low bands slow when hot (pending: dco_temp_drift). Model bench, FCW 8, rows model_ramp_locked,
        model_ramp_phase, model_ramp_bw_lo and model_ramp_bw_hi (the DCO moved by the held-code
-       drift decks, a ramp to each end of the range at 165 °C a ms with VDDA to 1.71 or 1.89 V);
-       the latest figures are the CI run's in the README (pending until the band step in TRACK)
+       drift decks, a ramp to each end of the range at 165 °C a ms with VDDA to 1.71 or 1.89 V),
+       ``signoff sim`` of the model bench, commit af957e4, tt / ss_hot: LOCKED held, |phi_E| max
+       0.104 / 0.118 UI, bandwidth 1.609 / 1.360 MHz cold and 1.595 / 1.243 MHz hot (ff_cold,
+       the same RTL on the tree before that commit: 0.158 UI, 1.661 / 1.571 MHz): met. The
+       model bench's band step cases (printed figures, ss_hot): 0.100 UI for a step of the right
+       size, 0.234 / 0.177 UI at +1 / -1 MHz, LOSS at +-2 MHz and for BAND a cycle apart from
+       FINE in most cases. rtl bench T18: one step, FINE down 90 codes on the band's edge,
+       LOCKED held, 0.087 UI
    * - R37
      - An FCW written in HOLD keeps the old calibration.
      - medium

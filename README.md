@@ -97,10 +97,10 @@ yet listed in `signoff/pending` then; the tables name that run as "CI run".
 | — | review_case5 (project) | ≥ 20 % | 57.2 / 73.0 / 55.9 % (the model at twice the bandwidth against the model) | met | loop bench with the loop model, CI run |
 | — | model_budget_agree (project) | ≤ 25 % | 6.7 / 11.8 / 13.6 % (budget 7.96 / 11.86 / 7.26 ps against the model's 7.46 / 13.46 / 6.39) | met (model) | model bench, FCW 8, CI run |
 | — | review_r10 (project) | ≤ 11 ps rms | 13.46 ps at ss_hot, the worst of the lock code's fractions 0..7/8 | not met: the ring's noise at ss_hot on the new bias (pending) | model bench, CI run |
-| — | model_ramp_locked (project) | 1 | 0 / 0 / 0 | not met: no band step in TRACK (pending, R36) | model bench, FCW 8, CI run |
-| — | model_ramp_phase (project) | ≤ 0.25 UI | 21.3 / 21.3 / 21.3 UI (the band search after LOSS) | not met (pending, R36) | model bench, FCW 8, CI run |
-| — | model_ramp_bw_lo (project) | 1.2–1.9 MHz | 1.12 / 0.917 / 1.67 MHz | not met at tt and ss_hot (pending, R36) | model bench, FCW 8, CI run |
-| — | model_ramp_bw_hi (project) | 1.2–1.9 MHz | 2.58 / 1.21 / 4.74 MHz | not met at tt and ff_cold (pending, R36) | model bench, FCW 8, CI run |
+| — | model_ramp_locked (project) | 1 | 1 / 1 / 1 | met (model): band steps in TRACK (R36) | model bench, FCW 8, tt and ss_hot commit af957e4, ff_cold the same RTL (development runs) |
+| — | model_ramp_phase (project) | ≤ 0.25 UI | 0.104 / 0.118 / 0.158 UI | met (model) | model bench, FCW 8, as above |
+| — | model_ramp_bw_lo (project) | 1.2–1.9 MHz | 1.609 / 1.360 / 1.661 MHz | met (model): gains from TRACK's probes | model bench, FCW 8, as above |
+| — | model_ramp_bw_hi (project) | 1.2–1.9 MHz | 1.595 / 1.243 / 1.571 MHz | met (model) | model bench, FCW 8, as above |
 | — | loop_cycles_total (project) | ≤ 360 | 356 DCO cycles a corner | met | loop bench, CI run |
 
 The loop bench (benches/loop) measures the blocks at the corner first: the TDC's code sweep gives

@@ -905,6 +905,27 @@ at that crossing reads 0.851 GHz at band 31. The drift is read in the lock band 
 to every band, and the top bands slow less when cold. Not fixed: reading the top band's drift at
 the cold end would cost one more deck a corner.
 
+**The first gain probes read the slide per code 8 % low.** With probes of FINE +-8 codes every 16
+cycles, 32 to a burst, the first burst of the tt cold ramp gave alpha 2.86 against the
+calibration's 2.63, and the first round of a band step's probes over-corrected by ~30 % (14.4 codes
+where ~11 were needed; development runs of the loop model, tt, on the working tree before commit
+af957e4). Cause: the probes alternate in sign, and 16 cycles after one the loop is still pulling
+its phase back; the read subtracts the trend of the four edges before a probe, which holds more
+of that pull than the four edges after, so every probe reads smaller. The burst-to-burst spread
+was also +-8 %. Fix: 32 cycles a probe and +-16 codes. The first burst then reads alpha 2.555
+(3 % off) and a step converges in two or three rounds to within 0.3 codes.
+
+**The calibrated gains alone give 2.58 MHz at the hot end.** Without gain tracking the tt ramp to
+125 C, 1.71 V kept band 20 (FINE 104 to 211) and held lock, but the LSB there is 520 kHz against
+the 347 kHz calibrated, and the tones read 2.583 MHz (loop model, tt, the same tree with the band
+steps and without the gain bursts). The LSB follows temperature within a band, not only across a
+band step, so the gains follow the measured slide per code in TRACK.
+
+**A step 2 MHz off, or BAND a cycle apart from FINE, loses lock.** In the model bench's band step
+cases (tt, commit af957e4) a step of the right size gives 0.066 UI and +-1 MHz 0.19 / 0.16 UI,
+while +-2 MHz reach 1/4 UI long enough for LOSS, and a one-cycle skew either way (a whole band
+step of ~27 MHz for one cycle) sets LOSS in four of five cases. Not a fault of the design, whose
+steps are measured to ~0.1 MHz and land on one edge: the cases show the margin.
 
 ## REF_LOST's synchroniser and an FCW written in HOLD (R37, R38)
 

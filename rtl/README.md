@@ -14,6 +14,7 @@ compiles in any order).
 | pi_filter.sv | type-II filter with alpha and rho from gain_cal or the overrides, integrator clamp and preset, first-order sigma-delta DITHER |
 | const_mul.sv | constant gains as canonic-signed-digit shift-and-add (the count's preset gain) |
 | lock_detect.sv | LOCKED after 64 cycles of \|phi_e\| < 1/16 UI; LOSS after 8 of 16 cycles over 1/4 UI or FINE within 8 of a rail |
+| band_step.sv | TRACK: band steps when FINE nears a rail, and alpha and rho from the slide per code, both measured by one-cycle probes (R36) |
 | regs.sv | register block behind the req/ack port (map in the top README) |
 
 Sequence: from reset the loop settles 32 cycles, runs the band search, calibrates (gain_cal drives
@@ -25,6 +26,30 @@ An accepted FCW clears CAL_VALID in every state; in HOLD the state stays until t
 back. REF_LOST (from the DCO-rate ref_watch) moves any state from BAND_SEARCH on to HOLD, where the
 codes hold; once it is cleared through STATUS the loop re-enters ACQUIRE with band and integrator
 kept if CAL_VALID is set, else BAND_SEARCH.
+
+Drift in TRACK (R36): the ring follows temperature and VDDA, and its LSB follows temperature too
+(the model's held-code decks at tt read 0.84 to 1.43 times the 27 °C LSB over -40 to 125 °C), so
+both the band step in fine codes and the loop gain must be measured where and when they are used.
+band_step does it with probes: for one CKR cycle the codes on the pins move, and the phase error
+read four edges later, less the trend of the four edges before, gives the frequency the probe
+added. Probes are 32 cycles apart, so that the loop's answer to the last has died down; the
+loop's own answer to a probe comes five edges after it and stays out of the read.
+- Gain: when FINE has held 8 or more codes away from the last gain burst for 64 cycles (and after
+  every band step), 32 probes of FINE +-16 codes (alternating, turned back 8 codes before a rail)
+  give the slide per code, and alpha = ALPHA_N*512/S and rho = RHO_N*512/S replace the
+  calibration's gains (S: the probes' summed phase, Q8 sixths). No burst runs while FINE holds
+  still, so a locked part at a constant temperature keeps the calibrated gains.
+- Band step: when FINE has held at 232 or above (23 or below) for 64 cycles, 16 probes put the
+  next band up (down) on the pins with FINE moved down (up) by the step's integer part; their
+  phase, scaled by S, corrects the step, and up to three rounds run until a round moves it by
+  less than 2 codes. The integrator then takes the step (pi_filter's `step`, in place of that
+  cycle's integral term), and BAND follows one edge later, on the edge where FINE moves. The
+  first probes of a direction use `STEP_GUESS` (76 codes), later ones the last measured step.
+- The band offset and the tracked gains are kept through ACQUIRE, TRACK and HOLD, and cleared by
+  any other state (a new band search calibrates again).
+A probe moves the phase by up to ~0.1 UI; an error of 1 MHz in a step gives ~0.15-0.2 UI and 2 MHz
+sets LOSS, as does BAND one cycle apart from FINE (model bench, band step cases). The band bank's
+memory (R33) is not in the model: a probe toggles the band units for one cycle.
 
 REF_LOST passes two flops on CKR before the sequencer, STATUS and the filter. FREF returning after
 about 64 T_V puts its rise within a CKR edge's capture window (the watchdog sets 64.8-65.9 T_V
@@ -87,8 +112,9 @@ Build:
   takes it at the falling edge; NT 32, step 18.0 ps, offset 5.28 taps, K 0.305 MHz/LSB at 0.8 GHz
   scaling as f^2, at FCW 6, 7, 8 (the default INV_N6 17, 19, 22 for each frequency's N6, which the
   calibration then measures); fcw8ss: step 23.0 ps, offset 5.43 taps (tdc bench, ss_hot).
-  Tests T1-T17 are listed at the head of benches/rtl/loop_case.sv (lock, R1-R3, R6, R20, R37, R38, review
-  cases 1-3, FCW change, illegal FCW, a calibration that cannot succeed, LOSS); then the reset test
+  Tests T1-T18 are listed at the head of benches/rtl/loop_case.sv (lock, R1-R3, R6, R20, R37, R38, review
+  cases 1-3, FCW change, illegal FCW, a calibration that cannot succeed, LOSS, a band step in
+  TRACK); then the reset test
   (benches/rtl/tb_reset.sv, Icarus: no unknown output in reset or in 200 cycles after it).
   gain_cal's own bench: `benches/gaincal/run.sh` (R4's forced residuals and slides). R1 also checks FREF >= 100
   ps from every ring edge in the sampler's frame; this misses at FCW 7 and 8 (T_V/12 is 119 and
