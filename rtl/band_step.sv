@@ -36,7 +36,7 @@ module band_step #(
   // ---------------------------------------------------------------------------------------------
   localparam int SLOT   = 32;                     // cycles a probe: the loop's answer to the last has died down
   localparam int RAIL   = 8;                      // lock_detect's RAIL_GAP
-  localparam int N_K    = 32;                     // gain probes a burst
+  localparam int N_K    = 64;                     // gain probes a burst
   localparam int N_E    = 16;                     // step probes a round
   localparam int NUM_A  = ALPHA_N * N_K * PROBE_D;
   localparam int NUM_R  = RHO_N * N_K * PROBE_D;
