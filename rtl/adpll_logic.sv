@@ -175,7 +175,7 @@ module adpll_logic #(
 
   pi_filter #(.KCNT(KCNT)) u_pi (
     .ckr, .rst_n, .run, .preset, .preset_sel, .preset_val, .int_hold(ovr_int), .hold(filter_hold),
-    .step(bst_step), .step_val(bst_step_val),
+    .step(bst_step && bst_track), .step_val(bst_step_val),
     .alpha, .rho, .cnt_err, .phi(phi_f), .phi_valid(pv_f), .fine(pi_fine), .dither(pi_dither));
 
   lock_detect #(.LOCK_CYC(LOCK_CYC), .LOCK_THR(LOCK_THR)) u_ld (

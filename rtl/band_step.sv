@@ -5,8 +5,8 @@
 module band_step #(
   parameter int ALPHA_N    = 3590,   // normalised alpha, Q16 (gain_cal's)
   parameter int RHO_N      = 787,    // normalised rho, Q20 (gain_cal's)
-  parameter int HI         = 232,    // FINE at or above: step the band up
-  parameter int LO         = 23,     // FINE at or below: step the band down
+  parameter int HI         = 224,    // FINE at or above: step the band up
+  parameter int LO         = 31,     // FINE at or below: step the band down
   parameter int PERSIST    = 64,     // cycles beyond a threshold before acting
   parameter int K_MOVE     = 8,      // FINE codes moved since the last gain burst that start another
   parameter int PROBE_D    = 16,     // code offset of a gain probe
@@ -37,7 +37,7 @@ module band_step #(
   localparam int SLOT   = 32;                     // cycles a probe: the loop's answer to the last has died down
   localparam int RAIL   = 8;                      // lock_detect's RAIL_GAP
   localparam int N_K    = 64;                     // gain probes a burst
-  localparam int N_E    = 16;                     // step probes a round
+  localparam int N_E    = 32;                     // step probes a round
   localparam int NUM_A  = ALPHA_N * N_K * PROBE_D;
   localparam int NUM_R  = RHO_N * N_K * PROBE_D;
   localparam int E_MUL  = 256 * N_K * PROBE_D / N_E;   // Q8 codes = |S_E|*E_MUL/S_K
@@ -48,7 +48,7 @@ module band_step #(
   localparam int T_R3   = 8;
 
   typedef enum logic [3:0] {
-    IDLE, K_RUN, K_DIV_A, K_DIV_R, S_RUN, S_DIV, S_FIX, S_APPLY, S_WAIT, S_BAND
+    IDLE, K_RUN, K_DIV_A, K_DIV_R, S_RUN, S_DIV, S_FIX, S_APPLY, S_WAIT
   } st_t;
   st_t st;
 
@@ -67,18 +67,21 @@ module band_step #(
   // ---------------------------------------------------------------------------------------------
   logic signed [5:0]  ofs;                        // band offset from band_base
   logic [4:0]         tk;                         // cycle in the slot
-  logic [5:0]         n;                          // probes counted
+  logic [6:0]         n;                          // probes counted
   logic               sgn, psg;                   // gain probe: 1 for -D; psg the one put out
   logic signed [17:0] r1, r2;
   logic               v1, v2;
   logic signed [20:0] d2;
   logic signed [19:0] s_k, s_e;
-  logic [15:0]        s_k_use;                    // the last burst's sum, the step's scale
+  logic [15:0]        s_k_use;                    // the gains' and the step's scale
+  logic [15:0]        s_k_last;                   // the last burst's own sum, and its band
+  logic               k_have;
+  logic [16:0]        s_k_mean;
   logic               dir;                        // 1 up, 0 down
   logic [1:0]         round;
   logic [15:0]        step_up, step_dn;           // band steps, fine codes Q8
   logic [15:0]        step_try;                   // the probes' step, Q8, an integer
-  logic [15:0]        step_new;
+  logic [15:0]        step_new, step_prev;
   logic [6:0]         hi_n, lo_n, mv_n;
   logic [7:0]         fine_ref;
   logic               k_req, was_track;
@@ -88,6 +91,10 @@ module band_step #(
   logic               up_ok, dn_ok;
   logic [7:0]         fine_up, fine_dn;
 
+  // after a third round the step is the mean of the last two, whose probes sat within a few codes
+  logic [15:0] step_fin;
+  assign step_fin = (round == 2'd2) ? 16'((17'(step_prev) + 17'(step_new) + 17'd1) >> 1) : step_new;
+  assign s_k_mean = 17'(s_k_last) + 17'(s_k[15:0]) + 17'd1;
   assign ofs_dir  = dir ? 6'sd1 : -6'sd1;
   assign band_dir = 6'(band_base) + 6'(ofs) + 6'(ofs_dir);
   assign up_ok    = 6'(band_base) + 6'(ofs) < 6'd31;
@@ -110,9 +117,9 @@ module band_step #(
       int_step <= 1'b0; int_step_val <= '0; gains_ok <= 1'b0; alpha <= '0; rho <= '0;
       dv_start <= 1'b0; dv_num <= '0; dv_den <= '0;
       tk <= '0; n <= '0; sgn <= 1'b0; psg <= 1'b0; r1 <= '0; r2 <= '0; v1 <= 1'b0; v2 <= 1'b0;
-      s_k <= '0; s_e <= '0; s_k_use <= '0; dir <= 1'b0; round <= '0;
+      s_k <= '0; s_e <= '0; s_k_use <= '0; s_k_last <= '0; k_have <= 1'b0; dir <= 1'b0; round <= '0;
       step_up <= 16'(STEP_GUESS * 256); step_dn <= 16'(STEP_GUESS * 256);
-      step_try <= '0; step_new <= '0;
+      step_try <= '0; step_new <= '0; step_prev <= '0;
       hi_n <= '0; lo_n <= '0; mv_n <= '0; fine_ref <= 8'd128; k_req <= 1'b0; was_track <= 1'b0;
     end else begin
       dv_start  <= 1'b0;
@@ -166,14 +173,18 @@ module band_step #(
           if (v1 && v2 && phi_valid) begin
             s_k <= psg ? s_k + 20'(d2) : s_k - 20'(d2);
             sgn <= !sgn;
-            n   <= n + 6'd1;
+            n   <= n + 7'd1;
           end
-        end else if (tk == 5'(SLOT - 1) && n == 6'(N_K)) begin
+        end else if (tk == 5'(SLOT - 1) && n == 7'(N_K)) begin
+          // two bursts in one band are averaged: their spread is +-5 %, and the ring moves the
+          // slide per code by at most ~3 % between them
           if (s_k > 20'sd64 && s_k < 20'sd65535) begin
             dv_num   <= 28'(NUM_A);
-            dv_den   <= 16'(s_k);
+            dv_den   <= k_have ? s_k_mean[16:1] : 16'(s_k);
             dv_start <= 1'b1;
-            s_k_use  <= 16'(s_k);
+            s_k_use  <= k_have ? s_k_mean[16:1] : 16'(s_k);
+            s_k_last <= 16'(s_k);
+            k_have   <= 1'b1;
             st       <= K_DIV_A;
           end else st <= IDLE;
           fine_ref <= fine;
@@ -194,9 +205,9 @@ module band_step #(
         S_RUN: if (tk == 5'(T_R3)) begin
           if (v1 && v2 && phi_valid) begin
             s_e <= s_e + 20'(d2);
-            n   <= n + 6'd1;
+            n   <= n + 7'd1;
           end
-        end else if (tk == 5'(SLOT - 1) && n == 6'(N_E)) begin
+        end else if (tk == 5'(SLOT - 1) && n == 7'(N_E)) begin
           dv_num   <= 28'((s_e < 0) ? -28'(s_e) : 28'(s_e)) << LG_EM;
           dv_den   <= s_k_use;
           dv_start <= 1'b1;
@@ -205,6 +216,7 @@ module band_step #(
         // a faster probe (s_e < 0) wants a larger step up or a smaller step down
         S_DIV: if (dv_done) begin
           step_new <= ((s_e < 0) == dir) ? step_try + dv_q : step_try - dv_q;
+          step_prev <= step_new;
           st       <= S_FIX;
         end
         // another round, up to three, while the probes are more than 2 codes off
@@ -216,18 +228,20 @@ module band_step #(
             n <= '0; s_e <= '0; tk <= '0;
             st <= S_RUN;
           end else begin
-            if (dir) step_up <= step_new;
-            else     step_dn <= step_new;
+            if (dir) step_up <= step_fin;
+            else     step_dn <= step_fin;
             int_step     <= 1'b1;
-            int_step_val <= dir ? -$signed(step_new) : $signed(step_new);
+            int_step_val <= dir ? -$signed(step_fin) : $signed(step_fin);
             st <= S_APPLY;
           end
         end
-        // the integrator moves at the edge after int_step, FINE one edge later: the band with it
-        S_APPLY: st <= S_WAIT;
+        // the integrator moves at the edge after int_step, FINE one edge later: the band with it.
+        // The filter takes the step only while track holds, so a step lost to HOLD leaves the band.
+        S_APPLY: st <= track ? S_WAIT : IDLE;
         S_WAIT:  begin
           ofs   <= ofs + ofs_dir;
           band  <= 5'(band_dir);
+          k_have <= 1'b0;
           band_on <= 1'b1;
           k_req <= 1'b1;
           st    <= IDLE;
@@ -240,7 +254,7 @@ module band_step #(
         st <= IDLE; probe <= 1'b0; int_step <= 1'b0;
       end
       if (!keep) begin
-        ofs <= '0; gains_ok <= 1'b0; k_req <= 1'b0;
+        ofs <= '0; gains_ok <= 1'b0; k_req <= 1'b0; k_have <= 1'b0;
         band <= band_base; band_on <= 1'b0;
       end
     end

@@ -35,8 +35,8 @@ read four edges later, less the trend of the four edges before, gives the freque
 added. Probes are 32 cycles apart, so that the loop's answer to the last has died down; the
 loop's own answer to a probe comes five edges after it and stays out of the read.
 - Gain: when FINE has held 8 or more codes away from the last gain burst for 64 cycles (and after
-  every band step), 32 probes of FINE +-16 codes (alternating, turned back 8 codes before a rail)
-  give the slide per code, and alpha = ALPHA_N*512/S and rho = RHO_N*512/S replace the
+  every band step), 64 probes of FINE +-16 codes (alternating, turned back 8 codes before a rail)
+  give the slide per code, and alpha = ALPHA_N*1024/S and rho = RHO_N*1024/S replace the
   calibration's gains (S: the probes' summed phase, Q8 sixths). No burst runs while FINE holds
   still, so a locked part at a constant temperature keeps the calibrated gains.
 - Band step: when FINE has held at 232 or above (23 or below) for 64 cycles, 16 probes put the
