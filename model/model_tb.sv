@@ -293,7 +293,7 @@ module model_tb #(
     @(negedge top.ckr);
     top.u_logic.u_bst.dir      = up[0];
     top.u_logic.u_bst.step_new = 16'($rtoi(step * 256.0 + 0.5));
-    top.u_logic.u_bst.round    = 2'd2;
+    top.u_logic.u_bst.round    = 2'd1;      // a round that converged: the step as loaded
     top.u_logic.u_bst.dv_q     = '0;
     top.u_logic.u_bst.st       = top.u_logic.u_bst.S_FIX;
     pmax = 0.0; loss = 0; fell = 0;

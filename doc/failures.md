@@ -913,13 +913,30 @@ af957e4). Cause: the probes alternate in sign, and 16 cycles after one the loop 
 its phase back; the read subtracts the trend of the four edges before a probe, which holds more
 of that pull than the four edges after, so every probe reads smaller. The burst-to-burst spread
 was also +-8 %. Fix: 32 cycles a probe and +-16 codes. The first burst then reads alpha 2.555
-(3 % off) and a step converges in two or three rounds to within 0.3 codes.
+(3 % off) and a step converges in two or three rounds to within 0.3 codes at tt.
 
 **The calibrated gains alone give 2.58 MHz at the hot end.** Without gain tracking the tt ramp to
 125 C, 1.71 V kept band 20 (FINE 104 to 211) and held lock, but the LSB there is 520 kHz against
 the 347 kHz calibrated, and the tones read 2.583 MHz (loop model, tt, the same tree with the band
 steps and without the gain bursts). The LSB follows temperature within a band, not only across a
 band step, so the gains follow the measured slide per code in TRACK.
+
+**Sixteen probes a round left the rtl bench's step 1.7 codes off.** In T18 (2 kHz a cycle of
+drift, commit 56c7e1a) three rounds read 92.4, 89.2 and 93.7 codes, the last was taken, and
+|phi_e| reached 0.203 UI after the step. The bench's ring has little noise, so FREF sits on one
+TDC code and 16 probes average a quantiser that is hardly dithered; the drift also moved FINE from
+235 to 243 during the rounds, near the loss detector's 247. Fix: 32 probes a round, the mean of
+the last two rounds, and thresholds at 224 and 31: 0.087 UI.
+
+**The hot end of ss_hot sits near 1.2 MHz.** Over seeds 1, 2 and 3 the loop model's ramp to
+1.89 V at 125 °C ends at 1.309 / 1.300 / 1.191 MHz (commit fc0968c's RTL on the tree, development
+runs with the model bench's ss_hot plant). The tracked alpha there was +4 / +1 / -5 % from the
+calibrated alpha scaled by the plant's LSB, and the corner's own bandwidth at lock is 1.247 MHz
+(the tones read ~9 % under budget.py's formula at ss_hot, P19), so the probes' spread alone
+crosses the limit. The gain probes span FINE +-16 codes, across the kinks of the model's fine
+curve (0.39 to 0.47 MHz a code between its measured points at ss_hot), so a burst does not read
+the slope at the code where the loop sits. Open: a narrower probe with more of them, or the
+corner's bandwidth itself (P19).
 
 **A step 2 MHz off, or BAND a cycle apart from FINE, loses lock.** In the model bench's band step
 cases (tt, commit af957e4) a step of the right size gives 0.066 UI and +-1 MHz 0.19 / 0.16 UI,

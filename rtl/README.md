@@ -37,12 +37,13 @@ loop's own answer to a probe comes five edges after it and stays out of the read
 - Gain: when FINE has held 8 or more codes away from the last gain burst for 64 cycles (and after
   every band step), 64 probes of FINE +-16 codes (alternating, turned back 8 codes before a rail)
   give the slide per code, and alpha = ALPHA_N*1024/S and rho = RHO_N*1024/S replace the
-  calibration's gains (S: the probes' summed phase, Q8 sixths). No burst runs while FINE holds
+  calibration's gains (S: the probes' summed phase, Q8 sixths, averaged with the burst before it
+  when both are in one band). No burst runs while FINE holds
   still, so a locked part at a constant temperature keeps the calibrated gains.
-- Band step: when FINE has held at 232 or above (23 or below) for 64 cycles, 16 probes put the
+- Band step: when FINE has held at 224 or above (31 or below) for 64 cycles, 32 probes put the
   next band up (down) on the pins with FINE moved down (up) by the step's integer part; their
   phase, scaled by S, corrects the step, and up to three rounds run until a round moves it by
-  less than 2 codes. The integrator then takes the step (pi_filter's `step`, in place of that
+  less than 2 codes (after a third round the step is the mean of the last two). The integrator then takes the step (pi_filter's `step`, in place of that
   cycle's integral term), and BAND follows one edge later, on the edge where FINE moves. The
   first probes of a direction use `STEP_GUESS` (76 codes), later ones the last measured step.
 - The band offset and the tracked gains are kept through ACQUIRE, TRACK and HOLD, and cleared by
