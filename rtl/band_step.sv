@@ -237,7 +237,8 @@ module band_step #(
         end
         // the integrator moves at the edge after int_step, FINE one edge later: the band with it.
         // The filter takes the step only while track holds, so a step lost to HOLD leaves the band.
-        S_APPLY: st <= track ? S_WAIT : IDLE;
+        S_APPLY: if (track) st <= S_WAIT;
+                 else       st <= IDLE;
         S_WAIT:  begin
           ofs   <= ofs + ofs_dir;
           band  <= 5'(band_dir);
