@@ -616,13 +616,15 @@ bench at the corner named.
        to VDD − Vt, so low bands slow when hot (pending: dco_temp_drift). Model bench, FCW 8, rows model_ramp_locked,
        model_ramp_phase, model_ramp_bw_lo and model_ramp_bw_hi (the DCO moved by the held-code
        drift decks, a ramp to each end of the range at 165 °C a ms with VDDA to 1.71 or 1.89 V),
-       ``signoff sim`` of the model bench, commit af957e4, tt / ss_hot: LOCKED held, |phi_E| max
-       0.104 / 0.118 UI, bandwidth 1.609 / 1.360 MHz cold and 1.595 / 1.243 MHz hot (ff_cold,
-       the same RTL on the tree before that commit: 0.158 UI, 1.661 / 1.571 MHz): met. The
-       model bench's band step cases (printed figures, ss_hot): 0.100 UI for a step of the right
-       size, 0.234 / 0.177 UI at +1 / -1 MHz, LOSS at +-2 MHz and for BAND a cycle apart from
-       FINE in most cases. rtl bench T18: one step, FINE down 90 codes on the band's edge,
-       LOCKED held, 0.087 UI
+       ``signoff sim`` of the model bench, commit fc0968c, tt / ss_hot / ff_cold: LOCKED held,
+       |phi_E| max 0.104 / 0.141 / 0.158 UI, bandwidth 1.442 / 1.394 / 1.637 MHz cold and
+       1.586 / 1.309 / 1.556 MHz hot: met (ss_hot's hot end read 1.191-1.309 MHz over seeds
+       1-3, doc/failures.md). The model bench's band step cases (printed figures, commit
+       f7c9c7f's testbench, tt / ss_hot / ff_cold plants): 0.078 / 0.100 / 0.057 UI for a step
+       of the right size, 0.19 / 0.23 / 0.20 UI at +1 MHz and 0.16 / 0.18 / 0.15 UI at -1 MHz,
+       LOSS at +-2 MHz and for BAND a cycle apart from FINE in most cases. rtl bench T18, commit
+       4110652 (row logic_band_step): one step, FINE down 90 codes on the band's edge, LOCKED
+       held, 0.087 UI
    * - R37
      - An FCW written in HOLD keeps the old calibration.
      - medium
