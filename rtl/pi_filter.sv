@@ -73,8 +73,12 @@ module pi_filter #(
                   (preset_sel == 2'd1) ? WI'(preset_val) <<< 8 :
                   (pk >  WK'(128 * 16)) ?  YI_MAX :                          // +-128 LSB in Q4
                   (pk < -WK'(128 * 16)) ? -YI_MAX : WI'(pk) <<< 12;
-  // a band step takes the place of one cycle's integral term, so the sum stays a two-input add
-  assign yi_sum = clamp_yi(yi_q + (step ? WI'(step_val) <<< 8 : intg_q));
+  // A band step takes the place of one cycle's integral term. Both sums are formed and the step
+  // picks one last, because step comes from the state decode late in the cycle.
+  logic signed [WI-1:0] yi_sum_i, yi_sum_s;
+  assign yi_sum_i = clamp_yi(yi_q + intg_q);
+  assign yi_sum_s = clamp_yi(yi_q + (WI'(step_val) <<< 8));
+  assign yi_sum   = step ? yi_sum_s : yi_sum_i;
 
   always_comb begin
     if (preset)                 begin yi_n = pre;    y = WY'(pre);             end
