@@ -992,6 +992,63 @@ um, the committed MIM) does the same: at L 0.5 bands 4 / 16 / 28 read -10.0 / +1
 and bands 8 / 14 / 20 -15.5 / +39.1 / +30.1 % at ff, since the low bands still slow when hot while
 the middle bands' units fall behind their switch. None of these was committed.
 
+**A bias coefficient set by the band code (not built).** The third attempt at dco_temp_drift gave
+the bias's output current a temperature coefficient chosen by band bits, with its value at 27 C
+left alone. Held-code decks at FINE 128 (DCO with its loads, the bias replaced by ideal currents
+into copies of its two output diodes, each diode's current following the bias's own at -40, 27 and
+125 C times a factor, on the corners' supplies of 1.8 / 1.71 / 1.89 V; development runs on the
+blocks of commit d964f70, schematic) give, band by
+band, how far the change of ln(I) from -40 to 125 C may be moved, linearly in temperature and on top
+of the bias's own, while the band stays within 2.5 %. With the factor at 1 the decks read the
+bench's figures (0.78 % in band 20 at tt and 2.49 % in band 24 at ss, against 0.74 and 2.47 %).
+The ranges are listed below, with the drift on the committed bias in parentheses.
+
+| band | tt | ss | ff |
+|------|-------------------------|-------------------------|--------------------------|
+| 4    | +0.16 to +0.29 (8.28 %) | +0.02 to +0.17 (3.02 %) | +0.34 to +0.39 (14.63 %) |
+| 8    | +0.11 to +0.25 (6.24 %) | -0.02 to +0.14 (1.78 %) | +0.27 to +0.37 (11.43 %) |
+| 12   | +0.05 to +0.20 (3.85 %) | -0.07 to +0.10 (0.36 %) | +0.15 to +0.30 (7.17 %)  |
+| 16   | -0.03 to +0.15 (1.61 %) | -0.13 to +0.06 (0.92 %) | +0.03 to +0.23 (3.07 %)  |
+| 20   | -0.11 to +0.10 (0.78 %) | -0.20 to +0.02 (2.04 %) | -0.13 to +0.15 (0.94 %)  |
+| 24   | -0.17 to +0.07 (1.32 %) | -0.25 to 0.00 (2.49 %)  | -0.19 to +0.11 (1.25 %)  |
+| 28   | -0.19 to +0.08 (1.12 %) | -0.25 to +0.02 (2.06 %) | -0.21 to +0.12 (1.01 %)  |
+
+In bands 4 to 12 the middle of each range at ff lies 0.21 to 0.27 above that at ss. About 0.11 of
+it is the bias, whose current falls more over the range at ff (ln(I) -0.53 against -0.42 at ss, N
+diode), and the rest is the ring's own response at that load. In bands 4, 8 and 12 the ranges at ff and at ss do
+not meet (band 4 needs at least +0.34 at ff and at most +0.17 at ss), so no coefficient set by the
+band code alone holds every band at every process. Counting
+only the bands that reach 0.6-0.8 GHz at a corner (about 4 to 13 at ff, 11 to 20 at tt and 16 to
+24 at ss), a coefficient falling linearly with the whole code fits only at the edges of the ranges
+(+0.39 in band 4, the top of its range, and 0.029 less a band, 0.004 inside the range in band 8),
+which leaves nothing for the spread of a real PTAT leg. Three bits (BAND4:2) fit only with band 11
+at tt left out, and then within 0.01 in bands 12 to 15, with the bands between the decks' own
+interpolated. Two bits (BAND4:3) cannot, because band 8 at ff needs at least +0.27 and band 12 at
+tt at most +0.20. BAND4 alone (+0.24 below band 16, -0.05 from it up) would hold the row's three
+held bands (20, 24 and 11) and none of the low bands at ff or bands 12 to 15 at tt.
+
+The hazard rules out every form of it. A coefficient that follows the band changes the current at
+every temperature but the one where its legs cross, and the output filters (tau 16 us) pass the
+change to the tails over tens of microseconds. Held-code decks on the committed bias, with the
+switched leg as an ideal current at each output diode stepped on the band's edge (development
+runs on the same blocks, schematic), read the following.
+
+| change | corner | reading |
+|--------|--------|---------|
+| BAND4 alone, band 15 to 16 (current -14.8 %) | ss, 125 C | 584.20 MHz from 40 ns and 583.25 MHz from 390 ns after the change (20 periods each), against 538.1 MHz settled |
+| BAND4 alone, band 15 to 16 (current +12.5 %) | ff, -40 C | 917.72 MHz from 40 ns and 919.70 MHz from 390 ns after the change, against 978.9 MHz settled |
+| whole code at 0.0225 a band, band 24 from 25 and from 23 | ss, 125 C | 785.34 against 792.80 MHz, band memory -7.46 MHz |
+| whole code at 0.0225 a band, band 11 from 12 and from 10 | ff, -40 C | 799.88 against 791.00 MHz, band memory +8.88 MHz |
+
+After the BAND4 step 46 MHz (ss) and 61 MHz (ff) were still to come, and the ring crept -0.95 and
++1.97 MHz in 350 ns, so the band search's 16-cycle counts would be taken on the old current and the
+locked ring would then move by about two band steps. The band memory row is judged at ss_hot and
+ff_cold, where the step in current is largest, and the fit above at 0.029 a band would read about
+1.3 times the figures in the table. Not built, and the decks are not committed. A coefficient that
+follows the band has to act after the filters, for instance tail segments on a second bias line with
+its own coefficient and filter, switched by band bits at the tails. That is a change of the DCO, and
+charge switched at the tails onto the bias lines already sets the band memory (R33).
+
 ## The logic's setup timing at 7 ns (issue 25)
 
 The figures below are development runs of `make timing` (Yosys onto sky130_fd_sc_hd at
