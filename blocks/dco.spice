@@ -64,78 +64,89 @@ xb4C C bsw4 VSS dco_band_unit m=16
 * ---------------------------------------------------------------------------------------------------
 * Fine array
 * ---------------------------------------------------------------------------------------------------
-* FINE_k high depletes the wide varactor of each pair and inverts the narrow one, which lowers the
-* node capacitance and raises the frequency. Each bit has two minimum inverters, giving the true
-* and complement controls of its pairs.
+* Every fine device is an NMOS varactor of L 0.55 (gate on the ring node, source and drain on its
+* control), so all bits share one C-V curve and one corner shift. FINE_k high takes the control to
+* VDD, which stops the channel forming and raises the frequency. Bits 4 to 7 are 1, 2, 4 and 8 units
+* of W 0.58, 16 LSB each. Bits 0 to 3 and DITHER are pairs: a wider device on the true control
+* against a unit on the complement, so the step is their width difference.
+* Every width stays inside the model's 0.55-1.0 um bin. A pair across a bin edge parted from the
+* units by up to 30% over the corners.
+* The controls are driven by four minimum inverters in parallel. With one, the control followed the
+* ring by ~45 mV and the pairs lost 12% against the units at ss_hot.
+* Each node carries two pairs and five units, so the three nodes weigh alike. With one pair fewer,
+* node C weighed 3% more, worth half an LSB at the carries into bits 5 and 7.
 
 * bit 0
-xfi0 VDD VSS FINE0 fb0 dco_inv
-xft0 VDD VSS fb0 ft0 dco_inv
+xfi0 VDD VSS FINE0 fb0 dco_inv m=4
+xft0 VDD VSS fb0 ft0 dco_inv m=4
 cwfb0 fb0 VSS 3f
 cwft0 ft0 VSS 2.5f
-xf0A A ft0 fb0 VSS dco_fine_unit m=1       ; one LSB pair
+XMF0A ft0 A ft0 VSS sky130_fd_pr__nfet_01v8 L=0.55 W=0.62 nf=1 ad=0.1798 as=0.1798 pd=1.82 ps=1.82 nrd=0.4677 nrs=0.4677 ; unit + 0.04 um: 1 LSB
+XMB0A fb0 A fb0 VSS sky130_fd_pr__nfet_01v8 L=0.55 W=0.58 nf=1 ad=0.1682 as=0.1682 pd=1.74 ps=1.74 nrd=0.5 nrs=0.5 ; unit, on while FINE0 is high
 
 * bit 1
-xfi1 VDD VSS FINE1 fb1 dco_inv
-xft1 VDD VSS fb1 ft1 dco_inv
-cwfb1 fb1 VSS 3.5f
-cwft1 ft1 VSS 3f
-xf1B B ft1 fb1 VSS dco_fine_unit m=1       ; two LSB pairs, spread over B and C
-xf1C C ft1 fb1 VSS dco_fine_unit m=1
+xfi1 VDD VSS FINE1 fb1 dco_inv m=4
+xft1 VDD VSS fb1 ft1 dco_inv m=4
+cwfb1 fb1 VSS 3f
+cwft1 ft1 VSS 2.5f
+XMF1B ft1 B ft1 VSS sky130_fd_pr__nfet_01v8 L=0.55 W=0.66 nf=1 ad=0.1914 as=0.1914 pd=1.9 ps=1.9 nrd=0.4394 nrs=0.4394 ; unit + 0.08 um: 2 LSB
+XMB1B fb1 B fb1 VSS sky130_fd_pr__nfet_01v8 L=0.55 W=0.58 nf=1 ad=0.1682 as=0.1682 pd=1.74 ps=1.74 nrd=0.5 nrs=0.5
 
 * bit 2
-xfi2 VDD VSS FINE2 fb2 dco_inv
-xft2 VDD VSS fb2 ft2 dco_inv
-cwfb2 fb2 VSS 4.5f
-cwft2 ft2 VSS 4f
-xf2A A ft2 fb2 VSS dco_fine_unit m=2       ; four LSB pairs: two on A, one each on B and C
-xf2B B ft2 fb2 VSS dco_fine_unit m=1
-xf2C C ft2 fb2 VSS dco_fine_unit m=1
+xfi2 VDD VSS FINE2 fb2 dco_inv m=4
+xft2 VDD VSS fb2 ft2 dco_inv m=4
+cwfb2 fb2 VSS 3f
+cwft2 ft2 VSS 2.5f
+XMF2C ft2 C ft2 VSS sky130_fd_pr__nfet_01v8 L=0.55 W=0.735 nf=1 ad=0.2131 as=0.2131 pd=2.05 ps=2.05 nrd=0.3946 nrs=0.3946 ; unit + 0.155 um: 4 LSB, trimmed at tt to the carries into bits 4 to 7
+XMB2C fb2 C fb2 VSS sky130_fd_pr__nfet_01v8 L=0.55 W=0.58 nf=1 ad=0.1682 as=0.1682 pd=1.74 ps=1.74 nrd=0.5 nrs=0.5
 
-* bits 3 to 7
-* Single varactors from here up. The width is the bit's share in LSBs times 0.084 fF over the
-* varactor's swing per um (0.48 fF at L 0.15, 1.14 at L 0.3, 2.61 at L 0.6), trimmed at tt in band
-* 19 to the LSB units. Longer devices keep the width near a micron.
-xfi3 VDD VSS FINE3 fb3 dco_inv
-xft3 VDD VSS fb3 ft3 dco_inv
-cwfb3 fb3 VSS 2.5f
+* bit 3
+xfi3 VDD VSS FINE3 fb3 dco_inv m=4
+xft3 VDD VSS fb3 ft3 dco_inv m=4
+cwfb3 fb3 VSS 3f
 cwft3 ft3 VSS 2.5f
-XMF3A ft3 A ft3 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.454 nf=1 ad=0.4215 as=0.4215 pd=3.487 ps=3.487 nrd=0.1995 nrs=0.1995 ; 8 LSB on A, trim 1.038
+XMF3A ft3 A ft3 VSS sky130_fd_pr__nfet_01v8 L=0.55 W=0.735 nf=1 ad=0.2131 as=0.2131 pd=2.05 ps=2.05 nrd=0.3946 nrs=0.3946 ; two 4 LSB pairs, so that A and B each carry two pairs
+XMB3A fb3 A fb3 VSS sky130_fd_pr__nfet_01v8 L=0.55 W=0.58 nf=1 ad=0.1682 as=0.1682 pd=1.74 ps=1.74 nrd=0.5 nrs=0.5
+XMF3B ft3 B ft3 VSS sky130_fd_pr__nfet_01v8 L=0.55 W=0.735 nf=1 ad=0.2131 as=0.2131 pd=2.05 ps=2.05 nrd=0.3946 nrs=0.3946
+XMB3B fb3 B fb3 VSS sky130_fd_pr__nfet_01v8 L=0.55 W=0.58 nf=1 ad=0.1682 as=0.1682 pd=1.74 ps=1.74 nrd=0.5 nrs=0.5
 
-xfi4 VDD VSS FINE4 fb4 dco_inv
-xft4 VDD VSS fb4 ft4 dco_inv
+* bits 4 to 7
+xfi4 VDD VSS FINE4 fb4 dco_inv m=4
+xft4 VDD VSS fb4 ft4 dco_inv m=4
 cwfb4 fb4 VSS 2.5f
 cwft4 ft4 VSS 2.5f
-XMF4B ft4 B ft4 VSS sky130_fd_pr__nfet_01v8 L=0.3 W=1.224 nf=1 ad=0.355 as=0.355 pd=3.028 ps=3.028 nrd=0.2369 nrs=0.2369 ; 16 LSB on B, trim 1.038
+XMF4C ft4 C ft4 VSS sky130_fd_pr__nfet_01v8 L=0.55 W=0.58 nf=1 ad=0.1682 as=0.1682 pd=1.74 ps=1.74 nrd=0.5 nrs=0.5 ; unit: 16 LSB
 
-xfi5 VDD VSS FINE5 fb5 dco_inv
-xft5 VDD VSS fb5 ft5 dco_inv
+xfi5 VDD VSS FINE5 fb5 dco_inv m=4
+xft5 VDD VSS fb5 ft5 dco_inv m=4
 cwfb5 fb5 VSS 2.5f
-cwft5 ft5 VSS 2.5f
-XMF5C ft5 C ft5 VSS sky130_fd_pr__nfet_01v8 L=0.6 W=1.095 nf=1 ad=0.3174 as=0.3174 pd=2.769 ps=2.769 nrd=0.2649 nrs=0.2649 ; 32 LSB on C, trim 1.063
+cwft5 ft5 VSS 3f
+XMF5A ft5 A ft5 VSS sky130_fd_pr__nfet_01v8 L=0.55 W=0.58 nf=1 ad=0.1682 as=0.1682 pd=1.74 ps=1.74 nrd=0.5 nrs=0.5
+XMF5B ft5 B ft5 VSS sky130_fd_pr__nfet_01v8 L=0.55 W=0.58 nf=1 ad=0.1682 as=0.1682 pd=1.74 ps=1.74 nrd=0.5 nrs=0.5
 
-xfi6 VDD VSS FINE6 fb6 dco_inv
-xft6 VDD VSS fb6 ft6 dco_inv
+xfi6 VDD VSS FINE6 fb6 dco_inv m=4
+xft6 VDD VSS fb6 ft6 dco_inv m=4
 cwfb6 fb6 VSS 2.5f
 cwft6 ft6 VSS 3.5f
-XMF6A ft6 A ft6 VSS sky130_fd_pr__nfet_01v8 L=0.3 W=1.518 nf=1 ad=0.4404 as=0.4404 pd=3.617 ps=3.617 nrd=0.191 nrs=0.191 ; 64/3 LSB a node, trim 0.966
-XMF6B ft6 B ft6 VSS sky130_fd_pr__nfet_01v8 L=0.3 W=1.518 nf=1 ad=0.4404 as=0.4404 pd=3.617 ps=3.617 nrd=0.191 nrs=0.191 ; same on B
-XMF6C ft6 C ft6 VSS sky130_fd_pr__nfet_01v8 L=0.3 W=1.518 nf=1 ad=0.4404 as=0.4404 pd=3.617 ps=3.617 nrd=0.191 nrs=0.191 ; same on C
+XMF6A ft6 A ft6 VSS sky130_fd_pr__nfet_01v8 L=0.55 W=0.58 nf=1 ad=0.1682 as=0.1682 pd=1.74 ps=1.74 nrd=0.5 nrs=0.5
+XMF6B ft6 B ft6 VSS sky130_fd_pr__nfet_01v8 L=0.55 W=0.58 nf=1 ad=0.1682 as=0.1682 pd=1.74 ps=1.74 nrd=0.5 nrs=0.5
+XMF6C ft6 C ft6 VSS sky130_fd_pr__nfet_01v8 L=0.55 W=0.58 nf=1 ad=0.1682 as=0.1682 pd=1.74 ps=1.74 nrd=0.5 nrs=0.5 m=2
 
-xfi7 VDD VSS FINE7 fb7 dco_inv
-xft7 VDD VSS fb7 ft7 dco_inv
+xfi7 VDD VSS FINE7 fb7 dco_inv m=4
+xft7 VDD VSS fb7 ft7 dco_inv m=4
 cwfb7 fb7 VSS 2.5f
-cwft7 ft7 VSS 3.5f
-XMF7A ft7 A ft7 VSS sky130_fd_pr__nfet_01v8 L=0.6 W=1.355 nf=1 ad=0.3928 as=0.3928 pd=3.289 ps=3.289 nrd=0.2141 nrs=0.2141 ; 128/3 LSB a node, trim 0.986
-XMF7B ft7 B ft7 VSS sky130_fd_pr__nfet_01v8 L=0.6 W=1.355 nf=1 ad=0.3928 as=0.3928 pd=3.289 ps=3.289 nrd=0.2141 nrs=0.2141 ; same on B
-XMF7C ft7 C ft7 VSS sky130_fd_pr__nfet_01v8 L=0.6 W=1.355 nf=1 ad=0.3928 as=0.3928 pd=3.289 ps=3.289 nrd=0.2141 nrs=0.2141 ; same on C
+cwft7 ft7 VSS 4.5f
+XMF7A ft7 A ft7 VSS sky130_fd_pr__nfet_01v8 L=0.55 W=0.58 nf=1 ad=0.1682 as=0.1682 pd=1.74 ps=1.74 nrd=0.5 nrs=0.5 m=3
+XMF7B ft7 B ft7 VSS sky130_fd_pr__nfet_01v8 L=0.55 W=0.58 nf=1 ad=0.1682 as=0.1682 pd=1.74 ps=1.74 nrd=0.5 nrs=0.5 m=3
+XMF7C ft7 C ft7 VSS sky130_fd_pr__nfet_01v8 L=0.55 W=0.58 nf=1 ad=0.1682 as=0.1682 pd=1.74 ps=1.74 nrd=0.5 nrs=0.5 m=2
 
 * dither
-xfi8 VDD VSS DITHER fb8 dco_inv
-xft8 VDD VSS fb8 ft8 dco_inv
+xfi8 VDD VSS DITHER fb8 dco_inv m=4
+xft8 VDD VSS fb8 ft8 dco_inv m=4
 cwfb8 fb8 VSS 3f
 cwft8 ft8 VSS 2.5f
-xf8B B ft8 fb8 VSS dco_fine_unit m=1       ; one LSB pair, for the sigma-delta fraction
+XMF8C ft8 C ft8 VSS sky130_fd_pr__nfet_01v8 L=0.55 W=0.62 nf=1 ad=0.1798 as=0.1798 pd=1.82 ps=1.82 nrd=0.4677 nrs=0.4677 ; as bit 0, on C to balance the nodes
+XMB8C fb8 C fb8 VSS sky130_fd_pr__nfet_01v8 L=0.55 W=0.58 nf=1 ad=0.1682 as=0.1682 pd=1.74 ps=1.74 nrd=0.5 nrs=0.5
 
 * ---------------------------------------------------------------------------------------------------
 * Phase buffers
