@@ -74,7 +74,7 @@ xb4C C bsw4 VSS dco_band_unit m=16
 * The controls are driven by four minimum inverters in parallel. With one, the control followed the
 * ring by ~45 mV and the pairs lost 12% against the units at ss_hot.
 * Each node carries two pairs and five units, so the three nodes weigh alike. With one pair fewer,
-* node C weighed 3% more, worth half an LSB at the carries into bits 5 and 7.
+* node C weighed 3% more, worth 0.5-1 LSB at the carries into bits 4 to 7.
 
 * bit 0
 xfi0 VDD VSS FINE0 fb0 dco_inv m=4

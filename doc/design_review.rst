@@ -665,10 +665,13 @@ bench at the corner named.
        sigma-delta fraction steps back at each integer wrap and the loop's small-signal gain falls
        there: bandwidth 1.209 / 1.152 MHz and peaking 3.16 / 3.65 dB at FCW 6 / 7.
      - high
-     - the fine array of like units (R23, R30); not built.
-     - model bench at ss_hot, development runs of commit b835e6b; tones of 6 / 9.2 / 11.5 / 18 ps
-       read 3.65 / 2.40 / 2.05 / 1.71 dB at FCW 7 against budget.py's linear 1.79 dB
-       (doc/failures.md; pending: loop_bandwidth, loop_peaking)
+     - the fine array of one varactor length (commit a45eaa1): every device at L 0.55 in one
+       width bin, bits 4 to 7 from 16-LSB units, bits 0 to 3 and DITHER from width-difference
+       pairs, stiff controls and equal node loads; DITHER weighs 0.93 / 1.05 mean LSBs at ss_hot,
+       FCW 6 / 7, and the fine DNL is 0.370 / 0.345 / 0.386 LSB at tt / ss_hot / ff_cold.
+     - model bench, development runs of commit a45eaa1: 1.397 / 1.569 MHz and 1.60 / 1.69 dB at
+       ss_hot, FCW 6 / 7 (3.16 / 3.65 dB on commit b835e6b), 1.509 MHz and 1.42 dB at tt, FCW 8;
+       dco bench at every corner (doc/failures.md)
    * - P20
      - The loop bench's tuning guessed the band from a period linear in the band code and, on the
        new bias at ss_hot, preset FINE 16.9 of band 26: the run drifted and held no cycle.

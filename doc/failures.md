@@ -231,7 +231,7 @@ block benches that join cells sharing `inv`, `nand2` or `nor2` (frame: predictor
 counter) still fail under `signoff sim` and were run on a de-duplicated copy (signoff/pending,
 shared_leaves).
 
-**Fine DNL over its budget (open).** The loaded dco bench sweeps every carry of the fine code:
+**Fine DNL over its budget (closed by the array of one varactor length, below).** The loaded dco bench sweeps every carry of the fine code:
 DNL 0.94 / 2.05 / 1.75 LSB at tt / ss_hot / ff_cold (7→8, 15→16 and 31→32 non-monotonic at
 ss_hot), against 0.5. Cause: bits 3 to 7 are single varactors of other lengths (L 0.15, 0.3,
 0.6), matched to the LSB pairs at tt in band 19 only, which do not track the pairs over corners
@@ -809,7 +809,7 @@ quarters, the tuning reads the next band toward mid-range too. The same corner t
 at FINE 83.5 and held 12 cycles with a drift of +0.0008 UI a cycle (development run of commit
 2acdc72).
 
-**At ss_hot on the new bias the loop's small-signal gain falls (open).** The model bench at ss_hot
+**At ss_hot on the new bias the loop's small-signal gain falls (closed by the array of one varactor length, below).** The model bench at ss_hot
 read 1.209 / 1.152 MHz of bandwidth and 3.16 / 3.65 dB of peaking at FCW 6 / 7 (development runs of
 commit b835e6b), where budget.py's linear loop on the same plant reads 1.45 / 1.48 MHz and 1.82 /
 1.79 dB; the old bias met both rows at every corner (CI run of commit 31c3dab). The tones' transfer
@@ -951,3 +951,46 @@ switch passes its MIM only to VDD - Vt, and Vt falls with temperature, so an on 
 node's charge grows when hot. Candidates: a switch whose on level does not follow Vt (a boosted gate
 or a complementary pair, whose junctions cost the top code, see the band unit's note above), or a
 bias coefficient that follows the band code. Not fixed here.
+
+## The fine array of one varactor length (P19, R23, R30)
+
+**The pair units parted from the single varactors (fixed).** Bits 0 to 2 and DITHER were pairs at
+L 0.15 and bits 3 to 7 single varactors at L 0.15, 0.3 and 0.6: fine DNL 0.96 / 3.25 / 2.06 LSB at
+tt / ss_hot / ff_cold, and the DITHER pair weighed 1.15 mean LSBs at tt and 1.31-1.43 at ss_hot
+(P19). Development decks (the dco bench's deck with one band held, each bit toggled from code 0,
+read as period steps) found three causes. First, the kit's corner shift of the threshold depends
+on W and L, and its bins are stitched at W 0.55 and 1.0 um and at L 0.25, 0.5 and 1 um, so devices
+of other lengths, or a pair across a bin edge, follow the corners apart; a gate-charge deck put
+the pair-to-unit ratio within 0.5% over the three corners only for widths inside one bin at
+L 0.5-0.6. Second, a minimum inverter lets its control node follow the ring by ~45 mV at ss_hot:
+with minimum drivers a pair of L 0.55 read 0.97 / 0.89 of its width share at tt / ss_hot, and with
+ideal drivers 1.02 / 1.03. Third, a ring node one pair lighter than the others weighed 2.6 / 3.7%
+more at tt / ss_hot (2 fF on each node in turn), worth 0.5-1 LSB at the carries into bits 4 to 7,
+which cannot spread their one and two units evenly. Fix: every device at L 0.55 and W 0.58-0.735, bits 4 to 7 as 1, 2, 4 and 8 units of
+16 LSB, bits 0 to 3 and DITHER as width-difference pairs against a unit, bit 3 as two pairs so that
+every node carries two pairs and five units, and every control driven by four minimum inverters in
+parallel.
+
+**100 fF on each control misread the pairs.** With minimum drivers, 100 fF on every control node
+settles over ~3 ns at ss_hot, and the 8 ns start of the deck read the 1 LSB pair at 1.52 of its
+share against 0.91 without it. Fix: stronger drivers, no capacitor.
+
+**The first balanced array put half an LSB on the single bits' carries.** With pairs of 0.04, 0.08,
+0.16 and 2 × 0.16 um over the unit, the development deck's carry sweep read 0.70 / 0.57 LSB at tt /
+ss_hot (127 → 128), every carry into bits 4 to 7 short by 0.4-0.7 LSB at both corners alike: the
+pairs weighed 0.4 LSB too much against the units. Fix: bit 2's and bit 3's pairs 0.155 um over the
+unit.
+
+**The array of one length follows the corners, and cold slow silicon reads 0.64 LSB (open).** The
+array of commit a45eaa1 reads fine DNL 0.370 / 0.345 / 0.386 LSB at tt / ss_hot / ff_cold (dco bench,
+development runs), and the DITHER pair weighs 0.93 / 1.05 / 1.04 mean LSBs at ss_hot, FCW 6 / 7 / 8 (model
+bench, development runs of the same commit). The model bench reads 1.397 / 1.569 / 1.518 MHz and
+1.60 / 1.69 / 1.66 dB at ss_hot, FCW 6 / 7 / 8, 1.509 MHz and 1.42 dB at tt, FCW 8, and 1.63 / 1.54
+MHz and 1.48 / 1.43 dB at ff_cold, FCW 6 / 7. At ff_cold, FCW 6 the lock band is band 0, where the
+DITHER pair weighs 1.23 mean LSBs. At ss, −40 °C the dco bench reads 0.643 LSB at 127 → 128, with +0.34 at 63 → 64 and -0.34
+at 31 → 32: node C weighs ~2% more than A and B there. Bits 4 and 5 (one and two units) cannot be
+spread evenly over three nodes, so a node's weight reaches the carries into bits 5 and 7 twice over.
+Candidates: an 8-LSB unit (L 0.3, W 0.6, bit 3 single and three pairs), which halves that term but
+cost 1% more of the top code in a development deck, or a node weight made equal at every temperature.
+The top code falls 4.4 / 4.6% (1.245 / 1.033 GHz at tt / ss_hot against 1.303 / 1.083), because
+each pair keeps a unit inverted.
