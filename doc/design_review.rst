@@ -670,7 +670,8 @@ bench at the corner named.
        pairs, stiff controls and equal node loads; DITHER weighs 0.93 / 1.05 mean LSBs at ss_hot,
        FCW 6 / 7, and the fine DNL is 0.370 / 0.345 / 0.386 LSB at tt / ss_hot / ff_cold.
      - model bench, development runs of commit a45eaa1: 1.397 / 1.569 MHz and 1.60 / 1.69 dB at
-       ss_hot, FCW 6 / 7 (3.16 / 3.65 dB on commit b835e6b), 1.509 MHz and 1.42 dB at tt, FCW 8;
+       ss_hot, FCW 6 / 7 (3.16 / 3.65 dB on commit b835e6b), 1.509 MHz and 1.42 dB at tt, FCW 8,
+       1.514-1.63 MHz and at most 1.48 dB at ff_cold, FCW 6-8;
        dco bench at every corner (doc/failures.md)
    * - P20
      - The loop bench's tuning guessed the band from a period linear in the band code and, on the

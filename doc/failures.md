@@ -985,9 +985,11 @@ unit.
 array of commit a45eaa1 reads fine DNL 0.370 / 0.345 / 0.386 LSB at tt / ss_hot / ff_cold (dco bench,
 development runs), and the DITHER pair weighs 0.93 / 1.05 / 1.04 mean LSBs at ss_hot, FCW 6 / 7 / 8 (model
 bench, development runs of the same commit). The model bench reads 1.397 / 1.569 / 1.518 MHz and
-1.60 / 1.69 / 1.66 dB at ss_hot, FCW 6 / 7 / 8, 1.509 MHz and 1.42 dB at tt, FCW 8, and 1.63 / 1.54
-MHz and 1.48 / 1.43 dB at ff_cold, FCW 6 / 7. At ff_cold, FCW 6 the lock band is band 0, where the
-DITHER pair weighs 1.23 mean LSBs. At ss, −40 °C the dco bench reads 0.643 LSB at 127 → 128, with +0.34 at 63 → 64 and -0.34
+1.60 / 1.69 / 1.66 dB at ss_hot, FCW 6 / 7 / 8, 1.509 MHz and 1.42 dB at tt, FCW 8, and 1.63 / 1.54 /
+1.514 MHz and 1.48 / 1.43 / 1.42 dB at ff_cold, FCW 6 / 7 / 8. At ff_cold the DITHER pair reads 1.23
+/ 0.94 / 0.77 LSBs of the mid-range step (lock bands 0 / 7 / 12), wider than at the other corners,
+where the bench's repeat of the first dither step moved 0.02-0.04 MHz (0.1-0.2 LSB); model_budget_agree
+reads 24.2% there against 25. At ss, −40 °C the dco bench reads 0.643 LSB at 127 → 128, with +0.34 at 63 → 64 and -0.34
 at 31 → 32: node C weighs ~2% more than A and B there. Bits 4 and 5 (one and two units) cannot be
 spread evenly over three nodes, so a node's weight reaches the carries into bits 5 and 7 twice over.
 Candidates: an 8-LSB unit (L 0.3, W 0.6, bit 3 single and three pairs), which halves that term but
