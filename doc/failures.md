@@ -994,5 +994,6 @@ at 31 → 32: node C weighs ~2% more than A and B there. Bits 4 and 5 (one and t
 spread evenly over three nodes, so a node's weight reaches the carries into bits 5 and 7 twice over.
 Candidates: an 8-LSB unit (L 0.3, W 0.6, bit 3 single and three pairs), which halves that term but
 cost 1% more of the top code in a development deck, or a node weight made equal at every temperature.
-The top code falls 4.4 / 4.6% (1.245 / 1.033 GHz at tt / ss_hot against 1.303 / 1.083), because
-each pair keeps a unit inverted.
+The top code falls 4.4 / 4.6 / 4.6% (1.245 / 1.033 GHz at tt / ss_hot against 1.303 / 1.083 in the
+dco bench, 1.542 against 1.616 GHz at ff_cold in a development deck), because each pair keeps a unit
+inverted.
