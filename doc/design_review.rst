@@ -599,9 +599,12 @@ bench at the corner named.
      - The logic's clock power is not in the power row.
      - high
      - the power row takes the logic's share from OpenSTA's report_power on the synthesised
-       netlist with the run's toggle rates (make power); gating is the logic issue's.
-     - loop bench, tt (see the README's results): the transistors less the logic's stand-in plus
-       the logic's share; not met (pending: power)
+       netlist with the run's toggle rates (make power); the kit's dlclkp gates the clocks of
+       gain_cal, its dividers, the threshold scan and the calibration's copies by their start and
+       busy enables (rtl/clock_gate.sv).
+     - make power at tt (the loop run's TRACK toggle rates), development run of commit d5f2ff5:
+       the logic 3.85 mW against 11.83 before the gates, 1,324 of 1,815 flops behind 6 gates; with
+       the transistors' 5.95 mW of run B1 about 9.8 mW against 9 (pending: power)
    * - R36
      - A held band survives ~12 °C of drift.
      - high
@@ -612,8 +615,13 @@ bench at the corner named.
      - dco bench row dco_temp_drift (the 800 MHz band at FINE 128 at −40, 27 and 125 °C), CI run
        of commit 5e8b5ab: 0.74 / 2.47 / 8.27 % at tt / ss_hot / ff_cold (bands 20 / 24 / 11),
        against 2.5 (not met at ff_cold). The held-code decks of band 20 read ±1.0 / 1.8 / 1.3 % at
-       tt / ss / ff, but the coefficient follows the band: an on unit's switch passes its MIM only
-       to VDD − Vt, so low bands slow when hot (pending: dco_temp_drift). Model bench, FCW 8, rows model_ramp_locked,
+       tt / ss / ff, but the coefficient follows the band: a heavily loaded ring follows its
+       current more closely (about I^0.63 in band 4 against I^0.40 in band 28), so low bands slow
+       when hot even with ideal band units, and the corners' 800 MHz bands sit ~11 % apart end to
+       end. Three attempts recorded, none adopted (a bias flat on band 20; a transmission-gate band
+       unit, 9.26 % at ff_cold; a bias coefficient by band code, which no band-only coefficient
+       fits at every corner and which creeps 8-9 MHz behind the bias's filters after a band
+       change): pending dco_temp_drift, doc/failures.md. Model bench, FCW 8, rows model_ramp_locked,
        model_ramp_phase, model_ramp_bw_lo and model_ramp_bw_hi (the DCO moved by the held-code
        drift decks, a ramp to each end of the range at 165 °C a ms with VDDA to 1.71 or 1.89 V),
        ``signoff sim`` of the model bench, commit fc0968c, tt / ss_hot / ff_cold: LOCKED held,
@@ -691,3 +699,14 @@ bench at the corner named.
        range's outer quarters (benches/loop/loop.py).
      - loop bench at ss_hot, development run of commit 2acdc72: band 25 at FINE 83.5, drift
        +0.0008 UI a cycle, 12 cycles held
+   * - P21
+     - The band step's gain bursts in TRACK (64 probes of FINE ±16 codes, 32 cycles apart, after
+       every 8-code move of FINE, about 1 °C of drift) each move the phase by up to ~0.1 UI, so the
+       output's jitter during a burst is far above the jitter row, which the model judges at a
+       constant temperature, where no burst runs.
+     - medium
+     - not fixed: a gain estimate that needs no injected step (the loop's own sigma-delta
+       sequence correlated with the phase error) would replace the probes.
+     - model bench ramp runs of commit fc0968c (the largest |phi_E| of the ramps 0.104 / 0.141 /
+       0.158 UI at tt / ss_hot / ff_cold, the probes included); jitter during a burst not
+       measured (pending: probe_jitter)
