@@ -38,7 +38,13 @@ module band_search #(
   assign b_res    = fast ? (band & ~(5'd1 << bit_q)) : band;
   assign err_new  = fast ? acc_q - tgt : tgt - acc_q;
 
-  always_ff @(posedge ckr or negedge rst_n)
+  // clock gate
+  // The search idles from the edge that returns it to IDLE. rv_prev_q then goes stale, and the
+  // edge that starts the next search reloads it before any count reads it.
+  logic gclk;
+  clock_gate u_gate (.ckr, .rst_n, .en(run || st_q != IDLE), .gclk);
+
+  always_ff @(posedge gclk or negedge rst_n)
     if (!rst_n) begin
       st_q <= IDLE; bit_q <= 3'd4; tmr_q <= '0; acc_q <= '0; rv_prev_q <= '0;
       band <= 5'b10000; done <= 1'b0; cnt_best <= '0; kb_q <= '0; kc_q <= '0; errk_q <= '0;

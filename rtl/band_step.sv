@@ -83,9 +83,9 @@ module band_step #(
   logic [15:0]        step_try;                   // the probes' step, Q8, an integer
   logic [15:0]        step_new, step_prev;
   logic [6:0]         hi_n, lo_n, mv_n;
-  logic [7:0]         fine_ref;
+  logic [8:0]         ref_hi, ref_lo;             // the last burst's code +-K_MOVE
   logic               k_req, was_track;
-  logic [7:0]         fine_abs;
+  logic               moved;
   logic signed [5:0]  ofs_dir;
   logic [5:0]         band_dir;
   logic               up_ok, dn_ok;
@@ -99,7 +99,8 @@ module band_step #(
   assign band_dir = 6'(band_base) + 6'(ofs) + 6'(ofs_dir);
   assign up_ok    = 6'(band_base) + 6'(ofs) < 6'd31;
   assign dn_ok    = 6'(band_base) + 6'(ofs) > 6'(band_min);
-  assign fine_abs = (fine > fine_ref) ? fine - fine_ref : fine_ref - fine;
+  // FINE K_MOVE or more from the last burst's code, against bounds kept beside it (no subtract)
+  assign moved    = {1'b0, fine} >= ref_hi || $signed({1'b0, fine}) <= $signed(ref_lo);
   assign d2       = 21'(phi) - 21'(r2) - 21'(r2) + 21'(r1);
   // a gain probe turns back before it comes within RAIL of either rail (the loss detector's gap)
   assign fine_up  = (fine > 8'(255 - RAIL - PROBE_D)) ? fine - 8'(PROBE_D) : fine + 8'(PROBE_D);
@@ -111,29 +112,87 @@ module band_step #(
     return (v < 0) ? 8'd0 : (v > 10'sd255) ? 8'd255 : v[7:0];
   endfunction
 
-  always_ff @(posedge ckr or negedge rst_n)
+  // ---------------------------------------------------------------------------------------------
+  // Clock gates
+  // ---------------------------------------------------------------------------------------------
+  // The probes, sums, divider operands and steps move only out of IDLE, on the edge that starts a
+  // burst or a step, on the edges that clear the offset and gains outside ACQUIRE, TRACK and HOLD,
+  // and on the edge that enters TRACK (the bursts' reference code). dv_start, probe and int_step
+  // keep it open for the edge that clears them, because a return to IDLE on losing track can
+  // leave dv_start set. In IDLE the slot's counters and sums go stale instead of zero, and the
+  // edge that starts the next burst or step clears them before any read.
+  logic start_k, start_up, start_dn, run_en, clear_en;
+  assign start_k  = track && (k_req || mv_n == 7'(PERSIST));
+  assign start_up = track && hi_n == 7'(PERSIST) && up_ok && gains_ok;
+  assign start_dn = track && lo_n == 7'(PERSIST) && dn_ok && gains_ok;
+  assign clear_en = !keep && (ofs != 0 || gains_ok || k_req || k_have);
+  assign run_en   = st != IDLE || start_k || start_up || start_dn || clear_en || (track && !was_track)
+                    || dv_start || probe || int_step;
+
+  // The persistence counters, the band and was_track are clocked only on an edge that changes
+  // them, so a held FINE in TRACK stops both gates.
+  logic [6:0] hi_nx, lo_nx, mv_nx;
+  logic [4:0] band_nx;
+  logic       band_on_nx, watch_en;
+  always_comb begin
+    hi_nx = (track && fine >= 8'(HI)) ? ((hi_n == 7'(PERSIST)) ? hi_n : hi_n + 7'd1) : '0;
+    lo_nx = (track && fine <= 8'(LO)) ? ((lo_n == 7'(PERSIST)) ? lo_n : lo_n + 7'd1) : '0;
+    mv_nx = (track && moved) ? ((mv_n == 7'(PERSIST)) ? mv_n : mv_n + 7'd1) : '0;
+
+    // the next band up or down for a step probe and from the step's edge on
+    band_nx    = 5'(6'(band_base) + 6'(ofs));
+    band_on_nx = (ofs != 0);
+    if ((st == S_RUN && tk == 5'(T_SET)) || st == S_WAIT) begin
+      band_nx    = 5'(band_dir);
+      band_on_nx = 1'b1;
+    end
+    if (!keep) begin
+      band_nx    = band_base;
+      band_on_nx = 1'b0;
+    end
+  end
+  // The counters' term takes track last, because it arrives late from the top's decodes; a
+  // saturated counter keeps the gate open.
+  assign watch_en = hi_n != '0 || lo_n != '0 || mv_n != '0 ||
+                    (track && (fine >= 8'(HI) || fine <= 8'(LO) || moved)) ||
+                    {band_nx, band_on_nx, track} != {band, band_on, was_track};
+
+  logic run_clk, watch_clk;
+  clock_gate u_run_gate   (.ckr, .rst_n, .en(run_en),   .gclk(run_clk));
+  clock_gate u_watch_gate (.ckr, .rst_n, .en(watch_en), .gclk(watch_clk));
+
+  // persistence beyond the thresholds and away from the last burst's code, the band
+  always_ff @(posedge watch_clk or negedge rst_n)
     if (!rst_n) begin
-      st <= IDLE; ofs <= '0; band <= '0; band_on <= 1'b0; probe <= 1'b0; probe_fine <= 8'd128;
+      hi_n <= '0; lo_n <= '0; mv_n <= '0; band <= '0; band_on <= 1'b0; was_track <= 1'b0;
+    end else begin
+      hi_n      <= hi_nx;
+      lo_n      <= lo_nx;
+      mv_n      <= mv_nx;
+      band      <= band_nx;
+      band_on   <= band_on_nx;
+      was_track <= track;
+    end
+
+  always_ff @(posedge run_clk or negedge rst_n)
+    if (!rst_n) begin
+      st <= IDLE; ofs <= '0; probe <= 1'b0; probe_fine <= 8'd128;
       int_step <= 1'b0; int_step_val <= '0; gains_ok <= 1'b0; alpha <= '0; rho <= '0;
       dv_start <= 1'b0; dv_num <= '0; dv_den <= '0;
       tk <= '0; n <= '0; sgn <= 1'b0; psg <= 1'b0; r1 <= '0; r2 <= '0; v1 <= 1'b0; v2 <= 1'b0;
       s_k <= '0; s_e <= '0; s_k_use <= '0; s_k_last <= '0; k_have <= 1'b0; dir <= 1'b0; round <= '0;
       step_up <= 16'(STEP_GUESS * 256); step_dn <= 16'(STEP_GUESS * 256);
       step_try <= '0; step_new <= '0; step_prev <= '0;
-      hi_n <= '0; lo_n <= '0; mv_n <= '0; fine_ref <= 8'd128; k_req <= 1'b0; was_track <= 1'b0;
+      ref_hi <= 9'(128 + K_MOVE); ref_lo <= 9'(128 - K_MOVE); k_req <= 1'b0;
     end else begin
       dv_start  <= 1'b0;
       int_step  <= 1'b0;
-      was_track <= track;
-      band      <= 5'(6'(band_base) + 6'(ofs));
-      band_on   <= (ofs != 0);
 
-      // persistence beyond the thresholds and away from the last burst's code
-      hi_n <= (track && fine >= 8'(HI)) ? ((hi_n == 7'(PERSIST)) ? hi_n : hi_n + 7'd1) : '0;
-      lo_n <= (track && fine <= 8'(LO)) ? ((lo_n == 7'(PERSIST)) ? lo_n : lo_n + 7'd1) : '0;
-      mv_n <= (track && fine_abs >= 8'(K_MOVE)) ? ((mv_n == 7'(PERSIST)) ? mv_n : mv_n + 7'd1) : '0;
       // gain bursts start from the code held on entry: K drifts with the ring, not with time
-      if (track && !was_track && !gains_ok) fine_ref <= fine;
+      if (track && !was_track && !gains_ok) begin
+        ref_hi <= 9'(fine) + 9'(K_MOVE);
+        ref_lo <= 9'(fine) - 9'(K_MOVE);
+      end
 
       // the probe slot: reads at T_R1 and T_R2, the probe's edge at T_SET, the sum at T_R3
       if (st == K_RUN || st == S_RUN) begin
@@ -146,11 +205,7 @@ module band_step #(
             probe_fine <= sgn ? fine_dn : fine_up;
             psg        <= sgn ? (fine >= 8'(RAIL + PROBE_D)) : (fine > 8'(255 - RAIL - PROBE_D));
           end
-          else begin
-            probe_fine <= shift_code(fine, step_try, dir);
-            band       <= 5'(band_dir);
-            band_on    <= 1'b1;
-          end
+          else probe_fine <= shift_code(fine, step_try, dir);
         end
         if (tk == 5'(T_SET + 1)) probe <= 1'b0;
       end
@@ -158,12 +213,12 @@ module band_step #(
       case (st)
         IDLE: begin
           tk <= '0; n <= '0; s_k <= '0; s_e <= '0; round <= '0;
-          if (track && (k_req || mv_n == 7'(PERSIST))) begin
+          if (start_k) begin
             k_req <= 1'b0;
             st    <= K_RUN;
-          end else if (track && hi_n == 7'(PERSIST) && up_ok && gains_ok) begin
+          end else if (start_up) begin
             dir <= 1'b1; step_try <= {step_up[15:8] + 8'(step_up[7]), 8'h00}; st <= S_RUN;
-          end else if (track && lo_n == 7'(PERSIST) && dn_ok && gains_ok) begin
+          end else if (start_dn) begin
             dir <= 1'b0; step_try <= {step_dn[15:8] + 8'(step_dn[7]), 8'h00}; st <= S_RUN;
           end
         end
@@ -187,7 +242,8 @@ module band_step #(
             k_have   <= 1'b1;
             st       <= K_DIV_A;
           end else st <= IDLE;
-          fine_ref <= fine;
+          ref_hi   <= 9'(fine) + 9'(K_MOVE);
+          ref_lo   <= 9'(fine) - 9'(K_MOVE);
         end
         K_DIV_A: if (dv_done) begin
           alpha    <= (dv_q > 16'd4095) ? 12'd4095 : dv_q[11:0];
@@ -240,12 +296,10 @@ module band_step #(
         S_APPLY: if (track) st <= S_WAIT;
                  else       st <= IDLE;
         S_WAIT:  begin
-          ofs   <= ofs + ofs_dir;
-          band  <= 5'(band_dir);
+          ofs    <= ofs + ofs_dir;
           k_have <= 1'b0;
-          band_on <= 1'b1;
-          k_req <= 1'b1;
-          st    <= IDLE;
+          k_req  <= 1'b1;
+          st     <= IDLE;
         end
         default: st <= IDLE;
       endcase
@@ -256,7 +310,6 @@ module band_step #(
       end
       if (!keep) begin
         ofs <= '0; gains_ok <= 1'b0; k_req <= 1'b0; k_have <= 1'b0;
-        band <= band_base; band_on <= 1'b0;
       end
     end
 

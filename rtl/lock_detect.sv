@@ -38,7 +38,14 @@ module lock_detect #(
   assign bad_n = bad ? bad_1 : bad_0;
   assign trip  = locked && loss_arm && (bad ? bad_1 >= 5'(LOSS_CNT) : bad_0 >= 5'(LOSS_CNT));
 
-  always_ff @(posedge ckr or negedge rst_n)
+  // clock gate: held LOCKED with a clean window, or stopped and cleared, leaves every flop as it is
+  logic idle, gclk;
+  assign idle = run ? locked && !loss && phi_valid && near && !bad && cnt_q == CW'(LOCK_CYC) &&
+                      hist_q == '0 && bad_q == '0
+                    : !locked && !loss && cnt_q == '0 && hist_q == '0 && bad_q == '0;
+  clock_gate u_gate (.ckr, .rst_n, .en(!idle), .gclk);
+
+  always_ff @(posedge gclk or negedge rst_n)
     if (!rst_n) begin
       cnt_q <= '0; locked <= 1'b0; loss <= 1'b0; hist_q <= '0; bad_q <= '0;
     end else if (!run) begin

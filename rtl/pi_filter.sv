@@ -94,13 +94,24 @@ module pi_filter #(
   assign fine_n = (fine_w < 0) ? 8'd0 : (fine_w > (WY-15)'(255)) ? 8'd255 : fine_w[7:0];
   assign sd_sum = {1'b0, acc_q} + {1'b0, y[15:8]};
 
+  // clock gate: the gains' copies load only when a gain moves
+  logic gain_clk;
+  clock_gate u_gate (.ckr, .rst_n, .en(alpha != alpha_q || rho != rho_q), .gclk(gain_clk));
+
+  always_ff @(posedge gain_clk or negedge rst_n)
+    if (!rst_n) begin
+      alpha_q <= '0;
+      rho_q   <= '0;
+    end else begin
+      alpha_q <= alpha;
+      rho_q   <= rho;
+    end
+
   always_ff @(posedge ckr or negedge rst_n)
     if (!rst_n) begin
       yi_q   <= '0;
       intg_q <= '0;
       pa_q   <= '0;
-      alpha_q <= '0;
-      rho_q  <= '0;
       acc_q  <= '0;
       fine   <= 8'd128;
       dither <= 1'b0;
@@ -108,8 +119,6 @@ module pi_filter #(
       yi_q   <= yi_n;
       intg_q <= (run && phi_valid) ? intg : '0;
       pa_q   <= (run && phi_valid) ? pa : '0;
-      alpha_q <= alpha;
-      rho_q  <= rho;
       fine   <= fine_n;
       acc_q  <= (run || preset || hold) ? sd_sum[7:0] : 8'd0;
       dither <= (run || preset || hold) && !rail && sd_sum[8];

@@ -75,15 +75,12 @@ module regs #(
   assign access      = req_sync[1] && !req_sync[2] && !ack;
   assign illegal_fcw = (wdata[15:4] != '0) || (wdata[3:0] < 4'd6) || (wdata[3:0] > 4'd8);
 
-  // writes, sticky bits and handshake
+  // handshake, pulses, sticky bits and CLR
+  // These run on CKR itself: LOSS is a one-cycle pulse on the edge that leaves TRACK, and the
+  // synchroniser above must see REQ while the rest of the block is gated.
   always_ff @(posedge ckr or negedge rst_n)
     if (!rst_n) begin
-      ack <= 1'b0; rdata <= '0;
-      enable <= 1'b1; restart <= 1'b0; open_loop <= 1'b0;
-      fcw <= 4'(FCW_RST); fcw_change <= 1'b0;
-      {ovr_int, ovr_rho, ovr_alpha, ovr_fine, ovr_band} <= '0;
-      band_ovr <= 5'd16; fine_ovr <= 8'd128; alpha_ovr <= 12'(ALPHA_RST); rho_ovr <= 10'(RHO_RST);
-      int_ovr <= '0; band_min <= 5'(BAND_MIN);
+      ack <= 1'b0; restart <= 1'b0; fcw_change <= 1'b0;
       loss_q <= 1'b0; err_q <= 1'b0; clr_cnt <= 2'd3; ref_clr <= 1'b1;
     end else begin
       restart    <= 1'b0;
@@ -100,11 +97,7 @@ module regs #(
         ack <= 1'b1;
         if (we) begin
           case (addr)
-            A_CTRL: begin
-              enable    <= wdata[0];
-              restart   <= wdata[1];
-              open_loop <= wdata[2];
-            end
+            A_CTRL:   restart <= wdata[1];
             A_STATUS: begin
               if (wdata[4]) loss_q  <= 1'b0;
               if (wdata[5]) clr_cnt <= 2'd2;
@@ -112,38 +105,60 @@ module regs #(
             end
             A_FCW:
               if (illegal_fcw) err_q <= 1'b1;
-              else begin
-                fcw        <= wdata[3:0];
-                fcw_change <= (wdata[3:0] != fcw);
-              end
-            A_OVR:   {ovr_int, ovr_rho, ovr_alpha, ovr_fine, ovr_band} <= wdata[4:0];
-            A_BAND:  band_ovr  <= wdata[4:0];
-            A_FINE:  fine_ovr  <= wdata[7:0];
-            A_ALPHA: alpha_ovr <= wdata[11:0];
-            A_RHO:   rho_ovr   <= wdata[9:0];
-            A_INT:   int_ovr   <= wdata;
-            A_BMIN:  band_min  <= wdata[4:0];
+              else             fcw_change <= (wdata[3:0] != fcw);
             default: ;
           endcase
         end
+      end
+    end
+
+  // clock gate
+  logic gclk;
+  clock_gate u_gate (.ckr, .rst_n, .en(access), .gclk);
+
+  // control registers and read data, loaded by an access alone
+  always_ff @(posedge gclk or negedge rst_n)
+    if (!rst_n) begin
+      rdata <= '0;
+      enable <= 1'b1; open_loop <= 1'b0; fcw <= 4'(FCW_RST);
+      {ovr_int, ovr_rho, ovr_alpha, ovr_fine, ovr_band} <= '0;
+      band_ovr <= 5'd16; fine_ovr <= 8'd128; alpha_ovr <= 12'(ALPHA_RST); rho_ovr <= 10'(RHO_RST);
+      int_ovr <= '0; band_min <= 5'(BAND_MIN);
+    end else if (access) begin
+      if (we) begin
         case (addr)
-          A_CTRL:   rdata <= {13'd0, open_loop, 1'b0, enable};
-          A_STATUS: rdata <= {8'd0, cal_valid, err_q, ref_lost, loss_q, locked, state};
-          A_FCW:    rdata <= {12'd0, fcw};
-          A_OVR:    rdata <= {11'd0, ovr_int, ovr_rho, ovr_alpha, ovr_fine, ovr_band};
-          A_BAND:   rdata <= {11'd0, band_ovr};
-          A_FINE:   rdata <= {8'd0, fine_ovr};
-          A_ALPHA:  rdata <= {4'd0, alpha_ovr};
-          A_RHO:    rdata <= {6'd0, rho_ovr};
-          A_INT:    rdata <= int_ovr;
-          A_KDCO:   rdata <= {4'd0, k_hat};
-          A_N6:     rdata <= {6'd0, n6_hat};
-          A_CODES:  rdata <= {fine, 3'd0, band};
-          A_PHI:    rdata <= phi_e;
-          A_BMIN:   rdata <= {11'd0, band_min};
-          A_GALPHA: rdata <= {4'd0, alpha};
-          default:  rdata <= {6'd0, rho};
+          A_CTRL: begin
+            enable    <= wdata[0];
+            open_loop <= wdata[2];
+          end
+          A_FCW:   if (!illegal_fcw) fcw <= wdata[3:0];
+          A_OVR:   {ovr_int, ovr_rho, ovr_alpha, ovr_fine, ovr_band} <= wdata[4:0];
+          A_BAND:  band_ovr  <= wdata[4:0];
+          A_FINE:  fine_ovr  <= wdata[7:0];
+          A_ALPHA: alpha_ovr <= wdata[11:0];
+          A_RHO:   rho_ovr   <= wdata[9:0];
+          A_INT:   int_ovr   <= wdata;
+          A_BMIN:  band_min  <= wdata[4:0];
+          default: ;
         endcase
       end
+      case (addr)
+        A_CTRL:   rdata <= {13'd0, open_loop, 1'b0, enable};
+        A_STATUS: rdata <= {8'd0, cal_valid, err_q, ref_lost, loss_q, locked, state};
+        A_FCW:    rdata <= {12'd0, fcw};
+        A_OVR:    rdata <= {11'd0, ovr_int, ovr_rho, ovr_alpha, ovr_fine, ovr_band};
+        A_BAND:   rdata <= {11'd0, band_ovr};
+        A_FINE:   rdata <= {8'd0, fine_ovr};
+        A_ALPHA:  rdata <= {4'd0, alpha_ovr};
+        A_RHO:    rdata <= {6'd0, rho_ovr};
+        A_INT:    rdata <= int_ovr;
+        A_KDCO:   rdata <= {4'd0, k_hat};
+        A_N6:     rdata <= {6'd0, n6_hat};
+        A_CODES:  rdata <= {fine, 3'd0, band};
+        A_PHI:    rdata <= phi_e;
+        A_BMIN:   rdata <= {11'd0, band_min};
+        A_GALPHA: rdata <= {4'd0, alpha};
+        default:  rdata <= {6'd0, rho};
+      endcase
     end
 endmodule

@@ -65,18 +65,29 @@ module sequencer #(
     if (!enable) state_n = RESET;
   end
 
+  // clock gate: the SETTLE and ACQUIRE counters stand at zero elsewhere
+  logic count_clk;
+  clock_gate u_gate (.ckr, .rst_n,
+                     .en(state == SETTLE || state == ACQUIRE || settle_q != '0 || acq_q != '0),
+                     .gclk(count_clk));
+
+  always_ff @(posedge count_clk or negedge rst_n)
+    if (!rst_n) begin
+      settle_q <= '0;
+      acq_q    <= '0;
+    end else begin
+      settle_q <= (state == SETTLE) ? settle_q + 1'b1 : '0;
+      acq_q    <= (state == ACQUIRE && state_n == ACQUIRE) ? acq_q + 1'b1 : '0;
+    end
+
   always_ff @(posedge ckr or negedge rst_n)
     if (!rst_n) begin
       state     <= RESET;
-      settle_q  <= '0;
-      acq_q     <= '0;
       cal_first <= 1'b0;
       cal_fin   <= 1'b0;
       cal_valid <= 1'b0;
     end else begin
       state     <= state_n;
-      settle_q  <= (state == SETTLE) ? settle_q + 1'b1 : '0;
-      acq_q     <= (state == ACQUIRE && state_n == ACQUIRE) ? acq_q + 1'b1 : '0;
       cal_first <= (state_n == CAL) && (state != CAL);
       cal_fin   <= (state == CAL) && cal_done;
       if (state_n == BAND_SEARCH && state != BAND_SEARCH) cal_valid <= 1'b0;

@@ -16,6 +16,7 @@ compiles in any order).
 | lock_detect.sv | LOCKED after 64 cycles of \|phi_e\| < 1/16 UI; LOSS after 8 of 16 cycles over 1/4 UI or FINE within 8 of a rail |
 | band_step.sv | TRACK: band steps when FINE nears a rail, and alpha and rho from the slide per code, both measured by one-cycle probes (R36) |
 | regs.sv | register block behind the req/ack port (map in the top README) |
+| clock_gate.sv | latch-based clock gate (the kit's dlclkp in synthesis) |
 
 Sequence: from reset the loop settles 32 cycles, runs the band search, calibrates (gain_cal drives
 FINE; a calibration that cannot succeed sets ERR and leaves the parameters' gains), presets the
@@ -51,6 +52,27 @@ loop's own answer to a probe comes five edges after it and stays out of the read
 A probe moves the phase by up to ~0.1 UI; an error of 1 MHz in a step gives ~0.15-0.2 UI and 2 MHz
 sets LOSS, as does BAND one cycle apart from FINE (model bench, band step cases). The band bank's
 memory (R33) is not in the model: a probe toggles the band units for one cycle.
+
+Clock gates: registers that stand still in TRACK sit behind `clock_gate` (the kit's dlclkp in
+synthesis). Each gate is enabled on every edge where its registers could change, and on a few more,
+so the outputs are those of free-running flops cycle for cycle. The enables are listed below.
+
+| block | registers | enabled while |
+|---|---|---|
+| gain_cal, udiv | calibration, dividers | a calibration or a division runs, and the edge after it |
+| phase_detector | threshold scan; the calibration's copies | inv_n6 moved or a scan runs; a calibration runs |
+| band_search | all | BAND_SEARCH, and the edge back to IDLE |
+| band_step | probes, sums, divider operands, steps, offset, gains | out of IDLE, a start condition, the entry to TRACK, an offset or gain to clear outside ACQUIRE, TRACK and HOLD, or a pulse to clear |
+| band_step | persistence counters, band, band_on | a counter not at zero, FINE beyond a threshold or moved in TRACK, a band or track change |
+| regs | control registers, read data | an access |
+| sequencer | SETTLE and ACQUIRE counters | SETTLE, ACQUIRE, or a counter not at zero |
+| pi_filter | copies of alpha and rho | alpha or rho moved |
+| lock_detect | all | anything but a held LOCKED with a clean window, or a stop already cleared |
+
+The REQ synchroniser, ACK, the one-cycle pulses, the sticky LOSS and ERR flags and the CLR count
+stay on CKR, because LOSS is one pulse on the edge that leaves TRACK and REQ must be seen while
+locked. In IDLE band_step's slot counters and sums and band_search's last R_V go stale instead of
+zero; the edge that starts the next burst, step or search clears or reloads them before any read.
 
 REF_LOST passes two flops on CKR before the sequencer, STATUS and the filter. FREF returning after
 about 64 T_V puts its rise within a CKR edge's capture window (the watchdog sets 64.8-65.9 T_V
