@@ -771,6 +771,36 @@ clock every cycle, 0.66 mW in the phase detector's loop stages, 0.46 mW in the f
 the register block and 0.28 mW in the band search. The last two idle in TRACK and can be gated by
 their write and update enables, which their own files must give; the loop's stages cannot.
 
+**band_step's watch gate missed its setup.** The first enable of the gate on band_step's
+persistence counters and band was the change of any of its registers, the counters' next values
+formed through track, and read -0.90 ns at the gate's input at the slow library: track comes from
+the top's state and override decodes 3.2 ns after CKR, and each block's ABC run takes its inputs as
+arriving at the edge. Leaving track out of the counters' term met it (+0.30 ns), but OpenSTA then
+propagated FINE's bits into a duty of 1.0 and counted 0.12 mW of band_step's clock pins that a held
+FINE does not draw, and taking track last alone read -1.07 ns through that subtract. Fix: track is
+taken last, and FINE's distance from the last burst's code is tested against two bounds kept beside
+it instead of through a subtract. The gate's enable then reads -0.13 ns and the probe machine's
+-0.76 ns on commit 00bad30, within the ~1 ns that ABC moves band_step's paths between runs (the
+probe machine's enable read -0.79, -0.60, -0.09 and -0.76 ns in four runs, on the start decode that
+its state register shares).
+
+**Gating by write and update enables leaves the logic at 2.79 mW (attempt G2).** `make power` on
+commit 00bad30 (the same netlist, library, clock and log as G1) reads 2.79 mW against 5.42 mW on
+commit 6a5ece5, where band_step had added 357 flops and 1.31 mW of clock pins: the clock pins 1.16
+mW against 3.35, the CKR net 0.19 mW against 0.52. The register block loads its control registers
+and read data only on an access, the band search clocks only while it searches, band_step's probe
+machine only out of IDLE or at a start and its counters and band only when they move, and the
+sequencer's counters, the filter's copies of alpha and rho and the lock detector stand still in a
+held lock. 1,908 of 2,181 flops sit behind 14 gates, whose enables read a duty of zero in OpenSTA's
+propagation of TRACK. The outputs are the same cycle for cycle: every case of the rtl bench with
+the logic of commit 6a5ece5 beside the new one (0 mismatches over 73,905 cycles, both edges, every
+output and those of the changed blocks), 300,000 random cycles of the whole logic outside TRACK,
+900,000 of the register block, band search, sequencer, filter and lock detector, and 4,000,000 of
+band_step (116 gain bursts and 39 band steps) in Icarus. The rest is over the 1 mW budget: 273
+flops still clock every cycle, 0.66 mW in the phase detector's loop stages and 0.37 mW in the
+filter's, which the loop needs on every edge, and the combinational cells take 1.28 mW, now the
+largest part, from OpenSTA's propagation of the inputs alone.
+
 ## The band bank and the loop's parameters (R33)
 
 **The band bank's off units held charge.** A unit was a MIM capacitor from the ring node to a plate
