@@ -796,10 +796,12 @@ propagation of TRACK. The outputs are the same cycle for cycle: every case of th
 the logic of commit 6a5ece5 beside the new one (0 mismatches over 73,905 cycles, both edges, every
 output and those of the changed blocks), 300,000 random cycles of the whole logic outside TRACK,
 900,000 of the register block, band search, sequencer, filter and lock detector, and 4,000,000 of
-band_step (116 gain bursts and 39 band steps) in Icarus. The rest is over the 1 mW budget: 273
-flops still clock every cycle, 0.66 mW in the phase detector's loop stages and 0.37 mW in the
-filter's, which the loop needs on every edge, and the combinational cells take 1.28 mW, now the
-largest part, from OpenSTA's propagation of the inputs alone.
+band_step (116 gain bursts and 39 band steps) in Icarus, and the behavioural loop (d_cosim in
+Icarus, tt, FCW 8, 10 us, locked at 7.29 us) wrote the same monitor log, byte for byte, with either
+logic. The rest is over the 1 mW budget: 273 flops still clock every cycle, 0.66 mW in the phase
+detector's loop stages and 0.37 mW in the filter's, which the loop needs on every edge, and the
+combinational cells take 1.28 mW, now the largest part, from OpenSTA's propagation of the inputs
+alone.
 
 ## The band bank and the loop's parameters (R33)
 
