@@ -176,9 +176,16 @@ square term reads below 0.5% at ±5%. These reads cost 40-52 s of CPU a corner. 
 with VDDA moved at 0.18 V a ms to the end of 1.71-1.89 V that moves the ring the same way, holds
 2,000 cycles, and runs the tones there on the gains of the first lock (write-overrides of α and ρ
 where the loop calibrated again). budget.py's closed-loop formula on the end's lock point is
-printed beside the tones' figure. LOCKED still falls in every ramp at every corner (CI run), because
-VDDA's ±5% alone moves the ring by ±4-8%, beyond the fine range, and the logic does not yet step the
-band in TRACK (R36).
+printed beside the tones' figure. VDDA's ±5% alone moves the ring by ±4-8%, beyond the fine range,
+so the logic steps the band in TRACK (R36, rtl/band_step.sv): when FINE has stayed within 31 codes
+of a rail for 64 cycles it probes the next band for one cycle at a time with FINE moved by the
+step's estimate, measures the step from the phase error four edges later (up to three rounds of 32
+probes), and moves BAND and the integrator on one CKR edge. Bursts of 64 one-cycle probes of FINE
+±16 codes, after every 8-code move of FINE, measure the slide per code, from which α and ρ follow
+the ring's LSB over temperature. With it LOCKED holds through both ramps at every corner (rows
+model_ramp_*). A burst's probes each move the phase by up to ~0.1 UI, so the jitter row, judged at a
+constant temperature where no burst runs, does not cover the minutes of a temperature change
+(P21, pending probe_jitter).
 
 The bias's noise set the DCO's phase noise until issue 15 (-80 dBc/Hz at 1 MHz at tt, 45.9 ps of
 jitter in the loop model): its outputs reach the tails through RC filters of ~10 kHz (VBN, 2.0 MΩ,
@@ -192,13 +199,23 @@ coefficient the kit models (xhigh_po's body is a behavioural resistor in ngspice
 coefficient is not simulated). Band 20 at a held code stays within ±1.0 / 1.8 / 1.3% over -40 to
 125 °C at tt / ss / ff (held-code decks), against 0.27% a °C before, so the range's extremes are
 ss_hot's top and ff_cold's bottom again and the crossing rows are met. The coefficient still follows
-the band, because an on band unit's switch passes its MIM only to VDD - Vt: the 800 MHz band drifts
-0.74 / 2.47 / 8.27% at tt / ss_hot / ff_cold (bands 20 / 24 / 11, dco_temp_drift, pending). The price is at ss_hot:
-the tails there carry ~40% less current than on the old bias, which ran hot, so the ring swings less
-and its noise rises (13.5 ps at ss_hot, FCW 8, against 7.4 before), and the fine array's pair units
-(bits 0-2 and DITHER) part from its single varactors there, so the sigma-delta fraction steps back
-at each integer wrap and the loop's small-signal gain falls (loop_bandwidth and loop_peaking at
-ss_hot, FCW 6 and 7, pending until the fine array of like units, R23 and R30).
+the band: a heavily loaded ring follows its current more closely (about I^0.63 in band 4 against
+I^0.40 in band 28, held-code decks with ideal band units), so low bands slow when hot, and the 800
+MHz band drifts 0.74 / 2.47 / 8.27% at tt / ss_hot / ff_cold (bands 20 / 24 / 11, CI run of commit
+5e8b5ab; dco_temp_drift, pending after three attempts: a transmission-gate band unit, and a bias
+coefficient set by the band code, which no band-only coefficient fits at every corner and which
+creeps behind the bias's filters after each band change). The band step in TRACK carries a locked
+part over the drift. At ss_hot the tails carry ~40% less current than on the old bias, which ran
+hot, so the ring swings less and its noise rises.
+
+The fine array is built of one varactor length (L 0.55, every device in one model bin): bits 4-7
+from 1, 2, 4 and 8 units of 16 LSBs, bits 0-3 and DITHER from width-difference pairs, each control
+driven by a four-times inverter and every ring node loaded alike. The earlier array's pairs, at
+other lengths than its large bits, weighed 1.31-1.43 mean LSBs at ss_hot on the new bias, so the
+sigma-delta fraction stepped back at each integer wrap (P19: 3.65 dB of peaking at ss_hot, FCW 7).
+The new array's fine DNL is 0.370 / 0.345 / 0.386 LSB at tt / ss_hot / ff_cold (0.643 at ss, −40 °C,
+pending fine_dnl_cold), at the price of 4.5% of the top code, since each pair keeps one unit
+inverted (dco bench, development runs of commit a45eaa1).
 
 The logic calibrates itself between the band search and ACQUIRE. gain_cal takes a coarse K̂_DCO
 from FINE = 128 ± 32, commands a slide of 1/4 sixth a cycle and takes N̂6 from 256 cycles of TDC
@@ -211,15 +228,23 @@ figures) it takes at most 468 reference cycles, and in the rtl bench the loop lo
 and an FCW written meanwhile sends the loop to a new band search. REF_LOST reaches the sequencer
 through two flops on CKR, and LOCK falls with it at once.
 The logic takes RV, the counter's capture, on CKR's falling edge, so the count it reads has
-settled whatever the clock tree's delay (R34). The synthesis timing run (`make timing`, Yosys onto
-the slow library, OpenSTA at the slow and fast libraries, 5% derate, CKR 0.5 ns late and 0.2 / 0.05 ns
-of setup / hold uncertainty) misses the 7.0 ns period by 6.14 ns at the slow library and by 0.16 ns
-at the fast one, while hold meets at both (+0.61 / +0.15 ns). rv's own paths meet (setup +1.63 ns,
-hold +3.72 ns at the slow library), but the count's arithmetic after the falling-edge register has
-only CKR's low time and reads -5.42 ns (development run of commit af411b4, listed in
-`signoff/pending` as timing). `make power` (the same netlist at the tt library, CKR at 100 MHz, the
-input toggle rates of a loop run's monitor log) reads 10.4 mW for the logic, 8.7 mW of it in the
-clock pins of 2,108 flops, against 9 mW for the whole IP.
+settled whatever the clock tree's delay (R34); the arithmetic on it waits for the next rising edge.
+The synthesis timing run (`make timing`: Yosys onto the slow library with Kogge-Stone adders, each
+block mapped by its own ABC run without the scripts that ripple them again, OpenSTA at the slow and
+fast libraries, 5% derate, CKR 0.5 ns late and 0.2 / 0.05 ns of setup / hold uncertainty) meets the
+7.0 ns period at the fast library (+0.92 ns) and misses it by 5.50 ns at the slow one; hold meets
+at both (+0.61 / +0.15 ns). gain_cal, its dividers and the lock detector meet; what misses is the
+loop's own arithmetic within one cycle (the TDC thermometer to the fraction, −5.5 ns; the filter's
+products and integrator, −3.3 to −5.1 ns; the band search's count, −1.9 ns), which needs a cycle of
+loop latency carried into the gains and the model (2,181 flops, 19,414 cells, 163,835 µm²,
+development run of commit 29486b1; pending: timing). The kit's dlclkp gates the clocks of what
+idles in TRACK by write and update enables (gain_cal and its dividers, the threshold scan, the
+register block, the band search, band_step's probe machine, the sequencer's counters, the filter's
+gain copies, the lock detector: 14 gates, 1,908 flops behind them, rtl/clock_gate.sv). `make power`
+(the same netlist at the tt library, CKR at 100 MHz, the input toggle rates of a loop run's monitor
+log in TRACK) reads 2.79 mW for the logic (1.16 mW in clock pins), against 11.8 mW before the gates
+(development run of commit 29486b1); with the transistors' 5.95 mW of run B1 that is ~8.7 mW against
+9 mW for the whole IP, but no loop run has printed the row on it yet (pending: power).
 
 The DCO and its bias run from pins of their own (VDDA, VSSA): on the shared package return the
 TDC window's burst moved the ring by 0.8 MHz. `make pull` (codes held ~4 MHz above lock, FREF's
