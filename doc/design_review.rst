@@ -600,11 +600,13 @@ bench at the corner named.
      - high
      - the power row takes the logic's share from OpenSTA's report_power on the synthesised
        netlist with the run's toggle rates (make power); the kit's dlclkp gates the clocks of
-       gain_cal, its dividers, the threshold scan and the calibration's copies by their start and
-       busy enables (rtl/clock_gate.sv).
-     - make power at tt (the loop run's TRACK toggle rates), development run of commit d5f2ff5:
-       the logic 3.85 mW against 11.83 before the gates, 1,324 of 1,815 flops behind 6 gates; with
-       the transistors' 5.95 mW of run B1 about 9.8 mW against 9 (pending: power)
+       what idles in TRACK by write and update enables (rtl/clock_gate.sv).
+     - make power at tt (the loop run's TRACK toggle rates), development runs: the logic 3.85 mW
+       against 11.83 before the gates, 1,324 of 1,815 flops behind 6 gates (commit d5f2ff5, attempt
+       G1); with the register block, the band search, band_step, the sequencer's counters, the
+       filter's gain copies and the lock detector gated too, 2.79 mW, 1,908 of 2,181 flops behind
+       14 gates (commit 29486b1, attempt G2); with the transistors' 5.95 mW of run B1 about 8.7 mW
+       against 9, a sum of two runs: no loop run has printed the row on it (pending: power)
    * - R36
      - A held band survives ~12 °C of drift.
      - high
