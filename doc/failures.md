@@ -1278,3 +1278,18 @@ cost 1% more of the top code in a development deck, or a node weight made equal 
 The top code falls 4.4 / 4.6 / 4.6% (1.245 / 1.033 GHz at tt / ss_hot against 1.303 / 1.083 in the
 dco bench, 1.542 against 1.616 GHz at ff_cold in a development deck), because each pair keeps a unit
 inverted.
+
+**The new array moved ff_cold's band, and its band memory doubled (open).** On the array of one
+length the dco bench holds band 12 at ff_cold (band 11 before) and reads the band reached from band
+13 and from band 11 at 790.97 / 791.14 MHz 40 ns after the change: -0.173 MHz against the 0.1 of
+dco_band_memory (development run of commit 29486b1), where the earlier array read -0.068 MHz in band
+11 (CI run of commit 5e8b5ab); ss_hot reads -0.086 MHz and tt -0.047 MHz. The memory left after R33
+is the bias's: a band change kicks VBP through the P tails' gate-drain capacitance and its 14.4 pF
+holds the kick. Not fixed in this issue; the row is listed.
+
+**The loop bench holds one cycle fewer at ss_hot on the new array (open).** The same commit's loop
+bench at ss_hot tunes band 26 at FINE 110.7 (LSB 0.460 MHz, α 508, ρ 111), and after the step's
+second edge the phase error sits on one TDC level (-242, about 0.12 UI) for five cycles before it
+moves, so it re-enters 1/16 UI after edge 29 and holds 11 cycles against 12 (12 on the earlier
+array). tt holds 11 as before and ff_cold 15 (development runs of commit 29486b1). The loop rows
+were already listed for tt (attempts A1-A5, B1-B4).
