@@ -57,51 +57,51 @@ yet listed in `signoff/pending` then; the tables name that run as "CI run".
 
 | # | row (signoff) | limit | figure (tt / ss_hot / ff_cold) | status | run |
 |---|---|---|---|---|---|
-| 1 | dco_fmin | ≤ 0.6 GHz | 0.562 / 0.529 / 0.588 GHz | met on the schematic | dco bench (DCO with its real loads), CI run |
-| 1 | dco_fmax | ≥ 0.8 GHz | 0.889 / 0.912 / 0.858 GHz | met on the schematic | dco bench, CI run |
-| 1 | dco_overlap | ≥ 1 MHz | 36.6 / 52.2 / 32.8 MHz | met on the schematic | dco bench, CI run |
-| 1 | dco_fmax_cold | ≥ 0.8 GHz at ss, −40 °C | 0.848 GHz | met on the schematic | dco bench at the crossing, CI run |
-| 1 | dco_overlap_cold | ≥ 1 MHz at ss, −40 °C | 26.2 MHz | met on the schematic | dco bench at the crossing, CI run |
-| 1 | dco_fmin_hot | ≤ 0.6 GHz at ff, 125 °C | 0.519 GHz | met on the schematic (the new bias) | dco bench at the crossing, CI run |
-| 1 | dco_overlap_hot | ≥ 1 MHz at ff, 125 °C | 72.6 MHz | met on the schematic | dco bench at the crossing, CI run |
+| 1 | dco_fmin | ≤ 0.6 GHz | 0.559 / 0.542 / 0.573 GHz | met on the schematic | dco bench (DCO with its real loads), CI run |
+| 1 | dco_fmax | ≥ 0.8 GHz | 0.887 / 0.902 / 0.880 GHz | met on the schematic | dco bench, CI run |
+| 1 | dco_overlap | ≥ 1 MHz | 39.6 / 59.3 / 33.6 MHz | met on the schematic | dco bench, CI run |
+| 1 | dco_fmax_cold | ≥ 0.8 GHz at ss, −40 °C | 0.853 GHz | met on the schematic | dco bench at the crossing, CI run |
+| 1 | dco_overlap_cold | ≥ 1 MHz at ss, −40 °C | 28.9 MHz | met on the schematic | dco bench at the crossing, CI run |
+| 1 | dco_fmin_hot | ≤ 0.6 GHz at ff, 125 °C | 0.512 GHz | met on the schematic | dco bench at the crossing, CI run |
+| 1 | dco_overlap_hot | ≥ 1 MHz at ff, 125 °C | 73.5 MHz | met on the schematic | dco bench at the crossing, CI run |
 | 1 | dco_top_cold | ≥ 0.8 GHz, drawn DCO at ss, −40 °C | — | not built: no layout (pending) | — |
-| 2 | loop_bandwidth | 1.2–1.9 MHz | 1.473–1.569 / 1.152–1.247 / 1.472–1.599 MHz over FCW 6, 7, 8 | not met at ss_hot, FCW 7 (pending, P19: the fine array's pair units on the new bias) | model bench, CI run |
-| 2 | loop_peaking | ≤ 2 dB | ≤ 1.438 / 1.41–3.652 / ≤ 1.493 dB over FCW 6, 7, 8 | not met at ss_hot, FCW 6 and 7 (pending, P19) | model bench, CI run |
-| 3 | jitter | ≤ 15 ps rms | 13.46 ps at ss_hot, FCW 8 (7.46 at tt, 6.39 at ff_cold, not judged) | met (model, noise from the schematic) | model bench, CI run |
-| 4 | lock_time | ≤ 15 µs | 6.74–7.44 / 6.80–7.23 / 6.72–7.63 µs over FCW 6, 7, 8 | met (model) | model bench, CI run |
+| 2 | loop_bandwidth | 1.2–1.9 MHz | 1.479–1.509 / 1.397–1.569 / 1.514–1.630 MHz over FCW 6, 7, 8 | met (model): the fine array of one varactor length (P19) | model bench, CI run |
+| 2 | loop_peaking | ≤ 2 dB | ≤ 1.603 / ≤ 1.687 / ≤ 1.482 dB over FCW 6, 7, 8 | met (model) | model bench, CI run |
+| 3 | jitter | ≤ 15 ps rms | 9.63 ps at ss_hot, FCW 8 (7.58 at tt, 6.37 at ff_cold, not judged) | met (model, noise from the schematic) | model bench, CI run |
+| 4 | lock_time | ≤ 15 µs | 6.77–7.40 / 6.77–7.45 / 6.72–6.81 µs over FCW 6, 7, 8 | met (model) | model bench, CI run |
 | 5 | quadrature | ±10 ps at 3σ | — | not built: the quad bench and the dcc | — |
-| 6 | ref_spur | ≤ −35 dBc | — / −68.9 / −54.5 dBc | not met at tt: read over the held cycles, and the tt run holds 11 (pending) | loop bench, CI run |
-| 7 | power | ≤ 9 mW | 16.3 mW (transistors 5.95, logic 10.38 by report_power) | not met: the logic's clock pins (pending, R35) | loop bench, tt, development run of commit 2223f65 (the CI run's tt holds 11 cycles and prints none) |
-| S | jitter_stretch | ≤ 11 ps rms | 13.46 ps at ss_hot | not met (stretch, gates nothing; listed in pending): the ring's noise at ss_hot on the new bias | model bench, CI run |
-| — | loop_lock_tt | ≤ 15 µs | — (11 cycles held, 12 asked) | not met (pending, attempts B1–B3) | loop bench, tt, CI run |
-| — | loop_lock | ≤ 15 µs | — / 0.15 / 0.12 µs (held 11 / 12 / 15 cycles) | not met at tt (pending) | loop bench, CI run |
+| 6 | ref_spur | ≤ −35 dBc | — / — / −52.5 dBc | not met at tt and ss_hot: read over the held cycles, and those runs hold 11 (pending) | loop bench, CI run |
+| 7 | power | ≤ 9 mW | — (the logic 2.79 mW by report_power with 14 clock gates; the transistors 5.95 mW in run B1) | not met: the CI run's tt holds 11 cycles and prints no figure (pending, R35) | make power, development run of commit 29486b1; loop bench, tt, development run of commit 2223f65 |
+| S | jitter_stretch | ≤ 11 ps rms | 9.63 ps at ss_hot | met (stretch, gates nothing) | model bench, CI run |
+| — | loop_lock_tt | ≤ 15 µs | — (11 cycles held, 12 asked) | not met (pending, attempts B1–B4) | loop bench, tt, CI run |
+| — | loop_lock | ≤ 15 µs | — / — / 0.13 µs (held 11 / 11 / 14 cycles) | not met at tt and ss_hot (pending) | loop bench, CI run |
 | — | loop_cycles | 0 | 0 / 0 / 0 | met | loop bench, CI run |
 | — | loop_cycles_run | ≥ 10 | 31 / 31 / 31 counted | met | loop bench, CI run |
-| — | model_agreement | ≤ 20 % | 21.7 / 27.6 / 17.9 % | not met at tt and ss_hot (pending) | loop bench with the loop model, CI run |
+| — | model_agreement | ≤ 20 % | 28.5 / 20.6 / 15.9 % | not met at tt and ss_hot (pending) | loop bench with the loop model, CI run |
 | — | logic_bench | 0 failures | 0 failures (4 listed misses: R1's 100 ps bound) | met | rtl bench, CI run |
 | — | logic_setup, logic_hold, logic_drc, logic_lvs | ≥ 0 ns, 0 | — | not built: the logic's OpenROAD flow | — |
 | — | review_case1, review_case3 (project) | 0 failures | 0 of 16, 0 of 8 | met | rtl bench, CI run |
 | — | review_case2, review_r6, review_r20 (project) | 0 failures | 0 of 4, 0 of 6, 0 of 2 | met | rtl bench, CI run |
 | — | review_r37, review_r38 (project) | 0 failures | 0 of 6, 0 of 21 | met | rtl bench, CI run |
 | — | logic_loss, logic_band_min, logic_fcw_port, logic_fcw_change, logic_cal_fail (project) | 0 failures | 0 each | met | rtl bench, CI run |
-| — | logic_band_step (project) | 0 failures | 0 of 3 (one band step in TRACK, FINE down 90 codes on the band's edge, 0.087 UI) | met | rtl bench, `signoff sim`, commit 4110652 |
+| — | logic_band_step (project) | 0 failures | 0 of 3 (one band step in TRACK, FINE down 90 codes on the band's edge) | met | rtl bench, CI run |
 | — | logic_reset (project) | 0 unknown outputs | 0 of 202 checks | met | reset test (Icarus), CI run |
 | — | gain_cal_bench (project) | 0 failures | 0 of 182 | met | gaincal bench, CI run |
 | — | refwatch_bench (project) | 0 failures | 0 / 0 / 0 | met on the schematic | refwatch bench, CI run |
-| — | dco_creep (project) | ±0.1 MHz | −0.012 / +0.010 / +0.057 MHz over 450 ns at a held code (the larger of node B started high and low) | met on the schematic | dco bench, CI run |
-| — | dco_band_memory (project) | ±0.1 MHz | −0.068 / −0.015 / −0.068 MHz (from the band above less from below, 40 ns after; −0.166 at ff, 125 °C, pending band_memory_hot) | met on the schematic (VBP's capacitor 14.4 pF) | dco bench, CI run |
-| — | dco_temp_drift (project) | ≤ 2.5 % | 0.74 / 2.47 / 8.27 % (the 800 MHz band at FINE 128 over −40, 27, 125 °C) | not met at ff_cold (pending): the ring's coefficient follows the band | dco bench, CI run |
-| — | loop_drift (project) | ±0.002 UI a cycle | −0.0003 / +0.0008 / −0.0014 | met | loop bench, CI run |
+| — | dco_creep (project) | ±0.1 MHz | −0.053 / +0.032 / +0.038 MHz over 450 ns at a held code (the larger of node B started high and low) | met on the schematic | dco bench, CI run |
+| — | dco_band_memory (project) | ±0.1 MHz | −0.047 / −0.086 / −0.173 MHz (from the band above less from below, 40 ns after) | not met at ff_cold (pending): ff_cold's band moved from 11 to 12 with the new fine array, and the bias's kick is larger there | dco bench, CI run |
+| — | dco_temp_drift (project) | ≤ 2.5 % | 0.80 / 1.51 / 8.86 % (the 800 MHz band at FINE 128 over −40, 27, 125 °C) | not met at ff_cold (pending, three attempts): the ring's coefficient follows the band | dco bench, CI run |
+| — | loop_drift (project) | ±0.002 UI a cycle | +0.0014 / −0.0004 / −0.0007 | met | loop bench, CI run |
 | — | loop_preset_check (project) | 1 | 1 (the copy 0.5 MHz off drifts +0.0040 UI a cycle) | met | loop bench, tt, CI run |
-| — | loop_window_shift (project) | ±0.1 MHz | −0.111 / −0.141 / −0.154 MHz | not met (pending) | loop bench, CI run |
-| — | loop_first_cycles (project) | ±0.1 MHz | −0.030 / +0.194 / +0.012 MHz | not met at ss_hot (pending) | loop bench, CI run |
-| — | review_case5 (project) | ≥ 20 % | 57.2 / 73.0 / 55.9 % (the model at twice the bandwidth against the model) | met | loop bench with the loop model, CI run |
-| — | model_budget_agree (project) | ≤ 25 % | 6.7 / 11.8 / 13.6 % (budget 7.96 / 11.86 / 7.26 ps against the model's 7.46 / 13.46 / 6.39) | met (model) | model bench, FCW 8, CI run |
-| — | review_r10 (project) | ≤ 11 ps rms | 13.46 ps at ss_hot, the worst of the lock code's fractions 0..7/8 | not met: the ring's noise at ss_hot on the new bias (pending) | model bench, CI run |
-| — | model_ramp_locked (project) | 1 | 1 / 1 / 1 | met (model): band steps and gain tracking in TRACK (R36) | model bench, FCW 8, development runs of commit fc0968c (`signoff sim`, seed 1) |
-| — | model_ramp_phase (project) | ≤ 0.25 UI | 0.104 / 0.141 / 0.158 UI | met (model) | model bench, FCW 8, as above |
-| — | model_ramp_bw_lo (project) | 1.2–1.9 MHz | 1.442 / 1.394 / 1.637 MHz | met (model): gains from TRACK's probes | model bench, FCW 8, as above |
-| — | model_ramp_bw_hi (project) | 1.2–1.9 MHz | 1.586 / 1.309 / 1.556 MHz | met (model); ss_hot read 1.191–1.309 over seeds 1–3 (doc/failures.md) | model bench, FCW 8, as above |
+| — | loop_window_shift (project) | ±0.1 MHz | −0.174 / −0.100 / −0.210 MHz | not met (pending) | loop bench, CI run |
+| — | loop_first_cycles (project) | ±0.1 MHz | +0.005 / +0.044 / +0.099 MHz | met | loop bench, CI run |
+| — | review_case5 (project) | ≥ 20 % | 88.7 / 69.0 / 61.3 % (the model at twice the bandwidth against the model) | met | loop bench with the loop model, CI run |
+| — | model_budget_agree (project) | ≤ 25 % | 7.7 / 6.2 / 24.2 % (budget 8.17 / 10.23 / 7.91 ps against the model's 7.58 / 9.63 / 6.37) | met (model) | model bench, FCW 8, CI run |
+| — | review_r10 (project) | ≤ 11 ps rms | 10.56 ps at ss_hot, the worst of the lock code's fractions 0..7/8 | met (model) | model bench, CI run |
+| — | model_ramp_locked (project) | 1 | 0 / 1 / 1 | not met at tt (pending): the cold ramp outran the band step at −39.95 °C | model bench, FCW 8, CI run |
+| — | model_ramp_phase (project) | ≤ 0.25 UI | 21.3 / 0.105 / 0.191 UI | not met at tt (pending, the band search after the loss) | model bench, FCW 8, CI run |
+| — | model_ramp_bw_lo (project) | 1.2–1.9 MHz | 1.143 / 1.497 / 1.510 MHz | not met at tt (pending, the gains of the relock) | model bench, FCW 8, CI run |
+| — | model_ramp_bw_hi (project) | 1.2–1.9 MHz | 1.660 / 1.444 / 1.206 MHz | met (model) | model bench, FCW 8, CI run |
 | — | loop_cycles_total (project) | ≤ 360 | 356 DCO cycles a corner | met | loop bench, CI run |
 
 The loop bench (benches/loop) measures the blocks at the corner first: the TDC's code sweep gives
@@ -128,12 +128,13 @@ over the held cycles, less the deck's stand-in for the logic's supply charge, an
 from OpenSTA's report_power on its synthesised netlist with the run's toggle rates (`make power`).
 
 Since the band units hold no charge (R33) the ring is flat at a held code, and the loop holds lock
-after the step at ss_hot and ff_cold (12 and 15 cycles held, 12 asked; CI run on the new bias); at
-tt it holds 11 (11 in B2 too, three cycles one TDC level outside 1/16 UI). The earlier creep was the band
+after the step at ff_cold (14 cycles held, 12 asked, CI run); tt and ss_hot hold 11 (ss_hot held 12
+on the earlier fine array; at ss_hot the phase error now sits on one TDC level for five cycles after
+the step's second edge). The earlier creep was the band
 bank, and their logic ran on the RTL's default gains and tt's TDC figures at every corner, because
 Icarus ignored the bench's instance parameters (doc/failures.md): the model, which ran the
 calibrated gains, disagreed by 30-155 %. With the logic's parameters reaching it the model agrees
-within 21.7 / 27.6 / 17.9 % (CI run). The lock transient of the tt run is
+within 28.5 / 20.6 / 15.9 % (CI run). The lock transient of the tt run is
 doc/plots/lock_transient_tt_fcw8.png, drawn by benches/loop/plot_lock.py from the monitor log of
 the tt run of commit 9a2e021 (`signoff sim` of the loop bench, the old bias). The behavioural loop's
 lock from reset is
@@ -155,18 +156,18 @@ and again with the lock code's fraction moved by 1/8 to 7/8 of an LSB). Last, mo
 the phase noise by source through the loop's z-domain transfer with the calibrated gains and the
 pull curve's worst slope. Its figures, and the jitter, are estimates from simulated sensitivities:
 ngspice's devices are silent in transient. The jitter is on the schematic until the DCO is drawn.
-In the CI run of commit 31c3dab, on the old bias, every model row was met (1.31-1.67 MHz, at most
-1.82 dB, 7.38 ps at ss_hot). On the new bias (CI run) tt and ff_cold read 1.47-1.60 MHz and at most
-1.49 dB, lock from reset takes 6.7-7.6 µs, and ss_hot reads 13.46 ps (the budget 11.86 ps, its DCO
-share 11.7 ps, 12% apart) with 1.15-1.25 MHz and up to 3.65 dB (P19). The phase noise by source at ss_hot is doc/plots/phase_noise_ss_hot_fcw8.png
+On the new bias and the fine array of one varactor length (CI run) the loop reads 1.40-1.63 MHz and
+at most 1.69 dB over the corners and FCW 6-8, lock from reset takes 6.7-7.5 µs, and ss_hot reads
+9.63 ps of jitter (the budget 10.23 ps); on the earlier fine array ss_hot read 13.46 ps, 1.15-1.25
+MHz and up to 3.65 dB (P19). The phase noise by source at ss_hot is doc/plots/phase_noise_ss_hot_fcw8.png
 (`make model`, commit 1053ddf, the old band bank). Each call costs 2.4-3.3 minutes of measurement (8.2 at ff_cold, FCW 8, where the noise
 deck's operating points need gmin stepping), and the three FCW runs of a corner run side by side.
 
 At FCW 8 the model bench also reads the lock band at FINE 128 in held-code decks at the corner, at
 a second temperature 10 °C toward the middle of the range, at VDDA ±1% and at −40 and 125 °C,
 each with the bias's operating point found and held at that point (FINE 96 and 160 give the LSB at
-the corner and the ends). On the new bias the local slope 10 °C toward mid-range reads −44 / +645 /
-−677 ppm/K and the VDDA sensitivity 841 / 1131 / 565 ppm/mV at tt / ss_hot / ff_cold (CI run; on the
+the corner and the ends). On the new bias the local slope 10 °C toward mid-range reads −133 / +435 /
+−717 ppm/K and the VDDA sensitivity 823 / 1098 / 558 ppm/mV at tt / ss_hot / ff_cold (CI run; on the
 old bias 2998 / 2100 ppm/K at tt / ss_hot). The ring is not linear in temperature (on the old bias a
 linear form from the 10 °C read missed the ends by 2-4.5%, and the LSB moved 7-22% beyond the ring's
 speed there), so the model's DCO scales
@@ -257,7 +258,7 @@ schematic, in development runs unless a row names its run:
 
 | block | figure (tt / ss_hot / ff_cold) | bench |
 |---|---|---|
-| dco | on the new bias: fmin 0.562 / 0.529 / 0.588 GHz, fmax 0.889 / 0.912 / 0.858 GHz, overlap 36.5 / 52.2 / 32.7 MHz, top code 1.303 / 1.083 / 1.616 GHz, bottom code 0.437 / 0.337 / 0.588 GHz, DNL 0.96 / 3.25 / 2.06 LSB, DCO power 1.91 / 1.64 / 2.19 mW; at ss, −40 °C the top code is 1.040 GHz and fmax 0.848 GHz, at ff, 125 °C fmin 0.519 GHz; band 20 at FINE 128 runs at 818.7 / 809.1 / 821.2 MHz at −40 / 27 / 125 °C at tt (±0.74%); creep +0.012 / +0.010 / +0.072 MHz over 450 ns, band memory −0.075 / −0.015 / +0.011 MHz (−0.133 at ff, 125 °C) (development runs of commit 020c049; the CI run's figures are in the results) | dco (with its real loads) |
+| dco | on the new bias and the fine array of one varactor length: fmin 0.559 / 0.542 / 0.573 GHz, fmax 0.887 / 0.902 / 0.880 GHz, overlap 39.6 / 59.3 / 33.6 MHz (CI run); top code 1.245 / 1.033 / 1.544 GHz, fine DNL 0.370 / 0.345 / 0.386 LSB (0.643 at ss, −40 °C), DCO power 2.18 mW at ff_cold (development runs of commits a45eaa1 and 29486b1); at ss, −40 °C fmax 0.853 GHz, at ff, 125 °C fmin 0.512 GHz (CI run); the 800 MHz band at FINE 128 drifts 0.80 / 1.51 / 8.86 % over −40 to 125 °C (CI run) | dco (with its real loads) |
 | bias | a threshold-referenced core (M1's VGS in weak inversion over a high_po resistor): reference 8.49 / 5.97 / 10.99 µA (8.55 at ss, −40 °C), 0.115 / 0.077 / 0.157 mW, one operating point; the N tails' current falls 430 / 361 / 261 µA at −40 / 27 / 125 °C at tt as the ring at a fixed current speeds up; settles to 1% in 0.19 / 0.26 / 0.14 µs from EN (0.28 at ss, −40 °C), and the 1 V/µs and 1 V/ns supply ramps and the second-point run reach the point at every corner, with the ring as load too (development runs of commit 020c049); a start from EN leaves VBN 1.0-1.1 mV high, decaying at 16 µs (pending bias_filter) | bias (run.sh) |
 | predictor | worst FREFD-to-BIN 0.62 / 1.11 / 0.48 ns for FREF on a sixth boundary (0.375 ns asked), after the sense stage's keepers | predictor (pred_boundary) |
 | retimer | 96 boundary cases a corner with BIN up to FREFD + 1 ns: one CKR an edge, BINL right; CKR lags FREFD 1.31-2.32 / 1.43-2.44 / 1.23-2.23 T_V at 0.8 GHz | retimer |
