@@ -584,8 +584,10 @@ bench at the corner named.
        CI run of commit 5e8b5ab at tt / ss_hot / ff_cold / ss, −40 °C / ff, 125 °C): creep −0.012 /
        +0.010 / +0.057 / +0.027 / +0.010 MHz, band memory −0.068 / −0.015 / −0.068 / +0.065 /
        −0.166 MHz, met at the three corners; the fast-and-hot crossing is over 0.1 (pending:
-       band_memory_hot). In the loop deck an off unit's inner node moves ≤ 0.5 mV over the run
-       (plate_move_mv).
+       band_memory_hot). On the fine array of one varactor length (CI run of commit c24ee8c): creep
+       −0.053 / +0.032 / +0.038 MHz, band memory −0.047 / −0.086 / −0.173 MHz at tt / ss_hot /
+       ff_cold, ff_cold's 800 MHz band now 12 (pending: dco_band_memory). In the loop deck an off
+       unit's inner node moves ≤ 1.6 mV over the run (plate_move_mv).
    * - R34
      - The logic registers RV on the CKR edge at which the counter moves it.
      - high
@@ -629,7 +631,11 @@ bench at the corner named.
        ``signoff sim`` of the model bench, commit fc0968c, tt / ss_hot / ff_cold: LOCKED held,
        |phi_E| max 0.104 / 0.141 / 0.158 UI, bandwidth 1.442 / 1.394 / 1.637 MHz cold and
        1.586 / 1.309 / 1.556 MHz hot: met (ss_hot's hot end read 1.191-1.309 MHz over seeds
-       1-3, doc/failures.md). The model bench's band step cases (printed figures, commit
+       1-3, doc/failures.md). On the fine array of one varactor length (CI run of commit c24ee8c) ss_hot
+       and ff_cold still hold LOCKED (0.105 / 0.191 UI, 1.497 / 1.510 MHz cold, 1.444 / 1.206 MHz
+       hot), but tt's cold ramp lost it at −39.95 °C with FINE at 7 after two band steps, the third
+       still being measured (pending: model_ramp_locked, model_ramp_phase, model_ramp_bw_lo). The
+       model bench's band step cases (printed figures, commit
        f7c9c7f's testbench, tt / ss_hot / ff_cold plants): 0.078 / 0.100 / 0.057 UI for a step
        of the right size, 0.19 / 0.23 / 0.20 UI at +1 MHz and 0.16 / 0.18 / 0.15 UI at -1 MHz,
        LOSS at +-2 MHz and for BAND a cycle apart from FINE in most cases. rtl bench T18, commit
