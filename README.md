@@ -47,13 +47,13 @@ figures come from the loop model on the blocks measured at each corner, and its 
 noise are estimates from simulated sensitivities on the schematic until the DCO is drawn. Rows not
 met are listed, with their reasons, in `signoff/pending`, which CI prints; the review findings and
 their tests are in `doc/design_review.rst`, the design failures in `doc/failures.md`. The CI run
-below is `.ci/run` on a clean clone of commit 9194952 with an empty HOME (exit 0, SIGNOFF OPEN:
-spec 45 of 65 items, the faults 3 of 3; 38 minutes 56 seconds on 8 cores, 191 core-minutes); the
-last, on commit 13e93c0 (the tests' shared runner), read SIGNOFF OPEN, 45 of 65, faults 3 of 3, in
-41 minutes 13 seconds and 182 core-minutes. Its
-figures are the same, to the last digit, as those of the CI run of commit 5e8b5ab (39 minutes
-52 seconds), which has the same blocks and benches and failed only on dco_temp_drift, a new row not
-yet listed in `signoff/pending` then; the tables name that run as "CI run".
+below is `.ci/run` on a clean clone of commit f1ce2da with an empty HOME (exit 0, SIGNOFF OPEN:
+spec 51 of 67 items, the faults 3 of 3; 39 minutes 33 seconds on 8 cores, 190 core-minutes); the
+tables name it "CI run". Its figures are the same, to the last digit, as those of the CI run of
+commit c24ee8c (the same blocks, logic and benches), which failed only because the patch of the
+fault eps_wrap_unagreed no longer applied to the restructured phase detector and the model's ramp
+rows at tt were not yet listed in `signoff/pending`. Later commits change documents and pending
+reasons only.
 
 | # | row (signoff) | limit | figure (tt / ss_hot / ff_cold) | status | run |
 |---|---|---|---|---|---|
