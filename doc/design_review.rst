@@ -697,8 +697,9 @@ bench at the corner named.
        FCW 6 / 7, and the fine DNL is 0.370 / 0.345 / 0.386 LSB at tt / ss_hot / ff_cold.
      - model bench, development runs of commit a45eaa1: 1.397 / 1.569 MHz and 1.60 / 1.69 dB at
        ss_hot, FCW 6 / 7 (3.16 / 3.65 dB on commit b835e6b), 1.509 MHz and 1.42 dB at tt, FCW 8,
-       1.514-1.63 MHz and at most 1.48 dB at ff_cold, FCW 6-8;
-       dco bench at every corner (doc/failures.md)
+       1.514-1.63 MHz and at most 1.48 dB at ff_cold, FCW 6-8; the CI run of commit f1ce2da
+       repeats these (1.397-1.630 MHz, at most 1.687 dB over the corners and FCW 6-8, jitter 9.63
+       ps at ss_hot): met; dco bench at every corner (doc/failures.md)
    * - P20
      - The loop bench's tuning guessed the band from a period linear in the band code and, on the
        new bias at ss_hot, preset FINE 16.9 of band 26: the run drifted and held no cycle.
