@@ -15,7 +15,7 @@
 #                   the committed log of the tt loop run in tests/cases)
 #   make model      the model bench at ss_hot, FCW 8 (blocks measured, loop model, budget) and the
 #                   phase-noise-by-source PNG; CORNER=tt FCW=6 for another
-#   make measure    tests of the benches' own measurements (loop bench, power, drift and ramp)
+#   make measure    tests of the benches' own measurements (loop bench, power, drift and ramp, TDC)
 #   make signoff    signoff run signoff/adpll.toml (the project's sign-off)
 #   make test       what CI runs: netlists, the logic's bench, the measurement tests, then the sign-off
 SHELL       := /bin/bash
@@ -100,6 +100,7 @@ measure:
 	$(PYTHON) tests/loop_measure.py
 	$(PYTHON) tests/power_measure.py
 	$(PYTHON) tests/model_ramp.py
+	$(PYTHON) tests/tdc_measure.py
 
 signoff: cells
 	signoff run signoff/adpll.toml

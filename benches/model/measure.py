@@ -537,6 +537,225 @@ def measure_delays(header, netlist, corner, fcw, out_dir, slots=1):
     return delays.result()
 
 
+# ---------------------------------------------------------------- TDC
+
+# The sweep: FREF edges from TDC_Y0 after a P0 rise, TDC_GRID later each sample, two ring periods
+# apart. It spans the first threshold and about twenty taps at every corner; the taps beyond it
+# are placed from their crossings like the taps of their class.
+TDC_Y0 = -180e-12
+TDC_GRID = 10e-12
+TDC_COUNT = 56
+T_TDC_PAUSE = 16e-9             # the bias hold has decayed and the ring runs at its code
+TDC_READ = 0.8                  # codes read this many ring periods after FREFD's rise (FREFD is high one period)
+TDC_NODES = ([f"xtdc.a{k}" for k in range(17)] + [f"xtdc.b{k}" for k in range(18)])
+TDC_CLASSES = 4                 # FA and FB of an even and of an odd stage
+
+
+def tdc_pair(k):
+    """The nodes that tap k's sense stage compares, (D, DB): FA_i (tap 2i) compares stage i of the
+    two lines, FB_i (tap 2i+1) stages i and i+1 of one line; D rises with CKVP's rising edge."""
+    i = k // 2
+    line, other = ("a", "b") if i % 2 == 0 else ("b", "a")
+    if k % 2 == 0:
+        return f"xtdc.{line}{i}", f"xtdc.{other}{i}"
+    return f"xtdc.{line}{i}", f"xtdc.{line}{i + 1}"
+
+
+def tdc_deck(c, band, period):
+    saves = (["v(P0)", "v(CKVP)", "v(FREFD)", "v(BIN0)", "v(BIN1)", "v(BIN2)"]
+             + [f"v(THERM{k})" for k in range(32)] + [f"v({n})" for n in TDC_NODES])
+    tstop = T_TDC_PAUSE + 2e-9 + 2 * TDC_COUNT * (2 * period + TDC_GRID)    # the run stops after the last read
+    segs = [dict(band=band, fine=128, dither=0, dur=tstop)]
+    place(segs)
+    return fill("tdc_code.spice", {
+        "HEADER": c["header"], "NETLIST": c["netlist"], "SUPPLY": loop.supply_text(), "DCO": c["dco_body"],
+        "SOURCES": code_sources(segs, c["vdd"]), "SAVES": " ".join(saves), "PLATES": " ".join(PLATES),
+        "TPAUSE": f"{T_TDC_PAUSE:.6e}", "TSTOP": f"{tstop:.6e}", "PYTHON": sys.executable,
+        "PLACE": str(HERE / "tdc_place.py"), "VDD": f"{c['vdd']:.6g}", "Y0": f"{TDC_Y0:.6e}",
+        "GRID": f"{TDC_GRID:.6e}", "COUNT": str(TDC_COUNT)}), saves
+
+
+# Every band unit's inner node behind its switch, on each ring node (R33): saved, as in every deck
+# that reads the ring's period.
+PLATES = [f"v(xb{bit}{node}.x)" for bit in range(5) for node in "abc"]
+
+
+def first_cross(t, d, after):
+    """The first time after `after` at which d turns positive."""
+    i = np.nonzero((t[:-1] >= after) & (d[:-1] < 0) & (d[1:] >= 0))[0]
+    if not len(i):
+        return None
+    j = i[0]
+    return t[j] - d[j] * (t[j + 1] - t[j]) / (d[j + 1] - d[j])
+
+
+def tdc_analysis(t, w, vdd):
+    """Thresholds of the 32 taps and the sampler's boundary, in FREFD - CKVP (s).
+
+    Each sample is one FREFD rise: its delay y after the CKVP rise that the line carries, THERM and
+    the sampler's BIN, read TDC_READ periods later, and for each tap the time z from FREFD's rise to
+    the instant its D passes DB on that edge. The sense clock's current slows the line's later
+    stages by up to ~25 ps when FREFD fires during an edge, so z is read on each sample's own edge.
+    Tap k reads 1 when z < d_k, d_k being its sense stage's delay from FREFD to the instant it
+    resolves; d depends on the pair's common mode, so it is taken as shared by a class of taps
+    (k mod 4) and placed in the middle of what every sample of the class allows. A tap's threshold
+    is where z - d changes sign between the two samples about its step of THERM. Taps past the
+    sweep follow the highest swept tap of their class by their crossings' spacing on the last
+    sample's edge."""
+    p0, ckvp, frefd = w["v(P0)"], w["v(CKVP)"], w["v(FREFD)"]
+    period = float(np.median(np.diff(cross(t, p0, vdd / 2))))
+    ck = cross(t, ckvp, vdd / 2)
+    fr = cross(t, frefd, vdd / 2)
+    fr = fr[fr + TDC_READ * period < t[-1]]
+    centre = TDC_Y0 + (TDC_COUNT - 1) * TDC_GRID / 2
+    diffs = [w[f"v({tdc_pair(k)[0]})"] - w[f"v({tdc_pair(k)[1]})"] for k in range(32)]
+    samples = []
+    for tf in fr:
+        c = ck[np.argmin(np.abs(tf - ck - centre))]
+        if abs(tf - c - centre) > period / 2:
+            continue
+        i = np.searchsorted(t, tf + TDC_READ * period)
+        bits = np.array([w[f"v(THERM{k})"][i] for k in range(32)])
+        code = 0
+        while code < 32 and bits[code] > vdd / 2:
+            code += 1
+        bv = [w[f"v(BIN{j})"][i] for j in range(3)]
+        binv = sum((x > vdd / 2) << j for j, x in enumerate(bv)) if all(
+            x < 0.2 * vdd or x > 0.8 * vdd for x in bv) else None
+        z = np.array([np.nan if x is None else x - tf for x in
+                      (first_cross(t, diffs[k], c - 50e-12) for k in range(32))])
+        samples.append(dict(y=tf - c, bits=bits > vdd / 2, code=code, z=z, bin=binv,
+                            bubbles=int(np.sum(bits[code:] > vdd / 2)),
+                            undefined=int(np.sum((bits > 0.2 * vdd) & (bits < 0.8 * vdd)))))
+    if len(samples) < TDC_COUNT - 2:
+        fail(f"tdc: {len(samples)} samples read, {TDC_COUNT} placed")
+    samples.sort(key=lambda s: s["y"])
+    y = np.array([s["y"] for s in samples])
+    bits = np.array([s["bits"] for s in samples])
+    z = np.array([s["z"] for s in samples])
+    if samples[0]["code"] > 0:
+        fail(f"tdc: the sweep starts past the first threshold (code {samples[0]['code']} at {y[0] * 1e12:.1f} ps)")
+    if np.isnan(z).any():
+        fail(f"tdc: {int(np.isnan(z).sum())} crossings not found after the sampled CKVP rises")
+
+    # each tap's step: the last sample reading 0 before the first reading 1
+    step_at = np.full(32, -1)
+    for k in range(32):
+        ones = np.nonzero(bits[:, k])[0]
+        if len(ones) and ones[0] > 0 and not bits[ones[0] - 1, k]:
+            step_at[k] = ones[0]
+    swept = step_at > 0
+    if not swept[0]:
+        fail("tdc: the first tap does not step within the sweep")
+
+    # the sense stages' delays by class
+    sense, conflicts = [], 0
+    for cls in range(TDC_CLASSES):
+        ks = [k for k in range(cls, 32, TDC_CLASSES) if swept[k]]
+        if len(ks) < 2:
+            fail(f"tdc: {len(ks)} taps of class {cls} step within the sweep")
+        low = max(np.max(z[bits[:, k], k]) for k in ks)
+        high = min(np.min(z[~bits[:, k], k]) for k in ks)
+        d = (low + high) / 2
+        conflicts += sum(np.sum(z[bits[:, k], k] > d) + np.sum(z[~bits[:, k], k] < d) for k in ks)
+        sense.append(d)
+
+    # thresholds
+    taps = np.full(32, np.nan)
+    for k in np.nonzero(swept)[0]:
+        n = step_at[k]
+        d = sense[k % TDC_CLASSES]
+        z0, z1 = z[n - 1, k] - d, z[n, k] - d
+        frac = z0 / (z0 - z1) if z0 > 0 > z1 else (0.0 if z0 <= 0 else 1.0)
+        taps[k] = y[n - 1] + frac * (y[n] - y[n - 1])
+    last = z[-1] + y[-1]
+    for k in np.nonzero(~swept)[0]:
+        ref = max(j for j in range(k % TDC_CLASSES, k, TDC_CLASSES) if swept[j]) if any(
+            swept[j] for j in range(k % TDC_CLASSES, k, TDC_CLASSES)) else None
+        if ref is None:
+            fail(f"tdc: tap {k} has no swept tap of its class before it")
+        taps[k] = taps[ref] + last[k] - last[ref]
+    for k in range(1, 32):
+        # a code that is never read: its two taps share a threshold
+        taps[k] = max(taps[k], taps[k - 1] + 0.05e-12)
+
+    # the sampler's boundary of sixth 0: BIN 5 below, 0 above
+    zero = [s["y"] for s in samples if s["bin"] == 0]
+    if not zero:
+        fail("tdc: the sampler never read sixth 0")
+    five = [s["y"] for s in samples if s["bin"] == 5 and s["y"] < min(zero)]
+    if not five:
+        fail("tdc: the sampler never read sixth 5 before sixth 0")
+    boundary = (max(five) + min(zero)) / 2
+    after = [s for s in samples if s["y"] > boundary]
+    codes = [s["code"] for s in samples]
+    nonmono = int(sum(c1 < c0 for c0, c1 in zip(codes, codes[1:]) if c1 > 0))
+    return {"taps": taps, "boundary": boundary, "period": period, "sense": sense,
+            "swept": int(swept.sum()), "conflicts": int(conflicts), "samples": len(samples),
+            "nonmono": nonmono, "bubbles": int(sum(s["bubbles"] > 0 for s in samples)),
+            "undefined": int(sum(s["undefined"] > 0 for s in samples)),
+            "code_boundary": after[0]["code"] if after else -1}
+
+
+def tdc_summary(a):
+    """The model's TDC (taps, step, offset in the sampler's frame) and the figures.
+
+    The model's sampler and TDC both read the ring's own phase, so the taps are given from the
+    sampler's boundary: tap k reads 1 once FREF is later than TAP_PS[k] - OFFSET_PS after the SEL
+    edge as the sampler sees it. OFFSET_PS puts TAP_PS[k] about (k + 1) steps from zero. The logic's
+    TDC_OFS is the first tap's place before that boundary, in taps."""
+    taps = a["taps"] - a["boundary"]
+    step = float((taps[-1] - taps[0]) / 31)
+    k = np.arange(1, 33)
+    offset = float(np.mean(k * step - taps))
+    widths = np.diff(taps) / step
+    figs = {"tdc_step_ps": step * 1e12, "tdc_ofs_taps": -taps[0] / step,
+            "tdc_offset_ps": offset * 1e12, "tdc_dnl_max_lsb": float(np.max(np.abs(widths - 1))),
+            "tdc_dnl_rms_lsb": float(np.sqrt(np.mean((widths - 1) ** 2))),
+            "tdc_boundary_ps": a["boundary"] * 1e12, "tdc_code_boundary": a["code_boundary"],
+            "tdc_period_ps": a["period"] * 1e12, "tdc_samples": a["samples"], "tdc_swept": a["swept"],
+            "tdc_class_conflicts": a["conflicts"], "tdc_nonmono": a["nonmono"],
+            "tdc_bubbles": a["bubbles"], "tdc_undefined": a["undefined"]}
+    for cls, d in enumerate(a["sense"]):
+        figs[f"tdc_sense_{cls}_ps"] = d * 1e12
+    params = {"taps": 32, "step_ps": step * 1e12, "offset_ps": offset * 1e12,
+              "tap_ps": [round(float(x + offset) * 1e12, 3) for x in taps]}
+    return {"params": params, "figs": figs, "widths": widths}
+
+
+def tdc_job(c, plan, take):
+    """The TDC deck at the band and ring period (an estimate, for the run's length) that plan()
+    gives when it starts; take() gets tdc_summary()'s result."""
+    state = {}
+
+    def make():
+        text, state["saves"] = tdc_deck(c, *plan())
+        return text
+
+    def done(run_dir, log):
+        saves = state["saves"]
+        t, waves = read_wave(run_dir / "wave.txt", len(saves))
+        read_wave(run_dir / "plates.txt", len(PLATES))
+        take(tdc_summary(tdc_analysis(t, dict(zip(saves, waves)), c["vdd"])))
+    return make, done
+
+
+def measure_tdc(header, netlist, corner, fcw, out_dir):
+    """The loop bench's TDC at one corner and FCW, from the model bench's own deck, at the band
+    nearest FCW x F_REF by the guess, in out_dir: tdc_summary()'s result."""
+    if corner not in CORNER_NAMES:
+        fail(f"no corner {corner}")
+    out = pathlib.Path(out_dir).resolve()
+    out.mkdir(parents=True, exist_ok=True)
+    c = deck_context(header, netlist, out)
+    band = int(np.argmin([abs(1 / period_guess(b) - fcw * F_REF) for b in range(32)]))
+    result = {}
+    jobs = Jobs(out, 1)
+    jobs.add("tdc", [], *tdc_job(c, lambda: (band, period_guess(band)), result.update))
+    jobs.run()
+    return result
+
+
 # ---------------------------------------------------------------- the corner
 
 class Measure:
@@ -703,41 +922,11 @@ class Measure:
     # ------------------------------------------------------------ TDC
 
     def tdc_job(self):
-        def make():
-            return fill("tdc_code.spice", {"HEADER": self.c["header"], "NETLIST": self.c["netlist"]})
+        return tdc_job(self.c, lambda: (self.band, 1 / self.table[self.band]), self.result_tdc)
 
-        def done(run_dir, log):
-            if log_figure(log, "nonmono") != 0 or log_figure(log, "undefined_sweep") != 0:
-                fail("the TDC's code sweep is not monotonic or has undefined taps")
-            rows = re.findall(r"^tap (\d+) (\S+) (\S+)", log, re.M)
-            if len(rows) != 32 or [int(r[0]) for r in rows] != list(range(32)):
-                fail(f"the TDC deck printed {len(rows)} taps, not 32")
-            sp = np.array([float(r[1]) for r in rows])
-            tau = np.array([float(r[2]) for r in rows])
-            self.tdc = {"step": log_figure(log, "step_ps"), "deck_offset": log_figure(log, "offset_ps"),
-                        "sweep_step": log_figure(log, "step_sweep_ps"), "sp": sp, "tau": tau,
-                        "cycles": log_figure(log, "sweep_cycles")}
-        return make, done
-
-    def tdc_results(self):
-        """Thresholds in t_FREFD - t_CKVP from the line's crossing points (sp, to a fraction of a ps)
-        placed by the code sweep (tau, on a 10 ps grid, averaged over the taps), in the interface's
-        form. The offset stays in the sampler's frame: the sampler's clock is matched to CKVP by its
-        replica (the predictor bench puts the two within 8-11 ps), and the model's sampler reads
-        the ring's own phase, so the mux's delay is left out of it."""
-        d = self.tdc
-        rel = d["sp"] - d["sp"][0]
-        theta = np.mean(d["tau"] - rel) + rel
-        step = d["step"]
-        k = np.arange(1, 33)
-        offset = float(np.mean(k * step - theta))
-        taps = theta + offset
-        self.tdc_params = {"taps": 32, "step_ps": step, "offset_ps": offset,
-                           "tap_ps": [round(float(x), 3) for x in taps]}
-        self.figs.update({"tdc_step_ps": step, "tdc_offset_ps": offset,
-                          "tdc_deck_offset_ps": d["deck_offset"], "tdc_sweep_step_ps": d["sweep_step"],
-                          "tdc_sweep_cycles": d["cycles"],
-                          "tdc_tap_dev_ps": float(np.max(np.abs(taps - k * step)))})
+    def result_tdc(self, tdc):
+        self.tdc_params = tdc["params"]
+        self.figs.update(tdc["figs"])
 
 
     # ------------------------------------------------------------ ISF
@@ -983,7 +1172,8 @@ class Measure:
             if not hasattr(self, "band"):
                 self.band = self.lock_band()
         jobs.add("bands", [], *self.band_job())
-        jobs.add("tdc", [], *self.tdc_job())
+        make, done = self.tdc_job()
+        jobs.add("tdc", ["bands"], (lambda m=make: (after_bands(), m())[1]), done)
         for name in ("fine_lock", "fine_sides"):
             make, done = self.fine_job(name.split("_")[1])
             jobs.add(name, ["bands"], (lambda m=make: (after_bands(), m())[1]), done)
@@ -1003,7 +1193,6 @@ class Measure:
         jobs.run()
 
         self.dco_results()
-        self.tdc_results()
         self.delays = delays.result()
         self.figs.update(delays.figs)
         if fcw8:
