@@ -2,13 +2,15 @@
 * tdc.spice
 * Time-to-digital converter, 32 half-stage taps
 * ==============================================================================
-* Measured on the schematic by benches/tdc/tdc_sweep.spice (windowed power: one
-* burst of three 0.8 GHz CKVP periods and one FREFD pulse every 10 ns):
-*   corner    step     DNL max   span     offset    N6 at 0.8 GHz   windowed power
-*   tt        18.0 ps  0.17 LSB  575 ps   -95 ps    11.6            1.01 mW
-*   ss_hot    23.0 ps  0.19 LSB  735 ps   -125 ps   9.1             0.94 mW
-*   ff_cold   14.1 ps  0.19 LSB  452 ps   -75 ps    14.8            1.08 mW
-* The offset is the CKVP-to-FREFD delay at which the code goes from 0 to 1.
+* Measured on the schematic as the top drives it (benches/model/tdc_code.spice: the DCO's phase
+* through the predictor's SEL mux, FREFD through its dummy mux; model bench, development runs at
+* FCW 6-8); the offset is the first tap's place before the sampler's boundary, in steps:
+*   corner          step      DNL max      offset       N6 at 0.8 GHz
+*   tt              18.5 ps   0.16-0.21    5.8-5.9      11.3
+*   ss_hot          23.5 ps   0.26-0.33    6.4-6.5      8.9
+*   ff_cold         14.5 ps   0.62-0.63    5.5          14.4
+*   ss, -40 C       23.0 ps   0.39-0.48    4.9-5.3      9.1
+* Windowed power 1.0 mW at tt (benches/tdc/tdc_sweep.spice, last run without XCD1-XCD4).
 
 * Two complementary lines (A and Abar) carry CKVP's edge. FA_i compares a_i with b_i,
 * which cross at stage i's 50% point, and FB_i compares stage i with stage i+1 of one
@@ -17,9 +19,13 @@
 * prediction). The sense stages precharge THERM high while FREFD is low and hold
 * their decision while it is high. An output still resolving at FREFD's rise + 0.4 ns
 * sits on the edge being read and settles by + 1 ns.
-* Leading ones hold for delays below CKVP's high time plus the offset (500 ps at
-* 0.8 GHz, ss_hot), because the falling edge behind them is then still outside the
-* line.
+* A sense stage starts to resolve when its tail node falls below its pair's crossing less a
+* threshold. The FA pairs cross near mid-rail and the FB pairs ~0.5 V higher, so each class has a
+* tail of its own, sized so that both start together. The lines lag each
+* other by up to ~9 ps where rise and fall differ (cold against hot), which leaves codes 4k+1 and
+* 4k+3 up to ~0.4 steps off.
+* Leading ones hold for delays below CKVP's high time plus the offset, because the
+* falling edge behind them is then still outside the line.
 
 .subckt tdc VDD VSS CKVP FREFD
 + THERM0 THERM1 THERM2 THERM3 THERM4 THERM5 THERM6 THERM7 THERM8 THERM9
@@ -29,8 +35,8 @@
 
 * CKVP into the lines
 XS CKVP da db VDD VSS tdc_split                 ; da = not CKVP, db = CKVP, equal delays
-Cda da VSS 5f                                   ; wire 2.5 fF, and 2.5 fF to hold line A back by line Abar's lag out of tdc_split (~5 ps)
-Cdb db VSS 2.5f                                 ; wire 2 fF + 0.5 fF x 1
+Cda da VSS 2.5f                                 ; wire 2 fF + 0.5 fF x 1
+Cdb db VSS 5f                                   ; wire 2.5 fF, and 2.5 fF to hold line Abar back by its lead out of tdc_split (~3 ps at tt)
 
 * Line A
 XLA0 da a0 VDD VSS tdc_stage
@@ -114,48 +120,61 @@ Cb16s b16 VSS 1.5f                              ; stands in for FA_16's input
 Ca16e a16 VSS 15f                               ; stands in for a next stage and its wire
 Cb17e b17 VSS 15f                               ; equal to Ca16e
 
-* FREFD clock and the shared tail
-XC0 FREFD ckb VDD VSS inv m=4                   ; m=4: fan-out 6 into XC1
-Cckb ckb VSS 2.5f                               ; wire 2 fF + 0.5 fF x 1
+* FREFD clock and the two tails
+XC0 FREFD ckd0 VDD VSS inv m=4                  ; m=4: fan-out 1 into XCD1, FREFD's load
+Cckd0 ckd0 VSS 2.5f                             ; wire 2 fF + 0.5 fF x 1
+* Four more inverters hold the flops' clock back by ~6 steps at every corner (110 ps at tt), so the
+* first tap decides ~5 steps before the SEL edge as the sampler sees it: the TDC then reads FREF
+* up to half a sixth early, which the predictor's margin and the band step's probes need.
+XCD1 ckd0 ckd1 VDD VSS inv m=4                  ; m=4: fan-out 1
+XCD2 ckd1 ckd2 VDD VSS inv m=4
+XCD3 ckd2 ckd3 VDD VSS inv m=4
+XCD4 ckd3 ckb VDD VSS inv m=4                   ; m=4: fan-out 6 into XC1
+Cckd1 ckd1 VSS 2.5f                             ; wire 2 fF + 0.5 fF x 1
+Cckd2 ckd2 VSS 2.5f
+Cckd3 ckd3 VSS 2.5f
+Cckb ckb VSS 2.5f
 XC1 ckb ck VDD VSS inv m=24                     ; m=24: 32 precharge pairs and the tail gates (~190 fF) in ~70 ps at ss_hot
 Cck ck VSS 18.5f                                ; wire 2 fF + 0.5 fF x 33
-XT ck T VDD VSS tdc_tail m=32                   ; one tail a sense stage, on one net
-CT T VSS 18f                                    ; wire 2 fF + 0.5 fF x 32
+XTA ck TA VDD VSS tdc_tail m=16                 ; FA stages: one tail a stage
+XTB ck TB VDD VSS tdc_tail m=7                  ; FB stages: their pairs cross ~0.5 V higher, so TB falls slower to start them with the FA stages
+CTA TA VSS 10f                                  ; wire 2 fF + 0.5 fF x 16
+CTB TB VSS 10f                                  ; wire 2 fF + 0.5 fF x 16
 
 * Sense stages: THERM(2i) = FA_i, THERM(2i+1) = FB_i
 * D is the node that rises when CKVP's rising edge passes: a_i for even i, b_i for odd i.
-XFA0 a0 b0 ck T THERM0 qa0 VDD VSS tdc_sense
-XFB0 a0 a1 ck T THERM1 qb0 VDD VSS tdc_sense
-XFA1 b1 a1 ck T THERM2 qa1 VDD VSS tdc_sense
-XFB1 b1 b2 ck T THERM3 qb1 VDD VSS tdc_sense
-XFA2 a2 b2 ck T THERM4 qa2 VDD VSS tdc_sense
-XFB2 a2 a3 ck T THERM5 qb2 VDD VSS tdc_sense
-XFA3 b3 a3 ck T THERM6 qa3 VDD VSS tdc_sense
-XFB3 b3 b4 ck T THERM7 qb3 VDD VSS tdc_sense
-XFA4 a4 b4 ck T THERM8 qa4 VDD VSS tdc_sense
-XFB4 a4 a5 ck T THERM9 qb4 VDD VSS tdc_sense
-XFA5 b5 a5 ck T THERM10 qa5 VDD VSS tdc_sense
-XFB5 b5 b6 ck T THERM11 qb5 VDD VSS tdc_sense
-XFA6 a6 b6 ck T THERM12 qa6 VDD VSS tdc_sense
-XFB6 a6 a7 ck T THERM13 qb6 VDD VSS tdc_sense
-XFA7 b7 a7 ck T THERM14 qa7 VDD VSS tdc_sense
-XFB7 b7 b8 ck T THERM15 qb7 VDD VSS tdc_sense
-XFA8 a8 b8 ck T THERM16 qa8 VDD VSS tdc_sense
-XFB8 a8 a9 ck T THERM17 qb8 VDD VSS tdc_sense
-XFA9 b9 a9 ck T THERM18 qa9 VDD VSS tdc_sense
-XFB9 b9 b10 ck T THERM19 qb9 VDD VSS tdc_sense
-XFA10 a10 b10 ck T THERM20 qa10 VDD VSS tdc_sense
-XFB10 a10 a11 ck T THERM21 qb10 VDD VSS tdc_sense
-XFA11 b11 a11 ck T THERM22 qa11 VDD VSS tdc_sense
-XFB11 b11 b12 ck T THERM23 qb11 VDD VSS tdc_sense
-XFA12 a12 b12 ck T THERM24 qa12 VDD VSS tdc_sense
-XFB12 a12 a13 ck T THERM25 qb12 VDD VSS tdc_sense
-XFA13 b13 a13 ck T THERM26 qa13 VDD VSS tdc_sense
-XFB13 b13 b14 ck T THERM27 qb13 VDD VSS tdc_sense
-XFA14 a14 b14 ck T THERM28 qa14 VDD VSS tdc_sense
-XFB14 a14 a15 ck T THERM29 qb14 VDD VSS tdc_sense
-XFA15 b15 a15 ck T THERM30 qa15 VDD VSS tdc_sense
-XFB15 b15 b16 ck T THERM31 qb15 VDD VSS tdc_sense
+XFA0 a0 b0 ck TA THERM0 qa0 VDD VSS tdc_sense
+XFB0 a0 a1 ck TB THERM1 qb0 VDD VSS tdc_sense
+XFA1 b1 a1 ck TA THERM2 qa1 VDD VSS tdc_sense
+XFB1 b1 b2 ck TB THERM3 qb1 VDD VSS tdc_sense
+XFA2 a2 b2 ck TA THERM4 qa2 VDD VSS tdc_sense
+XFB2 a2 a3 ck TB THERM5 qb2 VDD VSS tdc_sense
+XFA3 b3 a3 ck TA THERM6 qa3 VDD VSS tdc_sense
+XFB3 b3 b4 ck TB THERM7 qb3 VDD VSS tdc_sense
+XFA4 a4 b4 ck TA THERM8 qa4 VDD VSS tdc_sense
+XFB4 a4 a5 ck TB THERM9 qb4 VDD VSS tdc_sense
+XFA5 b5 a5 ck TA THERM10 qa5 VDD VSS tdc_sense
+XFB5 b5 b6 ck TB THERM11 qb5 VDD VSS tdc_sense
+XFA6 a6 b6 ck TA THERM12 qa6 VDD VSS tdc_sense
+XFB6 a6 a7 ck TB THERM13 qb6 VDD VSS tdc_sense
+XFA7 b7 a7 ck TA THERM14 qa7 VDD VSS tdc_sense
+XFB7 b7 b8 ck TB THERM15 qb7 VDD VSS tdc_sense
+XFA8 a8 b8 ck TA THERM16 qa8 VDD VSS tdc_sense
+XFB8 a8 a9 ck TB THERM17 qb8 VDD VSS tdc_sense
+XFA9 b9 a9 ck TA THERM18 qa9 VDD VSS tdc_sense
+XFB9 b9 b10 ck TB THERM19 qb9 VDD VSS tdc_sense
+XFA10 a10 b10 ck TA THERM20 qa10 VDD VSS tdc_sense
+XFB10 a10 a11 ck TB THERM21 qb10 VDD VSS tdc_sense
+XFA11 b11 a11 ck TA THERM22 qa11 VDD VSS tdc_sense
+XFB11 b11 b12 ck TB THERM23 qb11 VDD VSS tdc_sense
+XFA12 a12 b12 ck TA THERM24 qa12 VDD VSS tdc_sense
+XFB12 a12 a13 ck TB THERM25 qb12 VDD VSS tdc_sense
+XFA13 b13 a13 ck TA THERM26 qa13 VDD VSS tdc_sense
+XFB13 b13 b14 ck TB THERM27 qb13 VDD VSS tdc_sense
+XFA14 a14 b14 ck TA THERM28 qa14 VDD VSS tdc_sense
+XFB14 a14 a15 ck TB THERM29 qb14 VDD VSS tdc_sense
+XFA15 b15 a15 ck TA THERM30 qa15 VDD VSS tdc_sense
+XFB15 b15 b16 ck TB THERM31 qb15 VDD VSS tdc_sense
 
 * Outputs: each THERM leaves on 2.5 fF of wire, and its complement carries as much
 Cth0 THERM0 VSS 2.5f

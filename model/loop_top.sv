@@ -7,8 +7,8 @@
 // next CKR the logic reads THERM, BIN and BINL of that edge. The counter puts the edge's count
 // on RV at that CKR's rise, and the logic takes it at the falling edge after.
 module loop_top #(
-  parameter int INV_N6  = 22,
-  parameter int TDC_OFS = 1351,
+  parameter int INV_N6  = 23,
+  parameter int TDC_OFS = 1520,
   parameter int ALPHA   = 1318,
   parameter int RHO     = 497,
   parameter int FCW_RST = 8,

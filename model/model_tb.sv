@@ -5,8 +5,8 @@
 // Run by model/run_model.py, which passes the mode and its counts as plusargs and reads the
 // "name = value" lines and the files written in the folder the model runs in.
 module model_tb #(
-  parameter int INV_N6  = 22,
-  parameter int TDC_OFS = 1351,
+  parameter int INV_N6  = 23,
+  parameter int TDC_OFS = 1520,
   parameter int ALPHA   = 1318,
   parameter int RHO     = 497,
   parameter int SEED    = 1

@@ -13,11 +13,12 @@
 // which first moves the phase at FREF n+5 (4 CKR cycles from edge to FINE; PIPE = 0: 3).
 module adpll_logic #(
   // defaults: the blocks as measured at tt (dco bench: K_DCO = 0.305 MHz/LSB at 800 MHz, band 19;
-  // tdc bench: step 18.0 ps, N6 = 11.6 taps a sixth at 0.8 GHz, offset 95 ps); f_R = 100 MHz.
+  // model bench's TDC deck: step 18.5 ps, N6 = 11.27 taps a sixth at 0.8 GHz, the first tap 105 ps
+  // before the sampler's boundary); f_R = 100 MHz.
   // ALPHA and RHO are the gains used until a calibration succeeds (and the overrides' reset values)
-  parameter int          NT         = 32,      // TDC taps (tdc bench, blocks/tdc.spice)
-  parameter int          INV_N6     = 22,      // round(256/N6_HAT) = round(256/11.6) (tdc bench, tt, 0.8 GHz)
-  parameter int          TDC_OFS    = 1351,    // TDC offset, taps, 8 fraction bits: 95 ps/18.0 ps = 5.28 (tdc bench, tt)
+  parameter int          NT         = 32,      // TDC taps (blocks/tdc.spice)
+  parameter int          INV_N6     = 23,      // round(256/N6_HAT) = round(256/11.27) (model bench's TDC deck, tt, 0.8 GHz)
+  parameter int          TDC_OFS    = 1520,    // TDC offset, taps, 8 fraction bits: 5.94, within the corners' 5.18-6.49 (model bench's TDC deck)
   parameter logic [11:0] CINT       = 12'b10_10_01_01_01_01, // c_int(BINL) = {2,2,1,1,1,1} for BINL 5..0
   parameter int          ALPHA      = 1318,    // LSB per sixth, 8 fraction bits: 0.0942*f_R/(6*K_DCO) = 5.150 (dco bench, tt, 800 MHz)
   parameter int          RHO        = 497,     // LSB per sixth per cycle, 12 fraction bits: 0.00222*f_R/(6*K_DCO) = 0.1214 (dco bench, tt, 800 MHz)

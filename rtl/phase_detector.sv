@@ -7,16 +7,16 @@
 //           can still be resolving at a sixth boundary): such an edge is a missed prediction whose
 //           phase error is not used, and SEL holds
 //   eps   = SEL*256 + t, t = (code + 1/2 - OFS)*inv_n6/4 (SEL applied for this edge; the half tap
-//           centres the quantiser; OFS = TDC_OFS/256 taps is the TDC's offset: FREF' reaches the
-//           TDC's flops later than the SEL phase reaches the line, so a FREF on the SEL edge reads
-//           OFS taps, 5.28 at tt). eps is thus in the sampler's frame (the true one; its flops see
-//           the phases without that offset), t may be negative (FREF just before the SEL edge).
+//           centres the quantiser; OFS = TDC_OFS/256 taps is the TDC's offset: the TDC's flops
+//           are clocked later than the sampler's, so a FREF on the SEL edge as the sampler sees it
+//           reads OFS taps, 5.18-6.49 over the corners). eps is thus in the sampler's frame, and t
+//           may be negative (FREF just before the SEL edge).
 //           On a miss eps = BIN*256 + 128 (mid-bin of the sampler)
 //   x     = eps - (BINL*256 + 128), u = round(x/1536): one integer both reduces eps mod 1 UI and
 //           agrees it with the retimer's latched bin (review case 3), |x - 1536u| <= 768
 //   phi_e = 1536*(R_R - R_V + c_int(BINL) + u) - eps + 128, wrapped to (-192, 192] sixths
 // The +128 (+1/12 UI) puts lock mid-sixth 0 in the sampler's frame (R1): code = N6/2 + OFS there
-// (about 10.4 at tt, 0.8 GHz). On entry to ACQUIRE, R_R <- round(R_V + eps - c)
+// (about 11.3 at tt, 0.8 GHz). On entry to ACQUIRE, R_R <- round(R_V + eps - c)
 // (R3, review case 1): the first phase error lies in (-1/2, 1/2] UI.
 // Pairing: the counter captures R_V at CKR's rising edge and the logic takes RV at the falling
 // edge after it, so at CKR n it reads R_V of edge n-1, while THERM, BIN and BINL (sampler and TDC
@@ -29,8 +29,8 @@
 // R_V - c_int(BINL) pairs the same way.
 module phase_detector #(
   parameter int          NT         = 36,     // TDC taps
-  parameter int          TDC_OFS    = 1351,   // TDC offset, taps with 8 fraction bits (5.28 at tt)
-  parameter int          INV_RST    = 88,     // inv_n6 after reset (1024/11.6)
+  parameter int          TDC_OFS    = 1520,   // TDC offset, taps with 8 fraction bits (5.94)
+  parameter int          INV_RST    = 91,     // inv_n6 after reset (1024/11.27)
   parameter logic [11:0] CINT       = 12'b10_10_01_01_01_01, // c_int(BINL), 2 bits an entry, BINL 0 in [1:0]
   parameter int          SEL_MARGIN = 64      // predictor keeps FREF >= 1/4 sixth after the SEL edge
 ) (

@@ -68,7 +68,7 @@ def pulses(t, starts, width):
     return v
 
 
-def sweep(stage=31.5e-12, lag=0.0, sense=(100e-12,) * 4, boundary=-25e-12, count=None):
+def sweep(stage=31.5e-12, lag=0.0, sense=(100e-12,) * 4, boundary=-25e-12, count=None, grid=None):
     """A sweep on the synthetic TDC: stage i of line A crosses mid-swing i*stage after CKVP (lag
     later on line A's even stages), line B's i*stage. Returns the waves and the taps' thresholds
     in FREFD - CKVP that the crossings and sense delays set."""
@@ -97,7 +97,7 @@ def sweep(stage=31.5e-12, lag=0.0, sense=(100e-12,) * 4, boundary=-25e-12, count
     taps = cross - np.array([sense[k % 4] for k in range(32)])
     frefd, therm, bins = [], [[] for _ in range(32)], [[] for _ in range(3)]
     for n in range(count):
-        y = measure.TDC_Y0 + n * measure.TDC_GRID + 0.3e-12
+        y = measure.TDC_Y0 + n * (grid or measure.TDC_GRID) + 0.3e-12
         tf = ckvp[2 * n + 1] + y
         frefd.append(tf)
         for k in range(32):
@@ -192,12 +192,14 @@ def missing_and_garbled_inputs_fail():
     nobin["v(BIN0)"] = np.zeros_like(t)
     nobin["v(BIN2)"] = np.zeros_like(t)                               # sixth 5 never read
     short = t < t[-1] / 3                                             # most samples cut off
+    t_fast, w_fast, _ = sweep(grid=40e-12)                            # the period misread at the pause
     with tempfile.TemporaryDirectory() as d:
         (pathlib.Path(d) / "part.txt").write_text("0 0\n1e-9 1.8\n")
         few_edges = fails(tdc_place.place, np.array([0.0, 1e-9]), np.array([0.0, 1.8]), VDD, 16e-9,
                           -180e-12, 10e-12, 56)
     return (fails(measure.tdc_analysis, t, late, VDD) and fails(measure.tdc_analysis, t, flat, VDD)
             and fails(measure.tdc_analysis, t, nobin, VDD)
+            and fails(measure.tdc_analysis, t_fast, w_fast, VDD)
             and fails(measure.tdc_analysis, t[short], {k: v[short] for k, v in w.items()}, VDD)
             and few_edges)
 

@@ -57,8 +57,8 @@ module logic_cosim #(
   // the logic's own parameters that a bench sets (the RTL's defaults): iverilog -P reaches the
   // root module's parameters only, so they are passed down from here
   parameter int FCW_RST = 8,
-  parameter int INV_N6  = 22,
-  parameter int TDC_OFS = 1351,
+  parameter int INV_N6  = 23,
+  parameter int TDC_OFS = 1520,
   parameter int ALPHA   = 1318,
   parameter int RHO     = 497
 ) (

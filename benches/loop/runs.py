@@ -53,22 +53,6 @@ class RunMismatch(Exception):
         self.figs = figs
 
 
-def tdc_deck(header, netlist):
-    """The TDC bench's code sweep alone (benches/tdc/tdc_sweep.spice up to its windowed reads)."""
-    text = (ROOT / "benches/tdc/tdc_sweep.spice").read_text()
-    cut = text.index('echo "undefined_sweep = $&undefined_sweep"')
-    body = text[:cut] + 'echo "undefined_sweep = $&undefined_sweep"\n.endc\n.end\n'
-    title, rest = body.split("\n", 1)
-    return f"{title}\n.include {header}\n.include {netlist}\n{rest}"
-
-
-def figure(log, name):
-    m = re.findall(rf"^{name} = (\S+)", log, re.M)
-    if not m:
-        raise SystemExit(f"runs: the TDC deck printed no {name}")
-    return float(m[-1])
-
-
 def fitted_dco(tuning):
     """The DCO stand-in fitted to this corner's tuning: f = f0 + K*(FINE + DITHER), K the measured
     LSB about the lock code (BAND is held by the preset), and CKV's measured edge time."""
@@ -96,17 +80,12 @@ class Corner:
         self.header, self.fcw, self.vdd = header, fcw, vdd
         self.t_v = 1 / (fcw * loop.F_REF)
         self.netlist = loop.dedupe_netlist(netlist, self.root / "cells_once.spice")
-        tdc_dir = self.root / "tdc"
-        tdc_dir.mkdir(exist_ok=True)
-        tdc_job = loop.run_ngspice(tdc_dir, tdc_deck(header, self.netlist), "tdc", wait=False)
-        with ThreadPoolExecutor(1) as pool:
+        with ThreadPoolExecutor(2) as pool:
+            tdc = pool.submit(measure.measure_tdc, header, netlist, corner, fcw, self.root / "tdc")
             delays = pool.submit(measure.measure_delays, header, netlist, corner, fcw, self.root / "delays")
             self.tuning = loop.tune(self.root / "tune", header, self.netlist, fcw, vdd)
             self.delays = delays.result()
-        _, log = loop.finish(tdc_job)
-        self.tdc = {"step_ps": figure(log, "step_ps"), "offset_ps": figure(log, "offset_ps")}
-        if figure(log, "nonmono") != 0 or figure(log, "undefined_sweep") != 0:
-            raise SystemExit("runs: the TDC's code sweep is not monotonic or has undefined taps")
+            self.tdc = tdc.result()
         self.mos = loop.mos_instances(self.netlist)
         self.fitted_net = loop.dedupe_netlist(
             netlist, self.root / "cells_fitted.spice",
@@ -116,11 +95,12 @@ class Corner:
     def logic_params(self):
         """What calibration would set at this corner, from the blocks measured here."""
         k_dco = self.tuning["lsb_hz"]
-        n6 = self.t_v / 6 / (self.tdc["step_ps"] * 1e-12)
+        tdc = self.tdc["figs"]
+        n6 = self.t_v / 6 / (tdc["tdc_step_ps"] * 1e-12)
         scale = loop.F_REF / (6 * k_dco)
         return {"FCW_RST": self.fcw,
                 "INV_N6": int(round(256 / n6)),
-                "TDC_OFS": int(round(-self.tdc["offset_ps"] / self.tdc["step_ps"] * 256)),
+                "TDC_OFS": int(round(tdc["tdc_ofs_taps"] * 256)),
                 "ALPHA": int(round(ALPHA_N * scale * 256)),
                 "RHO": int(round(RHO_N * scale * 4096))}
 
@@ -129,8 +109,7 @@ class Corner:
         params = self.logic_params()
         return {"tune_band": t["band"], "tune_code": t["code"], "tune_lsb_mhz": t["lsb_hz"] / 1e6,
                 "tune_dither_lsb": t["dither_hz"] / t["lsb_hz"], "tune_vbn": t["vbn"],
-                "tune_vbp": t["vbp"], "tdc_step_ps": self.tdc["step_ps"],
-                "tdc_offset_ps": self.tdc["offset_ps"], "logic_inv_n6": params["INV_N6"],
+                "tune_vbp": t["vbp"], **self.tdc["figs"], "logic_inv_n6": params["INV_N6"],
                 "logic_tdc_ofs": params["TDC_OFS"], "logic_alpha": params["ALPHA"],
                 "logic_rho": params["RHO"], "mos_instances": self.mos,
                 **{f"delay_{k}": v for k, v in self.delays.items()}}
@@ -293,8 +272,8 @@ class Corner:
 
     def model_params(self, run_dir, drift_ui):
         """The loop model's plant from this corner's tuning and TDC deck: the lock band's fine line
-        through the release code, the DITHER unit, the TDC (taps a step apart from the deck's
-        first threshold), the model bench's delay decks, the pull curve of `make pull`. The band
+        through the release code, the DITHER unit, the TDC (each tap as the top drives it, from the
+        model bench's TDC deck), the model bench's delay decks, the pull curve of `make pull`. The band
         is held by the override in both runs, so only the lock band is given."""
         t = self.tuning
         rel = json.loads((run_dir / "release0.json").read_text())
@@ -308,8 +287,7 @@ class Corner:
                   "dco": {"band_hz": band_hz, "fine_bands": [t["band"]], "fine_codes": [0, 255],
                           "fine_hz": [fine_hz], "dither_lsb": t["dither_hz"] / t["lsb_hz"],
                           "k_exp": 2.0},
-                  "tdc": {"taps": 32, "step_ps": self.tdc["step_ps"],
-                          "offset_ps": self.tdc["step_ps"] - self.tdc["offset_ps"], "tap_ps": None},
+                  "tdc": self.tdc["params"],
                   "delays": self.delays, "noise": None,
                   "pull": {"cos_mhz": pull["cos_mhz"], "sin_mhz": pull["sin_mhz"]}}
         preset = {"band": t["band"], "yi": rel["release_yi"], "start_ui": 0.0,

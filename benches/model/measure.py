@@ -542,10 +542,10 @@ def measure_delays(header, netlist, corner, fcw, out_dir, slots=1):
 # The sweep: FREF edges from TDC_Y0 after a P0 rise, TDC_GRID later each sample, two ring periods
 # apart. It spans the first threshold and about twenty taps at every corner; the taps beyond it
 # are placed from their crossings like the taps of their class.
-TDC_Y0 = -180e-12
-TDC_GRID = 10e-12
-TDC_COUNT = 56
-T_TDC_PAUSE = 16e-9             # the bias hold has decayed and the ring runs at its code
+TDC_Y0 = -270e-12
+TDC_GRID = 12e-12
+TDC_COUNT = 40
+T_TDC_PAUSE = 24e-9             # the ring's start has settled: its period at 16 ns still read 0.8% long at ss_hot, FCW 6
 TDC_READ = 0.8                  # codes read this many ring periods after FREFD's rise (FREFD is high one period)
 TDC_NODES = ([f"xtdc.a{k}" for k in range(17)] + [f"xtdc.b{k}" for k in range(18)])
 TDC_CLASSES = 4                 # FA and FB of an even and of an odd stage
@@ -627,8 +627,11 @@ def tdc_analysis(t, w, vdd):
         samples.append(dict(y=tf - c, bits=bits > vdd / 2, code=code, z=z, bin=binv,
                             bubbles=int(np.sum(bits[code:] > vdd / 2)),
                             undefined=int(np.sum((bits > 0.2 * vdd) & (bits < 0.8 * vdd)))))
+    # samples outside the window placed: the ring's period was misread at the pause
+    lo, hi = TDC_Y0 - 150e-12, TDC_Y0 + TDC_COUNT * TDC_GRID + 50e-12
+    samples = [s for s in samples if lo < s["y"] < hi]
     if len(samples) < TDC_COUNT - 2:
-        fail(f"tdc: {len(samples)} samples read, {TDC_COUNT} placed")
+        fail(f"tdc: {len(samples)} samples read within the window, {TDC_COUNT} placed")
     samples.sort(key=lambda s: s["y"])
     y = np.array([s["y"] for s in samples])
     bits = np.array([s["bits"] for s in samples])
@@ -768,6 +771,9 @@ class Measure:
         self.figs = {}
         self.band_hz = [None] * 32
         self.pull = self.read_pull()
+        # the ring's sensitivities, ISF, noise and held-code drift: FCW 8's, unless only the loop's
+        # lock and tones are asked
+        self.noise_reads = a.fcw == 8 and not a.loop_only
 
     def read_pull(self):
         path = pathlib.Path(self.a.pull) if self.a.pull else ROOT / f"model/pull_{self.a.corner}.json"
@@ -827,7 +833,7 @@ class Measure:
         for k, d in enumerate((0, 1, 0, 1, 0)):
             segs.append(dict(band=b, fine=128, dither=d, dur=T_DITHER, read=10e-9,
                              tag=f"dither {k}", dither_seg=k))
-        if self.a.fcw == 8:
+        if self.noise_reads:
             for name, key in (("vbn", "ofn"), ("vbp", "ofp")):
                 for sign in (1, -1):
                     segs.append({"band": b, "fine": 128, "dither": 0, key: sign * OFFSET_V,
@@ -879,7 +885,7 @@ class Measure:
         # exact for a linear drift
         self.dither_hz = (d[1] + d[3]) / 2 - (d[0] + 2 * d[2] + d[4]) / 4
         self.figs["dither_repeat_mhz"] = (d[0] - d[4]) / 1e6
-        if self.a.fcw == 8:
+        if self.noise_reads:
             f = {s["sens"]: s["f"] for s in segs if "sens" in s}
             v = {s["sens"]: s[s["sens"][0]] for s in segs if "sens" in s}
             self.sens = {}
@@ -1163,7 +1169,7 @@ class Measure:
 
     def run(self):
         t_start = time.time()
-        fcw8 = self.a.fcw == 8
+        fcw8 = self.noise_reads
         jobs = Jobs(self.out)
         self.fine, self.isf_waves, self.drift_reads, self.drift = {}, {}, {}, None
         delays = Delays(self.c, self.a.fcw)
@@ -1220,7 +1226,7 @@ class Measure:
                     "dither_lsb": float(self.dither_lsb), "k_exp": self.k_exp},
             "tdc": self.tdc_params,
             "delays": self.delays,
-            "noise": self.noise if self.a.fcw == 8 else None,
+            "noise": self.noise if self.noise_reads else None,
             "pull": self.pull,
             "drift": self.drift,
             "minutes": {k: round(minutes[k], 3) for k in ("dco", "tdc", "isf", "noise", "drift")}}
@@ -1244,6 +1250,8 @@ def main():
     ap.add_argument("--fcw", type=int, required=True, choices=[6, 7, 8])
     ap.add_argument("--out", required=True, help="run folder; params.json is written here")
     ap.add_argument("--pull", help="pull curve (default model/pull_<corner>.json)")
+    ap.add_argument("--loop-only", action="store_true",
+                    help="the blocks for the loop's lock and tones alone: no sensitivities, ISF, noise or drift")
     Measure(ap.parse_args()).run()
 
 

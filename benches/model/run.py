@@ -6,7 +6,8 @@
 $SIGNOFF_NETLIST): the blocks measured at the corner (benches/model/measure.py), then the loop
 model with the real RTL from reset (lock, then the reference's phase modulated by tones, and at
 FCW 8 the long noise run, the temperature and VDDA ramps and the band steps loaded with an error),
-then the noise budget. The row
+then the noise budget. At a crossing (SIGNOFF_TEMP off the corner's own) only the lock and the
+tones run, on blocks measured without the noise and drift decks. The row
 figures (lock_us, bw_mhz, peaking_db, jitter_ps, ramp_*) are the loop model's; every other figure
 carries its step's prefix. Exits non-zero when a step fails.
 """
@@ -26,6 +27,7 @@ ROW_FIGURES = {"lock":   ["lock_us"],
                "ramp":   ["ramp_locked", "ramp_phase_ui", "ramp_bw_lo_mhz", "ramp_bw_hi_mhz"],
                "bandstep": []}
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
+NOMINAL_TEMP = {"tt": 27.0, "ss_hot": 125.0, "ff_cold": -40.0}
 
 
 def step(name, argv, log_dir):
@@ -74,6 +76,8 @@ def main():
         env.update({"SIGNOFF_CORNER": a.corner, "SIGNOFF_FCW": str(a.fcw), "SIGNOFF_DIR": str(out),
                     "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(loop_main.netlist(out))})
     corner, fcw = env["SIGNOFF_CORNER"], int(float(env.get("SIGNOFF_FCW", "8")))
+    # at a crossing (the corner's process with its temperature moved) only rows 2 are asked
+    crossing = "SIGNOFF_TEMP" in env and abs(float(env["SIGNOFF_TEMP"]) - NOMINAL_TEMP[corner]) > 0.5
     seed = env.get("SIGNOFF_SEED") or "1"
     out = pathlib.Path(env["SIGNOFF_DIR"]).resolve()
     out.mkdir(parents=True, exist_ok=True)
@@ -82,12 +86,12 @@ def main():
     meas = out / "measure"
     figs = step("measure", [PYTHON, "benches/model/measure.py", "--header", env["SIGNOFF_HEADER"],
                             "--netlist", env["SIGNOFF_NETLIST"], "--corner", corner,
-                            "--fcw", str(fcw), "--out", str(meas)], out)
+                            "--fcw", str(fcw), "--out", str(meas)] + (["--loop-only"] if crossing else []), out)
     show(figs, "meas_")
     params = meas / "params.json"
 
     # loop model with the real RTL
-    modes = ["lock", "tones"] + (["jitter", "ramp", "bandstep"] if fcw == 8 else [])
+    modes = ["lock", "tones"] + (["jitter", "ramp", "bandstep"] if fcw == 8 and not crossing else [])
     model = {}
     for mode in modes:
         figs = step(mode, [PYTHON, "model/run_model.py", "--params", str(params), "--mode", mode,

@@ -15,7 +15,7 @@ import sys
 
 import numpy as np
 
-EDGES = 8           # rising edges of P0 averaged for the period
+EDGES = 6           # rising edges of P0 averaged for the period
 LEAD = 1e-9         # the first sample's P0 edge comes at least this long after the pause
 RAMP = 50e-12       # FREF's 10-90% edge, as the pulse source gives it
 

@@ -38,8 +38,8 @@
 module loop_case #(
   parameter string NAME    = "fcw8",
   parameter int    FCW     = 8,
-  parameter real   STEP_PS = 18.2,      // model: TDC step
-  parameter real   OFS_TAPS = 4.67,     // model: TDC offset, taps
+  parameter real   STEP_PS = 18.5,      // model: TDC step
+  parameter real   OFS_TAPS = 5.68,     // model: TDC offset, taps
   parameter int    INV_N6  = 22,        // logic: round(256/N6) (the other gains: adpll_logic's defaults)
   parameter int    TESTS   = 18'h3ffbf,
   parameter int    FCW_B   = 6,         // the FCW written in T9 and T11
@@ -86,7 +86,7 @@ module loop_case #(
   logic [15:0]   reg_wdata = '0, reg_rdata;
 
 `ifndef DUT_TDC_OFS
-`define DUT_TDC_OFS 1351
+`define DUT_TDC_OFS 1520
 `endif
   adpll_logic #(.NT(NT), .INV_N6(INV_N6), .PIPE(`DUT_PIPE), .SEL_MARGIN(`DUT_SEL_MARGIN),
                 .TDC_OFS(`DUT_TDC_OFS), .FCW_RST(FCW)) u_dut (

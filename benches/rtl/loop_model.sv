@@ -17,8 +17,8 @@
 // for this FREF edge.
 module loop_model #(
   parameter int          NT         = 32,      // tdc bench
-  parameter real         STEP_PS    = 18.2,    // TDC tap delay, tdc bench, tt (N6 = 11.44 at 0.8 GHz)
-  parameter real         OFS_TAPS   = 4.67,    // TDC offset, taps: 85 ps / 18.2 ps, tdc bench, tt
+  parameter real         STEP_PS    = 18.5,    // TDC tap delay, model bench's TDC deck, tt (N6 = 11.27 at 0.8 GHz)
+  parameter real         OFS_TAPS   = 5.68,    // TDC offset, taps, in the sampler's frame, tt
   parameter real         K_MHZ      = 0.305,   // fine LSB, dco bench, tt, 800 MHz
   parameter real         K_EXP      = 0.0,     // the LSB scales as (f_mid/0.8 GHz)^K_EXP (a ring's K goes as f^2)
   parameter real         NOISE_PS   = 2.2,     // DCO jitter accumulated over T_R, rms (L(1 MHz) ~ -95 dBc/Hz at 0.8 GHz)

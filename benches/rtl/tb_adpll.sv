@@ -10,21 +10,21 @@ module tb_adpll;
   int   nf [NC];
   logic dn [NC];
 
-  // Model: the blocks as measured at tt (tdc bench: step 18.0 ps, offset 95 ps = 5.28 taps;
-  // dco bench: K 0.305 MHz/LSB). INV_N6 per case: N6 = 1e3/(6*f*18.0) = 15.43 at 0.6 GHz -> 17,
-  // 13.23 at 0.7 -> 19, 11.57 at 0.8 -> 22. fcw8ss: the TDC at ss_hot (step 23.0 ps, N6 9.1,
-  // offset 125 ps = 5.43 taps, blocks/tdc.spice) under the logic's tt parameters (INV_N6 22,
-  // offset 5.28 taps), a robustness case until the gain calibration measures N6.
-  loop_case #(.NAME("fcw6"),   .FCW(6), .STEP_PS(18.0), .OFS_TAPS(5.28), .INV_N6(17), .TESTS(17'b1_1000_0001_1011_0111), .FCW_B(8), .SEED(6))
+  // Model: the blocks as measured at tt (model bench's TDC deck: step 18.5 ps, offset 5.68 taps;
+  // dco bench: K 0.305 MHz/LSB). INV_N6 per case: N6 = 1e3/(6*f*18.5) = 15.02 at 0.6 GHz -> 17,
+  // 12.87 at 0.7 -> 20, 11.26 at 0.8 -> 23. fcw8ss: the TDC at ss_hot (step 23.5 ps, N6 8.9,
+  // offset 6.49 taps) under the logic's tt parameters (INV_N6 23, offset 5.68 taps), a
+  // robustness case until the gain calibration measures N6.
+  loop_case #(.NAME("fcw6"),   .FCW(6), .STEP_PS(18.5), .OFS_TAPS(5.68), .INV_N6(17), .TESTS(17'b1_1000_0001_1011_0111), .FCW_B(8), .SEED(6))
     c6 (.clk, .nfail(nf[0]), .done(dn[0]));
-  loop_case #(.NAME("fcw7"),   .FCW(7), .STEP_PS(18.0), .OFS_TAPS(5.28), .INV_N6(19), .TESTS(6'b000011), .SEED(7))
+  loop_case #(.NAME("fcw7"),   .FCW(7), .STEP_PS(18.5), .OFS_TAPS(5.68), .INV_N6(20), .TESTS(6'b000011), .SEED(7))
     c7 (.clk, .nfail(nf[1]), .done(dn[1]));
-  loop_case #(.NAME("fcw8"),   .FCW(8), .STEP_PS(18.0), .OFS_TAPS(5.28), .INV_N6(22), .TESTS(18'b11_1111_1111_1011_0111), .FCW_B(6), .SEED(8))
+  loop_case #(.NAME("fcw8"),   .FCW(8), .STEP_PS(18.5), .OFS_TAPS(5.68), .INV_N6(23), .TESTS(18'b11_1111_1111_1011_0111), .FCW_B(6), .SEED(8))
     c8 (.clk, .nfail(nf[2]), .done(dn[2]));
-  loop_case #(.NAME("fcw8ss"), .FCW(8), .STEP_PS(23.0), .OFS_TAPS(5.43), .INV_N6(22), .TESTS(6'b001011), .SEED(9))
+  loop_case #(.NAME("fcw8ss"), .FCW(8), .STEP_PS(23.5), .OFS_TAPS(6.49), .INV_N6(23), .TESTS(6'b001011), .SEED(9))
     c8s (.clk, .nfail(nf[3]), .done(dn[3]));
   // R24: the sampler still undecided at CKR (BIN reads 6) for FREF within 20 ps of a sixth boundary
-  loop_case #(.NAME("fcw8late"), .FCW(8), .STEP_PS(18.0), .OFS_TAPS(5.28), .INV_N6(22), .TESTS(6'b011011),
+  loop_case #(.NAME("fcw8late"), .FCW(8), .STEP_PS(18.5), .OFS_TAPS(5.68), .INV_N6(23), .TESTS(6'b011011),
               .LATE_PS(20.0), .SEED(10))
     c8l (.clk, .nfail(nf[4]), .done(dn[4]));
 

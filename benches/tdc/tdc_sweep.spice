@@ -4,8 +4,10 @@ tdc bench: code against CKVP-to-FREFD delay, windowed reads and line power
 * TDC code sweep, windowed reads and power
 * ==============================================================================
 
-* CKVP at 333 MHz, FREFD 10 ps a cycle slower: the delay slides from d0
-.param tv=3n dl=10p d0=-150p
+* CKVP at 333 MHz, FREFD 10 ps a cycle slower: the delay slides from d0. The ideal edges leave out
+* the split's and the sense stages' response to the top's own edges: the codes' widths (DNL) are
+* the model bench's TDC deck's (benches/model/tdc_code.spice); crossing_dnl_lsb is the lines' alone.
+.param tv=3n dl=10p d0=-300p
 VDD VDD 0 {vdd}
 VCK CKVP 0 PULSE(0 {vdd} 0.5n 30p 30p {tv/2-30p} {tv})
 VFR FREFD 0 PULSE(0 {vdd} {0.5n+tv+d0} 30p 30p {tv/2-30p} {tv+dl})
@@ -25,7 +27,7 @@ let nt = 32
 let m = nt/2
 let tv = 3n
 let dl = 10p
-let d0 = -150p
+let d0 = -300p
 let tf = tv + dl
 let t1 = 0.5n + tv + d0
 let sp = vector(nt)
@@ -84,13 +86,13 @@ while k < nt-1
   let k = k + 1
 end
 let step_ps = step*1e12
-let dnl_max_lsb = dnl
+let crossing_dnl_lsb = dnl
 let span_ps = nt*step_ps
 let n6_800 = (1e12/0.8e9/6)/step_ps
 let n6_700 = (1e12/0.7e9/6)/step_ps
 let n6_600 = (1e12/0.6e9/6)/step_ps
 echo "step_ps = $&step_ps"
-echo "dnl_max_lsb = $&dnl_max_lsb"
+echo "crossing_dnl_lsb = $&crossing_dnl_lsb"
 echo "span_ps = $&span_ps"
 echo "nt = $&nt"
 echo "n6_800 = $&n6_800"

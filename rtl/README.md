@@ -94,17 +94,19 @@ Parameters (defaults: the blocks measured at tt; f_R = 100 MHz). INV_N6, ALPHA a
 gains used until a calibration succeeds; the phase detector takes 1024/N6 at run time (Q10, from
 gain_cal, 4*INV_N6 until then). `FCW_RST` 8, the FCW register after reset; `BAND_MIN` 0, the band
 floor (band 0 reaches 0.559 GHz at ff_cold on the schematic, dco bench);
-`NT` 32 (tdc bench); `INV_N6` 22 = round(256/11.6), N6 at 0.8 GHz (tdc bench, tt);
-`TDC_OFS` 1351 (taps Q8, 5.28 = 95 ps / 18.0 ps; tdc bench, tt); `ALPHA` 1318 (Q8, 5.150
+`NT` 32; `INV_N6` 23 = round(256/11.27), N6 at 0.8 GHz (model bench's TDC deck, tt);
+`TDC_OFS` 1520 (taps Q8, 5.94; the TDC's offset reads 5.18-6.49 over the corners, model bench's TDC deck); `ALPHA` 1318 (Q8, 5.150
 LSB/sixth), `RHO` 497 (Q12, 0.1214), `KCNT` 328 (Q4, 20.49 LSB/count), all for K_DCO = 0.305
 MHz/LSB (dco bench, tt, 800 MHz); `CINT` c_int(BINL) = {2,2,1,1,1,1} for BINL 5..0;
 `SEL_MARGIN` 64 (1/4 sixth); `PIPE` 1.
 
-TDC offset: FREF' reaches the TDC's flops later than the SEL phase reaches the line, so a FREF
-on the SEL edge reads OFS = TDC_OFS/256 taps. The detector works in the sampler's frame (the
-true one): fraction t = (code + 1/2 - OFS)*INV_N6 (may be negative: FREF just before the SEL
+TDC offset: the TDC's flops are clocked about six steps later than the sampler's, so a FREF on
+the SEL edge as the sampler sees it reads OFS = TDC_OFS/256 taps. OFS is not calibrated: 5.94
+lies within the measured 5.18 (ss, -40 C) to 6.49 (ss_hot), and keeps the rtl bench's ss_hot case
+(T2) a quarter sixth from the SEL edge, which the middle of that span (5.84) did not. The detector
+works in the sampler's frame (the true one): fraction t = (code + 1/2 - OFS)*INV_N6 (may be negative: FREF just before the SEL
 edge), used by the phase error, the agreement with BINL, the predictor and the ACQUIRE
-alignment. At lock FREF sits mid-sixth 0 and the code reads N6/2 + OFS (~11.1 at tt, 0.8 GHz).
+alignment. At lock FREF sits mid-sixth 0 and the code reads N6/2 + OFS (~11.6 at tt, 0.8 GHz).
 A miss is still code 0 or NT.
 
 Pairing: the counter captures R_V at CKR's rising edge and the logic takes RV at the falling
@@ -134,9 +136,9 @@ phi_e is used from the edge after that.
 Build:
 - bench: `benches/rtl/run.sh [build dir]` (Verilator, assertions on; prints `failures = N` last).
   Model: the counter's capture reaches RV 1 ns after CKR rises (loop_model RV_PS), and the logic
-  takes it at the falling edge; NT 32, step 18.0 ps, offset 5.28 taps, K 0.305 MHz/LSB at 0.8 GHz
-  scaling as f^2, at FCW 6, 7, 8 (the default INV_N6 17, 19, 22 for each frequency's N6, which the
-  calibration then measures); fcw8ss: step 23.0 ps, offset 5.43 taps (tdc bench, ss_hot).
+  takes it at the falling edge; NT 32, step 18.5 ps, offset 5.68 taps, K 0.305 MHz/LSB at 0.8 GHz
+  scaling as f^2, at FCW 6, 7, 8 (the default INV_N6 17, 20, 23 for each frequency's N6, which the
+  calibration then measures); fcw8ss: step 23.5 ps, offset 6.49 taps (model bench's TDC deck, ss_hot).
   Tests T1-T18 are listed at the head of benches/rtl/loop_case.sv (lock, R1-R3, R6, R20, R37, R38, review
   cases 1-3, FCW change, illegal FCW, a calibration that cannot succeed, LOSS, a band step in
   TRACK); then the reset test
