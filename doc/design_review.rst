@@ -719,3 +719,8 @@ bench at the corner named.
      - model bench ramp runs of commit fc0968c (the largest |phi_E| of the ramps 0.104 / 0.141 /
        0.158 UI at tt / ss_hot / ff_cold, the probes included); jitter during a burst not
        measured (pending: probe_jitter)
+   * - P22
+     - Driven as in the top, the TDC's codes alternated 3.0 / 0.2 steps wide.
+     - high
+     - split input inverter; FA and FB tails; clock delay.
+     - model bench's TDC deck: DNL ≤ 0.63 LSB

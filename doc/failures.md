@@ -1293,3 +1293,58 @@ second edge the phase error sits on one TDC level (-242, about 0.12 UI) for five
 moves, so it re-enters 1/16 UI after edge 29 and holds 11 cycles against 12 (12 on the earlier
 array). tt holds 11 as before and ff_cold 15 (development runs of commit 29486b1). The loop rows
 were already listed for tt (attempts A1-A5, B1-B4).
+
+## The TDC's codes as the top drives it (issue 32)
+
+**The model bench's TDC was near uniform; the TDC as the top drives it was not.** The model
+bench's TDC deck drove CKVP from an ideal 30 ps pulse and placed the model's taps at the lines'
+crossings with one offset for all, and the tdc bench's DNL (0.17-0.19 LSB) was of those crossings.
+Driven as the top drives it (the DCO's P0 through the predictor's SEL mux, FREFD through its dummy
+mux, benches/model/tdc_code.spice), the codes at ss, −40 °C were 3.0 / 0.2 / 0.5 / 0.2 steps wide in
+turn (DNL 2.05-2.15 LSB), FREF just after the sampler's boundary read code 0, and the model read
+3.044 / 2.053 / 1.579 MHz at FCW 6 / 7 / 8 there (model bench, development runs of commit f6176ea).
+Two causes, found with a fast copy of the deck (the predictor fed by ideal-edged phases through
+400 ohm) and confirmed on the deck itself:
+- tdc_split's two paths answered CKVP's own, slow edge differently: the transmission-gate path came
+  ~20 ps after the inverter path at ss, −40 °C (5 ps at tt, 2 ps with the ideal edge), so line A lagged
+  line Abar by 26-36 ps and the FA taps crossed at 0.35 V or 1.2 V.
+- Every sense stage sat on one tail node, which falls from VDD when FREFD rises, and a stage starts
+  to resolve when that node passes its pair's crossing less a threshold. The FB pairs cross at
+  ~1.45 V and the FA pairs near 0.9 V, so the FB taps resolved ~0.8 steps earlier than the FA taps at
+  every corner, with ideal edges too (codes 1.8 / 0.2 steps wide in the fast deck at tt).
+Fix (blocks/tdc.spice, xschem/tdc_split.sch): an input inverter in tdc_split, so both paths start
+from its edge (the sampler's replicas carry the same cell), the extra 2.5 fF moved from da to db;
+the FA and FB stages on tails of their own, TB with 7 tails against TA's 16, so that the FB stages
+start with the FA ones (TB with 8 tails and 10 fF more did as well; 6 and 5 tails over-corrected at
+ss_hot). Cross-coupled keepers on every line stage were tried in the fast deck and not kept: they
+slowed the line by 9-12% (the ss_hot step over 25 ps) and did not remove the lines' alternating lag,
+which comes from rise and fall differing (+8 to +10 ps at ss, −40 °C, −5 to −9 ps at ss_hot).
+
+**The TDC had no look-back.** Placed in the sampler's frame, the first tap of the mended TDC lay
+about one step after the SEL edge (offset −1.04 taps at tt, −0.53 at ss_hot), where the logic's
+documents took 5.28 taps. With TDC_OFS set to that offset the rtl bench's band step in TRACK (T18)
+lost LOCKED: its probes move the phase by up to ~0.1 UI and read misses below the SEL edge. Fix: four
+more inverters in the flops' clock (XCD1-XCD4), ~6.1-7.0 steps at every corner, so the first tap
+sits 5.2-6.5 steps before the SEL edge. TDC_OFS is 1520 (5.94 taps): the middle of the span (5.84)
+left three codes of the rtl bench's ss_hot case (T2) within a quarter sixth of the SEL edge.
+
+**A gain calibration case four cycles over its budget (open, listed).** With the TDC's new figures
+in the gaincal bench (ff_cold 14.5 ps, 5.93 taps), fcw6_ff_rp025_s102 needs two slide re-commands
+and 474 cycles against 470; 14.1 ps or 5.32 taps alone pass. It is kept as a listed miss of that
+bench (pending: gaincal_cycles).
+
+**The sweep misread the ring's period at ss_hot, FCW 6.** The first deck paused at 16 ns, where the
+ring's period still read 0.8% long, so FREF's edges slid 38 ps a sample and wrapped through the
+period. Fix: the pause at 24 ns, the period from the last six edges, and samples outside the placed
+window dropped, so that a misread fails the run.
+
+**model_agreement at ss_hot reads worse on the mended TDC (open).** With the loop bench giving the
+logic the TDC's offset in the sampler's frame and the model its measured taps, the TDC before this
+issue reads 34.3% at ss_hot (development run on its blocks, commit f6176ea) and the mended TDC
+39.3%, with 28.4 / 10.4% at tt / ff_cold (development runs on the blocks of commit 09ef224): 15%
+worse at ss_hot, over the tenth that issue 32 allows a circuit change. The transistors read the
+0.13 UI step as -0.107 UI for its first six edges, the model as -0.141. The change is kept because
+the same runs meet loop_lock_tt, loop_lock, ref_spur and power (13 / 15 / 16 cycles held, -60.4 /
+-55.1 / -55.4 dBc, 7.75 mW at tt), and because without the flops' clock delay the logic loses lock
+in its band step; most of the move from the old bench's 20.6% is the bench's (34.3% on the old TDC).
+The cause of the smaller step on the transistors is not traced.
