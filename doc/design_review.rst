@@ -369,7 +369,8 @@ Found while building the loop's runs in this issue.
      - static stages for bits 3–6 (attempted, not in the block).
      - refwatch bench, CORNERS=ff_hot, development runs: committed block misses; the best static
        version (126 MOS) meets ff_hot, tt and ff_cold but leaves one start-up clear incomplete at
-       ss_hot and ss_cold (pending: refwatch_ff_hot; counter_ff_hot for the counter's like stages)
+       ss_hot and ss_cold (pending: refwatch_ff_hot). The counter's like stages fail at ff, 125 °C
+       (pending: counter_ff_hot)
    * - P12
      - With ref_watch in the top the loop deck's operating point failed at ss_hot and ff_cold
        (first CI run with it, commit 82f6af7, stopped).

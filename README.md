@@ -104,6 +104,8 @@ reasons only.
 | — | model_ramp_bw_hi (project) | 1.2–1.9 MHz | 1.660 / 1.444 / 1.206 MHz | met (model) | model bench, FCW 8, CI run |
 | — | loop_cycles_total (project) | ≤ 360 | 356 DCO cycles a corner | met | loop bench, CI run |
 
+At ff, 125 °C the loop does not lock (pending counter_ff_hot).
+
 The loop bench (benches/loop) measures the blocks at the corner first: the TDC's code sweep gives
 its step and offset, and a tuning deck of the DCO with its loads gives the band, the fine code and
 the LSB as the mean step over 16 codes. The logic is compiled with N̂6, the TDC offset and the gains
@@ -218,6 +220,9 @@ The new array's fine DNL is 0.370 / 0.345 / 0.386 LSB at tt / ss_hot / ff_cold (
 pending fine_dnl_cold), at the price of 4.5% of the top code, since each pair keeps one unit
 inverted (dco bench, development runs of commit a45eaa1).
 
+RST_N is held low until the bias has settled: after a supply ramp slower than 1 V/µs, until its
+16 µs filters have settled.
+
 The logic calibrates itself between the band search and ACQUIRE. gain_cal takes a coarse K̂_DCO
 from FINE = 128 ± 32, commands a slide of 1/4 sixth a cycle and takes N̂6 from 256 cycles of TDC
 codes (the mean code step with SEL held less the mean step where SEL moves, which cancels the
@@ -259,12 +264,12 @@ schematic, in development runs unless a row names its run:
 | block | figure (tt / ss_hot / ff_cold) | bench |
 |---|---|---|
 | dco | on the new bias and the fine array of one varactor length: fmin 0.559 / 0.542 / 0.573 GHz, fmax 0.887 / 0.902 / 0.880 GHz, overlap 39.6 / 59.3 / 33.6 MHz (CI run); top code 1.245 / 1.033 / 1.544 GHz, fine DNL 0.370 / 0.345 / 0.386 LSB (0.643 at ss, −40 °C), DCO power 2.18 mW at ff_cold (development runs of commits a45eaa1 and 29486b1); at ss, −40 °C fmax 0.853 GHz, at ff, 125 °C fmin 0.512 GHz (CI run); the 800 MHz band at FINE 128 drifts 0.80 / 1.51 / 8.86 % over −40 to 125 °C (CI run) | dco (with its real loads) |
-| bias | a threshold-referenced core (M1's VGS in weak inversion over a high_po resistor): reference 8.49 / 5.97 / 10.99 µA (8.55 at ss, −40 °C), 0.115 / 0.077 / 0.157 mW, one operating point; the N tails' current falls 430 / 361 / 261 µA at −40 / 27 / 125 °C at tt as the ring at a fixed current speeds up; settles to 1% in 0.19 / 0.26 / 0.14 µs from EN (0.28 at ss, −40 °C), and the 1 V/µs and 1 V/ns supply ramps and the second-point run reach the point at every corner, with the ring as load too (development runs of commit 020c049); a start from EN leaves VBN 1.0-1.1 mV high, decaying at 16 µs (pending bias_filter) | bias (run.sh) |
+| bias | a threshold-referenced core (M1's VGS in weak inversion over a high_po resistor): reference 8.49 / 5.97 / 10.99 µA (8.55 at ss, −40 °C), 0.115 / 0.077 / 0.157 mW, one operating point; the N tails' current falls 430 / 361 / 261 µA at −40 / 27 / 125 °C at tt as the ring at a fixed current speeds up; settles to 1% in 0.19 / 0.26 / 0.14 µs from EN (0.28 at ss, −40 °C) after supply ramps of 1 V/µs or faster, which the 1 V/µs and 1 V/ns ramps and the second-point run show at every corner, with the ring as load too (development runs of commit 020c049); a start from EN leaves VBN 1.0-1.1 mV high, decaying at 16 µs (pending bias_filter) | bias (run.sh) |
 | predictor | worst FREFD-to-BIN 0.62 / 1.11 / 0.48 ns for FREF on a sixth boundary (0.375 ns asked), after the sense stage's keepers | predictor (pred_boundary) |
 | retimer | 96 boundary cases a corner with BIN up to FREFD + 1 ns: one CKR an edge, BINL right; CKR lags FREFD 1.31-2.32 / 1.43-2.44 / 1.23-2.23 T_V at 0.8 GHz | retimer |
 | tdc | step 18.0 / 23.0 / 14.1 ps, offset 95 / 125 / 75 ps (the loop bench's TDC deck, CI run) | tdc |
 | tdc_window | opens 0.86–1.78 / 0.84–1.76 / 0.88–1.79 T_V before FREFD at 0.8 GHz, counts right to the top code (commit e1803e3) | tdcwin |
-| counter | counts right to 2.4 / 1.8 / ≥ 2.6 GHz (commit e1803e3) | counter |
+| counter | counts right to 2.4 / 1.8 / ≥ 2.6 GHz at tt / ss_hot / ff_cold (commit e1803e3), and miscounts at ff, 125 °C (pending counter_ff_hot) | counter |
 
 ## Register map
 
