@@ -22,3 +22,13 @@ def run(cases, title, known_misses=frozenset()):
             failing.append(fn.__name__)
     print(f"{title}: {passed} passed, {len(failing)} failed")
     sys.exit(1 if set(failing) - set(known_misses) else 0)
+
+
+def fails(fn, *args):
+    """True when fn(*args) refuses its input (SystemExit, as the benches' readers do)."""
+    try:
+        fn(*args)
+    except SystemExit:
+        return True
+    return False
+

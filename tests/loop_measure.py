@@ -16,6 +16,7 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches/loop"))
 import loop  # noqa: E402
 import harness  # noqa: E402
+from harness import fails  # noqa: E402
 
 KNOWN_MISSES = set()
 CASES = []
@@ -25,13 +26,6 @@ def case(fn):
     CASES.append(fn)
     return fn
 
-
-def fails(fn, *args):
-    try:
-        fn(*args)
-    except SystemExit:
-        return True
-    return False
 
 
 def ring(f, t_end=200e-9, dt=2e-12, lo=0.08, hi=1.69, phase=0.0):

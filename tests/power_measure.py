@@ -18,6 +18,7 @@ sys.path.insert(0, str(ROOT / "benches/loop"))
 import activity  # noqa: E402
 import logic_power  # noqa: E402
 import harness  # noqa: E402
+from harness import fails  # noqa: E402
 
 HEADER = "# time_ps state band fine dither sel bin binl code phi_e lock rv"
 CASES = []
@@ -27,13 +28,6 @@ def case(fn):
     CASES.append(fn)
     return fn
 
-
-def fails(fn, *args):
-    try:
-        fn(*args)
-    except SystemExit:
-        return True
-    return False
 
 
 def row(k, state=5, rv=None, bin_=None, binl=5, code=None):

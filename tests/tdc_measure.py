@@ -20,6 +20,7 @@ sys.path.insert(0, str(ROOT / "tests"))
 import measure  # noqa: E402
 import tdc_place  # noqa: E402
 import harness  # noqa: E402
+from harness import fails  # noqa: E402
 
 KNOWN_MISSES = set()
 CASES = []
@@ -35,14 +36,6 @@ measure.TDC_COUNT, measure.TDC_Y0, measure.TDC_GRID = 30, -150e-12, 10e-12
 def case(fn):
     CASES.append(fn)
     return fn
-
-
-def fails(fn, *args):
-    try:
-        fn(*args)
-    except SystemExit:
-        return True
-    return False
 
 
 def wave(t, rise, period=PERIOD):
