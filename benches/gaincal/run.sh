@@ -25,7 +25,7 @@ if [ -z "$tb" ]; then
   echo "failures = $((asrt + 1))"
   exit 3
 fi
-echo "checks = $(grep -c '^\(PASS\|FAIL\) ' "$OUT/run.log")"
+echo "checks = $(grep -c '^\(PASS\|FAIL\|MISS\) ' "$OUT/run.log")"
 echo "listed_misses = $(grep -c '^MISS' "$OUT/run.log")"
 echo "assertion_failures = $asrt"
 echo "failures = $((tb + asrt))"
