@@ -173,6 +173,34 @@ def logic_params_checked_against_the_log():
     return good and defaults and unreported
 
 
+def pulses(t, rises, width, vdd):
+    """A digital signal with 10 ps ramps rising at each of rises and high for width."""
+    v = np.zeros_like(t)
+    for r in rises:
+        v = np.maximum(v, np.clip((t - r) / 10e-12 + 0.5, 0, 1) * np.clip((r + width - t) / 10e-12 + 0.5, 0, 1))
+    return v * vdd
+
+
+@case
+def fref_phase_from_frefd_and_ckvp():
+    # taps 20 ps apart, the first 120 ps before the boundary at -90 ps (FREFD - CKVP): FREFD 50 ps
+    # after the boundary is 1/12 - 50/1250 = +0.0433 UI of phase error at SEL 0, code 9; at SEL 1
+    # the same delay is a sixth further on
+    vdd, t_v = 1.8, 1.25e-9
+    tdc = {"tap_ps": [30.0 + 20.0 * k for k in range(32)], "offset_ps": 150.0, "boundary_ps": -90.0}
+    t = np.arange(0, 20e-9, 1e-12)
+    ckvp = pulses(t, [2e-9 + n * t_v for n in range(14)], t_v / 2, vdd)
+    t_fref = 9.0e-9
+    frefd = pulses(t, [2e-9 + 6 * t_v - 40e-12], 1e-9, vdd)   # FREFD 400 ps after FREF
+    phi0, y, read = loop.fref_phase(t, frefd, ckvp, vdd, t_fref, tdc, 0, 9, t_v)
+    phi1, _, _ = loop.fref_phase(t, frefd, ckvp, vdd, t_fref, tdc, 1, 9, t_v)
+    ok = (abs(phi0 - (1 / 12 - 50 / 1250)) < 2e-4 and abs(y + 40e-12) < 0.5e-12 and read == 9
+          and abs(phi1 - (phi0 - 1 / 6)) < 1e-9)
+    wrong_code = fails(loop.fref_phase, t, frefd, ckvp, vdd, t_fref, tdc, 0, 12, t_v)
+    no_frefd = fails(loop.fref_phase, t, frefd * 0, ckvp, vdd, t_fref, tdc, 0, 9, t_v)
+    return ok and wrong_code and no_frefd
+
+
 @case
 def missing_and_garbled_inputs_fail():
     with tempfile.TemporaryDirectory() as d:

@@ -732,6 +732,37 @@ def phase_errors(rows, fref):
     return out
 
 
+def fref_phase(t, frefd, ckvp, vdd, t_fref, tdc, sel, code, t_v):
+    """The phase error (UI) of one FREF edge as the loop model places it: lock mid-sixth 0 less
+    the ring's phase at FREFD, that phase read from FREFD's rise against the rise of CKVP (the
+    SEL phase that the TDC's line carries) and the sampler's boundary of the TDC deck, in the same
+    frame (tdc: the model's TDC, tap_ps and offset_ps, and boundary_ps). It is continuous, where
+    the logic's phase error is quantised by the taps.
+
+    The TDC's code on that edge (code) must lie within one of the code that the deck's thresholds
+    give for the delay read, or the edges are not the ones the TDC compared and the run fails."""
+    import numpy as np
+    th = (np.asarray(tdc["tap_ps"]) - tdc["offset_ps"] + tdc["boundary_ps"]) * 1e-12
+    fr = crossings(t, frefd, vdd / 2)
+    fr = fr[fr > t_fref]
+    ck = crossings(t, ckvp, vdd / 2)
+    if not len(fr) or not len(ck):
+        raise SystemExit(f"loop: no FREFD or CKVP rise after the FREF edge at {t_fref * 1e9:.3f} ns")
+    tf = fr[0]
+    # the line's edge: the CKVP rise that puts FREFD's delay nearest the middle of the taps
+    c = ck[np.argmin(np.abs(tf - ck - (th[0] + th[-1]) / 2))]
+    y = tf - c
+    if abs(y - (th[0] + th[-1]) / 2) > t_v / 2:
+        raise SystemExit(f"loop: no CKVP rise within half a period of the TDC's taps at {tf * 1e9:.3f} ns")
+    read = int(np.sum(th < y))
+    if abs(read - code) > 1:
+        raise SystemExit(f"loop: FREFD {y * 1e12:+.1f} ps after CKVP at {tf * 1e9:.3f} ns gives code "
+                         f"{read} on the TDC deck's thresholds, the logic read {code}")
+    theta = sel / 6 + (y - tdc["boundary_ps"] * 1e-12) / t_v
+    phi = 1 / 12 - theta
+    return float(phi - np.floor(phi + 0.5)), float(y), read
+
+
 def pull_fit(theta, fcw, f_ref=F_REF):
     """The DCO's frequency in each reference cycle (from its phase in cycles at FREF's edges)
     against FREF's landing phase in the ring's cycle. A trend in time and two harmonics of the

@@ -24,7 +24,9 @@ import logic_power  # noqa: E402
 ROOT = loop.ROOT
 sys.path.insert(0, str(ROOT / "benches/model"))
 import measure  # noqa: E402
-SAVES = ["v(I)", "v(LOCK)", "i(vsup)", "v(xtop.CKVD)", "v(xtop.CKR)", "v(RING)"]
+# FREFD and CKVP place the ring's phase at the first edge in lock for the loop model's start
+SAVES = ["v(I)", "v(LOCK)", "i(vsup)", "v(xtop.CKVD)", "v(xtop.CKR)", "v(RING)", "v(xtop.FREFD)",
+         "v(xtop.CKVP)"]
 ALPHA_N = 3590 / 2 ** 16   # the gains gain_cal sets (rtl/gain_cal.sv ALPHA_N, RHO_N): 1.5 MHz,
 RHO_N = 787 / 2 ** 20      # zeta ~1, with the proportional path four CKR cycles from edge to FINE
 DRIFT_LIMIT = 0.002                           # UI a reference cycle before the step
@@ -175,7 +177,7 @@ class Corner:
         run_dir = job["run_dir"]
         loop.check_logic_params(run_dir, self.logic_params())
         rows = loop.read_monitor(run_dir)
-        t, (v_i, v_lock, i_sup, ckvd, ckr, ring) = loop.read_wave(run_dir, len(SAVES))
+        t, (v_i, v_lock, i_sup, ckvd, ckr, ring, _, _) = loop.read_wave(run_dir, len(SAVES))
         rel = json.loads((run_dir / "release0.json").read_text())
         figs = self.cost(log, plan, prefix)
         figs.update({prefix + k: rel[k] for k in ("window_shift_mhz", "gated_drift_mhz",
@@ -299,16 +301,28 @@ class Corner:
         return params, preset
 
     def agreement(self, run_dir, figs, phis):
-        """step_mismatch_pct: the loop model started as the run is (its preset, the phase error of
-        its first edge in lock and its drift as a frequency offset) and given the same step. Both
-        phase-error sequences, less their settled values (the mean of the last LOCK_HOLD edges),
-        are compared from the first edge in lock to the end: the rms of the difference over the
-        transistors' own rms."""
+        """step_mismatch_pct: the loop model started as the run is (its preset, the ring's phase
+        at its first edge in lock and its drift as a frequency offset) and given the same step. The
+        phase is read from FREFD and CKVP against the TDC deck's sampler boundary (loop.fref_phase):
+        the logic's own phase error is quantised by the taps (a tap is 0.019 UI at ss_hot), and at
+        that edge the monitor shows 0, which is no reading of its code. Both phase-error
+        sequences, less their settled values (the mean of the last LOCK_HOLD edges), are compared
+        from the first edge in lock to the end: the rms of the difference over the transistors'
+        own rms."""
         import numpy as np
         params, preset = self.model_params(run_dir, figs["drift_ui"])
         k_end = max(k for k, p in enumerate(phis) if p is not None)
         tr = np.array([phis[k] for k in range(loop.LOCK_FROM, k_end + 1)], dtype=float)
-        preset["start_ui"] = float(tr[0])
+        rows = loop.read_monitor(run_dir)
+        t, waves = loop.read_wave(run_dir, len(SAVES))
+        frefd, ckvp = waves[SAVES.index("v(xtop.FREFD)")], waves[SAVES.index("v(xtop.CKVP)")]
+        rel = json.loads((run_dir / "release0.json").read_text())
+        t_fref = loop.fref_time(loop.LOCK_FROM, rel["fref_delay_ps"] * 1e-12)
+        i = next(k for k, r in enumerate(rows) if r["t"] > t_fref)
+        tdc = dict(self.tdc["params"], boundary_ps=self.tdc["figs"]["tdc_boundary_ps"])
+        start, y, read = loop.fref_phase(t, frefd, ckvp, self.vdd, t_fref, tdc, rows[i - 1]["sel"],
+                                         rows[i]["code"], self.t_v)
+        preset["start_ui"] = start
         md = self.model_step(run_dir / "model_step", params, preset, len(tr))
         np.savetxt(run_dir / "model_step" / "compare.txt",
                    np.column_stack([np.arange(loop.LOCK_FROM, k_end + 1), tr, md]),
@@ -320,7 +334,8 @@ class Corner:
                                        RHO=4 * preset["logic"]["RHO"]))
         md_wide = self.model_step(run_dir / "model_step_wide", params, wide, len(tr))
         return {"step_mismatch_pct": mismatch_pct(md, tr), "case5_mismatch_pct": mismatch_pct(md_wide, md),
-                "model_step_min_ui": float(md.min()), "model_step_end_ui": float(md[-1])}
+                "model_step_min_ui": float(md.min()), "model_step_end_ui": float(md[-1]),
+                "model_start_ui": start, "model_start_frefd_ps": y * 1e12, "model_start_code": read}
 
     def model_step(self, folder, params, preset, edges):
         """The loop model's step run in folder: its phase errors from its first edge after the deposit."""
@@ -343,7 +358,7 @@ class Corner:
         """The pull run's figures (loop.pull_fit) from the ring's phase at FREF's edges."""
         import numpy as np
         _, log = loop.finish(job)
-        t, (v_i, v_lock, i_sup, ckvd, ckr, ring) = loop.read_wave(job["run_dir"], len(SAVES))
+        t, (v_i, v_lock, i_sup, ckvd, ckr, ring, _, _) = loop.read_wave(job["run_dir"], len(SAVES))
         edges = loop.ring_edges(t, ring, loop.fref_time(0, 0.0))
         ks = np.arange(PULL_FROM, plan["end_fref"] + 1)
         fref = np.array([loop.fref_time(k, 0.0) for k in ks])
