@@ -3,13 +3,14 @@
 * Time-to-digital converter, 32 half-stage taps
 * ==============================================================================
 * Measured on the schematic as the top drives it (benches/model/tdc_code.spice: the DCO's phase
-* through the predictor's SEL mux, FREFD through its dummy mux; model bench, development runs at
-* FCW 6-8); the offset is the first tap's place before the sampler's boundary, in steps:
-*   corner          step      DNL max      offset       N6 at 0.8 GHz
-*   tt              18.5 ps   0.16-0.21    5.8-5.9      11.3
-*   ss_hot          23.5 ps   0.26-0.33    6.4-6.5      8.9
-*   ff_cold         14.5 ps   0.62-0.63    5.5          14.4
-*   ss, -40 C       23.0 ps   0.39-0.48    4.9-5.3      9.1
+* through the predictor's SEL mux, FREFD through its dummy mux; model bench at the lock band of FCW
+* 6-8, CI run of commit 3fec720); the offset is the first tap's place before the sampler's
+* boundary, in steps:
+*   corner          step          DNL max      offset       N6 at 0.8 GHz
+*   tt              18.5-18.6 ps  0.36-0.40    5.5-6.1      11.3
+*   ss_hot          23.5-23.6 ps  0.33-0.45    6.2          8.8
+*   ff_cold         14.5-14.6 ps  0.49-0.58    5.3          14.4
+*   ss, -40 C       23.0-23.1 ps  0.47-0.60    4.9-5.1      9.0
 * Windowed power 1.0 mW at tt (benches/tdc/tdc_sweep.spice, last run without XCD1-XCD4).
 
 * Two complementary lines (A and Abar) carry CKVP's edge. FA_i compares a_i with b_i,

@@ -725,3 +725,8 @@ bench at the corner named.
      - high
      - split input inverter; FA and FB tails; clock delay.
      - model bench's TDC deck: DNL ≤ 0.63 LSB
+   * - P23
+     - The loop model started at phase error 0, not the transistors' phase: two codes off at ss_hot.
+     - medium
+     - start at FREFD−CKVP against the deck's boundary.
+     - loop bench, CI run of commit 3fec720: model_agreement 17.0 % at ss_hot (was 47.6)

@@ -18,7 +18,7 @@ module adpll_logic #(
   // ALPHA and RHO are the gains used until a calibration succeeds (and the overrides' reset values)
   parameter int          NT         = 32,      // TDC taps (blocks/tdc.spice)
   parameter int          INV_N6     = 23,      // round(256/N6_HAT) = round(256/11.27) (model bench's TDC deck, tt, 0.8 GHz)
-  parameter int          TDC_OFS    = 1520,    // TDC offset, taps, 8 fraction bits: 5.94, within the corners' 5.18-6.49 (model bench's TDC deck)
+  parameter int          TDC_OFS    = 1520,    // TDC offset, taps, 8 fraction bits: 5.94, within the corners' 4.86-6.19 (model bench's TDC deck)
   parameter logic [11:0] CINT       = 12'b10_10_01_01_01_01, // c_int(BINL) = {2,2,1,1,1,1} for BINL 5..0
   parameter int          ALPHA      = 1318,    // LSB per sixth, 8 fraction bits: 0.0942*f_R/(6*K_DCO) = 5.150 (dco bench, tt, 800 MHz)
   parameter int          RHO        = 497,     // LSB per sixth per cycle, 12 fraction bits: 0.00222*f_R/(6*K_DCO) = 0.1214 (dco bench, tt, 800 MHz)

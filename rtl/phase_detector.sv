@@ -9,7 +9,7 @@
 //   eps   = SEL*256 + t, t = (code + 1/2 - OFS)*inv_n6/4 (SEL applied for this edge; the half tap
 //           centres the quantiser; OFS = TDC_OFS/256 taps is the TDC's offset: the TDC's flops
 //           are clocked later than the sampler's, so a FREF on the SEL edge as the sampler sees it
-//           reads OFS taps, 5.18-6.49 over the corners). eps is thus in the sampler's frame, and t
+//           reads OFS taps; the first tap sits 4.9-6.2 steps before it over the corners). eps is thus in the sampler's frame, and t
 //           may be negative (FREF just before the SEL edge).
 //           On a miss eps = BIN*256 + 128 (mid-bin of the sampler)
 //   x     = eps - (BINL*256 + 128), u = round(x/1536): one integer both reduces eps mod 1 UI and

@@ -40,12 +40,6 @@ module gaincal_case #(
   localparam real BW_LO      = 1.2;
   localparam real BW_HI      = 1.9;
   localparam int  CYC_MAX    = 470;
-  // Cases kept as listed misses when over CYC_MAX alone: at FCW 6, ff_cold the TDC reads only 1.39
-  // sixths past the SEL edge (32 taps less 5.40 of look-back, N6 19.2), so at the forced slide of a
-  // sixth a cycle the first edges of the gross check land past the last tap; their mid-bin
-  // estimates move the correction by ~0.09 sixth a cycle, and this case needs a second re-command
-  // and 475 cycles.
-  localparam string LISTED_SLOW [1] = '{"fcw6_ff_rp025_s100"};
   localparam int  RAIL       = 8;
   localparam int  ALPHA_DEF  = 1318;
   localparam int  RHO_DEF    = 497;
@@ -246,11 +240,7 @@ module gaincal_case #(
                      cname, ok, n6_m, N6_TRUE, 100.0 * n6_e, k_m, k_true, 100.0 * k_e,
                      alpha, rho, bw, pk, real'(lock_code) / 256.0 + 128.0, c_true,
                      u_gc.tries, n, why);
-    // listed miss: printed as MISS, counted by run.sh as listed_misses, not in failures
-    if (why == $sformatf(" %0d cycles > %0d", n, CYC_MAX) && cname inside {LISTED_SLOW})
-      $display("MISS %s (listed miss, not counted in failures)", what);
-    else
-      check(why == "", what);
+    check(why == "", what);
     u_m.ctl_f_offset = 0.0;
   endtask
 
@@ -287,22 +277,21 @@ module tb_gain_cal;
   int   nf [NC];
   logic dn [NC];
 
-  // TDC per corner and FCW: step and the first tap's place before the sampler's boundary, from the
-  // model bench's TDC deck as the loop bench runs it (benches/model/measure.py measure_tdc) with
-  // signoff's ngspice settings (development runs on the schematic, commit 3fd7836): tt 18.5 ps, 6.16 taps at FCW 8 and 5.59 at FCW 6;
-  // ss_hot 23.6 / 23.5 ps, 6.64 / 6.19 taps; ff_cold 14.4 / 14.5 ps, 5.37 / 5.40 taps. DCO (dco
-  // bench): K 0.305 / 0.31 / 0.32 MHz/LSB at 0.8 GHz.
-  gaincal_case #(.NAME("fcw8_tt"), .FCW(8), .STEP_PS(18.5), .OFS_TAPS(6.16), .K_MHZ(0.305), .SEED(11))
+  // TDC per corner and FCW: step and the first tap's place before the sampler's boundary at the
+  // lock band, as the model bench's TDC deck reads them (CI run of commit 3fec720): tt 18.5 ps,
+  // 5.51 taps at FCW 8 and 6.13 at FCW 6; ss_hot 23.6 / 23.5 ps, 6.17 / 6.19 taps; ff_cold 14.5 /
+  // 14.6 ps, 5.32 / 5.32 taps. DCO (dco bench): K 0.305 / 0.31 / 0.32 MHz/LSB at 0.8 GHz.
+  gaincal_case #(.NAME("fcw8_tt"), .FCW(8), .STEP_PS(18.5), .OFS_TAPS(5.51), .K_MHZ(0.305), .SEED(11))
     c0 (.clk, .nfail(nf[0]), .fin(dn[0]));
-  gaincal_case #(.NAME("fcw8_ss"), .FCW(8), .STEP_PS(23.6), .OFS_TAPS(6.64), .K_MHZ(0.31), .SEED(12))
+  gaincal_case #(.NAME("fcw8_ss"), .FCW(8), .STEP_PS(23.6), .OFS_TAPS(6.17), .K_MHZ(0.31), .SEED(12))
     c1 (.clk, .nfail(nf[1]), .fin(dn[1]));
-  gaincal_case #(.NAME("fcw8_ff"), .FCW(8), .STEP_PS(14.4), .OFS_TAPS(5.37), .K_MHZ(0.32), .SEED(13))
+  gaincal_case #(.NAME("fcw8_ff"), .FCW(8), .STEP_PS(14.5), .OFS_TAPS(5.32), .K_MHZ(0.32), .SEED(13))
     c2 (.clk, .nfail(nf[2]), .fin(dn[2]));
-  gaincal_case #(.NAME("fcw6_tt"), .FCW(6), .STEP_PS(18.5), .OFS_TAPS(5.59), .K_MHZ(0.305), .SEED(14))
+  gaincal_case #(.NAME("fcw6_tt"), .FCW(6), .STEP_PS(18.5), .OFS_TAPS(6.13), .K_MHZ(0.305), .SEED(14))
     c3 (.clk, .nfail(nf[3]), .fin(dn[3]));
   gaincal_case #(.NAME("fcw6_ss"), .FCW(6), .STEP_PS(23.5), .OFS_TAPS(6.19), .K_MHZ(0.31), .SEED(15))
     c4 (.clk, .nfail(nf[4]), .fin(dn[4]));
-  gaincal_case #(.NAME("fcw6_ff"), .FCW(6), .STEP_PS(14.5), .OFS_TAPS(5.4), .K_MHZ(0.32), .SEED(16))
+  gaincal_case #(.NAME("fcw6_ff"), .FCW(6), .STEP_PS(14.6), .OFS_TAPS(5.32), .K_MHZ(0.32), .SEED(16))
     c5 (.clk, .nfail(nf[5]), .fin(dn[5]));
   // cannot succeed: FINE does not move the DCO, or moves it the wrong way
   gaincal_case #(.NAME("fcw8_inert"), .FCW(8), .K_MHZ(0.0), .FAULT(1'b1), .SEED(17))

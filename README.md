@@ -59,25 +59,27 @@ reasons only.
 |---|---|---|---|---|---|
 | 1 | dco_fmin | ≤ 0.6 GHz | 0.559 / 0.542 / 0.573 GHz | met on the schematic | dco bench (DCO with its real loads), CI run |
 | 1 | dco_fmax | ≥ 0.8 GHz | 0.887 / 0.902 / 0.880 GHz | met on the schematic | dco bench, CI run |
-| 1 | dco_overlap | ≥ 1 MHz | 39.6 / 59.3 / 33.6 MHz | met on the schematic | dco bench, CI run |
+| 1 | dco_overlap | ≥ 1 MHz | 39.5 / 59.2 / 33.6 MHz | met on the schematic | dco bench, CI run |
 | 1 | dco_fmax_cold | ≥ 0.8 GHz at ss, −40 °C | 0.853 GHz | met on the schematic | dco bench at the crossing, CI run |
-| 1 | dco_overlap_cold | ≥ 1 MHz at ss, −40 °C | 28.9 MHz | met on the schematic | dco bench at the crossing, CI run |
+| 1 | dco_overlap_cold | ≥ 1 MHz at ss, −40 °C | 28.95 MHz | met on the schematic | dco bench at the crossing, CI run |
 | 1 | dco_fmin_hot | ≤ 0.6 GHz at ff, 125 °C | 0.512 GHz | met on the schematic | dco bench at the crossing, CI run |
-| 1 | dco_overlap_hot | ≥ 1 MHz at ff, 125 °C | 73.5 MHz | met on the schematic | dco bench at the crossing, CI run |
+| 1 | dco_overlap_hot | ≥ 1 MHz at ff, 125 °C | 73.55 MHz | met on the schematic | dco bench at the crossing, CI run |
 | 1 | dco_top_cold | ≥ 0.8 GHz, drawn DCO at ss, −40 °C | — | not built: no layout (pending) | — |
-| 2 | loop_bandwidth | 1.2–1.9 MHz | 1.479–1.509 / 1.397–1.569 / 1.514–1.630 MHz over FCW 6, 7, 8 | met (model): the fine array of one varactor length (P19) | model bench, CI run |
-| 2 | loop_peaking | ≤ 2 dB | ≤ 1.603 / ≤ 1.687 / ≤ 1.482 dB over FCW 6, 7, 8 | met (model) | model bench, CI run |
-| 3 | jitter | ≤ 15 ps rms | 9.63 ps at ss_hot, FCW 8 (7.58 at tt, 6.37 at ff_cold, not judged) | met (model, noise from the schematic) | model bench, CI run |
-| 4 | lock_time | ≤ 15 µs | 6.77–7.40 / 6.77–7.45 / 6.72–6.81 µs over FCW 6, 7, 8 | met (model) | model bench, CI run |
+| 2 | loop_bandwidth | 1.2–1.9 MHz | 1.394–1.590 / 1.403–1.578 / 1.353–1.493 MHz over FCW 6, 7, 8 | met (model) | model bench, CI run |
+| 2 | loop_peaking | ≤ 2 dB | ≤ 1.958 / ≤ 1.727 / ≤ 1.900 dB over FCW 6, 7, 8 | met (model) | model bench, CI run |
+| 2 | loop_bandwidth_cold | 1.2–1.9 MHz at ss, −40 °C | 1.664 / 1.788 / 1.660 MHz at FCW 6 / 7 / 8 | met (model) | model bench at the crossing, CI run |
+| 2 | loop_peaking_cold | ≤ 2 dB at ss, −40 °C | 1.577 / 1.382 / 1.461 dB at FCW 6 / 7 / 8 | met (model) | model bench at the crossing, CI run |
+| 3 | jitter | ≤ 15 ps rms | 9.92 ps at ss_hot, FCW 8 (6.47 at tt, 8.31 at ff_cold, not judged) | met (model, noise from the schematic) | model bench, CI run |
+| 4 | lock_time | ≤ 15 µs | 6.80–7.60 / 6.72–7.48 / 6.69–6.76 µs over FCW 6, 7, 8 | met (model) | model bench, CI run |
 | 5 | quadrature | ±10 ps at 3σ | — | not built: the quad bench and the dcc | — |
-| 6 | ref_spur | ≤ −35 dBc | — / — / −52.5 dBc | not met at tt and ss_hot: read over the held cycles, and those runs hold 11 (pending) | loop bench, CI run |
-| 7 | power | ≤ 9 mW | — (the logic 2.79 mW by report_power with 14 clock gates; the transistors 5.95 mW in run B1) | not met: the CI run's tt holds 11 cycles and prints no figure (pending, R35) | make power, development run of commit 29486b1; loop bench, tt, development run of commit 2223f65 |
-| S | jitter_stretch | ≤ 11 ps rms | 9.63 ps at ss_hot | met (stretch, gates nothing) | model bench, CI run |
-| — | loop_lock_tt | ≤ 15 µs | — (11 cycles held, 12 asked) | not met (pending, attempts B1–B4) | loop bench, tt, CI run |
-| — | loop_lock | ≤ 15 µs | — / — / 0.13 µs (held 11 / 11 / 14 cycles) | not met at tt and ss_hot (pending) | loop bench, CI run |
+| 6 | ref_spur | ≤ −35 dBc | −59.5 / −55.6 / −55.4 dBc | met on the schematic | loop bench, CI run |
+| 7 | power | ≤ 9 mW | 7.77 mW at tt (the transistors 5.99 mW over the held cycles, the logic 1.77 mW by report_power with the run's toggle rates) | met on the schematic | loop bench, tt, CI run |
+| S | jitter_stretch | ≤ 11 ps rms | 9.92 ps at ss_hot | met (stretch, gates nothing) | model bench, CI run |
+| — | loop_lock_tt | ≤ 15 µs | 0.15 µs (12 cycles held) | met on the schematic | loop bench, tt, CI run |
+| — | loop_lock | ≤ 15 µs | 0.15 / 0.12 / 0.11 µs (held 12 / 15 / 16 cycles) | met on the schematic | loop bench, CI run |
 | — | loop_cycles | 0 | 0 / 0 / 0 | met | loop bench, CI run |
 | — | loop_cycles_run | ≥ 10 | 31 / 31 / 31 counted | met | loop bench, CI run |
-| — | model_agreement | ≤ 20 % | 28.5 / 20.6 / 15.9 % | not met at tt and ss_hot (pending) | loop bench with the loop model, CI run |
+| — | model_agreement | ≤ 20 % | 30.95 / 17.04 / 17.27 % | not met at tt (pending) | loop bench with the loop model, CI run |
 | — | logic_bench | 0 failures | 0 failures (4 listed misses: R1's 100 ps bound) | met | rtl bench, CI run |
 | — | logic_setup, logic_hold, logic_drc, logic_lvs | ≥ 0 ns, 0 | — | not built: the logic's OpenROAD flow | — |
 | — | review_case1, review_case3 (project) | 0 failures | 0 of 16, 0 of 8 | met | rtl bench, CI run |
@@ -88,20 +90,20 @@ reasons only.
 | — | logic_reset (project) | 0 unknown outputs | 0 of 202 checks | met | reset test (Icarus), CI run |
 | — | gain_cal_bench (project) | 0 failures | 0 of 182 | met | gaincal bench, CI run |
 | — | refwatch_bench (project) | 0 failures | 0 / 0 / 0 | met on the schematic | refwatch bench, CI run |
-| — | dco_creep (project) | ±0.1 MHz | −0.053 / +0.032 / +0.038 MHz over 450 ns at a held code (the larger of node B started high and low) | met on the schematic | dco bench, CI run |
-| — | dco_band_memory (project) | ±0.1 MHz | −0.047 / −0.086 / −0.173 MHz (from the band above less from below, 40 ns after) | not met at ff_cold (pending): ff_cold's band moved from 11 to 12 with the new fine array, and the bias's kick is larger there | dco bench, CI run |
-| — | dco_temp_drift (project) | ≤ 2.5 % | 0.80 / 1.51 / 8.86 % (the 800 MHz band at FINE 128 over −40, 27, 125 °C) | not met at ff_cold (pending, three attempts): the ring's coefficient follows the band | dco bench, CI run |
-| — | loop_drift (project) | ±0.002 UI a cycle | +0.0014 / −0.0004 / −0.0007 | met | loop bench, CI run |
-| — | loop_preset_check (project) | 1 | 1 (the copy 0.5 MHz off drifts +0.0040 UI a cycle) | met | loop bench, tt, CI run |
-| — | loop_window_shift (project) | ±0.1 MHz | −0.174 / −0.100 / −0.210 MHz | not met (pending) | loop bench, CI run |
-| — | loop_first_cycles (project) | ±0.1 MHz | +0.005 / +0.044 / +0.099 MHz | met | loop bench, CI run |
-| — | review_case5 (project) | ≥ 20 % | 88.7 / 69.0 / 61.3 % (the model at twice the bandwidth against the model) | met | loop bench with the loop model, CI run |
-| — | model_budget_agree (project) | ≤ 25 % | 7.7 / 6.2 / 24.2 % (budget 8.17 / 10.23 / 7.91 ps against the model's 7.58 / 9.63 / 6.37) | met (model) | model bench, FCW 8, CI run |
-| — | review_r10 (project) | ≤ 11 ps rms | 10.56 ps at ss_hot, the worst of the lock code's fractions 0..7/8 | met (model) | model bench, CI run |
-| — | model_ramp_locked (project) | 1 | 0 / 1 / 1 | not met at tt (pending): the cold ramp outran the band step at −39.95 °C | model bench, FCW 8, CI run |
-| — | model_ramp_phase (project) | ≤ 0.25 UI | 21.3 / 0.105 / 0.191 UI | not met at tt (pending, the band search after the loss) | model bench, FCW 8, CI run |
-| — | model_ramp_bw_lo (project) | 1.2–1.9 MHz | 1.143 / 1.497 / 1.510 MHz | not met at tt (pending, the gains of the relock) | model bench, FCW 8, CI run |
-| — | model_ramp_bw_hi (project) | 1.2–1.9 MHz | 1.660 / 1.444 / 1.206 MHz | met (model) | model bench, FCW 8, CI run |
+| — | dco_creep (project) | ±0.1 MHz | −0.014 / +0.030 / +0.041 MHz over 450 ns at a held code (the larger of node B started high and low) | met on the schematic | dco bench, CI run |
+| — | dco_band_memory (project) | ±0.1 MHz | −0.084 / −0.084 / +0.062 MHz (from the band above less from below, 40 ns after) | met on the schematic | dco bench, CI run |
+| — | dco_temp_drift (project) | ≤ 2.5 % | 0.81 / 1.51 / 8.85 % (the 800 MHz band at FINE 128 over −40, 27, 125 °C) | not met at ff_cold (pending, three attempts): the ring's coefficient follows the band | dco bench, CI run |
+| — | loop_drift (project) | ±0.002 UI a cycle | +0.0016 / −0.0019 / −0.0013 | met | loop bench, CI run |
+| — | loop_preset_check (project) | 1 | 1 (the copy 0.5 MHz off drifts +0.0060 UI a cycle) | met | loop bench, tt, CI run |
+| — | loop_window_shift (project) | ±0.1 MHz | −0.174 / −0.016 / −0.048 MHz | not met at tt (pending) | loop bench, CI run |
+| — | loop_first_cycles (project) | ±0.1 MHz | +0.057 / +0.071 / −0.064 MHz | met | loop bench, CI run |
+| — | review_case5 (project) | ≥ 20 % | 84.6 / 43.6 / 55.6 % (the model at twice the bandwidth against the model) | met | loop bench with the loop model, CI run |
+| — | model_budget_agree (project) | ≤ 25 % | 27.2 / 1.1 / 5.4 % (budget 8.23 / 10.03 / 7.86 ps against the model's 6.47 / 9.92 / 8.31) | not met at tt (pending) | model bench, FCW 8, CI run |
+| — | review_r10 (project) | ≤ 11 ps rms | 10.62 ps at ss_hot, the worst of the lock code's fractions 0..7/8 | met (model) | model bench, CI run |
+| — | model_ramp_locked (project) | 1 | 1 / 1 / 0 | not met at ff_cold (pending): the hot ramp lost LOCKED at −11.6 °C | model bench, FCW 8, CI run |
+| — | model_ramp_phase (project) | ≤ 0.25 UI | 0.126 / 0.123 / 21.0 UI | not met at ff_cold (pending, the band search after the loss) | model bench, FCW 8, CI run |
+| — | model_ramp_bw_lo (project) | 1.2–1.9 MHz | 1.606 / 1.633 / 1.463 MHz | met (model) | model bench, FCW 8, CI run |
+| — | model_ramp_bw_hi (project) | 1.2–1.9 MHz | 1.819 / 1.610 / 4.645 MHz | not met at ff_cold (pending, the gains of the relock) | model bench, FCW 8, CI run |
 | — | loop_cycles_total (project) | ≤ 360 | 356 DCO cycles a corner | met | loop bench, CI run |
 
 At ff, 125 °C the loop does not lock (pending counter_ff_hot).
@@ -123,20 +125,21 @@ again, FREF's delay steps by 0.13 UI across a sixth boundary (FREF edge 14), and
 29 more cycles, whose phase errors up to edge 40 are read. At tt a copy with its preset 0.5 MHz off
 runs beside it, and its drift must exceed the loop_drift limit. Every band unit's inner node is
 saved, and the bench prints how far an off unit's node moved over the run. After the run the loop
-model is started as the run was (its preset, its first phase error in lock, its drift as a
-frequency offset, the delays of the model bench's decks) and given the same step; model_agreement
-compares the two phase-error sequences. At tt the power row sums the transistors' supply power
+model is started as the run was (its preset; the ring's phase at the first edge in lock, read from
+FREFD's rise against CKVP's and the TDC deck's sampler boundary; its drift as a frequency offset;
+the delays of the model bench's decks) and given the same step; model_agreement compares the two
+phase-error sequences. At tt the power row sums the transistors' supply power
 over the held cycles, less the deck's stand-in for the logic's supply charge, and the logic's power
 from OpenSTA's report_power on its synthesised netlist with the run's toggle rates (`make power`).
 
-Since the band units hold no charge (R33) the ring is flat at a held code, and the loop holds lock
-after the step at ff_cold (14 cycles held, 12 asked, CI run); tt and ss_hot hold 11 (ss_hot held 12
-on the earlier fine array; at ss_hot the phase error now sits on one TDC level for five cycles after
-the step's second edge). The earlier creep was the band
-bank, and their logic ran on the RTL's default gains and tt's TDC figures at every corner, because
-Icarus ignored the bench's instance parameters (doc/failures.md): the model, which ran the
-calibrated gains, disagreed by 30-155 %. With the logic's parameters reaching it the model agrees
-within 28.5 / 20.6 / 15.9 % (CI run). The lock transient of the tt run is
+Since the band units hold no charge (R33) the ring is flat at a held code, and with the TDC's
+codes even as the top drives it (P22) the loop holds lock after the step at every corner (12 / 15 /
+16 cycles held, 12 asked, CI run). The earlier creep was the band bank, and the earlier loop runs'
+logic ran on the RTL's default gains and tt's TDC figures at every corner, because Icarus ignored the
+bench's instance parameters (doc/failures.md): the model, which ran the calibrated gains, disagreed
+by 30-155 %. With the logic's parameters reaching it, and the model started at the ring's measured
+phase rather than at the monitor's 0 on the first edge in lock (P23), the model agrees within 30.95
+/ 17.04 / 17.27 % (CI run); at tt the transistors read the step one tap larger for six edges. The lock transient of the tt run is
 doc/plots/lock_transient_tt_fcw8.png, drawn by benches/loop/plot_lock.py from the monitor log of
 the tt run of commit 9a2e021 (`signoff sim` of the loop bench, the old bias). The behavioural loop's
 lock from reset is
@@ -158,9 +161,9 @@ and again with the lock code's fraction moved by 1/8 to 7/8 of an LSB). Last, mo
 the phase noise by source through the loop's z-domain transfer with the calibrated gains and the
 pull curve's worst slope. Its figures, and the jitter, are estimates from simulated sensitivities:
 ngspice's devices are silent in transient. The jitter is on the schematic until the DCO is drawn.
-On the new bias and the fine array of one varactor length (CI run) the loop reads 1.40-1.63 MHz and
-at most 1.69 dB over the corners and FCW 6-8, lock from reset takes 6.7-7.5 µs, and ss_hot reads
-9.63 ps of jitter (the budget 10.23 ps); on the earlier fine array ss_hot read 13.46 ps, 1.15-1.25
+On the new bias and the fine array of one varactor length (CI run) the loop reads 1.35-1.59 MHz and
+at most 1.96 dB over the corners and FCW 6-8 (1.66-1.79 MHz and at most 1.58 dB at ss, −40 °C),
+lock from reset takes 6.7-7.6 µs, and ss_hot reads 9.92 ps of jitter (the budget 10.03 ps); on the earlier fine array ss_hot read 13.46 ps, 1.15-1.25
 MHz and up to 3.65 dB (P19). The phase noise by source at ss_hot is doc/plots/phase_noise_ss_hot_fcw8.png
 (`make model`, commit 1053ddf, the old band bank). Each call costs 2.4-3.3 minutes of measurement (8.2 at ff_cold, FCW 8, where the noise
 deck's operating points need gmin stepping), and the three FCW runs of a corner run side by side.
@@ -169,7 +172,7 @@ At FCW 8 the model bench also reads the lock band at FINE 128 in held-code decks
 a second temperature 10 °C toward the middle of the range, at VDDA ±1% and at −40 and 125 °C,
 each with the bias's operating point found and held at that point (FINE 96 and 160 give the LSB at
 the corner and the ends). On the new bias the local slope 10 °C toward mid-range reads −133 / +435 /
-−717 ppm/K and the VDDA sensitivity 823 / 1098 / 558 ppm/mV at tt / ss_hot / ff_cold (CI run; on the
+−711 ppm/K and the VDDA sensitivity 822 / 1097 / 560 ppm/mV at tt / ss_hot / ff_cold (CI run; on the
 old bias 2998 / 2100 ppm/K at tt / ss_hot). The ring is not linear in temperature (on the old bias a
 linear form from the 10 °C read missed the ends by 2-4.5%, and the LSB moved 7-22% beyond the ring's
 speed there), so the model's DCO scales
@@ -228,7 +231,9 @@ from FINE = 128 ± 32, commands a slide of 1/4 sixth a cycle and takes N̂6 from
 codes (the mean code step with SEL held less the mean step where SEL moves, which cancels the
 slide), then a fine K̂_DCO about the predicted lock code, and sets α and ρ for 1.5 MHz with the
 loop's own latency. In its bench (benches/gaincal, 180 cases of residual, slide, FCW and corner
-figures) it takes at most 468 reference cycles, and in the rtl bench the loop locks from reset in
+figures, the TDC's step and offset as the model bench's deck reads them at the lock band of each
+corner and FCW) it takes at most 452 reference cycles (CI run; at FCW 6, ff_cold the TDC reads only 1.3-1.4 sixths past the SEL edge, and on the loop
+bench's deck figures one case takes 475 cycles, pending gaincal_margin), and in the rtl bench the loop locks from reset in
 668-742 cycles (cycle model, FCW 6, 7, 8). LOSS, an FCW change and an ACQUIRE without LOCKED for
 512 cycles return to the band search; a lost reference holds the codes until REF_LOST is cleared,
 and an FCW written meanwhile sends the loop to a new band search. REF_LOST reaches the sequencer
@@ -263,11 +268,11 @@ schematic, in development runs unless a row names its run:
 
 | block | figure (tt / ss_hot / ff_cold) | bench |
 |---|---|---|
-| dco | on the new bias and the fine array of one varactor length: fmin 0.559 / 0.542 / 0.573 GHz, fmax 0.887 / 0.902 / 0.880 GHz, overlap 39.6 / 59.3 / 33.6 MHz (CI run); top code 1.245 / 1.033 / 1.544 GHz, fine DNL 0.370 / 0.345 / 0.386 LSB (0.643 at ss, −40 °C), DCO power 2.18 mW at ff_cold (development runs of commits a45eaa1 and 29486b1); at ss, −40 °C fmax 0.853 GHz, at ff, 125 °C fmin 0.512 GHz (CI run); the 800 MHz band at FINE 128 drifts 0.80 / 1.51 / 8.86 % over −40 to 125 °C (CI run) | dco (with its real loads) |
+| dco | on the new bias and the fine array of one varactor length: fmin 0.559 / 0.542 / 0.573 GHz, fmax 0.887 / 0.902 / 0.880 GHz, overlap 39.5 / 59.2 / 33.6 MHz (CI run); top code 1.245 / 1.033 / 1.544 GHz, fine DNL 0.370 / 0.345 / 0.386 LSB (0.643 at ss, −40 °C), DCO power 2.18 mW at ff_cold (development runs of commits a45eaa1 and 29486b1); at ss, −40 °C fmax 0.853 GHz, at ff, 125 °C fmin 0.512 GHz (CI run); the 800 MHz band at FINE 128 drifts 0.81 / 1.51 / 8.85 % over −40 to 125 °C (CI run) | dco (with its real loads) |
 | bias | a threshold-referenced core (M1's VGS in weak inversion over a high_po resistor): reference 8.49 / 5.97 / 10.99 µA (8.55 at ss, −40 °C), 0.115 / 0.077 / 0.157 mW, one operating point; the N tails' current falls 430 / 361 / 261 µA at −40 / 27 / 125 °C at tt as the ring at a fixed current speeds up; settles to 1% in 0.19 / 0.26 / 0.14 µs from EN (0.28 at ss, −40 °C) after supply ramps of 1 V/µs or faster, which the 1 V/µs and 1 V/ns ramps and the second-point run show at every corner, with the ring as load too (development runs of commit 020c049); a start from EN leaves VBN 1.0-1.1 mV high, decaying at 16 µs (pending bias_filter) | bias (run.sh) |
 | predictor | worst FREFD-to-BIN 0.62 / 1.11 / 0.48 ns for FREF on a sixth boundary (0.375 ns asked), after the sense stage's keepers | predictor (pred_boundary) |
 | retimer | 96 boundary cases a corner with BIN up to FREFD + 1 ns: one CKR an edge, BINL right; CKR lags FREFD 1.31-2.32 / 1.43-2.44 / 1.23-2.23 T_V at 0.8 GHz | retimer |
-| tdc | step 18.0 / 23.0 / 14.1 ps, offset 95 / 125 / 75 ps (the loop bench's TDC deck, CI run) | tdc |
+| tdc | as the top drives it, at the lock band of FCW 6-8: step 18.5-18.6 / 23.5-23.6 / 14.5-14.6 ps, DNL at most 0.36-0.40 / 0.33-0.45 / 0.49-0.58 LSB, the first tap 5.5-6.1 / 6.2 / 5.3 steps before the sampler's boundary; at ss, −40 °C 23.0-23.1 ps, 0.47-0.60 LSB, 4.9-5.1 steps (blocks/tdc.spice's header, CI run) | model (tdc_code.spice) |
 | tdc_window | opens 0.86–1.78 / 0.84–1.76 / 0.88–1.79 T_V before FREFD at 0.8 GHz, counts right to the top code (commit e1803e3) | tdcwin |
 | counter | counts right to 2.4 / 1.8 / ≥ 2.6 GHz at tt / ss_hot / ff_cold (commit e1803e3), and miscounts at ff, 125 °C (pending counter_ff_hot) | counter |
 

@@ -1328,17 +1328,17 @@ more inverters in the flops' clock (XCD1-XCD4), ~6.1-7.0 steps at every corner, 
 sits 5.2-6.5 steps before the SEL edge. TDC_OFS is 1520 (5.94 taps): the middle of the span (5.84)
 left three codes of the rtl bench's ss_hot case (T2) within a quarter sixth of the SEL edge.
 
-**A gain calibration case four cycles over its budget (open, listed).** With the TDC's new figures
+**A gain calibration case four cycles over its budget (listed; traced under issue 36 below).** With the TDC's new figures
 in the gaincal bench (ff_cold 14.5 ps, 5.93 taps), fcw6_ff_rp025_s102 needs two slide re-commands
 and 474 cycles against 470; 14.1 ps or 5.32 taps alone pass. It is kept as a listed miss of that
-bench (pending: gaincal_cycles).
+bench (pending: gaincal_cycles; issue 36 below).
 
 **The sweep misread the ring's period at ss_hot, FCW 6.** The first deck paused at 16 ns, where the
 ring's period still read 0.8% long, so FREF's edges slid 38 ps a sample and wrapped through the
 period. Fix: the pause at 24 ns, the period from the last six edges, and samples outside the placed
 window dropped, so that a misread fails the run.
 
-**model_agreement at ss_hot reads worse on the mended TDC (open).** With the loop bench giving the
+**model_agreement at ss_hot reads worse on the mended TDC (traced under issue 36 below: the bench's start of the model).** With the loop bench giving the
 logic the TDC's offset in the sampler's frame and the model its measured taps, the TDC before this
 issue reads 34.3% at ss_hot (development run on its blocks, commit f6176ea) and the mended TDC
 39.3%, with 28.4 / 10.4% at tt / ff_cold (development runs on the blocks of commit 09ef224): 15%
@@ -1347,4 +1347,56 @@ worse at ss_hot, over the tenth that issue 32 allows a circuit change. The trans
 the same runs meet loop_lock_tt, loop_lock, ref_spur and power (13 / 15 / 16 cycles held, -60.4 /
 -55.1 / -55.4 dBc, 7.75 mW at tt), and because without the flops' clock delay the logic loses lock
 in its band step; most of the move from the old bench's 20.6% is the bench's (34.3% on the old TDC).
-The cause of the smaller step on the transistors is not traced.
+The cause of the smaller step on the transistors was not traced in issue 32.
+
+## The loop model's start and the gain calibration's range (issue 36)
+
+**The loop model started two TDC codes from the transistors.** The loop bench started the loop
+model at the phase error of the transistors' first edge in lock (FREF edge 11), and that value is
+0 at every corner: it is what the logic's monitor shows on that edge, not a reading of its code
+(code 10 at ss_hot, which the logic reads as +0.0104 UI on the next edges). Traced with a loop run
+at ss_hot that saved FREFD, CKVP and both TDC lines (signoff's ngspice settings, schematic, commit
+3fd7836): on all 45 FREF edges the code read is the one that the model bench's TDC deck gives for
+FREFD's delay after CKVP (two edges within 1 ps of a threshold), so the TDC reads in the loop as
+the deck measured it, and the model's taps are right. Before the step FREFD sat 37.7 ps before
+CKVP, 50.6 ps after the sampler's boundary (phase error +0.043 UI, 2.4 ps above code 10's lower
+threshold); the model, placed at 0, sat two codes higher, and read the 0.13 UI step from code 12
+to 19 where the transistors went from 10 to 16 (−0.160 against −0.103 UI on the step's edge).
+A sweep of the model's start over the same run read 14.9-17.0 % of disagreement between +0.035
+and +0.050 UI and 47.6 % at 0. Fix (benches/loop/runs.py, loop.fref_phase): the deck saves FREFD
+and CKVP, and the model starts at the phase read from them against the TDC deck's boundary;
+the code read on that edge must match the deck's thresholds within one, or the run fails.
+model_agreement 30.95 / 17.04 / 17.27 % at tt / ss_hot / ff_cold (loop bench under signoff sim,
+development runs of commit 3fec720; CI run of commit 7f7cbe7: 29.5 / 47.6 / 8.7 %), review_case5
+84.6 / 43.6 / 55.6 %. tt still misses: its transistors read the step one tap larger for six edges
+and recover faster than the model; not traced here.
+
+**The gaincal bench carried a TDC offset that no deck gives.** Its ff_cold figures (14.5 ps, 5.93
+taps) were not those of any run of the TDC deck. The bench now carries the model bench's figures at
+the lock band, per corner and FCW (CI run of commit 3fec720: ff_cold 14.5 / 14.6 ps and 5.32 taps at
+FCW 8 / 6, tt 5.51 / 6.13 taps, ss_hot 6.17 / 6.19), and every case meets its 470 cycles (at most
+452). The loop bench's own deck, which runs at the band its guess gives rather than the lock band,
+reads 14.4 / 14.5 ps and 5.37 / 5.40 taps at ff_cold (development runs with signoff's ngspice
+settings), and on those figures fcw6_ff_rp025_s100 takes 475 cycles.
+
+**At FCW 6, ff_cold a slide of a sixth a cycle can run off the TDC's end (open, listed).** The TDC
+reads 32 − 5.40 = 26.6 taps, 1.39 sixths, past the SEL edge there (N6 19.2). In step 2 of the gain
+calibration, with the slide forced to a sixth a cycle, the first three edges of the gross check
+land past the last tap (code 32, a miss) and enter its sum at the sampler's mid-bin, 0.7 sixth off,
+so the correction lands at 0.114 sixth a cycle, below the window's 1/8, and a second re-command
+costs 32 cycles (475 against 443 for the same case on the model bench's figures). The logic's
+TDC_OFS from 1500 to 1570 leaves one ff case at 474-475 cycles each on the loop deck's figures, and
+a grid of 35 TDC figures about ff_cold's (14.0-14.8 ps, 4.8-6.0 taps) five with one case over 470.
+The TDC before issue 32, as the deck reads it at ff_cold (14.7 ps, its first tap 0.33 steps after
+the boundary), passes every case, having 1.71 sixths past the edge; the look-back that the band
+step needs (issue 32) takes those taps. More taps, or a gross check that waits for a decided code,
+would give the calibration its margin; neither is done in issue 36 (pending: gaincal_margin).
+
+**The loop locks one to one and a half steps before mid-sixth.** The loop bench gives the logic
+TDC_OFS as the deck's first-tap place, so a FREF on the boundary reads about TDC_OFS + 1/2, and with
+the half tap that centres the quantiser the logic's fraction reads one step large: at ss_hot the
+logic's phase error turns from +0.0104 UI (code 10) to -0.0085 UI (code 11) at tap 10's threshold,
+FREFD 69 ps after the sampler's boundary, 35 ps (1.5 steps) before mid-sixth's 104 ps (TDC deck of
+the traced run). The model shares the logic and the offset, so model_agreement does not see it; not
+changed in issue 36 (pending: lock_place).
+

@@ -95,14 +95,15 @@ gains used until a calibration succeeds; the phase detector takes 1024/N6 at run
 gain_cal, 4*INV_N6 until then). `FCW_RST` 8, the FCW register after reset; `BAND_MIN` 0, the band
 floor (band 0 reaches 0.559 GHz at ff_cold on the schematic, dco bench);
 `NT` 32; `INV_N6` 23 = round(256/11.27), N6 at 0.8 GHz (model bench's TDC deck, tt);
-`TDC_OFS` 1520 (taps Q8, 5.94; the TDC's offset reads 5.18-6.49 over the corners, model bench's TDC deck); `ALPHA` 1318 (Q8, 5.150
+`TDC_OFS` 1520 (taps Q8, 5.94; the TDC's first tap sits 4.86-6.19 steps before the sampler's boundary over the corners and FCW 6-8, model bench's TDC deck at the lock band, CI run of commit 3fec720); `ALPHA` 1318 (Q8, 5.150
 LSB/sixth), `RHO` 497 (Q12, 0.1214), `KCNT` 328 (Q4, 20.49 LSB/count), all for K_DCO = 0.305
 MHz/LSB (dco bench, tt, 800 MHz); `CINT` c_int(BINL) = {2,2,1,1,1,1} for BINL 5..0;
 `SEL_MARGIN` 64 (1/4 sixth); `PIPE` 1.
 
 TDC offset: the TDC's flops are clocked about six steps later than the sampler's, so a FREF on
 the SEL edge as the sampler sees it reads OFS = TDC_OFS/256 taps. OFS is not calibrated: 5.94
-lies within the measured 5.18 (ss, -40 C) to 6.49 (ss_hot), and keeps the rtl bench's ss_hot case
+lies within the measured 4.86 (ss, -40 C) to 6.19 (ss_hot) (CI run of commit 3fec720; 5.18 to 6.49
+in the development runs that chose it), and keeps the rtl bench's ss_hot case
 (T2) a quarter sixth from the SEL edge, which the middle of that span (5.84) did not. The detector
 works in the sampler's frame (the true one): fraction t = (code + 1/2 - OFS)*INV_N6 (may be negative: FREF just before the SEL
 edge), used by the phase error, the agreement with BINL, the predictor and the ACQUIRE
