@@ -67,7 +67,9 @@ The first review's findings, as the architecture now carries their fixes.
        met (rows gain_cal_bench, gain_cal_bench_ran). Model bench, CI run of commit 1053ddf
        (loop model with the real RTL on the blocks measured at each corner): K̂ within 1.0% and
        N̂6 within 1.2% of the model's plant, bw_mhz 1.31-1.68 and peaking_db ≤ 1.88 over FCW 6, 7,
-       8 at tt, ss_hot and ff_cold: met (rows loop_bandwidth, loop_peaking)
+       8 at tt, ss_hot and ff_cold: met (rows loop_bandwidth, loop_peaking). CI run of commit cb06940, the bench on the model
+       bench's TDC figures at the lock band: 0 of 182 failures, ≤ 452 cycles (at FCW 6, ff_cold the
+       calibration has little margin: pending gaincal_margin)
    * - R5
      - The logic is timed at a period it does not get (CKR shrinks by up to one T_V).
      - high
@@ -183,10 +185,9 @@ The second round, after the first loop was built.
      - high
      - the specification's two runs at every corner (a step run on transistors, a settling run
        with fitted oscillator and dividers) and the whole lock run at tt.
-     - loop bench, CI run (.ci/run, clean clone) of commit 0790e87, schematic: step runs at every corner and the tt lock run run in CI (tt out of time, see R12); the settling run's stand-ins are now event-free analog models: 4.37 s a cycle and fitted_lock_us 0.833 at tt (development run through a serial copy of the bench's path), still not run in CI beside the tt lock run (make loop-settle; pending loop_lock); the lock run at ss_hot and ff_cold is make loop-corners, not run; model agreement (the loop model started as each step run is, given the same step), CI run of
-       commit 1053ddf: 29.8 / 154.6 / 46.6 % at tt / ss_hot / ff_cold against 20 (pending:
-       model_agreement): the transistors' ring keeps speeding up at a held code and the model's
-       does not
+     - loop bench, CI run (.ci/run, clean clone) of commit 0790e87, schematic: step runs at every corner and the tt lock run run in CI (tt out of time, see R12); the settling run's stand-ins are now event-free analog models: 4.37 s a cycle and fitted_lock_us 0.833 at tt (development run through a serial copy of the bench's path), still not run in CI beside the tt lock run (make loop-settle; pending loop_lock); the lock run at ss_hot and ff_cold is make loop-corners, not run; model agreement (the loop model started as each step run is, at the ring's
+       measured phase, and given the same step), CI run of commit 3fec720: 30.95 / 17.04 / 17.27 %
+       at tt / ss_hot / ff_cold against 20 (pending: model_agreement, tt)
    * - R19
      - The CKR-domain logic cannot open the TDC window.
      - high
@@ -494,7 +495,8 @@ R21 replaces; the supply pull of P5 is R22's, and P8's fit of the DCO's edges is
        phase errors read to edge 40), and the logic now runs the calibrated gains (P18). Loop
        bench, development runs of commit 9a2e021: the phase error re-enters 1/16 UI 16 / 12 / 12
        cycles after the step and holds 11 / 14 / 15 cycles at tt / ss_hot / ff_cold (loop_lock met
-       at ss_hot and ff_cold; tt one cycle short, pending)
+       at ss_hot and ff_cold; tt one cycle short). CI run of commit cb06940, the TDC of P22:
+       holds 12 / 15 / 16 cycles, loop_lock and loop_lock_tt met
    * - R27
      - A preset 0.5 MHz off was accepted.
      - high
@@ -724,7 +726,7 @@ bench at the corner named.
      - Driven as in the top, the TDC's codes alternated 3.0 / 0.2 steps wide.
      - high
      - split input inverter; FA and FB tails; clock delay.
-     - model bench's TDC deck: DNL ≤ 0.63 LSB
+     - model bench's TDC deck, CI run of commit 3fec720: DNL ≤ 0.60 LSB
    * - P23
      - The loop model started at phase error 0, not the transistors' phase: two codes off at ss_hot.
      - medium

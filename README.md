@@ -47,13 +47,9 @@ figures come from the loop model on the blocks measured at each corner, and its 
 noise are estimates from simulated sensitivities on the schematic until the DCO is drawn. Rows not
 met are listed, with their reasons, in `signoff/pending`, which CI prints; the review findings and
 their tests are in `doc/design_review.rst`, the design failures in `doc/failures.md`. The CI run
-below is `.ci/run` on a clean clone of commit f1ce2da with an empty HOME (exit 0, SIGNOFF OPEN:
-spec 51 of 67 items, the faults 3 of 3; 39 minutes 33 seconds on 8 cores, 190 core-minutes); the
-tables name it "CI run". Its figures are the same, to the last digit, as those of the CI run of
-commit c24ee8c (the same blocks, logic and benches), which failed only because the patch of the
-fault eps_wrap_unagreed no longer applied to the restructured phase detector and the model's ramp
-rows at tt were not yet listed in `signoff/pending`. Later commits change documents and pending
-reasons only.
+below is `.ci/run` on a clean clone of commit cb06940 with an empty HOME (exit 0, SIGNOFF OPEN:
+spec 57 of 69 items, the faults 3 of 3; 56 minutes 8 seconds on 8 cores, 296 core-minutes, over
+CI's budget of 50 minutes and 240 core-minutes: pending ci_budget); the tables name it "CI run".
 
 | # | row (signoff) | limit | figure (tt / ss_hot / ff_cold) | status | run |
 |---|---|---|---|---|---|
